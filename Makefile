@@ -1,0 +1,42 @@
+# Axmis set-up, study and sign-off
+
+PYTHON ?= $(shell command -v python3.11 || command -v python3)
+VENV := .venv
+BIN := $(VENV)/bin
+PIP := $(BIN)/python -m pip --no-cache-dir --disable-pip-version-check
+
+.PHONY: study check install test models signoff pending clean
+
+$(BIN)/axmis: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PIP) install --quiet --upgrade pip
+	$(PIP) install --quiet -e ".[test]"
+	touch $@
+
+install: $(BIN)/axmis
+
+study: install
+	$(BIN)/axmis run
+
+test: install
+	$(BIN)/python -m pytest
+
+models: install
+	$(BIN)/axmis run
+
+signoff: install
+	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/axmis.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+	@$(BIN)/python -m axmis.pending signoff/pending signoff/axmis.limits.toml
+
+check: install
+	$(MAKE) test
+	$(MAKE) models
+	$(MAKE) pending
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

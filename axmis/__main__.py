@@ -1,0 +1,3 @@
+from axmis.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,190 @@
+"""Device stage"""
+
+import json
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from axmis import extract, kit
+from axmis.ngspice import Runner, figures
+
+ROOT = Path(__file__).resolve().parent.parent
+IDVG_DECK = ROOT / "decks" / "idvg.sp"
+CEFF_DECK = ROOT / "decks" / "ceff.sp"
+DEVICE_NETLIST = ROOT / "cells" / "devices.sp"
+SWEEPS = ("lin_coarse", "sat_coarse", "lin_vth0", "lin_weak", "sat_weak")
+CENTRES = {"lin_vth0": "cth", "lin_weak": "clin", "sat_weak": "csat"}
+
+
+def device_block(devices):
+    """Instances of a device set: one gate offset, ammeter and device each."""
+    lines = [f".csparam ndev={len(devices)}"]
+    for index, device in enumerate(devices, start=1):
+        size = f"w={device.width:g} l={device.length:g}"
+        if device.kind == "nfet":
+            lines += [f"Vc{index} g{index} s 0",
+                      f"Vm{index} dn d{index} 0",
+                      f"X{index} d{index} g{index} 0 0 nfet_01v8 {size}"]
+        else:
+            lines += [f"Vc{index} h{index} s 0",
+                      f"E{index} g{index} 0 h{index} 0 -1",
+                      f"Vm{index} d{index} dp 0",
+                      f"X{index} d{index} g{index} 0 0 pfet_01v8 {size}"]
+    return "\n".join(lines) + "\n"
+
+
+def assemble(template, header, netlist, params, block=None):
+    """A runnable deck: title, model header, netlist, template body and .param overrides."""
+    text = Path(template).read_text()
+    title, body = text.split("\n", 1)
+    if block is not None:
+        body, count = re.subn(r"^\* devices\n.*?^\* end devices\n", "* devices\n" + block + "* end devices\n",
+                              body, flags=re.M | re.S)
+        if count != 1:
+            raise ValueError(f"{template}: no device block")
+    control = body.index("\n.control")
+    return (title + "\n" + header + netlist + body[:control] + "\n" + kit.overrides(**params)
+            + body[control:])
+
+
+def idvg_params(study):
+    sweep = study.sweep
+    return {"vdd": study.corner["vdd"], "vdlin": sweep["vd_lin"], "vgstep": sweep["vg_step"],
+            "substep": sweep["sub_step"], "window": sweep["sub_window"],
+            "decades": sweep["weak_decades"], "vt": study.thermal_voltage}
+
+
+def idvg_deck(study, header, netlist, devices=None):
+    return assemble(IDVG_DECK, header, netlist, idvg_params(study), device_block(devices or study.devices))
+
+
+def ceff_deck(study, header, netlist):
+    params = {"vdd": study.corner["vdd"], "vgstep": study.sweep["vg_step"], "width": study.ceff["width"],
+              "short": study.ceff["lengths"][0], "long": study.ceff["lengths"][1]}
+    return assemble(CEFF_DECK, header, netlist, params)
+
+
+def own_netlist():
+    return f".include {DEVICE_NETLIST}\n"
+
+
+# Reading a run
+
+def curves(outputs, log, count):
+    """(vg, current) of every sweep of each device, sub-sweeps moved to their centres."""
+    printed = figures(log)
+    sweeps = {}
+    for name in SWEEPS:
+        names, data = extract.read_sweep(outputs[f"{name}.txt"], f"{name}.txt")
+        if len(names) != count + 1:
+            raise extract.ExtractError(f"{name}.txt: {len(names) - 1} devices, the deck has {count}")
+        sweeps[name] = data
+    per_device = []
+    for index in range(1, count + 1):
+        entry = {}
+        for name, data in sweeps.items():
+            vg = data[:, 0].copy()
+            if name in CENTRES:
+                key = f"{CENTRES[name]}_{index}"
+                if key not in printed:
+                    raise extract.ExtractError(f"the log gives no {key}")
+                vg += printed[key]
+            entry[name] = (vg, data[:, index])
+        per_device.append(entry)
+    return per_device, printed
+
+
+def characterise(study, device, curve, ceff):
+    """Thresholds and r_c of one device from its sweeps."""
+    sweep, fit = study.sweep, study.fit
+    vdd = study.corner["vdd"]
+    values = extract.thresholds(curve, vdd, sweep["vd_lin"], study.thermal_voltage, sweep["weak_decades"])
+    vg, idsat = curve["sat_coarse"]
+    width = device.width * 1e-6
+    v_inj = study.v_inj(device.kind)
+    args = (width, ceff, v_inj, values["vth0"], values["dibl"], vdd)
+
+    steps, rc = extract.rc_steps(vg, idsat, *args, fit["overdrive_floor"], device=device.name)
+    values["rc_steps"] = {"vg": steps.tolist(), "rc": rc.tolist()}
+    values["rc"] = {}
+    for factor in fit["vinj_factors"]:
+        scaled = (width, ceff, v_inj * factor, values["vth0"], values["dibl"], vdd)
+        values["rc"][f"{factor:g}"] = extract.fit_rc(vg, idsat, *scaled, fit["vg_ref"], fit["half_window"],
+                                                     device=device.name)
+    return values
+
+
+def read_ceff(study, outputs, log):
+    names, data = extract.read_sweep(outputs["ceff.txt"], "ceff.txt")
+    columns = dict(zip(names[1:], data[:, 1:].T))
+    vg = data[:, 0]
+    fit, ceff = study.fit, study.ceff
+    oxide = dict(re.findall(r"^\s*toxe\s+([-+0-9.eE]+)", log, re.M) and
+                 zip(("nfet", "pfet"), re.findall(r"^\s*toxe\s+([-+0-9.eE]+)", log, re.M)))
+    if len(oxide) != 2:
+        raise extract.ExtractError("the C_eff log gives no toxe of both types")
+    result = {}
+    for kind, letter in (("nfet", "n"), ("pfet", "p")):
+        window = (vg, columns[f"c{letter}_short"], columns[f"c{letter}_long"], ceff["width"], ceff["lengths"],
+                  fit["vg_ref"], fit["half_window"])
+        charge = (vg, columns[f"q{letter}_short"], columns[f"q{letter}_long"], ceff["width"], ceff["lengths"],
+                  fit["vg_ref"], fit["half_window"])
+        toxe = float(oxide[kind])
+        result[kind] = {"capacitance": extract.ceff_from_capacitance(*window),
+                        "charge": extract.ceff_from_charge(*charge),
+                        "toxe": toxe, "oxide": extract.oxide_capacitance(toxe)}
+    return result
+
+
+def commit():
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no commit"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def run(study, build="build"):
+    """Characterise every device of the study at its corner and write build/devices/CORNER.json."""
+    corner = study.corner
+    runner = Runner(build, "devices")
+    header = kit.header(study.kit, corner)
+    netlist = own_netlist()
+    devices = study.devices
+
+    print(f"devices: sweeping {len(devices)} devices and the C_eff pair at {corner['name']}", flush=True)
+    idvg, cap = runner.map([(idvg_deck(study, header, netlist), [f"{name}.txt" for name in SWEEPS], "idvg", None),
+                            (ceff_deck(study, header, netlist), ["ceff.txt"], "ceff", None)])
+
+    ceff = read_ceff(study, cap["outputs"], cap["log"])
+    for kind, values in ceff.items():
+        print(f"devices: C_eff {kind} {values['capacitance'] * 100:.4f} uF/cm2 "
+              f"(charge {values['charge'] * 100:.4f}, oxide {values['oxide'] * 100:.4f})", flush=True)
+
+    per_device, printed = curves(idvg["outputs"], idvg["log"], len(devices))
+    rows = []
+    for index, (device, curve) in enumerate(zip(devices, per_device), start=1):
+        values = characterise(study, device, curve, ceff[device.kind]["capacitance"])
+        values.update(name=device.name, kind=device.kind, width=device.width, length=device.length,
+                      ngspice={"vth0": printed[f"vth0_{index}"], "dibl": printed[f"dibl_{index}"]},
+                      curves={name: [curve[name][0].tolist(), curve[name][1].tolist()]
+                              for name in ("lin_coarse", "sat_coarse")})
+        rows.append(values)
+        print(f"devices: {device.name:18s} Vth0 {values['vth0']:.4f} V  DIBL {values['dibl']:.5f} V/V  "
+              f"r_c {values['rc']['1']:.4f}", flush=True)
+
+    result = {"corner": corner, "kit": study.kit, "study": str(study.path),
+              "run": {"command": "axmis devices", "commit": commit()},
+              "v_inj": {kind: study.v_inj(kind) for kind in ("nfet", "pfet")},
+              "basis": {kind: study.data["inject"][kind]["basis"] for kind in ("nfet", "pfet")},
+              "fit": study.fit, "ceff": ceff, "devices": rows}
+    path = Path(build) / "devices" / f"{corner['name']}.json"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps(result, indent=1))
+    print(f"devices: wrote {path}", flush=True)
+    return result

@@ -1,0 +1,198 @@
+* Id-VG sweeps and threshold extraction of a device set
+.param vdd=1.8 vdlin=0.01 vgstep=0.01 substep=0.001 window=0.05 decades=2 vt=0.02568
+.csparam vdd={vdd}
+.csparam vdlin={vdlin}
+.csparam vgstep={vgstep}
+.csparam substep={substep}
+.csparam window={window}
+.csparam decades={decades}
+.csparam vt={vt}
+
+* supplies shared by every device
+Vs s 0 0
+Vdn dn 0 {vdlin}
+Vdp dp 0 {-vdlin}
+
+* devices
+.csparam ndev=2
+Vc1 g1 s 0
+Vm1 dn d1 0
+X1 d1 g1 0 0 nfet_01v8 w=0.42 l=0.15
+Vc2 h2 s 0
+E2 g2 0 h2 0 -1
+Vm2 d2 dp 0
+X2 d2 g2 0 0 pfet_01v8 w=0.42 l=0.15
+* end devices
+
+.control
+set noaskquit
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+let f = 1 - exp(-vdlin/vt)
+let nvec = vector(ndev)
+set names = ""
+let k = 1
+while k <= ndev
+  set kk = "$&k"
+  set names = "$names i(vm$kk)"
+  let k = k + 1
+end
+
+* coarse sweeps, linear then saturated
+dc Vs 0 $&vdd $&vgstep
+let k = 1
+while k <= ndev
+  set kk = "$&k"
+  let il$kk = i(vm$kk)
+  let k = k + 1
+end
+wrdata lin_coarse.txt $names
+alter Vdn dc = $&vdd
+alter Vdp dc = -$&vdd
+dc Vs 0 $&vdd $&vgstep
+let k = 1
+while k <= ndev
+  set kk = "$&k"
+  let is$kk = i(vm$kk)
+  let k = k + 1
+end
+wrdata sat_coarse.txt $names
+let vg = v(s)
+let npt = length(vg)
+
+* coarse extraction: max-gm tangent, weak-inversion crossings
+let vth0 = nvec*0
+let icrit = nvec*0
+let iw = nvec*0
+let vlin = nvec*0
+let vsat = nvec*0
+let k = 1
+while k <= ndev
+  set kk = "$&k"
+  let il = dc1.il$kk
+  let is = is$kk
+  let j = 1
+  let best = 0
+  let jbest = 1
+  while j < npt - 1
+    let gm = (il[j+1] - il[j-1]) / (vg[j+1] - vg[j-1])
+    if gm > best
+      let best = gm
+      let jbest = j
+    end
+    let j = j + 1
+  end
+  let vth0[k-1] = vg[jbest] - il[jbest] / best
+  let x = vth0[k-1]
+  let j = npt - 2
+  while vg[j] > x
+    let j = j - 1
+  end
+  let icrit[k-1] = exp(ln(il[j]) + (x - vg[j]) * (ln(il[j+1]) - ln(il[j])) / (vg[j+1] - vg[j])) / f
+  let iw[k-1] = icrit[k-1] / 10^decades
+  let y = ln(iw[k-1] * f)
+  let j = npt - 2
+  while ln(il[j]) >= y
+    let j = j - 1
+  end
+  let vlin[k-1] = vg[j] + (y - ln(il[j])) * (vg[j+1] - vg[j]) / (ln(il[j+1]) - ln(il[j]))
+  let y = ln(iw[k-1])
+  let j = npt - 2
+  while ln(is[j]) >= y
+    let j = j - 1
+  end
+  let vsat[k-1] = vg[j] + (y - ln(is[j])) * (vg[j+1] - vg[j]) / (ln(is[j+1]) - ln(is[j]))
+  let k = k + 1
+end
+
+* 1 mV sub-sweeps around each coarse value
+* centres on the fine grid, so fine points fall on coarse ones
+let cth = floor(vth0/substep + 0.5) * substep
+let clin = floor(vlin/substep + 0.5) * substep
+let csat = floor(vsat/substep + 0.5) * substep
+alter Vdn dc = $&vdlin
+alter Vdp dc = -$&vdlin
+let k = 1
+while k <= ndev
+  set kk = "$&k"
+  let c = dc2.cth[k-1]
+  alter Vc$kk dc = $&c
+  let k = k + 1
+end
+dc Vs -$&window $&window $&substep
+wrdata lin_vth0.txt $names
+let k = 1
+while k <= ndev
+  set kk = "$&k"
+  let c = dc2.clin[k-1]
+  alter Vc$kk dc = $&c
+  let k = k + 1
+end
+dc Vs -$&window $&window $&substep
+wrdata lin_weak.txt $names
+alter Vdn dc = $&vdd
+alter Vdp dc = -$&vdd
+let k = 1
+while k <= ndev
+  set kk = "$&k"
+  let c = dc2.csat[k-1]
+  alter Vc$kk dc = $&c
+  let k = k + 1
+end
+dc Vs -$&window $&window $&substep
+wrdata sat_weak.txt $names
+
+* refined extraction on the sub-sweeps
+let ns = length(dc3.v(s))
+let vth0 = dc2.vth0
+let icrit = dc2.icrit
+let iw = dc2.iw
+let vlin = dc2.vlin
+let vsat = dc2.vsat
+let k = 1
+while k <= ndev
+  set kk = "$&k"
+  let x = vth0[k-1]
+  let il = dc3.vm{$kk}#branch
+  let vgs = dc3.v(s) + dc2.cth[k-1]
+  let j = ns - 2
+  while vgs[j] > x
+    let j = j - 1
+  end
+  let icrit[k-1] = exp(ln(il[j]) + (x - vgs[j]) * (ln(il[j+1]) - ln(il[j])) / (vgs[j+1] - vgs[j])) / f
+  let iw[k-1] = icrit[k-1] / 10^decades
+  let y = ln(iw[k-1] * f)
+  let il = dc4.vm{$kk}#branch
+  let vgs = dc4.v(s) + dc2.clin[k-1]
+  let j = ns - 2
+  while ln(il[j]) >= y
+    let j = j - 1
+  end
+  let vlin[k-1] = vgs[j] + (y - ln(il[j])) * (vgs[j+1] - vgs[j]) / (ln(il[j+1]) - ln(il[j]))
+  let y = ln(iw[k-1])
+  let is = dc5.vm{$kk}#branch
+  let vgs = dc5.v(s) + dc2.csat[k-1]
+  let j = ns - 2
+  while ln(is[j]) >= y
+    let j = j - 1
+  end
+  let vsat[k-1] = vgs[j] + (y - ln(is[j])) * (vgs[j+1] - vgs[j]) / (ln(is[j+1]) - ln(is[j]))
+  let k = k + 1
+end
+let dibl = (vlin - vsat) / (vdd - vdlin)
+
+* figures of the ngspice extraction
+let k = 1
+while k <= ndev
+  set kk = "$&k"
+  let vth0_$kk = vth0[k-1]
+  let dibl_$kk = dibl[k-1]
+  let cth_$kk = dc2.cth[k-1]
+  let clin_$kk = dc2.clin[k-1]
+  let csat_$kk = dc2.csat[k-1]
+  print vth0_$kk dibl_$kk cth_$kk clin_$kk csat_$kk
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,169 @@
+Design review
+=============
+
+Each finding of the design review of the first architecture stands below
+with its fix and the test or run that covers it. Only the device stage is
+built so far. A finding whose part is not built names the part that will
+cover it, and that part stands in signoff/pending until it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 9 30 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - r_c(VG) solved from each sample's own Idsat rebuilds that sample's
+       current, so the full sigma_ID prediction stayed within 1.6% of Monte
+       Carlo even with the nominal Vth0 in every sample.
+     - serious
+     - The prediction takes the CoV of one fitted r_c per sample over
+       VG_ref ±0.2 V. The per-step r_c feeds only the sensitivities and the
+       split of the variance.
+     - Not built yet. The mismatch stage, with the fault "nominal Vth0 in
+       every sample" failing the predict row.
+   * - R2
+     - Moving only the strike of asym_q1 to qb reinforced the stored state.
+       The search ended at its bound with no flip, which is a failed run
+       and not a caught fault.
+     - serious
+     - The patch exchanges q and qb where asym_q1 instantiates the cell, so
+       the strike, the state and the probe move together.
+     - Not built yet. The cells stage, with the fault failing the nominal
+       row of asym_q1.
+   * - R3
+     - A replay margin of error minus bound is negative for every passing
+       sample, and signoff failed it.
+     - serious
+     - The post script prints abs(Q_regression - Q_ngspice) /
+       max(0.05 Q_ngspice, 0.2 fC), held at most 1.
+     - Not built yet. The surrogate stage, with the replay rows of the
+       qcrit benches passing on a correct build.
+   * - R4
+     - The budget left out two strike cases, the longer latch search and
+       the post script, and CI needed about 74 minutes on 2 cores.
+     - serious
+     - Monte Carlo searches run 11 halvings over 0.5 to 2 times the nominal
+       Qcrit, the post script is numpy-only, and the budget counts all
+       eight cases (about 37 minutes on 2 cores).
+     - Not built yet. The CI time on 2 cores, recorded with each part that
+       adds Monte Carlo work.
+   * - R5
+     - ngspice's step control undersampled the 5 ps rise of the strike, and
+       Qcrit came out 8% high at a 20 ps step.
+     - serious
+     - The maximum step is tau_r/2. Each run integrates the strike current
+       through a 0 V source, fails when the delivered charge is off by more
+       than 0.5%, and reports Qcrit from the delivered charge.
+     - Not built yet. The cells stage, with a test in which a coarse step
+       fails the charge check and a step study in the cells report.
+   * - R6
+     - The area-law sizes reached only part of the kit's W and L bins, and
+       the 10 mV gate grid inflated sigma_DIBL at long L.
+     - serious
+     - W of 0.42 and 10 um against L of 0.15, 1.5 and 15 um, with Vth0 and
+       the DIBL crossings refined on a 1 mV sub-sweep.
+     - Partly built. The sizes and the 1 mV sub-sweep are in the device
+       stage. The area-law table of the mismatch report is not built yet.
+   * - R7
+     - Two independent 200-sample estimates of a sigma differ by more than
+       20% often enough that a correct build failed about one time in four
+       over all goals.
+     - serious
+     - signoff's Monte Carlo takes 1,000 samples for device_mc and 300 for
+       each qcrit bench, and the lowest step above threshold is one of the
+       three checked.
+     - Not built yet. The mismatch and cells stages, with a signoff run at a
+       new seed, kept as a score.
+   * - R8
+     - A surrogate that gave the main share of the variance of keeper_q1 to
+       the wrong pull-up passed the replay and sigma checks.
+     - serious
+     - Each transistor's delvto is shifted by +2 sigma in a nominal deck,
+       and the surrogate's change of Qcrit must lie within 20% or
+       0.1 sigma_Qcrit of the simulated change.
+     - Not built yet. The surrogate stage, with the attribution rows of the
+       predict bench and a test with two twins exchanged.
+   * - R9
+     - signoff does not accept a goal as the check that a fault must fail,
+       so a fault aimed at a goal fails the faults check.
+     - serious
+     - Every figure that a fault must fail is a binding spec row. Goals hold
+       only predictions against signoff's Monte Carlo.
+     - ``signoff validate`` and the faults check of ``make check``. The
+       planted fault "maximum gm taken at VD = VDD" fails the device_check
+       Vth0 row on a value.
+   * - R10
+     - PSP devices (sg13_lv_nmos) give no terminal charges, and their
+       capacitances carry the opposite sign to BSIM4's.
+     - moderate
+     - C_eff comes from -(csg + cdg), differenced over two lengths, with the
+       sign set per model family, and is compared once with the charge
+       method on sky130.
+     - The test that holds C_eff between 0.8 and 1.0 of the oxide
+       capacitance from toxe, and the test that holds C_eff within 3% of the
+       charge method (tests/test_extract.py and tests/test_devices.py). The
+       charge-method figure is reported in reports/devices_tt.md.
+   * - R11
+     - The nominal Qcrit of keeper_q0 moves by 12% between 298 K and 233 K,
+       so one window cannot hold at every corner.
+     - moderate
+     - Each corner gets its own nominal rows, and in CI the extra corners
+       run the cell Monte Carlo for the latch cases only.
+     - Not built yet. The temperature step.
+
+Cases of the second review
+--------------------------
+
+The second review of the architecture raised five cases. A case that
+adds a rule to a part not yet built stands in signoff/pending under the key
+given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Case
+     - Outcome
+     - Covered by
+   * - C1
+     - The area laws are fitted on the six area-law sizes and never gated
+       at a size outside them.
+     - Rule added. The mismatch stage will gate the area-law sigmas at
+       0.84/0.15 and 2/0.5 (added to the study for this) within 20% of
+       Monte Carlo, and write only the laws that pass.
+     - Not built yet. brief:area_law_gates
+   * - C2
+     - The feedback inverter of latch_node is always on, so a D latch built
+       on it may fail to write a 1.
+     - Rule added. The feedback inverter of latch_node is a clocked
+       (tri-state) inverter from the start, enabled in the strike cases,
+       and a bench writes 0 and 1 through the input gate.
+     - Not built yet. brief:latch_write
+   * - C3
+     - The constant-current DIBL at I_crit reports DIBL at long L where
+       there is none (0.040 V/V for the 0.42/15 nfet).
+     - Held and fixed. DIBL is taken at I_crit/100, with the 10 mV curve
+       divided by its drain factor (0.00025 V/V for the same device and
+       run).
+     - The binding signoff row device_check.dibl_long, which holds DIBL of
+       every L = 15 um device at or below 0.002 V/V, and a test on a
+       synthetic weak-inversion curve with no DIBL.
+   * - C4
+     - The later stages cannot fit within the 60 minutes of CI on 2 cores.
+     - Not built yet. The budget of each later stage must be fixed before
+       the stage is built.
+     - brief:budget_later_stages
+   * - C5
+     - The planted mismatch fault never runs in its bench, because the
+       predict bench simulates nothing and only reads the results that the
+       mismatch stage has already written.
+     - Rule added. Each mismatch sample keeps its raw sweeps, and the
+       predict bench redoes extraction and propagation from them. The fault
+       copy carries the sweeps, and the same copy without the patch must
+       pass.
+     - Not built yet. brief:predict_from_sweeps

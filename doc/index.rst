@@ -1,0 +1,205 @@
+Axmis
+=====
+
+Axmis tells a soft-error team which device parameter makes the critical
+charge (Qcrit) of a storage node spread from die to die. A blind Monte Carlo
+run on a latch gives the sigma of Qcrit but cannot say whether the threshold
+voltage, the drain-induced barrier lowering or the carrier transport of a
+transistor caused it. Axmis characterises the sky130 transistors nfet_01v8
+and pfet_01v8 in ngspice 45 with the backscattering view of the saturated
+MOSFET, in which the saturation current is
+
+.. math::
+
+   I_{Dsat} = W C_{eff} \left[ V_G - (V_{th0} - DIBL \cdot V_D) \right]
+   v_{inj} \frac{1 - r_c}{1 + r_c}
+
+The later stages will measure the mismatch of Vth0, DIBL and the
+backscattering coefficient r_c, propagate it to the drain current and to
+the Qcrit of the storage cells, and hold every prediction against direct
+Monte Carlo. The method follows the thesis "A Physical MOSFET Saturation
+Current Mismatch Model Based on Backscattering Theory" (National Chiao Tung
+University, 2006), chapters 2 and 3. In this release the device stage and
+its report are built.
+
+Setting up
+----------
+
+ngspice 45 and the sky130 PDK must be installed. Two commands cover the
+normal work:
+
+.. code-block:: sh
+
+   make study
+   make check
+
+``make study`` creates the virtual environment .venv with Python 3.11,
+numpy, scipy, lmfit and matplotlib, installs the package and runs the
+default study. ``make check`` installs the same plus pytest, runs the tests,
+builds the models afresh, runs ``signoff run signoff/axmis.toml`` and
+prints signoff/pending. Only a run whose last line reads SIGNOFF PASS is
+signed off. SIGNOFF OPEN means that every failure is on the pending list,
+and such a build is not signed off.
+
+The study file
+--------------
+
+The default study is axmis.toml at the top of the repository. Another
+study file is named with ``axmis --study FILE`` ahead of the command.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Section
+     - Contents
+   * - [kit], [corner]
+     - sky130, corner tt at 1.8 V and 24.85 C
+   * - [devices]
+     - 16 sizes in deck order, and the unseen points
+   * - [sweep]
+     - VG in 10 mV steps, a 1 mV sub-sweep within 50 mV of each coarse
+       crossing, VD of 10 mV and VDD, and the two decades of I_w
+   * - [ceff]
+     - the width and the two lengths of the C_eff devices
+   * - [fit]
+     - VG_ref 1.5 V with a fit window of ±0.2 V, the overdrive floor and
+       the factors on v_inj
+   * - [inject.nfet], [inject.pfet]
+     - v_inj of each type, given under `Device method`_
+   * - [mismatch], [cells]
+     - seed bases and sample counts of the later stages
+
+Both device types are characterised at W of 0.42 and 10 um against L of
+0.15, 1.5 and 15 um, which is the area-law set and spans the kit's W and L
+bins. The sizes 0.84/0.15 and 2/0.5 are unseen points for the later area
+laws (0.84/0.15 is also used in the cells). The devices are placed in every
+deck in the order of the study file.
+
+Commands
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Command
+     - Result
+   * - ``axmis devices``
+     - Characterises every device at the corner and writes
+       build/devices/tt.json
+   * - ``axmis report``
+     - Writes reports/devices_tt.md and its plots in build/reports/
+   * - ``axmis run``
+     - Runs the built stages and the report on the default study
+
+Reports under reports/ are committed and name the run that made them.
+Nothing under build/ is committed.
+
+Device method
+-------------
+
+Each device is swept on the gate grid of the study at both drain biases,
+with source and body at 0. Pfets are swept mirrored, with gate and drain
+negative, and are reported in magnitudes. The crossings are refined on the
+1 mV sub-sweeps, because at long L the 10 mV grid would set the spread of
+DIBL. The extraction follows section 2.2 of the thesis, except for DIBL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 85
+
+   * - Parameter
+     - Definition
+   * - Vth0
+     - The maximum-gm tangent of Id-VG at VD = 10 mV, extrapolated to zero
+       current. gm is taken by central differences on the 10 mV grid, at
+       interior points only.
+   * - I_crit
+     - The current of the 10 mV curve at VG = Vth0 (log interpolation on the
+       1 mV sub-sweep), divided by 1 - exp(-q VD / kT)
+   * - I_w
+     - I_crit / 100, two decades lower, in weak inversion
+   * - V_lin, V_sat
+     - The gate voltages at which the 10 mV curve divided by
+       1 - exp(-q VD / kT), and the VD = VDD curve, carry I_w (log
+       interpolation on 1 mV sub-sweeps)
+   * - DIBL
+     - (V_lin - V_sat) / (VDD - 10 mV), in V/V
+   * - Vth_sat
+     - Vth0 - DIBL (VDD - 10 mV)
+   * - C_eff
+     - -(csg + cdg) of W = 2 um devices of L = 2 and 4 um at VD = 0,
+       differenced over the two lengths and divided by the added area,
+       averaged over VG_ref ±0.2 V
+   * - r_c(VG)
+     - The solution of the Idsat equation above at VD = VDD, at each 10 mV
+       step where the overdrive VG - (Vth0 - DIBL VD) is at least 0.1 V
+   * - r_c
+     - The lmfit least-squares fit of that equation with one r_c over
+       VG_ref ±0.2 V, also at 0.8 and 1.2 times v_inj
+
+Differencing C_eff over two lengths removes the overlap and fringe
+capacitance. The capacitances are used rather than the terminal charges
+because the charges are not available in every model family. On sky130
+the result is compared once with the slope of -(qs + qd) over the same
+window. The tests hold C_eff between 0.8 and 1.0 of the oxide capacitance
+from toxe, and within 3% of the charge method. See reports/devices_tt.md
+for both figures.
+
+v_inj is an input of the study, never fitted. Its default is the
+non-degenerate thermal velocity sqrt(2kT/(pi m*)) at 298 K, which is
+1.2e7 cm/s for electrons with m* = 0.19 m0 and about 1.0e7 cm/s for holes
+with m* = 0.29 m0.
+
+A gate step with no solution in 0 < r_c < 1 stops the stage with the device
+and VG in the message. A bad C_eff or v_inj shows there first, so the fit is
+not run past it.
+
+DIBL at two decades below I_crit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The thesis compares the two curves at the constant current I_crit. At
+L = 15 um that comparison reports DIBL where there is none. In a run of the
+0.42/15 nfet in ngspice 45 at tt and 24.85 C, it gave 0.040 V/V. The 10 mV
+curve carries only 1 - exp(-10/25.7) = 0.32 of the saturated weak-inversion
+current, and at the threshold current the device is in moderate inversion,
+where that ratio no longer holds. Dividing the 10 mV curve by the drain
+factor and comparing at two decades below I_crit gave 0.00025 V/V in the
+same run. One decade gave 0.00076 V/V, and three decades gave 0.0068 V/V
+because leakage starts to count there. The change is case C3 of
+:doc:`design_review`.
+
+Runner
+------
+
+The kit section of the corner is written out as its .include lines in full
+in front of each deck, as signoff does, because loading the library section
+by name is much slower with the same results. The runner writes each deck
+into the run folder of its worker (build/runs/STAGE/WORKER) and starts
+``ngspice -b`` there. It runs as many workers as the process may use cores.
+The .spiceinit of every run folder sets num_threads=1, ngbehavior=hsa and
+ng_nomodcheck. Any error line in the log, a missing output file or a
+non-zero exit fails the run. A failed run is never given a default. Its deck
+and log are kept in build/failed/, and the stage stops with the seed and the
+path. Results are keyed by the hash of the deck, so a rerun resumes with the
+runs that are already complete, and a changed deck is run again.
+
+Sign-off of the device stage
+----------------------------
+
+The device_check bench of signoff runs ``axmis device-check``. It runs
+decks/idvg.sp with every device of the study at signoff's corner, and the
+deck extracts Vth0 and DIBL from its own sweep in ngspice's commands. Binding rows of the specification hold the package's Vth0
+within 2 mV and its DIBL within 0.005 V/V of the deck's for every device.
+The row device_check.dibl_long holds DIBL of every L = 15 um device at or
+below 0.002 V/V.
+
+The planted fault "maximum gm taken at VD = VDD" feeds the saturated curve
+to the Vth0 extraction, and the faults check of ``make check`` must see it
+fail the Vth0 row.
+
+.. toctree::
+   :maxdepth: 1
+
+   design_review
