@@ -1,7 +1,10 @@
 # Axmis set-up, study and sign-off
 
+# The build uses the setuptools of the venv, so only the imported packages come from the registry.
+
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 BIN := $(VENV)/bin
 PIP := $(BIN)/python -m pip --no-cache-dir --disable-pip-version-check
 
@@ -9,8 +12,7 @@ PIP := $(BIN)/python -m pip --no-cache-dir --disable-pip-version-check
 
 $(BIN)/axmis: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(PIP) install --quiet --upgrade pip
-	$(PIP) install --quiet -e ".[test]"
+	$(PIP) install --quiet --no-build-isolation -e ".[test]"
 	touch $@
 
 install: $(BIN)/axmis
@@ -36,6 +38,7 @@ check: install
 	$(MAKE) test
 	$(MAKE) models
 	$(MAKE) pending
+	@if [ -n "$$CI_START" ]; then echo "check: $$(( $$(date +%s) - CI_START )) s before signoff on $$(nproc) cores"; fi
 	$(MAKE) signoff
 
 clean:

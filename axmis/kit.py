@@ -61,11 +61,12 @@ def model_section(kit, process, mismatch=False):
 
 
 def header(kit, corner, seed=None, mismatch=False):
-    """Model header of a deck: models, seed and temperature."""
+    """Model header of a deck: models, seed, temperature and supply."""
     text = model_section(kit, corner["process"], mismatch)
     if seed is not None:
         text += f".option seed={int(seed)}\n"
     text += f".temp {corner['temp']:g}\n"
+    text += f".param vdd={corner['vdd']:g}\n"
     return text
 
 

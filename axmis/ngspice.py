@@ -12,7 +12,8 @@ from pathlib import Path
 
 VERSION = "ngspice-45"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
-ERROR = re.compile(r"^\s*(error\b|fatal\b)|\berror:|simulation\(s\) aborted|\btimestep too small\b", re.I)
+ERROR = re.compile(r"^\s*(error\b|fatal\b)|\berror:|simulation\(s\) aborted|\btimestep too small\b"
+                   r"|no such (command|vector|function|parameter|variable)|not available or has zero length", re.I)
 
 
 class RunError(Exception):
@@ -123,9 +124,9 @@ class Runner:
 
 
 def figures(log):
-    """The "name = number" lines of a log."""
+    """The "name = number" lines of a log, measures with their "at=" too."""
     found = {}
-    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", log, re.M):
+    for match in re.finditer(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)(\s+at=\s*[-+0-9.eE]+)?\s*$", log, re.M):
         try:
             found[match.group(1)] = float(match.group(2))
         except ValueError:

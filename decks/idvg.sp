@@ -30,7 +30,8 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 let f = 1 - exp(-vdlin/vt)
-let nvec = vector(ndev)
+* one spare element, because vector(1) is a scalar that cannot be indexed
+let nvec = vector(ndev + 1)
 set names = ""
 let k = 1
 while k <= ndev

@@ -1,0 +1,80 @@
+"""Device stage tests"""
+
+import pytest
+
+from axmis import devices, study as studies
+
+# Oxide capacitance from the model cards' toxe, 3.9 x 8.8541878128e-12 / toxe:
+# 8.3248e-3 F/m2 at 4.148 nm (nfet) and 8.1634e-3 F/m2 at 4.23 nm (pfet)
+TOXE = {"nfet": 4.148e-9, "pfet": 4.23e-9}
+COX = {kind: 3.9 * 8.8541878128e-12 / toxe for kind, toxe in TOXE.items()}
+
+
+@pytest.fixture(scope="module")
+def pair(tmp_path_factory, study_copy):
+    folder = tmp_path_factory.mktemp("pair")
+    path = study_copy(folder, [("nfet", 0.42, 0.15), ("pfet", 0.42, 0.15)])
+    study = studies.load(path)
+    print("running the devices stage of nfet and pfet 0.42/0.15")
+    return devices.run(study, build=folder / "build")
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_ceff_against_oxide(pair, kind):
+    ceff = pair["ceff"][kind]
+    share = ceff["capacitance"] / COX[kind]
+    print(f"{kind}: toxe {ceff['toxe']:.4g} m, C_eff {ceff['capacitance'] * 100:.4f} uF/cm2, "
+          f"C_ox {COX[kind] * 100:.4f} uF/cm2, share {share:.3f}")
+    assert ceff["toxe"] == pytest.approx(TOXE[kind], rel=1e-6)
+    assert ceff["oxide"] == pytest.approx(COX[kind], rel=1e-6)
+    assert 0.8 < share < 1.0
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_ceff_capacitance_against_charge(pair, kind):
+    ceff = pair["ceff"][kind]
+    difference = ceff["capacitance"] / ceff["charge"] - 1
+    print(f"{kind}: C_eff {ceff['capacitance'] * 100:.4f} from capacitance, {ceff['charge'] * 100:.4f} uF/cm2 "
+          f"from charge, {difference * 100:+.2f}%")
+    assert abs(difference) < 0.03
+
+
+def test_thresholds_against_ngspice(pair):
+    for row in pair["devices"]:
+        reference = row["ngspice"]
+        print(f"{row['name']}: Vth0 {row['vth0']:.6f} V (ngspice {reference['vth0']:.6f}), "
+              f"DIBL {row['dibl']:.6f} V/V (ngspice {reference['dibl']:.6f})")
+        assert row["vth0"] == pytest.approx(reference["vth0"], abs=2e-3)
+        assert row["dibl"] == pytest.approx(reference["dibl"], abs=5e-3)
+
+
+def test_rc_in_range(pair):
+    for row in pair["devices"]:
+        print(f"{row['name']}: r_c {row['rc']}, {len(row['rc_steps']['vg'])} steps from "
+              f"{row['rc_steps']['vg'][0]:.2f} V")
+        assert set(row["rc"]) == {"0.8", "1", "1.2"}
+        assert all(0 < value < 1 for value in row["rc"].values())
+        assert row["rc"]["0.8"] < row["rc"]["1"] < row["rc"]["1.2"]
+        assert all(0 < value < 1 for value in row["rc_steps"]["rc"])
+
+
+def test_long_nfet_dibl(tmp_path, study_copy):
+    path = study_copy(tmp_path, [("nfet", 0.42, 15.0)])
+    print("running the devices stage of nfet 0.42/15 alone")
+    result = devices.run(studies.load(path), build=tmp_path / "build")
+    row = result["devices"][0]
+    print(f"{row['name']}: DIBL {row['dibl']:.6f} V/V (ngspice {row['ngspice']['dibl']:.6f}), "
+          f"Vth0 {row['vth0']:.4f} V")
+    assert row["name"] == "nfet_w0.42_l15"
+    assert abs(row["dibl"]) < 0.005
+
+
+def test_long_nfet_dibl_beside_another_device(tmp_path, study_copy):
+    path = study_copy(tmp_path, [("nfet", 0.42, 15.0), ("nfet", 0.42, 0.15)])
+    print("running the devices stage of nfet 0.42/15 ahead of nfet 0.42/0.15")
+    result = devices.run(studies.load(path), build=tmp_path / "build")
+    row = result["devices"][0]
+    print(f"{row['name']}: DIBL {row['dibl']:.6f} V/V (ngspice {row['ngspice']['dibl']:.6f}), "
+          f"Vth0 {row['vth0']:.4f} V")
+    assert row["name"] == "nfet_w0.42_l15"
+    assert abs(row["dibl"]) < 0.005

@@ -1,0 +1,126 @@
+"""Pending list tests"""
+
+import pytest
+
+from axmis import pending
+from axmis.pending import PendingError
+
+
+@pytest.fixture
+def limits(cases):
+    return cases / "pending" / "axmis.limits.toml"
+
+
+def write_rows(folder, *rows):
+    path = folder / "pending"
+    path.write_text("".join(row + "\n" for row in rows))
+    return path
+
+
+# Reading rows
+
+def test_good_list_reads(cases):
+    rows = pending.read_rows(cases / "pending" / "good")
+    print(f"good list: {rows}")
+    assert [key for key, _ in rows] == ["brief:mismatch", "brief:cells", "miss:dibl_long", "axmis:spec:dibl_long"]
+    assert rows[0][1] == "mismatch stage is not built yet"
+
+
+def test_reason_of_three_words_passes(tmp_path):
+    rows = pending.read_rows(write_rows(tmp_path, "brief:cells  cells not built"))
+    print(f"three words: {rows}")
+    assert rows == [("brief:cells", "cells not built")]
+
+
+def test_reason_of_two_words_fails(tmp_path):
+    with pytest.raises(PendingError) as error:
+        pending.read_rows(write_rows(tmp_path, "brief:mismatch  stage is not built", "brief:cells  not built"))
+    print(f"two words: {error.value}")
+    assert ":2:" in str(error.value)
+    assert "brief:cells" in str(error.value)
+
+
+def test_garbled_line_fails(cases):
+    with pytest.raises(PendingError) as error:
+        pending.read_rows(cases / "pending" / "garbled")
+    print(f"garbled: {error.value}")
+    assert ":2:" in str(error.value)
+
+
+def test_key_alone_fails(tmp_path):
+    with pytest.raises(PendingError) as error:
+        pending.read_rows(write_rows(tmp_path, "axmis:spec:vth0_difference"))
+    print(f"key alone: {error.value}")
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(PendingError) as error:
+        pending.read_rows(tmp_path / "pending")
+    print(f"missing list: {error.value}")
+    assert "no pending list" in str(error.value)
+
+
+# Rows that cover accuracy items
+
+def test_accuracy_items_leave_out_stretch_rows(limits):
+    items = pending.accuracy_items(limits)
+    print(f"accuracy items: {items}")
+    assert items == [("spec", "vth0_difference"), ("goals", "sigma_id_error_pct")]
+
+
+@pytest.mark.parametrize("key, item", [
+    ("axmis:spec:vth0_difference", "spec:vth0_difference"),
+    ("axmis:spec:*", "spec:vth0_difference"),
+    ("axmis:goals:*", "goals:sigma_id_error_pct"),
+    ("axmis:*", "spec:vth0_difference"),
+])
+def test_row_covering_accuracy_item_is_flagged(limits, key, item):
+    hits = pending.covered([(key, "reason of three words")], pending.accuracy_items(limits), "axmis")
+    print(f"{key}: flags {hits}")
+    assert (key, item) in hits
+
+
+@pytest.mark.parametrize("key", [
+    "brief:vth0_difference",
+    "miss:vth0_difference",
+    "miss:sigma_id_error_pct",
+    "axmis:spec:dibl_long",
+    "signoff:spec:vth0_difference",
+])
+def test_other_rows_are_not_flagged(limits, key):
+    hits = pending.covered([(key, "reason of three words")], pending.accuracy_items(limits), "axmis")
+    print(f"{key}: flags {hits}")
+    assert hits == []
+
+
+# Command
+
+def test_main_fails_on_covering_row(cases, limits, capsys):
+    status = pending.main([str(cases / "pending" / "covers_spec"), str(limits)])
+    message = capsys.readouterr().err
+    print(f"covering list: status {status}, {message.strip()}")
+    assert status == 1
+    assert "axmis:spec:vth0_difference" in message
+
+
+def test_main_passes_good_list(cases, limits, capsys):
+    status = pending.main([str(cases / "pending" / "good"), str(limits)])
+    message = capsys.readouterr().out
+    print(f"good list: status {status}, {message.strip()}")
+    assert status == 0
+    assert "4 rows" in message
+
+
+def test_main_fails_on_garbled_list(cases, limits, capsys):
+    status = pending.main([str(cases / "pending" / "garbled"), str(limits)])
+    message = capsys.readouterr().err
+    print(f"garbled list: status {status}, {message.strip()}")
+    assert status == 1
+
+
+def test_main_fails_on_missing_limits(cases, tmp_path, capsys):
+    status = pending.main([str(cases / "pending" / "good"), str(tmp_path / "axmis.limits.toml")])
+    message = capsys.readouterr().err
+    print(f"missing limits: status {status}, {message.strip()}")
+    assert status == 1
+    assert "no limits file" in message
