@@ -1,30 +1,33 @@
 # Axmis set-up, study and sign-off
 
-# The build uses the setuptools of the venv, so only the imported packages come from the registry.
+# Only the packages that the project imports come from the registry. The package itself runs from
+# the checkout with python -m axmis, so no build backend is fetched.
 
 PYTHON ?= $(shell command -v python3.11 || command -v python3)
 VENV := .venv
-export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 BIN := $(VENV)/bin
+AXMIS := $(BIN)/python -m axmis
 PIP := $(BIN)/python -m pip --no-cache-dir --disable-pip-version-check
+export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
 .PHONY: study check install test models signoff pending clean
 
-$(BIN)/axmis: pyproject.toml
+$(VENV)/installed: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
-	$(PIP) install --quiet --no-build-isolation -e ".[test]"
+	$(PIP) install --quiet $$($(BIN)/python -c "import tomllib; project = tomllib.load(open('pyproject.toml', 'rb'))['project']; print(' '.join(project['dependencies'] + project['optional-dependencies']['test']))")
 	touch $@
 
-install: $(BIN)/axmis
+install: $(VENV)/installed
 
 study: install
-	$(BIN)/axmis run
+	$(AXMIS) run
 
 test: install
 	$(BIN)/python -m pytest
 
 models: install
-	$(BIN)/axmis run
+	rm -rf build/devices
+	$(AXMIS) run
 
 signoff: install
 	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/axmis.toml

@@ -171,7 +171,7 @@ def run(study, build="build"):
     for index, (device, curve) in enumerate(zip(devices, per_device), start=1):
         values = characterise(study, device, curve, ceff[device.kind]["capacitance"])
         values.update(name=device.name, kind=device.kind, width=device.width, length=device.length,
-                      ngspice={"vth0": printed[f"vth0_{index}"], "dibl": printed[f"dibl_{index}"]},
+                      ngspice={name: printed[f"{name}_{index}"] for name in ("vth0", "dibl", "icrit")},
                       curves={name: [curve[name][0].tolist(), curve[name][1].tolist()]
                               for name in ("lin_coarse", "sat_coarse")})
         rows.append(values)

@@ -189,10 +189,11 @@ while k <= ndev
   set kk = "$&k"
   let vth0_$kk = vth0[k-1]
   let dibl_$kk = dibl[k-1]
+  let icrit_$kk = icrit[k-1]
   let cth_$kk = dc2.cth[k-1]
   let clin_$kk = dc2.clin[k-1]
   let csat_$kk = dc2.csat[k-1]
-  print vth0_$kk dibl_$kk cth_$kk clin_$kk csat_$kk
+  print vth0_$kk dibl_$kk icrit_$kk cth_$kk clin_$kk csat_$kk
   let k = k + 1
 end
 .endc

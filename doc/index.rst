@@ -79,6 +79,10 @@ deck in the order of the study file.
 Commands
 --------
 
+You run the commands from the top of the repository with the interpreter
+of the virtual environment, as ``.venv/bin/python -m axmis devices``. The
+table writes them as ``axmis devices``.
+
 .. list-table::
    :header-rows: 1
    :widths: 25 75
@@ -188,7 +192,7 @@ runs that are already complete, and a changed deck is run again.
 Sign-off of the device stage
 ----------------------------
 
-The device_check bench of signoff runs ``axmis device-check``. It runs
+The device_check bench of signoff runs ``python -m axmis device-check``. It runs
 decks/idvg.sp with every device of the study at signoff's corner, and the
 deck extracts Vth0 and DIBL from its own sweeps in ngspice's control
 commands. Binding rows of the specification hold the package's Vth0 within

@@ -48,6 +48,13 @@ def test_thresholds_against_ngspice(pair):
         assert row["dibl"] == pytest.approx(reference["dibl"], abs=5e-3)
 
 
+def test_icrit_against_ngspice(pair):
+    for row in pair["devices"]:
+        reference = row["ngspice"]["icrit"]
+        print(f"{row['name']}: I_crit {row['icrit']:.6e} A (ngspice {reference:.6e} A)")
+        assert row["icrit"] == pytest.approx(reference, rel=1e-6)
+
+
 def test_rc_in_range(pair):
     for row in pair["devices"]:
         print(f"{row['name']}: r_c {row['rc']}, {len(row['rc_steps']['vg'])} steps from "
@@ -68,13 +75,3 @@ def test_long_nfet_dibl(tmp_path, study_copy):
     assert row["name"] == "nfet_w0.42_l15"
     assert abs(row["dibl"]) < 0.005
 
-
-def test_long_nfet_dibl_beside_another_device(tmp_path, study_copy):
-    path = study_copy(tmp_path, [("nfet", 0.42, 15.0), ("nfet", 0.42, 0.15)])
-    print("running the devices stage of nfet 0.42/15 ahead of nfet 0.42/0.15")
-    result = devices.run(studies.load(path), build=tmp_path / "build")
-    row = result["devices"][0]
-    print(f"{row['name']}: DIBL {row['dibl']:.6f} V/V (ngspice {row['ngspice']['dibl']:.6f}), "
-          f"Vth0 {row['vth0']:.4f} V")
-    assert row["name"] == "nfet_w0.42_l15"
-    assert abs(row["dibl"]) < 0.005

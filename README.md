@@ -8,7 +8,7 @@ On a fresh machine two commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make study` | creates .venv (Python 3.11, numpy, scipy, lmfit, matplotlib), installs the package and runs the default study axmis.toml |
+| `make study` | creates .venv (Python 3.11, numpy, scipy, lmfit, matplotlib) and runs the default study axmis.toml with `python -m axmis run` |
 | `make check` | installs the same plus pytest, runs the tests, builds the models afresh, prints signoff/pending, and runs `signoff run signoff/axmis.toml` |
 
 The project needs these tools of the machine: ngspice 45, the sky130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges the models against fresh ngspice runs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not.
