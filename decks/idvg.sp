@@ -68,41 +68,32 @@ let icrit = nvec*0
 let iw = nvec*0
 let vlin = nvec*0
 let vsat = nvec*0
+let order = vector(npt)
 let k = 1
 while k <= ndev
   set kk = "$&k"
   let il = dc1.il$kk
   let is = is$kk
-  let j = 1
-  let best = 0
-  let jbest = 1
-  while j < npt - 1
-    let gm = (il[j+1] - il[j-1]) / (vg[j+1] - vg[j-1])
-    if gm > best
-      let best = gm
-      let jbest = j
-    end
-    let j = j + 1
-  end
-  let vth0[k-1] = vg[jbest] - il[jbest] / best
+
+  * first maximum of gm by central differences at interior points
+  let gm = (il[2,npt-1] - il[0,npt-3]) / (vg[2,npt-1] - vg[0,npt-3])
+  let j = vecmin(order[0,npt-3] + npt*(gm lt vecmax(gm))) + 1
+  let vth0[k-1] = vg[j] - il[j] / vecmax(gm)
+
+  * current at Vth0 in log current, without the drain factor
   let x = vth0[k-1]
-  let j = npt - 2
-  while vg[j] > x
-    let j = j - 1
-  end
+  let j = vecmax(order[0,npt-2] * (vg[0,npt-2] le x))
   let icrit[k-1] = exp(ln(il[j]) + (x - vg[j]) * (ln(il[j+1]) - ln(il[j])) / (vg[j+1] - vg[j])) / f
   let iw[k-1] = icrit[k-1] / 10^decades
+
+  * highest upward crossings of the weak-inversion current
   let y = ln(iw[k-1] * f)
-  let j = npt - 2
-  while ln(il[j]) >= y
-    let j = j - 1
-  end
+  let up = (ln(il[0,npt-2]) lt y) * (ln(il[1,npt-1]) ge y)
+  let j = vecmax(order[0,npt-2] * up)
   let vlin[k-1] = vg[j] + (y - ln(il[j])) * (vg[j+1] - vg[j]) / (ln(il[j+1]) - ln(il[j]))
   let y = ln(iw[k-1])
-  let j = npt - 2
-  while ln(is[j]) >= y
-    let j = j - 1
-  end
+  let up = (ln(is[0,npt-2]) lt y) * (ln(is[1,npt-1]) ge y)
+  let j = vecmax(order[0,npt-2] * up)
   let vsat[k-1] = vg[j] + (y - ln(is[j])) * (vg[j+1] - vg[j]) / (ln(is[j+1]) - ln(is[j]))
   let k = k + 1
 end
@@ -146,6 +137,7 @@ wrdata sat_weak.txt $names
 
 * refined extraction on the sub-sweeps
 let ns = length(dc3.v(s))
+let order = vector(ns)
 let vth0 = dc2.vth0
 let icrit = dc2.icrit
 let iw = dc2.iw
@@ -157,27 +149,20 @@ while k <= ndev
   let x = vth0[k-1]
   let il = dc3.vm{$kk}#branch
   let vgs = dc3.v(s) + dc2.cth[k-1]
-  let j = ns - 2
-  while vgs[j] > x
-    let j = j - 1
-  end
+  let j = vecmax(order[0,ns-2] * (vgs[0,ns-2] le x))
   let icrit[k-1] = exp(ln(il[j]) + (x - vgs[j]) * (ln(il[j+1]) - ln(il[j])) / (vgs[j+1] - vgs[j])) / f
   let iw[k-1] = icrit[k-1] / 10^decades
   let y = ln(iw[k-1] * f)
   let il = dc4.vm{$kk}#branch
   let vgs = dc4.v(s) + dc2.clin[k-1]
-  let j = ns - 2
-  while ln(il[j]) >= y
-    let j = j - 1
-  end
+  let up = (ln(il[0,ns-2]) lt y) * (ln(il[1,ns-1]) ge y)
+  let j = vecmax(order[0,ns-2] * up)
   let vlin[k-1] = vgs[j] + (y - ln(il[j])) * (vgs[j+1] - vgs[j]) / (ln(il[j+1]) - ln(il[j]))
   let y = ln(iw[k-1])
   let is = dc5.vm{$kk}#branch
   let vgs = dc5.v(s) + dc2.csat[k-1]
-  let j = ns - 2
-  while ln(is[j]) >= y
-    let j = j - 1
-  end
+  let up = (ln(is[0,ns-2]) lt y) * (ln(is[1,ns-1]) ge y)
+  let j = vecmax(order[0,ns-2] * up)
   let vsat[k-1] = vgs[j] + (y - ln(is[j])) * (vgs[j+1] - vgs[j]) / (ln(is[j+1]) - ln(is[j]))
   let k = k + 1
 end

@@ -34,7 +34,7 @@ normal work:
    make check
 
 ``make study`` creates the virtual environment .venv with Python 3.11,
-numpy, scipy, lmfit and matplotlib, installs the package and runs the
+numpy, scipy, lmfit and matplotlib, and runs the package from the checkout on the
 default study. ``make check`` installs the same plus pytest, runs the tests,
 builds the models afresh, runs ``signoff run signoff/axmis.toml`` and
 prints signoff/pending. Only a run whose last line reads SIGNOFF PASS is
