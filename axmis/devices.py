@@ -121,10 +121,10 @@ def read_ceff(study, outputs, log):
     columns = dict(zip(names[1:], data[:, 1:].T))
     vg = data[:, 0]
     fit, ceff = study.fit, study.ceff
-    oxide = dict(re.findall(r"^\s*toxe\s+([-+0-9.eE]+)", log, re.M) and
-                 zip(("nfet", "pfet"), re.findall(r"^\s*toxe\s+([-+0-9.eE]+)", log, re.M)))
-    if len(oxide) != 2:
-        raise extract.ExtractError("the C_eff log gives no toxe of both types")
+    thicknesses = re.findall(r"^\s*toxe\s+([-+0-9.eE]+)", log, re.M)
+    if len(thicknesses) != 2:
+        raise extract.ExtractError(f"the C_eff log gives {len(thicknesses)} toxe values, not one of each type")
+    oxide = dict(zip(("nfet", "pfet"), thicknesses))
     result = {}
     for kind, letter in (("nfet", "n"), ("pfet", "p")):
         window = (vg, columns[f"c{letter}_short"], columns[f"c{letter}_long"], ceff["width"], ceff["lengths"],

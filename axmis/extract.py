@@ -2,6 +2,7 @@
 
 import math
 
+import lmfit
 import numpy as np
 
 EPSILON_0 = 8.8541878128e-12
@@ -158,8 +159,6 @@ def rc_steps(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, floor, device="devic
 
 def fit_rc(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, device="device"):
     """One r_c fitted by least squares over VG_ref +- half_window."""
-    import lmfit
-
     vg = np.asarray(vg, float)
     idsat = np.asarray(idsat, float)
     window = (vg >= vg_ref - half_window - 1e-9) & (vg <= vg_ref + half_window + 1e-9)

@@ -143,16 +143,16 @@ given below.
    * - C2
      - The feedback inverter of latch_node is always on, so a D latch built
        on it may fail to write a 1. The case holds. In the probe deck
-       tests/cases/latch_write_probe.sp at tt, the node stalled at 0.18 V
-       with a minimum inverter driving D and at 0.48 V from an ideal 1.8 V
-       source, both below VDD/2 (tests/test_review_cases.py).
+       tests/cases/latch_write_probe.sp at tt, the node stalled at 0.18 V,
+       below VDD/2, with a minimum inverter driving D through the open gate
+       (tests/test_review_cases.py).
      - Rule added. The feedback inverter of latch_node is a clocked
        (tri-state) inverter from the start, enabled in the strike cases,
        and a bench writes 0 and 1 through the input gate.
      - Not built yet. brief:latch_write
    * - C3
      - The constant-current DIBL at I_crit reports DIBL at long L where
-       there is none (0.040 V/V for the 0.42/15 nfet).
+       there is none (0.040 V/V for the 0.42/15 nfet in tests/test_review_cases.py).
      - Held and fixed. DIBL is taken at I_crit/100, with the 10 mV curve
        divided by its drain factor (0.00025 V/V for the same device and
        run).
@@ -196,8 +196,8 @@ was checked with a run at tt on this machine, named beside it.
        tests/test_extract.py
    * - The weak-inversion current must lie at least 10 times above the
        VG = 0 current of the VDD curve, or the stage stops
-     - Three decades below I_crit, junction leakage of the 15 um devices
-       moved DIBL to 0.0068 V/V in the run of case C3.
+     - Three decades below I_crit, the leakage at VG = 0 of the 15 um devices
+       moved DIBL of the 0.42/15 nfet to 0.0069 V/V (tests/test_review_cases.py).
      - The limit test of tests/test_extract.py
    * - The 1 mV sub-sweeps are centred on Vth0, V_lin and V_sat, and one
        offset source a device lets one sweep serve every device

@@ -164,13 +164,14 @@ DIBL at two decades below I_crit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The thesis compares the two curves at the constant current I_crit. At
-L = 15 um that comparison reports DIBL where there is none. In a run of the
-0.42/15 nfet in ngspice 45 at tt and 24.85 C, it gave 0.040 V/V. The 10 mV
+L = 15 um that comparison reports DIBL where there is none. In the run of
+the 0.42/15 nfet in tests/test_review_cases.py (ngspice 45, tt, 24.85 C),
+it gave 0.040 V/V. The 10 mV
 curve carries only 1 - exp(-10/25.7) = 0.32 of the saturated weak-inversion
 current, and at the threshold current the device is in moderate inversion,
 where that ratio no longer holds. Dividing the 10 mV curve by the drain
 factor and comparing at two decades below I_crit gave 0.00025 V/V in the
-same run. One decade gave 0.00076 V/V, and three decades gave 0.0068 V/V
+same run. One decade gave 0.00076 V/V, and three decades gave 0.0069 V/V
 because leakage starts to count there. The change is case C3 of
 :doc:`design_review`.
 

@@ -95,27 +95,17 @@ def test_other_rows_are_not_flagged(limits, key):
 
 # Command
 
-def test_main_fails_on_covering_row(cases, limits, capsys):
-    status = pending.main([str(cases / "pending" / "covers_spec"), str(limits)])
-    message = capsys.readouterr().err
-    print(f"covering list: status {status}, {message.strip()}")
-    assert status == 1
-    assert "axmis:spec:vth0_difference" in message
-
-
-def test_main_passes_good_list(cases, limits, capsys):
-    status = pending.main([str(cases / "pending" / "good"), str(limits)])
-    message = capsys.readouterr().out
-    print(f"good list: status {status}, {message.strip()}")
-    assert status == 0
-    assert "4 rows" in message
-
-
-def test_main_fails_on_garbled_list(cases, limits, capsys):
-    status = pending.main([str(cases / "pending" / "garbled"), str(limits)])
-    message = capsys.readouterr().err
-    print(f"garbled list: status {status}, {message.strip()}")
-    assert status == 1
+@pytest.mark.parametrize("name, status, stream, text", [
+    ("covers_spec", 1, "err", "axmis:spec:vth0_difference"),
+    ("good", 0, "out", "4 rows"),
+    ("garbled", 1, "err", "not a row"),
+])
+def test_main_on_lists(cases, limits, capsys, name, status, stream, text):
+    result = pending.main([str(cases / "pending" / name), str(limits)])
+    message = getattr(capsys.readouterr(), stream)
+    print(f"{name} list: status {result}, {message.strip()}")
+    assert result == status
+    assert text in message
 
 
 def test_main_fails_on_missing_limits(cases, tmp_path, capsys):
