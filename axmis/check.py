@@ -1,11 +1,10 @@
 """Bench device_check"""
 
 import os
-import subprocess
 from pathlib import Path
 
 from axmis import devices, extract, study as studies
-from axmis.ngspice import SPICEINIT, check_version, scan_log
+from axmis.ngspice import RunError, check_version, run_in
 
 
 def environment(name):
@@ -26,24 +25,12 @@ def main(study_path="axmis.toml"):
 
     # build and run one deck
     check_version()
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
     deck = devices.idvg_deck(study, header, netlist)
-    (folder / "device_check.sp").write_text(deck)
     print(f"device_check: {len(study.devices)} devices at {corner['vdd']:g} V, {corner['temp']:g} C", flush=True)
-    result = subprocess.run(["ngspice", "-b", "device_check.sp"], cwd=folder, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
-    (folder / "device_check.log").write_text(log)
-    errors = scan_log(log)
-    if result.returncode != 0 or errors:
-        raise SystemExit(f"device_check: ngspice failed: {errors[0] if errors else result.returncode}")
-    outputs = {}
-    for name in devices.SWEEPS:
-        path = folder / f"{name}.txt"
-        if not path.is_file():
-            raise SystemExit(f"device_check: ngspice wrote no {path.name}")
-        outputs[path.name] = path.read_text()
+    try:
+        log, outputs = run_in(folder, deck, [f"{name}.txt" for name in devices.SWEEPS], "device_check")
+    except RunError as error:
+        raise SystemExit(f"device_check: ngspice failed: {error}") from None
 
     # extract with the package and compare with ngspice's own
     per_device, printed = devices.curves(outputs, log, len(study.devices))

@@ -45,6 +45,31 @@ def scan_log(text):
     return [line.strip() for line in text.splitlines() if ERROR.search(line)]
 
 
+def run_in(folder, deck, outputs, name="deck"):
+    """Run a deck in its folder and return its log and output files as text."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / f"{name}.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                            stdin=subprocess.DEVNULL)
+    log = result.stdout + result.stderr
+    (folder / ("run.log" if name == "deck" else f"{name}.log")).write_text(log)
+
+    if result.returncode != 0:
+        raise RunError(f"ngspice exited with {result.returncode}")
+    errors = scan_log(log)
+    if errors:
+        raise RunError(errors[0])
+    texts = {}
+    for output in outputs:
+        path = folder / output
+        if not path.is_file() or path.stat().st_size == 0:
+            raise RunError(f"missing output {output}")
+        texts[output] = path.read_text()
+    return log, texts
+
+
 class Runner:
     """One run folder a worker under build/runs/STAGE, failed runs kept in build/failed."""
 
@@ -79,26 +104,10 @@ class Runner:
             folder = self.build / "runs" / self.stage / str(worker)
             if folder.exists():
                 shutil.rmtree(folder)
-            folder.mkdir(parents=True)
-            (folder / ".spiceinit").write_text(SPICEINIT)
-            (folder / "deck.sp").write_text(deck)
-            result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True,
-                                    text=True, stdin=subprocess.DEVNULL)
-            log = result.stdout + result.stderr
-            (folder / "run.log").write_text(log)
-
-            errors = scan_log(log)
-            if result.returncode != 0:
-                self._fail(folder, label, seed, f"ngspice exited with {result.returncode}")
-            if errors:
-                self._fail(folder, label, seed, errors[0])
-            texts = {}
-            for name in outputs:
-                path = folder / name
-                if not path.is_file() or path.stat().st_size == 0:
-                    self._fail(folder, label, seed, f"missing output {name}")
-                texts[name] = path.read_text()
-            return log, texts
+            try:
+                return run_in(folder, deck, outputs)
+            except RunError as error:
+                self._fail(folder, label, seed, str(error))
         finally:
             self._give(worker)
 

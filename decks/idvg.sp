@@ -86,14 +86,20 @@ while k <= ndev
   let icrit[k-1] = exp(ln(il[j]) + (x - vg[j]) * (ln(il[j+1]) - ln(il[j])) / (vg[j+1] - vg[j])) / f
   let iw[k-1] = icrit[k-1] / 10^decades
 
-  * highest upward crossings of the weak-inversion current
+  * highest upward crossings of the weak-inversion current, an error line where there is none
   let y = ln(iw[k-1] * f)
   let up = (ln(il[0,npt-2]) lt y) * (ln(il[1,npt-1]) ge y)
   let j = vecmax(order[0,npt-2] * up)
+  if vecmax(up) eq 0
+    echo "Error: device $kk never reaches the weak-inversion current on the 10 mV curve coarse sweep"
+  end
   let vlin[k-1] = vg[j] + (y - ln(il[j])) * (vg[j+1] - vg[j]) / (ln(il[j+1]) - ln(il[j]))
   let y = ln(iw[k-1])
   let up = (ln(is[0,npt-2]) lt y) * (ln(is[1,npt-1]) ge y)
   let j = vecmax(order[0,npt-2] * up)
+  if vecmax(up) eq 0
+    echo "Error: device $kk never reaches the weak-inversion current on the VDD curve coarse sweep"
+  end
   let vsat[k-1] = vg[j] + (y - ln(is[j])) * (vg[j+1] - vg[j]) / (ln(is[j+1]) - ln(is[j]))
   let k = k + 1
 end
@@ -157,12 +163,18 @@ while k <= ndev
   let vgs = dc4.v(s) + dc2.clin[k-1]
   let up = (ln(il[0,ns-2]) lt y) * (ln(il[1,ns-1]) ge y)
   let j = vecmax(order[0,ns-2] * up)
+  if vecmax(up) eq 0
+    echo "Error: device $kk never reaches the weak-inversion current on the 10 mV curve sub-sweep"
+  end
   let vlin[k-1] = vgs[j] + (y - ln(il[j])) * (vgs[j+1] - vgs[j]) / (ln(il[j+1]) - ln(il[j]))
   let y = ln(iw[k-1])
   let is = dc5.vm{$kk}#branch
   let vgs = dc5.v(s) + dc2.csat[k-1]
   let up = (ln(is[0,ns-2]) lt y) * (ln(is[1,ns-1]) ge y)
   let j = vecmax(order[0,ns-2] * up)
+  if vecmax(up) eq 0
+    echo "Error: device $kk never reaches the weak-inversion current on the VDD curve sub-sweep"
+  end
   let vsat[k-1] = vgs[j] + (y - ln(is[j])) * (vgs[j+1] - vgs[j]) / (ln(is[j+1]) - ln(is[j]))
   let k = k + 1
 end

@@ -3,6 +3,7 @@
 import pytest
 
 from axmis import devices, study as studies
+from axmis.ngspice import RunError
 
 # Oxide capacitance from the model cards' toxe, 3.9 x 8.8541878128e-12 / toxe:
 # 8.3248e-3 F/m2 at 4.148 nm (nfet) and 8.1634e-3 F/m2 at 4.23 nm (pfet)
@@ -75,3 +76,12 @@ def test_long_nfet_dibl(tmp_path, study_copy):
     assert row["name"] == "nfet_w0.42_l15"
     assert abs(row["dibl"]) < 0.005
 
+
+
+def test_deck_fails_without_a_crossing(tmp_path, study_copy):
+    # twelve decades below I_crit lies under the leakage of the whole 10 mV curve
+    path = study_copy(tmp_path, [("nfet", 0.42, 0.15)])
+    path.write_text(path.read_text().replace("weak_decades = 2", "weak_decades = 12"))
+    print("running the devices stage with the weak-inversion current twelve decades below I_crit")
+    with pytest.raises(RunError, match="never reaches the weak-inversion current"):
+        devices.run(studies.load(path), build=tmp_path / "build")

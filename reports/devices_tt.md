@@ -1,6 +1,6 @@
 # Devices at tt
 
-Nominal characterisation of nfet_01v8 and pfet_01v8 with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis devices` and `axmis report` from axmis.toml at commit d133b28 with uncommitted changes. Pfet figures are magnitudes of a mirrored sweep.
+Nominal characterisation of nfet_01v8 and pfet_01v8 with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis devices` and `axmis report` from axmis.toml at commit a5d2d25 with uncommitted changes. Pfet figures are magnitudes of a mirrored sweep.
 
 | Device | Vth0 (V) | DIBL (V/V) | Vth_sat (V) | I_crit (A) | C_eff (uF/cm2) | C_eff / C_ox | r_c at 0.8 v_inj | r_c at 1 v_inj | r_c at 1.2 v_inj | r_c(VG) range |
 |---|---|---|---|---|---|---|---|---|---|---|
