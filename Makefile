@@ -10,6 +10,9 @@ AXMIS := $(BIN)/python -m axmis
 PIP := $(BIN)/python -m pip --no-cache-dir --disable-pip-version-check
 export MPLCONFIGDIR := $(CURDIR)/build/matplotlib
 
+# keep signoff's verdict the last line of make check
+MAKEFLAGS += --no-print-directory
+
 .PHONY: study check install test models signoff pending clean
 
 $(VENV)/installed: pyproject.toml

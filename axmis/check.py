@@ -14,7 +14,7 @@ def environment(name):
     return value
 
 
-def main(study_path="axmis.toml"):
+def main(study_path="axmis.toml", project=devices.ROOT):
     """Sweep every device at signoff's corner, extract twice and print the differences."""
     study = studies.load(study_path)
     header = Path(environment("SIGNOFF_HEADER")).read_text()
@@ -25,10 +25,11 @@ def main(study_path="axmis.toml"):
 
     # build and run one deck
     check_version()
-    deck = devices.idvg_deck(study, header, netlist)
+    deck = devices.idvg_deck(study, header, netlist, project=project)
     print(f"device_check: {len(study.devices)} devices at {corner['vdd']:g} V, {corner['temp']:g} C", flush=True)
     try:
-        log, outputs = run_in(folder, deck, [f"{name}.txt" for name in devices.SWEEPS], "device_check")
+        log, outputs = run_in(folder, deck, [f"{name}.txt" for name in devices.SWEEPS], "device_check",
+                             devices.instance_names(study.devices))
     except RunError as error:
         raise SystemExit(f"device_check: ngspice failed: {error}") from None
 

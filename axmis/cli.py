@@ -2,6 +2,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from axmis import study as studies
 
@@ -17,19 +18,23 @@ def main(argv=None):
     commands.add_parser("device-check", help="signoff bench: extract twice and print the differences")
     arguments = parser.parse_args(argv)
 
-    from axmis import devices, extract, kit, ngspice, report
+    from axmis import devices, extract, kit, ngspice, report, store
 
+    # The decks and cells are the project's in the current folder, so a copy of the project runs its own.
+    project = Path.cwd()
     try:
         study = studies.load(arguments.study)
+        if not (project / devices.IDVG_DECK).is_file():
+            raise studies.StudyError(f"no {devices.IDVG_DECK} in {project}, run axmis from the project's top folder")
         if arguments.command == "device-check":
             from axmis import check
 
-            return check.main(arguments.study)
+            return check.main(arguments.study, project)
         if arguments.command in ("devices", "run"):
-            devices.run(study, arguments.build)
+            devices.run(study, arguments.build, project)
         if arguments.command in ("report", "run"):
-            report.write(arguments.build, study.corner["name"])
-    except (studies.StudyError, kit.KitError, ngspice.RunError, extract.ExtractError, FileNotFoundError) as error:
+            report.write(arguments.build, study.corner["name"], Path("reports"))
+    except (studies.StudyError, kit.KitError, ngspice.RunError, extract.ExtractError, store.StoreError) as error:
         print(f"axmis: {error}", file=sys.stderr)
         return 1
     return 0

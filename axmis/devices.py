@@ -1,19 +1,16 @@
 """Device stage"""
 
-import json
 import re
 import subprocess
 from pathlib import Path
 
-import numpy as np
-
-from axmis import extract, kit
+from axmis import extract, kit, store
 from axmis.ngspice import Runner, figures
 
 ROOT = Path(__file__).resolve().parent.parent
-IDVG_DECK = ROOT / "decks" / "idvg.sp"
-CEFF_DECK = ROOT / "decks" / "ceff.sp"
-DEVICE_NETLIST = ROOT / "cells" / "devices.sp"
+IDVG_DECK = Path("decks") / "idvg.sp"
+CEFF_DECK = Path("decks") / "ceff.sp"
+DEVICE_NETLIST = Path("cells") / "devices.sp"
 SWEEPS = ("lin_coarse", "sat_coarse", "lin_vth0", "lin_weak", "sat_weak")
 CENTRES = {"lin_vth0": "cth", "lin_weak": "clin", "sat_weak": "csat"}
 
@@ -56,18 +53,39 @@ def idvg_params(study):
             "decades": sweep["weak_decades"], "vt": study.thermal_voltage}
 
 
-def idvg_deck(study, header, netlist, devices=None):
-    return assemble(IDVG_DECK, header, netlist, idvg_params(study), device_block(devices or study.devices))
+def idvg_deck(study, header, netlist, devices=None, project=ROOT):
+    return assemble(Path(project) / IDVG_DECK, header, netlist, idvg_params(study),
+                    device_block(devices or study.devices))
 
 
-def ceff_deck(study, header, netlist):
+def ceff_deck(study, header, netlist, project=ROOT):
     params = {"vdd": study.corner["vdd"], "vgstep": study.sweep["vg_step"], "width": study.ceff["width"],
               "short": study.ceff["lengths"][0], "long": study.ceff["lengths"][1]}
-    return assemble(CEFF_DECK, header, netlist, params)
+    return assemble(Path(project) / CEFF_DECK, header, netlist, params)
 
 
-def own_netlist():
-    return f".include {DEVICE_NETLIST}\n"
+def own_netlist(project=ROOT):
+    return f".include {(Path(project) / DEVICE_NETLIST).resolve()}\n"
+
+
+def instance_names(devices):
+    """Device names by instance, for error messages."""
+    return {f"x{index}": device.name for index, device in enumerate(devices, start=1)}
+
+
+def result_path(build, corner):
+    return Path(build) / "devices" / f"{corner}.json"
+
+
+def load(build, corner):
+    """The device results of a corner, or a StoreError that says what to do."""
+    path = result_path(build, corner)
+    if not path.exists():
+        raise store.StoreError(f"{path}: no device results, run 'axmis devices' first")
+    try:
+        return store.read(path)
+    except store.StoreError as error:
+        raise store.StoreError(f"{error}; run 'axmis devices' again to remake it") from None
 
 
 # Reading a run
@@ -113,6 +131,10 @@ def characterise(study, device, curve, ceff):
         scaled = (width, ceff, v_inj * factor, values["vth0"], values["dibl"], vdd)
         values["rc"][f"{factor:g}"] = extract.fit_rc(vg, idsat, *scaled, fit["vg_ref"], fit["half_window"],
                                                      device=device.name)
+
+    # r_c that the thesis's DIBL would give, for comparison only
+    thesis = (width, ceff, v_inj, values["vth0"], values["dibl_thesis"], vdd)
+    values["rc_thesis"] = extract.fit_rc(vg, idsat, *thesis, fit["vg_ref"], fit["half_window"], device=device.name)
     return values
 
 
@@ -149,17 +171,21 @@ def commit():
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def run(study, build="build"):
+def run(study, build="build", project=ROOT):
     """Characterise every device of the study at its corner and write build/devices/CORNER.json."""
     corner = study.corner
+    path = result_path(build, corner["name"])
+    store.remove(path)
     runner = Runner(build, "devices")
     header = kit.header(study.kit, corner)
-    netlist = own_netlist()
+    netlist = own_netlist(project)
     devices = study.devices
 
     print(f"devices: sweeping {len(devices)} devices and the C_eff pair at {corner['name']}", flush=True)
-    idvg, cap = runner.map([(idvg_deck(study, header, netlist), [f"{name}.txt" for name in SWEEPS], "idvg", None),
-                            (ceff_deck(study, header, netlist), ["ceff.txt"], "ceff", None)])
+    idvg, cap = runner.map([
+        (idvg_deck(study, header, netlist, project=project), [f"{name}.txt" for name in SWEEPS], "idvg", None,
+         instance_names(devices)),
+        (ceff_deck(study, header, netlist, project=project), ["ceff.txt"], "ceff", None, None)])
 
     ceff = read_ceff(study, cap["outputs"], cap["log"])
     for kind, values in ceff.items():
@@ -169,7 +195,11 @@ def run(study, build="build"):
     per_device, printed = curves(idvg["outputs"], idvg["log"], len(devices))
     rows = []
     for index, (device, curve) in enumerate(zip(devices, per_device), start=1):
-        values = characterise(study, device, curve, ceff[device.kind]["capacitance"])
+        try:
+            values = characterise(study, device, curve, ceff[device.kind]["capacitance"])
+        except extract.ExtractError as error:
+            message = str(error)
+            raise extract.ExtractError(message if device.name in message else f"{device.name}: {message}") from None
         values.update(name=device.name, kind=device.kind, width=device.width, length=device.length,
                       ngspice={name: printed[f"{name}_{index}"] for name in ("vth0", "dibl", "icrit")},
                       curves={name: [curve[name][0].tolist(), curve[name][1].tolist()]
@@ -182,9 +212,7 @@ def run(study, build="build"):
               "run": {"command": "axmis devices", "commit": commit()},
               "v_inj": {kind: study.v_inj(kind) for kind in ("nfet", "pfet")},
               "basis": {kind: study.data["inject"][kind]["basis"] for kind in ("nfet", "pfet")},
-              "fit": study.fit, "ceff": ceff, "devices": rows}
-    path = Path(build) / "devices" / f"{corner['name']}.json"
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(result, indent=1))
+              "fit": study.fit, "sweep": study.sweep, "ceff": ceff, "devices": rows}
+    store.write(path, result)
     print(f"devices: wrote {path}", flush=True)
     return result

@@ -10,7 +10,7 @@ BOLTZMANN = 1.380649e-23
 ELECTRON_MASS = 9.1093837015e-31
 
 
-# The weak-inversion current must stand this far above the VG = 0 current of the VDD curve
+# I_ref must stand this far above the VG = 0 current of the VDD curve
 LEAKAGE_MARGIN = 10.0
 
 
@@ -107,7 +107,7 @@ def drain_factor(vd, thermal_voltage):
 
 
 def thresholds(curves, vdd, vd_lin, thermal_voltage, decades):
-    """Vth0, I_crit, the weak-inversion crossings, DIBL and Vth_sat of one device.
+    """Vth0, I_crit, I_ref, the weak-inversion crossings, DIBL and Vth_sat of one device.
 
     curves holds (vg, current) pairs: lin_coarse and sat_coarse on the coarse grid, and the
     sub-sweeps lin_vth0, lin_weak and sat_weak.
@@ -116,22 +116,25 @@ def thresholds(curves, vdd, vd_lin, thermal_voltage, decades):
     vth0, _ = max_gm_tangent(vg, lin)
     factor = drain_factor(vd_lin, thermal_voltage)
 
+    # I_crit is the thesis's, the 10 mV current at Vth0 as it is
     near_vth0 = merge(vg, lin, *curves["lin_vth0"])
-    icrit = log_value(*near_vth0, vth0) / factor
-    weak = icrit / 10.0 ** decades
+    icrit = log_value(*near_vth0, vth0)
+    reference = icrit / factor / 10.0 ** decades
     leakage = curves["sat_coarse"][1][0]
-    if weak < LEAKAGE_MARGIN * leakage:
-        raise ExtractError(f"the weak-inversion current {weak:.3g} A lies within {LEAKAGE_MARGIN:g} times "
+    if reference < LEAKAGE_MARGIN * leakage:
+        raise ExtractError(f"the weak-inversion current {reference:.3g} A lies within {LEAKAGE_MARGIN:g} times "
                            f"the leakage {leakage:.3g} A at VG = 0")
 
     vg_weak, lin_weak = merge(vg, lin, *curves["lin_weak"])
-    vlin = log_crossing(vg_weak, lin_weak / factor, weak)
+    vlin = log_crossing(vg_weak, lin_weak / factor, reference)
     vg_sat, sat = merge(*curves["sat_coarse"], *curves["sat_weak"])
-    vsat = log_crossing(vg_sat, sat, weak)
-
+    vsat = log_crossing(vg_sat, sat, reference)
     dibl = (vlin - vsat) / (vdd - vd_lin)
-    return {"vth0": vth0, "icrit": icrit, "i_weak": weak, "v_lin": vlin, "v_sat": vsat,
-            "dibl": dibl, "vth_sat": vth0 - dibl * (vdd - vd_lin)}
+
+    # the thesis's constant-current DIBL, both curves as they are at I_crit
+    dibl_thesis = (vth0 - log_crossing(vg_sat, sat, icrit)) / (vdd - vd_lin)
+    return {"vth0": vth0, "icrit": icrit, "i_ref": reference, "v_lin": vlin, "v_sat": vsat,
+            "dibl": dibl, "vth_sat": vth0 - dibl * (vdd - vd_lin), "dibl_thesis": dibl_thesis}
 
 
 # Backscattering coefficient

@@ -10,6 +10,8 @@ import threading
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
+from axmis import store
+
 VERSION = "ngspice-45"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|\berror:|simulation\(s\) aborted|\btimestep too small\b"
@@ -32,8 +34,50 @@ def check_version(program="ngspice"):
     return path
 
 
-def deck_hash(deck):
-    return hashlib.sha256(deck.encode()).hexdigest()[:16]
+INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.I | re.M)
+_file_hashes = {}
+_hash_lock = threading.Lock()
+
+
+def file_hash(path):
+    """Hash of a file's contents, kept while its size and time are unchanged."""
+    status = path.stat()
+    stamp = (str(path), status.st_mtime_ns, status.st_size)
+    with _hash_lock:
+        if stamp in _file_hashes:
+            return _file_hashes[stamp]
+    digest = hashlib.sha256(path.read_bytes()).hexdigest()
+    with _hash_lock:
+        _file_hashes[stamp] = digest
+    return digest
+
+
+def included_files(deck, folder="."):
+    """Every file that a deck includes, followed through the included files in turn."""
+    found = []
+    pending = [(deck, Path(folder))]
+    seen = set()
+    while pending:
+        text, base = pending.pop(0)
+        for name in INCLUDE.findall(text):
+            path = Path(name) if Path(name).is_absolute() else base / name
+            path = Path(os.path.normpath(path))
+            if path in seen:
+                continue
+            if not path.is_file():
+                raise RunError(f"the deck includes {path}, which does not exist")
+            seen.add(path)
+            found.append(path)
+            pending.append((path.read_text(errors="replace"), path.parent))
+    return found
+
+
+def deck_hash(deck, folder="."):
+    """Key of a deck: its text and the contents of every file that it includes."""
+    digest = hashlib.sha256(deck.encode())
+    for path in included_files(deck, folder):
+        digest.update(f"\n{path} {file_hash(path)}".encode())
+    return digest.hexdigest()[:16]
 
 
 def workers():
@@ -45,22 +89,45 @@ def scan_log(text):
     return [line.strip() for line in text.splitlines() if ERROR.search(line)]
 
 
-def run_in(folder, deck, outputs, name="deck"):
-    """Run a deck in its folder and return its log and output files as text."""
+def first_error(log, names=None):
+    """The first error of a log with the lines that explain it, instances named by device."""
+    lines = log.splitlines()
+    for number, line in enumerate(lines):
+        if not ERROR.search(line):
+            continue
+        quoted = [line.strip()]
+        if line.rstrip().endswith(":"):
+            quoted += [text.strip() for text in lines[number + 1:number + 3] if text.strip()]
+        message = " ".join(text if len(text) <= 120 else text[:117] + "..." for text in quoted)
+        for instance in re.findall(r"(?<![\w])(x\d+)(?![\w])", message, re.I):
+            if names and instance.lower() in names:
+                return f"{message} (device {names[instance.lower()]})"
+        return message
+    return None
+
+
+def run_in(folder, deck, outputs, name="deck", names=None):
+    """Run a deck in its folder and return its log and output files as text.
+
+    names maps instance names (x1) to device names, which the error message gives instead.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck)
-    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                            stdin=subprocess.DEVNULL)
-    log = result.stdout + result.stderr
+    # One line-buffered stream, so the first error in the log is the first that ngspice met. Without
+    # stdbuf the deck's own echo lines trail the unbuffered error lines of later commands.
+    result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,
+                            stderr=subprocess.STDOUT, text=True, stdin=subprocess.DEVNULL)
+    log = result.stdout
     (folder / ("run.log" if name == "deck" else f"{name}.log")).write_text(log)
 
+    error = first_error(log, names)
+    if error:
+        raise RunError(error)
     if result.returncode != 0:
-        raise RunError(f"ngspice exited with {result.returncode}")
-    errors = scan_log(log)
-    if errors:
-        raise RunError(errors[0])
+        last = [line.strip() for line in log.splitlines() if line.strip()][-1:] or ["an empty log"]
+        raise RunError(f"ngspice exited with {result.returncode}, the log ends with: {last[0][:120]}")
     texts = {}
     for output in outputs:
         path = folder / output
@@ -89,15 +156,20 @@ class Runner:
         with self.lock:
             self.free.append(worker)
 
+    def _failed(self, label):
+        return self.build / "failed" / f"{self.stage}-{label}"
+
     def _fail(self, folder, label, seed, reason):
-        kept = self.build / "failed" / f"{self.stage}-{label}"
+        kept = self._failed(label)
         if kept.exists():
             shutil.rmtree(kept)
         shutil.copytree(folder, kept)
-        seed_text = f"seed {seed}, " if seed is not None else ""
-        raise RunError(f"{self.stage} run {label} failed ({seed_text}deck and log in {kept}): {reason}")
+        (kept / "seed").write_text(f"{seed if seed is not None else 'nominal'}\n")
+        (kept / "reason").write_text(reason + "\n")
+        seed_text = f"seed {seed}" if seed is not None else "nominal"
+        raise RunError(f"{self.stage} run {label} failed ({seed_text}, deck and log in {kept}): {reason}")
 
-    def run(self, deck, outputs, label, seed=None):
+    def run(self, deck, outputs, label, seed=None, names=None):
         """Run one deck and return its log and output files as text."""
         worker = self._take()
         try:
@@ -105,28 +177,47 @@ class Runner:
             if folder.exists():
                 shutil.rmtree(folder)
             try:
-                return run_in(folder, deck, outputs)
+                result = run_in(folder, deck, outputs, names=names)
             except RunError as error:
                 self._fail(folder, label, seed, str(error))
         finally:
             self._give(worker)
 
-    def run_cached(self, deck, outputs, label, seed=None):
-        """Run a deck unless a result of the same deck is on disk."""
-        store = self.build / self.stage / "results"
-        store.mkdir(parents=True, exist_ok=True)
-        path = store / f"{label}-{deck_hash(deck)}.json"
-        if path.is_file():
-            return json.loads(path.read_text())
-        log, texts = self.run(deck, outputs, label, seed)
-        record = {"label": label, "seed": seed, "hash": deck_hash(deck), "log": log, "outputs": texts}
-        temporary = path.with_suffix(".tmp")
-        temporary.write_text(json.dumps(record))
-        temporary.replace(path)
+        # a good run clears what an earlier failure of the same deck left
+        kept = self._failed(label)
+        if kept.exists():
+            shutil.rmtree(kept)
+        return result
+
+    def stored(self, path, key):
+        """A stored record of the deck with this key, or None where there is none or it is damaged."""
+        if not path.exists():
+            return None
+        try:
+            record = store.read(path)
+            if not isinstance(record, dict) or record.get("key") != key or not isinstance(record.get("outputs"), dict):
+                raise store.StoreError(f"{path}: not the record of this deck")
+        except store.StoreError as error:
+            print(f"{self.stage}: stored result damaged ({error}), running the deck again", flush=True)
+            store.remove(path)
+            return None
+        print(f"{self.stage}: reused {path}", flush=True)
+        return record
+
+    def run_cached(self, deck, outputs, label, seed=None, names=None):
+        """Run a deck unless a good result of the same deck and included files is on disk."""
+        key = deck_hash(deck)
+        path = self.build / self.stage / "results" / f"{label}-{key}.json"
+        record = self.stored(path, key)
+        if record is not None:
+            return record
+        log, texts = self.run(deck, outputs, label, seed, names)
+        record = {"label": label, "seed": seed, "key": key, "deck": deck, "log": log, "outputs": texts}
+        store.write(path, record)
         return record
 
     def map(self, jobs):
-        """Run (deck, outputs, label, seed) jobs on every worker and keep their order."""
+        """Run (deck, outputs, label, seed, names) jobs on every worker and keep their order."""
         with ThreadPoolExecutor(self.jobs) as pool:
             futures = [pool.submit(self.run_cached, *job) for job in jobs]
             return [future.result() for future in futures]

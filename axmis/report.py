@@ -1,22 +1,17 @@
 """Reports of the default study"""
 
-import json
 from pathlib import Path
+
+from axmis import devices, store
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def load_devices(build, corner):
-    path = Path(build) / "devices" / f"{corner}.json"
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no device results, run 'axmis devices' first")
-    return json.loads(path.read_text())
-
-
 def devices_markdown(result):
     corner = result["corner"]
-    ceff = result["ceff"]
     factors = sorted(result["devices"][0]["rc"], key=float)
+    decades = result["sweep"]["weak_decades"]
+    vd_lin = result["sweep"]["vd_lin"]
     lines = [
         f"# Devices at {corner['name']}",
         "",
@@ -25,19 +20,39 @@ def devices_markdown(result):
         f"Made by `axmis devices` and `axmis report` from {Path(result['study']).name} "
         f"at commit {result['run']['commit']}. Pfet figures are magnitudes of a mirrored sweep.",
         "",
-        "| Device | Vth0 (V) | DIBL (V/V) | Vth_sat (V) | I_crit (A) | C_eff (uF/cm2) | C_eff / C_ox | "
-        + " | ".join(f"r_c at {float(f):g} v_inj" for f in factors) + " | r_c(VG) range |",
-        "|---|---|---|---|---|---|---|" + "---|" * len(factors) + "---|",
+        "## Thresholds",
+        "",
+        f"I_crit is the thesis's critical current, the current of the {vd_lin * 1e3:g} mV curve at VG = Vth0. "
+        f"DIBL is taken at I_ref = I_crit / (1 - exp(-q VD/kT)) / {10 ** decades:g}, with the {vd_lin * 1e3:g} mV "
+        "curve divided by the same drain factor. The thesis's DIBL compares the two curves as they are at I_crit, "
+        "with the VDD curve read on the coarse grid. It is given for comparison and is used nowhere else.",
+        "",
+        "| Device | Vth0 (V) | I_crit (A) | I_ref (A) | DIBL (V/V) | Thesis DIBL at I_crit (V/V) | "
+        "Thesis / own | Vth_sat (V) |",
+        "|---|---|---|---|---|---|---|---|",
     ]
     for row in result["devices"]:
-        cap = ceff[row["kind"]]
-        steps = row["rc_steps"]["rc"]
-        lines.append(
-            f"| {row['name']} | {row['vth0']:.4f} | {row['dibl']:.5f} | {row['vth_sat']:.4f} | {row['icrit']:.3e} | "
-            f"{cap['capacitance'] * 100:.4f} | {cap['capacitance'] / cap['oxide']:.3f} | "
-            + " | ".join(f"{row['rc'][f]:.4f}" for f in factors)
-            + f" | {min(steps):.3f} to {max(steps):.3f} |")
+        ratio = row["dibl_thesis"] / row["dibl"] if row["dibl"] else float("inf")
+        lines.append(f"| {row['name']} | {row['vth0']:.4f} | {row['icrit']:.3e} | {row['i_ref']:.3e} | "
+                     f"{row['dibl']:.5f} | {row['dibl_thesis']:.5f} | {ratio:.1f} | {row['vth_sat']:.4f} |")
 
+    lines += [
+        "",
+        "## Backscattering coefficient",
+        "",
+        f"r_c is fitted over VG = {result['fit']['vg_ref']:g} +- {result['fit']['half_window']:g} V at VD = VDD. "
+        "The column with the thesis's DIBL refits r_c at v_inj with that DIBL in place of the project's.",
+        "",
+        "| Device | " + " | ".join(f"r_c at {float(f):g} v_inj" for f in factors)
+        + " | r_c with the thesis's DIBL | r_c(VG) range |",
+        "|---|" + "---|" * len(factors) + "---|---|",
+    ]
+    for row in result["devices"]:
+        steps = row["rc_steps"]["rc"]
+        lines.append(f"| {row['name']} | " + " | ".join(f"{row['rc'][f]:.4f}" for f in factors)
+                     + f" | {row['rc_thesis']:.4f} | {min(steps):.3f} to {max(steps):.3f} |")
+
+    ceff = result["ceff"]
     lines += [
         "",
         "## Effective capacitance",
@@ -114,10 +129,15 @@ def plot_devices(result, folder):
 
 
 def write(build, corner, reports=ROOT / "reports"):
-    result = load_devices(build, corner)
+    result = devices.load(build, corner)
+    try:
+        text = devices_markdown(result)
+    except (KeyError, IndexError, TypeError, ValueError) as error:
+        raise store.StoreError(f"{devices.result_path(build, corner)}: does not hold the device results "
+                               f"({type(error).__name__} {error}); run 'axmis devices' again") from None
     path = Path(reports) / f"devices_{corner}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(devices_markdown(result))
+    path.write_text(text)
     print(f"report: wrote {path}", flush=True)
     plot_devices(result, Path(build) / "reports")
     print(f"report: plots in {Path(build) / 'reports'}", flush=True)

@@ -1,12 +1,14 @@
 """Study file"""
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 KITS = ("sky130",)
 TYPES = ("nfet", "pfet")
+PLAIN_NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_]*")
 
 
 class StudyError(Exception):
@@ -78,7 +80,7 @@ class Study:
         return 8.617333262e-5 * (self.corner["temp"] + 273.15)
 
 
-def _check_table(table, schema, where):
+def _check_table(table, schema, where, section=""):
     for key in table:
         if key not in schema:
             raise StudyError(f"{where}: unknown key '{key}'")
@@ -87,30 +89,46 @@ def _check_table(table, schema, where):
             what = "section" if isinstance(kind, dict) else "key"
             raise StudyError(f"{where}: missing {what} '{key}'")
         value = table[key]
+        name = f"{section}{key}"
         if isinstance(kind, dict):
             if not isinstance(value, dict):
-                raise StudyError(f"{where}.{key}: must be a table")
-            _check_table(value, kind, f"{where}.{key}")
+                raise StudyError(f"{name}: must be a table")
+            _check_table(value, kind, name, f"{name}.")
             continue
         if kind is float and isinstance(value, int) and not isinstance(value, bool):
             value = table[key] = float(value)
         if not isinstance(value, kind) or isinstance(value, bool):
-            raise StudyError(f"{where}.{key}: must be {kind.__name__}, not {type(value).__name__}")
+            raise StudyError(f"{name}: must be {kind.__name__}, not {type(value).__name__} {value!r}")
 
 
 def _positive(value, where):
-    if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+    if isinstance(value, bool) or not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
         raise StudyError(f"{where}: must be a positive number, not {value!r}")
 
 
-def _check_values(data):
-    if data["kit"]["name"] not in KITS:
-        raise StudyError(f"kit.name: unknown kit '{data['kit']['name']}', this machine has {', '.join(KITS)}")
-    corner = data["corner"]
-    _positive(corner["vdd"], "corner.vdd")
+def _count(value, where):
+    if isinstance(value, bool) or not (isinstance(value, int) and value > 0):
+        raise StudyError(f"{where}: must be a positive integer, not {value!r}")
 
+
+def _below_vdd(value, vdd, where):
+    if value >= vdd:
+        raise StudyError(f"{where}: must be below corner.vdd ({vdd:g} V), not {value!r}")
+
+
+def _check_corner(corner):
+    for key in ("name", "process"):
+        if not PLAIN_NAME.fullmatch(corner[key]):
+            raise StudyError(f"corner.{key}: must be a plain name of letters, digits and underscore, "
+                             f"not {corner[key]!r}")
+    _positive(corner["vdd"], "corner.vdd")
+    if not (math.isfinite(corner["temp"]) and corner["temp"] > -273.15):
+        raise StudyError(f"corner.temp: must be a finite temperature above -273.15 C, not {corner['temp']!r}")
+
+
+def _check_devices(devices):
     names = set()
-    for entry in data["devices"]["sizes"]:
+    for entry in devices["sizes"]:
         if not (isinstance(entry, list) and len(entry) == 3 and entry[0] in TYPES):
             raise StudyError(f"devices.sizes: each entry is [type, W, L] with type nfet or pfet, not {entry!r}")
         _positive(entry[1], "devices.sizes W")
@@ -119,46 +137,90 @@ def _check_values(data):
         if name in names:
             raise StudyError(f"devices.sizes: {name} is listed twice")
         names.add(name)
-    for entry in data["devices"]["unseen"]:
+
+    # Check unseen sizes against both types
+    for entry in devices["unseen"]:
         if not (isinstance(entry, list) and len(entry) == 2):
             raise StudyError(f"devices.unseen: each entry is [W, L], not {entry!r}")
+        _positive(entry[0], "devices.unseen W")
+        _positive(entry[1], "devices.unseen L")
+        if not all(Device(kind, float(entry[0]), float(entry[1])).name in names for kind in TYPES):
+            raise StudyError(f"devices.unseen: must be a size that devices.sizes lists for both nfet and pfet, "
+                             f"not {entry!r}")
 
-    sweep = data["sweep"]
+
+def _check_sweep(sweep, vdd):
     for key in ("vg_step", "sub_step", "sub_window", "vd_lin"):
         _positive(sweep[key], f"sweep.{key}")
+    for key in ("vg_step", "sub_window", "vd_lin"):
+        _below_vdd(sweep[key], vdd, f"sweep.{key}")
     if sweep["sub_step"] >= sweep["vg_step"]:
-        raise StudyError("sweep.sub_step: must be finer than sweep.vg_step")
+        raise StudyError(f"sweep.sub_step: must be finer than sweep.vg_step ({sweep['vg_step']:g} V), "
+                         f"not {sweep['sub_step']!r}")
     if sweep["weak_decades"] < 1:
-        raise StudyError("sweep.weak_decades: must be at least 1")
+        raise StudyError(f"sweep.weak_decades: must be an integer of 1 or more, not {sweep['weak_decades']!r}")
 
-    ceff = data["ceff"]
+
+def _check_ceff(ceff):
     _positive(ceff["width"], "ceff.width")
     lengths = ceff["lengths"]
-    if len(lengths) != 2 or not all(isinstance(x, (int, float)) for x in lengths) or lengths[1] <= lengths[0]:
-        raise StudyError("ceff.lengths: two lengths in rising order")
+    if len(lengths) != 2:
+        raise StudyError(f"ceff.lengths: must be two lengths in rising order, not {lengths!r}")
+    for index, length in enumerate(lengths):
+        _positive(length, f"ceff.lengths[{index}]")
+    if lengths[1] <= lengths[0]:
+        raise StudyError(f"ceff.lengths: must be two lengths in rising order, not {lengths!r}")
 
-    fit = data["fit"]
+
+def _check_fit(fit, vdd):
     for key in ("vg_ref", "half_window", "overdrive_floor"):
         _positive(fit[key], f"fit.{key}")
-    if fit["vg_ref"] + fit["half_window"] > corner["vdd"] + 1e-9:
-        raise StudyError("fit: vg_ref + half_window lies above corner.vdd")
-    if not fit["vinj_factors"] or 1.0 not in fit["vinj_factors"]:
-        raise StudyError("fit.vinj_factors: must hold 1.0")
+    if fit["half_window"] > fit["vg_ref"]:
+        raise StudyError(f"fit.half_window: must be at most fit.vg_ref ({fit['vg_ref']:g} V), "
+                         f"not {fit['half_window']!r}")
+    if fit["vg_ref"] + fit["half_window"] > vdd + 1e-9:
+        raise StudyError(f"fit.half_window: must keep fit.vg_ref + half_window within corner.vdd ({vdd:g} V), "
+                         f"not {fit['half_window']!r}")
+    for index, factor in enumerate(fit["vinj_factors"]):
+        _positive(factor, f"fit.vinj_factors[{index}]")
+    if 1.0 not in fit["vinj_factors"]:
+        raise StudyError(f"fit.vinj_factors: must hold 1.0, not {fit['vinj_factors']!r}")
+
+
+def _check_values(data):
+    if data["kit"]["name"] not in KITS:
+        raise StudyError(f"kit.name: unknown kit '{data['kit']['name']}', this machine has {', '.join(KITS)}")
+    _check_corner(data["corner"])
+    vdd = data["corner"]["vdd"]
+    _check_devices(data["devices"])
+    _check_sweep(data["sweep"], vdd)
+    _check_ceff(data["ceff"])
+    _check_fit(data["fit"], vdd)
     for kind in TYPES:
         _positive(data["inject"][kind]["v_inj_cm_per_s"], f"inject.{kind}.v_inj_cm_per_s")
+
+    # Check seeds and sample counts
     for section in ("mismatch", "cells"):
-        _positive(data[section]["samples"], f"{section}.samples")
-    if data["cells"]["training"] >= data["cells"]["samples"]:
-        raise StudyError("cells.training: must leave unseen samples")
+        _count(data[section]["seed_base"], f"{section}.seed_base")
+        _count(data[section]["samples"], f"{section}.samples")
+    cells = data["cells"]
+    _count(cells["training"], "cells.training")
+    if cells["training"] >= cells["samples"]:
+        raise StudyError(f"cells.training: must be below cells.samples ({cells['samples']}) to leave unseen "
+                         f"samples, not {cells['training']!r}")
 
 
 def load(path="axmis.toml"):
     """Read and check a study file. Nothing is written."""
     path = Path(path)
     try:
-        text = path.read_text()
+        raw = path.read_bytes()
     except OSError as error:
         raise StudyError(f"{path}: cannot read ({error.strerror})") from None
+    try:
+        text = raw.decode("utf-8")
+    except UnicodeDecodeError as error:
+        raise StudyError(f"{path}: not UTF-8 text (byte {raw[error.start]:#04x} at offset {error.start})") from None
     try:
         data = tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:

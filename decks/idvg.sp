@@ -65,7 +65,7 @@ let npt = length(vg)
 * coarse extraction: max-gm tangent, weak-inversion crossings
 let vth0 = nvec*0
 let icrit = nvec*0
-let iw = nvec*0
+let iref = nvec*0
 let vlin = nvec*0
 let vsat = nvec*0
 let order = vector(npt)
@@ -80,25 +80,25 @@ while k <= ndev
   let j = vecmin(order[0,npt-3] + npt*(gm lt vecmax(gm))) + 1
   let vth0[k-1] = vg[j] - il[j] / vecmax(gm)
 
-  * current at Vth0 in log current, without the drain factor
+  * I_crit at Vth0 in log current, and I_ref below it without the drain factor
   let x = vth0[k-1]
   let j = vecmax(order[0,npt-2] * (vg[0,npt-2] le x))
-  let icrit[k-1] = exp(ln(il[j]) + (x - vg[j]) * (ln(il[j+1]) - ln(il[j])) / (vg[j+1] - vg[j])) / f
-  let iw[k-1] = icrit[k-1] / 10^decades
+  let icrit[k-1] = exp(ln(il[j]) + (x - vg[j]) * (ln(il[j+1]) - ln(il[j])) / (vg[j+1] - vg[j]))
+  let iref[k-1] = icrit[k-1] / f / 10^decades
 
   * highest upward crossings of the weak-inversion current, an error line where there is none
-  let y = ln(iw[k-1] * f)
+  let y = ln(iref[k-1] * f)
   let up = (ln(il[0,npt-2]) lt y) * (ln(il[1,npt-1]) ge y)
   let j = vecmax(order[0,npt-2] * up)
   if vecmax(up) eq 0
-    echo "Error: device $kk never reaches the weak-inversion current on the 10 mV curve coarse sweep"
+    echo "Error: x$kk never reaches the weak-inversion current I_ref on the 10 mV curve coarse sweep"
   end
   let vlin[k-1] = vg[j] + (y - ln(il[j])) * (vg[j+1] - vg[j]) / (ln(il[j+1]) - ln(il[j]))
-  let y = ln(iw[k-1])
+  let y = ln(iref[k-1])
   let up = (ln(is[0,npt-2]) lt y) * (ln(is[1,npt-1]) ge y)
   let j = vecmax(order[0,npt-2] * up)
   if vecmax(up) eq 0
-    echo "Error: device $kk never reaches the weak-inversion current on the VDD curve coarse sweep"
+    echo "Error: x$kk never reaches the weak-inversion current I_ref on the VDD curve coarse sweep"
   end
   let vsat[k-1] = vg[j] + (y - ln(is[j])) * (vg[j+1] - vg[j]) / (ln(is[j+1]) - ln(is[j]))
   let k = k + 1
@@ -146,7 +146,7 @@ let ns = length(dc3.v(s))
 let order = vector(ns)
 let vth0 = dc2.vth0
 let icrit = dc2.icrit
-let iw = dc2.iw
+let iref = dc2.iref
 let vlin = dc2.vlin
 let vsat = dc2.vsat
 let k = 1
@@ -156,24 +156,24 @@ while k <= ndev
   let il = dc3.vm{$kk}#branch
   let vgs = dc3.v(s) + dc2.cth[k-1]
   let j = vecmax(order[0,ns-2] * (vgs[0,ns-2] le x))
-  let icrit[k-1] = exp(ln(il[j]) + (x - vgs[j]) * (ln(il[j+1]) - ln(il[j])) / (vgs[j+1] - vgs[j])) / f
-  let iw[k-1] = icrit[k-1] / 10^decades
-  let y = ln(iw[k-1] * f)
+  let icrit[k-1] = exp(ln(il[j]) + (x - vgs[j]) * (ln(il[j+1]) - ln(il[j])) / (vgs[j+1] - vgs[j]))
+  let iref[k-1] = icrit[k-1] / f / 10^decades
+  let y = ln(iref[k-1] * f)
   let il = dc4.vm{$kk}#branch
   let vgs = dc4.v(s) + dc2.clin[k-1]
   let up = (ln(il[0,ns-2]) lt y) * (ln(il[1,ns-1]) ge y)
   let j = vecmax(order[0,ns-2] * up)
   if vecmax(up) eq 0
-    echo "Error: device $kk never reaches the weak-inversion current on the 10 mV curve sub-sweep"
+    echo "Error: x$kk never reaches the weak-inversion current I_ref on the 10 mV curve sub-sweep"
   end
   let vlin[k-1] = vgs[j] + (y - ln(il[j])) * (vgs[j+1] - vgs[j]) / (ln(il[j+1]) - ln(il[j]))
-  let y = ln(iw[k-1])
+  let y = ln(iref[k-1])
   let is = dc5.vm{$kk}#branch
   let vgs = dc5.v(s) + dc2.csat[k-1]
   let up = (ln(is[0,ns-2]) lt y) * (ln(is[1,ns-1]) ge y)
   let j = vecmax(order[0,ns-2] * up)
   if vecmax(up) eq 0
-    echo "Error: device $kk never reaches the weak-inversion current on the VDD curve sub-sweep"
+    echo "Error: x$kk never reaches the weak-inversion current I_ref on the VDD curve sub-sweep"
   end
   let vsat[k-1] = vgs[j] + (y - ln(is[j])) * (vgs[j+1] - vgs[j]) / (ln(is[j+1]) - ln(is[j]))
   let k = k + 1

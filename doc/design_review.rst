@@ -174,6 +174,79 @@ given below.
        pass.
      - Not built yet. brief:predict_from_sweeps
 
+Findings of the second review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The report's I_crit column was the 10 mV current at Vth0 divided by
+       0.3225, 3.10 times the thesis's critical current, with no word of
+       it. An independent extraction read it as 67.7% off on every device.
+     - moderate
+     - I_crit is the thesis's plain 10 mV current at Vth0, and the report
+       gives the reference current I_ref = I_crit / (1 - exp(-q VD/kT)) /
+       100 beside it, and the thesis's DIBL at I_crit beside the project's.
+     - tests/test_extract.py (both currents on a synthetic curve),
+       tests/test_devices.py (I_crit against the deck's own) and
+       tests/test_review_cases.py (the thesis's DIBL by hand on the 0.42/15
+       nfet). reports/devices_tt.md gives the columns.
+   * - R13
+     - A result was keyed by the deck's text, which names the netlist and
+       the kit's files by path, so an edit to either was reused. A failed
+       stage left its old result for the report, and a stored result
+       changed in its third digit was taken as it stood.
+     - serious
+     - Results are keyed by the deck and the contents of every file that it
+       includes, carry a checksum, and are run again when damaged. A stage
+       removes its result before it starts.
+     - tests/test_commands.py drives the command line on a copy of the
+       project: an edited netlist, nested includes, a changed digit, a
+       truncated, empty or garbled result, and a failed stage.
+   * - R14
+     - The first release alone measured 48 minutes of CI on 2 cores.
+     - serious
+     - One strike deck holds all cases of a corner, runs end at 1.5 ns, and
+       delvto tables replace twins on sky130.
+     - Not built yet. The cells and surrogate stages, with the CI time on
+       2 cores in the closing note of each.
+   * - R15
+     - The leakage guard at VG = 0 stops about 90% of 200-sample studies on
+       the pfet 0.84/0.15, and the pfet 0.42/0.15 at 398 K.
+     - serious
+     - The sweeps start at -0.3 V, and the guard holds I_ref 10 times above
+       the VDD curve's floor.
+     - Not built yet. The mismatch stage.
+   * - R16
+     - The project's DIBL departs from the thesis's constant-current
+       method, which roughly halves DIBL on short devices and moves r_c
+       (0.4705 to 0.4342 on the 0.42/0.15 nfet).
+     - serious, held as C3
+     - The definition stays. The report gives the thesis's DIBL and the r_c
+       that it gives beside the project's.
+     - reports/devices_tt.md (0.08938 V/V and r_c 0.4706 against 0.04472 V/V
+       and 0.4342 on that nfet, in the run of ``axmis run`` that made it),
+       and the row dibl_long.
+   * - R17
+     - A law in WL alone met the unseen sizes but missed its own fitted
+       sizes 0.42/1.5 and 0.42/15 by 20%.
+     - moderate
+     - A law is written only where it lies within 20% at every fitted and
+       unseen size, and the nfet law gets a width term.
+     - Not built yet. The mismatch stage.
+   * - R18
+     - The degree rule kept a degree-1 surrogate that fails attribution.
+     - serious
+     - Degree 2 where degree 1 misses the replay or the attribution bound.
+     - Not built yet. The surrogate stage.
+
 Changes to the architecture in the device stage
 -----------------------------------------------
 

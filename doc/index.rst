@@ -59,7 +59,7 @@ study file is named with ``axmis --study FILE`` ahead of the command.
      - 16 sizes in deck order, and the unseen points
    * - [sweep]
      - VG in 10 mV steps, a 1 mV sub-sweep within 50 mV of each coarse
-       crossing, VD of 10 mV and VDD, and the two decades of I_w
+       crossing, VD of 10 mV and VDD, and the two decades from I_crit to I_ref
    * - [ceff]
      - the width and the two lengths of the C_eff devices
    * - [fit]
@@ -120,13 +120,15 @@ DIBL. The extraction follows section 2.2 of the thesis, except for DIBL.
        current. gm is taken by central differences on the 10 mV grid, at
        interior points only.
    * - I_crit
-     - The current of the 10 mV curve at VG = Vth0 (log interpolation on the
-       1 mV sub-sweep), divided by 1 - exp(-q VD / kT)
-   * - I_w
-     - I_crit / 100, two decades lower, in weak inversion
+     - The thesis's critical current, the current of the 10 mV curve at
+       VG = Vth0 (log interpolation on the 1 mV sub-sweep)
+   * - I_ref
+     - The weak-inversion reference current,
+       I_crit / (1 - exp(-q VD / kT)) / 100, two decades below I_crit with
+       the drain factor of the 10 mV curve removed
    * - V_lin, V_sat
      - The gate voltages at which the 10 mV curve divided by
-       1 - exp(-q VD / kT), and the VD = VDD curve, carry I_w (log
+       1 - exp(-q VD / kT), and the VD = VDD curve, carry I_ref (log
        interpolation on 1 mV sub-sweeps)
    * - DIBL
      - (V_lin - V_sat) / (VDD - 10 mV), in V/V
@@ -175,6 +177,13 @@ same run. One decade gave 0.00076 V/V, and three decades gave 0.0069 V/V
 because leakage starts to count there. The change is case C3 of
 :doc:`design_review`.
 
+reports/devices_tt.md names both currents, I_crit and I_ref, and gives the
+thesis's DIBL at I_crit beside the project's, with the r_c that the thesis's
+DIBL would give. In the run of ``axmis run`` that made that report, the
+thesis's DIBL was 1.5 to 2.2 times the project's at L = 0.15 um, and 3.9 to
+161 times at L = 1.5 and 15 um, where the barrier hardly moves. On the
+0.42/0.15 nfet it moved the fitted r_c from 0.4342 to 0.4706.
+
 Runner
 ------
 
@@ -184,11 +193,48 @@ by name is much slower with the same results. The runner writes each deck
 into the run folder of its worker (build/runs/STAGE/WORKER) and starts
 ``ngspice -b`` there. It runs as many workers as the process may use cores.
 The .spiceinit of every run folder sets num_threads=1, ngbehavior=hsa and
-ng_nomodcheck. Any error line in the log, a missing output file or a
-non-zero exit fails the run. A failed run is never given a default. Its deck
-and log are kept in build/failed/, and the stage stops with the seed and the
-path. Results are keyed by the hash of the deck, so a rerun resumes with the
-runs that are already complete, and a changed deck is run again.
+ng_nomodcheck.
+
+Any error line in the log, a missing output file or a non-zero exit fails
+the run. The message quotes the first error line of the log, with the lines
+that explain it, and names the device where the line names an instance
+(``could not find a valid modelname (device nfet_w0.42_l0.1)``). ngspice
+runs with its output line-buffered, so the log keeps the order in which the
+errors happened. A failed run is never given a default. Its deck, log, seed
+(or ``nominal``) and reason are kept in build/failed/STAGE-LABEL, and the
+stage stops with the seed and the path. A later good run of the same label
+removes that entry.
+
+Stored results
+~~~~~~~~~~~~~~
+
+Each run is stored under build/STAGE/results/, keyed by the text of the deck
+and the contents of every file that the deck includes, followed through the
+kit's own includes. An edit to cells/devices.sp or to a model file therefore
+runs the deck again. The record holds the deck, the log, the output files and
+a checksum of all of them, and it is written through a temporary file. A
+rerun prints a line for each result that it reuses. A stored result that is
+empty, cut short, not JSON or whose checksum fails is named in a line and
+run again, never read.
+
+A stage removes its own result (build/devices/CORNER.json) before it starts
+and writes the new one, with a checksum, only when every device is done. A
+failed stage therefore leaves nothing that ``axmis report`` could take for
+its own, and the report stops with a line that names the file and says
+which command makes it again.
+
+The study check
+~~~~~~~~~~~~~~~
+
+Every command reads and checks the study file before it writes anything. A
+wrong key, type or value stops the command with one line that names the key
+and the value (``corner.name: must be a plain name of letters, digits and underscore, not '../escape'``).
+The check holds the supply and the sweep steps to finite positive values
+below VDD, the temperature above -273.15 C, the corner and process names to
+letters, digits and underscores, every factor on v_inj to a positive
+number, the seeds and sample counts to positive integers, and every unseen
+size to one that the study lists for both types. A file that is not UTF-8
+is refused in the same way.
 
 Sign-off of the device stage
 ----------------------------

@@ -1,6 +1,8 @@
 """Shared fixtures"""
 
+import hashlib
 import re
+import shutil
 from pathlib import Path
 
 import pytest
@@ -21,15 +23,38 @@ def cases():
 
 @pytest.fixture(scope="session")
 def study_copy():
-    """A function that copies the default study into a folder with its sizes cut to a given list."""
+    """A function that copies the default study into a folder with its sizes cut to a given list and
+    no unseen sizes."""
 
     def write(folder, sizes):
         text = (ROOT / "axmis.toml").read_text()
         rows = "".join(f'    ["{kind}", {width}, {length}],\n' for kind, width, length in sizes)
         text, count = re.subn(r"^sizes = \[\n.*?^\]\n", f"sizes = [\n{rows}]\n", text, flags=re.M | re.S)
         assert count == 1, "the default study has no sizes list to cut"
+        text, count = re.subn(r"^unseen = .*$", "unseen = []", text, flags=re.M)
+        assert count == 1, "the default study has no unseen list"
         path = Path(folder) / "axmis.toml"
         path.write_text(text)
         return path
 
     return write
+
+
+@pytest.fixture
+def project(tmp_path, monkeypatch):
+    """A copy of the project's study, decks, cells and reports, made the current folder."""
+    copy = tmp_path / "project"
+    for name in ("decks", "cells", "reports"):
+        shutil.copytree(ROOT / name, copy / name)
+    shutil.copy(ROOT / "axmis.toml", copy / "axmis.toml")
+    monkeypatch.chdir(copy)
+    return copy
+
+
+def snapshot(folder):
+    """Every file below a folder with the hash of its contents."""
+    folder = Path(folder)
+    if not folder.exists():
+        return {}
+    return {str(path.relative_to(folder)): hashlib.sha256(path.read_bytes()).hexdigest()
+            for path in sorted(folder.rglob("*")) if path.is_file()}

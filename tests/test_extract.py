@@ -364,9 +364,26 @@ def test_dibl_returns_known_shift(eta):
     assert values["dibl"] == pytest.approx(eta, rel=0.02)
 
 
+def test_critical_and_reference_currents():
+    curves, hand = device_curves()
+    values = extract.thresholds(curves, VDD, VD_LIN, KT_Q, 2)
+
+    # On the tangent line above Vt the 10 mV current at Vth0 is the weak part, i0 exp((Vth0 - Vt)/swing)
+    # times the drain factor, plus no strong part, since Vth0 lies below Vt. I_ref removes the drain
+    # factor again and steps two decades down.
+    factor = extract.drain_factor(VD_LIN, KT_Q)
+    swing = 1.4 * KT_Q
+    hand_icrit = 1e-7 * math.exp((hand["vth0"] - 0.55) / swing) * factor
+    hand_reference = hand_icrit / factor / 100
+    print(f"I_crit {values['icrit']:.6e} A (hand {hand_icrit:.6e}), I_ref {values['i_ref']:.6e} A "
+          f"(hand {hand_reference:.6e}), drain factor {factor:.4f}")
+    assert values["icrit"] == pytest.approx(hand_icrit, rel=1e-4)
+    assert values["i_ref"] == pytest.approx(hand_reference, rel=1e-4)
+
+
 def test_leakage_guard():
     curves, _ = device_curves()
-    weak = extract.thresholds(curves, VDD, VD_LIN, KT_Q, 2)["i_weak"]
+    weak = extract.thresholds(curves, VDD, VD_LIN, KT_Q, 2)["i_ref"]
     vg, sat = curves["sat_coarse"]
 
     # raise the VG = 0 current of the VDD curve to just either side of the margin
@@ -377,5 +394,5 @@ def test_leakage_guard():
     past[0] = weak / extract.LEAKAGE_MARGIN * (1 + 1e-3)
     with pytest.raises(ExtractError) as error:
         extract.thresholds(dict(curves, sat_coarse=(vg, past)), VDD, VD_LIN, KT_Q, 2)
-    print(f"leakage guard at I_weak {weak:.4e} A: {error.value}")
+    print(f"leakage guard at I_ref {weak:.4e} A: {error.value}")
     assert "leakage" in str(error.value)

@@ -3,6 +3,8 @@
 import subprocess
 from pathlib import Path
 
+import pytest
+
 from axmis import devices, extract, kit, study as studies
 from axmis.ngspice import SPICEINIT, Runner, figures, scan_log
 
@@ -47,7 +49,7 @@ def test_constant_current_dibl_at_long_length(tmp_path, study_copy):
     factor = extract.drain_factor(study.sweep["vd_lin"], study.thermal_voltage)
     by_decade = {}
     for decades in (1, 2, 3):
-        weak = values["icrit"] / 10.0 ** decades
+        weak = values["icrit"] / factor / 10.0 ** decades
         vg, lin_current = curve["lin_coarse"]
         by_decade[decades] = (extract.log_crossing(vg, lin_current / factor, weak)
                               - extract.log_crossing(*curve["sat_coarse"], weak)) / span
@@ -55,4 +57,5 @@ def test_constant_current_dibl_at_long_length(tmp_path, study_copy):
           + ", ".join(f"{decades} decades below {value:.5f}" for decades, value in by_decade.items())
           + f", the stage's {values['dibl']:.5f} V/V")
     assert thesis > 0.02
+    assert values["dibl_thesis"] == pytest.approx(thesis, abs=1e-9)
     assert abs(values["dibl"]) < 0.005

@@ -96,7 +96,7 @@ def test_good_run_and_cached_rerun(tmp_path, monkeypatch):
 
     monkeypatch.setattr(ngspice.subprocess, "run", refuse)
     again = runner.run_cached(deck, ["out.txt"], "divider")
-    print(f"cached rerun: hash {again['hash']}, same record {again == record}")
+    print(f"cached rerun: key {again['key']}, same record {again == record}")
     assert again == record
     assert deck_file.stat().st_mtime_ns == stamp
 
@@ -107,8 +107,8 @@ def test_changed_deck_is_rerun(tmp_path):
     second = runner.run_cached(DIVIDER.format(extra="").replace("R2 b 0 3k", "R2 b 0 1k"), ["out.txt"], "divider")
     names, data = extract.read_sweep(second["outputs"]["out.txt"])
     stored = sorted(path.name for path in (tmp_path / "tiny" / "results").iterdir())
-    print(f"changed deck: hashes {first['hash']} and {second['hash']}, stored {stored}")
-    assert first["hash"] != second["hash"]
+    print(f"changed deck: keys {first['key']} and {second['key']}, stored {stored}")
+    assert first["key"] != second["key"]
     assert data[-1, 1] == pytest.approx(0.5)
     assert len(stored) == 2
 

@@ -4,8 +4,9 @@ import re
 
 import pytest
 
-from axmis import extract, study as studies
+from axmis import cli, extract, study as studies
 from axmis.study import StudyError
+from conftest import snapshot
 
 
 def test_default_study_loads(root):
@@ -38,34 +39,124 @@ def remove_section(text, name):
     return cut
 
 
+def setting(section, key, value):
+    """A change of the study text that sets one key of one [section] to a TOML value."""
+
+    def change(text):
+        pattern = rf"(^\[{re.escape(section)}\]\n(?:.+\n)*?){key} = .*\n"
+        changed, count = re.subn(pattern, lambda match: f"{match.group(1)}{key} = {value}\n", text, flags=re.M)
+        assert count == 1, f"no {section}.{key} in the study"
+        return changed
+
+    return change
+
+
+def bad(section, key, value, shown=None):
+    """A bad setting and the words its message must hold: the key and the value as Python shows it."""
+    return setting(section, key, value), [f"{section}.{key}", shown or value]
+
+
 BAD_STUDIES = {
     "unknown_key": (lambda text: text.replace("[sweep]\n", "[sweep]\nvg_steps = 0.01\n"),
                     ["unknown key", "vg_steps"]),
     "wrong_type": (lambda text: text.replace("vdd = 1.8", 'vdd = "1.8"'),
-                   ["corner.vdd", "must be float", "str"]),
+                   ["corner.vdd", "must be float", "str", "'1.8'"]),
     "wrong_type_nested": (lambda text: text.replace("v_inj_cm_per_s = 1.0e7", 'v_inj_cm_per_s = "1.0e7"'),
-                          ["inject.pfet.v_inj_cm_per_s", "must be float"]),
+                          ["inject.pfet.v_inj_cm_per_s", "must be float", "'1.0e7'"]),
     "missing_section": (lambda text: remove_section(text, "fit"), ["missing section", "'fit'"]),
     "nokit": (lambda text: text.replace('name = "sky130"', 'name = "nokit"'), ["unknown kit", "nokit", "sky130"]),
+    "not_utf8": (lambda text: text.encode().replace(b"# Default study", b"# Default \xff\xfe study"),
+                 ["axmis.toml", "not UTF-8 text", "0xff"]),
+    "vg_step_at_vdd": bad("sweep", "vg_step", "1.8"),
+    "vd_lin_at_vdd": bad("sweep", "vd_lin", "1.8"),
+    "sub_window_at_vdd": bad("sweep", "sub_window", "1.8"),
+    "half_window_zero": bad("fit", "half_window", "0", "0.0"),
+    "half_window_above_vg_ref": bad("fit", "half_window", "1.51"),
+    "vinj_zero": bad("fit", "vinj_factors", "[0, 1.0]", "0"),
+    "vinj_negative": bad("fit", "vinj_factors", "[-0.2, 1.0]", "-0.2"),
+    "vinj_inf": bad("fit", "vinj_factors", "[1.0, inf]", "inf"),
+    "vinj_bool": bad("fit", "vinj_factors", "[true, 1.0]", "True"),
+    "vinj_string": bad("fit", "vinj_factors", '["0.8", 1.0]', "'0.8'"),
+    "temp_absolute_zero": bad("corner", "temp", "-273.15"),
+    "temp_below_absolute_zero": bad("corner", "temp", "-300", "-300.0"),
+    "temp_nan": bad("corner", "temp", "nan"),
+    "temp_inf": bad("corner", "temp", "inf"),
+    "vdd_inf": bad("corner", "vdd", "inf"),
+    "corner_escape": bad("corner", "name", '"../escape"', "'../escape'"),
+    "corner_slash": bad("corner", "name", '"a/b"', "'a/b'"),
+    "corner_empty": bad("corner", "name", '""', "''"),
+    "corner_space": bad("corner", "name", '"t t"', "'t t'"),
+    "process_escape": bad("corner", "process", '"../tt"', "'../tt'"),
+    "mismatch_seed_zero": bad("mismatch", "seed_base", "0"),
+    "cells_seed_bool": bad("cells", "seed_base", "true", "True"),
+    "mismatch_samples_zero": bad("mismatch", "samples", "0"),
+    "cells_samples_at_training": bad("cells", "samples", "150"),
+    "cells_training_zero": bad("cells", "training", "0"),
+    "lengths_equal": bad("ceff", "lengths", "[2.0, 2.0]"),
+    "lengths_zero": bad("ceff", "lengths", "[0.0, 4.0]", "0.0"),
+    "lengths_nan": bad("ceff", "lengths", "[2.0, nan]", "nan"),
+    "unseen_not_listed": bad("devices", "unseen", "[[0.84, 0.15], [2.0, 0.6]]", "[2.0, 0.6]"),
+    "weak_decades_zero": bad("sweep", "weak_decades", "0"),
+}
+
+# Settings just inside each limit that BAD_STUDIES crosses
+GOOD_STUDIES = {
+    "vg_step_below_vdd": [("sweep", "vg_step", "1.79")],
+    "vd_lin_below_vdd": [("sweep", "vd_lin", "1.79")],
+    "sub_window_below_vdd": [("sweep", "sub_window", "1.79")],
+    "half_window_small": [("fit", "half_window", "0.001")],
+    "half_window_at_vg_ref": [("fit", "vg_ref", "0.9"), ("fit", "half_window", "0.9")],
+    "vinj_small": [("fit", "vinj_factors", "[0.001, 1.0]")],
+    "temp_above_absolute_zero": [("corner", "temp", "-273.14")],
+    "corner_plain": [("corner", "name", '"ss_100C_1v60"'), ("corner", "process", '"ss"')],
+    "seeds_one": [("mismatch", "seed_base", "1"), ("cells", "seed_base", "1")],
+    "mismatch_samples_one": [("mismatch", "samples", "1")],
+    "cells_samples_above_training": [("cells", "samples", "151")],
+    "cells_training_one": [("cells", "training", "1")],
+    "lengths_barely_rising": [("ceff", "lengths", "[0.001, 0.002]")],
+    "unseen_listed": [("devices", "unseen", "[[0.42, 15.0]]")],
+    "weak_decades_one": [("sweep", "weak_decades", "1")],
 }
 
 
 @pytest.mark.parametrize("case", BAD_STUDIES)
-def test_bad_study_raises_and_writes_nothing(case, root, tmp_path):
+def test_bad_study_stops_every_stage_and_writes_nothing(case, project, capsys):
     change, words = BAD_STUDIES[case]
-    text = (root / "axmis.toml").read_text()
+    text = (project / "axmis.toml").read_text()
     changed = change(text)
     assert changed != text
-    path = tmp_path / "axmis.toml"
-    path.write_text(changed)
 
-    with pytest.raises(StudyError) as error:
-        studies.load(path)
-    left = sorted(item.name for item in tmp_path.iterdir())
-    print(f"{case}: {error.value}; folder holds {left}")
-    for word in words:
-        assert word in str(error.value)
-    assert left == ["axmis.toml"]
+    # Write the changed study over the copy
+    if isinstance(changed, bytes):
+        (project / "axmis.toml").write_bytes(changed)
+    else:
+        (project / "axmis.toml").write_text(changed)
+
+    # Run both stages that start from the study
+    before = snapshot(project / "build"), snapshot(project / "reports")
+    for command in ("devices", "run"):
+        code = cli.main([command])
+        lines = capsys.readouterr().err.splitlines()
+        print(f"{case} {command}: exit {code}, {lines}")
+        assert code == 1
+        assert len(lines) == 1 and lines[0].startswith("axmis: ")
+        for word in words:
+            assert word in lines[0]
+
+    assert (snapshot(project / "build"), snapshot(project / "reports")) == before
+    assert not (project / "build").exists()
+
+
+@pytest.mark.parametrize("case", GOOD_STUDIES)
+def test_study_just_inside_limits_loads(case, root, tmp_path):
+    text = (root / "axmis.toml").read_text()
+    for section, key, value in GOOD_STUDIES[case]:
+        text = setting(section, key, value)(text)
+    (tmp_path / "axmis.toml").write_text(text)
+
+    study = studies.load(tmp_path / "axmis.toml")
+    values = {f"{section}.{key}": study.data[section][key] for section, key, _ in GOOD_STUDIES[case]}
+    print(f"{case}: loads with {values}")
 
 
 def test_missing_study_raises(tmp_path):

@@ -11,13 +11,16 @@ On a fresh machine two commands cover the work:
 | `make study` | creates .venv (Python 3.11, numpy, scipy, lmfit, matplotlib) and runs the default study axmis.toml with `python -m axmis run` |
 | `make check` | installs the same plus pytest, runs the tests, builds the models afresh, prints signoff/pending, and runs `signoff run signoff/axmis.toml` |
 
-The project needs these tools of the machine: ngspice 45, the sky130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges the models against fresh ngspice runs. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not.
+The project needs these tools of the machine: ngspice 45, the sky130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges the models against fresh ngspice runs. The last line of `make check` is signoff's verdict, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not, and where a step fails make adds its own error line after it.
+
+signoff reports the lock check as N/A, because no specification of this project is locked yet (there is no shared lock to compare with). The limits in signoff/axmis.limits.toml are the specification's until one is locked.
 
 ## Results
 
 | Path | Contents |
 |---|---|
 | reports/devices_tt.md | the nominal parameters of the 16 devices, C_eff and the extraction check |
-| build/devices/tt.json | the device results that later stages read |
+| build/devices/tt.json | the device results that later stages read, with a checksum |
 | build/reports/ | plots of Id-VG and r_c(VG) |
-| build/failed/ | the deck and log of every failed run, with its seed |
+| build/devices/results/ | each ngspice run, keyed by its deck and every file that the deck includes |
+| build/failed/ | the deck, log, seed (or `nominal`) and reason of every failed run, until the same run succeeds |
