@@ -48,7 +48,8 @@ def assemble(template, header, netlist, params, block=None):
 
 def idvg_params(study):
     sweep = study.sweep
-    return {"vdd": study.corner["vdd"], "vdlin": sweep["vd_lin"], "vgstep": sweep["vg_step"],
+    return {"vdd": study.corner["vdd"], "vgstart": sweep["vg_start"], "vdlin": sweep["vd_lin"],
+            "vgstep": sweep["vg_step"],
             "substep": sweep["sub_step"], "window": sweep["sub_window"],
             "decades": sweep["weak_decades"], "vt": study.thermal_voltage}
 
@@ -115,7 +116,15 @@ def curves(outputs, log, count):
 
 
 def characterise(study, device, curve, ceff):
-    """Thresholds and r_c of one device from its sweeps."""
+    """Thresholds and r_c of one device from its sweeps, any failure named by the device."""
+    try:
+        return _characterise(study, device, curve, ceff)
+    except extract.ExtractError as error:
+        message = str(error)
+        raise extract.ExtractError(message if device.name in message else f"{device.name}: {message}") from None
+
+
+def _characterise(study, device, curve, ceff):
     sweep, fit = study.sweep, study.fit
     vdd = study.corner["vdd"]
     values = extract.thresholds(curve, vdd, sweep["vd_lin"], study.thermal_voltage, sweep["weak_decades"])
@@ -195,11 +204,7 @@ def run(study, build="build", project=ROOT):
     per_device, printed = curves(idvg["outputs"], idvg["log"], len(devices))
     rows = []
     for index, (device, curve) in enumerate(zip(devices, per_device), start=1):
-        try:
-            values = characterise(study, device, curve, ceff[device.kind]["capacitance"])
-        except extract.ExtractError as error:
-            message = str(error)
-            raise extract.ExtractError(message if device.name in message else f"{device.name}: {message}") from None
+        values = characterise(study, device, curve, ceff[device.kind]["capacitance"])
         values.update(name=device.name, kind=device.kind, width=device.width, length=device.length,
                       ngspice={name: printed[f"{name}_{index}"] for name in ("vth0", "dibl", "icrit")},
                       curves={name: [curve[name][0].tolist(), curve[name][1].tolist()]

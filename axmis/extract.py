@@ -10,7 +10,7 @@ BOLTZMANN = 1.380649e-23
 ELECTRON_MASS = 9.1093837015e-31
 
 
-# I_ref must stand this far above the VG = 0 current of the VDD curve
+# I_ref must stand this far above the floor of the VDD curve, its least current over the sweep
 LEAKAGE_MARGIN = 10.0
 
 
@@ -120,10 +120,10 @@ def thresholds(curves, vdd, vd_lin, thermal_voltage, decades):
     near_vth0 = merge(vg, lin, *curves["lin_vth0"])
     icrit = log_value(*near_vth0, vth0)
     reference = icrit / factor / 10.0 ** decades
-    leakage = curves["sat_coarse"][1][0]
-    if reference < LEAKAGE_MARGIN * leakage:
-        raise ExtractError(f"the weak-inversion current {reference:.3g} A lies within {LEAKAGE_MARGIN:g} times "
-                           f"the leakage {leakage:.3g} A at VG = 0")
+    floor = float(np.min(curves["sat_coarse"][1]))
+    if reference < LEAKAGE_MARGIN * floor:
+        raise ExtractError(f"I_ref {reference:.3g} A lies within {LEAKAGE_MARGIN:g} times the floor {floor:.3g} A "
+                           f"of the VDD curve")
 
     vg_weak, lin_weak = merge(vg, lin, *curves["lin_weak"])
     vlin = log_crossing(vg_weak, lin_weak / factor, reference)

@@ -20,7 +20,7 @@ SCHEMA = {
     "kit": {"name": str},
     "corner": {"name": str, "process": str, "vdd": float, "temp": float},
     "devices": {"sizes": list, "unseen": list},
-    "sweep": {"vg_step": float, "sub_step": float, "sub_window": float,
+    "sweep": {"vg_start": float, "vg_step": float, "sub_step": float, "sub_window": float,
               "vd_lin": float, "weak_decades": int},
     "ceff": {"width": float, "lengths": list},
     "fit": {"vg_ref": float, "half_window": float, "overdrive_floor": float,
@@ -154,6 +154,8 @@ def _check_sweep(sweep, vdd):
         _positive(sweep[key], f"sweep.{key}")
     for key in ("vg_step", "sub_window", "vd_lin"):
         _below_vdd(sweep[key], vdd, f"sweep.{key}")
+    if not (math.isfinite(sweep["vg_start"]) and -vdd <= sweep["vg_start"] <= 0):
+        raise StudyError(f"sweep.vg_start: must lie from -corner.vdd to 0 V, not {sweep['vg_start']!r}")
     if sweep["sub_step"] >= sweep["vg_step"]:
         raise StudyError(f"sweep.sub_step: must be finer than sweep.vg_step ({sweep['vg_step']:g} V), "
                          f"not {sweep['sub_step']!r}")

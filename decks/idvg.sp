@@ -1,6 +1,7 @@
 * Id-VG sweeps and threshold extraction of a device set
-.param vdd=1.8 vdlin=0.01 vgstep=0.01 substep=0.001 window=0.05 decades=2 vt=0.02568
+.param vdd=1.8 vgstart=-0.3 vdlin=0.01 vgstep=0.01 substep=0.001 window=0.05 decades=2 vt=0.02568
 .csparam vdd={vdd}
+.csparam vgstart={vgstart}
 .csparam vdlin={vdlin}
 .csparam vgstep={vgstep}
 .csparam substep={substep}
@@ -41,7 +42,7 @@ while k <= ndev
 end
 
 * coarse sweeps, linear then saturated
-dc Vs 0 $&vdd $&vgstep
+dc Vs $&vgstart $&vdd $&vgstep
 let k = 1
 while k <= ndev
   set kk = "$&k"
@@ -51,7 +52,7 @@ end
 wrdata lin_coarse.txt $names
 alter Vdn dc = $&vdd
 alter Vdp dc = -$&vdd
-dc Vs 0 $&vdd $&vgstep
+dc Vs $&vgstart $&vdd $&vgstep
 let k = 1
 while k <= ndev
   set kk = "$&k"

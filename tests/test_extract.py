@@ -381,18 +381,22 @@ def test_critical_and_reference_currents():
     assert values["i_ref"] == pytest.approx(hand_reference, rel=1e-4)
 
 
-def test_leakage_guard():
+def test_leakage_guard_on_the_floor():
     curves, _ = device_curves()
-    weak = extract.thresholds(curves, VDD, VD_LIN, KT_Q, 2)["i_ref"]
+    reference = extract.thresholds(curves, VDD, VD_LIN, KT_Q, 2)["i_ref"]
     vg, sat = curves["sat_coarse"]
 
-    # raise the VG = 0 current of the VDD curve to just either side of the margin
-    inside = sat.copy()
-    inside[0] = weak / extract.LEAKAGE_MARGIN * (1 - 1e-3)
+    # lift the floor of the VDD curve to just either side of the margin
+    inside = np.maximum(sat, reference / extract.LEAKAGE_MARGIN * (1 - 1e-3))
     extract.thresholds(dict(curves, sat_coarse=(vg, inside)), VDD, VD_LIN, KT_Q, 2)
-    past = sat.copy()
-    past[0] = weak / extract.LEAKAGE_MARGIN * (1 + 1e-3)
+    past = np.maximum(sat, reference / extract.LEAKAGE_MARGIN * (1 + 1e-3))
     with pytest.raises(ExtractError) as error:
         extract.thresholds(dict(curves, sat_coarse=(vg, past)), VDD, VD_LIN, KT_Q, 2)
-    print(f"leakage guard at I_ref {weak:.4e} A: {error.value}")
-    assert "leakage" in str(error.value)
+    print(f"leakage guard at I_ref {reference:.4e} A: {error.value}")
+    assert "floor" in str(error.value)
+
+    # a current that rises again at the lowest VG (GIDL) does not count, its least value does
+    rising = sat.copy()
+    rising[0] = reference * 1e3
+    values = extract.thresholds(dict(curves, sat_coarse=(vg, rising)), VDD, VD_LIN, KT_Q, 2)
+    print(f"VDD curve at {rising[0]:.3e} A at its first step: DIBL {values['dibl']:.3e} V/V")

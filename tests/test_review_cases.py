@@ -3,6 +3,7 @@
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from axmis import devices, extract, kit, study as studies
@@ -59,3 +60,53 @@ def test_constant_current_dibl_at_long_length(tmp_path, study_copy):
     assert thesis > 0.02
     assert values["dibl_thesis"] == pytest.approx(thesis, abs=1e-9)
     assert abs(values["dibl"]) < 0.005
+
+
+def sweep_one(tmp_path, study_copy, size, corner=CORNER, control=""):
+    """Sweep one device with the device deck, lines added at the top of its control section."""
+    study = studies.load(study_copy(tmp_path, [size]))
+    deck = devices.idvg_deck(study, kit.header("sky130", corner), devices.own_netlist())
+    deck = deck.replace("\n.control\n", "\n.control\n" + control, 1)
+    log, outputs = Runner(tmp_path / "build", "review").run(deck, [f"{name}.txt" for name in devices.SWEEPS], "idvg")
+    study.data["corner"] = dict(corner)
+    return study, devices.curves(outputs, log, 1)[0][0]
+
+
+# The kit's pfet sigma is 5.856 mV um / sqrt(WL), 16.50 mV at 0.84/0.15
+PFET_SIGMA = 5.856e-3 / (0.84 * 0.15) ** 0.5
+
+
+@pytest.mark.parametrize("sigmas", [3, 6])
+def test_leaky_pfet_draw_extracts(tmp_path, study_copy, sigmas):
+    delvto = sigmas * PFET_SIGMA
+    study, curve = sweep_one(tmp_path, study_copy, ("pfet", 0.84, 0.15),
+                             control=f"alter @m.x1.x0.msky130_fd_pr__pfet_01v8[delvto] = {delvto:.6f}\n")
+    values = extract.thresholds(curve, CORNER["vdd"], study.sweep["vd_lin"], study.thermal_voltage, 2)
+    floor = min(curve["sat_coarse"][1])
+    at_zero = curve["sat_coarse"][1][list(curve["sat_coarse"][0].round(6)).index(0.0)]
+    print(f"pfet_w0.84_l0.15 at +{sigmas} sigma (delvto {delvto * 1e3:.1f} mV): Vth0 {values['vth0']:.4f} V, "
+          f"I_ref {values['i_ref']:.3e} A, {values['i_ref'] / at_zero:.1f} times the VG = 0 current, "
+          f"{values['i_ref'] / floor:.0f} times the floor, V_sat {values['v_sat']:.3f} V")
+    assert values["i_ref"] / at_zero < extract.LEAKAGE_MARGIN
+    assert values["v_sat"] > -0.3
+
+
+def test_short_pfet_extracts_at_398_k(tmp_path, study_copy):
+    hot = dict(CORNER, temp=124.85)
+    study, curve = sweep_one(tmp_path, study_copy, ("pfet", 0.42, 0.15), corner=hot)
+    values = extract.thresholds(curve, hot["vdd"], study.sweep["vd_lin"], study.thermal_voltage, 2)
+    floor = min(curve["sat_coarse"][1])
+    print(f"pfet_w0.42_l0.15 at 398 K: Vth0 {values['vth0']:.4f} V, I_ref {values['i_ref']:.3e} A, "
+          f"{values['i_ref'] / floor:.0f} times the floor, V_sat {values['v_sat']:.3f} V")
+    assert values["v_sat"] > -0.3
+
+
+def test_floor_within_margin_stops_with_the_device(tmp_path, study_copy):
+    study, curve = sweep_one(tmp_path, study_copy, ("nfet", 0.42, 15.0))
+    reference = extract.thresholds(curve, CORNER["vdd"], study.sweep["vd_lin"], study.thermal_voltage, 2)["i_ref"]
+    vg, sat = curve["sat_coarse"]
+    lifted = dict(curve, sat_coarse=(vg, np.maximum(sat, reference / 5)))
+    with pytest.raises(extract.ExtractError) as error:
+        devices.characterise(study, study.devices[0], lifted, 7.754e-3)
+    print(f"floor at I_ref / 5: {error.value}")
+    assert str(error.value).startswith("nfet_w0.42_l15: ") and "floor" in str(error.value)
