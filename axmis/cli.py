@@ -13,12 +13,14 @@ def main(argv=None):
     parser.add_argument("--build", default="build", help="build folder (default build)")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("devices", help="characterise every device of the study")
+    commands.add_parser("mismatch", help="run the Monte Carlo samples and write the mismatch model")
+    commands.add_parser("predict", help="signoff bench: redo the extraction and propagation from the kept sweeps")
     commands.add_parser("report", help="write reports/*.md and plots in build/reports")
     commands.add_parser("run", help="run every built stage and the report")
     commands.add_parser("device-check", help="signoff bench: extract twice and print the differences")
     arguments = parser.parse_args(argv)
 
-    from axmis import devices, extract, kit, ngspice, report, store
+    from axmis import devices, extract, kit, mismatch, ngspice, report, store
 
     # The decks and cells are the project's in the current folder, so a copy of the project runs its own.
     project = Path.cwd()
@@ -30,8 +32,14 @@ def main(argv=None):
             from axmis import check
 
             return check.main(arguments.study, project)
+        if arguments.command == "predict":
+            from axmis import predict
+
+            return predict.main(study, arguments.build)
         if arguments.command in ("devices", "run"):
             devices.run(study, arguments.build, project)
+        if arguments.command in ("mismatch", "run"):
+            mismatch.run(study, arguments.build, project)
         if arguments.command in ("report", "run"):
             report.write(arguments.build, study.corner["name"], Path("reports"))
     except (studies.StudyError, kit.KitError, ngspice.RunError, extract.ExtractError, store.StoreError) as error:

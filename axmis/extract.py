@@ -2,7 +2,6 @@
 
 import math
 
-import lmfit
 import numpy as np
 
 EPSILON_0 = 8.8541878128e-12
@@ -161,26 +160,22 @@ def rc_steps(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, floor, device="devic
 
 
 def fit_rc(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, device="device"):
-    """One r_c fitted by least squares over VG_ref +- half_window."""
+    """One r_c fitted by least squares over VG_ref +- half_window.
+
+    Idsat is linear in g = (1 - r_c)/(1 + r_c), so the least-squares g has a closed form, and r_c
+    follows from it. This is the minimum that an iterative fit in r_c converges to.
+    """
     vg = np.asarray(vg, float)
     idsat = np.asarray(idsat, float)
     window = (vg >= vg_ref - half_window - 1e-9) & (vg <= vg_ref + half_window + 1e-9)
     if window.sum() < 3:
         raise ExtractError(f"{device}: fewer than three steps in {vg_ref} +- {half_window} V")
-    vth_sat = vth0 - dibl * vd
-
-    def current(x, rc):
-        return width * ceff * (x - vth_sat) * v_inj * (1.0 - rc) / (1.0 + rc)
-
-    model = lmfit.Model(current)
-    ratio, _ = ballistic_ratio(vg[window], idsat[window], width, ceff, v_inj, vth0, dibl, vd)
-    start = float(np.clip(np.median((1 - ratio) / (1 + ratio)), 1e-3, 1 - 1e-3))
-    params = model.make_params(rc=dict(value=start, min=0.0, max=1.0))
-    result = model.fit(idsat[window], params, x=vg[window])
-    rc = result.params["rc"].value
-    if not result.success or not 0.0 < rc < 1.0:
-        raise ExtractError(f"{device}: the r_c fit found no value in (0, 1) near VG = {vg_ref} V")
-    return rc
+    ballistic = width * ceff * (vg[window] - (vth0 - dibl * vd)) * v_inj
+    ratio = float(np.dot(idsat[window], ballistic) / np.dot(ballistic, ballistic))
+    if not 0.0 < ratio < 1.0:
+        raise ExtractError(f"{device}: the r_c fit found no value in (0, 1) near VG = {vg_ref} V "
+                           f"(fitted Idsat / ballistic current {ratio:.4g})")
+    return (1.0 - ratio) / (1.0 + ratio)
 
 
 # Capacitance and velocity

@@ -7,7 +7,7 @@ import re
 import shutil
 import subprocess
 import threading
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
 from axmis import store
@@ -52,14 +52,30 @@ def file_hash(path):
     return digest
 
 
+_file_includes = {}
+
+
+def file_includes(path):
+    """The include names of a file, kept while its size and time are unchanged."""
+    status = path.stat()
+    stamp = (str(path), status.st_mtime_ns, status.st_size)
+    with _hash_lock:
+        if stamp in _file_includes:
+            return _file_includes[stamp]
+    names = INCLUDE.findall(path.read_text(errors="replace"))
+    with _hash_lock:
+        _file_includes[stamp] = names
+    return names
+
+
 def included_files(deck, folder="."):
     """Every file that a deck includes, followed through the included files in turn."""
     found = []
-    pending = [(deck, Path(folder))]
+    pending = [(INCLUDE.findall(deck), Path(folder))]
     seen = set()
     while pending:
-        text, base = pending.pop(0)
-        for name in INCLUDE.findall(text):
+        names, base = pending.pop(0)
+        for name in names:
             path = Path(name) if Path(name).is_absolute() else base / name
             path = Path(os.path.normpath(path))
             if path in seen:
@@ -68,7 +84,7 @@ def included_files(deck, folder="."):
                 raise RunError(f"the deck includes {path}, which does not exist")
             seen.add(path)
             found.append(path)
-            pending.append((path.read_text(errors="replace"), path.parent))
+            pending.append((file_includes(path), path.parent))
     return found
 
 
@@ -140,9 +156,10 @@ def run_in(folder, deck, outputs, name="deck", names=None):
 class Runner:
     """One run folder a worker under build/runs/STAGE, failed runs kept in build/failed."""
 
-    def __init__(self, build, stage, jobs=None):
+    def __init__(self, build, stage, jobs=None, compress=False):
         self.build = Path(build)
         self.stage = stage
+        self.suffix = ".gz" if compress else ""
         self.jobs = jobs or workers()
         self.free = list(range(self.jobs))
         self.lock = threading.Lock()
@@ -204,10 +221,14 @@ class Runner:
         print(f"{self.stage}: reused {path}", flush=True)
         return record
 
+    def result_path(self, deck, label):
+        """Where the record of a deck is stored, compressed where the stage keeps many."""
+        return self.build / self.stage / "results" / f"{label}-{deck_hash(deck)}.json{self.suffix}"
+
     def run_cached(self, deck, outputs, label, seed=None, names=None):
         """Run a deck unless a good result of the same deck and included files is on disk."""
         key = deck_hash(deck)
-        path = self.build / self.stage / "results" / f"{label}-{key}.json"
+        path = self.result_path(deck, label)
         record = self.stored(path, key)
         if record is not None:
             return record
@@ -216,11 +237,22 @@ class Runner:
         store.write(path, record)
         return record
 
-    def map(self, jobs):
-        """Run (deck, outputs, label, seed, names) jobs on every worker and keep their order."""
-        with ThreadPoolExecutor(self.jobs) as pool:
-            futures = [pool.submit(self.run_cached, *job) for job in jobs]
-            return [future.result() for future in futures]
+    def map(self, jobs, progress=None):
+        """Run (deck, outputs, label, seed, names) jobs on every worker and keep their order.
+
+        progress(done, total, label) is called as each job ends. The first failure cancels the jobs
+        that have not started, and the finished ones stay stored.
+        """
+        pool = ThreadPoolExecutor(self.jobs)
+        futures = {pool.submit(self.run_cached, *job): job[2] for job in jobs}
+        try:
+            for done, future in enumerate(as_completed(futures), start=1):
+                future.result()
+                if progress:
+                    progress(done, len(futures), futures[future])
+        finally:
+            pool.shutdown(wait=True, cancel_futures=True)
+        return [future.result() for future in futures]
 
 
 def figures(log):

@@ -99,14 +99,16 @@ def spreads(vth0, dibl, rc):
         if value == 0:
             raise ValueError(f"{name} has a zero mean, so its CoV is undefined")
     sd = table.std(axis=1, ddof=1)
-    for name, value in zip(NAMES, sd):
-        if value == 0:
-            raise ValueError(f"{name} does not vary over the samples, so its correlation is undefined")
 
+    # A parameter that does not vary is uncorrelated with the others, and its terms vanish
+    varying = sd > 0
+    correlation = np.eye(len(NAMES))
+    if np.count_nonzero(varying) > 1:
+        correlation[np.ix_(varying, varying)] = np.corrcoef(table[varying])
     return {"mean": mean,
             "sd": sd,
             "cov": sd / np.abs(mean),
-            "correlation": np.corrcoef(table),
+            "correlation": correlation,
             "covariance": np.cov(table / mean[:, None], ddof=1)}
 
 

@@ -1,5 +1,6 @@
 """Stored results"""
 
+import gzip
 import hashlib
 import json
 import os
@@ -20,7 +21,8 @@ def write(path, data):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     temporary = path.with_name(path.name + f".{os.getpid()}.tmp")
-    temporary.write_text(json.dumps({"checksum": checksum(data), "data": data}))
+    text = json.dumps({"checksum": checksum(data), "data": data}).encode()
+    temporary.write_bytes(gzip.compress(text, compresslevel=6, mtime=0) if path.suffix == ".gz" else text)
     temporary.replace(path)
 
 
@@ -35,6 +37,11 @@ def read(path):
         raise StoreError(f"{path}: cannot read ({error.strerror})") from None
     if not raw.strip():
         raise StoreError(f"{path}: empty")
+    if path.suffix == ".gz":
+        try:
+            raw = gzip.decompress(raw)
+        except (OSError, EOFError) as error:
+            raise StoreError(f"{path}: not a whole gzip file ({error})") from None
     try:
         stored = json.loads(raw.decode())
     except UnicodeDecodeError:

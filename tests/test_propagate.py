@@ -205,6 +205,14 @@ def test_worst_error_skips_masked_steps():
     assert at == 1.1
 
 
+def test_constant_parameter_has_no_spread_and_no_correlation():
+    result = propagate.spreads([0.5, 0.5, 0.5], [0.05, 0.06, 0.07], [0.3, 0.4, 0.5])
+    print(f"Vth0 held constant: CoV {result['cov'].tolist()}, correlation {result['correlation'].tolist()}")
+    assert result["cov"][0] == 0
+    assert result["correlation"][0].tolist() == [1.0, 0.0, 0.0]
+    assert result["correlation"][1, 2] == pytest.approx(1.0)
+
+
 # Bad input
 
 GOOD_VG = [1.0, 1.2, 1.4]
@@ -222,7 +230,6 @@ IDENTITY = np.eye(3)
     lambda: propagate.spreads([0.5, 0.6, 0.7], [0.05, 0.06], [0.3, 0.4, 0.5]),
     lambda: propagate.spreads([0.5, math.nan, 0.7], [0.05, 0.06, 0.07], [0.3, 0.4, 0.5]),
     lambda: propagate.spreads([0.5, 0.6, 0.7], [-0.01, 0.01, 0.0], [0.3, 0.4, 0.5]),
-    lambda: propagate.spreads([0.5, 0.5, 0.5], [0.05, 0.06, 0.07], [0.3, 0.4, 0.5]),
     lambda: propagate.monte_carlo_sigma([[1.0, 2.0], [2.0, 3.0]]),
     lambda: propagate.monte_carlo_sigma([[1.0, -1.0], [2.0, 1.0], [3.0, 0.0]]),
     lambda: propagate.monte_carlo_sigma([1.0, 2.0, 3.0]),

@@ -1,0 +1,349 @@
+"""Mismatch stage"""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+from axmis import arealaw, devices, extract, kit, propagate, store
+from axmis.ngspice import Runner
+
+# Figures of each device that the stage keeps per sample
+PARAMETERS = propagate.NAMES
+BOUND = 0.2
+PHASES = (0.25, 0.5, 0.75)
+
+# Laws of each parameter as (law, basis), the thesis's first. The thesis fits the CoV, and the kit draws
+# delvto with an absolute sigma, so the Vth0 and DIBL laws are also fitted on the SD. The nfet's kit
+# sigma carries geometric factors, which the geometry law follows.
+LAWS = {
+    ("nfet", "vth0"): (("area", "cov"), ("area", "sd"), ("geometry", "cov"), ("geometry", "sd")),
+    ("nfet", "dibl"): (("area", "cov"), ("area", "sd"), ("geometry", "cov"), ("geometry", "sd")),
+    ("nfet", "rc"): (("length", "cov"),),
+    ("pfet", "vth0"): (("area", "cov"), ("area", "sd")),
+    ("pfet", "dibl"): (("area", "cov"), ("area", "sd")),
+    ("pfet", "rc"): (("length", "cov"),),
+}
+
+
+def figure_name(name):
+    """A device name as signoff's figure names take it (nfet_w0p42_l0p15)."""
+    return name.replace(".", "p")
+
+
+def result_path(build, corner):
+    return Path(build) / "mismatch" / f"{corner}.json"
+
+
+def model_path(build, corner):
+    return Path(build) / "mismatch" / f"model_{corner}.json"
+
+
+def load(build, corner):
+    path = result_path(build, corner)
+    if not path.exists():
+        raise store.StoreError(f"{path}: no mismatch results, run 'axmis mismatch' first")
+    try:
+        return store.read(path)
+    except store.StoreError as error:
+        raise store.StoreError(f"{error}; run 'axmis mismatch' again to remake it") from None
+
+
+# Decks
+
+def sample_deck(study, seed, project):
+    header = kit.header(study.kit, study.corner, seed=seed, mismatch=True)
+    return devices.idvg_deck(study, header, devices.own_netlist(project), project=project)
+
+
+def phase_deck(study, phase, project):
+    """The nominal deck with its coarse grid moved by a share of a step."""
+    shifted = dict(study.sweep, vg_start=study.sweep["vg_start"] + phase * study.sweep["vg_step"])
+    moved = type(study)(study.path, dict(study.data, sweep=shifted))
+    return devices.idvg_deck(moved, kit.header(study.kit, study.corner), devices.own_netlist(project),
+                             project=project)
+
+
+# Per-sample extraction
+
+def extract_sample(study, record, ceff):
+    """Vth0, DIBL, fitted r_c, r_c(VG) and Idsat of every device of one stored run."""
+    vdd = study.corner["vdd"]
+    sweep, fit = study.sweep, study.fit
+    per_device, _ = devices.curves(record["outputs"], record["log"], len(study.devices))
+    rows = []
+    for device, curve in zip(study.devices, per_device):
+        try:
+            values = extract.thresholds(curve, vdd, sweep["vd_lin"], study.thermal_voltage, sweep["weak_decades"])
+            vg, idsat = curve["sat_coarse"]
+            args = (device.width * 1e-6, ceff[device.kind], study.v_inj(device.kind), values["vth0"],
+                    values["dibl"], vdd)
+            rc = extract.fit_rc(vg, idsat, *args, fit["vg_ref"], fit["half_window"], device=device.name)
+        except extract.ExtractError as error:
+            raise extract.ExtractError(f"{device.name} of {record['label']}: {error}") from None
+
+        # r_c at every step whose overdrive reaches the floor, NaN below it
+        ratio, overdrive = extract.ballistic_ratio(vg, idsat, *args)
+        rc_vg = np.where(overdrive >= fit["overdrive_floor"] - 1e-12, (1 - ratio) / (1 + ratio), np.nan)
+        rows.append({"vth0": values["vth0"], "dibl": values["dibl"], "rc": rc, "vg": vg, "idsat": idsat,
+                     "rc_vg": rc_vg})
+    return rows
+
+
+def gather(study, records, ceff):
+    """Per-device arrays over samples: parameters (samples,), idsat and rc_vg (samples, steps)."""
+    extracted = [extract_sample(study, record, ceff) for record in records]
+    grids = {len(sample[0]["vg"]) for sample in extracted}
+    if len(grids) != 1:
+        raise extract.ExtractError(f"the samples' gate grids differ in length: {sorted(grids)}")
+    gathered = {}
+    for index, device in enumerate(study.devices):
+        rows = [sample[index] for sample in extracted]
+        gathered[device.name] = {name: np.array([row[name] for row in rows]) for name in PARAMETERS}
+        gathered[device.name]["vg"] = rows[0]["vg"]
+        for name in ("idsat", "rc_vg"):
+            gathered[device.name][name] = np.vstack([row[name] for row in rows])
+    return gathered
+
+
+# Statistics of one size
+
+def statistics(study, data):
+    """Spreads, Monte Carlo sigma_ID and the reduced and full predictions of one size."""
+    vdd = study.corner["vdd"]
+    vg = data["vg"]
+    spread = propagate.spreads(*(data[name] for name in PARAMETERS))
+    mask = propagate.above_threshold(vg, data["vth0"], data["dibl"], vdd, study.fit["overdrive_floor"])
+    if not np.any(mask):
+        raise extract.ExtractError("no gate step lies above threshold in every sample")
+    steps = np.flatnonzero(mask)
+    mean = spread["mean"]
+    rc_vg = np.nanmean(data["rc_vg"][:, steps], axis=0)
+    sens = propagate.sensitivities(vg[steps], mean[0], mean[1], rc_vg, vdd)
+
+    # signed CoVs, so that the covariance terms keep the sign of each mean
+    cov = spread["sd"] / mean
+    monte_carlo = propagate.monte_carlo_sigma(data["idsat"][:, steps])
+    forms = {"reduced": propagate.predict(sens, cov, spread["correlation"], full=False),
+             "full": propagate.predict(sens, cov, spread["correlation"])}
+    result = {"vg": vg[steps], "monte_carlo": monte_carlo, "sens": sens, "rc_vg": rc_vg, "spread": spread,
+              "predicted": forms, "split": propagate.variance_split(sens, cov, spread["correlation"])}
+    result["worst"] = {form: worst(values, monte_carlo, vg[steps]) for form, values in forms.items()}
+    return result
+
+
+def worst(predicted, monte_carlo, vg):
+    return propagate.worst_error(predicted, monte_carlo, np.ones(len(vg), bool), vg)
+
+
+def area_law_prediction(stats, law_covs):
+    """The full form with each CoV from its law, signed as the measured CoV."""
+    spread = stats["spread"]
+    cov = np.sign(spread["mean"]) * np.array([law_covs[name] for name in PARAMETERS])
+    return propagate.predict(stats["sens"], cov, spread["correlation"])
+
+
+def checked_steps(study, stats):
+    """The three steps that signoff checks: the lowest above threshold, VG_ref and VDD."""
+    vg = stats["vg"]
+    targets = (vg[0], study.fit["vg_ref"], study.corner["vdd"])
+    return [int(np.argmin(np.abs(vg - target))) for target in targets]
+
+
+# Area laws
+
+def fit_laws(study, stats):
+    """Each law of each type and parameter, fitted on the area-law sizes and judged at every size."""
+    unseen = {(float(w), float(l)) for w, l in study.data["devices"]["unseen"]}
+    laws = []
+    for (kind, parameter), names in LAWS.items():
+        sized = [device for device in study.devices if device.kind == kind]
+        fitted = [device for device in sized if (device.width, device.length) not in unseen]
+        index = PARAMETERS.index(parameter)
+        for name, basis in names:
+            target = {device.name: float(stats[device.name]["spread"][basis][index]) for device in sized}
+            entry = {"kind": kind, "parameter": parameter, "law": name, "basis": basis,
+                     "fitted": [d.name for d in fitted], "unseen": [d.name for d in sized if d not in fitted],
+                     "written": False}
+            try:
+                law = arealaw.fit(name, [d.width for d in fitted], [d.length for d in fitted],
+                                  [target[d.name] for d in fitted])
+                judged = arealaw.judge(law, [(d.name, d.width, d.length, target[d.name]) for d in sized], BOUND)
+            except ValueError as error:
+                laws.append(dict(entry, failed=str(error)))
+                continue
+            laws.append(dict(entry, parameters=law["parameters"],
+                             residuals=dict(zip(entry["fitted"], law["residuals"].tolist())),
+                             errors=judged["errors"], worst=list(judged["worst"]), written=judged["written"]))
+    return laws
+
+
+def law_label(law):
+    return f"{law['law']}_{law['basis']}"
+
+
+def chosen_law(laws, kind, parameter):
+    """The written law of a parameter with the least worst error, else the thesis's law, else None."""
+    candidates = [law for law in laws if law["kind"] == kind and law["parameter"] == parameter
+                  and "failed" not in law]
+    written = [law for law in candidates if law["written"]]
+    pool = written or candidates[:1]
+    return min(pool, key=lambda law: abs(law["worst"][1])) if pool else None
+
+
+def law_cov(law, device, mean):
+    """A law's CoV at a size, an SD law divided by the size's measured mean."""
+    fitted = {"law": law["law"], "parameters": law["parameters"]}
+    value = float(arealaw.evaluate(fitted, [device.width], [device.length])[0])
+    return value / abs(mean) if law["basis"] == "sd" else value
+
+
+# Floors
+
+def floors(study, records, ceff):
+    """SD of each parameter of the nominal devices over the coarse grid's phases, the method's floor."""
+    extracted = [extract_sample(study, record, ceff) for record in records]
+    return {device.name: {name: float(np.std([sample[index][name] for sample in extracted], ddof=1))
+                          for name in PARAMETERS}
+            for index, device in enumerate(study.devices)}
+
+
+# Stage
+
+def analyse(study, records, ceff):
+    """Everything that the model, the report and the predict bench take from the kept sweeps."""
+    gathered = gather(study, records, ceff)
+    stats = {}
+    for device in study.devices:
+        try:
+            stats[device.name] = statistics(study, gathered[device.name])
+        except (ValueError, extract.ExtractError) as error:
+            raise extract.ExtractError(f"{device.name}: {error}") from None
+    laws = fit_laws(study, stats)
+    for device in study.devices:
+        entry = stats[device.name]
+        entry["checked"] = checked_steps(study, entry)
+        chosen = {name: chosen_law(laws, device.kind, name) for name in PARAMETERS}
+        if None in chosen.values():
+            continue
+        means = dict(zip(PARAMETERS, entry["spread"]["mean"]))
+        entry["law_covs"] = {name: law_cov(law, device, means[name]) for name, law in chosen.items()}
+        entry["laws_used"] = {name: law_label(law) for name, law in chosen.items()}
+        entry["predicted"]["area_law"] = area_law_prediction(entry, entry["law_covs"])
+        entry["worst"]["area_law"] = worst(entry["predicted"]["area_law"], entry["monte_carlo"], entry["vg"])
+    return gathered, stats, laws
+
+
+def nominal_ceff(result):
+    return {kind: values["capacitance"] for kind, values in result["ceff"].items()}
+
+
+def run(study, build="build", project=devices.ROOT):
+    """Run the samples of the study, extract them and write the mismatch model."""
+    corner = study.corner
+    for path in (result_path(build, corner["name"]), model_path(build, corner["name"])):
+        store.remove(path)
+    ceff = nominal_ceff(devices.load(build, corner["name"]))
+    seeds = range(study.data["mismatch"]["seed_base"], study.data["mismatch"]["seed_base"]
+                  + study.data["mismatch"]["samples"])
+    names = devices.instance_names(study.devices)
+    outputs = [f"{name}.txt" for name in devices.SWEEPS]
+    runner = Runner(build, "mismatch", compress=True)
+
+    def progress(done, total, label):
+        if done == total or done % max(1, total // 10) == 0:
+            print(f"mismatch: {done} of {total} runs done ({label})", flush=True)
+
+    # samples, then the nominal deck at three phases of the coarse grid
+    print(f"mismatch: {len(seeds)} samples of {len(study.devices)} devices from seed {seeds[0]} "
+          f"on {runner.jobs} workers", flush=True)
+    jobs = [(sample_deck(study, seed, project), outputs, f"sample-{seed}", seed, names) for seed in seeds]
+    jobs += [(phase_deck(study, phase, project), outputs, f"phase-{phase:g}", None, names)
+             for phase in (0.0,) + PHASES]
+    records = runner.map(jobs, progress)
+    samples, phases = records[:len(seeds)], records[len(seeds):]
+
+    print("mismatch: extracting every sample", flush=True)
+    _, stats, laws = analyse(study, samples, ceff)
+    floor = floors(study, phases, ceff)
+
+    # stage result, with the kept sweeps named for the predict bench
+    kept = [str(runner.result_path(job[0], job[2]).relative_to(build)) for job in jobs[:len(seeds)]]
+    result = {"corner": corner, "kit": study.kit, "study": str(study.path),
+              "run": {"command": "axmis mismatch", "commit": devices.commit(), "seed_base": seeds[0],
+                      "samples": len(seeds)},
+              "samples": kept, "floors": floor, "laws": laws,
+              "sizes": {name: summary(entry) for name, entry in stats.items()}}
+    store.write(result_path(build, corner["name"]), result)
+    model = write_model(study, build, stats, laws, result["run"])
+    for name in study.devices:
+        entry = result["sizes"][name.name]
+        print(f"mismatch: {name.name:18s} CoV Vth0 {entry['cov']['vth0']:.4f} DIBL {entry['cov']['dibl']:.4f} "
+              f"r_c {entry['cov']['rc']:.4f}  worst full {entry['worst']['full'][0]:+.1%} at "
+              f"{entry['worst']['full'][1]:.2f} V", flush=True)
+    print(f"mismatch: {len(model['sigma_id'])} of {len(stats)} sizes in the sigma_ID model, "
+          f"{sum(law['written'] for law in laws)} of {len(laws)} laws written", flush=True)
+    return result
+
+
+def summary(entry):
+    """The figures of one size as plain lists, for JSON."""
+    spread = entry["spread"]
+    return {"vg": entry["vg"].tolist(), "monte_carlo": entry["monte_carlo"].tolist(),
+            "predicted": {form: values.tolist() for form, values in entry["predicted"].items()},
+            "worst": {form: list(value) for form, value in entry["worst"].items()},
+            "split": {name: values.tolist() for name, values in entry["split"].items()},
+            "sens": entry["sens"].tolist(), "rc_vg": entry["rc_vg"].tolist(),
+            "mean": dict(zip(PARAMETERS, spread["mean"].tolist())),
+            "sd": dict(zip(PARAMETERS, spread["sd"].tolist())),
+            "cov": dict(zip(PARAMETERS, spread["cov"].tolist())),
+            "correlation": spread["correlation"].tolist(),
+            "law_covs": entry.get("law_covs"), "laws_used": entry.get("laws_used"), "checked": entry["checked"]}
+
+
+def write_model(study, build, stats, laws, run):
+    """build/mismatch/model_CORNER.json: every size's statistics, the written laws, the sigma_ID model."""
+    sizes = {}
+    sigma_id = {}
+    for device in study.devices:
+        entry = stats[device.name]
+        spread = entry["spread"]
+        sizes[device.name] = {"kind": device.kind, "width": device.width, "length": device.length,
+                              "mean": dict(zip(PARAMETERS, spread["mean"].tolist())),
+                              "cov": dict(zip(PARAMETERS, spread["cov"].tolist())),
+                              "correlation": spread["correlation"].tolist()}
+        error, at = entry["worst"]["full"]
+        if abs(error) <= BOUND:
+            sigma_id[device.name] = {"vg": entry["vg"].tolist(), "sigma_id": entry["predicted"]["full"].tolist(),
+                                     "worst_error": error, "at": at}
+    model = {"corner": study.corner, "kit": study.kit, "run": run, "parameters": list(PARAMETERS),
+             "sizes": sizes, "laws": [law for law in laws if law["written"]], "sigma_id": sigma_id}
+    store.write(model_path(build, study.corner["name"]), model)
+    return model
+
+
+# Misses for the pending list
+
+def misses(result):
+    """Pending rows of the sizes and laws that missed, with their errors and the run."""
+    run = f"axmis mismatch at {result['run']['commit']}, {result['run']['samples']} samples from seed " \
+          f"{result['run']['seed_base']}"
+    rows = []
+    for name, entry in result["sizes"].items():
+        error, at = entry["worst"]["full"]
+        if abs(error) > BOUND:
+            rows.append((f"miss:sigma_id/{name}", f"full prediction off by {error:+.1%} at VG = {at:.2f} V "
+                                                  f"against the project's Monte Carlo, {run}"))
+    keyed = {}
+    for law in result["laws"]:
+        keyed.setdefault((law["kind"], law["parameter"]), []).append(law)
+    for (kind, parameter), laws in keyed.items():
+        if any(law["written"] for law in laws):
+            continue
+        errors = "; ".join(f"{law_label(law)} not fitted ({law['failed']})" if "failed" in law
+                           else f"{law_label(law)} worst {law['worst'][1]:+.1%} at {law['worst'][0]}" for law in laws)
+        rows.append((f"miss:area_law/{kind}/{parameter}", f"no law within 20% at every size: {errors}, {run}"))
+    return rows
+
+
+MISS_KEY = re.compile(r"^miss:(sigma_id|area_law)/")

@@ -1,0 +1,55 @@
+"""Bench predict"""
+
+import os
+import re
+from pathlib import Path
+
+from axmis import devices, mismatch, store
+
+
+def check_netlist(project):
+    """Under signoff, the configured netlist must hold the device handles that the samples ran."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if not path:
+        return
+    text = Path(path).read_text()
+    handles = (Path(project) / devices.DEVICE_NETLIST).read_text()
+    included = [Path(name) for name in re.findall(r'^\s*\.include\s+"?([^"\s]+)"?', text, re.M | re.I)]
+    if handles not in text and not any(name.is_file() and name.read_text() == handles for name in included):
+        raise store.StoreError(f"{path}: does not hold the device handles of {devices.DEVICE_NETLIST}, "
+                               "which the kept samples ran")
+
+
+def figures(study, build):
+    """Every figure of the bench, redone from the kept sweeps: name to value."""
+    corner = study.corner["name"]
+    result = mismatch.load(build, corner)
+    ceff = mismatch.nominal_ceff(devices.load(build, corner))
+    records = []
+    for name in result["samples"]:
+        try:
+            records.append(store.read(Path(build) / name))
+        except store.StoreError as error:
+            raise store.StoreError(f"kept sweep {error}; run 'axmis mismatch' again") from None
+    print(f"predict: extracting {len(records)} kept samples", flush=True)
+    _, stats, laws = mismatch.analyse(study, records, ceff)
+
+    values = {}
+    for device in study.devices:
+        entry = stats[device.name]
+        label = mismatch.figure_name(device.name)
+        values[f"sigma_id_error_{label}"] = abs(entry["worst"]["full"][0])
+        for number, index in enumerate(entry["checked"], start=1):
+            values[f"vg_{label}_s{number}"] = float(entry["vg"][index])
+            values[f"pred_{label}_s{number}"] = float(entry["predicted"]["full"][index])
+    for law in laws:
+        if "failed" not in law:
+            values[f"law_error_{law['kind']}_{law['parameter']}_{mismatch.law_label(law)}"] = abs(law["worst"][1])
+    return values
+
+
+def main(study, build="build", project=devices.ROOT):
+    check_netlist(project)
+    for name, value in figures(study, build).items():
+        print(f"{name} = {value:.6e}")
+    return 0
