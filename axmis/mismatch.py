@@ -276,6 +276,7 @@ def run(study, build="build", project=devices.ROOT):
               "sizes": {name: summary(entry) for name, entry in stats.items()}}
     store.write(result_path(build, corner["name"]), result)
     model = write_model(study, build, stats, laws, result["run"])
+    write_device_mc_deck(study, stats, project)
     for name in study.devices:
         entry = result["sizes"][name.name]
         print(f"mismatch: {name.name:18s} CoV Vth0 {entry['cov']['vth0']:.4f} DIBL {entry['cov']['dibl']:.4f} "
@@ -347,3 +348,52 @@ def misses(result):
 
 
 MISS_KEY = re.compile(r"^miss:(sigma_id|area_law)/")
+
+
+# Deck of signoff's Monte Carlo
+
+DEVICE_MC_DECK = Path("decks") / "device_mc.sp"
+
+
+def device_mc_deck(study, checked):
+    """Idsat of every size at its three checked gate steps, as signoff's bench device_mc runs it.
+
+    checked maps each device name to its three gate voltages.
+    """
+    lines = ["* Idsat of every size at three gate steps for signoff's Monte Carlo",
+             "* Written by axmis mismatch from the study and the checked steps of its own Monte Carlo.",
+             "* Edit the study, not this file.",
+             f".param vdd={study.corner['vdd']:g}",
+             "Vdn dn 0 {vdd}",
+             "Vdp dp 0 {-vdd}"]
+    for index, device in enumerate(study.devices, start=1):
+        first = checked[device.name][0]
+        size = f"w={device.width:g} l={device.length:g}"
+        if device.kind == "nfet":
+            lines += [f"Vg{index} g{index} 0 {first:.3f}", f"Vm{index} dn d{index} 0",
+                      f"X{index} d{index} g{index} 0 0 nfet_01v8 {size}"]
+        else:
+            lines += [f"Vg{index} h{index} 0 {first:.3f}", f"E{index} g{index} 0 h{index} 0 -1",
+                      f"Vm{index} d{index} dp 0", f"X{index} d{index} g{index} 0 0 pfet_01v8 {size}"]
+    lines += [".control", "set noaskquit"]
+    for step in range(3):
+        lines.append(f"* step {step + 1}")
+        for index, device in enumerate(study.devices, start=1):
+            lines.append(f"alter Vg{index} dc = {checked[device.name][step]:.3f}")
+        lines.append("op")
+        for index, device in enumerate(study.devices, start=1):
+            lines.append(f"let idsat_{figure_name(device.name)}_s{step + 1} = i(vm{index})")
+            lines.append(f"print idsat_{figure_name(device.name)}_s{step + 1}")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def write_device_mc_deck(study, stats, project):
+    """Write decks/device_mc.sp where the checked steps or the sizes changed, and say so."""
+    checked = {name: [float(entry["vg"][index]) for index in entry["checked"]] for name, entry in stats.items()}
+    text = device_mc_deck(study, checked)
+    path = Path(project) / DEVICE_MC_DECK
+    if not path.is_file() or path.read_text() != text:
+        path.write_text(text)
+        print(f"mismatch: wrote {DEVICE_MC_DECK} with the checked steps of this run", flush=True)
+    return checked
