@@ -28,9 +28,13 @@ study: install
 test: install
 	$(BIN)/python -m pytest
 
+# The mismatch stage rewrites its misses in signoff/pending and the checked steps in decks/device_mc.sp,
+# so a fresh build that changes either fails until the change is committed.
 models: install
-	rm -rf build/devices
+	rm -rf build/devices build/mismatch
 	$(AXMIS) run
+	@git diff --quiet -- signoff/pending decks/device_mc.sp || { git diff -- signoff/pending decks/device_mc.sp; \
+	    echo "models: the fresh build changed signoff/pending or decks/device_mc.sp, commit them"; exit 1; }
 
 signoff: install
 	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/axmis.toml

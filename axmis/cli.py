@@ -15,6 +15,8 @@ def main(argv=None):
     commands.add_parser("devices", help="characterise every device of the study")
     commands.add_parser("mismatch", help="run the Monte Carlo samples and write the mismatch model")
     commands.add_parser("predict", help="signoff bench: redo the extraction and propagation from the kept sweeps")
+    timing = commands.add_parser("deck-time", help="time sample decks against one .lib deck a device")
+    timing.add_argument("--samples", type=int, default=3, help="seeds to time (default 3)")
     commands.add_parser("report", help="write reports/*.md and plots in build/reports")
     commands.add_parser("run", help="run every built stage and the report")
     commands.add_parser("device-check", help="signoff bench: extract twice and print the differences")
@@ -36,12 +38,24 @@ def main(argv=None):
             from axmis import predict
 
             return predict.main(study, arguments.build)
+        if arguments.command == "deck-time":
+            from axmis import decktime
+
+            if arguments.samples < 1:
+                raise studies.StudyError(f"--samples: must be 1 or more, not {arguments.samples}")
+            result = decktime.measure(study, arguments.build, arguments.samples, project)
+            store.write(decktime.result_path(arguments.build, study.corner["name"]), result)
+            return 0
         if arguments.command in ("devices", "run"):
             devices.run(study, arguments.build, project)
         if arguments.command in ("mismatch", "run"):
             mismatch.run(study, arguments.build, project)
         if arguments.command in ("report", "run"):
-            report.write(arguments.build, study.corner["name"], Path("reports"))
+            from axmis import decktime
+
+            timed = decktime.result_path(arguments.build, study.corner["name"])
+            timing = store.read(timed) if timed.exists() else None
+            report.write(arguments.build, study.corner["name"], Path("reports"), timing)
     except (studies.StudyError, kit.KitError, ngspice.RunError, extract.ExtractError, store.StoreError) as error:
         print(f"axmis: {error}", file=sys.stderr)
         return 1

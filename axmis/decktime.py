@@ -1,5 +1,6 @@
 """Deck time of mismatch samples"""
 
+import os
 import shutil
 import time
 from pathlib import Path
@@ -9,6 +10,10 @@ import numpy as np
 from axmis import devices, extract, kit, mismatch, ngspice
 
 OUTPUTS = tuple(f"{name}.txt" for name in devices.SWEEPS)
+
+
+def result_path(build, corner):
+    return Path(build) / "decktime" / f"{corner}.json"
 
 
 def library_header(study, seed):
@@ -53,6 +58,7 @@ def measure(study, build, samples=3, project=devices.ROOT):
     members = study.devices
     netlist = devices.own_netlist(project)
     print(f"decktime: {len(seeds)} seeds of {len(members)} devices from seed {seed_base}", flush=True)
+    load = [os.getloadavg()[0]]
 
     sample_seconds, library_seconds, differences = [], [], []
     for seed in seeds:
@@ -79,12 +85,13 @@ def measure(study, build, samples=3, project=devices.ROOT):
         # Compare the first device, whose draw is the first in both decks
         differences.append(relative_difference(library_idsat, sample_idsat))
 
+    load.append(os.getloadavg()[0])
     sample_mean = float(np.mean(sample_seconds))
     library_mean = float(np.mean(library_seconds))
     return {"seeds": seeds, "devices": len(members), "first_device": members[0].name,
             "sample_seconds": sample_seconds, "library_seconds": library_seconds,
             "sample_mean": sample_mean, "library_mean": library_mean, "ratio": library_mean / sample_mean,
-            "idsat_difference": max(differences)}
+            "idsat_difference": max(differences), "load": load}
 
 
 def markdown(result):
@@ -92,7 +99,9 @@ def markdown(result):
     lines = ["## Deck time", "",
              f"Each seed was run once as the sample deck, which holds the {count} devices of the study with "
              f"the mismatch section written out as .include lines, and once as one deck a device that loads "
-             f"the section with .lib. Every time is the wall time of ngspice, one run at a time.", "",
+             f"the section with .lib. Every time is the wall time of ngspice, one run at a time. "
+             f"The machine's load average was {result['load'][0]:.1f} at the start and {result['load'][1]:.1f} "
+             f"at the end{', so other work shared its cores' if max(result['load']) > 1.5 else ''}.", "",
              f"| Seed | Sample deck (s) | {count} one-device decks with .lib (s) | Ratio |",
              "|---:|---:|---:|---:|"]
     for seed, sample, library in zip(result["seeds"], result["sample_seconds"], result["library_seconds"]):

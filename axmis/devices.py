@@ -80,13 +80,7 @@ def result_path(build, corner):
 
 def load(build, corner):
     """The device results of a corner, or a StoreError that says what to do."""
-    path = result_path(build, corner)
-    if not path.exists():
-        raise store.StoreError(f"{path}: no device results, run 'axmis devices' first")
-    try:
-        return store.read(path)
-    except store.StoreError as error:
-        raise store.StoreError(f"{error}; run 'axmis devices' again to remake it") from None
+    return store.load(result_path(build, corner), "device results", "axmis devices")
 
 
 # Reading a run

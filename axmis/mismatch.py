@@ -1,11 +1,10 @@
 """Mismatch stage"""
 
-import re
 from pathlib import Path
 
 import numpy as np
 
-from axmis import arealaw, devices, extract, kit, propagate, store
+from axmis import arealaw, devices, extract, kit, pending, propagate, store
 from axmis.ngspice import Runner
 
 # Figures of each device that the stage keeps per sample
@@ -40,13 +39,7 @@ def model_path(build, corner):
 
 
 def load(build, corner):
-    path = result_path(build, corner)
-    if not path.exists():
-        raise store.StoreError(f"{path}: no mismatch results, run 'axmis mismatch' first")
-    try:
-        return store.read(path)
-    except store.StoreError as error:
-        raise store.StoreError(f"{error}; run 'axmis mismatch' again to remake it") from None
+    return store.load(result_path(build, corner), "mismatch results", "axmis mismatch")
 
 
 # Decks
@@ -93,9 +86,10 @@ def extract_sample(study, record, ceff):
 def gather(study, records, ceff):
     """Per-device arrays over samples: parameters (samples,), idsat and rc_vg (samples, steps)."""
     extracted = [extract_sample(study, record, ceff) for record in records]
-    grids = {len(sample[0]["vg"]) for sample in extracted}
-    if len(grids) != 1:
-        raise extract.ExtractError(f"the samples' gate grids differ in length: {sorted(grids)}")
+    grid = extracted[0][0]["vg"]
+    for record, sample in zip(records, extracted):
+        if len(sample[0]["vg"]) != len(grid) or not np.allclose(sample[0]["vg"], grid, rtol=0, atol=1e-9):
+            raise extract.ExtractError(f"{record['label']}: its gate grid differs from that of {records[0]['label']}")
     gathered = {}
     for index, device in enumerate(study.devices):
         rows = [sample[index] for sample in extracted]
@@ -118,7 +112,7 @@ def statistics(study, data):
         raise extract.ExtractError("no gate step lies above threshold in every sample")
     steps = np.flatnonzero(mask)
     mean = spread["mean"]
-    rc_vg = np.nanmean(data["rc_vg"][:, steps], axis=0)
+    rc_vg = data["rc_vg"][:, steps].mean(axis=0)
     sens = propagate.sensitivities(vg[steps], mean[0], mean[1], rc_vg, vdd)
 
     # signed CoVs, so that the covariance terms keep the sign of each mean
@@ -277,6 +271,8 @@ def run(study, build="build", project=devices.ROOT):
     store.write(result_path(build, corner["name"]), result)
     model = write_model(study, build, stats, laws, result["run"])
     write_device_mc_deck(study, stats, project)
+    if pending.replace_rows(Path(project) / PENDING, MISS_KEY, misses(result)):
+        print(f"mismatch: wrote the misses of this run into {PENDING}", flush=True)
     for name in study.devices:
         entry = result["sizes"][name.name]
         print(f"mismatch: {name.name:18s} CoV Vth0 {entry['cov']['vth0']:.4f} DIBL {entry['cov']['dibl']:.4f} "
@@ -327,8 +323,7 @@ def write_model(study, build, stats, laws, run):
 
 def misses(result):
     """Pending rows of the sizes and laws that missed, with their errors and the run."""
-    run = f"axmis mismatch at {result['run']['commit']}, {result['run']['samples']} samples from seed " \
-          f"{result['run']['seed_base']}"
+    run = f"axmis mismatch, {result['run']['samples']} samples from seed {result['run']['seed_base']}"
     rows = []
     for name, entry in result["sizes"].items():
         error, at = entry["worst"]["full"]
@@ -347,7 +342,8 @@ def misses(result):
     return rows
 
 
-MISS_KEY = re.compile(r"^miss:(sigma_id|area_law)/")
+MISS_KEY = r"miss:(sigma_id|area_law)/"
+PENDING = Path("signoff") / "pending"
 
 
 # Deck of signoff's Monte Carlo

@@ -35,37 +35,31 @@ def check_version(program="ngspice"):
 
 
 INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+\"?([^\"\s]+)\"?", re.I | re.M)
-_file_hashes = {}
-_hash_lock = threading.Lock()
+_by_stamp = {}
+_stamp_lock = threading.Lock()
+
+
+def per_file(kind, path, compute):
+    """compute(path), kept for each kind while the file's size and time are unchanged."""
+    status = path.stat()
+    stamp = (kind, str(path), status.st_mtime_ns, status.st_size)
+    with _stamp_lock:
+        if stamp in _by_stamp:
+            return _by_stamp[stamp]
+    value = compute(path)
+    with _stamp_lock:
+        _by_stamp[stamp] = value
+    return value
 
 
 def file_hash(path):
-    """Hash of a file's contents, kept while its size and time are unchanged."""
-    status = path.stat()
-    stamp = (str(path), status.st_mtime_ns, status.st_size)
-    with _hash_lock:
-        if stamp in _file_hashes:
-            return _file_hashes[stamp]
-    digest = hashlib.sha256(path.read_bytes()).hexdigest()
-    with _hash_lock:
-        _file_hashes[stamp] = digest
-    return digest
-
-
-_file_includes = {}
+    """Hash of a file's contents."""
+    return per_file("hash", path, lambda path: hashlib.sha256(path.read_bytes()).hexdigest())
 
 
 def file_includes(path):
-    """The include names of a file, kept while its size and time are unchanged."""
-    status = path.stat()
-    stamp = (str(path), status.st_mtime_ns, status.st_size)
-    with _hash_lock:
-        if stamp in _file_includes:
-            return _file_includes[stamp]
-    names = INCLUDE.findall(path.read_text(errors="replace"))
-    with _hash_lock:
-        _file_includes[stamp] = names
-    return names
+    """The include names of a file."""
+    return per_file("includes", path, lambda path: INCLUDE.findall(path.read_text(errors="replace")))
 
 
 def included_files(deck, folder="."):

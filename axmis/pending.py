@@ -33,6 +33,25 @@ def read_rows(path):
     return rows
 
 
+def replace_rows(path, pattern, rows):
+    """Replace the rows whose key matches pattern with rows, keeping every other line as it is.
+
+    Returns True where the file changed.
+    """
+    path = Path(path)
+    read_rows(path)
+    old = path.read_text()
+    kept = [line for line in old.splitlines()
+            if not (line.strip() and not line.lstrip().startswith("#") and re.match(pattern, line.split()[0]))]
+    width = max([len(key) for key, _ in rows] + [30])
+    text = "\n".join(kept + [f"{key:{width}s} {reason}" for key, reason in rows]) + "\n"
+    if text == old:
+        return False
+    path.write_text(text)
+    read_rows(path)
+    return True
+
+
 def accuracy_items(limits_path):
     """Names of the binding spec rows and of the goals, which must never be pending."""
     path = Path(limits_path)

@@ -4,6 +4,7 @@ import gzip
 import hashlib
 import json
 import os
+import zlib
 from pathlib import Path
 
 
@@ -40,7 +41,7 @@ def read(path):
     if path.suffix == ".gz":
         try:
             raw = gzip.decompress(raw)
-        except (OSError, EOFError) as error:
+        except (OSError, EOFError, zlib.error) as error:
             raise StoreError(f"{path}: not a whole gzip file ({error})") from None
     try:
         stored = json.loads(raw.decode())
@@ -53,6 +54,17 @@ def read(path):
     if stored["checksum"] != checksum(stored["data"]):
         raise StoreError(f"{path}: checksum fails, the file was changed after it was written")
     return stored["data"]
+
+
+def load(path, what, command):
+    """A stage's result, or a StoreError that names the file and the command that makes it."""
+    path = Path(path)
+    if not path.exists():
+        raise StoreError(f"{path}: no {what}, run '{command}' first")
+    try:
+        return read(path)
+    except StoreError as error:
+        raise StoreError(f"{error}; run '{command}' again to remake it") from None
 
 
 def remove(path):

@@ -2,9 +2,10 @@ Design review
 =============
 
 Each finding of the design review of the first architecture stands below
-with its fix and the test or run that covers it. Only the device stage is
-built so far. A finding whose part is not built names the part that will
-cover it, and that part stands in signoff/pending until it is built.
+with its fix and the test or run that covers it. The device stage and the
+mismatch study are built so far. A finding whose part is not built names
+the part that will cover it, and that part stands in signoff/pending until
+it is built.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +24,11 @@ cover it, and that part stands in signoff/pending until it is built.
      - The prediction takes the CoV of one fitted r_c per sample over
        VG_ref ±0.2 V. The per-step r_c feeds only the sensitivities and the
        split of the variance.
-     - Not built yet. The mismatch stage, with the fault "nominal Vth0 in
-       every sample" failing the predict row.
+     - The fault nominal_vth0 of signoff/axmis.toml, which the faults check
+       of ``make check`` sees fail the predict row
+       sigma_id_error_pfet_w0p42_l0p15 (0.58 against at most 0.2 in the
+       signoff run that built the stage). tests/test_mismatch.py holds the
+       predict figures equal to the stage's own.
    * - R2
      - Moving only the strike of asym_q1 to qb reinforced the stored state.
        The search ended at its bound with no flip, which is a failed run
@@ -66,8 +70,10 @@ cover it, and that part stands in signoff/pending until it is built.
      - serious
      - W of 0.42 and 10 um against L of 0.15, 1.5 and 15 um, with Vth0 and
        the DIBL crossings refined on a 1 mV sub-sweep.
-     - Partly built. The sizes and the 1 mV sub-sweep are in the device
-       stage. The area-law table of the mismatch report is not built yet.
+     - The sizes and the 1 mV sub-sweep are in the device stage. The
+       mismatch stage measures the method's floor of every spread over four
+       phases of the gate grid, and reports/mismatch_tt.md marks each spread
+       below it and gives the area-law table.
    * - R7
      - Two independent 200-sample estimates of a sigma differ by more than
        20% often enough that a correct build failed about one time in four
@@ -76,8 +82,10 @@ cover it, and that part stands in signoff/pending until it is built.
      - signoff's Monte Carlo takes 1,000 samples for device_mc and 300 for
        each qcrit bench, and the lowest step above threshold is one of the
        three checked.
-     - Not built yet. The mismatch and cells stages, with a signoff run at a
-       new seed, kept as a score.
+     - The device_mc bench of 1,000 samples, whose lowest checked step is
+       the lowest above threshold. A signoff run with ``--seed 7`` is kept
+       as a score in the closing note of the mismatch step. The cells stage
+       is not built yet.
    * - R8
      - A surrogate that gave the main share of the variance of keeper_q1 to
        the wrong pull-up passed the replay and sigma checks.
@@ -139,7 +147,9 @@ given below.
      - Rule added. The mismatch stage will gate the area-law sigmas at
        0.84/0.15 and 2/0.5 (added to the study for this) within 20% of
        Monte Carlo, and write only the laws that pass.
-     - Not built yet. brief:area_law_gates
+     - Built. A law is written only within 20% at every fitted and unseen
+       size, and the predict rows law_error_* hold each written law.
+       reports/mismatch_tt.md gives every law's errors.
    * - C2
      - The feedback inverter of latch_node is always on, so a D latch built
        on it may fail to write a 1. The case holds. In the probe deck
@@ -172,7 +182,10 @@ given below.
        predict bench redoes extraction and propagation from them. The fault
        copy carries the sweeps, and the same copy without the patch must
        pass.
-     - Not built yet. brief:predict_from_sweeps
+     - Built. ``axmis predict`` reads the kept sweeps under
+       build/mismatch/results/, and the fault nominal_vth0 fails its row
+       on a value. tests/test_mismatch.py stops predict on a missing or
+       garbled kept sweep.
 
 Findings of the second review
 -----------------------------
@@ -223,7 +236,12 @@ Findings of the second review
      - serious
      - The sweeps start at -0.3 V, and the guard holds I_ref 10 times above
        the VDD curve's floor.
-     - Not built yet. The mismatch stage.
+     - tests/test_review_cases.py extracts the pfet 0.84/0.15 at +3 and +6
+       kit sigmas of delvto (I_ref 8.2 and 4.1 times the VG = 0 current, 547
+       and 480 times the floor) and the pfet 0.42/0.15 at 398 K (124 times
+       the floor), and stops a curve whose floor lies within 10 times I_ref
+       with the device named. tests/test_extract.py holds the guard just
+       either side of the margin.
    * - R16
      - The project's DIBL departs from the thesis's constant-current
        method, which roughly halves DIBL on short devices and moves r_c
@@ -240,7 +258,10 @@ Findings of the second review
      - moderate
      - A law is written only where it lies within 20% at every fitted and
        unseen size, and the nfet law gets a width term.
-     - Not built yet. The mismatch stage.
+     - The geometry law A/sqrt(WL) (1 + B/W)(1 + C/L)(1 + D/(WL)) of the
+       nfet's Vth0 met every size within 6.7% in the stage's run, and the
+       plain law missed 0.42/0.15 by -61%. tests/test_arealaw.py refuses a
+       law just over 20% at one size.
    * - R18
      - The degree rule kept a degree-1 surrogate that fails attribution.
      - serious
@@ -295,3 +316,48 @@ was checked with a run at tt on this machine, named beside it.
      - No module imports it before the surrogate stage, and the registry
        is asked only for imported packages.
      - brief:surrogate in signoff/pending
+
+Changes to the architecture in the mismatch study
+-------------------------------------------------
+
+The mismatch study departs from the architecture in the points below. Each
+was read off the stage's run of 200 samples at tt, or a test named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Change
+     - Reason
+     - Test or run
+   * - r_c is fitted in closed form, and lmfit is no longer a dependency
+     - Idsat is linear in (1 - r_c)/(1 + r_c), so the least-squares value
+       has a closed form, which is the minimum that lmfit's iteration
+       reaches. The iteration took 17 of the 20 s of extracting 200 samples,
+       and predict and the faults check extract them again.
+     - tests/test_extract.py recovers a known r_c, and the devices report
+       at the stage's commit gives the same r_c to four places as before.
+   * - The Vth0 and DIBL laws are also fitted on the SD as well as on the CoV
+     - The thesis's laws are on the CoV. The kit draws delvto with an
+       absolute sigma, and the mean Vth0 of a type runs from 0.55 to 1.06 V
+       over the sizes, so the pfet's Vth0 law on the CoV missed 0.42/0.15 by
+       -27.6% while the same law on the SD met every size within 14.4%.
+     - The predict row law_error_pfet_vth0_area_sd
+   * - The floor of each spread is the SD of the nominal devices over four
+       phases of the 10 mV gate grid
+     - The architecture asks for the method's floor without a definition.
+       The gate grid is the one input of the extraction that a sample does
+       not set.
+     - reports/mismatch_tt.md marks every spread below its floor (the r_c of
+       four long devices)
+   * - The mismatch model is build/mismatch/model_tt.json
+     - Result files are named by corner, so a second corner does not
+       overwrite the first.
+     - tests/test_mismatch.py
+   * - The stage writes its misses into signoff/pending and its checked
+       steps into decks/device_mc.sp, and ``make check`` fails when a fresh
+       build changes either
+     - A miss must stand on the list by name, and signoff's Monte Carlo must
+       run at the steps that the stage checked.
+     - tests/test_mismatch.py (misses against the list, and the deck against
+       the device stage's own sweep at three steps)

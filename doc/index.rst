@@ -14,13 +14,14 @@ MOSFET, in which the saturation current is
    I_{Dsat} = W C_{eff} \left[ V_G - (V_{th0} - DIBL \cdot V_D) \right]
    v_{inj} \frac{1 - r_c}{1 + r_c}
 
-The later stages will measure the mismatch of Vth0, DIBL and the
-backscattering coefficient r_c, propagate it to the drain current and to
-the Qcrit of the storage cells, and hold every prediction against direct
-Monte Carlo. The method follows the thesis "A Physical MOSFET Saturation
-Current Mismatch Model Based on Backscattering Theory" (National Chiao Tung
-University, 2006), chapters 2 and 3. In this release the device stage and
-its report are built.
+Axmis measures the mismatch of Vth0, DIBL and the backscattering
+coefficient r_c, propagates it to the drain current and, in a later stage,
+to the Qcrit of the storage cells, and holds every prediction against
+direct Monte Carlo. The method follows the thesis "A Physical MOSFET
+Saturation Current Mismatch Model Based on Backscattering Theory" (National
+Chiao Tung University, 2006), chapters 2 and 3. In this release the device
+stage and the mismatch study (:doc:`mismatch`) are built, with their
+reports.
 
 Setting up
 ----------
@@ -34,7 +35,7 @@ normal work:
    make check
 
 ``make study`` creates the virtual environment .venv with Python 3.11,
-numpy, scipy, lmfit and matplotlib, and runs the package from the checkout on the
+numpy, scipy and matplotlib, and runs the package from the checkout on the
 default study. ``make check`` installs the same plus pytest, runs the tests,
 builds the models afresh, runs ``signoff run signoff/axmis.toml`` and
 prints signoff/pending. Only a run whose last line reads SIGNOFF PASS is
@@ -92,10 +93,15 @@ table writes them as ``axmis devices``.
    * - ``axmis devices``
      - Characterises every device at the corner and writes
        build/devices/tt.json
+   * - ``axmis mismatch``
+     - Runs the Monte Carlo samples and writes the mismatch model (see
+       :doc:`mismatch`)
    * - ``axmis report``
-     - Writes reports/devices_tt.md and its plots in build/reports/
+     - Writes reports/devices_tt.md and reports/mismatch_tt.md, and their
+       plots in build/reports/
    * - ``axmis run``
-     - Runs the built stages and the report on the default study
+     - Runs the devices and mismatch stages and the report on the default
+       study
 
 Reports under reports/ are committed and name the run that made them.
 Nothing under build/ is committed.
@@ -142,8 +148,9 @@ DIBL. The extraction follows section 2.2 of the thesis, except for DIBL.
      - The solution of the Idsat equation above at VD = VDD, at each 10 mV
        step where the overdrive VG - (Vth0 - DIBL VD) is at least 0.1 V
    * - r_c
-     - The lmfit least-squares fit of that equation with one r_c over
-       VG_ref ±0.2 V, also at 0.8 and 1.2 times v_inj
+     - The least-squares fit of that equation with one r_c over
+       VG_ref ±0.2 V, also at 0.8 and 1.2 times v_inj. Idsat is linear in
+       (1 - r_c)/(1 + r_c), so the fit is solved in closed form.
 
 Differencing C_eff over two lengths removes the overlap and fringe
 capacitance. The capacitances are used rather than the terminal charges
@@ -256,4 +263,5 @@ fail the Vth0 row.
 .. toctree::
    :maxdepth: 1
 
+   mismatch
    design_review

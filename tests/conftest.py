@@ -42,9 +42,9 @@ def study_copy():
 
 @pytest.fixture
 def project(tmp_path, monkeypatch):
-    """A copy of the project's study, decks, cells and reports, made the current folder."""
+    """A copy of the project's study, decks, cells, reports and signoff files, made the current folder."""
     copy = tmp_path / "project"
-    for name in ("decks", "cells", "reports"):
+    for name in ("decks", "cells", "reports", "signoff"):
         shutil.copytree(ROOT / name, copy / name)
     shutil.copy(ROOT / "axmis.toml", copy / "axmis.toml")
     monkeypatch.chdir(copy)

@@ -1,0 +1,152 @@
+"""Mismatch stage on a small study"""
+
+import os
+import re
+import signal
+import subprocess
+import sys
+import time
+
+import pytest
+from conftest import ROOT
+
+from axmis import cli, devices, kit, mismatch, pending, store, study as studies
+from axmis.ngspice import Runner, figures
+
+SAMPLES = 8
+
+
+@pytest.fixture
+def small(project, study_copy):
+    """The project copy with two devices and eight samples, its device stage run."""
+    path = study_copy(project, [("nfet", 0.42, 0.15), ("pfet", 0.84, 0.15)])
+    path.write_text(path.read_text().replace("samples = 200\n\n[cells]", f"samples = {SAMPLES}\n\n[cells]"))
+    assert cli.main(["devices"]) == 0
+    return project
+
+
+def axmis(project, *argv, cpus=None):
+    """Start the command line on the project copy in a process of its own."""
+    command = [sys.executable, "-m", "axmis", *argv]
+    if cpus:
+        command = ["taskset", "-c", cpus] + command
+    return subprocess.Popen(command, cwd=project, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+                            env=dict(os.environ, PYTHONPATH=str(ROOT)))
+
+
+def kept(project):
+    return sorted((project / "build" / "mismatch" / "results").glob("sample-*.json.gz"))
+
+
+def test_killed_stage_resumes_to_equal_results(small, tmp_path):
+    # kill the stage on one core once three samples are stored
+    process = axmis(small, "mismatch", cpus="0")
+    deadline = time.monotonic() + 120
+    while len(kept(small)) < 3 and process.poll() is None and time.monotonic() < deadline:
+        time.sleep(0.05)
+    os.kill(process.pid, signal.SIGKILL)
+    process.wait()
+    before = {path.name: path.read_bytes() for path in kept(small)}
+    print(f"killed with {len(before)} of {SAMPLES} samples stored")
+    assert 3 <= len(before) < SAMPLES
+    assert not (small / "build" / "mismatch" / "tt.json").exists()
+
+    # rerun, which must reuse every stored sample
+    rerun = axmis(small, "mismatch")
+    out, _ = rerun.communicate(timeout=300)
+    print(out)
+    assert rerun.returncode == 0
+    for name, data in before.items():
+        assert f"reused build/mismatch/results/{name}" in out
+        assert (small / "build" / "mismatch" / "results" / name).read_bytes() == data
+    resumed = store.read(small / "build" / "mismatch" / "tt.json")
+
+    # an uninterrupted run in a build of its own
+    whole = axmis(small, "--build", "whole", "devices")
+    assert whole.wait(timeout=120) == 0
+    whole = axmis(small, "--build", "whole", "mismatch")
+    assert whole.wait(timeout=300) == 0
+    fresh = store.read(small / "whole" / "mismatch" / "tt.json")
+    for name in resumed["sizes"]:
+        print(f"{name}: CoV {resumed['sizes'][name]['cov']} resumed, {fresh['sizes'][name]['cov']} whole")
+        assert resumed["sizes"][name] == fresh["sizes"][name]
+    assert resumed["laws"] == fresh["laws"]
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_damaged_kept_sweep_stops_predict(small, capsys, damage):
+    assert cli.main(["mismatch"]) == 0
+    path = kept(small)[2]
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_bytes(path.read_bytes()[:200] + b"\x00garbled")
+    capsys.readouterr()
+
+    assert cli.main(["predict"]) == 1
+    err = capsys.readouterr().err
+    print(f"{damage} kept sweep: {err}")
+    assert f"build/mismatch/results/{path.name}" in err and "run 'axmis mismatch' again" in err
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_damaged_stage_result_stops_predict(small, capsys, damage):
+    assert cli.main(["mismatch"]) == 0
+    path = small / "build" / "mismatch" / "tt.json"
+    if damage == "missing":
+        path.unlink()
+    else:
+        path.write_text(path.read_text().replace('"samples"', '"sample"', 1))
+    capsys.readouterr()
+    assert cli.main(["predict"]) == 1
+    err = capsys.readouterr().err
+    print(f"{damage} stage result: {err}")
+    assert err.startswith("axmis: build/mismatch/tt.json: ")
+
+
+def test_predict_redoes_the_stage(small, capsys):
+    assert cli.main(["mismatch"]) == 0
+    result = store.read(small / "build" / "mismatch" / "tt.json")
+    capsys.readouterr()
+    assert cli.main(["predict"]) == 0
+    printed = figures(capsys.readouterr().out)
+    for name, entry in result["sizes"].items():
+        label = mismatch.figure_name(name)
+        error = abs(entry["worst"]["full"][0])
+        print(f"{name}: worst full error {printed[f'sigma_id_error_{label}']:.6e} (stage {error:.6e})")
+        assert printed[f"sigma_id_error_{label}"] == pytest.approx(error, rel=1e-6)
+        for number, index in enumerate(entry["checked"], start=1):
+            assert printed[f"pred_{label}_s{number}"] == pytest.approx(entry["predicted"]["full"][index], rel=1e-6)
+
+
+def test_misses_go_into_pending(small):
+    assert cli.main(["mismatch"]) == 0
+    result = store.read(small / "build" / "mismatch" / "tt.json")
+    rows = dict(pending.read_rows(small / "signoff" / "pending"))
+    expected = dict(mismatch.misses(result))
+    print("misses: " + ", ".join(expected))
+    assert expected
+    for key, reason in expected.items():
+        assert rows[key] == reason
+    assert not [key for key in rows if re.match(mismatch.MISS_KEY, key) and key not in expected]
+
+
+def test_device_mc_deck_against_the_sweep(small, tmp_path):
+    # the nominal deck of checked steps must read the device stage's own VDD curve at those steps
+    assert cli.main(["mismatch"]) == 0
+    study = studies.load(small / "axmis.toml")
+    result = store.read(small / "build" / "devices" / "tt.json")
+    checked = {}
+    for row in result["devices"]:
+        vg = row["curves"]["sat_coarse"][0]
+        checked[row["name"]] = [vg[120], vg[165], vg[-1]]
+    deck = mismatch.device_mc_deck(study, checked)
+    deck = deck.replace("\n", "\n" + kit.header("sky130", study.corner) + f".include {small / devices.DEVICE_NETLIST}\n", 1)
+    log, _ = Runner(tmp_path, "device_mc", jobs=1).run(deck, [], "device_mc")
+    printed = figures(log)
+    for row in result["devices"]:
+        vg, current = row["curves"]["sat_coarse"]
+        for number, index in enumerate((120, 165, len(vg) - 1), start=1):
+            value = printed[f"idsat_{mismatch.figure_name(row['name'])}_s{number}"]
+            print(f"{row['name']} at VG {vg[index]:.3f} V: deck {value:.6e} A, sweep {current[index]:.6e} A")
+            assert value == pytest.approx(current[index], rel=1e-6)

@@ -1,0 +1,264 @@
+"""Mismatch report"""
+
+import pytest
+from conftest import snapshot
+
+from axmis import mismatch, report, store
+
+SMALL = "nfet_w0.42_l0.15"
+UNSEEN = "nfet_w2_l0.5"
+VG = [0.9, 1.2, 1.5, 1.8]
+MONTE_CARLO = [0.2, 0.15, 0.12, 0.1]
+RUN = {"command": "axmis mismatch", "commit": "abc1234", "seed_base": 100001, "samples": 200}
+
+# Errors of each form at the four steps. The reduced -30% lies on a bin edge exactly.
+ERRORS = {
+    SMALL: {"reduced": [-0.30, -0.26, -0.23, -0.21], "full": [0.201, 0.03, -0.02, 0.12],
+            "area_law": [0.05, 0.02, -0.01, 0.03]},
+    UNSEEN: {"reduced": [-0.36, -0.28, -0.26, -0.24], "full": [0.199, 0.04, 0.01, -0.07],
+             "area_law": [-0.18, -0.1, 0.0, 0.02]},
+}
+FULL_BINS = {"-10.0% to -5.0%": 1, "-5.0% to +0.0%": 1, "+0.0% to +5.0%": 3, "+5.0% to +10.0%": 0,
+             "+10.0% to +15.0%": 1, "+15.0% to +20.0%": 1, "+20.0% to +25.0%": 1}
+REDUCED_BINS = {"-40.0% to -35.0%": 1, "-35.0% to -30.0%": 0, "-30.0% to -25.0%": 4, "-25.0% to -20.0%": 3}
+
+
+def size_entry(errors, mean, sd, correlation):
+    predicted = {form: [mc * (1 + error) for mc, error in zip(MONTE_CARLO, values)]
+                 for form, values in errors.items()}
+    worst = {}
+    for form, values in errors.items():
+        index = max(range(len(values)), key=lambda step: abs(values[step]))
+        worst[form] = [values[index], VG[index]]
+    return {"vg": VG, "monte_carlo": MONTE_CARLO, "predicted": predicted, "worst": worst,
+            "split": {"vth0": [0.5, 0.4, 0.35, 0.3], "dibl": [0.01] * 4, "rc": [0.1, 0.15, 0.2, 0.25],
+                      "covariance": [0.39, 0.44, 0.44, 0.44]},
+            "sens": [[-2.0] * 4, [0.2] * 4, [-1.5] * 4], "rc_vg": [0.6, 0.5, 0.45, 0.4],
+            "mean": mean, "sd": sd, "cov": {name: sd[name] / mean[name] for name in mean},
+            "correlation": correlation,
+            "law_covs": {"vth0": 0.013, "dibl": 0.004, "rc": 0.01},
+            "laws_used": {"vth0": "area_sd", "dibl": "area_cov", "rc": "length_cov"},
+            "checked": [0, 2, 3]}
+
+
+def law(parameter, name, basis, **fields):
+    return {"kind": "nfet", "parameter": parameter, "law": name, "basis": basis, "fitted": [SMALL],
+            "unseen": [UNSEEN], "written": False, **fields}
+
+
+def stage_result(order=(SMALL, UNSEEN)):
+    """A stage result of two nfet sizes with four steps each, every number chosen."""
+    sizes = {
+        SMALL: size_entry(ERRORS[SMALL], {"vth0": 0.75, "dibl": 0.045, "rc": 0.44},
+                          {"vth0": 0.0100, "dibl": 2e-4, "rc": 0.005},
+                          [[1.0, 0.5, 0.999], [0.5, 1.0, 0.49], [0.999, 0.49, 1.0]]),
+        UNSEEN: size_entry(ERRORS[UNSEEN], {"vth0": 0.65, "dibl": 0.007, "rc": 0.69},
+                           {"vth0": 0.0100, "dibl": 1e-4, "rc": 0.004},
+                           [[1.0, -0.3, 0.998], [-0.3, 1.0, -0.31], [0.998, -0.31, 1.0]]),
+    }
+
+    # Vth0 floors just above the small size's SD and just below the other's
+    floors = {SMALL: {"vth0": 0.0101, "dibl": 1e-9, "rc": 1e-9},
+              UNSEEN: {"vth0": 0.0099, "dibl": 1e-9, "rc": 1e-9}}
+    laws = [
+        law("vth0", "area", "sd", written=True, parameters={"A": 0.004}, residuals={SMALL: 0.012},
+            errors={SMALL: 0.012, UNSEEN: 0.15}, worst=[UNSEEN, 0.15]),
+        law("dibl", "area", "cov", parameters={"A": 1.6e-05}, residuals={SMALL: -0.05},
+            errors={SMALL: -0.05, UNSEEN: 0.4}, worst=[UNSEEN, 0.4]),
+        law("dibl", "geometry", "cov", failed="the geometry law needs at least 5 sizes, it was given 1"),
+        law("rc", "length", "cov", parameters={"A": 0.00011}, residuals={SMALL: 0.0},
+            errors={SMALL: 0.0, UNSEEN: -0.35}, worst=[UNSEEN, -0.35]),
+    ]
+    return {"corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}, "kit": "sky130",
+            "study": "axmis.toml", "run": dict(RUN), "samples": [], "floors": floors, "laws": laws,
+            "sizes": {name: sizes[name] for name in order}}
+
+
+def stage_model(result):
+    inside = {name: {"worst_error": entry["worst"]["full"][0]} for name, entry in result["sizes"].items()
+              if abs(entry["worst"]["full"][0]) <= mismatch.BOUND}
+    return {"run": dict(result["run"]), "sigma_id": inside}
+
+
+def make(result, decktime=None):
+    text = report.mismatch_markdown(result, stage_model(result), decktime)
+    print(text)
+    return text
+
+
+def section(text, heading):
+    """Lines below a heading up to the next heading of the same or a higher level."""
+    level = heading.split()[0]
+    lines = text.splitlines()
+    start = lines.index(heading) + 1
+    for end in range(start, len(lines)):
+        if lines[end].startswith("#") and len(lines[end].split()[0]) <= len(level):
+            return lines[start:end]
+    return lines[start:]
+
+
+def row(lines, name):
+    found = [line for line in lines if line.startswith(f"| {name} |")]
+    assert len(found) == 1, found
+    return [cell.strip() for cell in found[0].strip("|").split("|")]
+
+
+def bins(lines):
+    counted = {}
+    for line in lines:
+        if " to " in line and "|" in line:
+            label, bar = line.split("|")
+            counted[" ".join(label.split())] = (bar.count("#"), int(bar.split()[-1]))
+    return counted
+
+
+# Tables
+
+def test_size_rows():
+    lines = section(make(stage_result()), "## Sizes")
+    small, unseen = row(lines, SMALL), row(lines, UNSEEN)
+    print(f"rows: {small}\n      {unseen}")
+    assert small[1] == "0.7500" and unseen[1] == "0.6500"
+    assert small[2] == "0.01000 (below floor)" and small[4] == "0.004444" and small[5] == "0.01136"
+    assert small[6:9] == ["0.5000", "0.9990", "0.4900"]
+    assert unseen[6:9] == ["-0.3000", "0.9980", "-0.3100"]
+    assert small[9:12] == ["-30.0% at 0.90 V", "+20.1% at 0.90 V", "+5.0% at 0.90 V"]
+    assert unseen[9:12] == ["-36.0% at 0.90 V", "+19.9% at 0.90 V", "-18.0% at 0.90 V"]
+    assert small[12] == "no" and unseen[12] == "yes"
+
+
+def test_below_floor_either_side():
+    lines = section(make(stage_result()), "## Sizes")
+    small, unseen = row(lines, SMALL), row(lines, UNSEEN)
+    print(f"Vth0 SD with floor 0.0101: {small[2]}, with floor 0.0099: {unseen[2]}")
+    assert small[2] == "0.01000 (below floor)" and small[3].endswith("(below floor)")
+    assert not any("below floor" in cell for cell in small[4:])
+    assert not any("below floor" in cell for cell in unseen)
+
+
+@pytest.mark.parametrize("order", [(SMALL, UNSEEN), (UNSEEN, SMALL)], ids=["missed_first", "missed_last"])
+def test_misses_past_the_bound_only(order):
+    text = make(stage_result(order))
+    lines = section(text, "## Misses")
+    full = [line for line in lines if line.startswith("| full |")]
+    print(f"full misses: {full}")
+    assert full == [f"| full | {SMALL} | +20.1% | 0.90 |"]
+    assert f"| reduced | {SMALL} | -30.0% | 0.90 |" in lines
+    assert f"| reduced | {UNSEEN} | -36.0% | 0.90 |" in lines
+    assert not any(line.startswith("| area law |") for line in lines)
+    assert "The reduced form misses at 2 of 2 sizes, the full form at 1 of 2 and the area-law form at 0 of 2." \
+        in lines
+    assert sum("Only the full form" in line for line in lines) == 1
+
+    # only the full miss and the unwritten laws reach the pending rows
+    pending = "\n".join(section(text, "## Pending rows"))
+    assert f"miss:sigma_id/{SMALL} " in pending
+    assert f"miss:sigma_id/{UNSEEN}" not in pending
+    assert "miss:area_law/nfet/dibl " in pending and "miss:area_law/nfet/rc " in pending
+    assert "miss:area_law/nfet/vth0" not in pending
+
+
+def test_histogram_counts():
+    text = make(stage_result())
+    full = bins(section(text, "### Full form"))
+    reduced = bins(section(text, "### Reduced form"))
+    print(f"full {full}\nreduced {reduced}")
+    assert full == {label: (count, count) for label, count in FULL_BINS.items()}
+    assert reduced == {label: (count, count) for label, count in REDUCED_BINS.items()}
+
+
+def test_histogram_scales_long_bars():
+    lines, scale = report.histogram([0.01] * 120 + [0.06] * 3)
+    print("\n".join(lines))
+    assert scale == 3
+    assert [line.count("#") for line in lines] == [40, 1]
+    assert [int(line.split()[-1]) for line in lines] == [120, 3]
+
+
+def test_area_laws_and_split():
+    text = make(stage_result())
+    laws = section(text, "## Area laws")
+    assert "| nfet | Vth0 | area | SD | A = 0.004000 | +1.2% | +15.0% | +15.0% at 2/0.5 | yes |" in laws
+    assert "| nfet | DIBL | area | CoV | A = 1.600e-05 | -5.0% | +40.0% | +40.0% at 2/0.5 | no |" in laws
+    assert any("geometry law on the CoV: the geometry law needs at least 5 sizes" in line for line in laws)
+    assert any(line.endswith("| 2/0.5 unseen | Worst | Written |") for line in laws)
+
+    split = section(text, "## Variance split")
+    assert f"| {SMALL} | lowest | 0.90 | +50.0% | +1.0% | +10.0% | +39.0% |" in split
+    assert f"| {UNSEEN} | VG_ref | 1.50 | +35.0% | +1.0% | +20.0% | +44.0% |" in split
+    assert f"| {UNSEEN} | VDD | 1.80 | +30.0% | +1.0% | +25.0% | +44.0% |" in split
+    assert any("correlation of 0.998 or more" in line for line in split)
+
+
+def test_run_and_deck_time_named():
+    text = make(stage_result())
+    opening = text.split("\n## ")[0]
+    for words in ("`axmis mismatch`", "`axmis report`", "abc1234", "200 samples", "seed 100001", "tt_mm",
+                  "delvto"):
+        assert words in opening, words
+    assert "was not run with this report" in "\n".join(section(text, "## Deck time"))
+
+    measured = {"seeds": [100001], "devices": 16, "first_device": SMALL, "sample_seconds": [0.7],
+                "library_seconds": [5.6], "sample_mean": 0.7, "library_mean": 5.6, "ratio": 8.0,
+                "idsat_difference": 1e-9}
+    deck_time = "\n".join(section(make(stage_result(), measured), "## Deck time"))
+    assert "| Mean | 0.70 | 5.60 | 8.0 |" in deck_time and "not run" not in deck_time
+
+
+# Writing the report
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    """A build folder with a stand-in devices result, whose report and plots are left out."""
+    folder = tmp_path / "build"
+    store.write(folder / "devices" / "tt.json", {"corner": {"name": "tt"}})
+    monkeypatch.setattr(report, "devices_markdown", lambda result: "# Devices at tt\n")
+    monkeypatch.setattr(report, "plot_devices", lambda result, folder: None)
+    return folder
+
+
+def test_write_makes_report_and_plot(build, tmp_path):
+    result = stage_result()
+    store.write(mismatch.result_path(build, "tt"), result)
+    store.write(mismatch.model_path(build, "tt"), stage_model(result))
+    report.write(build, "tt", tmp_path / "reports")
+    text = (tmp_path / "reports" / "mismatch_tt.md").read_text()
+    print(text.splitlines()[2])
+    assert text == report.mismatch_markdown(result, stage_model(result))
+    assert (build / "reports" / "mismatch_tt_sigma_id.png").stat().st_size > 0
+
+
+def test_write_without_mismatch_stage(build, tmp_path, capsys):
+    report.write(build, "tt", tmp_path / "reports")
+    out = capsys.readouterr().out
+    print(out)
+    assert "so no mismatch report" in out
+    assert sorted(path.name for path in (tmp_path / "reports").iterdir()) == ["devices_tt.md"]
+
+
+def test_garbled_result_stops_the_report(build, tmp_path):
+    result = stage_result()
+    model = stage_model(result)
+    del result["floors"]
+    path = mismatch.result_path(build, "tt")
+    store.write(path, result)
+    store.write(mismatch.model_path(build, "tt"), model)
+    with pytest.raises(store.StoreError) as error:
+        report.write(build, "tt", tmp_path / "reports")
+    print(f"report of a result without floors: {error.value}")
+    assert str(error.value).startswith(f"{path}: does not hold the mismatch results (KeyError 'floors')")
+    assert "run 'axmis mismatch' again" in str(error.value)
+    assert snapshot(tmp_path / "reports") == {}
+    assert not (build / "reports").exists()
+
+
+def test_model_of_another_run_stops_the_report(build, tmp_path):
+    result = stage_result()
+    model = stage_model(result)
+    model["run"]["seed_base"] = 300001
+    store.write(mismatch.result_path(build, "tt"), result)
+    store.write(mismatch.model_path(build, "tt"), model)
+    with pytest.raises(store.StoreError, match="written by another run") as error:
+        report.write(build, "tt", tmp_path / "reports")
+    print(f"report with a model of another run: {error.value}")
+    assert not (tmp_path / "reports").exists()
