@@ -11,6 +11,9 @@ from axmis import devices, extract, kit, mismatch, ngspice
 
 OUTPUTS = tuple(f"{name}.txt" for name in devices.SWEEPS)
 
+# The measurement itself keeps one core busy, so a load average above 2 means other work ran beside it
+BUSY = 2.0
+
 
 def result_path(build, corner):
     return Path(build) / "decktime" / f"{corner}.json"
@@ -91,17 +94,19 @@ def measure(study, build, samples=3, project=devices.ROOT):
     return {"seeds": seeds, "devices": len(members), "first_device": members[0].name,
             "sample_seconds": sample_seconds, "library_seconds": library_seconds,
             "sample_mean": sample_mean, "library_mean": library_mean, "ratio": library_mean / sample_mean,
-            "idsat_difference": max(differences), "load": load}
+            "idsat_difference": max(differences), "load": load,
+            "run": {"command": f"axmis deck-time --samples {samples}", "commit": devices.commit()}}
 
 
 def markdown(result):
     count = result["devices"]
     lines = ["## Deck time", "",
+             f"Measured by `{result['run']['command']}` at commit {result['run']['commit']}. "
              f"Each seed was run once as the sample deck, which holds the {count} devices of the study with "
              f"the mismatch section written out as .include lines, and once as one deck a device that loads "
              f"the section with .lib. Every time is the wall time of ngspice, one run at a time. "
              f"The machine's load average was {result['load'][0]:.1f} at the start and {result['load'][1]:.1f} "
-             f"at the end{', so other work shared its cores' if max(result['load']) > 1.5 else ''}.", "",
+             f"at the end{', so other work shared its cores' if max(result['load']) > BUSY else ''}.", "",
              f"| Seed | Sample deck (s) | {count} one-device decks with .lib (s) | Ratio |",
              "|---:|---:|---:|---:|"]
     for seed, sample, library in zip(result["seeds"], result["sample_seconds"], result["library_seconds"]):

@@ -413,7 +413,7 @@ def mismatch_markdown(result, model, decktime=None):
         lines += ["## Deck time", "",
                   "The deck-time comparison was not run with this report, and `axmis deck-time` measures it.", ""]
     else:
-        lines += deck_time.markdown(decktime).splitlines()
+        lines += deck_time.markdown(decktime).splitlines() + [""]
     lines += pending_section(result)
     return "\n".join(lines)
 

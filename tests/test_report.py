@@ -200,9 +200,12 @@ def test_run_and_deck_time_named():
 
     measured = {"seeds": [100001], "devices": 16, "first_device": SMALL, "sample_seconds": [0.7],
                 "library_seconds": [5.6], "sample_mean": 0.7, "library_mean": 5.6, "ratio": 8.0,
-                "idsat_difference": 1e-9}
+                "idsat_difference": 1e-9, "load": [0.4, 2.1],
+                "run": {"command": "axmis deck-time --samples 1", "commit": "abc1234"}}
     deck_time = "\n".join(section(make(stage_result(), measured), "## Deck time"))
     assert "| Mean | 0.70 | 5.60 | 8.0 |" in deck_time and "not run" not in deck_time
+    assert "was 0.4 at the start and 2.1 at the end, so other work shared its cores" in deck_time
+    assert "Measured by `axmis deck-time --samples 1` at commit abc1234" in deck_time
 
 
 # Writing the report
