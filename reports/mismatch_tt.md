@@ -1,0 +1,223 @@
+# Mismatch at tt
+
+Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit d63ed58, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The only mismatch parameter of sky130 is the BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter moves with it.
+
+## Sizes
+
+The error of a form is its predicted sigma_ID/ID divided by the Monte Carlo sigma_ID/ID, less one, at each gate step above threshold in every sample. The worst error is the largest in magnitude, given with its gate voltage (a magnitude for pfets). The reduced form keeps the variance terms of Vth0, DIBL and r_c alone, the full form adds their covariance terms, and the area-law form is the full form with each CoV taken from an area law.
+
+A spread is marked below floor where its SD is less than the floor of its size and parameter. The floor is the SD of the nominal device's figure over four phases of the coarse gate grid. A spread below it lies within the scatter of the method itself.
+
+| Size | Vth0 mean (V) | Vth0 SD (V) | Vth0 CoV | DIBL CoV | r_c CoV | Corr. Vth0-DIBL | Corr. Vth0-r_c | Corr. DIBL-r_c | Worst reduced | Worst full | Worst area law | In sigma_ID model |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| nfet_w0.42_l0.15 | 0.7563 | 0.05460 | 0.07220 | 0.0001500 | 0.03434 | 0.9965 | 0.9979 | 0.9994 | -39.0% at 0.95 V | -22.1% at 0.95 V | -41.8% at 0.95 V | no |
+| nfet_w0.42_l1.5 | 0.5908 | 0.007297 | 0.01235 | 1.363e-05 | 0.001005 | -0.9779 | 1.0000 | -0.9782 | -32.8% at 0.79 V | -6.1% at 0.79 V | -50.1% at 1.80 V | yes |
+| nfet_w0.42_l15 | 0.5530 | 0.001951 | 0.003528 | 0.0005897 | 2.910e-05 | 0.9833 | 1.0000 | 0.9837 | -32.8% at 1.80 V | +15.1% at 0.66 V | -42.2% at 1.80 V | yes |
+| nfet_w10_l0.15 | 0.7148 | 0.003984 | 0.005573 | 7.167e-05 | 0.002511 | -0.9990 | 0.9999 | -0.9993 | -37.9% at 0.87 V | -24.0% at 0.86 V | -35.1% at 0.87 V | no |
+| nfet_w10_l1.5 | 0.5899 | 0.0008779 | 0.001488 | 1.106e-05 | 0.0001469 (below floor) | -0.9569 | 1.0000 | -0.9570 | -32.2% at 0.80 V | -5.3% at 0.79 V | -26.8% at 1.80 V | yes |
+| nfet_w10_l15 | 0.5524 | 0.0002604 | 0.0004713 | 1.388e-05 | 5.092e-06 (below floor) | -0.6800 | 1.0000 | -0.6800 | -32.1% at 1.80 V | +16.5% at 0.65 V | +40.2% at 0.65 V | yes |
+| nfet_w0.84_l0.15 | 0.7484 | 0.02285 | 0.03053 | 1.953e-05 | 0.01290 | 0.9872 | 0.9997 | 0.9908 | -40.3% at 0.91 V | -25.7% at 0.90 V | -38.4% at 0.92 V | no |
+| nfet_w2_l0.5 | 0.6510 | 0.004250 | 0.006528 | 0.0001169 | 0.001566 | 0.9993 | 1.0000 | 0.9993 | -35.5% at 0.89 V | -11.4% at 0.87 V | -41.0% at 1.80 V | yes |
+| pfet_w0.42_l0.15 | 0.7217 | 0.02270 | 0.03145 | 0.001715 | 0.008192 | 0.9997 | 0.9998 | 1.0000 | -34.0% at 0.95 V | -7.5% at 0.95 V | -50.8% at 1.80 V | yes |
+| pfet_w0.42_l1.5 | 0.9291 | 0.007276 | 0.007831 | 0.0004094 | 0.0004520 | -0.9961 | 1.0000 | -0.9962 | -32.4% at 1.80 V | +14.0% at 1.05 V | -49.8% at 1.80 V | yes |
+| pfet_w0.42_l15 | 0.9486 | 0.001862 | 0.001963 | 0.0008393 | 1.311e-05 (below floor) | 0.9999 | 1.0000 | 0.9999 | -33.2% at 1.80 V | +17.9% at 1.05 V | -32.0% at 1.80 V | yes |
+| pfet_w10_l0.15 | 0.8135 | 0.004214 | 0.005180 | 0.0004645 | 0.001075 | 0.9999 | 1.0000 | 1.0000 | -34.0% at 0.87 V | -13.1% at 0.85 V | -28.4% at 0.88 V | yes |
+| pfet_w10_l1.5 | 1.0431 | 0.001438 | 0.001379 | 0.0002631 | 9.002e-05 (below floor) | -0.9144 | 1.0000 | -0.9143 | -33.4% at 1.80 V | +17.1% at 1.15 V | -32.5% at 1.80 V | yes |
+| pfet_w10_l15 | 1.0635 | 0.0004544 | 0.0004273 | 2.730e-05 | 2.742e-06 (below floor) | -0.3600 | 1.0000 | -0.3596 | -34.1% at 1.80 V | +19.9% at 1.16 V | +40.0% at 1.16 V | yes |
+| pfet_w0.84_l0.15 | 0.7438 | 0.01416 | 0.01904 | 0.001499 | 0.003611 | 0.9992 | 0.9999 | 0.9996 | -33.9% at 0.83 V | -10.9% at 0.81 V | -37.6% at 1.80 V | yes |
+| pfet_w2_l0.5 | 0.9581 | 0.005799 | 0.006053 | 6.532e-06 | 0.0009743 | 0.3227 | 1.0000 | 0.3212 | -31.8% at 1.36 V | +11.8% at 1.07 V | -48.7% at 1.80 V | yes |
+
+13 of 16 sizes are in the sigma_ID model, which holds the sizes whose full prediction lies within 20% of Monte Carlo at every step above threshold. The plot build/reports/mismatch_tt_sigma_id.png shows the full and reduced predictions against Monte Carlo for every size.
+
+## Error distribution
+
+Each line counts the steps whose error lies in a 5% bin, from its lower edge up to but not including its upper edge, over every step above threshold of every size.
+
+### Full form
+
+1536 steps. Each # stands for 17 steps, rounded up.
+
+```
+ -30.0% to  -25.0% | #                                                  8
+ -25.0% to  -20.0% | ###                                                41
+ -20.0% to  -15.0% | ##                                                 32
+ -15.0% to  -10.0% | ######                                             89
+ -10.0% to   -5.0% | #############                                      219
+  -5.0% to   +0.0% | ################################################   812
+  +0.0% to   +5.0% | ############                                       199
+  +5.0% to  +10.0% | #######                                            116
+ +10.0% to  +15.0% | #                                                  14
+ +15.0% to  +20.0% | #                                                  6
+```
+
+### Reduced form
+
+1536 steps. Each # stands for 15 steps, rounded up.
+
+```
+ -45.0% to  -40.0% | #                                                  6
+ -40.0% to  -35.0% | #####                                              71
+ -35.0% to  -30.0% | #################################################  733
+ -30.0% to  -25.0% | ########################################           589
+ -25.0% to  -20.0% | ########                                           119
+ -20.0% to  -15.0% | #                                                  14
+ -15.0% to  -10.0% | #                                                  4
+```
+
+## Misses
+
+A size misses in a form where the form's worst error exceeds 20%. Only the full form decides whether a size enters the sigma_ID model, and the other two forms are listed for comparison.
+
+The reduced form misses at 16 of 16 sizes, the full form at 3 of 16 and the area-law form at 16 of 16.
+
+| Form | Size | Worst error | VG (V) |
+|---|---|---:|---:|
+| reduced | nfet_w0.42_l0.15 | -39.0% | 0.95 |
+| reduced | nfet_w0.42_l1.5 | -32.8% | 0.79 |
+| reduced | nfet_w0.42_l15 | -32.8% | 1.80 |
+| reduced | nfet_w10_l0.15 | -37.9% | 0.87 |
+| reduced | nfet_w10_l1.5 | -32.2% | 0.80 |
+| reduced | nfet_w10_l15 | -32.1% | 1.80 |
+| reduced | nfet_w0.84_l0.15 | -40.3% | 0.91 |
+| reduced | nfet_w2_l0.5 | -35.5% | 0.89 |
+| reduced | pfet_w0.42_l0.15 | -34.0% | 0.95 |
+| reduced | pfet_w0.42_l1.5 | -32.4% | 1.80 |
+| reduced | pfet_w0.42_l15 | -33.2% | 1.80 |
+| reduced | pfet_w10_l0.15 | -34.0% | 0.87 |
+| reduced | pfet_w10_l1.5 | -33.4% | 1.80 |
+| reduced | pfet_w10_l15 | -34.1% | 1.80 |
+| reduced | pfet_w0.84_l0.15 | -33.9% | 0.83 |
+| reduced | pfet_w2_l0.5 | -31.8% | 1.36 |
+| full | nfet_w0.42_l0.15 | -22.1% | 0.95 |
+| full | nfet_w10_l0.15 | -24.0% | 0.86 |
+| full | nfet_w0.84_l0.15 | -25.7% | 0.90 |
+| area law | nfet_w0.42_l0.15 | -41.8% | 0.95 |
+| area law | nfet_w0.42_l1.5 | -50.1% | 1.80 |
+| area law | nfet_w0.42_l15 | -42.2% | 1.80 |
+| area law | nfet_w10_l0.15 | -35.1% | 0.87 |
+| area law | nfet_w10_l1.5 | -26.8% | 1.80 |
+| area law | nfet_w10_l15 | +40.2% | 0.65 |
+| area law | nfet_w0.84_l0.15 | -38.4% | 0.92 |
+| area law | nfet_w2_l0.5 | -41.0% | 1.80 |
+| area law | pfet_w0.42_l0.15 | -50.8% | 1.80 |
+| area law | pfet_w0.42_l1.5 | -49.8% | 1.80 |
+| area law | pfet_w0.42_l15 | -32.0% | 1.80 |
+| area law | pfet_w10_l0.15 | -28.4% | 0.88 |
+| area law | pfet_w10_l1.5 | -32.5% | 1.80 |
+| area law | pfet_w10_l15 | +40.0% | 1.16 |
+| area law | pfet_w0.84_l0.15 | -37.6% | 1.80 |
+| area law | pfet_w2_l0.5 | -48.7% | 1.80 |
+
+## Area laws
+
+Each law is fitted on the area-law sizes and judged at every size of its type. The columns are W/L in um. A fitted size gives the residual of the fit and an unseen size gives the error of the law, both as the law's value over the Monte Carlo value, less one. An SD law is fitted on the SD and a CoV law on the CoV. A law is written to the model only where it lies within 20% at every fitted and unseen size.
+
+| Type | Parameter | Law | Basis | Parameters | 0.42/0.15 | 0.42/1.5 | 0.42/15 | 10/0.15 | 10/1.5 | 10/15 | 0.84/0.15 unseen | 2/0.5 unseen | Worst | Written |
+|---|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
+| nfet | Vth0 | area | CoV | A = 0.007083 | -60.9% | -27.8% | -20.0% | +3.8% | +22.9% | +22.7% | -34.6% | +8.5% | -60.9% at 0.42/0.15 | no |
+| nfet | Vth0 | area | SD | A = 0.004157 | -69.7% | -28.2% | -15.1% | -14.8% | +22.3% | +30.4% | -48.7% | -2.2% | -69.7% at 0.42/0.15 | no |
+| nfet | Vth0 | geometry | CoV | A = 0.005575, B = 0.2472, C = 0.02331, D = 0.04875 | +0.2% | -1.1% | +1.0% | -0.2% | +1.0% | -0.8% | +6.7% | +5.3% | +6.7% at 0.84/0.15 | yes |
+| nfet | Vth0 | geometry | SD | A = 0.003127, B = 0.2432, C = 0.07030, D = 0.05658 | +0.4% | -2.7% | +2.2% | +0.0% | -1.0% | +1.0% | +5.8% | -0.6% | +5.8% at 0.84/0.15 | yes |
+| nfet | DIBL | area | CoV | A = 1.610e-05 | -57.3% | +48.8% | -98.9% | -81.7% | -62.4% | -90.5% | +132.1% | -86.2% | +132.1% at 0.84/0.15 | no |
+| nfet | DIBL | area | SD | A = 2.187e-07 | -87.0% | +49.4% | -40.2% | -94.0% | -11.2% | -35.2% | -32.2% | -73.5% | -94.0% at 10/0.15 | no |
+| nfet | DIBL | geometry | CoV | A = 4.955e-05, B = -0.3452, C = 0.09898, D = 0.09894 | -0.0% | +0.6% | -99.4% | -3.6% | +19.8% | -71.7% | +1147.3% | -53.8% | +1147.3% at 0.84/0.15 | no |
+| nfet | DIBL | geometry | SD | A = 2.159e-07, B = -0.2319, C = 0.8411, D = 0.09860 | -2.7% | +19.2% | -71.6% | -59.4% | +34.6% | -33.9% | +470.6% | -31.8% | +470.6% at 0.84/0.15 | no |
+| nfet | r_c | length | CoV | A = 0.0001144 | -97.8% | -92.4% | -73.8% | -69.6% | -48.1% | +49.8% | -94.1% | -85.4% | -97.8% at 0.42/0.15 | no |
+| pfet | Vth0 | area | CoV | A = 0.005717 | -27.6% | -8.0% | +16.0% | -9.9% | +7.1% | +9.2% | -15.4% | -5.5% | -27.6% at 0.42/0.15 | no |
+| pfet | Vth0 | area | SD | A = 0.005347 | -6.1% | -7.4% | +14.4% | +3.6% | -4.0% | -3.9% | +6.4% | -7.8% | +14.4% at 0.42/15 | yes |
+| pfet | DIBL | area | CoV | A = 0.0004131 | -4.0% | +27.1% | -80.4% | -27.4% | -59.5% | +23.6% | -22.3% | +6224.4% | +6224.4% at 2/0.5 | no |
+| pfet | DIBL | area | SD | A = 6.407e-07 | -97.4% | -5.4% | -86.1% | -99.1% | +32.6% | -34.9% | -99.0% | +1358.7% | +1358.7% at 2/0.5 | no |
+| pfet | r_c | length | CoV | A = 6.352e-05 | -94.8% | -90.6% | -67.7% | -60.6% | -53.0% | +54.4% | -88.3% | -87.0% | -94.8% at 0.42/0.15 | no |
+
+Every law was fitted.
+
+The area-law form takes the written law of each parameter with the least worst error, else the thesis's law, which is the first of its parameter in the table above.
+
+| Type | Vth0 | DIBL | r_c |
+|---|---|---|---|
+| nfet | geometry_sd | area_cov | length_cov |
+| pfet | area_sd | area_cov | length_cov |
+
+## Variance split
+
+Shares of the full variance held by the terms of Vth0, DIBL and r_c and by all covariance terms together, at the three steps that signoff checks: the lowest step above threshold, the step nearest VG_ref and the step at VDD.
+
+| Size | Step | VG (V) | Vth0 | DIBL | r_c | Covariance |
+|---|---|---:|---:|---:|---:|---:|
+| nfet_w0.42_l0.15 | lowest | 0.95 | +54.4% | +0.0% | +6.9% | +38.7% |
+| nfet_w0.42_l0.15 | VG_ref | 1.50 | +41.0% | +0.0% | +13.0% | +46.0% |
+| nfet_w0.42_l0.15 | VDD | 1.80 | +34.8% | +0.0% | +16.9% | +48.3% |
+| nfet_w0.42_l1.5 | lowest | 0.69 | +37.8% | +0.0% | +14.8% | +47.4% |
+| nfet_w0.42_l1.5 | VG_ref | 1.50 | +25.1% | +0.0% | +24.9% | +50.0% |
+| nfet_w0.42_l1.5 | VDD | 1.80 | +23.0% | +0.0% | +27.1% | +49.9% |
+| nfet_w0.42_l15 | lowest | 0.66 | +37.6% | +0.0% | +15.0% | +47.4% |
+| nfet_w0.42_l15 | VG_ref | 1.50 | +22.2% | +0.0% | +27.9% | +49.8% |
+| nfet_w0.42_l15 | VDD | 1.80 | +21.0% | +0.0% | +29.3% | +49.6% |
+| nfet_w10_l0.15 | lowest | 0.75 | +70.7% | +0.0% | +2.5% | +26.8% |
+| nfet_w10_l0.15 | VG_ref | 1.50 | +45.4% | +0.0% | +10.6% | +44.0% |
+| nfet_w10_l0.15 | VDD | 1.80 | +38.6% | +0.0% | +14.3% | +47.1% |
+| nfet_w10_l1.5 | lowest | 0.69 | +40.0% | +0.0% | +13.5% | +46.5% |
+| nfet_w10_l1.5 | VG_ref | 1.50 | +24.1% | +0.0% | +26.0% | +50.0% |
+| nfet_w10_l1.5 | VDD | 1.80 | +21.7% | +0.0% | +28.6% | +49.8% |
+| nfet_w10_l15 | lowest | 0.65 | +36.3% | +0.0% | +15.8% | +47.9% |
+| nfet_w10_l15 | VG_ref | 1.50 | +20.7% | +0.0% | +29.7% | +49.6% |
+| nfet_w10_l15 | VDD | 1.80 | +19.4% | +0.0% | +31.3% | +49.3% |
+| nfet_w0.84_l0.15 | lowest | 0.83 | +62.3% | +0.0% | +4.5% | +33.3% |
+| nfet_w0.84_l0.15 | VG_ref | 1.50 | +46.1% | +0.0% | +10.3% | +43.6% |
+| nfet_w0.84_l0.15 | VDD | 1.80 | +40.2% | +0.0% | +13.4% | +46.4% |
+| nfet_w2_l0.5 | lowest | 0.75 | +47.4% | +0.0% | +9.7% | +42.9% |
+| nfet_w2_l0.5 | VG_ref | 1.50 | +29.2% | +0.0% | +21.2% | +49.7% |
+| nfet_w2_l0.5 | VDD | 1.80 | +25.7% | +0.0% | +24.3% | +50.0% |
+| pfet_w0.42_l0.15 | lowest | 0.78 | +32.8% | +0.0% | +18.7% | +48.6% |
+| pfet_w0.42_l0.15 | VG_ref | 1.50 | +28.8% | +0.0% | +21.9% | +49.3% |
+| pfet_w0.42_l0.15 | VDD | 1.80 | +26.2% | +0.0% | +24.2% | +49.6% |
+| pfet_w0.42_l1.5 | lowest | 1.05 | +41.1% | +0.0% | +12.8% | +46.0% |
+| pfet_w0.42_l1.5 | VG_ref | 1.50 | +28.0% | +0.0% | +22.2% | +49.8% |
+| pfet_w0.42_l1.5 | VDD | 1.80 | +26.9% | +0.0% | +23.1% | +49.9% |
+| pfet_w0.42_l15 | lowest | 1.05 | +48.6% | +0.0% | +9.2% | +42.1% |
+| pfet_w0.42_l15 | VG_ref | 1.50 | +24.9% | +0.0% | +25.2% | +49.9% |
+| pfet_w0.42_l15 | VDD | 1.80 | +23.4% | +0.0% | +26.7% | +49.9% |
+| pfet_w10_l0.15 | lowest | 0.70 | +57.3% | +0.0% | +6.9% | +35.8% |
+| pfet_w10_l0.15 | VG_ref | 1.50 | +39.6% | +0.0% | +15.0% | +45.4% |
+| pfet_w10_l0.15 | VDD | 1.80 | +36.4% | +0.0% | +17.0% | +46.6% |
+| pfet_w10_l1.5 | lowest | 1.15 | +40.2% | +0.0% | +13.4% | +46.4% |
+| pfet_w10_l1.5 | VG_ref | 1.50 | +27.2% | +0.0% | +22.9% | +49.9% |
+| pfet_w10_l1.5 | VDD | 1.80 | +25.3% | +0.0% | +24.7% | +50.0% |
+| pfet_w10_l15 | lowest | 1.16 | +41.5% | +0.0% | +12.6% | +45.8% |
+| pfet_w10_l15 | VG_ref | 1.50 | +27.3% | +0.0% | +22.8% | +49.9% |
+| pfet_w10_l15 | VDD | 1.80 | +25.5% | +0.0% | +24.5% | +50.0% |
+| pfet_w0.84_l0.15 | lowest | 0.67 | +50.5% | +0.0% | +9.3% | +40.2% |
+| pfet_w0.84_l0.15 | VG_ref | 1.50 | +35.9% | +0.0% | +17.1% | +46.9% |
+| pfet_w0.84_l0.15 | VDD | 1.80 | +33.2% | +0.0% | +19.0% | +47.7% |
+| pfet_w2_l0.5 | lowest | 1.07 | +37.2% | +0.0% | +15.2% | +47.6% |
+| pfet_w2_l0.5 | VG_ref | 1.50 | +27.2% | +0.0% | +22.9% | +49.9% |
+| pfet_w2_l0.5 | VDD | 1.80 | +25.3% | +0.0% | +24.7% | +50.0% |
+
+Vth0 and r_c move together on sky130, with a correlation of 0.998 or more in magnitude at every size, because both follow the one delvto draw of each transistor. The split is therefore not a separation of causes.
+
+## Deck time
+
+Measured by `axmis deck-time --samples 3` at commit d63ed58. Each seed was run once as the sample deck, which holds the 16 devices of the study with the mismatch section written out as .include lines, and once as one deck a device that loads the section with .lib. Every time is the wall time of ngspice, one run at a time. The machine's load average was 1.5 at the start and 1.0 at the end.
+
+| Seed | Sample deck (s) | 16 one-device decks with .lib (s) | Ratio |
+|---:|---:|---:|---:|
+| 100001 | 0.84 | 94.95 | 112.5 |
+| 100002 | 0.85 | 92.16 | 108.8 |
+| 100003 | 0.84 | 113.67 | 135.3 |
+| Mean | 0.84 | 100.26 | 118.8 |
+
+The Idsat curve at VD = VDD of nfet_w0.42_l0.15, the first device and the only one whose draw is the same in both decks, differs by at most 2.3e-09 relative between the two ways.
+
+## Pending rows
+
+These 7 rows of this run go into signoff/pending.
+
+```
+miss:sigma_id/nfet_w0.42_l0.15 full prediction off by -22.1% at VG = 0.95 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 100001
+miss:sigma_id/nfet_w10_l0.15   full prediction off by -24.0% at VG = 0.86 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 100001
+miss:sigma_id/nfet_w0.84_l0.15 full prediction off by -25.7% at VG = 0.90 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 100001
+miss:area_law/nfet/dibl        no law within 20% at every size: area_cov worst +132.1% at nfet_w0.84_l0.15; area_sd worst -94.0% at nfet_w10_l0.15; geometry_cov worst +1147.3% at nfet_w0.84_l0.15; geometry_sd worst +470.6% at nfet_w0.84_l0.15, axmis mismatch, 200 samples from seed 100001
+miss:area_law/nfet/rc          no law within 20% at every size: length_cov worst -97.8% at nfet_w0.42_l0.15, axmis mismatch, 200 samples from seed 100001
+miss:area_law/pfet/dibl        no law within 20% at every size: area_cov worst +6224.4% at pfet_w2_l0.5; area_sd worst +1358.7% at pfet_w2_l0.5, axmis mismatch, 200 samples from seed 100001
+miss:area_law/pfet/rc          no law within 20% at every size: length_cov worst -94.8% at pfet_w0.42_l0.15, axmis mismatch, 200 samples from seed 100001
+```
