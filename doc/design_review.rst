@@ -25,10 +25,11 @@ it is built.
        VG_ref ±0.2 V. The per-step r_c feeds only the sensitivities and the
        split of the variance.
      - The fault nominal_vth0 of signoff/axmis.toml, which the faults check
-       of ``make check`` sees fail the predict row
-       sigma_id_error_pfet_w0p42_l0p15 (0.58 against at most 0.2 in the
-       signoff run that built the stage). tests/test_mismatch.py holds the
-       predict figures equal to the stage's own.
+       of ``make check`` must see fail the predict row
+       sigma_id_error_nfet_w2_l0p5 (0.331 with the patch against 0.114
+       without it, in ``axmis predict`` on the stage's 200 kept samples).
+       tests/test_mismatch.py holds the predict figures equal to the
+       stage's own.
    * - R2
      - Moving only the strike of asym_q1 to qb reinforced the stored state.
        The search ended at its bound with no flip, which is a failed run

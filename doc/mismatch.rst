@@ -186,9 +186,10 @@ step of each size in the sigma_ID model. signoff's 1,000 samples keep the
 sampling error of its side at about 2%, because each goal compares two
 independent estimates.
 
-Two planted faults guard the stage. "nominal Vth0 in every sample" gives
-every sample the nominal Vth0, and the predict row sigma_id_error of the
-pfet 0.42/0.15 must fail, because predict redoes the extraction from the
-kept sweeps. "r_c term without its factor 2" halves the r_c sensitivity, and
+Two planted faults guard the stage. "nominal Vth0 in every sample" makes
+the extraction return the nominal Vth0 for every sample, and the predict row
+sigma_id_error of the nfet 2/0.5 must fail (0.331 against 0.114 without the
+fault, on the 200 kept samples), because predict redoes the extraction from
+the kept sweeps. "r_c term without its factor 2" halves the r_c sensitivity, and
 the test that compares every sensitivity with a numerical derivative of the
 Idsat equation must fail.

@@ -150,3 +150,24 @@ def test_device_mc_deck_against_the_sweep(small, tmp_path):
             value = printed[f"idsat_{mismatch.figure_name(row['name'])}_s{number}"]
             print(f"{row['name']} at VG {vg[index]:.3f} V: deck {value:.6e} A, sweep {current[index]:.6e} A")
             assert value == pytest.approx(current[index], rel=1e-6)
+
+
+def test_floor_is_the_spread_over_grid_phases(monkeypatch):
+    # four phases of two devices whose Vth0 reads 0.700, 0.701, 0.703 and 0.700 V: the mean is 0.701 V,
+    # the deviations -1, 0, 2, -1 mV, so the SD is sqrt(6e-6 / 3) = 1.41421 mV
+    study = studies.load(ROOT / "axmis.toml")
+    study = type(study)(study.path, dict(study.data, devices={"sizes": [["nfet", 0.42, 0.15], ["pfet", 0.42, 0.15]],
+                                                               "unseen": []}))
+    readings = [0.700, 0.701, 0.703, 0.700]
+
+    def fake(study, record, ceff):
+        value = readings[record]
+        return [{"vth0": value, "dibl": 0.05, "rc": 0.4 + value}, {"vth0": 2 * value, "dibl": 0.05, "rc": 0.4}]
+
+    monkeypatch.setattr(mismatch, "extract_sample", fake)
+    floor = mismatch.floors(study, range(4), None)
+    print(f"floors: {floor}")
+    assert floor["nfet_w0.42_l0.15"]["vth0"] == pytest.approx(2 ** 0.5 * 1e-3, rel=1e-9)
+    assert floor["nfet_w0.42_l0.15"]["rc"] == pytest.approx(2 ** 0.5 * 1e-3, rel=1e-9)
+    assert floor["pfet_w0.42_l0.15"]["vth0"] == pytest.approx(2 * 2 ** 0.5 * 1e-3, rel=1e-9)
+    assert floor["nfet_w0.42_l0.15"]["dibl"] == 0
