@@ -31,7 +31,7 @@ test: install
 # The mismatch stage rewrites its misses in signoff/pending and the checked steps in decks/device_mc.sp,
 # so a fresh build that changes either fails until the change is committed.
 models: install
-	rm -rf build/devices build/mismatch
+	rm -rf build/devices build/mismatch build/cells
 	$(AXMIS) run
 	@git diff --quiet -- signoff/pending decks/device_mc.sp || { git diff -- signoff/pending decks/device_mc.sp; \
 	    echo "models: the fresh build changed signoff/pending or decks/device_mc.sp, commit them"; exit 1; }

@@ -32,15 +32,18 @@ def device_block(devices):
     return "\n".join(lines) + "\n"
 
 
-def assemble(template, header, netlist, params, block=None):
-    """A runnable deck: title, model header, netlist, template body and .param overrides."""
+def assemble(template, header, netlist, params, blocks=None):
+    """A runnable deck: title, model header, netlist, template body and .param overrides.
+
+    blocks maps a block name to the lines that replace the template's "* NAME" to "* end NAME" lines.
+    """
     text = Path(template).read_text()
     title, body = text.split("\n", 1)
-    if block is not None:
-        body, count = re.subn(r"^\* devices\n.*?^\* end devices\n", "* devices\n" + block + "* end devices\n",
+    for name, lines in (blocks or {}).items():
+        body, count = re.subn(rf"^\* {name}\n.*?^\* end {name}\n", lambda match: f"* {name}\n{lines}* end {name}\n",
                               body, flags=re.M | re.S)
         if count != 1:
-            raise ValueError(f"{template}: no device block")
+            raise ValueError(f"{template}: no block '{name}'")
     control = body.index("\n.control")
     return (title + "\n" + header + netlist + body[:control] + "\n" + kit.overrides(**params)
             + body[control:])
@@ -56,7 +59,7 @@ def idvg_params(study):
 
 def idvg_deck(study, header, netlist, devices=None, project=ROOT):
     return assemble(Path(project) / IDVG_DECK, header, netlist, idvg_params(study),
-                    device_block(devices or study.devices))
+                    {"devices": device_block(devices or study.devices)})
 
 
 def ceff_deck(study, header, netlist, project=ROOT):
@@ -71,7 +74,7 @@ def own_netlist(project=ROOT):
 
 def instance_names(devices):
     """Device names by instance, for error messages."""
-    return {f"x{index}": device.name for index, device in enumerate(devices, start=1)}
+    return {f"x{index}": f"device {device.name}" for index, device in enumerate(devices, start=1)}
 
 
 def result_path(build, corner):

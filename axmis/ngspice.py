@@ -7,6 +7,7 @@ import re
 import shutil
 import subprocess
 import threading
+import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
@@ -109,9 +110,9 @@ def first_error(log, names=None):
         if line.rstrip().endswith(":"):
             quoted += [text.strip() for text in lines[number + 1:number + 3] if text.strip()]
         message = " ".join(text if len(text) <= 120 else text[:117] + "..." for text in quoted)
-        for instance in re.findall(r"(?<![\w])(x\d+)(?![\w])", message, re.I):
+        for instance in re.findall(r"(?<![\w])(x[a-z]*\d+)(?![\w])", message, re.I):
             if names and instance.lower() in names:
-                return f"{message} (device {names[instance.lower()]})"
+                return f"{message} ({names[instance.lower()]})"
         return message
     return None
 
@@ -119,7 +120,7 @@ def first_error(log, names=None):
 def run_in(folder, deck, outputs, name="deck", names=None):
     """Run a deck in its folder and return its log and output files as text.
 
-    names maps instance names (x1) to device names, which the error message gives instead.
+    names maps instance names (x1) to what the error message names them by (device nfet_w0.42_l0.15).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -226,8 +227,10 @@ class Runner:
         record = self.stored(path, key)
         if record is not None:
             return record
+        started = time.perf_counter()
         log, texts = self.run(deck, outputs, label, seed, names)
-        record = {"label": label, "seed": seed, "key": key, "deck": deck, "log": log, "outputs": texts}
+        record = {"label": label, "seed": seed, "key": key, "deck": deck, "log": log, "outputs": texts,
+                  "seconds": time.perf_counter() - started}
         store.write(path, record)
         return record
 

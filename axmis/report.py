@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from axmis import decktime as deck_time
-from axmis import devices, mismatch, store
+from axmis import cells, devices, mismatch, store
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -464,6 +464,73 @@ def mismatch_results(build, corner):
     return result, model
 
 
+def cells_markdown(result):
+    corner = result["corner"]
+    strike = result["strike"]
+    long_stop = 2 * strike["stop_ns"]
+    long_settle = long_stop - (strike["stop_ns"] - strike["settle_ns"])
+    lines = [
+        f"# Cells at {corner['name']}",
+        "",
+        f"Nominal Qcrit of every strike case with the {result['kit']} models of section {corner['process']}, at "
+        f"{corner['vdd']:g} V and {corner['temp']:g} C. Made by `{result['run']['command']}` and `axmis report` "
+        f"from {Path(result['study']).name} at commit {result['run']['commit']}.",
+        "",
+        f"The strike is I0 [exp(-t/tau_f) - exp(-t/tau_r)] from {strike['start_ps']:g} ps, with tau_r = "
+        f"{strike['tau_rise_ps']:g} ps and tau_f = {strike['tau_fall_ps']:g} ps, so its nominal charge is "
+        f"I0 x {strike['tau_fall_ps'] - strike['tau_rise_ps']:g} ps. The maximum step is tau_r/2. A trial flips "
+        f"where the struck node stays on the far side of VDD/2, more than {strike['margin_v']:g} V from it, from "
+        f"{strike['settle_ns']:g} to {strike['stop_ns']:g} ns. Each search runs both ends of 0 to "
+        f"{strike['q_high_fc']:g} fC and then {strike['halvings']} halvings, and Qcrit is the charge that the "
+        "smallest flipping trial delivered.",
+        "",
+        "## Nominal Qcrit",
+        "",
+        "Every case is searched in the shared deck, again in a deck of its own, and again with the run "
+        f"extended to {long_stop:g} ns and the settling window moved to {long_settle:g} to {long_stop:g} ns.",
+        "",
+        "| Case | Cell | Node | Holds | Strike | Qcrit (fC) | Alone (fC) | Alone - shared (fC) | "
+        f"To {long_stop:g} ns (fC) | Difference (fC) |",
+        "|---|---|---|---:|---|---:|---:|---:|---:|---:|",
+    ]
+    for row in result["cases"]:
+        lines.append(f"| {row['name']} | {row['cell']} | {row['node']} | {row['holds']} | {row['polarity']} | "
+                     f"{row['qcrit_fc']:.4f} | {row['alone_fc']:.4f} | {row['alone_fc'] - row['qcrit_fc']:+.2e} | "
+                     f"{row['long_fc']:.4f} | {row['long_fc'] - row['qcrit_fc']:+.2e} |")
+
+    lines += ["", "## Step study", "",
+              f"{result['step_case']} searched alone at "
+              "three maximum steps. A step whose delivered charge is off by more than 0.5% fails its run, and the "
+              "table gives the failure instead of a value.", "",
+              "| Maximum step (ps) | Share of tau_r | Qcrit (fC) | Against tau_r/2 |", "|---:|---:|---:|---:|"]
+    reference = next((step["qcrit"] for step in result["steps"] if step["share"] == 0.5 and "qcrit" in step), None)
+    for step in result["steps"]:
+        if "qcrit" in step:
+            against = f"{step['qcrit'] / reference - 1:+.3%}" if reference else "no reference"
+            lines.append(f"| {step['step_ps']:g} | {step['share']:g} | {step['qcrit']:.4f} | {against} |")
+        else:
+            lines.append(f"| {step['step_ps']:g} | {step['share']:g} | failed: {step['failed'][:120]} | |")
+
+    latch = result["latch_write"]
+    lines += ["", "## Latch write", "",
+              "latch_node is written through its input gate with the feedback off, then held for 1 ns with the "
+              "gate closed, the feedback on and the data input moved to the other level.", "",
+              "| Level | Written (V) | Held after 1 ns (V) |", "|---:|---:|---:|",
+              f"| 0 | {latch['written0_v']:.4f} | {latch['held0_v']:.4f} |",
+              f"| 1 | {latch['written1_v']:.4f} | {latch['held1_v']:.4f} |"]
+
+    times = result["times"]
+    alone = times["alone_s"]
+    lines += ["", "## Deck time", "",
+              f"Wall times of the runs of this stage, which ran on {times['workers']} workers at once, so each "
+              "shared the machine with the others.", "",
+              "| Deck | Time (s) |", "|---|---:|",
+              f"| shared deck of {len(alone)} cases | {times['shared_s']:.2f} |"]
+    lines += [f"| {name} alone | {seconds:.2f} |" for name, seconds in alone.items()]
+    lines += [f"| sum of the {len(alone)} decks of one case | {sum(alone.values()):.2f} |", ""]
+    return "\n".join(lines)
+
+
 def write(build, corner, reports=ROOT / "reports", decktime=None):
     result = devices.load(build, corner)
     try:
@@ -484,6 +551,17 @@ def write(build, corner, reports=ROOT / "reports", decktime=None):
                                    f"({type(error).__name__} {error}); run 'axmis mismatch' again") from None
     else:
         print(f"report: no {mismatch.result_path(build, corner)}, so no mismatch report", flush=True)
+
+    # Make the cells report where the stage has run
+    if cells.result_path(build, corner).exists():
+        staged_cells = cells.load(build, corner)
+        try:
+            texts[f"cells_{corner}.md"] = cells_markdown(staged_cells)
+        except (KeyError, IndexError, TypeError, ValueError) as error:
+            raise store.StoreError(f"{cells.result_path(build, corner)}: does not hold the cell results "
+                                   f"({type(error).__name__} {error}); run 'axmis cells' again") from None
+    else:
+        print(f"report: no {cells.result_path(build, corner)}, so no cells report", flush=True)
 
     # Write the reports only once every one of them is made
     for name, text in texts.items():

@@ -27,6 +27,8 @@ SCHEMA = {
             "vinj_factors": list},
     "inject": {kind: {"v_inj_cm_per_s": float, "basis": str} for kind in TYPES},
     "mismatch": {"seed_base": int, "samples": int},
+    "strike": {"tau_rise_ps": float, "tau_fall_ps": float, "start_ps": float, "stop_ns": float,
+               "settle_ns": float, "margin_v": float, "q_high_fc": float, "halvings": int},
     "cells": {"seed_base": int, "samples": int, "training": int},
 }
 
@@ -74,6 +76,10 @@ class Study:
     def v_inj(self, kind):
         """Injection velocity in m/s."""
         return self.data["inject"][kind]["v_inj_cm_per_s"] * 1e-2
+
+    @property
+    def strike(self):
+        return self.data["strike"]
 
     @property
     def thermal_voltage(self):
@@ -198,6 +204,7 @@ def _check_values(data):
     _check_sweep(data["sweep"], vdd)
     _check_ceff(data["ceff"])
     _check_fit(data["fit"], vdd)
+    _check_strike(data["strike"], vdd)
     for kind in TYPES:
         _positive(data["inject"][kind]["v_inj_cm_per_s"], f"inject.{kind}.v_inj_cm_per_s")
 
@@ -210,6 +217,23 @@ def _check_values(data):
     if cells["training"] >= cells["samples"]:
         raise StudyError(f"cells.training: must be below cells.samples ({cells['samples']}) to leave unseen "
                          f"samples, not {cells['training']!r}")
+
+
+def _check_strike(strike, vdd):
+    for key in ("tau_rise_ps", "tau_fall_ps", "start_ps", "stop_ns", "settle_ns", "margin_v", "q_high_fc"):
+        _positive(strike[key], f"strike.{key}")
+    if strike["tau_fall_ps"] <= strike["tau_rise_ps"]:
+        raise StudyError(f"strike.tau_fall_ps: must be longer than strike.tau_rise_ps "
+                         f"({strike['tau_rise_ps']:g} ps), not {strike['tau_fall_ps']!r}")
+    if strike["settle_ns"] * 1e3 <= strike["start_ps"]:
+        raise StudyError(f"strike.settle_ns: must lie after strike.start_ps ({strike['start_ps']:g} ps), "
+                         f"not {strike['settle_ns']!r}")
+    if strike["stop_ns"] <= strike["settle_ns"]:
+        raise StudyError(f"strike.stop_ns: must lie after strike.settle_ns ({strike['settle_ns']:g} ns), "
+                         f"not {strike['stop_ns']!r}")
+    if strike["margin_v"] >= vdd / 2:
+        raise StudyError(f"strike.margin_v: must be below VDD/2 ({vdd / 2:g} V), not {strike['margin_v']!r}")
+    _count(strike["halvings"], "strike.halvings")
 
 
 def load(path="axmis.toml"):

@@ -2,8 +2,8 @@ Design review
 =============
 
 Each finding of the design review of the first architecture stands below
-with its fix and the test or run that covers it. The device stage and the
-mismatch study are built so far. A finding whose part is not built names
+with its fix and the test or run that covers it. The device stage, the
+mismatch study and the nominal Qcrit of the cells are built so far. A finding whose part is not built names
 the part that will cover it, and that part stands in signoff/pending until
 it is built.
 
@@ -37,8 +37,9 @@ it is built.
      - serious
      - The patch exchanges q and qb where asym_q1 instantiates the cell, so
        the strike, the state and the probe move together.
-     - Not built yet. The cells stage, with the fault failing the nominal
-       row of asym_q1.
+     - The fault node_exchange of signoff/axmis.toml, which must fail the
+       row qcrit_asym_q1 on a value (8.06 fC against 13.23 to 14.62 fC in
+       ``signoff sim`` of the strike bench with the patch applied).
    * - R3
      - A replay margin of error minus bound is negative for every passing
        sample, and signoff failed it.
@@ -63,8 +64,9 @@ it is built.
      - The maximum step is tau_r/2. Each run integrates the strike current
        through a 0 V source, fails when the delivered charge is off by more
        than 0.5%, and reports Qcrit from the delivered charge.
-     - Not built yet. The cells stage, with a test in which a coarse step
-       fails the charge check and a step study in the cells report.
+     - tests/test_cells.py, in which a 20 ps step delivers 184 fC of a
+       nominal 200 fC and fails the charge check, and the step study of
+       reports/cells_tt.md (keeper_q1 moves by 0.13% from tau_r/2 to tau_r).
    * - R6
      - The area-law sizes reached only part of the kit's W and L bins, and
        the 10 mV gate grid inflated sigma_DIBL at long L.
@@ -122,7 +124,8 @@ it is built.
      - moderate
      - Each corner gets its own nominal rows, and in CI the extra corners
        run the cell Monte Carlo for the latch cases only.
-     - Not built yet. The temperature step.
+     - Not built yet. The temperature step. The rows qcrit_CASE hold the
+       tt corner only.
 
 Cases of the second review
 --------------------------
@@ -160,7 +163,9 @@ given below.
      - Rule added. The feedback inverter of latch_node is a clocked
        (tri-state) inverter from the start, enabled in the strike cases,
        and a bench writes 0 and 1 through the input gate.
-     - Not built yet. brief:latch_write
+     - decks/latch_write.sp and the rows latch_written0, latch_held0,
+       latch_written1 and latch_held1 of the bench latch_write (written and
+       held to within 0.1 mV of each rail in the run of ``axmis cells``).
    * - C3
      - The constant-current DIBL at I_crit reports DIBL at long L where
        there is none (0.040 V/V for the 0.42/15 nfet in tests/test_review_cases.py).
@@ -172,9 +177,11 @@ given below.
        synthetic weak-inversion curve with no DIBL.
    * - C4
      - The later stages cannot fit within the 60 minutes of CI on 2 cores.
-     - Not built yet. The budget of each later stage must be fixed before
-       the stage is built.
-     - brief:budget_later_stages
+     - Partly built. One strike deck holds all eight cases and ends at
+       1.5 ns. The budgets of the temperature, SG13G2 and Liberty stages
+       are not fixed yet.
+     - reports/cells_tt.md (every case equal to four places at 1.5 and 3 ns
+       and alone) and brief:budget_later_stages
    * - C5
      - The planted mismatch fault never runs in its bench, because the
        predict bench simulates nothing and only reads the results that the
@@ -229,8 +236,9 @@ Findings of the second review
      - serious
      - One strike deck holds all cases of a corner, runs end at 1.5 ns, and
        delvto tables replace twins on sky130.
-     - Not built yet. The cells and surrogate stages, with the CI time on
-       2 cores in the closing note of each.
+     - The strike deck and the 1.5 ns run are built (reports/cells_tt.md
+       gives the deck times). The surrogate stage is not built yet. The CI
+       time on 2 cores stands in the closing note of each step.
    * - R15
      - The leakage guard at VG = 0 stops about 90% of 200-sample studies on
        the pfet 0.84/0.15, and the pfet 0.42/0.15 at 398 K.
@@ -362,3 +370,34 @@ was read off the stage's run of 200 samples at tt, or a test named beside it.
        run at the steps that the stage checked.
      - tests/test_mismatch.py (misses against the list, and the deck against
        the device stage's own sweep at three steps)
+
+Changes to the architecture in the cells stage
+----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Change
+     - Reason
+     - Test or run
+   * - Each case's strike is a voltage-controlled current source whose gain
+       is I0, driven by one unit EXP waveform, instead of an EXP current
+       source of its own
+     - The control section sets each case's trial with ``alter`` between
+       transients, which changes a controlled source's gain. The waveform is
+       the same EXP with equal delays.
+     - The capacitor node of tests/test_cells.py (9.0006 fC against
+       C VDD/2 = 9 fC), and the delivered-charge check of every trial
+   * - The data input of latch_node stands at the level opposite to the
+       node in its strike cases
+     - The architecture does not say. The opposite level makes the leakage
+       of the closed gate work against the stored state.
+     - decks/strike.sp, cases latch_n1 and latch_n0
+   * - The latch bench moves the data input 200 ps after each close
+     - A held level then also shows that the closed gate isolates the node.
+     - The rows latch_held0 and latch_held1
+   * - The run-length study ends at 3 ns with its settling window at 2.5 to
+       3 ns
+     - The window keeps its 0.5 ns length at the end of the longer run.
+     - reports/cells_tt.md

@@ -20,8 +20,8 @@ to the Qcrit of the storage cells, and holds every prediction against
 direct Monte Carlo. The method follows the thesis "A Physical MOSFET
 Saturation Current Mismatch Model Based on Backscattering Theory" (National
 Chiao Tung University, 2006), chapters 2 and 3. In this release the device
-stage and the mismatch study (:doc:`mismatch`) are built, with their
-reports.
+stage, the mismatch study (:doc:`mismatch`) and the nominal Qcrit of the
+storage cells (:doc:`cells`) are built, with their reports.
 
 Setting up
 ----------
@@ -69,7 +69,10 @@ study file is named with ``axmis --study FILE`` ahead of the command.
    * - [inject.nfet], [inject.pfet]
      - v_inj of each type, given under `Device method`_
    * - [mismatch], [cells]
-     - seed bases and sample counts of the later stages
+     - seed bases and sample counts of the Monte Carlo stages
+   * - [strike]
+     - the strike's time constants and start, the run's end and settling
+       window, the margin about VDD/2 and the nominal search
 
 Both device types are characterised at W of 0.42 and 10 um against L of
 0.15, 1.5 and 15 um, which is the area-law set and spans the kit's W and L
@@ -96,12 +99,15 @@ table writes them as ``axmis devices``.
    * - ``axmis mismatch``
      - Runs the Monte Carlo samples and writes the mismatch model (see
        :doc:`mismatch`)
+   * - ``axmis cells``
+     - Searches the nominal Qcrit of every strike case and writes the latch
+       (see :doc:`cells`)
    * - ``axmis report``
-     - Writes reports/devices_tt.md and reports/mismatch_tt.md, and their
-       plots in build/reports/
+     - Writes reports/devices_tt.md, reports/mismatch_tt.md and
+       reports/cells_tt.md, and their plots in build/reports/
    * - ``axmis run``
-     - Runs the devices and mismatch stages and the report on the default
-       study
+     - Runs the devices, mismatch and cells stages and the report on the
+       default study
 
 Reports under reports/ are committed and name the run that made them.
 Nothing under build/ is committed.
@@ -264,4 +270,5 @@ fail the Vth0 row.
    :maxdepth: 1
 
    mismatch
+   cells
    design_review

@@ -20,7 +20,10 @@ SAMPLES = 8
 def small(project, study_copy):
     """The project copy with two devices and eight samples, its device stage run."""
     path = study_copy(project, [("nfet", 0.42, 0.15), ("pfet", 0.84, 0.15)])
-    path.write_text(path.read_text().replace("samples = 200\n\n[cells]", f"samples = {SAMPLES}\n\n[cells]"))
+    text, count = re.subn(r"^(\[mismatch\]\nseed_base = \d+\nsamples = )\d+$", rf"\g<1>{SAMPLES}",
+                          path.read_text(), flags=re.M)
+    assert count == 1, "the study has no mismatch sample count"
+    path.write_text(text)
     assert cli.main(["devices"]) == 0
     return project
 

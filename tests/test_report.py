@@ -3,7 +3,7 @@
 import pytest
 from conftest import snapshot
 
-from axmis import mismatch, report, store
+from axmis import cells, mismatch, report, store
 
 SMALL = "nfet_w0.42_l0.15"
 UNSEEN = "nfet_w2_l0.5"
@@ -265,3 +265,32 @@ def test_model_of_another_run_stops_the_report(build, tmp_path):
         report.write(build, "tt", tmp_path / "reports")
     print(f"report with a model of another run: {error.value}")
     assert not (tmp_path / "reports").exists()
+
+
+def test_cells_report_and_its_garbled_result(build, tmp_path):
+    # every figure of the cells report named, and a result without its steps refused
+    strike = {"tau_rise_ps": 5.0, "tau_fall_ps": 50.0, "start_ps": 100.0, "stop_ns": 1.5, "settle_ns": 1.0,
+              "margin_v": 0.3, "q_high_fc": 200.0, "halvings": 18}
+    result = {"corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}, "kit": "sky130",
+              "study": "axmis.toml", "strike": strike, "run": {"command": "axmis cells", "commit": "abc1234"},
+              "cases": [{"name": "keeper_q1", "cell": "keeper", "node": "q", "holds": 1, "polarity": "n",
+                         "qcrit_fc": 7.0709, "alone_fc": 7.0709, "long_fc": 7.0712}],
+              "step_case": "keeper_q1",
+              "steps": [{"share": 0.25, "step_ps": 1.25, "qcrit": 7.0687}, {"share": 0.5, "step_ps": 2.5, "qcrit": 7.0709},
+                        {"share": 1.0, "step_ps": 5.0, "failed": "delivered 1.84e-13 C of a nominal 2e-13 C"}],
+              "latch_write": {"written0_v": 1e-4, "held0_v": 1e-4, "written1_v": 1.7999, "held1_v": 1.7997},
+              "times": {"workers": 2, "shared_s": 4.2, "alone_s": {"keeper_q1": 0.6}}}
+    store.write(cells.result_path(build, "tt"), result)
+    report.write(build, "tt", tmp_path / "reports")
+    text = (tmp_path / "reports" / "cells_tt.md").read_text()
+    print(text)
+    assert "| keeper_q1 | keeper | q | 1 | n | 7.0709 | 7.0709 | +0.00e+00 | 7.0712 | +3.00e-04 |" in text
+    assert "| 1.25 | 0.25 | 7.0687 | -0.031% |" in text and "| 5 | 1 | failed: delivered" in text
+    assert "settling window moved to 2.5 to 3 ns" in text and "commit abc1234" in text
+
+    del result["steps"]
+    store.write(cells.result_path(build, "tt"), result)
+    with pytest.raises(store.StoreError, match="does not hold the cell results") as error:
+        report.write(build, "tt", tmp_path / "again")
+    print(f"cells result without steps: {error.value}")
+    assert not (tmp_path / "again").exists()

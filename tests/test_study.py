@@ -97,6 +97,14 @@ BAD_STUDIES = {
     "lengths_nan": bad("ceff", "lengths", "[2.0, nan]", "nan"),
     "unseen_not_listed": bad("devices", "unseen", "[[0.84, 0.15], [2.0, 0.6]]", "[2.0, 0.6]"),
     "weak_decades_zero": bad("sweep", "weak_decades", "0"),
+    "vg_start_positive": bad("sweep", "vg_start", "0.01"),
+    "vg_start_below_minus_vdd": bad("sweep", "vg_start", "-1.81"),
+    "tau_fall_at_tau_rise": bad("strike", "tau_fall_ps", "5.0"),
+    "settle_at_start": bad("strike", "settle_ns", "0.1"),
+    "stop_at_settle": bad("strike", "stop_ns", "1.0"),
+    "margin_at_half_vdd": bad("strike", "margin_v", "0.9"),
+    "halvings_zero": bad("strike", "halvings", "0"),
+    "q_high_zero": bad("strike", "q_high_fc", "0.0"),
 }
 
 # Settings just inside each limit that BAD_STUDIES crosses
@@ -116,6 +124,13 @@ GOOD_STUDIES = {
     "lengths_barely_rising": [("ceff", "lengths", "[0.001, 0.002]")],
     "unseen_listed": [("devices", "unseen", "[[0.42, 15.0]]")],
     "weak_decades_one": [("sweep", "weak_decades", "1")],
+    "vg_start_zero": [("sweep", "vg_start", "0.0")],
+    "vg_start_at_minus_vdd": [("sweep", "vg_start", "-1.8")],
+    "tau_fall_just_longer": [("strike", "tau_fall_ps", "5.001")],
+    "settle_just_after_start": [("strike", "settle_ns", "0.101")],
+    "stop_just_after_settle": [("strike", "stop_ns", "1.001")],
+    "margin_below_half_vdd": [("strike", "margin_v", "0.899")],
+    "halvings_one": [("strike", "halvings", "1")],
 }
 
 

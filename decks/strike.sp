@@ -1,0 +1,169 @@
+* Qcrit of every strike case by bisection of the strike charge
+.param vdd=1.8 taur=5p tauf=50p tstrike=100p tstop=1.5n tsettle=1n tmax=2.5p margin=0.3
+.param qlow=0 qhigh=200 halvings=18
+.csparam vdd={vdd}
+.csparam taur={taur}
+.csparam tauf={tauf}
+.csparam tstop={tstop}
+.csparam tsettle={tsettle}
+.csparam tmax={tmax}
+.csparam margin={margin}
+.csparam qlow={qlow}
+.csparam qhigh={qhigh}
+.csparam halvings={halvings}
+
+* supply and the unit strike shape exp(-t/tauf) - exp(-t/taur) from tstrike, scaled by each case's gain
+Vdd vdd 0 {vdd}
+Vshape shape 0 EXP(0 1 {tstrike} {taur} {tstrike} {tauf})
+
+* cases
+.csparam ncase=8
+* keeper_q1: keeper, q holds 1, n strike
+Xc1 s1 o1 vdd 0 keeper
+Vs1 s1 t1 0
+G1 t1 0 shape 0 0
+.ic v(s1)={vdd} v(o1)=0
+* keeper_q0: keeper, q holds 0, p strike
+Xc2 s2 o2 vdd 0 keeper
+Vs2 t2 s2 0
+G2 0 t2 shape 0 0
+.ic v(s2)=0 v(o2)={vdd}
+* asym_q1: keeper_asym, q holds 1, n strike
+Xc3 s3 o3 vdd 0 keeper_asym
+Vs3 s3 t3 0
+G3 t3 0 shape 0 0
+.ic v(s3)={vdd} v(o3)=0
+* asym_qb1: keeper_asym, qb holds 1, n strike
+Xc4 o4 s4 vdd 0 keeper_asym
+Vs4 s4 t4 0
+G4 t4 0 shape 0 0
+.ic v(s4)={vdd} v(o4)=0
+* sram6t_q1: sram6t, q holds 1, n strike, bit lines at VDD, word line at 0
+Xc5 s5 o5 vdd vdd 0 vdd 0 sram6t
+Vs5 s5 t5 0
+G5 t5 0 shape 0 0
+.ic v(s5)={vdd} v(o5)=0
+* sram6t_q0: sram6t, q holds 0, p strike, bit lines at VDD, word line at 0
+Xc6 s6 o6 vdd vdd 0 vdd 0 sram6t
+Vs6 t6 s6 0
+G6 0 t6 shape 0 0
+.ic v(s6)=0 v(o6)={vdd}
+* latch_n1: latch_node, n holds 1, n strike, input gate off with d at 0, feedback on
+Xc7 0 s7 o7 0 vdd vdd 0 vdd 0 latch_node
+Vs7 s7 t7 0
+G7 t7 0 shape 0 0
+.ic v(s7)={vdd} v(xc7.m)=0 v(o7)=0
+* latch_n0: latch_node, n holds 0, p strike, input gate off with d at VDD, feedback on
+Xc8 vdd s8 o8 0 vdd vdd 0 vdd 0 latch_node
+Vs8 t8 s8 0
+G8 0 t8 shape 0 0
+.ic v(s8)=0 v(xc8.m)={vdd} v(o8)={vdd}
+* end cases
+
+.control
+set noaskquit
+* held level of each case, with one spare element because a vector of one is a scalar that cannot be indexed
+* case table
+compose hold values 1 0 1 1 1 0 1 0 0
+set names = ( keeper_q1 keeper_q0 asym_q1 asym_qb1 sram6t_q1 sram6t_q0 latch_n1 latch_n0 )
+* end case table
+
+* brackets of the strike amplitude I0, whose nominal charge is I0 (tauf - taur)
+let span = tauf - taur
+let unit = vector(ncase + 1) * 0 + 1
+let lo = unit * qlow * 1e-15 / span
+let hi = unit * qhigh * 1e-15 / span
+let qflip = unit * 0
+let bad = unit * 0
+let half = vdd / 2
+
+* bracket ends first, then the halvings; every transient runs each case at its own trial
+let npass = halvings + 2
+let pass = 0
+while pass lt npass
+  if pass eq 0
+    let amp = lo
+  end
+  if pass eq 1
+    let amp = hi
+  end
+  if pass gt 1
+    let amp = (lo + hi) / 2
+  end
+  let k = 1
+  while k le ncase
+    set kk = "$&k"
+    let gain = amp[k-1]
+    alter g$kk gain = $&gain
+    let k = k + 1
+  end
+  tran $&tmax $&tstop 0 $&tmax
+  let window = time ge tsettle
+
+  * decide each case on its struck node over the settling window
+  let k = 1
+  while k le ncase
+    set kk = "$&k"
+    let node = v(s$kk)
+    let top = vecmax(node * window - 10 * (1 - window))
+    let bottom = vecmin(node * window + 10 * (1 - window))
+    let current = i(vs$kk)
+    let delivered = integ(current)
+    let charge = delivered[length(delivered) - 1]
+    let expected = amp[k-1] * span
+    if abs(charge - expected) gt 0.005 * expected + 1e-21
+      echo "Error: xc$kk delivered $&charge C of a nominal $&expected C, more than 0.5% off"
+      let bad[k-1] = 1
+    end
+    if hold[k-1] eq 1
+      let flipped = top lt half - margin
+      let kept = bottom gt half + margin
+    else
+      let flipped = bottom gt half + margin
+      let kept = top lt half - margin
+    end
+    if flipped eq 0
+      if kept eq 0
+        echo "Error: xc$kk undecided, the struck node lies between $&bottom and $&top V in the settling window"
+        let bad[k-1] = 1
+      end
+    end
+    if pass eq 0
+      if flipped eq 1
+        echo "Error: xc$kk flips at the lower bracket end"
+        let bad[k-1] = 1
+      end
+    end
+    if pass eq 1
+      if flipped eq 0
+        let low = vecmin(node)
+        let high = vecmax(node)
+        echo "Error: xc$kk does not flip at the upper bracket end (struck node from $&low to $&high V)"
+        let bad[k-1] = 1
+      end
+      let qflip[k-1] = charge
+    end
+    if pass gt 1
+      if flipped eq 1
+        let hi[k-1] = amp[k-1]
+        let qflip[k-1] = charge
+      else
+        let lo[k-1] = amp[k-1]
+      end
+    end
+    let k = k + 1
+  end
+  let pass = pass + 1
+end
+
+* Qcrit of each case from the charge that its smallest flipping trial delivered
+let k = 0
+foreach name $names
+  if bad[k] eq 0
+    let qcrit_{$name}_fc = qflip[k] * 1e15
+    print qcrit_{$name}_fc
+  end
+  let k = k + 1
+end
+.endc
+.end

@@ -1,0 +1,129 @@
+"""Strike deck and storage cells"""
+
+import re
+
+import pytest
+from conftest import ROOT
+
+from axmis import cells, kit, study as studies
+from axmis.ngspice import RunError, Runner, figures
+
+CORNER = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}
+
+
+@pytest.fixture(scope="module")
+def study():
+    return studies.load(ROOT / "axmis.toml")
+
+
+@pytest.fixture(scope="module")
+def every():
+    return cells.cases()
+
+
+def node(name, lines, holds=1):
+    """A test case whose struck node s1 carries the given elements, struck as its held level asks."""
+    sense = "Vs1 s1 t1 0\nG1 t1 0 shape 0 0\n" if holds else "Vs1 t1 s1 0\nG1 0 t1 shape 0 0\n"
+    level = "{vdd}" if holds else "0"
+    piece = (f"* {name}: test node\n.subckt {name} q qb vdd vss\n{lines}.ends {name}\n"
+             f"Xc1 s1 o1 vdd 0 {name}\n{sense}.ic v(s1)={level}\n")
+    return (name, holds, piece)
+
+
+def search(study, tmp_path, chosen, **changes):
+    """Run the strike deck on the chosen cases and return its log."""
+    header = kit.header("sky130", CORNER)
+    deck = cells.strike_deck(study, header, cells.cell_netlist(), cells.strike_params(study, **changes), chosen)
+    log, _ = Runner(tmp_path, "strike", jobs=1).run(deck, [], "strike", names=cells.instance_names(chosen))
+    return log
+
+
+# The committed deck
+
+def test_deck_defaults_are_the_study(study):
+    text = (ROOT / cells.STRIKE_DECK).read_text()
+    defaults = {}
+    for line in re.findall(r"^\.param (.*)$", text, re.M):
+        for name, value in re.findall(r"(\w+)=(\S+)", line):
+            defaults[name] = float(value.replace("p", "e-12").replace("n", "e-9"))
+    expected = cells.strike_params(study)
+    print(f"deck defaults {defaults}")
+    assert set(defaults) == set(expected)
+    for name, value in expected.items():
+        assert defaults[name] == pytest.approx(value, rel=1e-9), name
+
+
+def test_case_blocks_rebuild_the_deck(every):
+    text = (ROOT / cells.STRIKE_DECK).read_text()
+    built = cells.blocks(every)
+    print("cases: " + ", ".join(f"{name} holds {holds}" for name, holds, _ in every))
+    assert [name for name, _, _ in every] == ["keeper_q1", "keeper_q0", "asym_q1", "asym_qb1", "sram6t_q1",
+                                              "sram6t_q0", "latch_n1", "latch_n0"]
+    assert f"* cases\n{built['cases']}* end cases\n" in text
+    assert f"* case table\n{built['case table']}* end case table\n" in text
+    alone = cells.blocks([every[6]])["cases"]
+    assert "Xc1 0 s1 o1 0 vdd vdd 0 vdd 0 latch_node" in alone and "v(xc1.m)=0" in alone and "holds 1," in alone
+
+
+# Hand-worked nodes
+
+def test_capacitor_node_flips_at_c_vdd_over_2(study, tmp_path):
+    # 10 fF falls from 1.8 V to VDD/2 after 10 fF x 0.9 V = 9 fC, with no margin about VDD/2
+    capacitor = node("capacitor", "C1 q vss 10f\nR1 q vdd 1e15\nR2 qb vss 1k\n")
+    value = cells.qcrit(search(study, tmp_path, [capacitor], margin=0.0), [capacitor])["capacitor"]
+    print(f"capacitor node: Qcrit {value:.5f} fC (hand 9 fC)")
+    assert value == pytest.approx(9.0, rel=0.01)
+
+
+def test_node_that_comes_back_is_no_flip(study, tmp_path):
+    # 10 kOhm to VDD restores 10 fF with a time constant of 100 ps, so even 200 fC only dips the node
+    restored = node("restored", "C1 q vss 10f\nR1 q vdd 10k\nR2 qb vss 1k\n")
+    with pytest.raises(RunError) as error:
+        search(study, tmp_path, [restored])
+    print(f"restored node: {error.value}")
+    low = float(re.search(r"struck node from (\S+) to", str(error.value)).group(1))
+    assert "does not flip at the upper bracket end" in str(error.value) and "(case restored)" in str(error.value)
+    assert low < CORNER["vdd"] / 2
+
+
+def test_node_that_hangs_at_half_vdd_is_undecided(study, tmp_path):
+    hanging = node("hanging", "C1 q vss 10f\nR1 q vdd 10k\nR2 q vss 10k\nR3 qb vss 1k\n")
+    with pytest.raises(RunError, match="undecided") as error:
+        search(study, tmp_path, [hanging])
+    print(f"hanging node: {error.value}")
+
+
+# The kit's cells
+
+def test_coarse_step_fails_the_charge_check(study, tmp_path, every):
+    with pytest.raises(RunError, match="more than 0.5% off") as error:
+        search(study, tmp_path, [every[0]], tmax=20e-12)
+    print(f"20 ps step: {error.value}")
+
+
+@pytest.mark.parametrize("bracket, words", [((0.0, 5.0), "does not flip at the upper bracket end"),
+                                            ((10.0, 200.0), "flips at the lower bracket end")])
+def test_bracket_that_misses_fails(study, tmp_path, every, bracket, words):
+    with pytest.raises(RunError, match=words) as error:
+        search(study, tmp_path, [every[0]], qlow=bracket[0], qhigh=bracket[1])
+    print(f"bracket {bracket} fC: {error.value}")
+    assert "(case keeper_q1)" in str(error.value)
+
+
+def test_shared_deck_equals_decks_of_one_case(study, tmp_path, every):
+    pair = [every[0], every[7]]
+    shared = cells.qcrit(search(study, tmp_path / "pair", pair), pair)
+    for case in pair:
+        alone = cells.qcrit(search(study, tmp_path / case[0], [case]), [case])[case[0]]
+        print(f"{case[0]}: {shared[case[0]]:.6f} fC beside another case, {alone:.6f} fC alone")
+        assert shared[case[0]] == pytest.approx(alone, rel=1e-6)
+
+
+@pytest.mark.parametrize("spread", [0.002, 0.004, 0.008])
+def test_search_against_trials_either_side(study, tmp_path, every, spread):
+    # trials of keeper_q1 just below and above its searched Qcrit must keep and flip the node
+    case = [every[0]]
+    found = cells.qcrit(search(study, tmp_path / "search", case), case)["keeper_q1"]
+    log = search(study, tmp_path / "trial", case, qlow=found * (1 - spread), qhigh=found * (1 + spread), halvings=0)
+    print(f"keeper_q1 at {found:.5f} fC: kept at {found * (1 - spread):.5f} fC and flipped at "
+          f"{found * (1 + spread):.5f} fC, {figures(log)}")

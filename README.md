@@ -1,6 +1,6 @@
 # Axmis
 
-Axmis characterises the sky130 transistors nfet_01v8 and pfet_01v8 in ngspice 45 with the backscattering view of the saturated MOSFET, propagates their mismatch to the saturation current, and will predict how the critical charge (Qcrit) of a storage node spreads with mismatch. It follows the thesis "A Physical MOSFET Saturation Current Mismatch Model Based on Backscattering Theory" (National Chiao Tung University, 2006). The user guide is in doc/index.rst, and the open items are in signoff/pending.
+Axmis characterises the sky130 transistors nfet_01v8 and pfet_01v8 in ngspice 45 with the backscattering view of the saturated MOSFET, propagates their mismatch to the saturation current, searches the critical charge (Qcrit) of four storage cells, and will predict how that Qcrit spreads with mismatch. It follows the thesis "A Physical MOSFET Saturation Current Mismatch Model Based on Backscattering Theory" (National Chiao Tung University, 2006). The user guide is in doc/index.rst, and the open items are in signoff/pending.
 
 ## Set-up
 
@@ -21,6 +21,7 @@ signoff reports the lock check as N/A, because no specification of this project 
 |---|---|
 | reports/devices_tt.md | the nominal parameters of the 16 devices, C_eff and the extraction check |
 | reports/mismatch_tt.md | spreads, correlations, sigma_ID predictions against Monte Carlo, area laws and misses of the 16 sizes |
+| reports/cells_tt.md | nominal Qcrit of the eight strike cases, the step and run-length studies and the latch write |
 | build/mismatch/model_tt.json | the mismatch model: statistics of every size, the written area laws, the sigma_ID model |
 | build/devices/tt.json | the device results that later stages read, with a checksum |
 | build/reports/ | plots of Id-VG and r_c(VG) |
