@@ -28,13 +28,15 @@ study: install
 test: install
 	$(BIN)/python -m pytest
 
-# The mismatch stage rewrites its misses in signoff/pending and the checked steps in decks/device_mc.sp,
-# so a fresh build that changes either fails until the change is committed.
+# The stages rewrite their misses in signoff/pending, the checked steps in decks/device_mc.sp and the
+# nominal Qcrit in decks/strike.sp, so a fresh build that changes any of them fails until it is committed.
+GENERATED := signoff/pending decks/device_mc.sp decks/strike.sp
+
 models: install
-	rm -rf build/devices build/mismatch build/cells
+	rm -rf build/devices build/mismatch build/cells build/cellmc build/tables build/surrogate
 	$(AXMIS) run
-	@git diff --quiet -- signoff/pending decks/device_mc.sp || { git diff -- signoff/pending decks/device_mc.sp; \
-	    echo "models: the fresh build changed signoff/pending or decks/device_mc.sp, commit them"; exit 1; }
+	@git diff --quiet -- $(GENERATED) || { git diff -- $(GENERATED); \
+	    echo "models: the fresh build changed $(GENERATED), commit them"; exit 1; }
 
 signoff: install
 	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/axmis.toml

@@ -15,6 +15,7 @@ def main(argv=None):
     commands.add_parser("devices", help="characterise every device of the study")
     commands.add_parser("mismatch", help="run the Monte Carlo samples and write the mismatch model")
     commands.add_parser("cells", help="search the nominal Qcrit of every strike case and write the latch")
+    commands.add_parser("surrogate", help="fit the Qcrit surrogates and predict sigma_Qcrit")
     commands.add_parser("predict", help="signoff bench: redo the extraction and propagation from the kept sweeps")
     timing = commands.add_parser("deck-time", help="time sample decks against one .lib deck a device")
     timing.add_argument("--samples", type=int, default=3, help="seeds to time (default 3)")
@@ -55,6 +56,10 @@ def main(argv=None):
             from axmis import cells
 
             cells.run(study, arguments.build, project)
+        if arguments.command in ("surrogate", "run"):
+            from axmis import qcrit
+
+            qcrit.run(study, arguments.build, project)
         if arguments.command in ("report", "run"):
             from axmis import decktime
 

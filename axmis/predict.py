@@ -4,7 +4,9 @@ import os
 import re
 from pathlib import Path
 
-from axmis import devices, mismatch, store
+import numpy as np
+
+from axmis import cells, devices, mismatch, qcrit, store, tables
 
 
 def check_netlist(project):
@@ -45,6 +47,33 @@ def figures(study, build):
     for law in laws:
         if "failed" not in law:
             values[f"law_error_{law['kind']}_{law['parameter']}_{mismatch.law_label(law)}"] = abs(law["worst"][1])
+    if qcrit.model_path(build, corner).exists():
+        values.update(surrogate_figures(study, build, stats))
+    return values
+
+
+def surrogate_figures(study, build, stats):
+    """Predicted sigma_Qcrit and the worst attribution ratio of every case of the written surrogate model,
+    with the mismatch statistics just redone."""
+    corner = study.corner["name"]
+    written = store.load(qcrit.model_path(build, corner), "surrogate model", "axmis surrogate")["cases"]
+    cell_result = cells.load(build, corner)
+    table = tables.load(build, corner)
+    sizes = {name: mismatch.summary(entry) for name, entry in stats.items()}
+    values = {}
+    for case in cells.cases():
+        if case.name not in written:
+            continue
+        entry = written[case.name]
+        transistors = [tuple(pair) for pair in entry["transistors"]]
+        predicted = qcrit.predictions(entry["coefficients"], sizes, transistors)
+        sigma_mc = float(np.std([sample["qcrit_fc"][case.name] for sample in cell_result["montecarlo"]], ddof=1))
+        simulated = np.array([cell_result["attribution"][case.name][instance]["change_fc"]
+                              for instance, _ in transistors])
+        changes = qcrit.evaluate(entry["coefficients"], qcrit.shifted_rows(table, transistors))
+        ratios = qcrit.attribution_ratio(changes[1:] - changes[0], simulated, sigma_mc)
+        values[f"sigma_qcrit_{case.name}"] = predicted["full"]
+        values[f"attribution_{case.name}"] = float(np.max(ratios))
     return values
 
 

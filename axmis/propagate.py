@@ -9,8 +9,9 @@ MIN_SAMPLES = 3
 # Input checks
 
 def finite_array(values, name, ndim=1):
+    """A float array with no value that is not finite, of ndim dimensions unless ndim is None."""
     array = np.asarray(values, float)
-    if array.ndim != ndim:
+    if ndim is not None and array.ndim != ndim:
         raise ValueError(f"{name} must be a {ndim}-D array, it is {array.ndim}-D")
     if array.size == 0:
         raise ValueError(f"{name} is empty")

@@ -28,7 +28,8 @@ SCHEMA = {
     "inject": {kind: {"v_inj_cm_per_s": float, "basis": str} for kind in TYPES},
     "mismatch": {"seed_base": int, "samples": int},
     "strike": {"tau_rise_ps": float, "tau_fall_ps": float, "start_ps": float, "stop_ns": float,
-               "settle_ns": float, "margin_v": float, "q_high_fc": float, "halvings": int},
+               "settle_ns": float, "margin_v": float, "q_high_fc": float, "halvings": int,
+               "mc_low_factor": float, "mc_high_factor": float, "mc_halvings": int},
     "cells": {"seed_base": int, "samples": int, "training": int},
 }
 
@@ -234,6 +235,11 @@ def _check_strike(strike, vdd):
     if strike["margin_v"] >= vdd / 2:
         raise StudyError(f"strike.margin_v: must be below VDD/2 ({vdd / 2:g} V), not {strike['margin_v']!r}")
     _count(strike["halvings"], "strike.halvings")
+    _count(strike["mc_halvings"], "strike.mc_halvings")
+    if not 0 < strike["mc_low_factor"] < 1:
+        raise StudyError(f"strike.mc_low_factor: must lie between 0 and 1, not {strike['mc_low_factor']!r}")
+    if not (math.isfinite(strike["mc_high_factor"]) and strike["mc_high_factor"] > 1):
+        raise StudyError(f"strike.mc_high_factor: must be a finite number above 1, not {strike['mc_high_factor']!r}")
 
 
 def load(path="axmis.toml"):

@@ -1,6 +1,6 @@
 * Qcrit of every strike case by bisection of the strike charge
 .param vdd=1.8 taur=5p tauf=50p tstrike=100p tstop=1.5n tsettle=1n tmax=2.5p margin=0.3
-.param qlow=0 qhigh=200 halvings=18
+.param qlow=0 qhigh=200 halvings=18 montecarlo=0 lowfactor=0.5 highfactor=2 mchalvings=11
 .csparam vdd={vdd}
 .csparam taur={taur}
 .csparam tauf={tauf}
@@ -11,6 +11,10 @@
 .csparam qlow={qlow}
 .csparam qhigh={qhigh}
 .csparam halvings={halvings}
+.csparam montecarlo={montecarlo}
+.csparam lowfactor={lowfactor}
+.csparam highfactor={highfactor}
+.csparam mchalvings={mchalvings}
 
 * supply and the unit strike shape exp(-t/tauf) - exp(-t/taur) from tstrike, scaled by each case's gain
 Vdd vdd 0 {vdd}
@@ -62,23 +66,132 @@ G8 0 t8 shape 0 0
 
 .control
 set noaskquit
-* held level of each case, with one spare element because a vector of one is a scalar that cannot be indexed
+* held level and nominal Qcrit (fC) of each case, with one spare element because a vector of one is
+* a scalar that cannot be indexed
 * case table
 compose hold values 1 0 1 1 1 0 1 0 0
+compose qnom values 7.07 15.44 13.93 8.06 9.01 32.38 8.51 13.17 0
 set names = ( keeper_q1 keeper_q0 asym_q1 asym_qb1 sram6t_q1 sram6t_q0 latch_n1 latch_n0 )
 * end case table
 
-* brackets of the strike amplitude I0, whose nominal charge is I0 (tauf - taur)
+* delvto of every transistor, which is the kit's only mismatch parameter
+* delvto
+let delvto_keeper_q1_xpq = @m.xc1.xpq.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_keeper_q1_xpq
+let delvto_keeper_q1_xnq = @m.xc1.xnq.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_keeper_q1_xnq
+let delvto_keeper_q1_xpb = @m.xc1.xpb.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_keeper_q1_xpb
+let delvto_keeper_q1_xnb = @m.xc1.xnb.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_keeper_q1_xnb
+let delvto_keeper_q0_xpq = @m.xc2.xpq.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_keeper_q0_xpq
+let delvto_keeper_q0_xnq = @m.xc2.xnq.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_keeper_q0_xnq
+let delvto_keeper_q0_xpb = @m.xc2.xpb.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_keeper_q0_xpb
+let delvto_keeper_q0_xnb = @m.xc2.xnb.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_keeper_q0_xnb
+let delvto_asym_q1_xpq = @m.xc3.xpq.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_asym_q1_xpq
+let delvto_asym_q1_xnq = @m.xc3.xnq.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_asym_q1_xnq
+let delvto_asym_q1_xpb = @m.xc3.xpb.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_asym_q1_xpb
+let delvto_asym_q1_xnb = @m.xc3.xnb.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_asym_q1_xnb
+let delvto_asym_qb1_xpq = @m.xc4.xpq.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_asym_qb1_xpq
+let delvto_asym_qb1_xnq = @m.xc4.xnq.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_asym_qb1_xnq
+let delvto_asym_qb1_xpb = @m.xc4.xpb.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_asym_qb1_xpb
+let delvto_asym_qb1_xnb = @m.xc4.xnb.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_asym_qb1_xnb
+let delvto_sram6t_q1_xpq = @m.xc5.xpq.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_sram6t_q1_xpq
+let delvto_sram6t_q1_xpb = @m.xc5.xpb.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_sram6t_q1_xpb
+let delvto_sram6t_q1_xnq = @m.xc5.xnq.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_sram6t_q1_xnq
+let delvto_sram6t_q1_xnb = @m.xc5.xnb.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_sram6t_q1_xnb
+let delvto_sram6t_q1_xaq = @m.xc5.xaq.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_sram6t_q1_xaq
+let delvto_sram6t_q1_xab = @m.xc5.xab.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_sram6t_q1_xab
+let delvto_sram6t_q0_xpq = @m.xc6.xpq.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_sram6t_q0_xpq
+let delvto_sram6t_q0_xpb = @m.xc6.xpb.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_sram6t_q0_xpb
+let delvto_sram6t_q0_xnq = @m.xc6.xnq.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_sram6t_q0_xnq
+let delvto_sram6t_q0_xnb = @m.xc6.xnb.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_sram6t_q0_xnb
+let delvto_sram6t_q0_xaq = @m.xc6.xaq.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_sram6t_q0_xaq
+let delvto_sram6t_q0_xab = @m.xc6.xab.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_sram6t_q0_xab
+let delvto_latch_n1_xtn = @m.xc7.xtn.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_latch_n1_xtn
+let delvto_latch_n1_xtp = @m.xc7.xtp.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_latch_n1_xtp
+let delvto_latch_n1_xfp = @m.xc7.xfp.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_latch_n1_xfp
+let delvto_latch_n1_xfn = @m.xc7.xfn.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_latch_n1_xfn
+let delvto_latch_n1_xbp1 = @m.xc7.xbp1.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_latch_n1_xbp1
+let delvto_latch_n1_xbp2 = @m.xc7.xbp2.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_latch_n1_xbp2
+let delvto_latch_n1_xbn2 = @m.xc7.xbn2.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_latch_n1_xbn2
+let delvto_latch_n1_xbn1 = @m.xc7.xbn1.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_latch_n1_xbn1
+let delvto_latch_n1_xop = @m.xc7.xop.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_latch_n1_xop
+let delvto_latch_n1_xon = @m.xc7.xon.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_latch_n1_xon
+let delvto_latch_n0_xtn = @m.xc8.xtn.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_latch_n0_xtn
+let delvto_latch_n0_xtp = @m.xc8.xtp.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_latch_n0_xtp
+let delvto_latch_n0_xfp = @m.xc8.xfp.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_latch_n0_xfp
+let delvto_latch_n0_xfn = @m.xc8.xfn.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_latch_n0_xfn
+let delvto_latch_n0_xbp1 = @m.xc8.xbp1.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_latch_n0_xbp1
+let delvto_latch_n0_xbp2 = @m.xc8.xbp2.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_latch_n0_xbp2
+let delvto_latch_n0_xbn2 = @m.xc8.xbn2.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_latch_n0_xbn2
+let delvto_latch_n0_xbn1 = @m.xc8.xbn1.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_latch_n0_xbn1
+let delvto_latch_n0_xop = @m.xc8.xop.msky130_fd_pr__pfet_01v8[delvto]
+print delvto_latch_n0_xop
+let delvto_latch_n0_xon = @m.xc8.xon.msky130_fd_pr__nfet_01v8[delvto]
+print delvto_latch_n0_xon
+* end delvto
+
+* brackets of the strike amplitude I0, whose nominal charge is I0 (tauf - taur). A Monte Carlo
+* sample searches lowfactor to highfactor times each case's nominal Qcrit.
 let span = tauf - taur
 let unit = vector(ncase + 1) * 0 + 1
 let lo = unit * qlow * 1e-15 / span
 let hi = unit * qhigh * 1e-15 / span
+let searches = halvings
+if montecarlo eq 1
+  let lo = qnom * lowfactor * 1e-15 / span
+  let hi = qnom * highfactor * 1e-15 / span
+  let searches = mchalvings
+end
 let qflip = unit * 0
 let bad = unit * 0
 let half = vdd / 2
 
 * bracket ends first, then the halvings; every transient runs each case at its own trial
-let npass = halvings + 2
+let npass = searches + 2
 let pass = 0
 while pass lt npass
   if pass eq 0

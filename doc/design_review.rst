@@ -3,7 +3,8 @@ Design review
 
 Each finding of the design review of the first architecture stands below
 with its fix and the test or run that covers it. The device stage, the
-mismatch study and the nominal Qcrit of the cells are built so far. A finding whose part is not built names
+mismatch study, the nominal Qcrit of the cells and the Qcrit surrogate are
+built at tt so far. A finding whose part is not built names
 the part that will cover it, and that part stands in signoff/pending until
 it is built.
 
@@ -46,8 +47,9 @@ it is built.
      - serious
      - The post script prints abs(Q_regression - Q_ngspice) /
        max(0.05 Q_ngspice, 0.2 fC), held at most 1.
-     - Not built yet. The surrogate stage, with the replay rows of the
-       qcrit benches passing on a correct build.
+     - The rows replay_CASE of the strike bench, which pass on every one of
+       signoff's 300 samples (worst 0.256, latch_n1), and tests/test_qcrit.py,
+       which holds the post script's ratio equal to the stage's own.
    * - R4
      - The budget left out two strike cases, the longer latch search and
        the post script, and CI needed about 74 minutes on 2 cores.
@@ -55,8 +57,9 @@ it is built.
      - Monte Carlo searches run 11 halvings over 0.5 to 2 times the nominal
        Qcrit, the post script is numpy-only, and the budget counts all
        eight cases (about 37 minutes on 2 cores).
-     - Not built yet. The CI time on 2 cores, recorded with each part that
-       adds Monte Carlo work.
+     - The CI time on 2 cores in the closing note of each step. The post
+       script imports numpy and the package's numpy-only modules, and takes
+       0.25 s a sample.
    * - R5
      - ngspice's step control undersampled the 5 ps rise of the strike, and
        Qcrit came out 8% high at a 20 ps step.
@@ -96,8 +99,10 @@ it is built.
      - Each transistor's delvto is shifted by +2 sigma in a nominal deck,
        and the surrogate's change of Qcrit must lie within 20% or
        0.1 sigma_Qcrit of the simulated change.
-     - Not built yet. The surrogate stage, with the attribution rows of the
-       predict bench and a test with two twins exchanged.
+     - The predict rows attribution_CASE (worst 0.56, keeper_q1), and
+       tests/test_qcrit.py, in which the simulated changes of keeper_q1's two
+       pull-downs are exchanged and the case fails attribution at both
+       degrees and leaves the written model.
    * - R9
      - signoff does not accept a goal as the check that a fault must fail,
        so a fault aimed at a goal fails the faults check.
@@ -236,9 +241,9 @@ Findings of the second review
      - serious
      - One strike deck holds all cases of a corner, runs end at 1.5 ns, and
        delvto tables replace twins on sky130.
-     - The strike deck and the 1.5 ns run are built (reports/cells_tt.md
-       gives the deck times). The surrogate stage is not built yet. The CI
-       time on 2 cores stands in the closing note of each step.
+     - The strike deck, the 1.5 ns run and the delvto tables are built
+       (reports/cells_tt.md gives the deck times). The CI time on 2 cores
+       stands in the closing note of each step.
    * - R15
      - The leakage guard at VG = 0 stops about 90% of 200-sample studies on
        the pfet 0.84/0.15, and the pfet 0.42/0.15 at 398 K.
@@ -275,7 +280,11 @@ Findings of the second review
      - The degree rule kept a degree-1 surrogate that fails attribution.
      - serious
      - Degree 2 where degree 1 misses the replay or the attribution bound.
-     - Not built yet. The surrogate stage.
+     - The stage's rule and tests/test_surrogate.py. In the run that made
+       reports/surrogate_tt.md, degree 1 met both bounds in every case
+       (keeper_q1 attribution 0.56), because the features are each
+       transistor's Vth0, DIBL and r_c from the tables, which curve in
+       delvto, and not delvto itself.
 
 Changes to the architecture in the device stage
 -----------------------------------------------
@@ -401,3 +410,34 @@ Changes to the architecture in the cells stage
        3 ns
      - The window keeps its 0.5 ns length at the end of the longer run.
      - reports/cells_tt.md
+
+Changes to the architecture in the surrogate stage
+--------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Change
+     - Reason
+     - Test or run
+   * - decks/strike.sp carries each case's nominal Qcrit, which
+       ``axmis cells`` rewrites, and ``montecarlo = 1`` brackets each case
+       from it
+     - signoff runs the deck file as it stands, so the Monte Carlo bracket
+       must be in it. ``make check`` fails where a fresh build changes the
+       line.
+     - The rows mcq_CASE and replay_CASE, which run at montecarlo = 1
+   * - A case is written only where its predicted sigma_Qcrit also lies
+       within 20% of the project's own Monte Carlo
+     - The architecture holds the prediction only against signoff's Monte
+       Carlo. The same rule as the sigma_ID model keeps a case that misses
+       the project's own samples out of the written model before signoff
+       runs.
+     - tests/test_qcrit.py
+   * - The replay post script is ``python -m axmis.replay``, which imports
+       the numpy-only modules surrogate, tables and store of the package
+     - The lookup and the evaluation are then the stage's own code, not a
+       copy, and scikit-learn is imported only inside the fit.
+     - tests/test_qcrit.py (the post script against the stage) and
+       tests/test_surrogate.py (evaluate with scikit-learn blocked)

@@ -15,13 +15,14 @@ MOSFET, in which the saturation current is
    v_{inj} \frac{1 - r_c}{1 + r_c}
 
 Axmis measures the mismatch of Vth0, DIBL and the backscattering
-coefficient r_c, propagates it to the drain current and, in a later stage,
-to the Qcrit of the storage cells, and holds every prediction against
+coefficient r_c, propagates it to the drain current and to the Qcrit of
+the storage cells, and holds every prediction against
 direct Monte Carlo. The method follows the thesis "A Physical MOSFET
 Saturation Current Mismatch Model Based on Backscattering Theory" (National
 Chiao Tung University, 2006), chapters 2 and 3. In this release the device
-stage, the mismatch study (:doc:`mismatch`) and the nominal Qcrit of the
-storage cells (:doc:`cells`) are built, with their reports.
+stage, the mismatch study (:doc:`mismatch`), the nominal Qcrit of the
+storage cells (:doc:`cells`) and the Qcrit surrogate (:doc:`surrogate`) are
+built at tt, with their reports.
 
 Setting up
 ----------
@@ -35,7 +36,7 @@ normal work:
    make check
 
 ``make study`` creates the virtual environment .venv with Python 3.11,
-numpy, scipy and matplotlib, and runs the package from the checkout on the
+numpy, scipy, matplotlib and scikit-learn, and runs the package from the checkout on the
 default study. ``make check`` installs the same plus pytest, runs the tests,
 builds the models afresh, runs ``signoff run signoff/axmis.toml`` and
 prints signoff/pending. Only a run whose last line reads SIGNOFF PASS is
@@ -100,14 +101,15 @@ table writes them as ``axmis devices``.
      - Runs the Monte Carlo samples and writes the mismatch model (see
        :doc:`mismatch`)
    * - ``axmis cells``
-     - Searches the nominal Qcrit of every strike case and writes the latch
-       (see :doc:`cells`)
+     - Searches the nominal Qcrit of every strike case, writes the latch,
+       and runs the delvto tables, the cell Monte Carlo and the attribution
+       decks (see :doc:`cells` and :doc:`surrogate`)
+   * - ``axmis surrogate``
+     - Fits each case's surrogate and predicts sigma_Qcrit
    * - ``axmis report``
-     - Writes reports/devices_tt.md, reports/mismatch_tt.md and
-       reports/cells_tt.md, and their plots in build/reports/
+     - Writes the reports under reports/ and their plots in build/reports/
    * - ``axmis run``
-     - Runs the devices, mismatch and cells stages and the report on the
-       default study
+     - Runs every stage and the report on the default study
 
 Reports under reports/ are committed and name the run that made them.
 Nothing under build/ is committed.
@@ -271,4 +273,5 @@ fail the Vth0 row.
 
    mismatch
    cells
+   surrogate
    design_review

@@ -27,7 +27,7 @@ def node(name, lines, holds=1):
     level = "{vdd}" if holds else "0"
     piece = (f"* {name}: test node\n.subckt {name} q qb vdd vss\n{lines}.ends {name}\n"
              f"Xc1 s1 o1 vdd 0 {name}\n{sense}.ic v(s1)={level}\n")
-    return (name, holds, piece)
+    return cells.Case(name, holds, 0.0, piece)
 
 
 def search(study, tmp_path, chosen, **changes):
@@ -56,11 +56,13 @@ def test_deck_defaults_are_the_study(study):
 def test_case_blocks_rebuild_the_deck(every):
     text = (ROOT / cells.STRIKE_DECK).read_text()
     built = cells.blocks(every)
-    print("cases: " + ", ".join(f"{name} holds {holds}" for name, holds, _ in every))
-    assert [name for name, _, _ in every] == ["keeper_q1", "keeper_q0", "asym_q1", "asym_qb1", "sram6t_q1",
+    print("cases: " + ", ".join(f"{case.name} holds {case.holds}, {case.qnom} fC" for case in every))
+    assert [case.name for case in every] == ["keeper_q1", "keeper_q0", "asym_q1", "asym_qb1", "sram6t_q1",
                                               "sram6t_q0", "latch_n1", "latch_n0"]
     assert f"* cases\n{built['cases']}* end cases\n" in text
     assert f"* case table\n{built['case table']}* end case table\n" in text
+    assert f"* delvto\n{built['delvto']}* end delvto\n" in text
+    assert built["delvto"].count("print delvto_") == 4 + 4 + 4 + 4 + 6 + 6 + 10 + 10
     alone = cells.blocks([every[6]])["cases"]
     assert "Xc1 0 s1 o1 0 vdd vdd 0 vdd 0 latch_node" in alone and "v(xc1.m)=0" in alone and "holds 1," in alone
 
@@ -114,9 +116,9 @@ def test_shared_deck_equals_decks_of_one_case(study, tmp_path, every):
     pair = [every[0], every[7]]
     shared = cells.qcrit(search(study, tmp_path / "pair", pair), pair)
     for case in pair:
-        alone = cells.qcrit(search(study, tmp_path / case[0], [case]), [case])[case[0]]
-        print(f"{case[0]}: {shared[case[0]]:.6f} fC beside another case, {alone:.6f} fC alone")
-        assert shared[case[0]] == pytest.approx(alone, rel=1e-6)
+        alone = cells.qcrit(search(study, tmp_path / case.name, [case]), [case])[case.name]
+        print(f"{case.name}: {shared[case.name]:.6f} fC beside another case, {alone:.6f} fC alone")
+        assert shared[case.name] == pytest.approx(alone, rel=1e-6)
 
 
 @pytest.mark.parametrize("spread", [0.002, 0.004, 0.008])
@@ -127,3 +129,26 @@ def test_search_against_trials_either_side(study, tmp_path, every, spread):
     log = search(study, tmp_path / "trial", case, qlow=found * (1 - spread), qhigh=found * (1 + spread), halvings=0)
     print(f"keeper_q1 at {found:.5f} fC: kept at {found * (1 - spread):.5f} fC and flipped at "
           f"{found * (1 + spread):.5f} fC, {figures(log)}")
+
+
+def test_sample_is_its_delvto_alone(study, tmp_path, every):
+    # a tt_mm sample of keeper_q1 and a nominal deck with its printed delvto altered in must search alike
+    case = [every[0]]
+    params = cells.strike_params(study, montecarlo=1)
+    sampled = kit.header("sky130", CORNER, seed=200001, mismatch=True)
+    deck = cells.strike_deck(study, sampled, cells.cell_netlist(), params, case)
+    log, _ = Runner(tmp_path / "sample", "strike", jobs=1).run(deck, [], "sample", names=cells.instance_names(case))
+    printed = figures(log)
+    delvto = {instance: printed[cells.delvto_name(case[0], instance)]
+              for instance, _, _, _ in cells.transistors(case[0].cell)}
+    print(f"keeper_q1 sample 200001: delvto {delvto}, Qcrit {printed['qcrit_keeper_q1_fc']:.6f} fC")
+    assert all(abs(value) > 1e-4 for value in delvto.values())
+
+    shifts = "".join(f"alter {cells.device_path(1, instance, kind)} = {delvto[instance]!r}\n"
+                     for instance, kind, _, _ in cells.transistors(case[0].cell))
+    deck = cells.strike_deck(study, kit.header("sky130", CORNER), cells.cell_netlist(), params, case, shifts)
+    twin, _ = Runner(tmp_path / "twin", "strike", jobs=1).run(deck, [], "twin", names=cells.instance_names(case))
+    print(f"nominal deck with that delvto: {figures(twin)['qcrit_keeper_q1_fc']:.6f} fC")
+    assert figures(twin)["qcrit_keeper_q1_fc"] == pytest.approx(printed["qcrit_keeper_q1_fc"], rel=1e-9)
+    for instance, value in delvto.items():
+        assert figures(twin)[cells.delvto_name(case[0], instance)] == pytest.approx(value, rel=1e-9)

@@ -1,0 +1,167 @@
+"""Surrogate stage"""
+
+from pathlib import Path
+
+import numpy as np
+
+from axmis import cells, devices, mismatch, pending, replay, store, tables
+from axmis.study import Device
+from axmis.surrogate import (PARAMETERS, attribution_ratio, choose_degree, coefficients, draw, evaluate, fit,
+                             predicted_sigma, replay_ratio, split_by_transistor, split_samples)
+
+ATTRIBUTION_SIGMAS = 2.0
+SIGMA_BOUND = 0.2
+DRAWS = 20000
+DRAW_SEED = 1
+MISS_KEY = r"miss:surrogate/"
+
+
+def result_path(build, corner):
+    return Path(build) / "surrogate" / f"{corner}.json"
+
+
+def model_path(build, corner):
+    return Path(build) / "surrogate" / f"model_{corner}.json"
+
+
+def load(build, corner):
+    return store.load(result_path(build, corner), "surrogate results", "axmis surrogate")
+
+
+def case_transistors(case, project=devices.ROOT):
+    """(instance, size name) of every transistor of a case, in feature order."""
+    return [(instance, Device(kind, width, length).name)
+            for instance, kind, width, length in cells.transistors(case.cell, project)]
+
+
+def feature_names(transistors):
+    return [f"{parameter}_{instance}" for instance, _ in transistors for parameter in PARAMETERS]
+
+
+def feature_rows(table, transistors, delvto_rows):
+    """Features of each row of delvto values by instance, from the delvto tables."""
+    rows = []
+    for delvto in delvto_rows:
+        row = []
+        for instance, size in transistors:
+            values = tables.lookup(table, size, delvto[instance])
+            row += [float(values[name]) for name in PARAMETERS]
+        rows.append(row)
+    return np.array(rows)
+
+
+def shifted_rows(table, transistors):
+    """The nominal row and, for each transistor, the row with its delvto at +2 kit sigma."""
+    nominal = {instance: 0.0 for instance, _ in transistors}
+    rows = [nominal]
+    for instance, size in transistors:
+        rows.append(dict(nominal, **{instance: ATTRIBUTION_SIGMAS * table[size]["kit_sigma"]}))
+    return feature_rows(table, transistors, rows)
+
+
+def judge(coefficients, case_data):
+    """Replay ratios on the unseen samples and attribution ratios of one fitted surrogate."""
+    replay = replay_ratio(evaluate(coefficients, case_data["unseen"]), case_data["unseen_qcrit"])
+    surrogate_changes = evaluate(coefficients, case_data["shifted"])
+    changes = surrogate_changes[1:] - surrogate_changes[0]
+    attribution = attribution_ratio(changes, case_data["simulated"], case_data["sigma_mc"])
+    return {"replay": replay, "attribution": attribution, "surrogate_change": changes,
+            "passes": bool(np.all(replay <= 1) and np.all(attribution <= 1))}
+
+
+def case_inputs(study, case, cell_result, table, project):
+    """Training, unseen and attribution data of one case from the cell stage's results."""
+    transistors = case_transistors(case, project)
+    samples = cell_result["montecarlo"]
+    features = feature_rows(table, transistors, [sample["delvto"][case.name] for sample in samples])
+    qcrit = np.array([sample["qcrit_fc"][case.name] for sample in samples])
+    training = study.data["cells"]["training"]
+    train, train_qcrit, unseen, unseen_qcrit = split_samples(features, qcrit, training)
+    shifts = cell_result["attribution"][case.name]
+    return {"transistors": transistors, "names": feature_names(transistors), "train": train,
+            "train_qcrit": train_qcrit, "unseen": unseen, "unseen_qcrit": unseen_qcrit,
+            "sigma_mc": float(np.std(qcrit, ddof=1)), "mean_mc": float(np.mean(qcrit)),
+            "shifted": shifted_rows(table, transistors),
+            "simulated": np.array([shifts[instance]["change_fc"] for instance, _ in transistors])}
+
+
+def fit_case(data):
+    """The surrogate of one case at the degree that the rule chooses, with both degrees' verdicts."""
+    fitted = {}
+
+    def check(degree):
+        coefficients_ = coefficients(fit(data["train"], data["train_qcrit"], degree), data["names"])
+        fitted[degree] = (coefficients_, judge(coefficients_, data))
+        return fitted[degree][1]["passes"]
+
+    degree, verdicts = choose_degree(check)
+    return degree, fitted, verdicts
+
+
+def predictions(coefficients_, sizes, transistors):
+    """Predicted sigma_Qcrit, full and reduced, and the split of the variance by transistor."""
+    full = predicted_sigma(coefficients_, draw(sizes, transistors, DRAWS, DRAW_SEED))
+    reduced = predicted_sigma(coefficients_, draw(sizes, transistors, DRAWS, DRAW_SEED, correlated=False))
+    split = split_by_transistor(coefficients_, sizes, transistors, DRAWS, DRAW_SEED)
+    return {"full": full, "reduced": reduced, "split": split}
+
+
+def run(study, build="build", project=devices.ROOT):
+    """Fit each case's surrogate, hold it against replay and attribution, and predict sigma_Qcrit."""
+    corner = study.corner["name"]
+    for path in (result_path(build, corner), model_path(build, corner), replay.post_path(build, corner)):
+        store.remove(path)
+    cell_result = cells.load(build, corner)
+    table = tables.load(build, corner)
+    model = store.load(mismatch.model_path(build, corner), "mismatch model", "axmis mismatch")
+
+    entries, written = {}, {}
+    for case in cells.cases(project):
+        data = case_inputs(study, case, cell_result, table, project)
+        degree, fitted, verdicts = fit_case(data)
+        chosen, verdict = fitted[degree]
+        predicted = predictions(chosen, model["sizes"], data["transistors"])
+        sigma_error = predicted["full"] / data["sigma_mc"] - 1
+        written_case = verdict["passes"] and abs(sigma_error) <= SIGMA_BOUND
+        entries[case.name] = {
+            "degree": degree, "verdicts": {str(key): value for key, value in verdicts.items()},
+            "alpha": chosen["alpha"], "transistors": data["transistors"], "sigma_mc": data["sigma_mc"],
+            "mean_mc": data["mean_mc"], "predicted": predicted,
+            "unseen_qcrit": data["unseen_qcrit"].tolist(),
+            "unseen_predicted": evaluate(chosen, data["unseen"]).tolist(),
+            "replay": verdict["replay"].tolist(), "attribution": verdict["attribution"].tolist(),
+            "surrogate_change": verdict["surrogate_change"].tolist(), "simulated_change": data["simulated"].tolist(),
+            "degrees": {str(key): {"worst_replay": float(np.max(value[1]["replay"])),
+                                   "worst_attribution": float(np.max(value[1]["attribution"]))}
+                        for key, value in fitted.items()},
+            "sigma_error": sigma_error, "written": written_case}
+        if written_case:
+            written[case.name] = {"transistors": data["transistors"], "coefficients": chosen}
+        print(f"surrogate: {case.name:10s} degree {degree}, worst replay {np.max(verdict['replay']):.3f}, worst "
+              f"attribution {np.max(verdict['attribution']):.3f}, sigma_Qcrit {predicted['full']:.4f} fC predicted "
+              f"against {data['sigma_mc']:.4f} fC of {len(cell_result['montecarlo'])} samples "
+              f"({sigma_error:+.1%})", flush=True)
+
+    run_info = {"command": "axmis surrogate", "commit": devices.commit(), "cell_run": cell_result["run"]}
+    result = {"corner": study.corner, "kit": study.kit, "run": run_info, "training": study.data["cells"]["training"],
+              "draws": DRAWS, "draw_seed": DRAW_SEED, "cases": entries}
+    store.write(result_path(build, corner), result)
+    store.write(model_path(build, corner), {"run": run_info, "cases": written})
+    store.write(replay.post_path(build, corner), {"cases": written, "tables": table})
+    if pending.replace_rows(Path(project) / mismatch.PENDING, MISS_KEY, misses(result)):
+        print(f"surrogate: wrote the misses of this run into {mismatch.PENDING}", flush=True)
+    print(f"surrogate: {len(written)} of {len(entries)} cases in the written model", flush=True)
+    return result
+
+
+def misses(result):
+    rows = []
+    for name, entry in result["cases"].items():
+        if not entry["written"]:
+            worst = entry["degrees"][str(entry["degree"])]
+            rows.append((f"miss:surrogate/{name}", f"degree {entry['degree']} surrogate: worst replay ratio "
+                                                   f"{worst['worst_replay']:.2f} and worst attribution ratio "
+                                                   f"{worst['worst_attribution']:.2f} (at most 1), predicted "
+                                                   f"sigma_Qcrit {entry['sigma_error']:+.1%} against the project's "
+                                                   f"Monte Carlo (at most 20%), axmis surrogate"))
+    return rows

@@ -1,0 +1,72 @@
+"""Replay post script of the strike bench"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from axmis import store, surrogate, tables
+
+PARAMETERS = ("vth0", "dibl", "rc")
+
+
+def post_path(build, corner):
+    return Path(build) / "surrogate" / f"post_{corner}.json"
+
+
+def features(post, case, delvto):
+    """The surrogate's features of a case from the delvto of each of its transistors."""
+    row = []
+    for instance, size in post["cases"][case]["transistors"]:
+        if instance not in delvto:
+            raise ValueError(f"{case}: no delvto of {instance}")
+        values = tables.lookup(post["tables"], size, delvto[instance])
+        row += [float(values[name]) for name in PARAMETERS]
+    return np.array([row])
+
+
+def read_log(text):
+    """The delvto of every transistor by case and the Qcrit of every case from a strike log."""
+    delvto, qcrit = {}, {}
+    for name, value in re.findall(r"^\s*(delvto_\w+|qcrit_\w+_fc)\s*=\s*(\S+)\s*$", text, re.M):
+        if name.startswith("qcrit_"):
+            qcrit[name[len("qcrit_"):-len("_fc")]] = float(value)
+        else:
+            delvto[name] = float(value)
+    return delvto, qcrit
+
+
+def ratios(post, log):
+    """The replay ratio of every case of the written model in one strike log."""
+    delvto, qcrit = read_log(log)
+    found = {}
+    for case, entry in post["cases"].items():
+        if case not in qcrit:
+            raise ValueError(f"the strike log gives no Qcrit of {case}")
+        values = {instance: delvto.get(f"delvto_{case}_{instance}") for instance, _ in entry["transistors"]}
+        missing = [instance for instance, value in values.items() if value is None]
+        if missing:
+            raise ValueError(f"the strike log gives no delvto of {case} {missing[0]}")
+        predicted = surrogate.evaluate(entry["coefficients"], features(post, case, values))[0]
+        found[case] = float(surrogate.replay_ratio(predicted, qcrit[case]))
+    return found
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    corner = os.environ.get("SIGNOFF_CORNER", "tt")
+    try:
+        post = store.read(post_path("build", corner))
+        found = ratios(post, (folder / "run.log").read_text())
+    except (OSError, ValueError, KeyError, store.StoreError) as error:
+        print(f"replay: {error}", file=sys.stderr)
+        return 1
+    for case, ratio in found.items():
+        print(f"replay_{case} = {ratio:.6e}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

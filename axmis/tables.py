@@ -1,0 +1,208 @@
+"""delvto tables"""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+from axmis import devices, extract, kit, store
+from axmis.ngspice import Runner, RunError
+from axmis.study import Device
+
+CELL_SIZES = (("nfet", 0.42, 0.15), ("nfet", 0.84, 0.15), ("pfet", 0.42, 0.15), ("pfet", 0.84, 0.15))
+PARAMETERS = ("vth0", "dibl", "rc")
+OUTPUTS = [f"{name}.txt" for name in devices.SWEEPS]
+
+
+def kit_sigma(kind, width, length):
+    """Sigma in V of the kit's delvto mismatch draw, W and L in um.
+
+    The kit (models_fet.spice, models_global.spice) scales the nfet draw by its geometric factors,
+    written there as (0.008*8/l + 0.992)(0.035*7/w + 0.965)(0.001*56/(w*l) + 0.999). The pfet draw is
+    added after the factors, so only its corner shift carries them.
+    """
+    area = width * length
+    if kind == "nfet":
+        return (3.356e-3 / math.sqrt(area) * (0.992 + 0.064 / length) * (0.965 + 0.245 / width)
+                * (0.999 + 0.056 / area))
+    if kind == "pfet":
+        return 5.856e-3 / math.sqrt(area)
+    raise ValueError(f"no kit sigma of delvto for {kind!r}, only nfet and pfet")
+
+
+def result_path(build, corner):
+    return Path(build) / "tables" / f"{corner}.json"
+
+
+def load(build, corner):
+    return store.load(result_path(build, corner), "delvto tables", "axmis cells")
+
+
+# Decks
+
+def parameter(study, index, kind):
+    """The delvto of device index as ngspice names it."""
+    return f"@m.x{index}.x0.{kit.kit_info(study.kit)['instance'][kind]}[delvto]"
+
+
+def instance_names(entries):
+    return {f"x{index}": f"device {device.name} at delvto {value:+.6f} V"
+            for index, (device, value) in enumerate(entries, start=1)}
+
+
+def delvto_deck(study, header, netlist, entries, project=devices.ROOT):
+    """The Id-VG deck of (Device, delvto) entries, each delvto set by alter and printed back.
+
+    Note that alter replaces the whole delvto of the kit's instance, so at a skewed corner the value
+    must include the corner's own shift, which is zero at tt.
+    """
+    if not entries:
+        raise ValueError("a delvto deck needs at least one device")
+    deck = devices.idvg_deck(study, header, netlist, [device for device, _ in entries], project)
+    alters = "".join(f"alter {parameter(study, index, device.kind)} = {value:.12g}\n"
+                     for index, (device, value) in enumerate(entries, start=1))
+    prints = "".join(f"print {parameter(study, index, device.kind)}\n"
+                     for index, (device, _) in enumerate(entries, start=1))
+
+    # Set each delvto first and print it back before the first sweep
+    start = "\n.control\nset noaskquit\n"
+    if start not in deck:
+        raise ValueError("the Id-VG deck has no control section that starts with set noaskquit")
+    deck = deck.replace(start, start + alters, 1)
+    sweep = re.search(r"^dc ", deck, re.M)
+    if not sweep:
+        raise ValueError("the Id-VG deck has no dc sweep")
+    return deck[:sweep.start()] + prints + deck[sweep.start():]
+
+
+def grid(device, points, span):
+    """delvto values from -span to +span kit sigmas, the middle one exactly zero."""
+    if points < 2:
+        raise ValueError(f"a table needs at least two points, not {points}")
+    sigma = kit_sigma(device.kind, device.width, device.length)
+    shares = (2 * np.arange(points) - (points - 1)) / (points - 1)
+    return [float(share * span * sigma) for share in shares]
+
+
+def as_device(size):
+    return size if isinstance(size, Device) else Device(size[0], float(size[1]), float(size[2]))
+
+
+def table_deck(study, header, netlist, sizes, points=41, span=6.0, project=devices.ROOT):
+    """One deck of every size at each delvto of its grid, and its (Device, delvto) entries in deck order."""
+    chosen = [as_device(size) for size in sizes]
+    for device in chosen:
+        if chosen.count(device) > 1:
+            raise ValueError(f"{device.name} is listed twice")
+    entries = [(device, value) for device in chosen for value in grid(device, points, span)]
+    return delvto_deck(study, header, netlist, entries, project), entries
+
+
+# Reading a run
+
+def readback(study, log, entries, label="deck"):
+    """The delvto of every entry as the log prints it, each checked against the value set."""
+    printed = {}
+    for name, value in re.findall(r"^\s*(@m\.\S+\[delvto\])\s*=\s*(\S+)\s*$", log, re.M):
+        printed[name.lower()] = float(value)
+    found = []
+    for index, (device, value) in enumerate(entries, start=1):
+        name = parameter(study, index, device.kind).lower()
+        if name not in printed:
+            raise RunError(f"{label}: the log gives no {name} ({device.name})")
+        if not math.isclose(printed[name], value, rel_tol=1e-10, abs_tol=1e-15):
+            raise RunError(f"{label}: {device.name} reads delvto {printed[name]:.12g} V, "
+                           f"it was set to {value:.12g} V")
+        found.append(printed[name])
+    return found
+
+
+def characterise(study, entries, outputs, log, ceff):
+    """Vth0, DIBL and r_c of every entry, as the device stage extracts them.
+
+    ceff maps each type to its C_eff in F/m2.
+    """
+    sweep, fit = study.sweep, study.fit
+    vdd = study.corner["vdd"]
+    per_device, _ = devices.curves(outputs, log, len(entries))
+    rows = []
+    for (device, value), curve in zip(entries, per_device):
+        label = f"{device.name} at delvto {value:+.6f} V"
+        try:
+            values = extract.thresholds(curve, vdd, sweep["vd_lin"], study.thermal_voltage, sweep["weak_decades"])
+            vg, idsat = curve["sat_coarse"]
+            rc = extract.fit_rc(vg, idsat, device.width * 1e-6, ceff[device.kind], study.v_inj(device.kind),
+                                values["vth0"], values["dibl"], vdd, fit["vg_ref"], fit["half_window"],
+                                device=label)
+        except extract.ExtractError as error:
+            message = str(error)
+            raise extract.ExtractError(message if label in message else f"{label}: {message}") from None
+        rows.append({"vth0": values["vth0"], "dibl": values["dibl"], "rc": rc})
+    return rows
+
+
+def build(study, build, project=devices.ROOT, sizes=CELL_SIZES, points=41):
+    """Tabulate Vth0, DIBL and r_c of each size against delvto and write build/tables/CORNER.json."""
+    corner = study.corner
+    path = result_path(build, corner["name"])
+    store.remove(path)
+    ceff = {kind: values["capacitance"] for kind, values in devices.load(build, corner["name"])["ceff"].items()}
+    header = kit.header(study.kit, corner)
+    deck, entries = table_deck(study, header, devices.own_netlist(project), sizes, points, project=project)
+
+    # Run the table deck
+    chosen = list(dict.fromkeys(device for device, _ in entries))
+    print(f"tables: sweeping {len(chosen)} sizes at {points} delvto points each ({len(entries)} devices) "
+          f"at {corner['name']}", flush=True)
+    record = Runner(build, "tables").run_cached(deck, OUTPUTS, "table", None, instance_names(entries))
+    print(f"tables: the deck ran in {record['seconds']:.1f} s", flush=True)
+
+    # Check the readback and extract
+    readback(study, record["log"], entries, "table")
+    rows = characterise(study, entries, record["outputs"], record["log"], ceff)
+
+    # Collect each size's rows
+    result = {}
+    for device in chosen:
+        picked = [(value, row) for (owner, value), row in zip(entries, rows) if owner == device]
+        result[device.name] = {"kind": device.kind, "width": device.width, "length": device.length,
+                               "kit_sigma": kit_sigma(device.kind, device.width, device.length),
+                               "delvto": [value for value, _ in picked],
+                               **{name: [row[name] for _, row in picked] for name in PARAMETERS}}
+        entry = result[device.name]
+        print(f"tables: {device.name:18s} sigma {entry['kit_sigma'] * 1e3:.2f} mV  "
+              f"Vth0 {entry['vth0'][0]:.4f} to {entry['vth0'][-1]:.4f} V  "
+              f"DIBL {entry['dibl'][0]:.4f} to {entry['dibl'][-1]:.4f} V/V  "
+              f"r_c {entry['rc'][0]:.4f} to {entry['rc'][-1]:.4f}", flush=True)
+    store.write(path, result)
+    print(f"tables: wrote {path}", flush=True)
+    return result
+
+
+# Lookup
+
+def lookup(table, name, delvto):
+    """Vth0, DIBL and r_c of a size at delvto (V), linear in delvto between the table's points."""
+    values = np.asarray(delvto, float)
+    if name not in table:
+        raise ValueError(f"no size {name} in the table for delvto {np.atleast_1d(values)[0]:+.6g} V, "
+                         f"the table holds {', '.join(table) or 'no size'}")
+    entry = table[name]
+    points = np.asarray(entry["delvto"], float)
+    if points.ndim != 1 or len(points) < 2 or np.any(np.diff(points) <= 0):
+        raise ValueError(f"{name}: the table's delvto values do not rise")
+
+    # Test for inside rather than outside, because NaN fails every comparison
+    outside = ~((values >= points[0]) & (values <= points[-1]))
+    if np.any(outside):
+        value = float(np.atleast_1d(values)[np.atleast_1d(outside)][0])
+        if math.isnan(value):
+            raise ValueError(f"{name}: delvto {value} is not a number")
+        raise ValueError(f"{name}: delvto {value:+.6g} V lies outside the table, "
+                         f"{points[0]:+.6g} to {points[-1]:+.6g} V")
+
+    found = {key: np.interp(values, points, np.asarray(entry[key], float)) for key in PARAMETERS}
+    if values.ndim == 0:
+        return {key: float(value) for key, value in found.items()}
+    return found

@@ -1,0 +1,155 @@
+"""Surrogate stage on a made-up cell Monte Carlo"""
+
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+from conftest import ROOT
+
+from axmis import cells, mismatch, pending, qcrit, replay, store, study as studies, tables
+from axmis.study import Device
+
+SAMPLES = 60
+TRAINING = 40
+
+# Each transistor's Qcrit slope in fC per volt of Vth0, different for every instance of a case
+SLOPES = (3.0, -2.0, 1.5, -1.0, 0.8, -0.6, 0.5, -0.4, 0.3, -0.2)
+
+
+@pytest.fixture
+def study(project):
+    text = (project / "axmis.toml").read_text()
+    text = text.replace("samples = 200\ntraining = 150", f"samples = {SAMPLES}\ntraining = {TRAINING}")
+    (project / "axmis.toml").write_text(text)
+    loaded = studies.load(project / "axmis.toml")
+    assert loaded.data["cells"]["training"] == TRAINING
+    return loaded
+
+
+def made_table():
+    """A delvto table of every cell size whose three parameters are straight lines of delvto."""
+    table = {}
+    for kind, width, length in tables.CELL_SIZES:
+        sigma = tables.kit_sigma(kind, width, length)
+        delvto = np.linspace(-6 * sigma, 6 * sigma, 41)
+        sign = 1 if kind == "nfet" else -1
+        table[Device(kind, width, length).name] = {
+            "kind": kind, "width": width, "length": length, "kit_sigma": sigma, "delvto": delvto.tolist(),
+            "vth0": (0.7 + sign * delvto).tolist(), "dibl": (0.05 + 0.01 * delvto).tolist(),
+            "rc": (0.5 + sign * 0.4 * delvto).tolist()}
+    return table
+
+
+def qcrit_of(case, table, delvto, nominal):
+    """Made-up Qcrit: nominal plus each transistor's slope times its Vth0 shift."""
+    value = nominal
+    for (instance, size), slope in zip(qcrit.case_transistors(case), SLOPES):
+        shift = tables.lookup(table, size, delvto[instance])["vth0"] - tables.lookup(table, size, 0.0)["vth0"]
+        value += slope * shift
+    return value
+
+
+def made_build(build, table, exchange=None):
+    """Cell results, delvto tables and a mismatch model that agree with the made-up Qcrit."""
+    generator = np.random.default_rng(5)
+    every = cells.cases()
+    samples = []
+    for seed in range(SAMPLES):
+        entry = {"seed": seed, "qcrit_fc": {}, "delvto": {}}
+        for case in every:
+            delvto = {instance: float(generator.normal(0, table[size]["kit_sigma"]))
+                      for instance, size in qcrit.case_transistors(case)}
+            entry["delvto"][case.name] = delvto
+            entry["qcrit_fc"][case.name] = qcrit_of(case, table, delvto, case.qnom)
+        samples.append(entry)
+
+    # simulated +2 sigma changes, with two transistors' changes exchanged where asked
+    attribution = {}
+    for case in every:
+        changes = {}
+        for instance, size in qcrit.case_transistors(case):
+            delvto = {name: 0.0 for name, _ in qcrit.case_transistors(case)}
+            delvto[instance] = 2 * table[size]["kit_sigma"]
+            changes[instance] = {"change_fc": qcrit_of(case, table, delvto, case.qnom) - case.qnom}
+        if exchange and case.name == exchange[0]:
+            first, second = exchange[1]
+            changes[first], changes[second] = changes[second], changes[first]
+        attribution[case.name] = changes
+    store.write(cells.result_path(build, "tt"), {"run": {"command": "made up"}, "montecarlo": samples,
+                                                  "attribution": attribution})
+    store.write(tables.result_path(build, "tt"), table)
+
+    # a mismatch model whose parameters follow delvto, with correlations of magnitude just below 1 and the
+    # table's signs (a pfet's DIBL falls as its Vth0 rises)
+    sizes = {}
+    for name, entry in table.items():
+        sigma = entry["kit_sigma"]
+        sign = 1 if entry["kind"] == "nfet" else -1
+        mean = {"vth0": 0.7, "dibl": 0.05, "rc": 0.5}
+        near = 0.9999
+        sizes[name] = {"mean": mean, "cov": {"vth0": sigma / 0.7, "dibl": 0.01 * sigma / 0.05,
+                                             "rc": 0.4 * sigma / 0.5},
+                       "correlation": [[1.0, sign * near, near], [sign * near, 1.0, sign * near],
+                                       [near, sign * near, 1.0]]}
+    store.write(mismatch.model_path(build, "tt"), {"sizes": sizes})
+
+
+def test_stage_writes_a_linear_model_and_replays_it(study, project):
+    table = made_table()
+    made_build(project / "build", table)
+    result = qcrit.run(study, project / "build", project)
+    written = store.read(qcrit.model_path(project / "build", "tt"))["cases"]
+    for name, entry in result["cases"].items():
+        print(f"{name}: degree {entry['degree']}, worst replay {max(entry['replay']):.2e}, worst attribution "
+              f"{max(entry['attribution']):.2e}, sigma {entry['predicted']['full']:.4f} against {entry['sigma_mc']:.4f}")
+        assert entry["written"] and name in written
+        assert entry["degree"] == 1
+        assert max(entry["replay"]) < 0.05 and max(entry["attribution"]) < 0.05
+        assert entry["predicted"]["full"] == pytest.approx(entry["sigma_mc"], rel=0.2)
+
+
+def test_post_script_replays_as_the_stage(study, project, tmp_path):
+    # a strike log of the last made-up sample, through the post script, must give the stage's ratios
+    table = made_table()
+    made_build(project / "build", table)
+    result = qcrit.run(study, project / "build", project)
+    sample = store.read(cells.result_path(project / "build", "tt"))["montecarlo"][-1]
+    lines = [f"qcrit_{case}_fc = {value!r}" for case, value in sample["qcrit_fc"].items()]
+    lines += [f"delvto_{case}_{instance} = {value!r}" for case, values in sample["delvto"].items()
+              for instance, value in values.items()]
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    run = subprocess.run([sys.executable, "-m", "axmis.replay"], cwd=project, capture_output=True, text=True,
+                         env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT)))
+    print(run.stdout, run.stderr)
+    assert run.returncode == 0
+    printed = dict(line.split(" = ") for line in run.stdout.splitlines())
+    for name, entry in result["cases"].items():
+        assert float(printed[f"replay_{name}"]) == pytest.approx(entry["replay"][-1], rel=1e-9, abs=1e-12)
+
+
+def test_post_script_fails_on_a_missing_delvto(study, project, tmp_path):
+    made_build(project / "build", made_table())
+    qcrit.run(study, project / "build", project)
+    (tmp_path / "run.log").write_text("qcrit_keeper_q1_fc = 7.0\n")
+    run = subprocess.run([sys.executable, "-m", "axmis.replay"], cwd=project, capture_output=True, text=True,
+                         env=dict(os.environ, SIGNOFF_DIR=str(tmp_path), PYTHONPATH=str(ROOT)))
+    print(run.stderr)
+    assert run.returncode == 1 and "replay:" in run.stderr
+
+
+def test_exchanged_transistors_fail_attribution(study, project):
+    # the simulated changes of keeper_q1's two pull-downs exchanged, as a twin wired to the wrong
+    # transistor would give, must fail the attribution bound and leave the case out
+    made_build(project / "build", made_table(), exchange=("keeper_q1", ("xnq", "xnb")))
+    result = qcrit.run(study, project / "build", project)
+    entry = result["cases"]["keeper_q1"]
+    print(f"keeper_q1 with xnq and xnb exchanged: attribution {np.round(entry['attribution'], 2).tolist()}, "
+          f"degrees {entry['degrees']}")
+    assert not entry["written"] and entry["degree"] == 2
+    assert max(entry["attribution"]) > 1
+    rows = dict(pending.read_rows(project / "signoff" / "pending"))
+    assert "miss:surrogate/keeper_q1" in rows
+    assert "keeper_q1" not in store.read(qcrit.model_path(project / "build", "tt"))["cases"]
+    assert all(entry["written"] for name, entry in result["cases"].items() if name != "keeper_q1")

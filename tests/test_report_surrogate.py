@@ -1,0 +1,279 @@
+"""Surrogate report"""
+
+import tomllib
+
+import pytest
+from conftest import ROOT, snapshot
+
+from axmis import cells, qcrit, report, store, surrogate
+
+PASSED = "keeper_q1"
+MISSED = "sram6t_q0"
+CELL_RUN = {"command": "axmis cells", "commit": "abc1234"}
+
+# Unseen Qcrit (fC) and the surrogate's values. With 10 fC the replay allows 0.5 fC, so the ratios are
+# 0, 0.25 (on a bin edge) and 0.999 for the passing case, and 1.0, 1.001 and 0.1 (on an edge) for the other.
+UNSEEN = {PASSED: ([10.0, 10.0, 10.0], [10.0, 10.125, 10.4995]),
+          MISSED: ([10.0, 10.0, 20.0], [10.5, 10.5005, 20.1])}
+REPLAY_BINS = {"0.00 to 0.05": 1, "0.05 to 0.10": 1, "0.20 to 0.25": 1, "0.95 to 1.00": 2, "above 1": 1}
+
+
+def case_entry(name, transistors, sigma, mean, full, reduced, split, simulated, change, degrees, alpha):
+    measured, predicted = UNSEEN[name]
+    replay = surrogate.replay_ratio(predicted, measured).tolist()
+    attribution = surrogate.attribution_ratio(change, simulated, sigma).tolist()
+    degree = max(int(key) for key in degrees)
+    worst = {key: dict(value) for key, value in degrees.items()}
+    worst[str(degree)] = {"worst_replay": max(replay), "worst_attribution": max(attribution)}
+    sigma_error = full / sigma - 1
+    written = max(replay) <= 1 and max(attribution) <= 1 and abs(sigma_error) <= qcrit.SIGMA_BOUND
+    return {"degree": degree, "verdicts": {key: written if int(key) == degree else False for key in degrees},
+            "alpha": alpha, "transistors": transistors, "sigma_mc": sigma, "mean_mc": mean,
+            "predicted": {"full": full, "reduced": reduced, "split": split}, "unseen_qcrit": measured,
+            "unseen_predicted": predicted, "replay": replay, "attribution": attribution,
+            "surrogate_change": change, "simulated_change": simulated, "degrees": worst, "sigma_error": sigma_error,
+            "written": written}
+
+
+def stage_result(order=(PASSED, MISSED)):
+    """A surrogate result of two cases with two transistors and three unseen samples each."""
+    entries = {
+        PASSED: case_entry(PASSED, [["xpq", "pfet_w0.42_l0.15"], ["xnq", "nfet_w0.42_l0.15"]], 0.2, 7.1, 0.22,
+                           0.3, {"xpq": 0.9, "xnq": 0.1}, [0.3, -0.1], [0.31, -0.12], {"1": {}}, 0.004),
+        MISSED: case_entry(MISSED, [["xnq", "nfet_w0.84_l0.15"], ["xaq", "nfet_w0.42_l0.15"]], 0.5, 32.4, 0.45,
+                           0.4, {"xnq": 0.48, "xaq": 0.52}, [-1.0, 0.0], [-0.7, 0.02],
+                           {"1": {"worst_replay": 1.8, "worst_attribution": 2.5}, "2": {}}, 0.5),
+    }
+    return {"corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}, "kit": "sky130",
+            "run": {"command": "axmis surrogate", "commit": "def5678", "cell_run": dict(CELL_RUN)},
+            "training": 5, "draws": 20000, "draw_seed": 1, "cases": {name: entries[name] for name in order}}
+
+
+def cell_result():
+    rows = [{"name": PASSED, "cell": "keeper", "qcrit_fc": 7.0709}, {"name": MISSED, "cell": "sram6t", "qcrit_fc": 32.379}]
+    return {"run": dict(CELL_RUN), "cases": rows, "montecarlo": [{"seed": 200001 + index} for index in range(8)]}
+
+
+def make(result, cell=None):
+    text = report.surrogate_markdown(result, cell or cell_result())
+    print(text)
+    return text
+
+
+def section(text, heading):
+    """Lines below a heading up to the next heading of the same or a higher level."""
+    level = heading.split()[0]
+    lines = text.splitlines()
+    start = lines.index(heading) + 1
+    for end in range(start, len(lines)):
+        if lines[end].startswith("#") and len(lines[end].split()[0]) <= len(level):
+            return lines[start:end]
+    return lines[start:]
+
+
+def row(lines, *names):
+    prefix = "| " + " | ".join(names) + " |"
+    found = [line for line in lines if line.startswith(prefix)]
+    assert len(found) == 1, found
+    return [cell.strip() for cell in found[0].strip("|").split("|")]
+
+
+def bins(lines):
+    counted = {}
+    for line in lines:
+        if " | " in line and not line.startswith("|"):
+            label, bar = line.split(" | ")
+            counted[" ".join(label.split())] = (bar.count("#"), int(bar.split()[-1]))
+    return counted
+
+
+# Report text
+
+def test_case_rows():
+    lines = section(make(stage_result()), "## Cases")
+    passed, missed = row(lines, PASSED), row(lines, MISSED)
+    print(f"rows: {passed}\n      {missed}")
+    assert passed[1:] == ["7.0709", "7.1000", "0.2000", "0.2200", "+10.0%", "0.3000", "+50.0%", "1", "0.004",
+                          "0.999", "1.000", "yes"]
+    assert missed[1:] == ["32.3790", "32.4000", "0.5000", "0.4500", "-10.0%", "0.4000", "-20.0%", "2", "0.5",
+                          "1.001", "1.500", "no"]
+    assert any("within 20% of its own Monte Carlo of 300 samples (goal gap_qcrit_CASE)" in line for line in lines)
+    assert any("draws Vth0, DIBL and r_c of each transistor independently" in line for line in lines)
+
+
+def test_run_named():
+    text = make(stage_result())
+    opening = text.split("\n## ")[0]
+    print(f"opening: {opening}")
+    for words in ("`axmis surrogate`", "`axmis report`", "commit def5678", "`axmis cells` at commit abc1234",
+                  "8 samples from seed 200001", "first 5 samples", "other 3", "20000 draws", "tt_mm"):
+        assert words in opening, words
+
+
+def test_study_section_preferred():
+    result = stage_result()
+    result["cells"] = {"seed_base": 300001, "samples": 8, "training": 5}
+    opening = make(result).split("\n## ")[0]
+    assert "8 samples from seed 300001" in opening
+
+
+def test_replay_histogram_counts():
+    text = make(stage_result())
+    counted = bins(section(text, "### Replay ratio"))
+    print(f"replay bins: {counted}")
+    assert len(counted) == 21
+    assert {label: count for label, (_, count) in counted.items() if count} == REPLAY_BINS
+    assert all(marks == count for marks, count in counted.values())
+
+    relative = bins(section(text, "### Relative error"))
+    absolute = bins(section(text, "### Error in fC"))
+    print(f"relative bins: { {label: count for label, (_, count) in relative.items() if count} }")
+    assert relative["+5.0% to +5.5%"][1] == 2 and relative["+0.5% to +1.0%"][1] == 1
+    assert sum(count for _, count in relative.values()) == sum(count for _, count in absolute.values()) == 6
+    assert absolute["+0.12 to +0.13"][1] == 1 and absolute["+0.50 to +0.51"][1] == 2
+
+
+def test_ratio_histogram_edges():
+    lines, scale = report.ratio_histogram([0.0, 0.05, 0.0500001, 1.0, 1.0000001, 0.95] + [0.3] * 120)
+    print("\n".join(lines))
+    counted = bins(lines)
+    assert scale == 3
+    assert counted["0.00 to 0.05"] == (1, 2) and counted["0.05 to 0.10"] == (1, 1)
+    assert counted["0.90 to 0.95"] == (1, 1) and counted["0.95 to 1.00"] == (1, 1)
+    assert counted["above 1"] == (1, 1) and counted["0.25 to 0.30"] == (40, 120)
+
+
+@pytest.mark.parametrize("order", [(PASSED, MISSED), (MISSED, PASSED)], ids=["missed_last", "missed_first"])
+def test_miss_listed_and_pass_not(order):
+    text = make(stage_result(order))
+    misses = section(text, "## Misses")
+    print(f"misses: {misses}")
+    assert f"| {MISSED} | 1 | 1.800 | 2.500 | not predicted | no |" in misses
+    assert f"| {MISSED} | 2 | 1.001 | 1.500 | -10.0% | yes |" in misses
+    assert not any(PASSED in line for line in misses)
+    assert any(line.startswith("1 of 2 cases miss") for line in misses)
+
+    pending = "\n".join(section(text, "## Pending rows"))
+    assert f"miss:surrogate/{MISSED} " in pending and f"miss:surrogate/{PASSED}" not in pending
+
+
+def test_no_miss():
+    result = stage_result()
+    del result["cases"][MISSED]
+    text = make(result)
+    assert "Every case passes at its chosen degree and is in the written model." in section(text, "## Misses")
+    assert "adds no miss:surrogate row" in "\n".join(section(text, "## Pending rows"))
+
+
+def test_attribution_rows():
+    lines = section(make(stage_result()), "## Attribution")
+    print("\n".join(line for line in lines if line.startswith("| ")))
+    assert row(lines, PASSED, "xpq")[2:] == ["pfet_w0.42_l0.15", "+0.3000", "+0.3100", "0.167", "90.0%"]
+    assert row(lines, PASSED, "xnq")[2:] == ["nfet_w0.42_l0.15", "-0.1000", "-0.1200", "1.000", "10.0%"]
+    assert row(lines, MISSED, "xnq")[2:] == ["nfet_w0.84_l0.15", "-1.0000", "-0.7000", "1.500", "48.0%"]
+    assert row(lines, MISSED, "xaq")[2:] == ["nfet_w0.42_l0.15", "+0.0000", "+0.0200", "0.400", "52.0%"]
+
+
+def test_largest_share_named():
+    lines = section(make(stage_result()), "## Largest share")
+    sentences = [line for line in lines if line.startswith("- ")]
+    print("\n".join(sentences))
+    assert sentences[0].startswith(f"- In {PASSED}, the pull-up of the inverter that drives q (xpq) carries "
+                                   "90.0% of the predicted variance")
+    assert sentences[1].startswith(f"- In {MISSED}, the pass gate of q (xaq) carries 52.0%")
+    assert all("threshold shift, not DIBL or r_c alone" in sentence for sentence in sentences)
+
+
+def test_largest_shares_until_half():
+    chosen = report.largest_shares({"xfn": 0.3, "xbn2": 0.25, "xbn1": 0.2, "xfp": 0.25})
+    print(f"named: {chosen}")
+    assert [name for name, _ in chosen] == ["xfn", "xbn2"]
+    assert report.largest_shares({"a": 0.5, "b": 0.5}) == [("a", 0.5), ("b", 0.5)]
+
+
+# Facts kept elsewhere
+
+def test_roles_name_netlist_transistors():
+    for cell, roles in report.ROLES.items():
+        instances = {instance for instance, _, _, _ in cells.transistors(cell)}
+        print(f"{cell}: {sorted(instances)}")
+        assert set(roles) == instances
+
+
+def test_signoff_figures_match_limits():
+    limits = tomllib.loads((ROOT / "signoff" / "axmis.limits.toml").read_text())
+    gaps = [goal for goal in limits["goal"] if goal["figure"].startswith("gap_qcrit_")]
+    samples = {spec["samples"] for spec in limits["spec"] if spec["name"].startswith("mcq_")}
+    print(f"{len(gaps)} gap_qcrit goals, Monte Carlo samples {samples}")
+    assert gaps and {goal["max"] for goal in gaps} == {report.GAP_BOUND}
+    assert samples == {report.SIGNOFF_SAMPLES}
+
+
+# Writing the report
+
+@pytest.fixture
+def build(tmp_path, monkeypatch):
+    """A build folder with stand-in devices and cell results, whose own reports and plots are left out."""
+    folder = tmp_path / "build"
+    store.write(folder / "devices" / "tt.json", {"corner": {"name": "tt"}})
+    store.write(cells.result_path(folder, "tt"), cell_result())
+    monkeypatch.setattr(report, "devices_markdown", lambda result: "# Devices at tt\n")
+    monkeypatch.setattr(report, "cells_markdown", lambda result: "# Cells at tt\n")
+    monkeypatch.setattr(report, "plot_devices", lambda result, folder: None)
+    return folder
+
+
+def test_write_makes_surrogate_report(build, tmp_path):
+    result = stage_result()
+    store.write(qcrit.result_path(build, "tt"), result)
+    report.write(build, "tt", tmp_path / "reports")
+    text = (tmp_path / "reports" / "surrogate_tt.md").read_text()
+    print(text.splitlines()[0])
+    assert text == report.surrogate_markdown(result, cell_result())
+    assert sorted(path.name for path in (tmp_path / "reports").iterdir()) == ["cells_tt.md", "devices_tt.md",
+                                                                                "surrogate_tt.md"]
+
+
+def test_write_without_surrogate_stage(build, tmp_path, capsys):
+    report.write(build, "tt", tmp_path / "reports")
+    out = capsys.readouterr().out
+    print(out)
+    assert "so no surrogate report" in out
+    assert not (tmp_path / "reports" / "surrogate_tt.md").exists()
+
+
+def test_missing_key_stops_write(build, tmp_path):
+    result = stage_result()
+    del result["cases"][PASSED]["replay"]
+    path = qcrit.result_path(build, "tt")
+    store.write(path, result)
+    with pytest.raises(store.StoreError) as error:
+        report.write(build, "tt", tmp_path / "reports")
+    print(f"report of a result without replay ratios: {error.value}")
+    assert str(error.value).startswith(f"{path}: does not hold the surrogate results (KeyError 'replay')")
+    assert "run 'axmis surrogate' again" in str(error.value)
+    assert snapshot(tmp_path / "reports") == {}
+    assert not (build / "reports").exists()
+
+
+def test_cell_result_without_samples_stops_write(build, tmp_path):
+    store.write(qcrit.result_path(build, "tt"), stage_result())
+    broken = cell_result()
+    del broken["montecarlo"]
+    store.write(cells.result_path(build, "tt"), broken)
+    with pytest.raises(store.StoreError, match="run 'axmis cells' again") as error:
+        report.write(build, "tt", tmp_path / "reports")
+    print(f"cell result without its Monte Carlo: {error.value}")
+    assert str(error.value).startswith(f"{cells.result_path(build, 'tt')}: does not hold the cell results")
+    assert snapshot(tmp_path / "reports") == {}
+
+
+def test_result_of_another_cell_run_stops_write(build, tmp_path):
+    result = stage_result()
+    result["run"]["cell_run"]["commit"] = "0123abc"
+    store.write(qcrit.result_path(build, "tt"), result)
+    with pytest.raises(store.StoreError, match="made from another run") as error:
+        report.write(build, "tt", tmp_path / "reports")
+    print(f"surrogate result of another cell run: {error.value}")
+    assert "run 'axmis surrogate' again" in str(error.value)
+    assert snapshot(tmp_path / "reports") == {}
