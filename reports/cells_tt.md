@@ -1,6 +1,6 @@
 # Cells at tt
 
-Nominal Qcrit of every strike case with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis cells` and `axmis report` from axmis.toml at commit 73a3fa5.
+Nominal Qcrit of every strike case with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis cells` and `axmis report` from axmis.toml at commit c5b2ec1.
 
 The strike is I0 [exp(-t/tau_f) - exp(-t/tau_r)] from 100 ps, with tau_r = 5 ps and tau_f = 50 ps, so its nominal charge is I0 x 45 ps. The maximum step is tau_r/2. A trial flips where the struck node stays on the far side of VDD/2, more than 0.3 V from it, from 1 to 1.5 ns. Each search runs both ends of 0 to 200 fC and then 18 halvings, and Qcrit is the charge that the smallest flipping trial delivered.
 
@@ -44,13 +44,13 @@ Wall times of the runs of this stage, which ran on 8 workers at once, so each sh
 
 | Deck | Time (s) |
 |---|---:|
-| shared deck of 8 cases | 3.80 |
-| keeper_q1 alone | 0.53 |
-| keeper_q0 alone | 0.52 |
-| asym_q1 alone | 0.48 |
-| asym_qb1 alone | 0.64 |
-| sram6t_q1 alone | 0.82 |
-| sram6t_q0 alone | 0.81 |
-| latch_n1 alone | 0.75 |
-| latch_n0 alone | 0.76 |
-| sum of the 8 decks of one case | 5.31 |
+| shared deck of 8 cases | 5.41 |
+| keeper_q1 alone | 0.78 |
+| keeper_q0 alone | 0.85 |
+| asym_q1 alone | 0.85 |
+| asym_qb1 alone | 0.84 |
+| sram6t_q1 alone | 1.00 |
+| sram6t_q0 alone | 0.94 |
+| latch_n1 alone | 1.35 |
+| latch_n0 alone | 1.39 |
+| sum of the 8 decks of one case | 7.99 |

@@ -1,6 +1,6 @@
 # Devices at tt
 
-Nominal characterisation of nfet_01v8 and pfet_01v8 with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis devices` and `axmis report` from axmis.toml at commit 73a3fa5. Pfet figures are magnitudes of a mirrored sweep.
+Nominal characterisation of nfet_01v8 and pfet_01v8 with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis devices` and `axmis report` from axmis.toml at commit c5b2ec1. Pfet figures are magnitudes of a mirrored sweep.
 
 ## Thresholds
 
