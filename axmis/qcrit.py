@@ -40,14 +40,7 @@ def feature_names(transistors):
 
 def feature_rows(table, transistors, delvto_rows):
     """Features of each row of delvto values by instance, from the delvto tables."""
-    rows = []
-    for delvto in delvto_rows:
-        row = []
-        for instance, size in transistors:
-            values = tables.lookup(table, size, delvto[instance])
-            row += [float(values[name]) for name in PARAMETERS]
-        rows.append(row)
-    return np.array(rows)
+    return np.array([tables.feature_row(table, transistors, delvto) for delvto in delvto_rows])
 
 
 def shifted_rows(table, transistors):

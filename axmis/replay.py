@@ -9,22 +9,16 @@ import numpy as np
 
 from axmis import store, surrogate, tables
 
-PARAMETERS = ("vth0", "dibl", "rc")
-
-
 def post_path(build, corner):
     return Path(build) / "surrogate" / f"post_{corner}.json"
 
 
 def features(post, case, delvto):
     """The surrogate's features of a case from the delvto of each of its transistors."""
-    row = []
-    for instance, size in post["cases"][case]["transistors"]:
-        if instance not in delvto:
-            raise ValueError(f"{case}: no delvto of {instance}")
-        values = tables.lookup(post["tables"], size, delvto[instance])
-        row += [float(values[name]) for name in PARAMETERS]
-    return np.array([row])
+    try:
+        return np.array([tables.feature_row(post["tables"], post["cases"][case]["transistors"], delvto)])
+    except ValueError as error:
+        raise ValueError(f"{case}: {error}") from None
 
 
 def read_log(text):

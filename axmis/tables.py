@@ -206,3 +206,14 @@ def lookup(table, name, delvto):
     if values.ndim == 0:
         return {key: float(value) for key, value in found.items()}
     return found
+
+
+def feature_row(table, transistors, delvto):
+    """Vth0, DIBL and r_c of each (instance, size) in turn at its delvto, the surrogate's features."""
+    row = []
+    for instance, size in transistors:
+        if instance not in delvto:
+            raise ValueError(f"no delvto of {instance}")
+        values = lookup(table, size, delvto[instance])
+        row += [float(values[name]) for name in ("vth0", "dibl", "rc")]
+    return row

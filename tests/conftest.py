@@ -58,3 +58,14 @@ def snapshot(folder):
         return {}
     return {str(path.relative_to(folder)): hashlib.sha256(path.read_bytes()).hexdigest()
             for path in sorted(folder.rglob("*")) if path.is_file()}
+
+
+def section(text, heading):
+    """Lines below a heading up to the next heading of the same or a higher level."""
+    level = heading.split()[0]
+    lines = text.splitlines()
+    start = lines.index(heading) + 1
+    for end in range(start, len(lines)):
+        if lines[end].startswith("#") and len(lines[end].split()[0]) <= len(level):
+            return lines[start:end]
+    return lines[start:]

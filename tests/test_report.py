@@ -1,7 +1,7 @@
 """Mismatch report"""
 
 import pytest
-from conftest import snapshot
+from conftest import section, snapshot
 
 from axmis import cells, mismatch, report, store
 
@@ -84,17 +84,6 @@ def make(result, decktime=None):
     text = report.mismatch_markdown(result, stage_model(result), decktime)
     print(text)
     return text
-
-
-def section(text, heading):
-    """Lines below a heading up to the next heading of the same or a higher level."""
-    level = heading.split()[0]
-    lines = text.splitlines()
-    start = lines.index(heading) + 1
-    for end in range(start, len(lines)):
-        if lines[end].startswith("#") and len(lines[end].split()[0]) <= len(level):
-            return lines[start:end]
-    return lines[start:]
 
 
 def row(lines, name):

@@ -3,7 +3,7 @@
 import tomllib
 
 import pytest
-from conftest import ROOT, snapshot
+from conftest import ROOT, section, snapshot
 
 from axmis import cells, qcrit, report, store, surrogate
 
@@ -58,17 +58,6 @@ def make(result, cell=None):
     text = report.surrogate_markdown(result, cell or cell_result())
     print(text)
     return text
-
-
-def section(text, heading):
-    """Lines below a heading up to the next heading of the same or a higher level."""
-    level = heading.split()[0]
-    lines = text.splitlines()
-    start = lines.index(heading) + 1
-    for end in range(start, len(lines)):
-        if lines[end].startswith("#") and len(lines[end].split()[0]) <= len(level):
-            return lines[start:end]
-    return lines[start:]
 
 
 def row(lines, *names):
