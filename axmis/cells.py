@@ -289,10 +289,6 @@ def attribution_results(every, by_label, nominal, project):
 
 # Cell Monte Carlo
 
-def montecarlo_path(build, corner):
-    return Path(build) / "cells" / f"montecarlo_{corner}.json"
-
-
 def monte_carlo(study, build, project=devices.ROOT):
     """Every sample's delvto of each transistor and Qcrit of each case, from the strike deck with tt_mm."""
     corner = study.corner

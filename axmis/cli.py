@@ -39,7 +39,7 @@ def main(argv=None):
         if arguments.command == "predict":
             from axmis import predict
 
-            return predict.main(study, arguments.build)
+            return predict.main(study, arguments.build, project)
         if arguments.command == "deck-time":
             from axmis import decktime
 

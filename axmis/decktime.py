@@ -1,7 +1,6 @@
 """Deck time of mismatch samples"""
 
 import os
-import shutil
 import time
 from pathlib import Path
 
@@ -30,12 +29,7 @@ def library_header(study, seed):
 
 
 def timed_run(folder, deck, names):
-    """Run one deck in a clean folder and return its wall time in seconds and its outputs."""
-    folder = Path(folder)
-
-    # Clear the folder first, because run_in would accept an output left by an earlier run.
-    if folder.exists():
-        shutil.rmtree(folder)
+    """Run one deck and return its wall time in seconds and its outputs."""
     start = time.perf_counter()
     _, outputs = ngspice.run_in(folder, deck, OUTPUTS, names=names)
     return time.perf_counter() - start, outputs

@@ -1,7 +1,6 @@
 """ngspice runner"""
 
 import hashlib
-import json
 import os
 import re
 import shutil
@@ -126,6 +125,11 @@ def run_in(folder, deck, outputs, name="deck", names=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     (folder / f"{name}.sp").write_text(deck)
+
+    # clear outputs of an earlier run, which would otherwise pass for this run's
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+
     # One line-buffered stream, so the first error in the log is the first that ngspice met. Without
     # stdbuf the deck's own echo lines trail the unbuffered error lines of later commands.
     result = subprocess.run(["stdbuf", "-oL", "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=subprocess.PIPE,

@@ -22,7 +22,7 @@ def check_netlist(project):
                                "which the kept samples ran")
 
 
-def figures(study, build):
+def figures(study, build, project=devices.ROOT):
     """Every figure of the bench, redone from the kept sweeps: name to value."""
     corner = study.corner["name"]
     result = mismatch.load(build, corner)
@@ -48,11 +48,11 @@ def figures(study, build):
         if "failed" not in law:
             values[f"law_error_{law['kind']}_{law['parameter']}_{mismatch.law_label(law)}"] = abs(law["worst"][1])
     if qcrit.model_path(build, corner).exists():
-        values.update(surrogate_figures(study, build, stats))
+        values.update(surrogate_figures(study, build, stats, project))
     return values
 
 
-def surrogate_figures(study, build, stats):
+def surrogate_figures(study, build, stats, project=devices.ROOT):
     """Predicted sigma_Qcrit and the worst attribution ratio of every case of the written surrogate model,
     with the mismatch statistics just redone."""
     corner = study.corner["name"]
@@ -61,7 +61,7 @@ def surrogate_figures(study, build, stats):
     table = tables.load(build, corner)
     sizes = {name: mismatch.summary(entry) for name, entry in stats.items()}
     values = {}
-    for case in cells.cases():
+    for case in cells.cases(project):
         if case.name not in written:
             continue
         entry = written[case.name]
@@ -79,6 +79,6 @@ def surrogate_figures(study, build, stats):
 
 def main(study, build="build", project=devices.ROOT):
     check_netlist(project)
-    for name, value in figures(study, build).items():
+    for name, value in figures(study, build, project).items():
         print(f"{name} = {value:.6e}")
     return 0

@@ -9,6 +9,7 @@ import numpy as np
 
 from axmis import store, surrogate, tables
 
+
 def post_path(build, corner):
     return Path(build) / "surrogate" / f"post_{corner}.json"
 

@@ -172,3 +172,13 @@ def test_overrides_follow_template_order():
     text = kit.overrides(vdd=1.8, vdlin=0.01, decades=2)
     print(f"overrides: {text!r}")
     assert text == ".param vdd=1.8\n.param vdlin=0.01\n.param decades=2\n"
+
+
+def test_stale_output_is_not_taken(tmp_path):
+    # an output left in the folder by an earlier run must not stand in for one this run never wrote
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "missing.txt").write_text("v-sweep v(b)\n0 0\n1 1\n2 2\n")
+    with pytest.raises(RunError, match="missing output missing.txt") as error:
+        ngspice.run_in(folder, DIVIDER.format(extra=""), ["out.txt", "missing.txt"])
+    print(f"stale output: {error.value}")
