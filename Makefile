@@ -28,18 +28,30 @@ study: install
 test: install
 	$(BIN)/python -m pytest
 
-# The stages rewrite their misses in signoff/pending, the checked steps in decks/device_mc.sp and the
-# nominal Qcrit in decks/strike.sp, so a fresh build that changes any of them fails until it is committed.
-GENERATED := signoff/pending decks/device_mc.sp decks/strike.sp
+# The stages rewrite their misses in signoff/pending and each corner's decks under decks/generated, so a
+# fresh build that changes or adds any of them fails until it is committed.
+GENERATED := signoff/pending decks/generated
+
+# Every signoff configuration: the default corner's and one for each further corner or kit
+CONFIGS := signoff/axmis.toml $(filter-out signoff/axmis.toml %.limits.toml,$(wildcard signoff/axmis*.toml))
 
 models: install
 	rm -rf build/devices build/mismatch build/cells build/cellmc build/tables build/surrogate
 	$(AXMIS) run
-	@git diff --quiet -- $(GENERATED) || { git diff -- $(GENERATED); \
-	    echo "models: the fresh build changed $(GENERATED), commit them"; exit 1; }
+	@git diff --quiet -- $(GENERATED) && [ -z "$$(git ls-files --others --exclude-standard -- $(GENERATED))" ] || \
+	    { git status --short -- $(GENERATED); git diff -- $(GENERATED); \
+	      echo "models: the fresh build changed $(GENERATED), commit them"; exit 1; }
 
+# Each configuration runs whole. Its verdict is the last line that it prints, and any other than
+# SIGNOFF PASS fails make after every configuration has run.
 signoff: install
-	PATH="$(CURDIR)/$(BIN):$$PATH" signoff run signoff/axmis.toml
+	@mkdir -p build; failed=""; for config in $(CONFIGS); do \
+	    echo "signoff: $$config"; \
+	    PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $$config 2>&1 | tee build/signoff.out; \
+	    verdict=$$(grep -v '^[[:space:]]*$$' build/signoff.out | tail -n 1); \
+	    [ "$$verdict" = "SIGNOFF PASS" ] || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff: no SIGNOFF PASS from$$failed"; exit 1; fi
 
 pending:
 	@echo "signoff/pending:"

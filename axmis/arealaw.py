@@ -5,6 +5,8 @@ from dataclasses import dataclass
 import numpy as np
 from scipy.optimize import least_squares
 
+from axmis import spec
+
 
 @dataclass(frozen=True)
 class Law:
@@ -107,7 +109,7 @@ def evaluate(law, widths, lengths):
 
 # Judgement
 
-def judge(law, sizes_with_mc, bound=0.2):
+def judge(law, sizes_with_mc, bound=spec.BOUND):
     """Errors law/mc - 1 at every (label, W, L, mc_cov), the worst of them and whether the law is written."""
     rows = list(sizes_with_mc)
     if not rows:

@@ -20,8 +20,9 @@ def main(study_path="axmis.toml", project=devices.ROOT):
     header = Path(environment("SIGNOFF_HEADER")).read_text()
     netlist = Path(environment("SIGNOFF_NETLIST")).read_text()
     folder = Path(environment("SIGNOFF_DIR"))
-    corner = dict(study.corner, vdd=float(environment("SIGNOFF_VDD")), temp=float(environment("SIGNOFF_TEMP")))
-    study.data["corner"] = corner
+    corner = dict(study.corners[0], process=environment("SIGNOFF_PROCESS"), vdd=float(environment("SIGNOFF_VDD")),
+                  temp=float(environment("SIGNOFF_TEMP")))
+    study = study.with_data(corner=[corner])
 
     # build and run one deck
     check_version()

@@ -8,9 +8,11 @@ from axmis import study as studies
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="axmis", description="Backscattering mismatch study of sky130 devices")
+    parser = argparse.ArgumentParser(prog="axmis", description="Backscattering mismatch study of MOSFETs and Qcrit")
     parser.add_argument("--study", default="axmis.toml", help="study file (default axmis.toml)")
     parser.add_argument("--build", default="build", help="build folder (default build)")
+    parser.add_argument("--corner", help="run this corner of the study alone (default: every corner; predict and "
+                                         "deck-time take the first)")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("devices", help="characterise every device of the study")
     commands.add_parser("mismatch", help="run the Monte Carlo samples and write the mismatch model")
@@ -24,7 +26,7 @@ def main(argv=None):
     commands.add_parser("device-check", help="signoff bench: extract twice and print the differences")
     arguments = parser.parse_args(argv)
 
-    from axmis import devices, extract, kit, mismatch, ngspice, report, store
+    from axmis import devices, extract, kit, mismatch, ngspice, reports, store
 
     # The decks and cells are the project's in the current folder, so a copy of the project runs its own.
     project = Path.cwd()
@@ -32,6 +34,7 @@ def main(argv=None):
         study = studies.load(arguments.study)
         if not (project / devices.IDVG_DECK).is_file():
             raise studies.StudyError(f"no {devices.IDVG_DECK} in {project}, run axmis from the project's top folder")
+        corners = [study.at(arguments.corner)] if arguments.corner else study.each()
         if arguments.command == "device-check":
             from axmis import check
 
@@ -39,33 +42,36 @@ def main(argv=None):
         if arguments.command == "predict":
             from axmis import predict
 
-            return predict.main(study, arguments.build, project)
+            return predict.main(corners[0], arguments.build, project)
         if arguments.command == "deck-time":
             from axmis import decktime
 
             if arguments.samples < 1:
                 raise studies.StudyError(f"--samples: must be 1 or more, not {arguments.samples}")
-            result = decktime.measure(study, arguments.build, arguments.samples, project)
-            store.write(decktime.result_path(arguments.build, study.corner["name"]), result)
+            result = decktime.measure(corners[0], arguments.build, arguments.samples, project)
+            store.write(decktime.result_path(arguments.build, corners[0].result), result)
             return 0
+
+        # each stage runs every chosen corner before the next stage starts
         if arguments.command in ("devices", "run"):
-            devices.run(study, arguments.build, project)
+            for corner in corners:
+                devices.run(corner, arguments.build, project)
         if arguments.command in ("mismatch", "run"):
-            mismatch.run(study, arguments.build, project)
+            for corner in corners:
+                mismatch.run(corner, arguments.build, project)
         if arguments.command in ("cells", "run"):
             from axmis import cells
 
-            cells.run(study, arguments.build, project)
+            for corner in corners:
+                cells.run(corner, arguments.build, project)
         if arguments.command in ("surrogate", "run"):
-            from axmis import qcrit
+            from axmis import surrogate
 
-            qcrit.run(study, arguments.build, project)
+            for corner in corners:
+                surrogate.run(corner, arguments.build, project)
         if arguments.command in ("report", "run"):
-            from axmis import decktime
-
-            timed = decktime.result_path(arguments.build, study.corner["name"])
-            timing = store.read(timed) if timed.exists() else None
-            report.write(arguments.build, study.corner["name"], Path("reports"), timing)
+            for corner in corners:
+                reports.write(corner, arguments.build, project / "reports")
     except (studies.StudyError, kit.KitError, ngspice.RunError, extract.ExtractError, store.StoreError) as error:
         print(f"axmis: {error}", file=sys.stderr)
         return 1

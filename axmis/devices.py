@@ -77,13 +77,13 @@ def instance_names(devices):
     return {f"x{index}": f"device {device.name}" for index, device in enumerate(devices, start=1)}
 
 
-def result_path(build, corner):
-    return Path(build) / "devices" / f"{corner}.json"
+def result_path(build, result):
+    return Path(build) / "devices" / f"{result}.json"
 
 
-def load(build, corner):
+def load(build, result):
     """The device results of a corner, or a StoreError that says what to do."""
-    return store.load(result_path(build, corner), "device results", "axmis devices")
+    return store.load(result_path(build, result), "device results", "axmis devices")
 
 
 # Reading a run
@@ -178,20 +178,20 @@ def commit():
 
 
 def run(study, build="build", project=ROOT):
-    """Characterise every device of the study at its corner and write build/devices/CORNER.json."""
+    """Characterise every device of the study at its corner and write build/devices/RESULT.json."""
     corner = study.corner
-    path = result_path(build, corner["name"])
+    path = result_path(build, study.result)
     store.remove(path)
     runner = Runner(build, "devices")
     header = kit.header(study.kit, corner)
     netlist = own_netlist(project)
     devices = study.devices
 
-    print(f"devices: sweeping {len(devices)} devices and the C_eff pair at {corner['name']}", flush=True)
+    print(f"devices: sweeping {len(devices)} devices and the C_eff pair at {study.result}", flush=True)
     idvg, cap = runner.map([
-        (idvg_deck(study, header, netlist, project=project), [f"{name}.txt" for name in SWEEPS], "idvg", None,
-         instance_names(devices)),
-        (ceff_deck(study, header, netlist, project=project), ["ceff.txt"], "ceff", None, None)])
+        (idvg_deck(study, header, netlist, project=project), [f"{name}.txt" for name in SWEEPS],
+         f"{study.result}-idvg", None, instance_names(devices)),
+        (ceff_deck(study, header, netlist, project=project), ["ceff.txt"], f"{study.result}-ceff", None, None)])
 
     ceff = read_ceff(study, cap["outputs"], cap["log"])
     for kind, values in ceff.items():
@@ -210,7 +210,7 @@ def run(study, build="build", project=ROOT):
         print(f"devices: {device.name:18s} Vth0 {values['vth0']:.4f} V  DIBL {values['dibl']:.5f} V/V  "
               f"r_c {values['rc']['1']:.4f}", flush=True)
 
-    result = {"corner": corner, "kit": study.kit, "study": str(study.path),
+    result = {"corner": corner, "kit": study.kit, "result": study.result, "study": str(study.path),
               "run": {"command": "axmis devices", "commit": commit()},
               "v_inj": {kind: study.v_inj(kind) for kind in ("nfet", "pfet")},
               "basis": {kind: study.data["inject"][kind]["basis"] for kind in ("nfet", "pfet")},

@@ -4,12 +4,11 @@ from pathlib import Path
 
 import numpy as np
 
-from axmis import arealaw, devices, extract, kit, pending, propagate, store
+from axmis import arealaw, devices, extract, kit, pending, propagate, spec, store
 from axmis.ngspice import Runner
 
 # Figures of each device that the stage keeps per sample
 PARAMETERS = propagate.NAMES
-BOUND = 0.2
 PHASES = (0.25, 0.5, 0.75)
 
 # Laws of each parameter as (law, basis), the thesis's first. The thesis fits the CoV, and the kit draws
@@ -30,16 +29,16 @@ def figure_name(name):
     return name.replace(".", "p")
 
 
-def result_path(build, corner):
-    return Path(build) / "mismatch" / f"{corner}.json"
+def result_path(build, result):
+    return Path(build) / "mismatch" / f"{result}.json"
 
 
-def model_path(build, corner):
-    return Path(build) / "mismatch" / f"model_{corner}.json"
+def model_path(build, result):
+    return Path(build) / "mismatch" / f"model_{result}.json"
 
 
-def load(build, corner):
-    return store.load(result_path(build, corner), "mismatch results", "axmis mismatch")
+def load(build, result):
+    return store.load(result_path(build, result), "mismatch results", "axmis mismatch")
 
 
 # Decks
@@ -52,7 +51,7 @@ def sample_deck(study, seed, project):
 def phase_deck(study, phase, project):
     """The nominal deck with its coarse grid moved by a share of a step."""
     shifted = dict(study.sweep, vg_start=study.sweep["vg_start"] + phase * study.sweep["vg_step"])
-    moved = type(study)(study.path, dict(study.data, sweep=shifted))
+    moved = study.with_data(sweep=shifted)
     return devices.idvg_deck(moved, kit.header(study.kit, study.corner), devices.own_netlist(project),
                              project=project)
 
@@ -162,7 +161,7 @@ def fit_laws(study, stats):
             try:
                 law = arealaw.fit(name, [d.width for d in fitted], [d.length for d in fitted],
                                   [target[d.name] for d in fitted])
-                judged = arealaw.judge(law, [(d.name, d.width, d.length, target[d.name]) for d in sized], BOUND)
+                judged = arealaw.judge(law, [(d.name, d.width, d.length, target[d.name]) for d in sized], spec.BOUND)
             except ValueError as error:
                 laws.append(dict(entry, failed=str(error)))
                 continue
@@ -235,9 +234,9 @@ def nominal_ceff(result):
 def run(study, build="build", project=devices.ROOT):
     """Run the samples of the study, extract them and write the mismatch model."""
     corner = study.corner
-    for path in (result_path(build, corner["name"]), model_path(build, corner["name"])):
+    for path in (result_path(build, study.result), model_path(build, study.result)):
         store.remove(path)
-    ceff = nominal_ceff(devices.load(build, corner["name"]))
+    ceff = nominal_ceff(devices.load(build, study.result))
     seeds = range(study.data["mismatch"]["seed_base"], study.data["mismatch"]["seed_base"]
                   + study.data["mismatch"]["samples"])
     names = devices.instance_names(study.devices)
@@ -251,8 +250,9 @@ def run(study, build="build", project=devices.ROOT):
     # samples, then the nominal deck at three phases of the coarse grid
     print(f"mismatch: {len(seeds)} samples of {len(study.devices)} devices from seed {seeds[0]} "
           f"on {runner.jobs} workers", flush=True)
-    jobs = [(sample_deck(study, seed, project), outputs, f"sample-{seed}", seed, names) for seed in seeds]
-    jobs += [(phase_deck(study, phase, project), outputs, f"phase-{phase:g}", None, names)
+    jobs = [(sample_deck(study, seed, project), outputs, f"{study.result}-sample-{seed}", seed, names)
+            for seed in seeds]
+    jobs += [(phase_deck(study, phase, project), outputs, f"{study.result}-phase-{phase:g}", None, names)
              for phase in (0.0,) + PHASES]
     records = runner.map(jobs, progress)
     samples, phases = records[:len(seeds)], records[len(seeds):]
@@ -263,16 +263,16 @@ def run(study, build="build", project=devices.ROOT):
 
     # stage result, with the kept sweeps named for the predict bench
     kept = [str(runner.result_path(job[0], job[2]).relative_to(build)) for job in jobs[:len(seeds)]]
-    result = {"corner": corner, "kit": study.kit, "study": str(study.path),
+    result = {"corner": corner, "kit": study.kit, "result": study.result, "study": str(study.path),
               "run": {"command": "axmis mismatch", "commit": devices.commit(), "seed_base": seeds[0],
                       "samples": len(seeds)},
               "samples": kept, "floors": floor, "laws": laws,
               "sizes": {name: summary(entry) for name, entry in stats.items()}}
-    store.write(result_path(build, corner["name"]), result)
+    store.write(result_path(build, study.result), result)
     model = write_model(study, build, stats, laws, result["run"])
     write_device_mc_deck(study, stats, project)
-    if pending.replace_rows(Path(project) / PENDING, MISS_KEY, misses(result)):
-        print(f"mismatch: wrote the misses of this run into {PENDING}", flush=True)
+    if pending.replace_rows(Path(project) / pending.LIST, miss_key(study.result), misses(result)):
+        print(f"mismatch: wrote the misses of this run into {pending.LIST}", flush=True)
     for name in study.devices:
         entry = result["sizes"][name.name]
         print(f"mismatch: {name.name:18s} CoV Vth0 {entry['cov']['vth0']:.4f} DIBL {entry['cov']['dibl']:.4f} "
@@ -310,12 +310,13 @@ def write_model(study, build, stats, laws, run):
                               "cov": dict(zip(PARAMETERS, spread["cov"].tolist())),
                               "correlation": spread["correlation"].tolist()}
         error, at = entry["worst"]["full"]
-        if abs(error) <= BOUND:
+        if abs(error) <= spec.BOUND:
             sigma_id[device.name] = {"vg": entry["vg"].tolist(), "sigma_id": entry["predicted"]["full"].tolist(),
                                      "worst_error": error, "at": at}
-    model = {"corner": study.corner, "kit": study.kit, "run": run, "parameters": list(PARAMETERS),
-             "sizes": sizes, "laws": [law for law in laws if law["written"]], "sigma_id": sigma_id}
-    store.write(model_path(build, study.corner["name"]), model)
+    model = {"corner": study.corner, "kit": study.kit, "result": study.result, "run": run,
+             "parameters": list(PARAMETERS), "sizes": sizes, "laws": [law for law in laws if law["written"]],
+             "sigma_id": sigma_id}
+    store.write(model_path(build, study.result), model)
     return model
 
 
@@ -324,12 +325,13 @@ def write_model(study, build, stats, laws, run):
 def misses(result):
     """Pending rows of the sizes and laws that missed, with their errors and the run."""
     run = f"axmis mismatch, {result['run']['samples']} samples from seed {result['run']['seed_base']}"
+    corner = result["result"]
     rows = []
-    for name, entry in result["sizes"].items():
+    for size, entry in result["sizes"].items():
         error, at = entry["worst"]["full"]
-        if abs(error) > BOUND:
-            rows.append((f"miss:sigma_id/{name}", f"full prediction off by {error:+.1%} at VG = {at:.2f} V "
-                                                  f"against the project's Monte Carlo, {run}"))
+        if abs(error) > spec.BOUND:
+            rows.append((f"miss:sigma_id/{corner}/{size}", f"full prediction off by {error:+.1%} at VG = {at:.2f} V "
+                                                           f"against the project's Monte Carlo, {run}"))
     keyed = {}
     for law in result["laws"]:
         keyed.setdefault((law["kind"], law["parameter"]), []).append(law)
@@ -338,17 +340,20 @@ def misses(result):
             continue
         errors = "; ".join(f"{law_label(law)} not fitted ({law['failed']})" if "failed" in law
                            else f"{law_label(law)} worst {law['worst'][1]:+.1%} at {law['worst'][0]}" for law in laws)
-        rows.append((f"miss:area_law/{kind}/{parameter}", f"no law within 20% at every size: {errors}, {run}"))
+        rows.append((f"miss:area_law/{corner}/{kind}/{parameter}",
+                     f"no law within {spec.BOUND:.0%} at every size: {errors}, {run}"))
     return rows
 
 
-MISS_KEY = r"miss:(sigma_id|area_law)/"
-PENDING = Path("signoff") / "pending"
+def miss_key(result):
+    """Pattern of the keys that the stage writes for one corner, so it replaces that corner's rows alone."""
+    return rf"miss:(sigma_id|area_law)/{result}/"
 
 
 # Deck of signoff's Monte Carlo
 
-DEVICE_MC_DECK = Path("decks") / "device_mc.sp"
+def device_mc_path(study, project=devices.ROOT):
+    return Path(project) / "decks" / "generated" / f"device_mc_{study.result}.sp"
 
 
 def device_mc_deck(study, checked):
@@ -357,7 +362,8 @@ def device_mc_deck(study, checked):
     checked maps each device name to its three gate voltages.
     """
     lines = ["* Idsat of every size at three gate steps for signoff's Monte Carlo",
-             "* Written by axmis mismatch from the study and the checked steps of its own Monte Carlo.",
+             f"* Generated by axmis mismatch for {study.result} from the study and the checked steps of its own "
+             "Monte Carlo.",
              "* Edit the study, not this file.",
              f".param vdd={study.corner['vdd']:g}",
              "Vdn dn 0 {vdd}",
@@ -385,11 +391,12 @@ def device_mc_deck(study, checked):
 
 
 def write_device_mc_deck(study, stats, project):
-    """Write decks/device_mc.sp where the checked steps or the sizes changed, and say so."""
+    """Write the corner's device_mc deck where the checked steps or the sizes changed, and say so."""
     checked = {name: [float(entry["vg"][index]) for index in entry["checked"]] for name, entry in stats.items()}
     text = device_mc_deck(study, checked)
-    path = Path(project) / DEVICE_MC_DECK
+    path = device_mc_path(study, project)
     if not path.is_file() or path.read_text() != text:
+        path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
-        print(f"mismatch: wrote {DEVICE_MC_DECK} with the checked steps of this run", flush=True)
+        print(f"mismatch: wrote {path.relative_to(project)} with the checked steps of this run", flush=True)
     return checked

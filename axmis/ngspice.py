@@ -83,10 +83,14 @@ def included_files(deck, folder="."):
 
 
 def deck_hash(deck, folder="."):
-    """Key of a deck: its text and the contents of every file that it includes."""
-    digest = hashlib.sha256(deck.encode())
+    """Key of a deck: its text and the contents of every file that it includes.
+
+    Include lines enter by file name alone, so that a checkout or kit in another folder keeps its keys.
+    """
+    text = INCLUDE.sub(lambda match: match.group(0).replace(match.group(1), Path(match.group(1)).name), deck)
+    digest = hashlib.sha256(text.encode())
     for path in included_files(deck, folder):
-        digest.update(f"\n{path} {file_hash(path)}".encode())
+        digest.update(f"\n{path.name} {file_hash(path)}".encode())
     return digest.hexdigest()[:16]
 
 

@@ -6,6 +6,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+LIST = Path("signoff") / "pending"
 ROW = re.compile(r"^(\S+)\s+(\S.*)$")
 KEY = re.compile(r"^(brief|miss):[\w./*+-]+$|^[\w*-]+:[\w*-]+(:[\w./*+-]+)?$")
 

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from axmis import cells, devices, mismatch, qcrit, store, tables
+from axmis import cellmc, devices, mismatch, regression, store, strike, surrogate
 
 
 def check_netlist(project):
@@ -24,7 +24,7 @@ def check_netlist(project):
 
 def figures(study, build, project=devices.ROOT):
     """Every figure of the bench, redone from the kept sweeps: name to value."""
-    corner = study.corner["name"]
+    corner = study.result
     result = mismatch.load(build, corner)
     ceff = mismatch.nominal_ceff(devices.load(build, corner))
     records = []
@@ -47,7 +47,7 @@ def figures(study, build, project=devices.ROOT):
     for law in laws:
         if "failed" not in law:
             values[f"law_error_{law['kind']}_{law['parameter']}_{mismatch.law_label(law)}"] = abs(law["worst"][1])
-    if qcrit.model_path(build, corner).exists():
+    if surrogate.model_path(build, corner).exists():
         values.update(surrogate_figures(study, build, stats, project))
     return values
 
@@ -55,23 +55,23 @@ def figures(study, build, project=devices.ROOT):
 def surrogate_figures(study, build, stats, project=devices.ROOT):
     """Predicted sigma_Qcrit and the worst attribution ratio of every case of the written surrogate model,
     with the mismatch statistics just redone."""
-    corner = study.corner["name"]
-    written = store.load(qcrit.model_path(build, corner), "surrogate model", "axmis surrogate")["cases"]
-    cell_result = cells.load(build, corner)
-    table = tables.load(build, corner)
+    corner = study.result
+    written = store.load(surrogate.model_path(build, corner), "surrogate model", "axmis surrogate")["cases"]
+    cell_result = cellmc.load(build, corner)
+    table = cellmc.load_table(build, corner)
     sizes = {name: mismatch.summary(entry) for name, entry in stats.items()}
     values = {}
-    for case in cells.cases(project):
+    for case in strike.cases(project):
         if case.name not in written:
             continue
         entry = written[case.name]
         transistors = [tuple(pair) for pair in entry["transistors"]]
-        predicted = qcrit.predictions(entry["coefficients"], sizes, transistors)
+        predicted = surrogate.predictions(entry["coefficients"], sizes, transistors)
         sigma_mc = float(np.std([sample["qcrit_fc"][case.name] for sample in cell_result["montecarlo"]], ddof=1))
         simulated = np.array([cell_result["attribution"][case.name][instance]["change_fc"]
                               for instance, _ in transistors])
-        changes = qcrit.evaluate(entry["coefficients"], qcrit.shifted_rows(table, transistors))
-        ratios = qcrit.attribution_ratio(changes[1:] - changes[0], simulated, sigma_mc)
+        changes = regression.evaluate(entry["coefficients"], surrogate.shifted_rows(table, transistors))
+        ratios = regression.attribution_ratio(changes[1:] - changes[0], simulated, sigma_mc)
         values[f"sigma_qcrit_{case.name}"] = predicted["full"]
         values[f"attribution_{case.name}"] = float(np.max(ratios))
     return values

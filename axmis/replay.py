@@ -7,17 +7,16 @@ from pathlib import Path
 
 import numpy as np
 
-from axmis import store, surrogate, tables
-
-
-def post_path(build, corner):
-    return Path(build) / "surrogate" / f"post_{corner}.json"
+from axmis import regression, store
+from axmis.cellmc import feature_row, table_path
+from axmis.study import StudyError, result_name
+from axmis.surrogate import model_path
 
 
 def features(post, case, delvto):
     """The surrogate's features of a case from the delvto of each of its transistors."""
     try:
-        return np.array([tables.feature_row(post["tables"], post["cases"][case]["transistors"], delvto)])
+        return np.array([feature_row(post["tables"], post["cases"][case]["transistors"], delvto)])
     except ValueError as error:
         raise ValueError(f"{case}: {error}") from None
 
@@ -44,18 +43,36 @@ def ratios(post, log):
         missing = [instance for instance, value in values.items() if value is None]
         if missing:
             raise ValueError(f"the strike log gives no delvto of {case} {missing[0]}")
-        predicted = surrogate.evaluate(entry["coefficients"], features(post, case, values))[0]
-        found[case] = float(surrogate.replay_ratio(predicted, qcrit[case]))
+        predicted = regression.evaluate(entry["coefficients"], features(post, case, values))[0]
+        found[case] = float(regression.replay_ratio(predicted, qcrit[case]))
     return found
 
 
-def main():
+def signoff_result(kit):
+    """The result name of signoff's corner, from the kit and the corner's process, supply and temperature."""
+    values = {}
+    for key in ("PROCESS", "VDD", "TEMP"):
+        value = os.environ.get(f"SIGNOFF_{key}")
+        if not value:
+            raise ValueError(f"SIGNOFF_{key} is not set, run the post script under signoff")
+        values[key.lower()] = value
+    corner = {"name": os.environ.get("SIGNOFF_CORNER", "signoff"), "process": values["process"],
+              "vdd": float(values["vdd"]), "temp": float(values["temp"])}
+    return result_name(kit, corner)
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1:
+        print("usage: python -m axmis.replay KIT", file=sys.stderr)
+        return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
     try:
-        post = store.read(post_path("build", corner))
+        result = signoff_result(argv[0])
+        post = {"cases": store.read(model_path("build", result))["cases"],
+                "tables": store.read(table_path("build", result))}
         found = ratios(post, (folder / "run.log").read_text())
-    except (OSError, ValueError, KeyError, store.StoreError) as error:
+    except (OSError, ValueError, KeyError, StudyError, store.StoreError) as error:
         print(f"replay: {error}", file=sys.stderr)
         return 1
     for case, ratio in found.items():

@@ -18,7 +18,7 @@ class StudyError(Exception):
 # Expected sections: key -> type. A dict value is a nested table.
 SCHEMA = {
     "kit": {"name": str},
-    "corner": {"name": str, "process": str, "vdd": float, "temp": float},
+    "corner": [{"name": str, "process": str, "vdd": float, "temp": float}],
     "devices": {"sizes": list, "unseen": list},
     "sweep": {"vg_start": float, "vg_step": float, "sub_step": float, "sub_window": float,
               "vd_lin": float, "weak_decades": int},
@@ -45,18 +45,58 @@ class Device:
         return f"{self.kind}_w{self.width:g}_l{self.length:g}"
 
 
+def result_name(kit, corner):
+    """Name of a corner's results, reports and decks: kit, process, VDD and temperature (sky130_tt_1p80v_24p85c)."""
+    volts = f"{corner['vdd']:.2f}".replace(".", "p")
+    degrees = f"{corner['temp']:.2f}".rstrip("0").rstrip(".").replace("-", "m").replace(".", "p")
+    name = f"{kit}_{corner['process']}_{volts}v_{degrees}c"
+    if not PLAIN_NAME.fullmatch(name):
+        raise StudyError(f"corner {corner.get('name')!r}: its result name {name!r} is not a plain name")
+    return name
+
+
 @dataclass(frozen=True)
 class Study:
     path: Path
     data: dict
+    chosen: int = None
 
     @property
     def kit(self):
         return self.data["kit"]["name"]
 
     @property
-    def corner(self):
+    def corners(self):
         return self.data["corner"]
+
+    @property
+    def corner(self):
+        """The corner that a stage runs, chosen with at() where the study has more than one."""
+        if self.chosen is None:
+            if len(self.corners) != 1:
+                raise StudyError(f"{self.path.name}: {len(self.corners)} corners, a stage runs one at a time")
+            return self.corners[0]
+        return self.corners[self.chosen]
+
+    @property
+    def result(self):
+        return result_name(self.kit, self.corner)
+
+    def with_data(self, **sections):
+        """The same study and corner with some sections replaced."""
+        return Study(self.path, dict(self.data, **sections), self.chosen)
+
+    def at(self, corner):
+        """The study bound to one of its corners, given by name or as its table."""
+        for index, entry in enumerate(self.corners):
+            if entry is corner or entry["name"] == corner:
+                return Study(self.path, self.data, index)
+        names = ", ".join(entry["name"] for entry in self.corners)
+        raise StudyError(f"{self.path.name}: no corner {corner!r}, the study has {names}")
+
+    def each(self):
+        """The study bound to each of its corners in turn."""
+        return [Study(self.path, self.data, index) for index in range(len(self.corners))]
 
     @property
     def devices(self):
@@ -93,7 +133,7 @@ def _check_table(table, schema, where, section=""):
             raise StudyError(f"{where}: unknown key '{key}'")
     for key, kind in schema.items():
         if key not in table:
-            what = "section" if isinstance(kind, dict) else "key"
+            what = "section" if isinstance(kind, (dict, list)) else "key"
             raise StudyError(f"{where}: missing {what} '{key}'")
         value = table[key]
         name = f"{section}{key}"
@@ -101,6 +141,12 @@ def _check_table(table, schema, where, section=""):
             if not isinstance(value, dict):
                 raise StudyError(f"{name}: must be a table")
             _check_table(value, kind, name, f"{name}.")
+            continue
+        if isinstance(kind, list):
+            if not (isinstance(value, list) and value and all(isinstance(entry, dict) for entry in value)):
+                raise StudyError(f"{name}: must be one or more [[{name}]] tables")
+            for index, entry in enumerate(value):
+                _check_table(entry, kind[0], f"{name}[{index}]", f"{name}[{index}].")
             continue
         if kind is float and isinstance(value, int) and not isinstance(value, bool):
             value = table[key] = float(value)
@@ -123,14 +169,24 @@ def _below_vdd(value, vdd, where):
         raise StudyError(f"{where}: must be below corner.vdd ({vdd:g} V), not {value!r}")
 
 
-def _check_corner(corner):
-    for key in ("name", "process"):
-        if not PLAIN_NAME.fullmatch(corner[key]):
-            raise StudyError(f"corner.{key}: must be a plain name of letters, digits and underscore, "
-                             f"not {corner[key]!r}")
-    _positive(corner["vdd"], "corner.vdd")
-    if not (math.isfinite(corner["temp"]) and corner["temp"] > -273.15):
-        raise StudyError(f"corner.temp: must be a finite temperature above -273.15 C, not {corner['temp']!r}")
+def _check_corners(kit, corners):
+    names, results = set(), set()
+    for index, corner in enumerate(corners):
+        where = f"corner[{index}]"
+        for key in ("name", "process"):
+            if not PLAIN_NAME.fullmatch(corner[key]):
+                raise StudyError(f"{where}.{key}: must be a plain name of letters, digits and underscore, "
+                                 f"not {corner[key]!r}")
+        _positive(corner["vdd"], f"{where}.vdd")
+        if not (math.isfinite(corner["temp"]) and corner["temp"] > -273.15):
+            raise StudyError(f"{where}.temp: must be a finite temperature above -273.15 C, not {corner['temp']!r}")
+        result = result_name(kit, corner)
+        if corner["name"] in names:
+            raise StudyError(f"{where}.name: corner {corner['name']} is listed twice")
+        if result in results:
+            raise StudyError(f"{where}: a second corner of results {result}")
+        names.add(corner["name"])
+        results.add(result)
 
 
 def _check_devices(devices):
@@ -199,8 +255,10 @@ def _check_fit(fit, vdd):
 def _check_values(data):
     if data["kit"]["name"] not in KITS:
         raise StudyError(f"kit.name: unknown kit '{data['kit']['name']}', this machine has {', '.join(KITS)}")
-    _check_corner(data["corner"])
-    vdd = data["corner"]["vdd"]
+    _check_corners(data["kit"]["name"], data["corner"])
+
+    # Check biases against the lowest supply of the study
+    vdd = min(corner["vdd"] for corner in data["corner"])
     _check_devices(data["devices"])
     _check_sweep(data["sweep"], vdd)
     _check_ceff(data["ceff"])

@@ -1,247 +1,162 @@
-"""Qcrit surrogate"""
+"""Surrogate stage"""
+
+from pathlib import Path
 
 import numpy as np
 
-from axmis.propagate import finite_array
+from axmis import cellmc, devices, pending, spec, store, strike
+from axmis.regression import (PARAMETERS, attribution_ratio, choose_degree, coefficients, draw, evaluate, fit,
+                              predicted_sigma, replay_ratio, split_by_transistor, split_samples)
+from axmis.study import Device
 
-PARAMETERS = ("vth0", "dibl", "rc")
-TRAINING = 150
-FOLDS = 5
-ALPHAS = np.logspace(-6, 6, 61)
-MIN_SAMPLES = 2 * FOLDS
-REPLAY_SHARE = 0.05
-REPLAY_FLOOR = 0.2
-ATTRIBUTION_SHARE = 0.2
-ATTRIBUTION_SIGMA_SHARE = 0.1
+DRAWS = 20000
+DRAW_SEED = 1
 
 
-# Input checks
-
-def same_shape(first, second, names):
-    if first.shape != second.shape:
-        raise ValueError(f"{names[0]} has shape {first.shape} and {names[1]} has shape {second.shape}")
+def miss_key(result):
+    return rf"miss:surrogate/{result}/"
 
 
-def whole_number(value, name, least):
-    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
-        raise ValueError(f"{name} must be a whole number, it is {value!r}")
-    if value < least:
-        raise ValueError(f"{name} is {value}, at least {least} is needed")
-    return int(value)
+def result_path(build, result):
+    return Path(build) / "surrogate" / f"{result}.json"
 
 
-# Fit
-
-def split_samples(features, qcrit, training=TRAINING):
-    """Training and unseen parts of a cell Monte Carlo. The first `training` samples train the surrogate."""
-    training = whole_number(training, "training", 1)
-    features = np.asarray(features, dtype=float)
-    qcrit = np.asarray(qcrit, dtype=float)
-    if features.ndim != 2 or qcrit.ndim != 1 or len(features) != len(qcrit):
-        raise ValueError(f"features {features.shape} and qcrit {qcrit.shape} do not match sample by sample")
-    if len(qcrit) <= training:
-        raise ValueError(f"{len(qcrit)} samples leave none to replay after {training} for training")
-    return features[:training], qcrit[:training], features[training:], qcrit[training:]
+def model_path(build, result):
+    return Path(build) / "surrogate" / f"model_{result}.json"
 
 
-def fit(features, qcrit, degree, seed=0):
-    """Polynomial terms, scaler and RidgeCV fitted to the given samples, the penalty chosen by K-fold."""
-    # Import scikit-learn here so that evaluate and the draws load with numpy alone
-    from sklearn.linear_model import RidgeCV
-    from sklearn.model_selection import KFold
-    from sklearn.pipeline import Pipeline
-    from sklearn.preprocessing import PolynomialFeatures, StandardScaler
-
-    # Check the samples
-    features = finite_array(features, "features", ndim=2)
-    qcrit = finite_array(qcrit, "qcrit", ndim=1)
-    if len(features) != len(qcrit):
-        raise ValueError(f"{len(features)} feature rows for {len(qcrit)} Qcrit values")
-    if len(qcrit) < MIN_SAMPLES:
-        raise ValueError(f"{len(qcrit)} samples, at least {MIN_SAMPLES} are needed for {FOLDS}-fold validation")
-    degree = whole_number(degree, "degree", 1)
-
-    # Build and fit the pipeline
-    folds = KFold(n_splits=FOLDS, shuffle=True, random_state=seed)
-    ridge = RidgeCV(alphas=ALPHAS, cv=folds, scoring="neg_mean_squared_error")
-    pipeline = Pipeline([("polynomial", PolynomialFeatures(degree, include_bias=False)),
-                         ("scaler", StandardScaler()),
-                         ("ridge", ridge)])
-    return pipeline.fit(features, qcrit)
+def load(build, result):
+    return store.load(result_path(build, result), "surrogate results", "axmis surrogate")
 
 
-def coefficients(pipeline, names):
-    """Everything evaluate needs, as plain lists and numbers."""
-    from sklearn.utils.validation import check_is_fitted
-
-    check_is_fitted(pipeline)
-    polynomial = pipeline.named_steps["polynomial"]
-    scaler = pipeline.named_steps["scaler"]
-    ridge = pipeline.named_steps["ridge"]
-
-    # Check the names
-    if isinstance(names, str):
-        raise ValueError("names must be a list of feature names, not one string")
-    names = [str(name) for name in names]
-    if len(names) != polynomial.n_features_in_:
-        raise ValueError(f"{len(names)} names for {polynomial.n_features_in_} features")
-    if len(set(names)) != len(names):
-        raise ValueError("names holds a name twice")
-
-    return {"names": names,
-            "degree": int(polynomial.degree),
-            "powers": polynomial.powers_.tolist(),
-            "mean": scaler.mean_.tolist(),
-            "scale": scaler.scale_.tolist(),
-            "coef": ridge.coef_.tolist(),
-            "intercept": float(ridge.intercept_),
-            "alpha": float(ridge.alpha_)}
+def case_transistors(case, project=devices.ROOT):
+    """(instance, size name) of every transistor of a case, in feature order."""
+    return [(instance, Device(kind, width, length).name)
+            for instance, kind, width, length in strike.transistors(case.cell, project)]
 
 
-# Evaluation with numpy alone
-
-def term_values(powers, features):
-    """Polynomial terms of every row, each a product of its features in the order of the powers."""
-    values = np.ones((features.shape[0], powers.shape[0]))
-    for term, row in enumerate(powers):
-        for feature in np.flatnonzero(row):
-            values[:, term] *= features[:, feature] ** row[feature]
-    return values
+def feature_names(transistors):
+    return [f"{parameter}_{instance}" for instance, _ in transistors for parameter in PARAMETERS]
 
 
-def evaluate(coefficients, features):
-    """Qcrit (fC) of every row of features."""
-    names = coefficients["names"]
-    powers = np.asarray(coefficients["powers"], dtype=int)
-    mean = finite_array(coefficients["mean"], "mean", ndim=1)
-    scale = finite_array(coefficients["scale"], "scale", ndim=1)
-    coef = finite_array(coefficients["coef"], "coef", ndim=1)
-    intercept = float(coefficients["intercept"])
-
-    # Check the shapes against each other
-    terms = len(coef)
-    if powers.shape != (terms, len(names)) or mean.shape != (terms,) or scale.shape != (terms,):
-        raise ValueError(f"coefficients do not agree: powers {powers.shape}, mean {mean.shape}, "
-                         f"scale {scale.shape}, coef {coef.shape}, {len(names)} names")
-    if np.any(scale <= 0):
-        raise ValueError("scale holds a value that is not positive")
-    features = finite_array(features, "features", ndim=2)
-    if features.shape[1] != len(names):
-        raise ValueError(f"features have {features.shape[1]} columns for {len(names)} names")
-
-    scaled = (term_values(powers, features) - mean) / scale
-    return scaled @ coef + intercept
+def feature_rows(table, transistors, delvto_rows):
+    """Features of each row of delvto values by instance, from the delvto tables."""
+    return np.array([cellmc.feature_row(table, transistors, delvto) for delvto in delvto_rows])
 
 
-# Replay and attribution checks
-
-def replay_ratio(q_regression, q_ngspice):
-    """Surrogate error over the larger of 5 % of the ngspice Qcrit and 0.2 fC, sample by sample."""
-    q_regression = finite_array(q_regression, "q_regression", ndim=None)
-    q_ngspice = finite_array(q_ngspice, "q_ngspice", ndim=None)
-    same_shape(q_regression, q_ngspice, ("q_regression", "q_ngspice"))
-    return np.abs(q_regression - q_ngspice) / np.maximum(REPLAY_SHARE * q_ngspice, REPLAY_FLOOR)
-
-
-def attribution_ratio(surrogate_change, simulated_change, sigma_qcrit):
-    """Change error over the larger of 20 % of the simulated change and 0.1 sigma, passing at 1 or less."""
-    surrogate_change = finite_array(surrogate_change, "surrogate_change", ndim=None)
-    simulated_change = finite_array(simulated_change, "simulated_change", ndim=None)
-    same_shape(surrogate_change, simulated_change, ("surrogate_change", "simulated_change"))
-    sigma_qcrit = finite_array(sigma_qcrit, "sigma_qcrit", ndim=None)
-    if sigma_qcrit.ndim and sigma_qcrit.shape != simulated_change.shape:
-        raise ValueError(f"sigma_qcrit has shape {sigma_qcrit.shape}, the changes {simulated_change.shape}")
-    if np.any(sigma_qcrit <= 0):
-        raise ValueError("sigma_qcrit must be positive")
-    allowed = np.maximum(ATTRIBUTION_SHARE * np.abs(simulated_change), ATTRIBUTION_SIGMA_SHARE * sigma_qcrit)
-    return np.abs(surrogate_change - simulated_change) / allowed
+def shifted_rows(table, transistors):
+    """The nominal row and, for each transistor, the row with its delvto at +2 kit sigma."""
+    nominal = {instance: 0.0 for instance, _ in transistors}
+    rows = [nominal]
+    for instance, size in transistors:
+        rows.append(dict(nominal, **{instance: spec.ATTRIBUTION_SIGMAS * table[size]["kit_sigma"]}))
+    return feature_rows(table, transistors, rows)
 
 
-def choose_degree(check):
-    """Degree 1 unless check(1) misses, then degree 2, with every verdict computed."""
-    verdicts = {1: bool(check(1))}
-    if verdicts[1]:
-        return 1, verdicts
-    verdicts[2] = bool(check(2))
-    return 2, verdicts
+def judge(coefficients, case_data):
+    """Replay ratios on the unseen samples and attribution ratios of one fitted surrogate."""
+    replay = replay_ratio(evaluate(coefficients, case_data["unseen"]), case_data["unseen_qcrit"])
+    surrogate_changes = evaluate(coefficients, case_data["shifted"])
+    changes = surrogate_changes[1:] - surrogate_changes[0]
+    attribution = attribution_ratio(changes, case_data["simulated"], case_data["sigma_mc"])
+    return {"replay": replay, "attribution": attribution, "surrogate_change": changes,
+            "passes": bool(np.all(replay <= 1) and np.all(attribution <= 1))}
 
 
-# Mismatch draws
-
-def size_moments(sizes, size, correlated=True):
-    """Means and covariance of (Vth0, DIBL, r_c) of one size."""
-    if size not in sizes:
-        raise ValueError(f"size {size!r} is not in the mismatch model")
-    entry = sizes[size]
-    try:
-        mean = finite_array([entry["mean"][name] for name in PARAMETERS], f"{size} mean", ndim=1)
-        cov = finite_array([entry["cov"][name] for name in PARAMETERS], f"{size} CoV", ndim=1)
-        correlation = np.eye(len(PARAMETERS))
-        if correlated:
-            correlation = finite_array(entry["correlation"], f"{size} correlation", ndim=2)
-    except KeyError as error:
-        raise ValueError(f"size {size!r} has no {error.args[0]!r} entry") from None
-    if np.any(cov < 0):
-        raise ValueError(f"size {size!r} has a negative CoV")
-
-    # Check the correlation matrix
-    if correlation.shape != (3, 3):
-        raise ValueError(f"size {size!r} has a {correlation.shape} correlation, it must be 3 x 3")
-    if not np.allclose(correlation, correlation.T, rtol=0, atol=1e-12):
-        raise ValueError(f"size {size!r} has a correlation that is not symmetric")
-    if not np.allclose(np.diag(correlation), 1.0, rtol=0, atol=1e-12):
-        raise ValueError(f"size {size!r} has a correlation without 1 on its diagonal")
-    if np.min(np.linalg.eigvalsh(correlation)) < -1e-8:
-        raise ValueError(f"size {size!r} has a correlation that is not positive semidefinite")
-
-    sd = cov * np.abs(mean)
-    return mean, sd[:, None] * correlation * sd[None, :]
+def case_inputs(study, case, cell_result, table, project):
+    """Training, unseen and attribution data of one case from the cell stage's results."""
+    transistors = case_transistors(case, project)
+    samples = cell_result["montecarlo"]
+    features = feature_rows(table, transistors, [sample["delvto"][case.name] for sample in samples])
+    qcrit = np.array([sample["qcrit_fc"][case.name] for sample in samples])
+    training = study.data["cells"]["training"]
+    train, train_qcrit, unseen, unseen_qcrit = split_samples(features, qcrit, training)
+    shifts = cell_result["attribution"][case.name]
+    return {"transistors": transistors, "names": feature_names(transistors), "train": train,
+            "train_qcrit": train_qcrit, "unseen": unseen, "unseen_qcrit": unseen_qcrit,
+            "sigma_mc": float(np.std(qcrit, ddof=1)), "mean_mc": float(np.mean(qcrit)),
+            "shifted": shifted_rows(table, transistors),
+            "simulated": np.array([shifts[instance]["change_fc"] for instance, _ in transistors])}
 
 
-def draw(sizes, transistors, count, seed, correlated=True):
-    """Parameters of every transistor, shape (count, 3 x transistors), each transistor drawn on its own."""
-    count = whole_number(count, "count", 1)
-    if not transistors:
-        raise ValueError("no transistors to draw")
-    names = [name for name, _ in transistors]
-    if len(set(names)) != len(names):
-        raise ValueError("transistors holds a name twice")
+def fit_case(data):
+    """The surrogate of one case at the degree that the rule chooses, with both degrees' verdicts."""
+    fitted = {}
 
-    # Draw transistor by transistor from one generator
-    generator = np.random.default_rng(seed)
-    columns = []
-    for _, size in transistors:
-        mean, covariance = size_moments(sizes, size, correlated)
-        columns.append(generator.multivariate_normal(mean, covariance, size=count, check_valid="raise"))
-    return np.hstack(columns)
+    def check(degree):
+        coefficients_ = coefficients(fit(data["train"], data["train_qcrit"], degree), data["names"])
+        fitted[degree] = (coefficients_, judge(coefficients_, data))
+        return fitted[degree][1]["passes"]
+
+    degree, verdicts = choose_degree(check)
+    return degree, fitted, verdicts
 
 
-def predicted_sigma(coefficients, draws):
-    """SD of the surrogate Qcrit (fC) over the draws."""
-    draws = finite_array(draws, "draws", ndim=2)
-    if len(draws) < 2:
-        raise ValueError("at least 2 draws are needed for an SD")
-    return float(np.std(evaluate(coefficients, draws), ddof=1))
+def predictions(coefficients_, sizes, transistors):
+    """Predicted sigma_Qcrit, full and reduced, and the split of the variance by transistor."""
+    full = predicted_sigma(coefficients_, draw(sizes, transistors, DRAWS, DRAW_SEED))
+    reduced = predicted_sigma(coefficients_, draw(sizes, transistors, DRAWS, DRAW_SEED, correlated=False))
+    split = split_by_transistor(coefficients_, sizes, transistors, DRAWS, DRAW_SEED)
+    return {"full": full, "reduced": reduced, "split": split}
 
 
-def split_by_transistor(coefficients, sizes, transistors, count, seed):
-    """Share of the Qcrit variance due to each transistor alone, the others held at their means."""
-    count = whole_number(count, "count", 2)
-    if 3 * len(transistors) != len(coefficients["names"]):
-        raise ValueError(f"{len(transistors)} transistors need {3 * len(transistors)} features, "
-                         f"the surrogate has {len(coefficients['names'])}")
-    draws = draw(sizes, transistors, count, seed)
-    nominal = np.concatenate([size_moments(sizes, size)[0] for _, size in transistors])
+def run(study, build="build", project=devices.ROOT):
+    """Fit each case's surrogate, hold it against replay and attribution, and predict sigma_Qcrit."""
+    from axmis import mismatch
 
-    # Vary one transistor at a time
-    variances = {}
-    for index, (name, _) in enumerate(transistors):
-        columns = slice(3 * index, 3 * index + 3)
-        features = np.tile(nominal, (count, 1))
-        features[:, columns] = draws[:, columns]
-        variances[name] = float(np.var(evaluate(coefficients, features), ddof=1))
+    result_name = study.result
+    for path in (result_path(build, result_name), model_path(build, result_name)):
+        store.remove(path)
+    cell_result = cellmc.load(build, result_name)
+    table = cellmc.load_table(build, result_name)
+    model = store.load(mismatch.model_path(build, result_name), "mismatch model", "axmis mismatch")
 
-    total = sum(variances.values())
-    if total == 0:
-        raise ValueError("the surrogate Qcrit does not vary with any transistor")
-    return {name: variance / total for name, variance in variances.items()}
+    entries, written = {}, {}
+    for case in strike.cases(project):
+        data = case_inputs(study, case, cell_result, table, project)
+        degree, fitted, verdicts = fit_case(data)
+        chosen, verdict = fitted[degree]
+        predicted = predictions(chosen, model["sizes"], data["transistors"])
+        sigma_error = predicted["full"] / data["sigma_mc"] - 1
+        written_case = verdict["passes"] and abs(sigma_error) <= spec.BOUND
+        entries[case.name] = {
+            "degree": degree, "verdicts": {str(key): value for key, value in verdicts.items()},
+            "alpha": chosen["alpha"], "transistors": data["transistors"], "sigma_mc": data["sigma_mc"],
+            "mean_mc": data["mean_mc"], "predicted": predicted,
+            "unseen_qcrit": data["unseen_qcrit"].tolist(),
+            "unseen_predicted": evaluate(chosen, data["unseen"]).tolist(),
+            "replay": verdict["replay"].tolist(), "attribution": verdict["attribution"].tolist(),
+            "surrogate_change": verdict["surrogate_change"].tolist(), "simulated_change": data["simulated"].tolist(),
+            "degrees": {str(key): {"worst_replay": float(np.max(value[1]["replay"])),
+                                   "worst_attribution": float(np.max(value[1]["attribution"]))}
+                        for key, value in fitted.items()},
+            "sigma_error": sigma_error, "written": written_case}
+        if written_case:
+            written[case.name] = {"transistors": data["transistors"], "coefficients": chosen}
+        print(f"surrogate: {case.name:10s} degree {degree}, worst replay {np.max(verdict['replay']):.3f}, worst "
+              f"attribution {np.max(verdict['attribution']):.3f}, sigma_Qcrit {predicted['full']:.4f} fC predicted "
+              f"against {data['sigma_mc']:.4f} fC of {len(cell_result['montecarlo'])} samples "
+              f"({sigma_error:+.1%})", flush=True)
+
+    run_info = {"command": "axmis surrogate", "commit": devices.commit(), "cell_run": cell_result["run"]}
+    result = {"corner": study.corner, "kit": study.kit, "result": result_name, "run": run_info,
+              "training": study.data["cells"]["training"], "draws": DRAWS, "draw_seed": DRAW_SEED, "cases": entries}
+    store.write(result_path(build, result_name), result)
+    store.write(model_path(build, result_name), {"run": run_info, "cases": written})
+    if pending.replace_rows(Path(project) / pending.LIST, miss_key(result_name), misses(result)):
+        print(f"surrogate: wrote the misses of this run into {pending.LIST}", flush=True)
+    print(f"surrogate: {len(written)} of {len(entries)} cases in the written model", flush=True)
+    return result
+
+
+def misses(result):
+    rows = []
+    for name, entry in result["cases"].items():
+        if not entry["written"]:
+            worst = entry["degrees"][str(entry["degree"])]
+            reason = (f"degree {entry['degree']} surrogate: worst replay ratio {worst['worst_replay']:.2f} and worst "
+                      f"attribution ratio {worst['worst_attribution']:.2f} (at most 1), predicted sigma_Qcrit "
+                      f"{entry['sigma_error']:+.1%} against the project's Monte Carlo (at most {spec.BOUND:.0%}), "
+                      "axmis surrogate")
+            rows.append((f"miss:surrogate/{result['result']}/{name}", reason))
+    return rows

@@ -67,10 +67,11 @@ G8 0 t8 shape 0 0
 .control
 set noaskquit
 * held level and nominal Qcrit (fC) of each case, with one spare element because a vector of one is
-* a scalar that cannot be indexed
+* a scalar that cannot be indexed. The template carries no nominal Qcrit, and the deck of each corner
+* under decks/generated carries that corner's own.
 * case table
 compose hold values 1 0 1 1 1 0 1 0 0
-compose qnom values 7.07 15.44 13.93 8.06 9.01 32.38 8.51 13.17 0
+compose qnom values 0.00 0.00 0.00 0.00 0.00 0.00 0.00 0.00 0
 set names = ( keeper_q1 keeper_q0 asym_q1 asym_qb1 sram6t_q1 sram6t_q0 latch_n1 latch_n0 )
 * end case table
 

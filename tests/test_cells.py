@@ -5,7 +5,7 @@ import re
 import pytest
 from conftest import ROOT
 
-from axmis import cells, kit, study as studies
+from axmis import kit, strike, study as studies
 from axmis.ngspice import RunError, Runner, figures
 
 CORNER = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}
@@ -13,12 +13,12 @@ CORNER = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}
 
 @pytest.fixture(scope="module")
 def study():
-    return studies.load(ROOT / "axmis.toml")
+    return studies.load(ROOT / "axmis.toml").at("tt")
 
 
 @pytest.fixture(scope="module")
 def every():
-    return cells.cases()
+    return strike.cases()
 
 
 def node(name, lines, holds=1):
@@ -27,26 +27,26 @@ def node(name, lines, holds=1):
     level = "{vdd}" if holds else "0"
     piece = (f"* {name}: test node\n.subckt {name} q qb vdd vss\n{lines}.ends {name}\n"
              f"Xc1 s1 o1 vdd 0 {name}\n{sense}.ic v(s1)={level}\n")
-    return cells.Case(name, holds, 0.0, piece)
+    return strike.Case(name, holds, 0.0, piece)
 
 
 def search(study, tmp_path, chosen, **changes):
     """Run the strike deck on the chosen cases and return its log."""
     header = kit.header("sky130", CORNER)
-    deck = cells.strike_deck(study, header, cells.cell_netlist(), cells.strike_params(study, **changes), chosen)
-    log, _ = Runner(tmp_path, "strike", jobs=1).run(deck, [], "strike", names=cells.instance_names(chosen))
+    deck = strike.deck(header, strike.cell_netlist(), strike.params(study, **changes), chosen)
+    log, _ = Runner(tmp_path, "strike", jobs=1).run(deck, [], "strike", names=strike.instance_names(chosen))
     return log
 
 
 # The committed deck
 
 def test_deck_defaults_are_the_study(study):
-    text = (ROOT / cells.STRIKE_DECK).read_text()
+    text = (ROOT / strike.TEMPLATE).read_text()
     defaults = {}
     for line in re.findall(r"^\.param (.*)$", text, re.M):
         for name, value in re.findall(r"(\w+)=(\S+)", line):
             defaults[name] = float(value.replace("p", "e-12").replace("n", "e-9"))
-    expected = cells.strike_params(study)
+    expected = strike.params(study)
     print(f"deck defaults {defaults}")
     assert set(defaults) == set(expected)
     for name, value in expected.items():
@@ -54,8 +54,8 @@ def test_deck_defaults_are_the_study(study):
 
 
 def test_case_blocks_rebuild_the_deck(every):
-    text = (ROOT / cells.STRIKE_DECK).read_text()
-    built = cells.blocks(every)
+    text = (ROOT / strike.TEMPLATE).read_text()
+    built = strike.blocks(every)
     print("cases: " + ", ".join(f"{case.name} holds {case.holds}, {case.qnom} fC" for case in every))
     assert [case.name for case in every] == ["keeper_q1", "keeper_q0", "asym_q1", "asym_qb1", "sram6t_q1",
                                               "sram6t_q0", "latch_n1", "latch_n0"]
@@ -63,7 +63,7 @@ def test_case_blocks_rebuild_the_deck(every):
     assert f"* case table\n{built['case table']}* end case table\n" in text
     assert f"* delvto\n{built['delvto']}* end delvto\n" in text
     assert built["delvto"].count("print delvto_") == 4 + 4 + 4 + 4 + 6 + 6 + 10 + 10
-    alone = cells.blocks([every[6]])["cases"]
+    alone = strike.blocks([every[6]])["cases"]
     assert "Xc1 0 s1 o1 0 vdd vdd 0 vdd 0 latch_node" in alone and "v(xc1.m)=0" in alone and "holds 1," in alone
 
 
@@ -72,7 +72,7 @@ def test_case_blocks_rebuild_the_deck(every):
 def test_capacitor_node_flips_at_c_vdd_over_2(study, tmp_path):
     # 10 fF falls from 1.8 V to VDD/2 after 10 fF x 0.9 V = 9 fC, with no margin about VDD/2
     capacitor = node("capacitor", "C1 q vss 10f\nR1 q vdd 1e15\nR2 qb vss 1k\n")
-    value = cells.qcrit(search(study, tmp_path, [capacitor], margin=0.0), [capacitor])["capacitor"]
+    value = strike.qcrit(search(study, tmp_path, [capacitor], margin=0.0), [capacitor])["capacitor"]
     print(f"capacitor node: Qcrit {value:.5f} fC (hand 9 fC)")
     assert value == pytest.approx(9.0, rel=0.01)
 
@@ -114,9 +114,9 @@ def test_bracket_that_misses_fails(study, tmp_path, every, bracket, words):
 
 def test_shared_deck_equals_decks_of_one_case(study, tmp_path, every):
     pair = [every[0], every[7]]
-    shared = cells.qcrit(search(study, tmp_path / "pair", pair), pair)
+    shared = strike.qcrit(search(study, tmp_path / "pair", pair), pair)
     for case in pair:
-        alone = cells.qcrit(search(study, tmp_path / case.name, [case]), [case])[case.name]
+        alone = strike.qcrit(search(study, tmp_path / case.name, [case]), [case])[case.name]
         print(f"{case.name}: {shared[case.name]:.6f} fC beside another case, {alone:.6f} fC alone")
         assert shared[case.name] == pytest.approx(alone, rel=1e-6)
 
@@ -125,7 +125,7 @@ def test_shared_deck_equals_decks_of_one_case(study, tmp_path, every):
 def test_search_against_trials_either_side(study, tmp_path, every, spread):
     # trials of keeper_q1 just below and above its searched Qcrit must keep and flip the node
     case = [every[0]]
-    found = cells.qcrit(search(study, tmp_path / "search", case), case)["keeper_q1"]
+    found = strike.qcrit(search(study, tmp_path / "search", case), case)["keeper_q1"]
     log = search(study, tmp_path / "trial", case, qlow=found * (1 - spread), qhigh=found * (1 + spread), halvings=0)
     print(f"keeper_q1 at {found:.5f} fC: kept at {found * (1 - spread):.5f} fC and flipped at "
           f"{found * (1 + spread):.5f} fC, {figures(log)}")
@@ -134,21 +134,21 @@ def test_search_against_trials_either_side(study, tmp_path, every, spread):
 def test_sample_is_its_delvto_alone(study, tmp_path, every):
     # a tt_mm sample of keeper_q1 and a nominal deck with its printed delvto altered in must search alike
     case = [every[0]]
-    params = cells.strike_params(study, montecarlo=1)
+    params = strike.params(study, montecarlo=1)
     sampled = kit.header("sky130", CORNER, seed=200001, mismatch=True)
-    deck = cells.strike_deck(study, sampled, cells.cell_netlist(), params, case)
-    log, _ = Runner(tmp_path / "sample", "strike", jobs=1).run(deck, [], "sample", names=cells.instance_names(case))
+    deck = strike.deck(sampled, strike.cell_netlist(), params, case, nominal={"keeper_q1": 7.07})
+    log, _ = Runner(tmp_path / "sample", "strike", jobs=1).run(deck, [], "sample", names=strike.instance_names(case))
     printed = figures(log)
-    delvto = {instance: printed[cells.delvto_name(case[0], instance)]
-              for instance, _, _, _ in cells.transistors(case[0].cell)}
+    delvto = {instance: printed[strike.delvto_name(case[0], instance)]
+              for instance, _, _, _ in strike.transistors(case[0].cell)}
     print(f"keeper_q1 sample 200001: delvto {delvto}, Qcrit {printed['qcrit_keeper_q1_fc']:.6f} fC")
     assert all(abs(value) > 1e-4 for value in delvto.values())
 
-    shifts = "".join(f"alter {cells.device_path(1, instance, kind)} = {delvto[instance]!r}\n"
-                     for instance, kind, _, _ in cells.transistors(case[0].cell))
-    deck = cells.strike_deck(study, kit.header("sky130", CORNER), cells.cell_netlist(), params, case, shifts)
-    twin, _ = Runner(tmp_path / "twin", "strike", jobs=1).run(deck, [], "twin", names=cells.instance_names(case))
+    shifts = "".join(f"alter {strike.device_path(1, instance, kind)} = {delvto[instance]!r}\n"
+                     for instance, kind, _, _ in strike.transistors(case[0].cell))
+    deck = strike.deck(kit.header("sky130", CORNER), strike.cell_netlist(), params, case, shifts, nominal={"keeper_q1": 7.07})
+    twin, _ = Runner(tmp_path / "twin", "strike", jobs=1).run(deck, [], "twin", names=strike.instance_names(case))
     print(f"nominal deck with that delvto: {figures(twin)['qcrit_keeper_q1_fc']:.6f} fC")
     assert figures(twin)["qcrit_keeper_q1_fc"] == pytest.approx(printed["qcrit_keeper_q1_fc"], rel=1e-9)
     for instance, value in delvto.items():
-        assert figures(twin)[cells.delvto_name(case[0], instance)] == pytest.approx(value, rel=1e-9)
+        assert figures(twin)[strike.delvto_name(case[0], instance)] == pytest.approx(value, rel=1e-9)

@@ -16,7 +16,7 @@ def bench(tmp_path, monkeypatch, study_copy):
     netlist = tmp_path / "netlist.sp"
     netlist.write_text(f'.include "{devices.ROOT / devices.DEVICE_NETLIST}"\n')
     for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path / "run"),
-                        ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "24.85")):
+                        ("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "24.85")):
         monkeypatch.setenv(name, str(value))
     return study, netlist
 

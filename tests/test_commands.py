@@ -6,8 +6,11 @@ import re
 import pytest
 from conftest import snapshot
 
-from axmis import cli, report, store
+from axmis import cli, reports, store, study as studies
 from axmis.ngspice import deck_hash
+
+
+RESULT = "sky130_tt_1p80v_24p85c"
 
 
 @pytest.fixture
@@ -26,13 +29,13 @@ def run(capsys, *argv):
 
 
 def result_file(project, label):
-    found = list((project / "build" / "devices" / "results").glob(f"{label}-*.json"))
+    found = list((project / "build" / "devices" / "results").glob(f"{RESULT}-{label}-*.json"))
     assert len(found) == 1, found
     return found[0]
 
 
 def device_result(project):
-    return store.read(project / "build" / "devices" / "tt.json")["devices"][0]
+    return store.read(project / "build" / "devices" / f"{RESULT}.json")["devices"][0]
 
 
 # Stored results
@@ -41,7 +44,7 @@ def test_rerun_reuses_and_says_so(small, capsys):
     assert run(capsys, "devices")[0] == 0
     code, out, _ = run(capsys, "devices")
     assert code == 0
-    assert len(re.findall(r"^devices: reused build/devices/results/(idvg|ceff)-\w+\.json$", out, re.M)) == 2
+    assert len(re.findall(rf"^devices: reused build/devices/results/{RESULT}-(idvg|ceff)-\w+\.json$", out, re.M)) == 2
 
 
 def test_edited_netlist_is_run_again(small, capsys):
@@ -55,8 +58,8 @@ def test_edited_netlist_is_run_again(small, capsys):
     after = device_result(small)
     print(f"r_c {before['rc']['1']:.4f} before the edit, {after['rc']['1']:.4f} after it")
     assert code == 0
-    assert "reused build/devices/results/idvg" not in out
-    assert "reused build/devices/results/ceff" not in out
+    assert f"reused build/devices/results/{RESULT}-idvg" not in out
+    assert f"reused build/devices/results/{RESULT}-ceff" not in out
     assert after["rc"]["1"] != pytest.approx(before["rc"]["1"], abs=1e-3)
 
 
@@ -90,7 +93,7 @@ def test_damaged_stored_result_is_run_again(small, capsys, damage):
     assert code == 0
     line = [line for line in out.splitlines() if "damaged" in line]
     assert len(line) == 1 and str(path.relative_to(small)) in line[0] and "running the deck again" in line[0]
-    assert "reused build/devices/results/idvg" not in out
+    assert f"reused build/devices/results/{RESULT}-idvg" not in out
     assert again["rc"] == good["rc"]
     store.read(result_file(small, "idvg"))
 
@@ -100,7 +103,7 @@ def test_damaged_stored_result_is_run_again(small, capsys, damage):
 @pytest.mark.parametrize("damage", ["digit", "truncated", "empty", "garbled", "old_form"])
 def test_damaged_stage_result_stops_the_report(small, capsys, damage):
     assert run(capsys, "devices")[0] == 0
-    path = small / "build" / "devices" / "tt.json"
+    path = small / "build" / "devices" / f"{RESULT}.json"
     text = path.read_text()
     changed = {"digit": lambda: text.replace('"vth0": 0.7', '"vth0": 0.8', 1).encode(),
                "truncated": lambda: text[:len(text) // 3].encode(),
@@ -129,20 +132,21 @@ def test_failed_stage_leaves_no_result(small, capsys):
     code, _, err = run(capsys, "run")
     assert code == 1
     assert "could not find a valid modelname" in err and "(device nfet_w0.42_l0.1)" in err
-    assert not (small / "build" / "devices" / "tt.json").exists()
+    assert not (small / "build" / "devices" / f"{RESULT}.json").exists()
 
     code, _, err = run(capsys, "report")
     assert code == 1
-    assert err == "axmis: build/devices/tt.json: no device results, run 'axmis devices' first\n"
+    assert err == f"axmis: build/devices/{RESULT}.json: no device results, run 'axmis devices' first\n"
     assert snapshot(small / "reports") == reports
 
 
-def test_report_write_refuses_missing_and_garbled_results(tmp_path):
+def test_report_write_refuses_missing_and_garbled_results(root, tmp_path):
+    study = studies.load(root / "axmis.toml").at("tt")
     with pytest.raises(store.StoreError, match="no device results"):
-        report.write(tmp_path / "build", "tt", tmp_path / "reports")
-    store.write(tmp_path / "build" / "devices" / "tt.json", {"corner": {"name": "tt"}})
+        reports.write(study, tmp_path / "build", tmp_path / "reports")
+    store.write(tmp_path / "build" / "devices" / f"{RESULT}.json", {"corner": {"name": "tt"}})
     with pytest.raises(store.StoreError, match="does not hold the device results") as error:
-        report.write(tmp_path / "build", "tt", tmp_path / "reports")
+        reports.write(study, tmp_path / "build", tmp_path / "reports")
     print(f"report of a result without devices: {error.value}")
     assert not (tmp_path / "reports").exists()
 
@@ -175,7 +179,7 @@ def test_failed_entry_keeps_seed_and_goes_on_success(small, capsys):
     good = study.read_text()
     study.write_text(good.replace('["nfet", 0.42, 0.15]', '["nfet", 0.42, 0.1]'))
     assert run(capsys, "devices")[0] == 1
-    kept = small / "build" / "failed" / "devices-idvg"
+    kept = small / "build" / "failed" / f"devices-{RESULT}-idvg"
     assert (kept / "seed").read_text() == "nominal\n"
     assert "could not find a valid modelname" in (kept / "reason").read_text()
     assert (kept / "run.log").is_file() and (kept / "deck.sp").is_file()

@@ -14,6 +14,7 @@ from axmis import cli, devices, kit, mismatch, pending, store, study as studies
 from axmis.ngspice import Runner, figures
 
 SAMPLES = 8
+RESULT = "sky130_tt_1p80v_24p85c"
 
 
 @pytest.fixture
@@ -38,7 +39,7 @@ def axmis(project, *argv, cpus=None):
 
 
 def kept(project):
-    return sorted((project / "build" / "mismatch" / "results").glob("sample-*.json.gz"))
+    return sorted((project / "build" / "mismatch" / "results").glob(f"{RESULT}-sample-*.json.gz"))
 
 
 def test_killed_stage_resumes_to_equal_results(small, tmp_path):
@@ -52,7 +53,7 @@ def test_killed_stage_resumes_to_equal_results(small, tmp_path):
     before = {path.name: path.read_bytes() for path in kept(small)}
     print(f"killed with {len(before)} of {SAMPLES} samples stored")
     assert 3 <= len(before) < SAMPLES
-    assert not (small / "build" / "mismatch" / "tt.json").exists()
+    assert not (small / "build" / "mismatch" / f"{RESULT}.json").exists()
 
     # rerun, which must reuse every stored sample
     rerun = axmis(small, "mismatch")
@@ -62,14 +63,14 @@ def test_killed_stage_resumes_to_equal_results(small, tmp_path):
     for name, data in before.items():
         assert f"reused build/mismatch/results/{name}" in out
         assert (small / "build" / "mismatch" / "results" / name).read_bytes() == data
-    resumed = store.read(small / "build" / "mismatch" / "tt.json")
+    resumed = store.read(small / "build" / "mismatch" / f"{RESULT}.json")
 
     # an uninterrupted run in a build of its own
     whole = axmis(small, "--build", "whole", "devices")
     assert whole.wait(timeout=120) == 0
     whole = axmis(small, "--build", "whole", "mismatch")
     assert whole.wait(timeout=300) == 0
-    fresh = store.read(small / "whole" / "mismatch" / "tt.json")
+    fresh = store.read(small / "whole" / "mismatch" / f"{RESULT}.json")
     for name in resumed["sizes"]:
         print(f"{name}: CoV {resumed['sizes'][name]['cov']} resumed, {fresh['sizes'][name]['cov']} whole")
         assert resumed["sizes"][name] == fresh["sizes"][name]
@@ -95,7 +96,7 @@ def test_damaged_kept_sweep_stops_predict(small, capsys, damage):
 @pytest.mark.parametrize("damage", ["missing", "garbled"])
 def test_damaged_stage_result_stops_predict(small, capsys, damage):
     assert cli.main(["mismatch"]) == 0
-    path = small / "build" / "mismatch" / "tt.json"
+    path = small / "build" / "mismatch" / f"{RESULT}.json"
     if damage == "missing":
         path.unlink()
     else:
@@ -104,12 +105,12 @@ def test_damaged_stage_result_stops_predict(small, capsys, damage):
     assert cli.main(["predict"]) == 1
     err = capsys.readouterr().err
     print(f"{damage} stage result: {err}")
-    assert err.startswith("axmis: build/mismatch/tt.json: ")
+    assert err.startswith(f"axmis: build/mismatch/{RESULT}.json: ")
 
 
 def test_predict_redoes_the_stage(small, capsys):
     assert cli.main(["mismatch"]) == 0
-    result = store.read(small / "build" / "mismatch" / "tt.json")
+    result = store.read(small / "build" / "mismatch" / f"{RESULT}.json")
     capsys.readouterr()
     assert cli.main(["predict"]) == 0
     printed = figures(capsys.readouterr().out)
@@ -124,21 +125,21 @@ def test_predict_redoes_the_stage(small, capsys):
 
 def test_misses_go_into_pending(small):
     assert cli.main(["mismatch"]) == 0
-    result = store.read(small / "build" / "mismatch" / "tt.json")
+    result = store.read(small / "build" / "mismatch" / f"{RESULT}.json")
     rows = dict(pending.read_rows(small / "signoff" / "pending"))
     expected = dict(mismatch.misses(result))
     print("misses: " + ", ".join(expected))
     assert expected
     for key, reason in expected.items():
         assert rows[key] == reason
-    assert not [key for key in rows if re.match(mismatch.MISS_KEY, key) and key not in expected]
+    assert not [key for key in rows if re.match(mismatch.miss_key(RESULT), key) and key not in expected]
 
 
 def test_device_mc_deck_against_the_sweep(small, tmp_path):
     # the nominal deck of checked steps must read the device stage's own VDD curve at those steps
     assert cli.main(["mismatch"]) == 0
     study = studies.load(small / "axmis.toml")
-    result = store.read(small / "build" / "devices" / "tt.json")
+    result = store.read(small / "build" / "devices" / f"{RESULT}.json")
     checked = {}
     for row in result["devices"]:
         vg = row["curves"]["sat_coarse"][0]

@@ -1,9 +1,15 @@
 """Mismatch report"""
 
 import pytest
-from conftest import section, snapshot
+from conftest import ROOT, section, snapshot
 
-from axmis import cells, mismatch, report, store
+from axmis import cells, mismatch, reports, spec, store, study as studies
+from axmis.reports import cells as cells_report
+from axmis.reports import mismatch as mismatch_report
+from axmis.reports.common import histogram
+
+STUDY = studies.load(ROOT / "axmis.toml").at("tt")
+RESULT = STUDY.result
 
 SMALL = "nfet_w0.42_l0.15"
 UNSEEN = "nfet_w2_l0.5"
@@ -70,18 +76,18 @@ def stage_result(order=(SMALL, UNSEEN)):
             errors={SMALL: 0.0, UNSEEN: -0.35}, worst=[UNSEEN, -0.35]),
     ]
     return {"corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}, "kit": "sky130",
-            "study": "axmis.toml", "run": dict(RUN), "samples": [], "floors": floors, "laws": laws,
+            "result": RESULT, "study": "axmis.toml", "run": dict(RUN), "samples": [], "floors": floors, "laws": laws,
             "sizes": {name: sizes[name] for name in order}}
 
 
 def stage_model(result):
     inside = {name: {"worst_error": entry["worst"]["full"][0]} for name, entry in result["sizes"].items()
-              if abs(entry["worst"]["full"][0]) <= mismatch.BOUND}
+              if abs(entry["worst"]["full"][0]) <= spec.BOUND}
     return {"run": dict(result["run"]), "sigma_id": inside}
 
 
 def make(result, decktime=None):
-    text = report.mismatch_markdown(result, stage_model(result), decktime)
+    text = mismatch_report.mismatch_markdown(result, stage_model(result), decktime)
     print(text)
     return text
 
@@ -141,10 +147,10 @@ def test_misses_past_the_bound_only(order):
 
     # only the full miss and the unwritten laws reach the pending rows
     pending = "\n".join(section(text, "## Pending rows"))
-    assert f"miss:sigma_id/{SMALL} " in pending
-    assert f"miss:sigma_id/{UNSEEN}" not in pending
-    assert "miss:area_law/nfet/dibl " in pending and "miss:area_law/nfet/rc " in pending
-    assert "miss:area_law/nfet/vth0" not in pending
+    assert f"miss:sigma_id/{RESULT}/{SMALL} " in pending
+    assert f"miss:sigma_id/{RESULT}/{UNSEEN}" not in pending
+    assert f"miss:area_law/{RESULT}/nfet/dibl " in pending and f"miss:area_law/{RESULT}/nfet/rc " in pending
+    assert f"miss:area_law/{RESULT}/nfet/vth0" not in pending
 
 
 def test_histogram_counts():
@@ -157,7 +163,7 @@ def test_histogram_counts():
 
 
 def test_histogram_scales_long_bars():
-    lines, scale = report.histogram([0.01] * 120 + [0.06] * 3)
+    lines, scale = histogram([0.01] * 120 + [0.06] * 3)
     print("\n".join(lines))
     assert scale == 3
     assert [line.count("#") for line in lines] == [40, 1]
@@ -203,40 +209,40 @@ def test_run_and_deck_time_named():
 def build(tmp_path, monkeypatch):
     """A build folder with a stand-in devices result, whose report and plots are left out."""
     folder = tmp_path / "build"
-    store.write(folder / "devices" / "tt.json", {"corner": {"name": "tt"}})
-    monkeypatch.setattr(report, "devices_markdown", lambda result: "# Devices at tt\n")
-    monkeypatch.setattr(report, "plot_devices", lambda result, folder: None)
+    store.write(folder / "devices" / f"{RESULT}.json", {"corner": {"name": "tt"}})
+    monkeypatch.setattr(reports, "devices_markdown", lambda result: f"# Devices at {RESULT}\n")
+    monkeypatch.setattr(reports, "plot_devices", lambda result, folder: None)
     return folder
 
 
 def test_write_makes_report_and_plot(build, tmp_path):
     result = stage_result()
-    store.write(mismatch.result_path(build, "tt"), result)
-    store.write(mismatch.model_path(build, "tt"), stage_model(result))
-    report.write(build, "tt", tmp_path / "reports")
-    text = (tmp_path / "reports" / "mismatch_tt.md").read_text()
+    store.write(mismatch.result_path(build, RESULT), result)
+    store.write(mismatch.model_path(build, RESULT), stage_model(result))
+    reports.write(STUDY, build, tmp_path / "reports")
+    text = (tmp_path / "reports" / f"mismatch_{RESULT}.md").read_text()
     print(text.splitlines()[2])
-    assert text == report.mismatch_markdown(result, stage_model(result))
-    assert (build / "reports" / "mismatch_tt_sigma_id.png").stat().st_size > 0
+    assert text == mismatch_report.mismatch_markdown(result, stage_model(result))
+    assert (build / "reports" / f"mismatch_{RESULT}_sigma_id.png").stat().st_size > 0
 
 
 def test_write_without_mismatch_stage(build, tmp_path, capsys):
-    report.write(build, "tt", tmp_path / "reports")
+    reports.write(STUDY, build, tmp_path / "reports")
     out = capsys.readouterr().out
     print(out)
     assert "so no mismatch report" in out
-    assert sorted(path.name for path in (tmp_path / "reports").iterdir()) == ["devices_tt.md"]
+    assert sorted(path.name for path in (tmp_path / "reports").iterdir()) == [f"devices_{RESULT}.md"]
 
 
 def test_garbled_result_stops_the_report(build, tmp_path):
     result = stage_result()
     model = stage_model(result)
     del result["floors"]
-    path = mismatch.result_path(build, "tt")
+    path = mismatch.result_path(build, RESULT)
     store.write(path, result)
-    store.write(mismatch.model_path(build, "tt"), model)
+    store.write(mismatch.model_path(build, RESULT), model)
     with pytest.raises(store.StoreError) as error:
-        report.write(build, "tt", tmp_path / "reports")
+        reports.write(STUDY, build, tmp_path / "reports")
     print(f"report of a result without floors: {error.value}")
     assert str(error.value).startswith(f"{path}: does not hold the mismatch results (KeyError 'floors')")
     assert "run 'axmis mismatch' again" in str(error.value)
@@ -248,10 +254,10 @@ def test_model_of_another_run_stops_the_report(build, tmp_path):
     result = stage_result()
     model = stage_model(result)
     model["run"]["seed_base"] = 300001
-    store.write(mismatch.result_path(build, "tt"), result)
-    store.write(mismatch.model_path(build, "tt"), model)
+    store.write(mismatch.result_path(build, RESULT), result)
+    store.write(mismatch.model_path(build, RESULT), model)
     with pytest.raises(store.StoreError, match="written by another run") as error:
-        report.write(build, "tt", tmp_path / "reports")
+        reports.write(STUDY, build, tmp_path / "reports")
     print(f"report with a model of another run: {error.value}")
     assert not (tmp_path / "reports").exists()
 
@@ -260,26 +266,28 @@ def test_cells_report_and_its_garbled_result(build, tmp_path):
     # every figure of the cells report named, and a result without its steps refused
     strike = {"tau_rise_ps": 5.0, "tau_fall_ps": 50.0, "start_ps": 100.0, "stop_ns": 1.5, "settle_ns": 1.0,
               "margin_v": 0.3, "q_high_fc": 200.0, "halvings": 18}
+    steps = {"reference_ps": 1.25, "plain_ps": 2.5, "reference": {"keeper_q1": 7.07}, "plain": {"keeper_q1": 7.0728},
+             "seconds": {"strike": 3.1, "step-reference": 9.4, "step-plain": 5.2}}
     result = {"corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}, "kit": "sky130",
-              "study": "axmis.toml", "strike": strike, "run": {"command": "axmis cells", "commit": "abc1234"},
+              "result": RESULT, "study": "axmis.toml", "strike": strike,
+              "run": {"command": "axmis cells", "commit": "abc1234"},
               "cases": [{"name": "keeper_q1", "cell": "keeper", "node": "q", "holds": 1, "polarity": "n",
-                         "qcrit_fc": 7.0709, "alone_fc": 7.0709, "long_fc": 7.0712}],
-              "step_case": "keeper_q1",
-              "steps": [{"share": 0.25, "step_ps": 1.25, "qcrit": 7.0687}, {"share": 0.5, "step_ps": 2.5, "qcrit": 7.0709},
-                        {"share": 1.0, "step_ps": 5.0, "failed": "delivered 1.84e-13 C of a nominal 2e-13 C"}],
+                         "qcrit_fc": 7.0714, "alone_fc": 7.0714, "long_fc": 7.0717}],
+              "steps": steps,
               "latch_write": {"written0_v": 1e-4, "held0_v": 1e-4, "written1_v": 1.7999, "held1_v": 1.7997},
               "times": {"workers": 2, "shared_s": 4.2, "alone_s": {"keeper_q1": 0.6}}}
-    store.write(cells.result_path(build, "tt"), result)
-    report.write(build, "tt", tmp_path / "reports")
-    text = (tmp_path / "reports" / "cells_tt.md").read_text()
+    store.write(cells.result_path(build, RESULT), result)
+    reports.write(STUDY, build, tmp_path / "reports")
+    text = (tmp_path / "reports" / f"cells_{RESULT}.md").read_text()
     print(text)
-    assert "| keeper_q1 | keeper | q | 1 | n | 7.0709 | 7.0709 | +0.00e+00 | 7.0712 | +3.00e-04 |" in text
-    assert "| 1.25 | 0.25 | 7.0687 | -0.031% |" in text and "| 5 | 1 | failed: delivered" in text
+    assert "| keeper_q1 | keeper | q | 1 | n | 7.0714 | 7.0714 | +0.00e+00 | 7.0717 | +3.00e-04 |" in text
+    assert "| keeper_q1 | 7.0700 | 7.0714 | +0.020% | 7.0728 | +0.040% |" in text
+    assert "| reference, 1.25 ps | 9.40 |" in text and "| plain, 2.5 ps | 5.20 |" in text
     assert "settling window moved to 2.5 to 3 ns" in text and "commit abc1234" in text
 
     del result["steps"]
-    store.write(cells.result_path(build, "tt"), result)
+    store.write(cells.result_path(build, RESULT), result)
     with pytest.raises(store.StoreError, match="does not hold the cell results") as error:
-        report.write(build, "tt", tmp_path / "again")
+        reports.write(STUDY, build, tmp_path / "again")
     print(f"cells result without steps: {error.value}")
     assert not (tmp_path / "again").exists()

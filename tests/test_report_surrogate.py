@@ -5,7 +5,12 @@ import tomllib
 import pytest
 from conftest import ROOT, section, snapshot
 
-from axmis import cells, qcrit, report, store, surrogate
+from axmis import cellmc, regression, reports, spec, store, strike, study as studies, surrogate
+from axmis.reports import surrogate as surrogate_report
+from axmis.reports.common import ratio_histogram
+
+STUDY = studies.load(ROOT / "axmis.toml").at("tt")
+RESULT = STUDY.result
 
 PASSED = "keeper_q1"
 MISSED = "sram6t_q0"
@@ -20,13 +25,13 @@ REPLAY_BINS = {"0.00 to 0.05": 1, "0.05 to 0.10": 1, "0.20 to 0.25": 1, "0.95 to
 
 def case_entry(name, transistors, sigma, mean, full, reduced, split, simulated, change, degrees, alpha):
     measured, predicted = UNSEEN[name]
-    replay = surrogate.replay_ratio(predicted, measured).tolist()
-    attribution = surrogate.attribution_ratio(change, simulated, sigma).tolist()
+    replay = regression.replay_ratio(predicted, measured).tolist()
+    attribution = regression.attribution_ratio(change, simulated, sigma).tolist()
     degree = max(int(key) for key in degrees)
     worst = {key: dict(value) for key, value in degrees.items()}
     worst[str(degree)] = {"worst_replay": max(replay), "worst_attribution": max(attribution)}
     sigma_error = full / sigma - 1
-    written = max(replay) <= 1 and max(attribution) <= 1 and abs(sigma_error) <= qcrit.SIGMA_BOUND
+    written = max(replay) <= 1 and max(attribution) <= 1 and abs(sigma_error) <= spec.BOUND
     return {"degree": degree, "verdicts": {key: written if int(key) == degree else False for key in degrees},
             "alpha": alpha, "transistors": transistors, "sigma_mc": sigma, "mean_mc": mean,
             "predicted": {"full": full, "reduced": reduced, "split": split}, "unseen_qcrit": measured,
@@ -44,18 +49,18 @@ def stage_result(order=(PASSED, MISSED)):
                            0.4, {"xnq": 0.48, "xaq": 0.52}, [-1.0, 0.0], [-0.7, 0.02],
                            {"1": {"worst_replay": 1.8, "worst_attribution": 2.5}, "2": {}}, 0.5),
     }
-    return {"corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}, "kit": "sky130",
+    return {"corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}, "kit": "sky130", "result": RESULT,
             "run": {"command": "axmis surrogate", "commit": "def5678", "cell_run": dict(CELL_RUN)},
             "training": 5, "draws": 20000, "draw_seed": 1, "cases": {name: entries[name] for name in order}}
 
 
 def cell_result():
-    rows = [{"name": PASSED, "cell": "keeper", "qcrit_fc": 7.0709}, {"name": MISSED, "cell": "sram6t", "qcrit_fc": 32.379}]
-    return {"run": dict(CELL_RUN), "cases": rows, "montecarlo": [{"seed": 200001 + index} for index in range(8)]}
+    return {"run": dict(CELL_RUN), "nominal": {PASSED: 7.0709, MISSED: 32.379},
+            "montecarlo": [{"seed": 200001 + index} for index in range(8)]}
 
 
 def make(result, cell=None):
-    text = report.surrogate_markdown(result, cell or cell_result())
+    text = surrogate_report.surrogate_markdown(result, cell or cell_result())
     print(text)
     return text
 
@@ -99,13 +104,6 @@ def test_run_named():
         assert words in opening, words
 
 
-def test_study_section_preferred():
-    result = stage_result()
-    result["cells"] = {"seed_base": 300001, "samples": 8, "training": 5}
-    opening = make(result).split("\n## ")[0]
-    assert "8 samples from seed 300001" in opening
-
-
 def test_replay_histogram_counts():
     text = make(stage_result())
     counted = bins(section(text, "### Replay ratio"))
@@ -123,7 +121,7 @@ def test_replay_histogram_counts():
 
 
 def test_ratio_histogram_edges():
-    lines, scale = report.ratio_histogram([0.0, 0.05, 0.0500001, 1.0, 1.0000001, 0.95] + [0.3] * 120)
+    lines, scale = ratio_histogram([0.0, 0.05, 0.0500001, 1.0, 1.0000001, 0.95] + [0.3] * 120)
     print("\n".join(lines))
     counted = bins(lines)
     assert scale == 3
@@ -143,7 +141,7 @@ def test_miss_listed_and_pass_not(order):
     assert any(line.startswith("1 of 2 cases miss") for line in misses)
 
     pending = "\n".join(section(text, "## Pending rows"))
-    assert f"miss:surrogate/{MISSED} " in pending and f"miss:surrogate/{PASSED}" not in pending
+    assert f"miss:surrogate/{RESULT}/{MISSED} " in pending and f"miss:surrogate/{RESULT}/{PASSED}" not in pending
 
 
 def test_no_miss():
@@ -167,26 +165,39 @@ def test_largest_share_named():
     lines = section(make(stage_result()), "## Largest share")
     sentences = [line for line in lines if line.startswith("- ")]
     print("\n".join(sentences))
-    assert sentences[0].startswith(f"- In {PASSED}, the pull-up of the inverter that drives q (xpq) carries "
-                                   "90.0% of the predicted variance")
-    assert sentences[1].startswith(f"- In {MISSED}, the pass gate of q (xaq) carries 52.0%")
+    assert sentences[0].startswith(f"- In {PASSED}, xpq (the pull-up of q gated by qb, in the inverter that drives "
+                                   "q) carries 90.0% of the predicted variance")
+    assert sentences[1].startswith(f"- In {MISSED}, xaq (the nfet from bl to q gated by wl, in the pass gates) "
+                                   "carries 52.0%")
     assert all("threshold shift, not DIBL or r_c alone" in sentence for sentence in sentences)
 
 
 def test_largest_shares_until_half():
-    chosen = report.largest_shares({"xfn": 0.3, "xbn2": 0.25, "xbn1": 0.2, "xfp": 0.25})
+    chosen = surrogate_report.largest_shares({"xfn": 0.3, "xbn2": 0.25, "xbn1": 0.2, "xfp": 0.25})
     print(f"named: {chosen}")
     assert [name for name, _ in chosen] == ["xfn", "xbn2"]
-    assert report.largest_shares({"a": 0.5, "b": 0.5}) == [("a", 0.5), ("b", 0.5)]
+    assert surrogate_report.largest_shares({"a": 0.5, "b": 0.5}) == [("a", 0.5), ("b", 0.5)]
 
 
 # Facts kept elsewhere
 
-def test_roles_name_netlist_transistors():
-    for cell, roles in report.ROLES.items():
-        instances = {instance for instance, _, _, _ in cells.transistors(cell)}
-        print(f"{cell}: {sorted(instances)}")
-        assert set(roles) == instances
+@pytest.mark.parametrize("cell, instance, role", [
+    ("keeper", "xnb", "xnb (the pull-down of qb gated by q, in the inverter that drives qb)"),
+    ("sram6t", "xab", "xab (the nfet from blb to qb gated by wl, in the pass gates)"),
+    ("latch_node", "xbp2", "xbp2 (the pfet from n to x gated by enb, in the clocked feedback inverter from m to n)"),
+    ("latch_node", "xon", "xon (the pull-down of q gated by n, in the output inverter from n, loaded with 2 fF)")])
+def test_roles_come_from_the_netlist(cell, instance, role):
+    found = surrogate_report.describe(cell, instance)
+    print(f"{cell} {instance}: {found}")
+    assert found == role
+
+
+def test_every_transistor_has_a_role():
+    for cell in strike.CELLS:
+        for item in strike.cell_transistors(cell):
+            assert item.group, f"{cell} {item.instance} has no comment above it"
+    with pytest.raises(ValueError, match="no transistor xzz"):
+        surrogate_report.describe("keeper", "xzz")
 
 
 def test_signoff_figures_match_limits():
@@ -194,8 +205,9 @@ def test_signoff_figures_match_limits():
     gaps = [goal for goal in limits["goal"] if goal["figure"].startswith("gap_qcrit_")]
     samples = {spec["samples"] for spec in limits["spec"] if spec["name"].startswith("mcq_")}
     print(f"{len(gaps)} gap_qcrit goals, Monte Carlo samples {samples}")
-    assert gaps and {goal["max"] for goal in gaps} == {report.GAP_BOUND}
-    assert samples == {report.SIGNOFF_SAMPLES}
+    devices = {spec["samples"] for spec in limits["spec"] if spec["name"].startswith("mc_")}
+    assert gaps and {goal["max"] for goal in gaps} == {spec.BOUND}
+    assert samples == {spec.STRIKE_SAMPLES} and devices == {spec.DEVICE_SAMPLES}
 
 
 # Writing the report
@@ -204,40 +216,41 @@ def test_signoff_figures_match_limits():
 def build(tmp_path, monkeypatch):
     """A build folder with stand-in devices and cell results, whose own reports and plots are left out."""
     folder = tmp_path / "build"
-    store.write(folder / "devices" / "tt.json", {"corner": {"name": "tt"}})
-    store.write(cells.result_path(folder, "tt"), cell_result())
-    monkeypatch.setattr(report, "devices_markdown", lambda result: "# Devices at tt\n")
-    monkeypatch.setattr(report, "cells_markdown", lambda result: "# Cells at tt\n")
-    monkeypatch.setattr(report, "plot_devices", lambda result, folder: None)
+    store.write(folder / "devices" / f"{RESULT}.json", {"corner": {"name": "tt"}})
+    store.write(folder / "cells" / f"{RESULT}.json", {"cases": []})
+    store.write(cellmc.result_path(folder, RESULT), cell_result())
+    monkeypatch.setattr(reports, "devices_markdown", lambda result: f"# Devices at {RESULT}\n")
+    monkeypatch.setattr(reports, "cells_markdown", lambda result: f"# Cells at {RESULT}\n")
+    monkeypatch.setattr(reports, "plot_devices", lambda result, folder: None)
     return folder
 
 
 def test_write_makes_surrogate_report(build, tmp_path):
     result = stage_result()
-    store.write(qcrit.result_path(build, "tt"), result)
-    report.write(build, "tt", tmp_path / "reports")
-    text = (tmp_path / "reports" / "surrogate_tt.md").read_text()
+    store.write(surrogate.result_path(build, RESULT), result)
+    reports.write(STUDY, build, tmp_path / "reports")
+    text = (tmp_path / "reports" / f"surrogate_{RESULT}.md").read_text()
     print(text.splitlines()[0])
-    assert text == report.surrogate_markdown(result, cell_result())
-    assert sorted(path.name for path in (tmp_path / "reports").iterdir()) == ["cells_tt.md", "devices_tt.md",
-                                                                                "surrogate_tt.md"]
+    assert text == surrogate_report.surrogate_markdown(result, cell_result())
+    assert sorted(path.name for path in (tmp_path / "reports").iterdir()) == [f"cells_{RESULT}.md", f"devices_{RESULT}.md",
+                                                                                f"surrogate_{RESULT}.md"]
 
 
 def test_write_without_surrogate_stage(build, tmp_path, capsys):
-    report.write(build, "tt", tmp_path / "reports")
+    reports.write(STUDY, build, tmp_path / "reports")
     out = capsys.readouterr().out
     print(out)
     assert "so no surrogate report" in out
-    assert not (tmp_path / "reports" / "surrogate_tt.md").exists()
+    assert not (tmp_path / "reports" / f"surrogate_{RESULT}.md").exists()
 
 
 def test_missing_key_stops_write(build, tmp_path):
     result = stage_result()
     del result["cases"][PASSED]["replay"]
-    path = qcrit.result_path(build, "tt")
+    path = surrogate.result_path(build, RESULT)
     store.write(path, result)
     with pytest.raises(store.StoreError) as error:
-        report.write(build, "tt", tmp_path / "reports")
+        reports.write(STUDY, build, tmp_path / "reports")
     print(f"report of a result without replay ratios: {error.value}")
     assert str(error.value).startswith(f"{path}: does not hold the surrogate results (KeyError 'replay')")
     assert "run 'axmis surrogate' again" in str(error.value)
@@ -246,23 +259,23 @@ def test_missing_key_stops_write(build, tmp_path):
 
 
 def test_cell_result_without_samples_stops_write(build, tmp_path):
-    store.write(qcrit.result_path(build, "tt"), stage_result())
+    store.write(surrogate.result_path(build, RESULT), stage_result())
     broken = cell_result()
     del broken["montecarlo"]
-    store.write(cells.result_path(build, "tt"), broken)
+    store.write(cellmc.result_path(build, RESULT), broken)
     with pytest.raises(store.StoreError, match="run 'axmis cells' again") as error:
-        report.write(build, "tt", tmp_path / "reports")
+        reports.write(STUDY, build, tmp_path / "reports")
     print(f"cell result without its Monte Carlo: {error.value}")
-    assert str(error.value).startswith(f"{cells.result_path(build, 'tt')}: does not hold the cell results")
+    assert str(error.value).startswith(f"{cellmc.result_path(build, RESULT)}: does not hold the cell Monte Carlo")
     assert snapshot(tmp_path / "reports") == {}
 
 
 def test_result_of_another_cell_run_stops_write(build, tmp_path):
     result = stage_result()
     result["run"]["cell_run"]["commit"] = "0123abc"
-    store.write(qcrit.result_path(build, "tt"), result)
+    store.write(surrogate.result_path(build, RESULT), result)
     with pytest.raises(store.StoreError, match="made from another run") as error:
-        report.write(build, "tt", tmp_path / "reports")
+        reports.write(STUDY, build, tmp_path / "reports")
     print(f"surrogate result of another cell run: {error.value}")
     assert "run 'axmis surrogate' again" in str(error.value)
     assert snapshot(tmp_path / "reports") == {}

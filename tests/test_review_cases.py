@@ -68,7 +68,7 @@ def sweep_one(tmp_path, study_copy, size, corner=CORNER, control=""):
     deck = devices.idvg_deck(study, kit.header("sky130", corner), devices.own_netlist())
     deck = deck.replace("\n.control\n", "\n.control\n" + control, 1)
     log, outputs = Runner(tmp_path / "build", "review").run(deck, [f"{name}.txt" for name in devices.SWEEPS], "idvg")
-    study.data["corner"] = dict(corner)
+    study = study.with_data(corner=[dict(corner)])
     return study, devices.curves(outputs, log, 1)[0][0]
 
 

@@ -20,6 +20,38 @@ def test_default_study_loads(root):
     assert all(re.fullmatch(r"[np]fet_w[0-9.]+_l[0-9.]+", name) for name in names)
     assert study.kit == "sky130"
     assert study.corner["vdd"] == 1.8
+    assert study.result == "sky130_tt_1p80v_24p85c"
+
+
+@pytest.mark.parametrize("temp, vdd, process, name", [(24.85, 1.8, "tt", "sky130_tt_1p80v_24p85c"),
+                                                      (125.0, 1.8, "tt", "sky130_tt_1p80v_125c"),
+                                                      (-40.0, 1.8, "tt", "sky130_tt_1p80v_m40c"),
+                                                      (25.0, 1.62, "ss", "sky130_ss_1p62v_25c"),
+                                                      (-0.5, 1.95, "ff", "sky130_ff_1p95v_m0p5c")])
+def test_result_names(temp, vdd, process, name):
+    found = studies.result_name("sky130", {"name": "any", "process": process, "vdd": vdd, "temp": temp})
+    print(f"{process} at {vdd} V and {temp} C: {found}")
+    assert found == name
+
+
+def test_corner_name_that_leaves_the_project_fails():
+    with pytest.raises(StudyError, match="not a plain name") as error:
+        studies.result_name("sky130", {"name": "up", "process": "../../outside", "vdd": 1.8, "temp": 24.85})
+    print(f"process ../../outside: {error.value}")
+
+
+def test_two_corner_study_binds_each(root, tmp_path):
+    text = second_corner(name='"tt_hot"', temp="125.0")((root / "axmis.toml").read_text())
+    (tmp_path / "axmis.toml").write_text(text)
+    study = studies.load(tmp_path / "axmis.toml")
+    found = [corner.result for corner in study.each()]
+    print(f"two corners: {found}")
+    assert found == ["sky130_tt_1p80v_24p85c", "sky130_tt_1p80v_125c"]
+    assert study.at("tt_hot").corner["temp"] == 125.0
+    with pytest.raises(StudyError, match="2 corners"):
+        study.corner
+    with pytest.raises(StudyError, match="no corner 'nocorner'"):
+        study.at("nocorner")
 
 
 def test_default_vinj_matches_stated_mass(root):
@@ -43,7 +75,7 @@ def setting(section, key, value):
     """A change of the study text that sets one key of one [section] to a TOML value."""
 
     def change(text):
-        pattern = rf"(^\[{re.escape(section)}\]\n(?:.+\n)*?){key} = .*\n"
+        pattern = rf"(^\[\[?{re.escape(section)}\]\]?\n(?:.+\n)*?){key} = .*\n"
         changed, count = re.subn(pattern, lambda match: f"{match.group(1)}{key} = {value}\n", text, flags=re.M)
         assert count == 1, f"no {section}.{key} in the study"
         return changed
@@ -53,14 +85,28 @@ def setting(section, key, value):
 
 def bad(section, key, value, shown=None):
     """A bad setting and the words its message must hold: the key and the value as Python shows it."""
-    return setting(section, key, value), [f"{section}.{key}", shown or value]
+    where = f"{section}[0].{key}" if section == "corner" else f"{section}.{key}"
+    return setting(section, key, value), [where, shown or value]
+
+
+def second_corner(**values):
+    """A change that adds a corner after the first, the first's settings changed by values."""
+
+    def change(text):
+        first = re.search(r"^\[\[corner\]\]\n(?:.+\n)*", text, re.M).group(0)
+        added = first
+        for key, value in values.items():
+            added = re.sub(rf"^{key} = .*$", f"{key} = {value}", added, flags=re.M)
+        return text.replace(first, first + "\n" + added, 1)
+
+    return change
 
 
 BAD_STUDIES = {
     "unknown_key": (lambda text: text.replace("[sweep]\n", "[sweep]\nvg_steps = 0.01\n"),
                     ["unknown key", "vg_steps"]),
     "wrong_type": (lambda text: text.replace("vdd = 1.8", 'vdd = "1.8"'),
-                   ["corner.vdd", "must be float", "str", "'1.8'"]),
+                   ["corner[0].vdd", "must be float", "str", "'1.8'"]),
     "wrong_type_nested": (lambda text: text.replace("v_inj_cm_per_s = 1.0e7", 'v_inj_cm_per_s = "1.0e7"'),
                           ["inject.pfet.v_inj_cm_per_s", "must be float", "'1.0e7'"]),
     "missing_section": (lambda text: remove_section(text, "fit"), ["missing section", "'fit'"]),
@@ -87,6 +133,11 @@ BAD_STUDIES = {
     "corner_empty": bad("corner", "name", '""', "''"),
     "corner_space": bad("corner", "name", '"t t"', "'t t'"),
     "process_escape": bad("corner", "process", '"../tt"', "'../tt'"),
+    "corner_twice": (second_corner(temp="125.0"), ["corner[1].name", "tt", "listed twice"]),
+    "corner_results_twice": (second_corner(name='"tt_again"', temp="24.850001"),
+                             ["corner[1]", "sky130_tt_1p80v_24p85c"]),
+    "no_corner": (lambda text: re.sub(r"^\[\[corner\]\]\n(?:.+\n)*\n", "", text, flags=re.M),
+                  ["missing section", "'corner'"]),
     "mismatch_seed_zero": bad("mismatch", "seed_base", "0"),
     "cells_seed_bool": bad("cells", "seed_base", "true", "True"),
     "mismatch_samples_zero": bad("mismatch", "samples", "0"),
@@ -170,7 +221,8 @@ def test_study_just_inside_limits_loads(case, root, tmp_path):
     (tmp_path / "axmis.toml").write_text(text)
 
     study = studies.load(tmp_path / "axmis.toml")
-    values = {f"{section}.{key}": study.data[section][key] for section, key, _ in GOOD_STUDIES[case]}
+    values = {f"{section}.{key}": (study.corners[0] if section == "corner" else study.data[section])[key]
+              for section, key, _ in GOOD_STUDIES[case]}
     print(f"{case}: loads with {values}")
 
 

@@ -1,4 +1,4 @@
-"""delvto tables"""
+"""delvto tables, cell Monte Carlo and attribution decks"""
 
 import math
 import re
@@ -6,8 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from axmis import devices, extract, kit, store
-from axmis.ngspice import Runner, RunError
+from axmis import devices, extract, kit, spec, store, strike
+from axmis.ngspice import Runner, RunError, figures
 from axmis.study import Device
 
 CELL_SIZES = (("nfet", 0.42, 0.15), ("nfet", 0.84, 0.15), ("pfet", 0.42, 0.15), ("pfet", 0.84, 0.15))
@@ -31,12 +31,20 @@ def kit_sigma(kind, width, length):
     raise ValueError(f"no kit sigma of delvto for {kind!r}, only nfet and pfet")
 
 
-def result_path(build, corner):
-    return Path(build) / "tables" / f"{corner}.json"
+def table_path(build, result):
+    return Path(build) / "tables" / f"{result}.json"
 
 
-def load(build, corner):
-    return store.load(result_path(build, corner), "delvto tables", "axmis cells")
+def load_table(build, result):
+    return store.load(table_path(build, result), "delvto tables", "axmis cells")
+
+
+def result_path(build, result):
+    return Path(build) / "cellmc" / f"{result}.json"
+
+
+def load(build, result):
+    return store.load(result_path(build, result), "cell Monte Carlo and attribution", "axmis cells")
 
 
 # Decks
@@ -142,20 +150,21 @@ def characterise(study, entries, outputs, log, ceff):
     return rows
 
 
-def build(study, build, project=devices.ROOT, sizes=CELL_SIZES, points=41):
-    """Tabulate Vth0, DIBL and r_c of each size against delvto and write build/tables/CORNER.json."""
+def tabulate(study, build, project=devices.ROOT, sizes=CELL_SIZES, points=41):
+    """Tabulate Vth0, DIBL and r_c of each size against delvto and write build/tables/RESULT.json."""
     corner = study.corner
-    path = result_path(build, corner["name"])
+    path = table_path(build, study.result)
     store.remove(path)
-    ceff = {kind: values["capacitance"] for kind, values in devices.load(build, corner["name"])["ceff"].items()}
+    ceff = {kind: values["capacitance"] for kind, values in devices.load(build, study.result)["ceff"].items()}
     header = kit.header(study.kit, corner)
     deck, entries = table_deck(study, header, devices.own_netlist(project), sizes, points, project=project)
 
     # Run the table deck
     chosen = list(dict.fromkeys(device for device, _ in entries))
     print(f"tables: sweeping {len(chosen)} sizes at {points} delvto points each ({len(entries)} devices) "
-          f"at {corner['name']}", flush=True)
-    record = Runner(build, "tables").run_cached(deck, OUTPUTS, "table", None, instance_names(entries))
+          f"at {study.result}", flush=True)
+    record = Runner(build, "tables").run_cached(deck, OUTPUTS, f"{study.result}-table", None,
+                                                instance_names(entries))
     print(f"tables: the deck ran in {record['seconds']:.1f} s", flush=True)
 
     # Check the readback and extract
@@ -217,3 +226,111 @@ def feature_row(table, transistors, delvto):
         values = lookup(table, size, delvto[instance])
         row += [float(values[name]) for name in ("vth0", "dibl", "rc")]
     return row
+
+
+# Attribution decks
+
+def attribution_shifts(study, every, project=devices.ROOT):
+    """One nominal search a transistor position: (label, [(case, instance, kind, delvto, alter line)])."""
+    listed = [strike.transistors(case.cell, project) for case in every]
+    decks = []
+    for position in range(max(len(found) for found in listed)):
+        shifted = []
+        for index, (case, found) in enumerate(zip(every, listed), start=1):
+            if position < len(found):
+                instance, kind, width, length = found[position]
+                value = spec.ATTRIBUTION_SIGMAS * kit_sigma(kind, width, length)
+                shifted.append((case, instance, kind, value,
+                                f"alter {strike.device_path(index, instance, kind)} = {value:.9g}\n"))
+        decks.append((f"attribution-{position + 1}", shifted))
+    return decks
+
+
+def attribution_results(decks, by_label, nominal, every):
+    """Each transistor's shifted delvto and the Qcrit change it caused, checked against the readback."""
+    found = {case.name: {} for case in every}
+    for label, shifted in decks:
+        log = by_label[label]["log"]
+        printed = figures(log)
+        searched = strike.qcrit(log, every)
+        for case, instance, _, value, _ in shifted:
+            read = printed.get(strike.delvto_name(case, instance))
+
+            # the log prints seven significant digits
+            if read is None or abs(read - value) > 1e-6 * abs(value):
+                raise RunError(f"{label}: {case.name} {instance} reads delvto {read}, it was set to {value:.6g}")
+            found[case.name][instance] = {"delvto": value, "qcrit_fc": searched[case.name],
+                                          "change_fc": searched[case.name] - nominal[case.name]}
+    return found
+
+
+# Cell Monte Carlo
+
+def monte_carlo(study, build, every, runner, project=devices.ROOT):
+    """Every sample's delvto of each transistor and Qcrit of each case, from the corner's strike deck with the
+    mismatch section."""
+    corner = study.corner
+    section = study.data["cells"]
+    seeds = range(section["seed_base"], section["seed_base"] + section["samples"])
+    template = strike.generated_path(study, project)
+    values = strike.params(study, montecarlo=1)
+    netlist = strike.cell_netlist(project)
+    jobs = [(strike.deck(kit.header(study.kit, corner, seed=seed, mismatch=True), netlist, values, every,
+                         template=template, project=project), [], f"{study.result}-sample-{seed}", seed,
+             strike.instance_names(every)) for seed in seeds]
+
+    def progress(done, total, label):
+        if done == total or done % max(1, total // 10) == 0:
+            print(f"cells: {done} of {total} Monte Carlo samples done ({label})", flush=True)
+
+    print(f"cells: {len(seeds)} Monte Carlo samples of {len(every)} cases from seed {seeds[0]} on {runner.jobs} "
+          f"workers", flush=True)
+    samples = []
+    for seed, record in zip(seeds, runner.map(jobs, progress)):
+        printed = figures(record["log"])
+        entry = {"seed": seed, "qcrit_fc": strike.qcrit(record["log"], every), "delvto": {},
+                 "seconds": record["seconds"]}
+        for case in every:
+            names = [strike.delvto_name(case, instance) for instance, _, _, _ in strike.transistors(case.cell, project)]
+            missing = [name for name in names if name not in printed]
+            if missing:
+                raise RunError(f"sample {seed}: the strike log gives no {missing[0]}")
+            entry["delvto"][case.name] = {name.removeprefix(f"delvto_{case.name}_"): printed[name] for name in names}
+        samples.append(entry)
+    return samples
+
+
+# Stage
+
+def run(study, build="build", project=devices.ROOT):
+    """delvto tables, attribution searches and the cell Monte Carlo of the study's corner."""
+    path = result_path(build, study.result)
+    store.remove(path)
+    every = strike.corner_cases(study, project)
+    nominal = {case.name: case.qnom for case in every}
+    header = kit.header(study.kit, study.corner)
+    netlist = strike.cell_netlist(project)
+    template = strike.generated_path(study, project)
+
+    tabulate(study, build, project)
+
+    # attribution decks, one transistor position of every case at a time
+    runner = Runner(build, "cellmc", compress=True)
+    decks = attribution_shifts(study, every, project)
+    values = strike.params(study)
+    jobs = [(strike.deck(header, netlist, values, every, "".join(item[4] for item in shifted), template=template,
+                         project=project), [], f"{study.result}-{label}", None, strike.instance_names(every))
+            for label, shifted in decks]
+    print(f"cells: {len(jobs)} attribution searches at {study.result}", flush=True)
+    records = runner.map(jobs)
+    by_label = {label: record for (label, _), record in zip(decks, records)}
+    shifted = attribution_results(decks, by_label, nominal, every)
+
+    samples = monte_carlo(study, build, every, runner, project)
+    result = {"corner": study.corner, "kit": study.kit, "result": study.result, "study": str(study.path),
+              "run": {"command": "axmis cells", "commit": devices.commit(),
+                      "seed_base": study.data["cells"]["seed_base"], "samples": len(samples)},
+              "nominal": nominal, "attribution": shifted, "montecarlo": samples}
+    store.write(path, result)
+    print(f"cells: wrote {path}", flush=True)
+    return result

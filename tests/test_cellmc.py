@@ -1,11 +1,11 @@
-"""delvto table tests"""
+"""delvto tables"""
 
 import math
 import re
 
 import pytest
 
-from axmis import devices, kit, ngspice, study as studies, tables
+from axmis import cellmc, devices, kit, ngspice, study as studies
 from axmis.ngspice import RunError, Runner
 from axmis.study import Device
 
@@ -33,16 +33,16 @@ TOLERANCE = {"vth0": 1e-4, "dibl": 3e-7, "rc": 1e-4}
 
 @pytest.mark.parametrize("delvto, expected", HAND_CASES)
 def test_lookup_by_hand(delvto, expected):
-    found = tables.lookup(HAND, "nfet_w1_l1", delvto)
+    found = cellmc.lookup(HAND, "nfet_w1_l1", delvto)
     print(f"delvto {delvto:+.3f} V: " + ", ".join(f"{name} {found[name]:.6f} (hand {expected[name]:.6f})"
-                                                 for name in tables.PARAMETERS))
-    for name in tables.PARAMETERS:
+                                                 for name in cellmc.PARAMETERS))
+    for name in cellmc.PARAMETERS:
         assert found[name] == pytest.approx(expected[name], abs=1e-12)
 
 
 def test_lookup_of_an_array():
-    found = tables.lookup(HAND, "nfet_w1_l1", [delvto for delvto, _ in HAND_CASES])
-    for name in tables.PARAMETERS:
+    found = cellmc.lookup(HAND, "nfet_w1_l1", [delvto for delvto, _ in HAND_CASES])
+    for name in cellmc.PARAMETERS:
         print(f"{name}: {found[name].tolist()}")
         assert found[name].tolist() == pytest.approx([expected[name] for _, expected in HAND_CASES], abs=1e-12)
 
@@ -56,7 +56,7 @@ def test_lookup_of_an_array():
 ])
 def test_lookup_refuses(name, delvto, match):
     with pytest.raises(ValueError, match=match) as error:
-        tables.lookup(HAND, name, delvto)
+        cellmc.lookup(HAND, name, delvto)
     print(f"{name} at {delvto}: {error.value}")
 
 
@@ -64,40 +64,40 @@ def test_kit_sigma_by_hand():
     # W L = 0.063 um2, sqrt 0.250998, so 3.356 mV/0.250998 = 13.3706 mV and 5.856 mV/0.250998 = 23.3309 mV.
     # nfet factors (0.992 + 0.064/0.15)(0.965 + 0.245/0.42)(0.999 + 0.056/0.063)
     # = 1.418667 x 1.548333 x 1.887889 = 4.146878, so 13.3706 mV x 4.146878 = 55.446 mV.
-    nfet = tables.kit_sigma("nfet", 0.42, 0.15)
-    pfet = tables.kit_sigma("pfet", 0.42, 0.15)
+    nfet = cellmc.kit_sigma("nfet", 0.42, 0.15)
+    pfet = cellmc.kit_sigma("pfet", 0.42, 0.15)
     print(f"kit sigma of delvto at 0.42/0.15: nfet {nfet * 1e3:.4f} mV (hand 55.446), "
           f"pfet {pfet * 1e3:.4f} mV (hand 23.331)")
     assert nfet == pytest.approx(55.446e-3, rel=1e-4)
     assert pfet == pytest.approx(23.3309e-3, rel=1e-4)
     with pytest.raises(ValueError, match="nfet_lvt"):
-        tables.kit_sigma("nfet_lvt", 0.42, 0.15)
+        cellmc.kit_sigma("nfet_lvt", 0.42, 0.15)
 
 
 def test_readback(tmp_path, root):
     study = studies.load(root / "axmis.toml")
     header = kit.header(study.kit, study.corner)
-    deck, entries = tables.table_deck(study, header, devices.own_netlist(), [("pfet", 0.42, 0.15)], points=5)
-    sigma = tables.kit_sigma("pfet", 0.42, 0.15)
+    deck, entries = cellmc.table_deck(study, header, devices.own_netlist(), [("pfet", 0.42, 0.15)], points=5)
+    sigma = cellmc.kit_sigma("pfet", 0.42, 0.15)
     assert [value / sigma for _, value in entries] == pytest.approx([-6, -3, 0, 3, 6], abs=1e-12)
     assert deck.index("alter @m.x5.x0.msky130_fd_pr__pfet_01v8[delvto]") < deck.index("\nprint @m.x1.")
     assert deck.index("\nprint @m.x5.") < deck.index("\ndc ")
 
     print("running a table deck of pfet 0.42/0.15 at 5 points")
-    log, _ = ngspice.run_in(tmp_path, deck, tables.OUTPUTS, names=tables.instance_names(entries))
+    log, _ = ngspice.run_in(tmp_path, deck, cellmc.OUTPUTS, names=cellmc.instance_names(entries))
     printed = dict(re.findall(r"^@m\.x(\d+)\.x0\.msky130_fd_pr__pfet_01v8\[delvto\] = (\S+)$", log, re.M))
     for index, (_, value) in enumerate(entries, start=1):
         print(f"x{index}: set {value:+.9f} V, read {printed[str(index)]}")
         assert float(printed[str(index)]) == pytest.approx(value, rel=1e-10, abs=1e-15)
-    assert tables.readback(study, log, entries) == pytest.approx([value for _, value in entries], rel=1e-10)
+    assert cellmc.readback(study, log, entries) == pytest.approx([value for _, value in entries], rel=1e-10)
 
     # Change one printed value and drop another, each of which must fail the check
     changed = log.replace(f"= {printed['2']}", "= 0.000000000000e+00")
     with pytest.raises(RunError, match="set to"):
-        tables.readback(study, changed, entries)
+        cellmc.readback(study, changed, entries)
     dropped = re.sub(r"^@m\.x4\..*\n", "", log, flags=re.M)
     with pytest.raises(RunError, match="no @m.x4"):
-        tables.readback(study, dropped, entries)
+        cellmc.readback(study, dropped, entries)
 
 
 def test_table_against_direct(tmp_path, study_copy):
@@ -107,30 +107,30 @@ def test_table_against_direct(tmp_path, study_copy):
     build = tmp_path / "build"
     print("running the devices stage of nfet 0.42/0.15 for its C_eff")
     stage = devices.run(study, build=build)
-    table = tables.build(study, build, sizes=[size])
+    table = cellmc.tabulate(study, build, sizes=[size])
     entry = table[device.name]
     assert len(entry["delvto"]) == 41
-    assert tables.load(build, study.corner["name"]) == table
+    assert cellmc.load_table(build, study.result) == table
 
     # Sweep each off-grid delvto in a deck of its own
     sigma = entry["kit_sigma"]
     header = kit.header(study.kit, study.corner)
     netlist = devices.own_netlist()
     points = [[(device, share * sigma)] for share in SHARES]
-    jobs = [(tables.delvto_deck(study, header, netlist, entries), tables.OUTPUTS, f"direct-{number}", None,
-             tables.instance_names(entries)) for number, entries in enumerate(points, start=1)]
+    jobs = [(cellmc.delvto_deck(study, header, netlist, entries), cellmc.OUTPUTS, f"direct-{number}", None,
+             cellmc.instance_names(entries)) for number, entries in enumerate(points, start=1)]
     print(f"running {len(jobs)} direct decks at {', '.join(f'{share:+g}' for share in SHARES)} kit sigmas")
     records = Runner(build, "direct").map(jobs)
     ceff = {kind: values["capacitance"] for kind, values in stage["ceff"].items()}
 
     # Compare the lookup with the direct extraction
-    middle = tables.lookup(table, device.name, 0.0)
+    middle = cellmc.lookup(table, device.name, 0.0)
     for share, entries, record in zip(SHARES, points, records):
         value = entries[0][1]
-        tables.readback(study, record["log"], entries)
-        direct = tables.characterise(study, entries, record["outputs"], record["log"], ceff)[0]
-        found = tables.lookup(table, device.name, value)
-        for name in tables.PARAMETERS:
+        cellmc.readback(study, record["log"], entries)
+        direct = cellmc.characterise(study, entries, record["outputs"], record["log"], ceff)[0]
+        found = cellmc.lookup(table, device.name, value)
+        for name in cellmc.PARAMETERS:
             difference = found[name] - direct[name]
             change = direct[name] - middle[name]
             print(f"{share:+.2f} sigma ({value * 1e3:+.3f} mV) {name:4s}: table {found[name]:.6f}, "

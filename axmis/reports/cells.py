@@ -1,0 +1,78 @@
+"""Cells report"""
+
+from pathlib import Path
+
+from axmis.cells import STEP_TOLERANCE
+
+
+def cells_markdown(result):
+    corner = result["corner"]
+    strike = result["strike"]
+    long_stop = 2 * strike["stop_ns"]
+    long_settle = long_stop - (strike["stop_ns"] - strike["settle_ns"])
+    lines = [
+        f"# Cells at {result['result']}",
+        "",
+        f"Nominal Qcrit of every strike case with the {result['kit']} models of section {corner['process']}, at "
+        f"{corner['vdd']:g} V and {corner['temp']:g} C. Made by `{result['run']['command']}` and `axmis report` "
+        f"from {Path(result['study']).name} at commit {result['run']['commit']}.",
+        "",
+        f"The strike is I0 [exp(-t/tau_f) - exp(-t/tau_r)] from {strike['start_ps']:g} ps, with tau_r = "
+        f"{strike['tau_rise_ps']:g} ps and tau_f = {strike['tau_fall_ps']:g} ps, so its nominal charge is "
+        f"I0 x {strike['tau_fall_ps'] - strike['tau_rise_ps']:g} ps. The maximum step is tau_r/2. A trial flips "
+        f"where the struck node stays on the far side of VDD/2, more than {strike['margin_v']:g} V from it, from "
+        f"{strike['settle_ns']:g} to {strike['stop_ns']:g} ns. Each search runs both ends of 0 to "
+        f"{strike['q_high_fc']:g} fC and then {strike['halvings']} halvings, and Qcrit is the charge that the "
+        "smallest flipping trial delivered.",
+        "",
+        "## Nominal Qcrit",
+        "",
+        "Every case is searched in the shared deck, again in a deck of its own, and again with the run "
+        f"extended to {long_stop:g} ns and the settling window moved to {long_settle:g} to {long_stop:g} ns.",
+        "",
+        "| Case | Cell | Node | Holds | Strike | Qcrit (fC) | Alone (fC) | Alone - shared (fC) | "
+        f"To {long_stop:g} ns (fC) | Difference (fC) |",
+        "|---|---|---|---:|---|---:|---:|---:|---:|---:|",
+    ]
+    for row in result["cases"]:
+        lines.append(f"| {row['name']} | {row['cell']} | {row['node']} | {row['holds']} | {row['polarity']} | "
+                     f"{row['qcrit_fc']:.4f} | {row['alone_fc']:.4f} | {row['alone_fc'] - row['qcrit_fc']:+.2e} | "
+                     f"{row['long_fc']:.4f} | {row['long_fc'] - row['qcrit_fc']:+.2e} |")
+
+    steps = result["steps"]
+    seconds = steps["seconds"]
+    lines += ["", "## Step study", "",
+              f"Every case is searched again with a plain maximum step of {steps['reference_ps']:g} ps everywhere, "
+              f"the reference, and with the plain step of {steps['plain_ps']:g} ps (tau_r/2). The study's own "
+              f"search must lie within {STEP_TOLERANCE:.1%} of the reference in every case, or the stage fails. "
+              "Each time is the wall time of one nominal search of all cases in one deck.", "",
+              "| Case | Reference (fC) | Study's step (fC) | Against the reference | Plain tau_r/2 (fC) | "
+              "Against the reference |", "|---|---:|---:|---:|---:|---:|"]
+    for row in result["cases"]:
+        name = row["name"]
+        reference = steps["reference"][name]
+        lines.append(f"| {name} | {reference:.4f} | {row['qcrit_fc']:.4f} | {row['qcrit_fc'] / reference - 1:+.3%} | "
+                     f"{steps['plain'][name]:.4f} | {steps['plain'][name] / reference - 1:+.3%} |")
+    lines += ["", "| Search | Time (s) |", "|---|---:|",
+              f"| study's step | {seconds['strike']:.2f} |",
+              f"| reference, {steps['reference_ps']:g} ps | {seconds['step-reference']:.2f} |",
+              f"| plain, {steps['plain_ps']:g} ps | {seconds['step-plain']:.2f} |"]
+
+    latch = result["latch_write"]
+    lines += ["", "## Latch write", "",
+              "latch_node is written through its input gate with the feedback off, then held for 1 ns with the "
+              "gate closed, the feedback on and the data input moved to the other level.", "",
+              "| Level | Written (V) | Held after 1 ns (V) |", "|---:|---:|---:|",
+              f"| 0 | {latch['written0_v']:.4f} | {latch['held0_v']:.4f} |",
+              f"| 1 | {latch['written1_v']:.4f} | {latch['held1_v']:.4f} |"]
+
+    times = result["times"]
+    alone = times["alone_s"]
+    lines += ["", "## Deck time", "",
+              f"Wall times of the runs of this stage, which ran on {times['workers']} workers at once, so each "
+              "shared the machine with the others.", "",
+              "| Deck | Time (s) |", "|---|---:|",
+              f"| shared deck of {len(alone)} cases | {times['shared_s']:.2f} |"]
+    lines += [f"| {name} alone | {seconds:.2f} |" for name, seconds in alone.items()]
+    lines += [f"| sum of the {len(alone)} decks of one case | {sum(alone.values()):.2f} |", ""]
+    return "\n".join(lines)

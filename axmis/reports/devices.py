@@ -1,0 +1,120 @@
+"""Devices report"""
+
+from pathlib import Path
+
+from axmis.reports.common import pyplot
+
+
+def devices_markdown(result):
+    corner = result["corner"]
+    factors = sorted(result["devices"][0]["rc"], key=float)
+    decades = result["sweep"]["weak_decades"]
+    vd_lin = result["sweep"]["vd_lin"]
+    lines = [
+        f"# Devices at {result['result']}",
+        "",
+        f"Nominal characterisation of nfet_01v8 and pfet_01v8 with the {result['kit']} models of section "
+        f"{corner['process']}, at {corner['vdd']:g} V and {corner['temp']:g} C. "
+        f"Made by `axmis devices` and `axmis report` from {Path(result['study']).name} "
+        f"at commit {result['run']['commit']}. Pfet figures are magnitudes of a mirrored sweep.",
+        "",
+        "## Thresholds",
+        "",
+        f"I_crit is the thesis's critical current, the current of the {vd_lin * 1e3:g} mV curve at VG = Vth0. "
+        f"DIBL is taken at I_ref = I_crit / (1 - exp(-q VD/kT)) / {10 ** decades:g}, with the {vd_lin * 1e3:g} mV "
+        "curve divided by the same drain factor. The thesis's DIBL compares the two curves as they are at I_crit, "
+        "with the VDD curve read on the coarse grid. It is given for comparison and is used nowhere else.",
+        "",
+        "| Device | Vth0 (V) | I_crit (A) | I_ref (A) | DIBL (V/V) | Thesis DIBL at I_crit (V/V) | "
+        "Thesis / own | Vth_sat (V) |",
+        "|---|---|---|---|---|---|---|---|",
+    ]
+    for row in result["devices"]:
+        ratio = row["dibl_thesis"] / row["dibl"] if row["dibl"] else float("inf")
+        lines.append(f"| {row['name']} | {row['vth0']:.4f} | {row['icrit']:.3e} | {row['i_ref']:.3e} | "
+                     f"{row['dibl']:.5f} | {row['dibl_thesis']:.5f} | {ratio:.1f} | {row['vth_sat']:.4f} |")
+
+    lines += [
+        "",
+        "## Backscattering coefficient",
+        "",
+        f"r_c is fitted over VG = {result['fit']['vg_ref']:g} +- {result['fit']['half_window']:g} V at VD = VDD. "
+        "The column with the thesis's DIBL refits r_c at v_inj with that DIBL in place of the project's.",
+        "",
+        "| Device | " + " | ".join(f"r_c at {float(f):g} v_inj" for f in factors)
+        + " | r_c with the thesis's DIBL | r_c(VG) range |",
+        "|---|" + "---|" * len(factors) + "---|---|",
+    ]
+    for row in result["devices"]:
+        steps = row["rc_steps"]["rc"]
+        lines.append(f"| {row['name']} | " + " | ".join(f"{row['rc'][f]:.4f}" for f in factors)
+                     + f" | {row['rc_thesis']:.4f} | {min(steps):.3f} to {max(steps):.3f} |")
+
+    ceff = result["ceff"]
+    lines += [
+        "",
+        "## Effective capacitance",
+        "",
+        "C_eff is -(csg + cdg) of W = 2 um devices of two lengths at VD = 0, differenced over the lengths, "
+        f"averaged over VG = {result['fit']['vg_ref']:g} +- {result['fit']['half_window']:g} V. The charge method "
+        "takes the slope of -(qs + qd) over the same window. C_ox is epsrox eps0 / toxe of the model card.",
+        "",
+        "| Type | C_eff (uF/cm2) | Charge method (uF/cm2) | Difference | toxe (nm) | C_ox (uF/cm2) | C_eff / C_ox |",
+        "|---|---|---|---|---|---|---|",
+    ]
+    for kind, cap in ceff.items():
+        difference = cap["charge"] / cap["capacitance"] - 1
+        lines.append(f"| {kind} | {cap['capacitance'] * 100:.4f} | {cap['charge'] * 100:.4f} | {difference:+.2%} | "
+                     f"{cap['toxe'] * 1e9:.3f} | {cap['oxide'] * 100:.4f} | {cap['capacitance'] / cap['oxide']:.3f} |")
+
+    lines += ["", "## Injection velocity", "", "| Type | v_inj (cm/s) | Basis |", "|---|---|---|"]
+    for kind, velocity in result["v_inj"].items():
+        lines.append(f"| {kind} | {velocity * 100:.3g} | {result['basis'][kind]} |")
+
+    lines += [
+        "",
+        "## Extraction check",
+        "",
+        "The deck extracts Vth0 and DIBL a second time in ngspice's own control commands from the same sweeps. "
+        "Largest differences in this run:",
+        "",
+    ]
+    dvth0 = max(abs(row["vth0"] - row["ngspice"]["vth0"]) for row in result["devices"])
+    ddibl = max(abs(row["dibl"] - row["ngspice"]["dibl"]) for row in result["devices"])
+    lines += [f"| Figure | Largest difference |", "|---|---|",
+              f"| Vth0 | {dvth0 * 1e3:.4f} mV |", f"| DIBL | {ddibl:.2e} V/V |", ""]
+    return "\n".join(lines)
+
+
+def plot_devices(result, folder):
+    plt, folder = pyplot(folder)
+    name = result["result"]
+    rows = result["devices"]
+
+    # Id-VG of every device
+    figure, axes = plt.subplots(4, 4, figsize=(16, 14), sharex=True)
+    for axis, row in zip(axes.flat, rows):
+        for key, label in (("lin_coarse", "VD = 10 mV"), ("sat_coarse", "VD = VDD")):
+            vg, current = row["curves"][key]
+            axis.semilogy(vg, current, label=label)
+        axis.axvline(row["vth0"], color="grey", linestyle=":")
+        axis.set_title(row["name"], fontsize=9)
+    axes[0, 0].legend(fontsize=8)
+    figure.supxlabel("|VG| (V)")
+    figure.supylabel("|Id| (A)")
+    figure.tight_layout()
+    figure.savefig(folder / f"devices_{name}_idvg.png", dpi=80)
+    plt.close(figure)
+
+    # r_c at each gate step
+    figure, axis = plt.subplots(figsize=(8, 6))
+    for row in rows:
+        axis.plot(row["rc_steps"]["vg"], row["rc_steps"]["rc"], label=row["name"],
+                  linestyle="-" if row["kind"] == "nfet" else "--")
+    axis.axvline(result["fit"]["vg_ref"], color="grey", linestyle=":")
+    axis.set_xlabel("|VG| (V)")
+    axis.set_ylabel("r_c")
+    axis.legend(fontsize=6, ncol=2)
+    figure.tight_layout()
+    figure.savefig(folder / f"devices_{name}_rc.png", dpi=80)
+    plt.close(figure)

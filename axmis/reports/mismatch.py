@@ -1,0 +1,303 @@
+"""Mismatch report"""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+from axmis import decktime as deck_time
+from axmis import mismatch, spec, store
+from axmis.reports.common import BIN, histogram, percent, pyplot, significant, size_label
+
+LABELS = {"vth0": "Vth0", "dibl": "DIBL", "rc": "r_c"}
+
+FORMS = {"reduced": "reduced", "full": "full", "area_law": "area law"}
+
+BASES = {"cov": "CoV", "sd": "SD"}
+
+CHECKED = ("lowest", "VG_ref", "VDD")
+
+
+def worst_cell(entry, form):
+    if form not in entry["worst"]:
+        return "not predicted"
+    error, vg = entry["worst"][form]
+    return f"{percent(error)} at {vg:.2f} V"
+
+
+def step_errors(entry, form):
+    """predicted / Monte Carlo - 1 at every step of a size that lies above threshold."""
+    monte_carlo = np.asarray(entry["monte_carlo"], float)
+    predicted = np.asarray(entry["predicted"][form], float)
+    if predicted.shape != monte_carlo.shape or monte_carlo.ndim != 1:
+        raise ValueError(f"the {form} prediction has {predicted.size} steps against "
+                         f"{monte_carlo.size} of Monte Carlo")
+    return predicted / monte_carlo - 1.0
+
+
+def sizes_section(result, model):
+    floors = result["floors"]
+    in_model = set(model["sigma_id"])
+    lines = [
+        "## Sizes",
+        "",
+        "The error of a form is its predicted sigma_ID/ID divided by the Monte Carlo sigma_ID/ID, less one, "
+        "at each gate step above threshold in every sample. The worst error is the largest in magnitude, "
+        "given with its gate voltage (a magnitude for pfets). The reduced form keeps the variance terms of "
+        "Vth0, DIBL and r_c alone, the full form adds their covariance terms, and the area-law form is the "
+        "full form with each CoV taken from an area law.",
+        "",
+        "A spread is marked below floor where its SD is less than the floor of its size and parameter. "
+        "The floor is the SD of the nominal device's figure over four phases of the coarse gate grid. "
+        "A spread below it lies within the scatter of the method itself.",
+        "",
+        "| Size | Vth0 mean (V) | Vth0 SD (V) | Vth0 CoV | DIBL CoV | r_c CoV | Corr. Vth0-DIBL | "
+        "Corr. Vth0-r_c | Corr. DIBL-r_c | Worst reduced | Worst full | Worst area law | In sigma_ID model |",
+        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|",
+    ]
+    for name, entry in result["sizes"].items():
+        low = {parameter: entry["sd"][parameter] < floors[name][parameter] for parameter in LABELS}
+
+        def marked(value, parameter):
+            return f"{significant(value)} (below floor)" if low[parameter] else significant(value)
+
+        correlation = entry["correlation"]
+        row = [name, f"{entry['mean']['vth0']:.4f}", marked(entry["sd"]["vth0"], "vth0"),
+                 marked(entry["cov"]["vth0"], "vth0"), marked(entry["cov"]["dibl"], "dibl"),
+                 marked(entry["cov"]["rc"], "rc"), f"{correlation[0][1]:.4f}", f"{correlation[0][2]:.4f}",
+                 f"{correlation[1][2]:.4f}"]
+        row += [worst_cell(entry, form) for form in FORMS]
+        row.append("yes" if name in in_model else "no")
+        lines.append("| " + " | ".join(row) + " |")
+
+    count = sum(name in in_model for name in result["sizes"])
+    lines += [
+        "",
+        f"{count} of {len(result['sizes'])} sizes are in the sigma_ID model, which holds the sizes whose full "
+        f"prediction lies within {spec.BOUND:.0%} of Monte Carlo at every step above threshold. "
+        f"The plot build/reports/mismatch_{result['result']}_sigma_id.png shows the full and reduced "
+        "predictions against Monte Carlo for every size.",
+        "",
+    ]
+    return lines
+
+
+def histogram_section(result):
+    lines = [
+        "## Error distribution",
+        "",
+        f"Each line counts the steps whose error lies in a {BIN:.0%} bin, from its lower edge up to but not "
+        "including its upper edge, over every step above threshold of every size.",
+        "",
+    ]
+    for form in ("full", "reduced"):
+        errors = np.concatenate([step_errors(entry, form) for entry in result["sizes"].values()])
+        rows, scale = histogram(errors)
+        unit = "one step" if scale == 1 else f"{scale} steps, rounded up"
+        lines += [f"### {FORMS[form].capitalize()} form", "",
+                  f"{errors.size} steps. Each # stands for {unit}.", "", "```", *rows, "```", ""]
+    return lines
+
+
+def misses_section(result):
+    lines = [
+        "## Misses",
+        "",
+        f"A size misses in a form where the form's worst error exceeds {spec.BOUND:.0%}. Only the full form "
+        "decides whether a size enters the sigma_ID model, and the other two forms are listed for comparison.",
+        "",
+    ]
+    rows = []
+    counts = []
+    for form, label in FORMS.items():
+        predicted = [name for name, entry in result["sizes"].items() if form in entry["worst"]]
+        missed = [name for name in predicted if abs(result["sizes"][name]["worst"][form][0]) > spec.BOUND]
+        rows += [(label, name) + tuple(result["sizes"][name]["worst"][form]) for name in missed]
+        counts.append(f"{len(missed)} of {len(predicted)}")
+    lines += [f"The reduced form misses at {counts[0]} sizes, the full form at {counts[1]} and the area-law "
+              f"form at {counts[2]}.", ""]
+    if rows:
+        lines += ["| Form | Size | Worst error | VG (V) |", "|---|---|---:|---:|"]
+        lines += [f"| {form} | {name} | {percent(error)} | {vg:.2f} |" for form, name, error, vg in rows]
+        lines.append("")
+    unpredicted = [name for name, entry in result["sizes"].items() if "area_law" not in entry["worst"]]
+    if unpredicted:
+        lines += [f"{', '.join(unpredicted)} {'has' if len(unpredicted) == 1 else 'have'} no area-law form, "
+                  "because a parameter of its type has no fitted law.", ""]
+    return lines
+
+
+def laws_section(result):
+    laws = result["laws"]
+    fitted_columns = []
+    unseen_columns = []
+    for law in laws:
+        fitted_columns += [size_label(name) for name in law["fitted"] if size_label(name) not in fitted_columns]
+        unseen_columns += [size_label(name) for name in law["unseen"] if size_label(name) not in unseen_columns]
+    unseen_columns = [label for label in unseen_columns if label not in fitted_columns]
+    columns = fitted_columns + unseen_columns
+    lines = [
+        "## Area laws",
+        "",
+        "Each law is fitted on the area-law sizes and judged at every size of its type. The columns are W/L in "
+        "um. A fitted size gives the residual of the fit and an unseen size gives the error of the law, both "
+        "as the law's value over the Monte Carlo value, less one. An SD law is fitted on the SD and a CoV law "
+        f"on the CoV. A law is written to the model only where it lies within {spec.BOUND:.0%} at every "
+        "fitted and unseen size.",
+        "",
+        "| Type | Parameter | Law | Basis | Parameters | " + " | ".join(
+            label if label in fitted_columns else f"{label} unseen" for label in columns)
+        + " | Worst | Written |",
+        "|---|---|---|---|---|" + "---:|" * len(columns) + "---:|---|",
+    ]
+    failed = []
+    for law in laws:
+        if "failed" in law:
+            failed.append(law)
+            continue
+        by_label = {size_label(name): law["residuals"][name] for name in law["fitted"]}
+        by_label.update({size_label(name): law["errors"][name] for name in law["unseen"]})
+        values = ", ".join(f"{key} = {significant(value)}" for key, value in law["parameters"].items())
+        cells = [law["kind"], LABELS[law["parameter"]], law["law"], BASES[law["basis"]], values]
+        cells += [percent(by_label[label]) if label in by_label else "" for label in columns]
+        name, error = law["worst"]
+        cells += [f"{percent(error)} at {size_label(name)}", "yes" if law["written"] else "no"]
+        lines.append("| " + " | ".join(cells) + " |")
+    lines.append("")
+
+    if failed:
+        lines += ["These fits failed and are not in the table:", ""]
+        lines += [f"- {law['kind']} {LABELS[law['parameter']]}, {law['law']} law on the "
+                  f"{BASES[law['basis']]}: {law['failed']}" for law in failed]
+        lines.append("")
+    else:
+        lines += ["Every law was fitted.", ""]
+
+    # Name the laws that the area-law form took, by type
+    kinds = {}
+    for law in laws:
+        for name in law["fitted"] + law["unseen"]:
+            kinds.setdefault(law["kind"], name)
+    used = {kind: result["sizes"].get(name, {}).get("laws_used") for kind, name in kinds.items()}
+    used = {kind: chosen for kind, chosen in used.items() if chosen}
+    if used:
+        lines += ["The area-law form takes the written law of each parameter with the least worst error, "
+                  "else the thesis's law, which is the first of its parameter in the table above.", "",
+                  "| Type | " + " | ".join(LABELS.values()) + " |", "|---|" + "---|" * len(LABELS)]
+        lines += [f"| {kind} | " + " | ".join(chosen[parameter] for parameter in LABELS) + " |"
+                  for kind, chosen in used.items()]
+        lines.append("")
+    return lines
+
+
+def split_section(result):
+    lines = [
+        "## Variance split",
+        "",
+        "Shares of the full variance held by the terms of Vth0, DIBL and r_c and by all covariance terms "
+        "together, at the three steps that signoff checks: the lowest step above threshold, the step nearest "
+        "VG_ref and the step at VDD.",
+        "",
+        "| Size | Step | VG (V) | Vth0 | DIBL | r_c | Covariance |",
+        "|---|---|---:|---:|---:|---:|---:|",
+    ]
+    for name, entry in result["sizes"].items():
+        split = entry["split"]
+        for label, index in zip(CHECKED, entry["checked"]):
+            shares = [percent(split[parameter][index]) for parameter in (*LABELS, "covariance")]
+            lines.append(f"| {name} | {label} | {entry['vg'][index]:.2f} | " + " | ".join(shares) + " |")
+
+    lowest = min(abs(entry["correlation"][0][2]) for entry in result["sizes"].values())
+    lines += [
+        "",
+        f"Vth0 and r_c move together on sky130, with a correlation of {lowest:.3f} or more in magnitude at "
+        "every size, because both follow the one delvto draw of each transistor. The split is therefore not "
+        "a separation of causes.",
+        "",
+    ]
+    return lines
+
+
+def pending_section(result):
+    rows = mismatch.misses(result)
+    lines = ["## Pending rows", ""]
+    if not rows:
+        return lines + ["No size or law missed, so this run adds no row to signoff/pending.", ""]
+    lines += [f"These {len(rows)} rows of this run go into signoff/pending.", "", "```"]
+    lines += [f"{key:<30} {reason}" for key, reason in rows]
+    return lines + ["```", ""]
+
+
+def mismatch_markdown(result, model, decktime=None):
+    corner = result["corner"]
+    run = result["run"]
+    lines = [
+        f"# Mismatch at {result['result']}",
+        "",
+        f"Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section {corner['process']}_mm of the "
+        f"{result['kit']} models, at {corner['vdd']:g} V and {corner['temp']:g} C. Made by `{run['command']}` "
+        f"and `axmis report` from {Path(result['study']).name} at commit {run['commit']}, with "
+        f"{run['samples']} samples from seed {run['seed_base']}. Pfet figures are magnitudes of a mirrored sweep. "
+        "The only mismatch parameter of sky130 is the "
+        "BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter "
+        "moves with it.",
+        "",
+    ]
+    lines += sizes_section(result, model)
+    lines += histogram_section(result)
+    lines += misses_section(result)
+    lines += laws_section(result)
+    lines += split_section(result)
+    if decktime is None:
+        lines += ["## Deck time", "",
+                  "The deck-time comparison was not run with this report, and `axmis deck-time` measures it.", ""]
+    else:
+        lines += deck_time.markdown(decktime).splitlines() + [""]
+    lines += pending_section(result)
+    return "\n".join(lines)
+
+
+def plot_mismatch(result, folder):
+    plt, folder = pyplot(folder)
+    name = result["result"]
+    run = result["run"]
+    sizes = result["sizes"]
+
+    # sigma_ID of every size, one panel each
+    columns = math.ceil(math.sqrt(len(sizes)))
+    rows = math.ceil(len(sizes) / columns)
+    figure, axes = plt.subplots(rows, columns, figsize=(4 * columns, 3.5 * rows), squeeze=False)
+    for axis, (size, entry) in zip(axes.flat, sizes.items()):
+        axis.plot(entry["vg"], np.asarray(entry["monte_carlo"]) * 100, color="black", label="Monte Carlo")
+        axis.plot(entry["vg"], np.asarray(entry["predicted"]["full"]) * 100, label="full")
+        axis.plot(entry["vg"], np.asarray(entry["predicted"]["reduced"]) * 100, linestyle="--", label="reduced")
+        axis.set_title(size, fontsize=9)
+    for axis in axes.flat[len(sizes):]:
+        axis.set_visible(False)
+    axes[0, 0].legend(fontsize=8)
+    figure.supxlabel("|VG| (V)")
+    figure.supylabel("sigma_ID / ID (%)")
+    figure.suptitle(f"{name}: {run['command']} at {run['commit']}, {run['samples']} samples from seed "
+                    f"{run['seed_base']}", fontsize=10)
+    figure.tight_layout()
+    path = folder / f"mismatch_{name}_sigma_id.png"
+    figure.savefig(path, dpi=80)
+    plt.close(figure)
+    return path
+
+
+def mismatch_results(build, corner):
+    """The stage result and the model of one corner, both from the same run."""
+    result = mismatch.load(build, corner)
+    path = mismatch.model_path(build, corner)
+    try:
+        model = store.read(path)
+    except store.StoreError as error:
+        raise store.StoreError(f"{error}; run 'axmis mismatch' again to remake it") from None
+    if not isinstance(model, dict) or not isinstance(model.get("sigma_id"), dict):
+        raise store.StoreError(f"{path}: does not hold the mismatch model (no sigma_id); "
+                               "run 'axmis mismatch' again")
+    if not isinstance(result, dict) or model.get("run") != result.get("run"):
+        raise store.StoreError(f"{path}: written by another run than {mismatch.result_path(build, corner)}; "
+                               "run 'axmis mismatch' again")
+    return result, model

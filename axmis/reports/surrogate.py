@@ -1,0 +1,248 @@
+"""Surrogate report"""
+
+import numpy as np
+
+from axmis import cellmc, devices, regression, spec, store, strike, surrogate
+from axmis.reports.common import GARBLED, histogram, listing, per_mark, percent, ratio_histogram
+
+RELATIVE_BIN = 0.005
+ABSOLUTE_BIN = 0.01
+
+
+def cell_facts(cell_result, project=devices.ROOT):
+    """Nominal Qcrit and cell of every case, the cell run, and the sample count and seed base of its Monte Carlo."""
+    seeds = [sample["seed"] for sample in cell_result["montecarlo"]]
+    if not seeds:
+        raise ValueError("the cell Monte Carlo holds no sample")
+    every = strike.cases(project)
+    return {"nominal": {name: float(value) for name, value in cell_result["nominal"].items()},
+            "cells": {case.name: case.cell for case in every},
+            "run": cell_result["run"], "samples": len(seeds), "seed_base": min(seeds)}
+
+
+def describe(cell, instance, project=devices.ROOT):
+    """A transistor named by its role in the cell netlist (the pull-up of q gated by qb) and its instance."""
+    found = strike.cell_transistors(cell, project)
+    roles = {item.instance: item.role for item in found}
+    if instance not in roles:
+        raise ValueError(f"cells/{cell}.sp has no transistor {instance}")
+    return f"{instance} ({roles[instance]})"
+
+
+def largest_shares(split):
+    """The fewest transistors, largest share first, that together carry more than half of the variance."""
+    ranked = sorted(split.items(), key=lambda item: item[1], reverse=True)
+    chosen, total = [], 0.0
+    for instance, share in ranked:
+        chosen.append((instance, share))
+        total += share
+        if total > 0.5:
+            break
+    return chosen
+
+
+def surrogate_cases_section(entries, facts, corner):
+    lines = [
+        "## Cases",
+        "",
+        f"The Monte Carlo mean and sigma_Qcrit are taken over all {facts['samples']} samples of the cell Monte "
+        "Carlo. The error of a prediction is the predicted sigma_Qcrit over the Monte Carlo sigma_Qcrit, less "
+        "one. The penalty is the ridge alpha on the standardised terms. A case is written to the model "
+        f"(build/surrogate/model_{corner}.json) where its worst replay ratio and its worst attribution ratio are "
+        f"both 1 or less and its full prediction lies within {spec.BOUND:.0%} of the Monte Carlo "
+        "sigma_Qcrit. You can evaluate a written surrogate with numpy alone.",
+        "",
+        "| Case | Nominal Qcrit (fC) | MC mean (fC) | MC sigma_Qcrit (fC) | Full (fC) | Full error | "
+        "Reduced (fC) | Reduced error | Degree | Penalty | Worst replay | Worst attribution | Written |",
+        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|",
+    ]
+    for name, entry in entries.items():
+        sigma = entry["sigma_mc"]
+        full, reduced = entry["predicted"]["full"], entry["predicted"]["reduced"]
+        lines.append(f"| {name} | {facts['nominal'][name]:.4f} | {entry['mean_mc']:.4f} | {sigma:.4f} | "
+                     f"{full:.4f} | {percent(full / sigma - 1)} | {reduced:.4f} | {percent(reduced / sigma - 1)} | "
+                     f"{entry['degree']} | {entry['alpha']:.3g} | {max(entry['replay']):.3f} | "
+                     f"{max(entry['attribution']):.3f} | {'yes' if entry['written'] else 'no'} |")
+    lines += [
+        "",
+        f"Signoff holds the full prediction of each case within {spec.BOUND:.0%} of its own Monte Carlo of "
+        f"{spec.STRIKE_SAMPLES} samples (goal gap_qcrit_CASE), while the reduced form draws Vth0, DIBL and r_c of "
+        "each transistor independently, which breaks the tie that the one delvto of the transistor sets between "
+        "them on sky130. This report does not run signoff.",
+        "",
+    ]
+    return lines
+
+
+def replay_section(entries):
+    measured = np.concatenate([np.asarray(entry["unseen_qcrit"], float) for entry in entries.values()])
+    predicted = np.concatenate([np.asarray(entry["unseen_predicted"], float) for entry in entries.values()])
+    ratios = np.concatenate([np.asarray(entry["replay"], float) for entry in entries.values()])
+    if not measured.shape == predicted.shape == ratios.shape:
+        raise ValueError(f"{measured.size} unseen Qcrit values, {predicted.size} predictions and "
+                         f"{ratios.size} replay ratios")
+    lines = [
+        "## Replay",
+        "",
+        f"Every unseen sample of every case is replayed through the surrogate of its case, {ratios.size} samples "
+        f"over {len(entries)} cases. The replay ratio is abs(Q_regression - Q_ngspice) / "
+        f"max({regression.REPLAY_SHARE:g} Q_ngspice, {regression.REPLAY_FLOOR:g} fC), and a case passes where "
+        "every ratio is 1 or less.",
+        "",
+    ]
+    rows, scale = ratio_histogram(ratios)
+    lines += ["### Replay ratio", "",
+              "Each bin holds its upper edge and the first also holds 0, so a ratio of exactly 1, which passes, "
+              f"is counted below the bound. Each # stands for {per_mark(scale)}.", "", "```", *rows, "```", ""]
+    rows, scale = histogram(predicted / measured - 1, RELATIVE_BIN)
+    lines += ["### Relative error", "",
+              f"Q_regression / Q_ngspice - 1 in bins of {RELATIVE_BIN:.1%}, each bin holding its lower edge. "
+              f"Each # stands for {per_mark(scale)}.", "", "```", *rows, "```", ""]
+    rows, scale = histogram(predicted - measured, ABSOLUTE_BIN, edge="{:+6.2f}")
+    lines += ["### Error in fC", "",
+              f"Q_regression - Q_ngspice in bins of {ABSOLUTE_BIN:g} fC, each bin holding its lower edge. "
+              f"Each # stands for {per_mark(scale)}.", "", "```", *rows, "```", ""]
+    return lines
+
+
+def attribution_section(entries):
+    lines = [
+        "## Attribution",
+        "",
+        f"The delvto of one transistor at a time is set to +{spec.ATTRIBUTION_SIGMAS:g} kit sigma of its size in "
+        "a nominal search of `axmis cells`, and the surrogate is evaluated at the same shift. The ratio is "
+        f"abs(surrogate change - simulated change) / max({regression.ATTRIBUTION_SHARE:g} abs(simulated change), "
+        f"{regression.ATTRIBUTION_SIGMA_SHARE:g} sigma_Qcrit), with the Monte Carlo sigma_Qcrit of the case, and "
+        "must be 1 or less. The share is the transistor's share of the predicted variance.",
+        "",
+        "| Case | Transistor | Size | Simulated change (fC) | Surrogate change (fC) | Ratio | Share |",
+        "|---|---|---|---:|---:|---:|---:|",
+    ]
+    for name, entry in entries.items():
+        columns = (entry["transistors"], entry["simulated_change"], entry["surrogate_change"], entry["attribution"])
+        if len({len(column) for column in columns}) != 1:
+            raise ValueError(f"{name} has {', '.join(str(len(column)) for column in columns)} transistors, "
+                             "changes and ratios")
+        for (instance, size), simulated, change, ratio in zip(*columns):
+            lines.append(f"| {name} | {instance} | {size} | {simulated:+.4f} | {change:+.4f} | {ratio:.3f} | "
+                         f"{entry['predicted']['split'][instance]:.1%} |")
+    lines.append("")
+    return lines
+
+
+def shares_section(entries, facts):
+    lines = [
+        "## Largest share",
+        "",
+        "A share is the variance of the surrogate Qcrit with one transistor drawn and every other at its mean, "
+        "over the sum of those variances. Vth0, DIBL and r_c of a transistor all follow its delvto on sky130, so "
+        "the variance splits by transistor and not by parameter. Each case names the fewest transistors, largest "
+        "first, that together carry more than half of the predicted variance.",
+        "",
+    ]
+    for name, entry in entries.items():
+        chosen = largest_shares(entry["predicted"]["split"])
+        named = listing(describe(facts["cells"][name], instance) for instance, _ in chosen)
+        shares = listing(f"{share:.1%}" for _, share in chosen)
+        if len(chosen) == 1:
+            lines.append(f"- In {name}, {named} carries {shares} of the predicted variance, and because its delvto "
+                         "moves its Vth0 and r_c together on sky130, the parameter behind the share is its "
+                         "threshold shift, not DIBL or r_c alone.")
+        else:
+            lines.append(f"- In {name}, {named} carry {shares} of the predicted variance, and because the delvto "
+                         "of each moves its Vth0 and r_c together on sky130, the parameter behind the shares is "
+                         "their threshold shift, not DIBL or r_c alone.")
+    lines.append("")
+    return lines
+
+
+def surrogate_misses_section(result):
+    entries = result["cases"]
+    missed = [name for name, entry in entries.items() if not entry["written"]]
+    lines = ["## Misses", ""]
+    if missed:
+        lines += [f"{len(missed)} of {len(entries)} cases miss at their chosen degree and are left out of the "
+                  "written model. Degree 2 is fitted only where degree 1 misses the replay or attribution bound, "
+                  "and sigma_Qcrit is predicted at the chosen degree alone.", "",
+                  "| Case | Degree | Worst replay | Worst attribution | Full error | Chosen |",
+                  "|---|---:|---:|---:|---:|---|"]
+        for name in missed:
+            entry = entries[name]
+            for degree, worst in sorted(entry["degrees"].items()):
+                chosen = int(degree) == entry["degree"]
+                error = percent(entry["predicted"]["full"] / entry["sigma_mc"] - 1) if chosen else "not predicted"
+                lines.append(f"| {name} | {degree} | {worst['worst_replay']:.3f} | {worst['worst_attribution']:.3f} "
+                             f"| {error} | {'yes' if chosen else 'no'} |")
+        lines.append("")
+    else:
+        lines += ["Every case passes at its chosen degree and is in the written model.", ""]
+
+    rows = surrogate.misses(result)
+    lines += ["## Pending rows", ""]
+    if not rows:
+        return lines + ["No case missed, so this run adds no miss:surrogate row to signoff/pending.", ""]
+    counted = "This row of this run goes" if len(rows) == 1 else f"These {len(rows)} rows of this run go"
+    lines += [f"{counted} into signoff/pending.", "", "```"]
+    lines += [f"{key:<30} {reason}" for key, reason in rows]
+    return lines + ["```", ""]
+
+
+def surrogate_markdown(result, cell_result):
+    facts = cell_facts(cell_result)
+    corner = result["corner"]
+    run = result["run"]
+    entries = result["cases"]
+    if not entries:
+        raise ValueError("the result holds no case")
+
+    samples, seed_base = facts["samples"], facts["seed_base"]
+    counts = {len(entry["unseen_qcrit"]) for entry in entries.values()}
+    if len(counts) != 1:
+        raise ValueError(f"the cases hold {', '.join(map(str, sorted(counts)))} unseen samples")
+    unseen = counts.pop()
+
+    lines = [
+        f"# Surrogate at {result['result']}",
+        "",
+        "The surrogate of a strike case gives its Qcrit (fC) from the Vth0, DIBL and r_c of every transistor of "
+        "its cell, each read from the delvto tables at the transistor's delvto. It is a ridge regression on "
+        "standardised polynomial terms of degree 1, or of degree 2 where degree 1 misses the replay or "
+        "attribution bound, with the penalty chosen by cross-validation on the training samples. The predicted "
+        f"sigma_Qcrit is the SD of the surrogate over {result['draws']} draws of every transistor from the "
+        f"mismatch model, from seed {result['draw_seed']}.",
+        "",
+        f"Made by `{run['command']}` and `axmis report` at commit {run['commit']}. The cell Monte Carlo, with "
+        f"section {corner['process']}_mm of the {result['kit']} models at {corner['vdd']:g} V and "
+        f"{corner['temp']:g} C, was made by `{facts['run']['command']}` at commit {facts['run']['commit']} and "
+        f"holds {samples} samples from seed {seed_base}. The first {result['training']} samples train each "
+        f"surrogate, and the other {unseen} are kept from the fit for the replay.",
+        "",
+    ]
+    lines += surrogate_cases_section(entries, facts, result["result"])
+    lines += replay_section(entries)
+    lines += attribution_section(entries)
+    lines += shares_section(entries, facts)
+    lines += surrogate_misses_section(result)
+    return "\n".join(lines)
+
+
+def surrogate_report(build, corner):
+    """The surrogate report of one corner, checked against the cell result it was made from."""
+    path = surrogate.result_path(build, corner)
+    result = surrogate.load(build, corner)
+    cell_result = cellmc.load(build, corner)
+    try:
+        cell_facts(cell_result)
+    except GARBLED as error:
+        raise store.StoreError(f"{cellmc.result_path(build, corner)}: does not hold the cell Monte Carlo "
+                               f"({type(error).__name__} {error}); run 'axmis cells' again") from None
+    try:
+        text = surrogate_markdown(result, cell_result)
+        made_from = result["run"]["cell_run"]
+    except GARBLED as error:
+        raise store.StoreError(f"{path}: does not hold the surrogate results ({type(error).__name__} {error}); "
+                               "run 'axmis surrogate' again") from None
+    if made_from != cell_result["run"]:
+        raise store.StoreError(f"{path}: made from another run than {cellmc.result_path(build, corner)}; "
+                               "run 'axmis surrogate' again")
+    return text

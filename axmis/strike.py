@@ -1,0 +1,254 @@
+"""Strike deck and its cases"""
+
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from axmis import devices
+from axmis.ngspice import RunError, figures
+
+TEMPLATE = Path("decks") / "strike.sp"
+GENERATED = Path("decks") / "generated"
+CELLS = ("keeper", "keeper_asym", "sram6t", "latch_node")
+TRANSISTOR = re.compile(r"^(X\w+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(nfet|pfet)_01v8 w=(\S+) l=(\S+)$", re.M)
+
+
+def generated_path(study, project=devices.ROOT):
+    """The strike deck of the study's corner, with that corner's nominal Qcrit."""
+    return Path(project) / GENERATED / f"strike_{study.result}.sp"
+
+
+def cell_netlist(project=devices.ROOT):
+    """.include lines of every storage cell."""
+    return "".join(f".include {(Path(project) / 'cells' / f'{name}.sp').resolve()}\n" for name in CELLS)
+
+
+# Cases
+
+@dataclass(frozen=True)
+class Case:
+    name: str
+    holds: int
+    qnom: float
+    piece: str
+
+    @property
+    def cell(self):
+        return re.search(r"^Xc\d+ .* (\w+)$", self.piece, re.M).group(1)
+
+    @property
+    def node(self):
+        return re.search(r"^\* \w+: \w+, (\w+) holds", self.piece, re.M).group(1)
+
+
+def read_cases(path):
+    """Every case of a strike deck, in deck order, with the deck's nominal Qcrit."""
+    text = Path(path).read_text()
+    names = re.search(r"^set names = \( (.*) \)$", text, re.M)
+    holds = re.search(r"^compose hold values (.*)$", text, re.M)
+    nominal = re.search(r"^compose qnom values (.*)$", text, re.M)
+    block = re.search(r"^\* cases\n.*?^\.csparam ncase=\d+\n(.*?)^\* end cases\n", text, re.M | re.S)
+    if not (names and holds and nominal and block):
+        raise RunError(f"{path}: no case table or no case block")
+    names = names.group(1).split()
+    holds = [int(value) for value in holds.group(1).split()[:-1]]
+    nominal = [float(value) for value in nominal.group(1).split()[:-1]]
+    pieces = re.split(r"^(?=\* \w+: )", block.group(1), flags=re.M)[1:]
+    if not len(names) == len(holds) == len(nominal) == len(pieces):
+        raise RunError(f"{path}: {len(names)} names, {len(holds)} held levels, {len(nominal)} nominal "
+                       f"values and {len(pieces)} cases")
+    twice = sorted({name for name in names if names.count(name) > 1})
+    if twice:
+        raise RunError(f"{path}: case {twice[0]} is named twice")
+    for name, piece in zip(names, pieces):
+        if not piece.startswith(f"* {name}: "):
+            raise RunError(f"{path}: the case block gives {piece.split(':')[0][2:]} where the table gives {name}")
+    return [Case(*values) for values in zip(names, holds, nominal, pieces)]
+
+
+def cases(project=devices.ROOT):
+    """Every case of the template, in deck order, with no nominal Qcrit."""
+    return read_cases(Path(project) / TEMPLATE)
+
+
+def corner_cases(study, project=devices.ROOT):
+    """Every case with the nominal Qcrit of the study's corner, from its generated deck."""
+    path = generated_path(study, project)
+    if not path.is_file():
+        raise RunError(f"no {path.relative_to(project)}, run 'axmis cells' for {study.result} first")
+    found = read_cases(path)
+    if [case.name for case in found] != [case.name for case in cases(project)]:
+        raise RunError(f"{path.relative_to(project)} holds other cases than {TEMPLATE}, run 'axmis cells' again")
+    return found
+
+
+# Cell transistors
+
+@dataclass(frozen=True)
+class Transistor:
+    instance: str
+    kind: str
+    width: float
+    length: float
+    drain: str
+    gate: str
+    source: str
+    group: str
+
+    @property
+    def role(self):
+        """What the transistor does, from its connections and the netlist's comment above it."""
+        if self.kind == "pfet" and self.source == "vdd":
+            action = f"the pull-up of {self.drain}"
+        elif self.kind == "nfet" and self.source == "vss":
+            action = f"the pull-down of {self.drain}"
+        else:
+            action = f"the {self.kind} from {self.drain} to {self.source}"
+        action += f" gated by {self.gate}"
+        return f"{action}, in the {self.group}" if self.group else action
+
+
+def cell_transistors(cell, project=devices.ROOT):
+    """Every transistor of a storage cell, in netlist order."""
+    path = Path(project) / "cells" / f"{cell}.sp"
+    found, group = [], ""
+    for line in path.read_text().splitlines():
+        if line.startswith("* ") and not line.startswith("* ."):
+            group = line[2:].strip()
+            continue
+        match = TRANSISTOR.match(line)
+        if match:
+            instance, drain, gate, source, _, kind, width, length = match.groups()
+            found.append(Transistor(instance.lower(), kind, float(width), float(length), drain, gate, source, group))
+    if not found:
+        raise RunError(f"cells/{cell}.sp: no transistor")
+    return found
+
+
+def transistors(cell, project=devices.ROOT):
+    """(instance, kind, W, L) of every transistor of a storage cell, in netlist order."""
+    return [(item.instance, item.kind, item.width, item.length) for item in cell_transistors(cell, project)]
+
+
+def delvto_name(case, instance):
+    return f"delvto_{case.name}_{instance}"
+
+
+def device_path(index, instance, kind):
+    """The BSIM4 device of a transistor of case index, as ngspice names it."""
+    return f"@m.xc{index}.{instance}.msky130_fd_pr__{kind}_01v8[delvto]"
+
+
+# Deck
+
+def renumber(piece, old, new):
+    """A case's lines moved from position old to position new of a deck."""
+    return re.sub(rf"(?<![\w.])([a-zA-Z]+){old}(?![\w])", lambda match: f"{match.group(1)}{new}", piece)
+
+
+def blocks(chosen, nominal=None, project=devices.ROOT):
+    """The case block, case table and delvto block of a deck that holds the chosen cases.
+
+    nominal maps case names to the nominal Qcrit that the table carries, each case's own by default.
+    """
+    nominal = nominal or {}
+    lines = [f".csparam ncase={len(chosen)}\n"]
+    readback = []
+    for index, case in enumerate(chosen, start=1):
+        number = int(re.search(r"^Xc(\d+) ", case.piece, re.M).group(1))
+        lines.append(renumber(case.piece, number, index))
+        if case.cell in CELLS:
+            for instance, kind, _, _ in transistors(case.cell, project):
+                readback.append(f"let {delvto_name(case, instance)} = {device_path(index, instance, kind)}\n"
+                                f"print {delvto_name(case, instance)}\n")
+    values = [nominal.get(case.name, case.qnom) for case in chosen]
+    table = (f"compose hold values {' '.join(str(case.holds) for case in chosen)} 0\n"
+             f"compose qnom values {' '.join(f'{value:.2f}' for value in values)} 0\n"
+             f"set names = ( {' '.join(case.name for case in chosen)} )\n")
+    return {"cases": "".join(lines), "case table": table, "delvto": "".join(readback)}
+
+
+def instance_names(chosen):
+    return {f"xc{index}": f"case {case.name}" for index, case in enumerate(chosen, start=1)}
+
+
+def params(study, **changes):
+    """The deck's .param values from the study, with changes."""
+    strike = study.strike
+    values = {"vdd": study.corner["vdd"], "taur": strike["tau_rise_ps"] * 1e-12,
+              "tauf": strike["tau_fall_ps"] * 1e-12, "tstrike": strike["start_ps"] * 1e-12,
+              "tstop": strike["stop_ns"] * 1e-9, "tsettle": strike["settle_ns"] * 1e-9,
+              "tmax": strike["tau_rise_ps"] * 1e-12 / 2, "margin": strike["margin_v"], "qlow": 0.0,
+              "qhigh": strike["q_high_fc"], "halvings": strike["halvings"], "montecarlo": 0,
+              "lowfactor": strike["mc_low_factor"], "highfactor": strike["mc_high_factor"],
+              "mchalvings": strike["mc_halvings"]}
+    values.update(changes)
+    return values
+
+
+def deck(header, netlist, values, chosen=None, shifts="", nominal=None, template=None, project=devices.ROOT):
+    """A runnable strike deck with the chosen cases, or with every case of the template.
+
+    shifts holds control lines that run before the delvto readback, such as alter lines.
+    """
+    chosen = cases(project) if chosen is None else chosen
+    source = Path(project) / TEMPLATE if template is None else template
+    text = devices.assemble(source, header, netlist, values, blocks(chosen, nominal, project))
+    return text.replace("\n.control\nset noaskquit\n", "\n.control\nset noaskquit\n" + shifts, 1)
+
+
+def qcrit(log, chosen):
+    """Qcrit in fC of every chosen case from a strike log; a missing figure fails."""
+    printed = figures(log)
+    found = {}
+    for case in chosen:
+        key = f"qcrit_{case.name}_fc"
+        if key not in printed:
+            raise RunError(f"the strike log gives no {key}")
+        found[case.name] = printed[key]
+    return found
+
+
+# Generated deck of a corner
+
+def defaults(text, values):
+    """The template's .param default lines rewritten with values, in the template's own order."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith(".param "):
+            names = re.findall(r"(\w+)=\S+", line)
+            missing = [name for name in names if name not in values]
+            if missing:
+                raise ValueError(f"{TEMPLATE}: no value for .param {missing[0]}")
+            line = ".param " + " ".join(f"{name}={values[name]:.12g}" for name in names)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def generated_text(study, nominal, project=devices.ROOT):
+    """The strike deck of a corner: the template with the corner's parameters and nominal Qcrit."""
+    template = (Path(project) / TEMPLATE).read_text()
+    title, body = template.split("\n", 1)
+    every = cases(project)
+    missing = [case.name for case in every if case.name not in nominal]
+    if missing:
+        raise ValueError(f"no nominal Qcrit of {missing[0]}")
+    for name, lines in blocks(every, nominal, project).items():
+        body, count = re.subn(rf"^\* {name}\n.*?^\* end {name}\n", lambda match: f"* {name}\n{lines}* end {name}\n",
+                              body, flags=re.M | re.S)
+        if count != 1:
+            raise ValueError(f"{TEMPLATE}: no block '{name}'")
+    note = (f"* Generated by axmis cells from {TEMPLATE} for {study.result}, with its nominal Qcrit.\n"
+            f"* Edit the template or the study, not this file.\n")
+    return title + "\n" + note + defaults(body, params(study))
+
+
+def write_generated(study, nominal, project=devices.ROOT):
+    """Write the corner's strike deck where it changed, and say so."""
+    path = generated_path(study, project)
+    text = generated_text(study, nominal, project)
+    if not path.is_file() or path.read_text() != text:
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(text)
+        print(f"cells: wrote {path.relative_to(project)} with the nominal Qcrit of this run", flush=True)
+    return path
