@@ -300,6 +300,34 @@ def monte_carlo(study, build, every, runner, project=devices.ROOT):
     return samples
 
 
+# Resolution of the Monte Carlo search
+
+# The search's quantisation SD may reach this share of a case's Monte Carlo sigma_Qcrit
+QUANTISATION_SHARE = 0.1
+
+
+def quantisation_sd(nominal, low, high, halvings):
+    """SD in fC of the rounding of a Monte Carlo search: its last bracket width over sqrt(12)."""
+    return (high - low) * nominal / 2 ** halvings / math.sqrt(12)
+
+
+def check_quantisation(samples, nominal, settings):
+    """Each case's quantisation SD against its Monte Carlo sigma_Qcrit; a case past the share fails the stage."""
+    found = {}
+    for name, value in nominal.items():
+        qcrit = np.array([sample["qcrit_fc"][name] for sample in samples], float)
+        if qcrit.size < 2:
+            raise RunError(f"{name}: {qcrit.size} Monte Carlo samples give no sigma_Qcrit")
+        sigma = float(np.std(qcrit, ddof=1))
+        sd = quantisation_sd(value, settings["mc_low_factor"], settings["mc_high_factor"], settings["mc_halvings"])
+        found[name] = {"quantisation_fc": sd, "sigma_fc": sigma, "share": sd / sigma if sigma > 0 else math.inf}
+        if not found[name]["share"] <= QUANTISATION_SHARE:
+            raise RunError(f"{name}: the Monte Carlo search's quantisation SD of {sd:.4g} fC is "
+                           f"{found[name]['share']:.1%} of its sigma_Qcrit of {sigma:.4g} fC, more than "
+                           f"{QUANTISATION_SHARE:.0%}; give strike.mc_halvings more halvings")
+    return found
+
+
 # Stage
 
 def run(study, build="build", project=devices.ROOT):
@@ -327,10 +355,13 @@ def run(study, build="build", project=devices.ROOT):
     shifted = attribution_results(decks, by_label, nominal, every)
 
     samples = monte_carlo(study, build, every, runner, project)
+    resolution = check_quantisation(samples, nominal, study.strike)
+    worst = max(resolution, key=lambda name: resolution[name]["share"])
+    print(f"cells: quantisation SD at most {resolution[worst]['share']:.1%} of sigma_Qcrit ({worst})", flush=True)
     result = {"corner": study.corner, "kit": study.kit, "result": study.result, "study": str(study.path),
               "run": {"command": "axmis cells", "commit": devices.commit(),
                       "seed_base": study.data["cells"]["seed_base"], "samples": len(samples)},
-              "nominal": nominal, "attribution": shifted, "montecarlo": samples}
+              "nominal": nominal, "attribution": shifted, "montecarlo": samples, "resolution": resolution}
     store.write(path, result)
     print(f"cells: wrote {path}", flush=True)
     return result

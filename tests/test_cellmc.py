@@ -139,3 +139,53 @@ def test_table_against_direct(tmp_path, study_copy):
 
             # A table of half or twice the sensitivity would miss by half the change or more
             assert TOLERANCE[name] < abs(change) / 2
+
+
+# Resolution of the Monte Carlo search
+
+def samples_of(values, name="keeper_q1"):
+    return [{"qcrit_fc": {name: value}} for value in values]
+
+
+SEARCH = {"mc_low_factor": 0.5, "mc_high_factor": 2.0, "mc_halvings": 9}
+
+
+def test_quantisation_sd_by_hand():
+    # 1.5 x 8 fC / 512 = 0.0234375 fC, over sqrt(12) 0.00676582 fC
+    found = cellmc.quantisation_sd(8.0, 0.5, 2.0, 9)
+    print(f"quantisation SD of an 8 fC case at 9 halvings: {found:.8f} fC")
+    assert found == pytest.approx(0.0234375 / math.sqrt(12), rel=1e-12)
+
+
+@pytest.mark.parametrize("share, passes", [(0.0999, True), (0.1001, False)])
+def test_quantisation_just_inside_and_past(share, passes):
+    # two samples at the mean plus and minus d have an SD of d sqrt(2)
+    sd = cellmc.quantisation_sd(8.0, 0.5, 2.0, 9)
+    spread = sd / share / math.sqrt(2)
+    samples = samples_of([8.0 - spread, 8.0 + spread])
+    if passes:
+        found = cellmc.check_quantisation(samples, {"keeper_q1": 8.0}, SEARCH)["keeper_q1"]
+        print(f"share {share}: passes at {found['share']:.4%}")
+        assert found["share"] == pytest.approx(share, rel=1e-9)
+    else:
+        with pytest.raises(RunError, match="keeper_q1: the Monte Carlo search's quantisation SD") as error:
+            cellmc.check_quantisation(samples, {"keeper_q1": 8.0}, SEARCH)
+        print(f"share {share}: {error.value}")
+
+
+@pytest.mark.parametrize("order", [("wide", "narrow"), ("narrow", "wide")])
+def test_quantisation_names_the_case_that_fails(order):
+    # the narrow case's spread is a tenth of the wide one's, so it alone lies past the share
+    sd = cellmc.quantisation_sd(8.0, 0.5, 2.0, 9)
+    spreads = {"wide": sd / 0.05 / math.sqrt(2), "narrow": sd / 0.5 / math.sqrt(2)}
+    samples = [{"qcrit_fc": {name: 8.0 + sign * spreads[name] for name in order}} for sign in (-1, 1)]
+    with pytest.raises(RunError, match="^narrow: ") as error:
+        cellmc.check_quantisation(samples, {name: 8.0 for name in order}, SEARCH)
+    print(f"cases {order}: {error.value}")
+
+
+def test_quantisation_needs_two_samples():
+    with pytest.raises(RunError, match="1 Monte Carlo samples give no sigma_Qcrit"):
+        cellmc.check_quantisation(samples_of([8.0]), {"keeper_q1": 8.0}, SEARCH)
+    with pytest.raises(KeyError):
+        cellmc.check_quantisation(samples_of([8.0, 8.1], "keeper_q0"), {"keeper_q1": 8.0}, SEARCH)

@@ -152,3 +152,14 @@ def test_sample_is_its_delvto_alone(study, tmp_path, every):
     assert figures(twin)["qcrit_keeper_q1_fc"] == pytest.approx(printed["qcrit_keeper_q1_fc"], rel=1e-9)
     for instance, value in delvto.items():
         assert figures(twin)[strike.delvto_name(case[0], instance)] == pytest.approx(value, rel=1e-9)
+
+
+def test_case_named_twice_is_refused(tmp_path):
+    text = (ROOT / strike.TEMPLATE).read_text()
+    changed = text.replace("sram6t_q0 latch_n1 latch_n0 )", "sram6t_q0 latch_n1 latch_n1 )", 1)
+    changed = changed.replace("* latch_n0: latch_node", "* latch_n1: latch_node", 1)
+    assert changed != text
+    (tmp_path / "strike.sp").write_text(changed)
+    with pytest.raises(RunError, match="case latch_n1 is named twice") as error:
+        strike.read_cases(tmp_path / "strike.sp")
+    print(f"latch_n1 twice: {error.value}")
