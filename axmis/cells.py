@@ -70,20 +70,18 @@ def run(study, build="build", project=devices.ROOT):
     print(f"cells: {len(every)} strike cases at {study.result}, tau_rise {settings['tau_rise_ps']:g} ps, "
           f"tau_fall {settings['tau_fall_ps']:g} ps", flush=True)
 
-    # shared deck, the reference steps, each case alone, the long run and the latch write
-    def job(label, values, chosen=None):
+    # shared deck, the plain steps, each case alone, the long run and the latch write
+    def job(label, values, chosen=None, grid=None):
         chosen = every if chosen is None else chosen
-        return (strike.deck(header, netlist, values, chosen, project=project), [], f"{study.result}-{label}", None,
-                strike.instance_names(chosen))
+        return (strike.deck(header, netlist, values, chosen, grid=grid, project=project), [],
+                f"{study.result}-{label}", None, strike.instance_names(chosen))
 
-    stop = settings["stop_ns"] * 1e-9
-    window = stop - settings["settle_ns"] * 1e-9
-    long_run = strike.params(study, tstop=2 * stop, tsettle=2 * stop - window)
+    values = strike.params(study)
     plain = settings["tau_rise_ps"] * 1e-12 / 2
-    jobs = [job("strike", strike.params(study)), job("strike-long", long_run),
-            job("step-reference", strike.params(study, tmax=reference_step(study))),
-            job("step-plain", strike.params(study, tmax=plain))]
-    jobs += [job(f"alone-{case.name}", strike.params(study), [case]) for case in every]
+    jobs = [job("strike", values), job("strike-long", strike.params(study, tstop=2 * values["tstop"])),
+            job("step-reference", strike.params(study, tmax=reference_step(study)), grid=()),
+            job("step-plain", strike.params(study, tmax=plain), grid=())]
+    jobs += [job(f"alone-{case.name}", values, [case]) for case in every]
     jobs.append((latch_deck(study, header, netlist, project), [], f"{study.result}-latch_write", None,
                  {"xl": "cell latch_node"}))
     records = runner.map(jobs)
@@ -117,11 +115,13 @@ def run(study, build="build", project=devices.ROOT):
                      "polarity": "n" if case.holds else "p", "qcrit_fc": nominal[case.name],
                      "alone_fc": alone[case.name], "long_fc": long[case.name]})
         print(f"cells: {case.name:10s} Qcrit {nominal[case.name]:.4f} fC (alone {alone[case.name]:.4f}, "
-              f"to {2 * settings['stop_ns']:g} ns {long[case.name]:.4f})", flush=True)
+              f"to {2 * values['tstop'] * 1e9:g} ns {long[case.name]:.4f})", flush=True)
     strike.write_generated(study, nominal, project)
 
     result = {"corner": corner, "kit": study.kit, "result": study.result, "study": str(study.path),
-              "strike": settings, "run": {"command": "axmis cells", "commit": devices.commit()}, "cases": rows,
+              "strike": settings, "stop_ns": values["tstop"] * 1e9, "largest_step_ps": values["tmax"] * 1e12,
+              "grid_points": len(strike.breakpoints(values["taur"], values["tauf"], values["tstrike"], values["tstop"])),
+              "run": {"command": "axmis cells", "commit": devices.commit()}, "cases": rows,
               "steps": steps, "latch_write": {name: latch[name] for name in LATCH_FIGURES}, "times": times}
     store.write(path, result)
     print(f"cells: wrote {path}", flush=True)

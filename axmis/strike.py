@@ -1,5 +1,6 @@
 """Strike deck and its cases"""
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -10,6 +11,7 @@ from axmis.ngspice import RunError, figures
 TEMPLATE = Path("decks") / "strike.sp"
 GENERATED = Path("decks") / "generated"
 CELLS = ("keeper", "keeper_asym", "sram6t", "latch_node")
+PAIRS_A_LINE = 8
 TRANSISTOR = re.compile(r"^(X\w+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(nfet|pfet)_01v8 w=(\S+) l=(\S+)$", re.M)
 
 
@@ -139,6 +141,47 @@ def device_path(index, instance, kind):
     return f"@m.xc{index}.{instance}.msky130_fd_pr__{kind}_01v8[delvto]"
 
 
+# Breakpoint grid
+
+
+def largest_step(tau_rise, tau_fall):
+    return max(5 * tau_rise, tau_fall / 2)
+
+
+def run_end(tau_fall, start, least_stop, window):
+    return max(least_stop, start + 10 * tau_fall + window)
+
+
+def breakpoints(tau_rise, tau_fall, start, stop):
+    """Sorted grid times in s from 0 to stop, finest on the rise of the strike."""
+    widest = largest_step(tau_rise, tau_fall)
+    pieces = [(start, widest),
+              (start + 5 * tau_rise, tau_rise / 2),
+              (start + 4 * tau_fall, max(tau_rise, tau_fall / 10)),
+              (start + 10 * tau_fall, max(3 * tau_rise, tau_fall / 3)),
+              (stop, widest)]
+    times = [0.0]
+    for end, spacing in pieces:
+        begin = times[-1]
+        end = min(max(end, begin), stop)
+        if end <= begin:
+            continue
+
+        # split the piece evenly, where the shrink keeps an exact ratio such as 35.000000000000004 at 35
+        count = math.ceil((end - begin) / spacing * (1 - 1e-9))
+        times += [begin + (end - begin) * index / count for index in range(1, count + 1)]
+    return times
+
+
+def pwl_source(times):
+    """A PWL source on node grid that toggles at every grid time, or nothing for an empty grid."""
+    if len(times) == 0:
+        return ""
+    pairs = [f"{time * 1e12:.7g}p {index % 2}" for index, time in enumerate(times)]
+    lines = [" ".join(pairs[index:index + PAIRS_A_LINE]) for index in range(0, len(pairs), PAIRS_A_LINE)]
+    return "Vgrid grid 0 PWL(" + "\n+ ".join(lines) + ")\n"
+
+
 # Deck
 
 def renumber(piece, old, new):
@@ -175,10 +218,11 @@ def instance_names(chosen):
 def params(study, **changes):
     """The deck's .param values from the study, with changes."""
     strike = study.strike
-    values = {"vdd": study.corner["vdd"], "taur": strike["tau_rise_ps"] * 1e-12,
-              "tauf": strike["tau_fall_ps"] * 1e-12, "tstrike": strike["start_ps"] * 1e-12,
-              "tstop": strike["stop_ns"] * 1e-9, "tsettle": strike["settle_ns"] * 1e-9,
-              "tmax": strike["tau_rise_ps"] * 1e-12 / 2, "margin": strike["margin_v"], "qlow": 0.0,
+    tau_rise, tau_fall = strike["tau_rise_ps"] * 1e-12, strike["tau_fall_ps"] * 1e-12
+    start, window = strike["start_ps"] * 1e-12, strike["window_ns"] * 1e-9
+    values = {"vdd": study.corner["vdd"], "taur": tau_rise, "tauf": tau_fall, "tstrike": start,
+              "tstop": run_end(tau_fall, start, strike["stop_ns"] * 1e-9, window), "twindow": window,
+              "tmax": largest_step(tau_rise, tau_fall), "margin": strike["margin_v"], "qlow": 0.0,
               "qhigh": strike["q_high_fc"], "halvings": strike["halvings"], "montecarlo": 0,
               "lowfactor": strike["mc_low_factor"], "highfactor": strike["mc_high_factor"],
               "mchalvings": strike["mc_halvings"]}
@@ -186,14 +230,19 @@ def params(study, **changes):
     return values
 
 
-def deck(header, netlist, values, chosen=None, shifts="", nominal=None, template=None, project=devices.ROOT):
+def deck(header, netlist, values, chosen=None, shifts="", nominal=None, template=None, grid=None,
+         project=devices.ROOT):
     """A runnable strike deck with the chosen cases, or with every case of the template.
 
-    shifts holds control lines that run before the delvto readback, such as alter lines.
+    shifts holds control lines that run before the delvto readback, such as alter lines. grid holds the
+    breakpoint times, by default the grid of values, and an empty grid leaves the step to tmax alone.
     """
     chosen = cases(project) if chosen is None else chosen
     source = Path(project) / TEMPLATE if template is None else template
-    text = devices.assemble(source, header, netlist, values, blocks(chosen, nominal, project))
+    if grid is None:
+        grid = breakpoints(values["taur"], values["tauf"], values["tstrike"], values["tstop"])
+    parts = dict(blocks(chosen, nominal, project), grid=pwl_source(grid))
+    text = devices.assemble(source, header, netlist, values, parts)
     return text.replace("\n.control\nset noaskquit\n", "\n.control\nset noaskquit\n" + shifts, 1)
 
 
@@ -233,14 +282,17 @@ def generated_text(study, nominal, project=devices.ROOT):
     missing = [case.name for case in every if case.name not in nominal]
     if missing:
         raise ValueError(f"no nominal Qcrit of {missing[0]}")
-    for name, lines in blocks(every, nominal, project).items():
+    values = params(study)
+    parts = dict(blocks(every, nominal, project),
+                 grid=pwl_source(breakpoints(values["taur"], values["tauf"], values["tstrike"], values["tstop"])))
+    for name, lines in parts.items():
         body, count = re.subn(rf"^\* {name}\n.*?^\* end {name}\n", lambda match: f"* {name}\n{lines}* end {name}\n",
                               body, flags=re.M | re.S)
         if count != 1:
             raise ValueError(f"{TEMPLATE}: no block '{name}'")
     note = (f"* Generated by axmis cells from {TEMPLATE} for {study.result}, with its nominal Qcrit.\n"
             f"* Edit the template or the study, not this file.\n")
-    return title + "\n" + note + defaults(body, params(study))
+    return title + "\n" + note + defaults(body, values)
 
 
 def write_generated(study, nominal, project=devices.ROOT):

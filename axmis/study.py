@@ -28,7 +28,7 @@ SCHEMA = {
     "inject": {kind: {"v_inj_cm_per_s": float, "basis": str} for kind in TYPES},
     "mismatch": {"seed_base": int, "samples": int},
     "strike": {"tau_rise_ps": float, "tau_fall_ps": float, "start_ps": float, "stop_ns": float,
-               "settle_ns": float, "margin_v": float, "q_high_fc": float, "halvings": int,
+               "window_ns": float, "margin_v": float, "q_high_fc": float, "halvings": int,
                "mc_low_factor": float, "mc_high_factor": float, "mc_halvings": int},
     "cells": {"seed_base": int, "samples": int, "training": int},
 }
@@ -279,17 +279,16 @@ def _check_values(data):
 
 
 def _check_strike(strike, vdd):
-    for key in ("tau_rise_ps", "tau_fall_ps", "start_ps", "stop_ns", "settle_ns", "margin_v", "q_high_fc"):
+    for key in ("tau_rise_ps", "tau_fall_ps", "start_ps", "stop_ns", "window_ns", "margin_v", "q_high_fc"):
         _positive(strike[key], f"strike.{key}")
+
+    # Check time constants, which set the breakpoint grid
+    for key in ("tau_rise_ps", "tau_fall_ps"):
+        if strike[key] < 1:
+            raise StudyError(f"strike.{key}: must be 1 ps or more, not {strike[key]!r}")
     if strike["tau_fall_ps"] <= strike["tau_rise_ps"]:
         raise StudyError(f"strike.tau_fall_ps: must be longer than strike.tau_rise_ps "
                          f"({strike['tau_rise_ps']:g} ps), not {strike['tau_fall_ps']!r}")
-    if strike["settle_ns"] * 1e3 <= strike["start_ps"]:
-        raise StudyError(f"strike.settle_ns: must lie after strike.start_ps ({strike['start_ps']:g} ps), "
-                         f"not {strike['settle_ns']!r}")
-    if strike["stop_ns"] <= strike["settle_ns"]:
-        raise StudyError(f"strike.stop_ns: must lie after strike.settle_ns ({strike['settle_ns']:g} ns), "
-                         f"not {strike['stop_ns']!r}")
     if strike["margin_v"] >= vdd / 2:
         raise StudyError(f"strike.margin_v: must be below VDD/2 ({vdd / 2:g} V), not {strike['margin_v']!r}")
     _count(strike["halvings"], "strike.halvings")

@@ -1,11 +1,11 @@
 * Qcrit of every strike case by bisection of the strike charge
-.param vdd=1.8 taur=5p tauf=50p tstrike=100p tstop=1.5n tsettle=1n tmax=2.5p margin=0.3
-.param qlow=0 qhigh=200 halvings=18 montecarlo=0 lowfactor=0.5 highfactor=2 mchalvings=11
+.param vdd=1.8 taur=5p tauf=50p tstrike=100p tstop=1.5n twindow=0.5n tmax=25p margin=0.3
+.param qlow=0 qhigh=200 halvings=18 montecarlo=0 lowfactor=0.5 highfactor=2 mchalvings=9
 .csparam vdd={vdd}
 .csparam taur={taur}
 .csparam tauf={tauf}
 .csparam tstop={tstop}
-.csparam tsettle={tsettle}
+.csparam twindow={twindow}
 .csparam tmax={tmax}
 .csparam margin={margin}
 .csparam qlow={qlow}
@@ -19,6 +19,25 @@
 * supply and the unit strike shape exp(-t/tauf) - exp(-t/taur) from tstrike, scaled by each case's gain
 Vdd vdd 0 {vdd}
 Vshape shape 0 EXP(0 1 {tstrike} {taur} {tstrike} {tauf})
+
+* Breakpoints of the step, finest through the rise of the strike. ngspice breaks at every corner of
+* this source, which drives nothing. The grid here is that of the .param defaults, and axmis writes
+* the grid of each run's own time constants and end.
+* grid
+Vgrid grid 0 PWL(0p 0 25p 1 50p 0 75p 1 100p 0 102.5p 1 105p 0 107.5p 1
++ 110p 0 112.5p 1 115p 0 117.5p 1 120p 0 122.5p 1 125p 0 130p 1
++ 135p 0 140p 1 145p 0 150p 1 155p 0 160p 1 165p 0 170p 1
++ 175p 0 180p 1 185p 0 190p 1 195p 0 200p 1 205p 0 210p 1
++ 215p 0 220p 1 225p 0 230p 1 235p 0 240p 1 245p 0 250p 1
++ 255p 0 260p 1 265p 0 270p 1 275p 0 280p 1 285p 0 290p 1
++ 295p 0 300p 1 316.6667p 0 333.3333p 1 350p 0 366.6667p 1 383.3333p 0 400p 1
++ 416.6667p 0 433.3333p 1 450p 0 466.6667p 1 483.3333p 0 500p 1 516.6667p 0 533.3333p 1
++ 550p 0 566.6667p 1 583.3333p 0 600p 1 625p 0 650p 1 675p 0 700p 1
++ 725p 0 750p 1 775p 0 800p 1 825p 0 850p 1 875p 0 900p 1
++ 925p 0 950p 1 975p 0 1000p 1 1025p 0 1050p 1 1075p 0 1100p 1
++ 1125p 0 1150p 1 1175p 0 1200p 1 1225p 0 1250p 1 1275p 0 1300p 1
++ 1325p 0 1350p 1 1375p 0 1400p 1 1425p 0 1450p 1 1475p 0 1500p 1)
+* end grid
 
 * cases
 .csparam ncase=8
@@ -175,35 +194,75 @@ let delvto_latch_n0_xon = @m.xc8.xon.msky130_fd_pr__nfet_01v8[delvto]
 print delvto_latch_n0_xon
 * end delvto
 
-* brackets of the strike amplitude I0, whose nominal charge is I0 (tauf - taur). A Monte Carlo
-* sample searches lowfactor to highfactor times each case's nominal Qcrit.
+* brackets of the strike amplitude I0, whose nominal charge is I0 (tauf - taur)
 let span = tauf - taur
 let unit = vector(ncase + 1) * 0 + 1
 let lo = unit * qlow * 1e-15 / span
 let hi = unit * qhigh * 1e-15 / span
-let searches = halvings
+let npass = halvings + 2
+let bad = unit * 0
+
+* A Monte Carlo sample searches lowfactor to highfactor times each case's nominal Qcrit. A case table
+* that holds no positive nominal value has not been filled in, so the deck fails before any transient.
 if montecarlo eq 1
   let lo = qnom * lowfactor * 1e-15 / span
   let hi = qnom * highfactor * 1e-15 / span
-  let searches = mchalvings
+  let npass = mchalvings
+  let k = 1
+  while k le ncase
+    if qnom[k-1] le 0
+      set kk = "$&k"
+      let nominal = qnom[k-1]
+      echo "Error: xc$kk has a nominal Qcrit of $&nominal fC in the case table, so no Monte Carlo bracket"
+      let bad[k-1] = 1
+      let npass = 0
+    end
+    let k = k + 1
+  end
 end
 let qflip = unit * 0
-let bad = unit * 0
+let flips = unit * 0
+let keeps = unit * 0
 let half = vdd / 2
+let settle = tstop - twindow
 
-* bracket ends first, then the halvings; every transient runs each case at its own trial
-let npass = searches + 2
+* Each case of a transient has a role: 0 a halving, 1 the lower bracket end, 2 the upper bracket end,
+* 3 a rerun at its last kept amplitude whose outcome is ignored. The nominal search runs both ends
+* first. A Monte Carlo search runs an end after its halvings only where they leave the case in doubt.
 let pass = 0
-while pass lt npass
-  if pass eq 0
-    let amp = lo
+let again = npass gt 0
+while again eq 1
+  let role = unit * 0
+  let amp = (lo + hi) / 2
+  if montecarlo eq 0
+    if pass eq 0
+      let role = unit
+      let amp = lo
+    end
+    if pass eq 1
+      let role = unit * 2
+      let amp = hi
+    end
   end
-  if pass eq 1
-    let amp = hi
+  if montecarlo eq 1
+    if pass eq npass
+      let role = unit * 3
+      let amp = lo
+      let k = 1
+      while k le ncase
+        if keeps[k-1] eq 0
+          let role[k-1] = 1
+        end
+        if flips[k-1] eq 0
+          let role[k-1] = 2
+          let amp[k-1] = hi[k-1]
+        end
+        let k = k + 1
+      end
+    end
   end
-  if pass gt 1
-    let amp = (lo + hi) / 2
-  end
+
+  * set every case's trial and run
   let k = 1
   while k le ncase
     set kk = "$&k"
@@ -212,70 +271,97 @@ while pass lt npass
     let k = k + 1
   end
   tran $&tmax $&tstop 0 $&tmax
-  let window = time ge tsettle
+  let window = time ge settle
 
   * decide each case on its struck node over the settling window
   let k = 1
   while k le ncase
     set kk = "$&k"
-    let node = v(s$kk)
-    let top = vecmax(node * window - 10 * (1 - window))
-    let bottom = vecmin(node * window + 10 * (1 - window))
-    let current = i(vs$kk)
-    let delivered = integ(current)
-    let charge = delivered[length(delivered) - 1]
-    let expected = amp[k-1] * span
-    if abs(charge - expected) gt 0.005 * expected + 1e-21
-      echo "Error: xc$kk delivered $&charge C of a nominal $&expected C, more than 0.5% off"
-      let bad[k-1] = 1
-    end
-    if hold[k-1] eq 1
-      let flipped = top lt half - margin
-      let kept = bottom gt half + margin
-    else
-      let flipped = bottom gt half + margin
-      let kept = top lt half - margin
-    end
-    if flipped eq 0
-      if kept eq 0
-        echo "Error: xc$kk undecided, the struck node lies between $&bottom and $&top V in the settling window"
+    if role[k-1] lt 3
+      let node = v(s$kk)
+      let top = vecmax(node * window - 10 * (1 - window))
+      let bottom = vecmin(node * window + 10 * (1 - window))
+      let current = i(vs$kk)
+      let delivered = integ(current)
+      let charge = delivered[length(delivered) - 1]
+      let expected = amp[k-1] * span
+      if abs(charge - expected) gt 0.005 * expected + 1e-21
+        echo "Error: xc$kk delivered $&charge C of a nominal $&expected C, more than 0.5% off"
         let bad[k-1] = 1
       end
-    end
-    if pass eq 0
-      if flipped eq 1
-        echo "Error: xc$kk flips at the lower bracket end"
-        let bad[k-1] = 1
-      end
-    end
-    if pass eq 1
-      if flipped eq 0
-        let low = vecmin(node)
-        let high = vecmax(node)
-        echo "Error: xc$kk does not flip at the upper bracket end (struck node from $&low to $&high V)"
-        let bad[k-1] = 1
-      end
-      let qflip[k-1] = charge
-    end
-    if pass gt 1
-      if flipped eq 1
-        let hi[k-1] = amp[k-1]
-        let qflip[k-1] = charge
+      if hold[k-1] eq 1
+        let flipped = top lt half - margin
+        let kept = bottom gt half + margin
       else
-        let lo[k-1] = amp[k-1]
+        let flipped = bottom gt half + margin
+        let kept = top lt half - margin
+      end
+      if flipped eq 0
+        if kept eq 0
+          echo "Error: xc$kk undecided, the struck node lies between $&bottom and $&top V in the settling window"
+          let bad[k-1] = 1
+        end
+      end
+      if role[k-1] eq 0
+        if flipped eq 1
+          let hi[k-1] = amp[k-1]
+          let qflip[k-1] = charge
+          let flips[k-1] = flips[k-1] + 1
+        else
+          let lo[k-1] = amp[k-1]
+          let keeps[k-1] = keeps[k-1] + 1
+        end
+      end
+      if role[k-1] eq 1
+        if flipped eq 1
+          echo "Error: xc$kk flips at the lower bracket end"
+          let bad[k-1] = 1
+        end
+      end
+      if role[k-1] eq 2
+        if flipped eq 0
+          let low = vecmin(node)
+          let high = vecmax(node)
+          echo "Error: xc$kk does not flip at the upper bracket end (struck node from $&low to $&high V)"
+          let bad[k-1] = 1
+        end
+        let qflip[k-1] = charge
       end
     end
     let k = k + 1
   end
+
+  * go on to the next halving, or to the bracket ends that a Monte Carlo search left in doubt
   let pass = pass + 1
+  let again = pass lt npass
+  if montecarlo eq 1
+    if pass eq npass
+      let k = 1
+      while k le ncase
+        if keeps[k-1] eq 0
+          let again = 1
+        end
+        if flips[k-1] eq 0
+          let again = 1
+        end
+        let k = k + 1
+      end
+    end
+  end
 end
 
 * Qcrit of each case from the charge that its smallest flipping trial delivered
 let k = 0
 foreach name $names
   if bad[k] eq 0
-    let qcrit_{$name}_fc = qflip[k] * 1e15
-    print qcrit_{$name}_fc
+    if qflip[k] gt 0
+      let qcrit_{$name}_fc = qflip[k] * 1e15
+      print qcrit_{$name}_fc
+    else
+      let number = k + 1
+      set kk = "$&number"
+      echo "Error: xc$kk has no flipping trial"
+    end
   end
   let k = k + 1
 end

@@ -110,22 +110,75 @@ each trial integrates it.
      - 13.17
 
 The nominal Qcrit column is from the run of ``axmis cells`` that made
-reports/cells_tt.md. The bit lines of sram6t stand at VDD and its word line
-at 0. The input gate of latch_node is off, and its data input stands at the
-level opposite to the node, so that the gate's leakage works against the
-stored state.
+reports/cells_sky130_tt_1p80v_24p85c.md. The bit lines of sram6t stand at
+VDD and its word line at 0. The input gate of latch_node is off, and its
+data input stands at the level opposite to the node, so that the gate's
+leakage works against the stored state.
 
-The search
-----------
+The strike deck
+---------------
 
-decks/strike.sp holds every case of the corner, each with its own cell
-instance, strike source, charge integral and bracket. The struck node of
-case k is s\ *k* and the opposite node o\ *k*, so a case is moved to another
-port only where the cell is instantiated. The state is set with .ic and an
-operating point. Each transient runs every case at its own trial amplitude,
-which the control section sets as the gain of the case's controlled source,
-and then halves each case's bracket on its own outcome. One deck of all
-eight cases loads the models once and serves all eight searches.
+decks/strike.sp is the template of the strike deck. It holds every case,
+each with its own cell instance, strike source, charge integral and
+bracket, with the study's default .params and no nominal Qcrit (its table
+holds zeros). ``axmis cells`` writes the deck of each corner,
+decks/generated/strike_RESULT.sp, which is the template with that corner's
+parameters and nominal Qcrit table and is marked as generated. The
+attribution searches, the cell Monte Carlo and signoff's strike bench run
+that file. You edit the template or the study, not the generated deck, and
+commit the deck that a fresh build writes. ``make check`` fails when a
+fresh build changes or adds a file under decks/generated.
+
+The struck node of case k is s\ *k* and the opposite node o\ *k*, so a
+case is moved to another port only where the cell is instantiated. The
+state is set with .ic and an operating point. Each transient runs every
+case at its own trial amplitude, which the control section sets as the
+gain of the case's controlled source, and then halves each case's bracket
+on its own outcome. One deck of all eight cases loads the models once and
+serves all eight searches.
+
+Time step and run length
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+ngspice's step control does not follow the strike's rise, so the step is
+held by a grid of breakpoints through the strike. A PWL source on a node
+of its own toggles at each grid time, and ngspice sets a breakpoint at
+every corner of a PWL waveform. The spacing follows the strike's time
+constants.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 30 25
+
+   * - Interval
+     - Spacing
+     - At 5 and 50 ps
+   * - the first 5 tau_r of the strike
+     - tau_r/2
+     - 2.5 ps
+   * - from there to 4 tau_f after the strike's start
+     - max(tau_r, tau_f/10)
+     - 5 ps
+   * - from there to 10 tau_f after the start
+     - max(3 tau_r, tau_f/3)
+     - 16.7 ps
+   * - elsewhere, as the maximum step
+     - max(5 tau_r, tau_f/2)
+     - 25 ps
+
+After the rise the spacing follows tau_f, because a grid spaced by tau_r
+alone holds hundreds of breakpoints when tau_f is long (R24 of
+:doc:`design_review`).
+
+The run ends at the later of the study's stop (strike.stop_ns, 1.5 ns) and
+the strike's start plus 10 tau_f plus the settling window
+(strike.window_ns, 0.5 ns). The settling window closes the run, from 1.0 to
+1.5 ns with the defaults, so the strike has delivered its charge before the
+node is judged, whatever tau_f the study gives. The study check refuses
+time constants below 1 ps and a tau_r that is not below tau_f.
+
+Decisions and brackets
+~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -135,7 +188,7 @@ eight cases loads the models once and serves all eight searches.
      - Value
    * - flip
      - the struck node lies on the far side of VDD/2, more than 0.3 V from
-       it, over the whole settling window from 1.0 to 1.5 ns
+       it, over the whole settling window
    * - no flip
      - the struck node lies on its own side of VDD/2, more than 0.3 V from it,
        over the same window
@@ -144,35 +197,69 @@ eight cases loads the models once and serves all eight searches.
    * - delivered charge
      - within 0.5% (and 1e-21 C at a 0 fC bracket end) of I0 (tau_f - tau_r),
        or the run fails
-   * - maximum step
-     - tau_r/2, because ngspice's step control does not follow the strike's
-       rise
-   * - bracket
-     - both ends first: a case that flips at the lower end or does not flip
-       at the upper end fails the run. Then 18 halvings of 0 to 200 fC.
+   * - nominal search
+     - both ends first, and a case that flips at the lower end or does not
+       flip at the upper end fails the run. Then 18 halvings of 0 to
+       200 fC.
+   * - Monte Carlo search
+     - 9 halvings (strike.mc_halvings) of 0.5 to 2 times the case's
+       nominal Qcrit, with a bracket end run only where the halvings leave
+       it in doubt, as described below
    * - Qcrit
      - the charge that the smallest flipping trial delivered
 
 A node that crosses VDD/2 and comes back is not a flip. The deck prints
 ``qcrit_CASE_fc`` for every case and an error line that names the case for
-every failed rule, so a failed case has no figure. The cells report gives a
-step study of keeper_q1 at tau_r/4, tau_r/2 and tau_r, and every case again
-with the run extended to 3 ns (settling window 2.5 to 3 ns), searched in a
-deck of its own as a second simulation.
+every failed rule, so a failed case has no figure.
+
+A Monte Carlo sample runs the corner's deck with ``montecarlo = 1`` and
+starts with the halvings. A bracket end is run only where they leave a case
+in doubt: the lower end where every trial of the case flipped, and the
+upper end where none did. The ends of every case in doubt run together in
+one extra transient. A case that then flips at the lower end, or does not
+flip at the upper end, fails the run. A sample therefore takes 9
+transients, or 10 where a case is in doubt, and keeps the guarantee of a
+search that runs both ends first.
+
+The search leaves each Monte Carlo Qcrit quantised to its last bracket
+width, 1.5 times the nominal Qcrit over 2^9 (0.29% of the nominal). The
+quantisation SD is that width over sqrt(12). The cell Monte Carlo fails
+the stage where a case's quantisation SD exceeds 10% of its Monte Carlo
+sigma_Qcrit, and the message asks for more halvings in strike.mc_halvings.
+
+Step and run-length studies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``axmis cells`` searches every case twice more at the study's own time
+constants, each time with a plain maximum step everywhere and no grid:
+once at the reference step min(1.25 ps, tau_r/4) and once at the first
+release's tau_r/2. The stage fails unless the grid's Qcrit lies within
+0.1% of the reference in every case. The cells report gives each case's
+Qcrit at the three steps, the difference of each from the reference and
+the time of each search.
+
+Every case is also searched in a deck of its own, and again with the
+study's stop doubled to 3 ns and the settling window at the last 0.5 ns of
+that run, as second simulations of the shared deck.
 
 Commands and sign-off
 ---------------------
 
-``axmis cells`` runs the deck, the two studies, the decks of one case and
-the latch bench, and writes build/cells/tt.json. ``axmis report`` writes
-reports/cells_tt.md from it.
+``axmis cells`` runs the nominal deck, the step and run-length studies,
+the decks of one case and the latch bench for each corner, writes
+build/cells/RESULT.json and decks/generated/strike_RESULT.sp, and then runs
+the delvto tables, the attribution searches and the cell Monte Carlo
+(:doc:`surrogate`). ``axmis report`` writes
+reports/cells_RESULT.md from it, reports/cells_sky130_tt_1p80v_24p85c.md
+for the default study.
 
-The bench strike of signoff/axmis.toml runs decks/strike.sp with signoff's
-own header and netlists, and the rows qcrit_CASE hold each nominal Qcrit
-within 5% of the value that the stage measured when it was built. The bench
-latch_write holds each written and held level within 10% of VDD of its rail.
-Two planted faults must fail on a value: "struck-side pull-down length
+The bench strike of signoff/axmis.toml runs
+decks/generated/strike_sky130_tt_1p80v_24p85c.sp with signoff's own header
+and netlists, and the rows qcrit_CASE hold each nominal Qcrit within 5% of
+the value that the stage measured when it was built. The bench latch_write
+holds each written and held level within 10% of VDD of its rail. Two
+planted faults must fail on a value: "struck-side pull-down length
 doubled" draws the pull-down of the keeper inverter that drives q at
-L = 0.3 um and must fail the row of keeper_q0, and "struck and opposite node
-exchanged" instantiates asym_q1 with q and qb exchanged and must fail the
-row of asym_q1.
+L = 0.3 um and must fail the row of keeper_q0, and "struck and opposite
+node exchanged" instantiates asym_q1 with q and qb exchanged and must fail
+the row of asym_q1.

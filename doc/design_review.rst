@@ -1,12 +1,18 @@
 Design review
 =============
 
-Each finding of the design review of the first architecture stands below
-with its fix and the test or run that covers it. The device stage, the
-mismatch study, the nominal Qcrit of the cells and the Qcrit surrogate are
-built at tt so far. A finding whose part is not built names
-the part that will cover it, and that part stands in signoff/pending until
-it is built.
+Each finding of the design reviews of the architecture stands below with
+its fix and the test or run that covers it. The device stage, the mismatch
+study, the nominal Qcrit of the cells, the cell Monte Carlo and the Qcrit
+surrogate are built for every corner of a study. Results, reports, decks
+and misses are named by kit and corner, ``make check`` runs a signoff
+configuration for every corner, and the strike deck runs on its breakpoint
+grid.
+The default study and its signoff configuration hold the one corner tt at
+1.8 V and 24.85 C. SG13G2, the corners at -40 C and 125 C and the Liberty
+latch are not built yet. A finding whose part is not built names the part
+that will cover it, and that part stands in signoff/pending until it is
+built.
 
 .. list-table::
    :header-rows: 1
@@ -48,15 +54,16 @@ it is built.
      - The post script prints abs(Q_regression - Q_ngspice) /
        max(0.05 Q_ngspice, 0.2 fC), held at most 1.
      - The rows replay_CASE of the strike bench, which pass on every one of
-       signoff's 300 samples (worst 0.256, latch_n1), and tests/test_qcrit.py,
-       which holds the post script's ratio equal to the stage's own.
+       signoff's 300 samples (worst 0.256, latch_n1), and
+       tests/test_surrogate.py, which holds the post script's ratio equal
+       to the stage's own.
    * - R4
      - The budget left out two strike cases, the longer latch search and
        the post script, and CI needed about 74 minutes on 2 cores.
      - serious
      - Monte Carlo searches run 11 halvings over 0.5 to 2 times the nominal
-       Qcrit, the post script is numpy-only, and the budget counts all
-       eight cases (about 37 minutes on 2 cores).
+       Qcrit (9 since R19), the post script is numpy-only, and the budget
+       counts all eight cases (about 37 minutes on 2 cores).
      - The CI time on 2 cores in the closing note of each step. The post
        script imports numpy and the package's numpy-only modules, and takes
        0.25 s a sample.
@@ -64,12 +71,15 @@ it is built.
      - ngspice's step control undersampled the 5 ps rise of the strike, and
        Qcrit came out 8% high at a 20 ps step.
      - serious
-     - The maximum step is tau_r/2. Each run integrates the strike current
+     - The maximum step is tau_r/2, held since R19 by the breakpoint grid
+       through the strike's rise. Each run integrates the strike current
        through a 0 V source, fails when the delivered charge is off by more
        than 0.5%, and reports Qcrit from the delivered charge.
      - tests/test_cells.py, in which a 20 ps step delivers 184 fC of a
-       nominal 200 fC and fails the charge check, and the step study of
-       reports/cells_tt.md (keeper_q1 moves by 0.13% from tau_r/2 to tau_r).
+       nominal 200 fC and fails the charge check. The step study of the
+       cells report at commit c5b2ec1 moved keeper_q1 by 0.13% from tau_r/2
+       to tau_r. The step study of reports/cells_sky130_tt_1p80v_24p85c.md
+       holds every case against a plain reference step.
    * - R6
      - The area-law sizes reached only part of the kit's W and L bins, and
        the 10 mV gate grid inflated sigma_DIBL at long L.
@@ -78,8 +88,9 @@ it is built.
        the DIBL crossings refined on a 1 mV sub-sweep.
      - The sizes and the 1 mV sub-sweep are in the device stage. The
        mismatch stage measures the method's floor of every spread over four
-       phases of the gate grid, and reports/mismatch_tt.md marks each spread
-       below it and gives the area-law table.
+       phases of the gate grid, and
+       reports/mismatch_sky130_tt_1p80v_24p85c.md marks each spread below it
+       and gives the area-law table.
    * - R7
      - Two independent 200-sample estimates of a sigma differ by more than
        20% often enough that a correct build failed about one time in four
@@ -90,8 +101,8 @@ it is built.
        three checked.
      - The device_mc bench of 1,000 samples, whose lowest checked step is
        the lowest above threshold. A signoff run with ``--seed 7`` is kept
-       as a score in the closing note of the mismatch step. The cells stage
-       is not built yet.
+       as a score in the closing note of the mismatch step. The strike
+       bench takes 300 of signoff's samples.
    * - R8
      - A surrogate that gave the main share of the variance of keeper_q1 to
        the wrong pull-up passed the replay and sigma checks.
@@ -100,9 +111,9 @@ it is built.
        and the surrogate's change of Qcrit must lie within 20% or
        0.1 sigma_Qcrit of the simulated change.
      - The predict rows attribution_CASE (worst 0.56, keeper_q1), and
-       tests/test_qcrit.py, in which the simulated changes of keeper_q1's two
-       pull-downs are exchanged and the case fails attribution at both
-       degrees and leaves the written model.
+       tests/test_surrogate.py, in which the simulated changes of
+       keeper_q1's two pull-downs are exchanged and the case fails
+       attribution at both degrees and leaves the written model.
    * - R9
      - signoff does not accept a goal as the check that a fault must fail,
        so a fault aimed at a goal fails the faults check.
@@ -122,15 +133,18 @@ it is built.
      - The test that holds C_eff between 0.8 and 1.0 of the oxide
        capacitance from toxe, and the test that holds C_eff within 3% of the
        charge method (tests/test_extract.py and tests/test_devices.py). The
-       charge-method figure is reported in reports/devices_tt.md.
+       charge-method figure is reported in
+       reports/devices_sky130_tt_1p80v_24p85c.md.
    * - R11
      - The nominal Qcrit of keeper_q0 moves by 12% between 298 K and 233 K,
        so one window cannot hold at every corner.
      - moderate
      - Each corner gets its own nominal rows, and in CI the extra corners
        run the cell Monte Carlo for the latch cases only.
-     - Not built yet. The temperature step. The rows qcrit_CASE hold the
-       tt corner only.
+     - Partly built. Each corner gets its own generated strike deck with
+       its nominal Qcrit table, and each further corner its own signoff
+       configuration and limits file. The temperature corners are not
+       built yet, and the rows qcrit_CASE hold the tt corner only.
 
 Cases of the second review
 --------------------------
@@ -158,7 +172,7 @@ given below.
        Monte Carlo, and write only the laws that pass.
      - Built. A law is written only within 20% at every fitted and unseen
        size, and the predict rows law_error_* hold each written law.
-       reports/mismatch_tt.md gives every law's errors.
+       reports/mismatch_sky130_tt_1p80v_24p85c.md gives every law's errors.
    * - C2
      - The feedback inverter of latch_node is always on, so a D latch built
        on it may fail to write a 1. The case holds. In the probe deck
@@ -185,8 +199,8 @@ given below.
      - Partly built. One strike deck holds all eight cases and ends at
        1.5 ns. The budgets of the temperature, SG13G2 and Liberty stages
        are not fixed yet.
-     - reports/cells_tt.md (every case equal to four places at 1.5 and 3 ns
-       and alone) and brief:budget_later_stages
+     - reports/cells_sky130_tt_1p80v_24p85c.md (every case equal to four
+       places at 1.5 and 3 ns and alone) and brief:budget_later_stages
    * - C5
      - The planted mismatch fault never runs in its bench, because the
        predict bench simulates nothing and only reads the results that the
@@ -223,7 +237,7 @@ Findings of the second review
      - tests/test_extract.py (both currents on a synthetic curve),
        tests/test_devices.py (I_crit against the deck's own) and
        tests/test_review_cases.py (the thesis's DIBL by hand on the 0.42/15
-       nfet). reports/devices_tt.md gives the columns.
+       nfet). reports/devices_sky130_tt_1p80v_24p85c.md gives the columns.
    * - R13
      - A result was keyed by the deck's text, which names the netlist and
        the kit's files by path, so an edit to either was reused. A failed
@@ -236,14 +250,17 @@ Findings of the second review
      - tests/test_commands.py drives the command line on a copy of the
        project: an edited netlist, nested includes, a changed digit, a
        truncated, empty or garbled result, and a failed stage.
+       tests/test_corners.py holds a stored run's key when the checkout
+       moves to another folder, because include lines enter the key by
+       file name and contents.
    * - R14
      - The first release alone measured 48 minutes of CI on 2 cores.
      - serious
      - One strike deck holds all cases of a corner, runs end at 1.5 ns, and
        delvto tables replace twins on sky130.
      - The strike deck, the 1.5 ns run and the delvto tables are built
-       (reports/cells_tt.md gives the deck times). The CI time on 2 cores
-       stands in the closing note of each step.
+       (reports/cells_sky130_tt_1p80v_24p85c.md gives the deck times). The CI
+       time on 2 cores stands in the closing note of each step.
    * - R15
      - The leakage guard at VG = 0 stops about 90% of 200-sample studies on
        the pfet 0.84/0.15, and the pfet 0.42/0.15 at 398 K.
@@ -263,9 +280,9 @@ Findings of the second review
      - serious, held as C3
      - The definition stays. The report gives the thesis's DIBL and the r_c
        that it gives beside the project's.
-     - reports/devices_tt.md (0.08938 V/V and r_c 0.4706 against 0.04472 V/V
-       and 0.4342 on that nfet, in the run of ``axmis run`` that made it),
-       and the row dibl_long.
+     - reports/devices_sky130_tt_1p80v_24p85c.md (0.08938 V/V and r_c 0.4706
+       against 0.04472 V/V and 0.4342 on that nfet, in the run of
+       ``axmis run`` that made it), and the row dibl_long.
    * - R17
      - A law in WL alone met the unseen sizes but missed its own fitted
        sizes 0.42/1.5 and 0.42/15 by 20%.
@@ -280,11 +297,77 @@ Findings of the second review
      - The degree rule kept a degree-1 surrogate that fails attribution.
      - serious
      - Degree 2 where degree 1 misses the replay or the attribution bound.
-     - The stage's rule and tests/test_surrogate.py. In the run that made
-       reports/surrogate_tt.md, degree 1 met both bounds in every case
-       (keeper_q1 attribution 0.56), because the features are each
-       transistor's Vth0, DIBL and r_c from the tables, which curve in
-       delvto, and not delvto itself.
+     - The stage's rule and tests/test_regression.py. In the run that made
+       reports/surrogate_sky130_tt_1p80v_24p85c.md, degree 1 met both
+       bounds in every case (keeper_q1 attribution 0.56), because the
+       features are each transistor's Vth0, DIBL and r_c from the tables,
+       which curve in delvto, and not delvto itself.
+
+Findings of the review of the later stages
+------------------------------------------
+
+The review of the later stages grades two of its four faults R19 to R22 as
+serious without naming them, and gives R24 no grade, so these rows carry
+none.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R19
+     - From the plan's own unit costs a new temperature corner took about
+       9.8 minutes of CI on 2 cores instead of 6, and the two latch cases
+       cost 3.5 to 4.4 s a sample on SG13G2 against 1.7 to 1.9 s on
+       sky130. The plan reached about 61 minutes before the Liberty step.
+     - not graded
+     - A Monte Carlo search runs 9 halvings and runs a bracket end only
+       where the halvings leave it in doubt, so a sample takes 9
+       transients instead of 13 with the same guarantee. The transient step
+       is held by a grid of breakpoints through the strike and may grow to
+       25 ps elsewhere. The new corners and kit keep 150 project samples of
+       the latch cases, and a step whose measured time passes 55 minutes
+       brings its own cut.
+     - The CI time pinned to two cores in the closing note of issue 15.
+       tests/test_cells.py, in which
+       test_monte_carlo_flips_at_every_trial_and_at_the_lower_end and
+       test_monte_carlo_flips_at_no_trial_nor_at_the_upper_end must fail
+       the run. The step study of reports/cells_sky130_tt_1p80v_24p85c.md.
+   * - R20
+     - The keys miss:sigma_id/SIZE, miss:area_law/TYPE/PARAMETER and
+       miss:surrogate/CASE carried no corner or kit, and a stage replaced
+       every row that matched the prefix. The tt row of nfet_w0.42_l0.15
+       (-22.1%) would have been erased by the same size's row at 398 K,
+       with no difference in the committed list.
+     - not graded
+     - A miss key carries the result name of its corner
+       (miss:sigma_id/RESULT/SIZE, miss:area_law/RESULT/TYPE/PARAMETER and
+       miss:surrogate/RESULT/CASE), and a stage replaces only its own
+       corner's rows.
+     - tests/test_corners.py: test_misses_of_two_corners_both_stay,
+       test_surrogate_misses_carry_their_corner and
+       test_two_corners_keep_their_results_reports_and_decks.
+   * - R24
+     - At tau_r = 2 ps and tau_f = 200 ps a grid spaced by tau_r after the
+       rise held 507 breakpoints, and a nominal search took 45,040 time
+       points and 17.8 s against 12,160 points and 5.2 s with a plain
+       2.5 ps step. At tau_f = 300 ps a 1.5 ns run left 0.96% of the charge
+       undelivered, and every trial failed the 0.5% check.
+     - not graded
+     - After the rise the grid's spacing follows tau_f. The run ends at the
+       later of the study's stop and the strike's start plus 10 tau_f plus
+       the 0.5 ns settling window, which is the last 0.5 ns of the run. The
+       study check refuses time constants below 1 ps and a tau_r that is
+       not below tau_f. The step study runs at the study's own time
+       constants against a plain step of min(1.25 ps, tau_r/4).
+     - The study-check tests of tests/test_study.py just inside and just
+       past each bound, and the step study of
+       reports/cells_sky130_tt_1p80v_24p85c.md at the study's own time
+       constants.
 
 Changes to the architecture in the device stage
 -----------------------------------------------
@@ -318,7 +401,8 @@ was checked with a run at tt on this machine, named beside it.
      - device_check rows vth0_difference and dibl_difference
    * - 2/0.5 joins 0.84/0.15 as an unseen size of both types (16 devices)
      - Case C1 asks for a second unfitted size for the area-law gates.
-     - reports/devices_tt.md lists it. The gates are not built yet.
+     - reports/devices_sky130_tt_1p80v_24p85c.md lists it, and the area-law
+       gates of the mismatch study use it (C1).
    * - The devices are instantiated through the handles nfet_01v8 and
        pfet_01v8 of cells/devices.sp
      - signoff's command benches need a cell netlist, and the stage must
@@ -333,7 +417,8 @@ was checked with a run at tt on this machine, named beside it.
    * - scikit-learn is not yet a dependency
      - No module imports it before the surrogate stage, and the registry
        is asked only for imported packages.
-     - brief:surrogate in signoff/pending
+     - brief:surrogate stood in signoff/pending until the surrogate stage
+       added scikit-learn to the dependencies.
 
 Changes to the architecture in the mismatch study
 -------------------------------------------------
@@ -366,15 +451,17 @@ was read off the stage's run of 200 samples at tt, or a test named beside it.
      - The architecture asks for the method's floor without a definition.
        The gate grid is the one input of the extraction that a sample does
        not set.
-     - reports/mismatch_tt.md marks every spread below its floor (the r_c of
-       four long devices)
-   * - The mismatch model is build/mismatch/model_tt.json
-     - Result files are named by corner, so a second corner does not
-       overwrite the first.
-     - tests/test_mismatch.py
+     - reports/mismatch_sky130_tt_1p80v_24p85c.md marks every spread below its
+       floor (the r_c of four long devices)
+   * - The mismatch model is build/mismatch/model_RESULT.json
+     - Result files are named by the corner's result name, so a second
+       corner does not overwrite the first.
+     - tests/test_mismatch.py, and tests/test_corners.py for the device
+       results, reports and decks of two corners
    * - The stage writes its misses into signoff/pending and its checked
-       steps into decks/device_mc.sp, and ``make check`` fails when a fresh
-       build changes either
+       steps into decks/generated/device_mc_RESULT.sp, and ``make check``
+       fails when a fresh build changes signoff/pending or changes or adds
+       a file under decks/generated
      - A miss must stand on the list by name, and signoff's Monte Carlo must
        run at the steps that the stage checked.
      - tests/test_mismatch.py (misses against the list, and the deck against
@@ -409,7 +496,15 @@ Changes to the architecture in the cells stage
    * - The run-length study ends at 3 ns with its settling window at 2.5 to
        3 ns
      - The window keeps its 0.5 ns length at the end of the longer run.
-     - reports/cells_tt.md
+     - reports/cells_sky130_tt_1p80v_24p85c.md
+   * - The cell Monte Carlo fails the stage where a case's quantisation SD,
+       its last bracket width over sqrt(12), exceeds 10% of its Monte Carlo
+       sigma_Qcrit
+     - The architecture weighs the quantisation of 9 halvings against the
+       smallest sigma_Qcrit of one run. The check holds it for every case
+       at every corner, whose spreads are not known before the run.
+     - tests/test_cellmc.py (the SD by hand, a share just inside and just
+       past 10%, and the case that fails named)
 
 Changes to the architecture in the surrogate stage
 --------------------------------------------------
@@ -421,23 +516,30 @@ Changes to the architecture in the surrogate stage
    * - Change
      - Reason
      - Test or run
-   * - decks/strike.sp carries each case's nominal Qcrit, which
-       ``axmis cells`` rewrites, and ``montecarlo = 1`` brackets each case
-       from it
+   * - The corner's deck decks/generated/strike_RESULT.sp carries each
+       case's nominal Qcrit, which ``axmis cells`` writes, and
+       ``montecarlo = 1`` brackets each case from it. The template
+       decks/strike.sp carries none.
      - signoff runs the deck file as it stands, so the Monte Carlo bracket
-       must be in it. ``make check`` fails where a fresh build changes the
-       line.
-     - The rows mcq_CASE and replay_CASE, which run at montecarlo = 1
+       must be in it. ``make check`` fails where a fresh build changes or
+       adds a generated deck.
+     - The rows mcq_CASE and replay_CASE, which run at montecarlo = 1, and
+       tests/test_corners.py (each corner's deck with its own nominal
+       table)
    * - A case is written only where its predicted sigma_Qcrit also lies
        within 20% of the project's own Monte Carlo
      - The architecture holds the prediction only against signoff's Monte
        Carlo. The same rule as the sigma_ID model keeps a case that misses
        the project's own samples out of the written model before signoff
        runs.
-     - tests/test_qcrit.py
-   * - The replay post script is ``python -m axmis.replay``, which imports
-       the numpy-only modules surrogate, tables and store of the package
-     - The lookup and the evaluation are then the stage's own code, not a
-       copy, and scikit-learn is imported only inside the fit.
-     - tests/test_qcrit.py (the post script against the stage) and
-       tests/test_surrogate.py (evaluate with scikit-learn blocked)
+     - tests/test_surrogate.py
+   * - The replay post script is ``python -m axmis.replay sky130``. It
+       finds its corner's results from signoff's process, VDD and
+       temperature, reads build/surrogate/model_RESULT.json and
+       build/tables/RESULT.json, and evaluates with
+       ``axmis.regression.evaluate``. No second copy of the coefficients
+       is stored.
+     - The lookup and the evaluation are then the stage's own code and
+       data, not a copy, and scikit-learn is imported only inside the fit.
+     - tests/test_surrogate.py (the post script against the stage) and
+       tests/test_regression.py (evaluate with scikit-learn blocked)

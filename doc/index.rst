@@ -22,7 +22,8 @@ Saturation Current Mismatch Model Based on Backscattering Theory" (National
 Chiao Tung University, 2006), chapters 2 and 3. In this release the device
 stage, the mismatch study (:doc:`mismatch`), the nominal Qcrit of the
 storage cells (:doc:`cells`) and the Qcrit surrogate (:doc:`surrogate`) are
-built at tt, with their reports.
+built for every corner of the study, with their reports. The default study
+has one corner, tt at 1.8 V and 24.85 C.
 
 Setting up
 ----------
@@ -36,12 +37,15 @@ normal work:
    make check
 
 ``make study`` creates the virtual environment .venv with Python 3.11,
-numpy, scipy, matplotlib and scikit-learn, and runs the package from the checkout on the
-default study. ``make check`` installs the same plus pytest, runs the tests,
-builds the models afresh, runs ``signoff run signoff/axmis.toml`` and
-prints signoff/pending. Only a run whose last line reads SIGNOFF PASS is
-signed off. SIGNOFF OPEN means that every failure is on the pending list,
-and such a build is not signed off.
+numpy, scipy, matplotlib and scikit-learn, and runs the package from the
+checkout on the default study. ``make check`` installs the same plus
+pytest, runs the tests, builds the models afresh, prints signoff/pending
+and then runs ``signoff run`` on every signoff configuration in turn,
+signoff/axmis.toml first (see `Corners and kits`_). Each configuration runs
+whole, and ``make check`` fails unless every one of them ends with SIGNOFF
+PASS. Only a run whose last line reads SIGNOFF PASS is signed off, and that
+line is the verdict of the last configuration. SIGNOFF OPEN means that
+every failure is on the pending list, and such a build is not signed off.
 
 The study file
 --------------
@@ -55,8 +59,11 @@ study file is named with ``axmis --study FILE`` ahead of the command.
 
    * - Section
      - Contents
-   * - [kit], [corner]
-     - sky130, corner tt at 1.8 V and 24.85 C
+   * - [kit]
+     - the kit, sky130
+   * - [[corner]]
+     - one table a corner: name, process (the kit's section), vdd in V
+       and temp in C. The default study has tt at 1.8 V and 24.85 C.
    * - [devices]
      - 16 sizes in deck order, and the unseen points
    * - [sweep]
@@ -72,8 +79,12 @@ study file is named with ``axmis --study FILE`` ahead of the command.
    * - [mismatch], [cells]
      - seed bases and sample counts of the Monte Carlo stages
    * - [strike]
-     - the strike's time constants and start, the run's end and settling
-       window, the margin about VDD/2 and the nominal search
+     - the strike's time constants tau_rise_ps and tau_fall_ps and its
+       start start_ps, the earliest end of the run stop_ns, the settling window
+       window_ns, the margin margin_v about VDD/2, q_high_fc and halvings
+       of the nominal search, and mc_low_factor, mc_high_factor and
+       mc_halvings of the Monte Carlo search, all described in
+       :doc:`cells`
 
 Both device types are characterised at W of 0.42 and 10 um against L of
 0.15, 1.5 and 15 um, which is the area-law set and spans the kit's W and L
@@ -86,7 +97,11 @@ Commands
 
 You run the commands from the top of the repository with the interpreter
 of the virtual environment, as ``.venv/bin/python -m axmis devices``. The
-table writes them as ``axmis devices``.
+table writes them as ``axmis devices``. Every stage runs every corner of
+the study in turn. ``axmis --corner NAME devices`` runs the corner of that
+name alone, and ``axmis predict`` and ``axmis deck-time`` take the first
+corner unless one is named. In the table, RESULT stands for the corner's
+result name (see `Corners and kits`_).
 
 .. list-table::
    :header-rows: 1
@@ -95,24 +110,98 @@ table writes them as ``axmis devices``.
    * - Command
      - Result
    * - ``axmis devices``
-     - Characterises every device at the corner and writes
-       build/devices/tt.json
+     - Characterises every device at each corner and writes
+       build/devices/RESULT.json
    * - ``axmis mismatch``
      - Runs the Monte Carlo samples and writes the mismatch model (see
        :doc:`mismatch`)
    * - ``axmis cells``
-     - Searches the nominal Qcrit of every strike case, writes the latch,
-       and runs the delvto tables, the cell Monte Carlo and the attribution
-       decks (see :doc:`cells` and :doc:`surrogate`)
+     - Searches the nominal Qcrit of every strike case, runs the step
+       study and the latch write, writes the corner's strike deck, and runs
+       the delvto tables, the attribution searches and the cell Monte Carlo
+       (see :doc:`cells` and :doc:`surrogate`)
    * - ``axmis surrogate``
      - Fits each case's surrogate and predicts sigma_Qcrit
    * - ``axmis report``
-     - Writes the reports under reports/ and their plots in build/reports/
+     - Writes the reports of each corner under reports/ and their plots in
+       build/reports/
    * - ``axmis run``
-     - Runs every stage and the report on the default study
+     - Runs every stage and the report on the study
 
-Reports under reports/ are committed and name the run that made them.
-Nothing under build/ is committed.
+Reports under reports/ and the decks under decks/generated are committed.
+A report names the run that made it, and a generated deck the stage that
+wrote it. Nothing under build/ is committed.
+
+Corners and kits
+----------------
+
+A study names one kit and lists its corners, each as a [[corner]] table
+with a name, the kit's process section, VDD and a temperature. To add a
+corner, you append a table to the study file:
+
+.. code-block:: toml
+
+   [[corner]]
+   name = "hot"
+   process = "tt"
+   vdd = 1.8
+   temp = 125.0
+
+Every file that a stage writes for a corner is named by the corner's
+result name, which joins the kit, the process, VDD and the temperature, so
+a second corner never overwrites the first. In the name a decimal point is
+written p and a minus sign m.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Corner
+     - Result name
+   * - sky130 tt, 1.8 V, 24.85 C
+     - sky130_tt_1p80v_24p85c
+   * - sky130 tt, 1.8 V, 125 C
+     - sky130_tt_1p80v_125c
+   * - sky130 tt, 1.8 V, -40 C
+     - sky130_tt_1p80v_m40c
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Stage
+     - Files named by the result name RESULT
+   * - devices
+     - build/devices/RESULT.json, reports/devices_RESULT.md, and the plots
+       build/reports/devices_RESULT_idvg.png and devices_RESULT_rc.png
+   * - mismatch
+     - build/mismatch/RESULT.json, the mismatch model
+       build/mismatch/model_RESULT.json, decks/generated/device_mc_RESULT.sp,
+       reports/mismatch_RESULT.md and build/reports/mismatch_RESULT_sigma_id.png
+   * - cells
+     - build/cells/RESULT.json (nominal searches, step study and latch
+       write), decks/generated/strike_RESULT.sp, build/tables/RESULT.json
+       (delvto tables), build/cellmc/RESULT.json (attribution searches and
+       cell Monte Carlo) and reports/cells_RESULT.md
+   * - surrogate
+     - build/surrogate/RESULT.json, the written surrogates
+       build/surrogate/model_RESULT.json and reports/surrogate_RESULT.md
+
+Stored runs under build/STAGE/results/ and failed runs under build/failed/
+carry the result name in their labels. The misses that a stage writes into
+signoff/pending carry it in their keys (``miss:sigma_id/RESULT/SIZE``,
+``miss:area_law/RESULT/TYPE/PARAMETER`` and ``miss:surrogate/RESULT/CASE``),
+and a stage replaces only the rows of its own corner, so the misses of one
+corner never erase another's.
+
+signoff/axmis.toml is the configuration of the default corner. Each
+further corner or kit gets its own configuration, signoff/axmis_NAME.toml,
+with its own limits file. Its benches run that corner's decks under
+decks/generated, and its predict bench names the corner with
+``--corner NAME``. The corner of a configuration must have the process,
+VDD and temperature of the study's corner, because the replay post script
+finds its corner's results by them. ``make check`` runs every
+configuration, as given under `Setting up`_.
 
 Device method
 -------------
@@ -165,8 +254,8 @@ capacitance. The capacitances are used rather than the terminal charges
 because the charges are not available in every model family. On sky130
 the result is compared once with the slope of -(qs + qd) over the same
 window. The tests hold C_eff between 0.8 and 1.0 of the oxide capacitance
-from toxe, and within 3% of the charge method. See reports/devices_tt.md
-for both figures.
+from toxe, and within 3% of the charge method. See
+reports/devices_sky130_tt_1p80v_24p85c.md for both figures.
 
 v_inj is an input of the study, never fitted. Its default is the
 non-degenerate thermal velocity sqrt(2kT/(pi m*)) at 298 K, which is
@@ -192,12 +281,12 @@ same run. One decade gave 0.00076 V/V, and three decades gave 0.0069 V/V
 because leakage starts to count there. The change is case C3 of
 :doc:`design_review`.
 
-reports/devices_tt.md names both currents, I_crit and I_ref, and gives the
-thesis's DIBL at I_crit beside the project's, with the r_c that the thesis's
-DIBL would give. In the run of ``axmis run`` that made that report, the
-thesis's DIBL was 1.5 to 2.2 times the project's at L = 0.15 um, and 3.9 to
-161 times at L = 1.5 and 15 um, where the barrier hardly moves. On the
-0.42/0.15 nfet it moved the fitted r_c from 0.4342 to 0.4706.
+reports/devices_sky130_tt_1p80v_24p85c.md names both currents, I_crit and
+I_ref, and gives the thesis's DIBL at I_crit beside the project's, with the
+r_c that the thesis's DIBL would give. In the run of ``axmis run`` that made
+that report, the thesis's DIBL was 1.5 to 2.2 times the project's at
+L = 0.15 um, and 3.9 to 161 times at L = 1.5 and 15 um, where the barrier hardly
+moves. On the 0.42/0.15 nfet it moved the fitted r_c from 0.4342 to 0.4706.
 
 Runner
 ------
@@ -226,13 +315,14 @@ Stored results
 Each run is stored under build/STAGE/results/, keyed by the text of the deck
 and the contents of every file that the deck includes, followed through the
 kit's own includes. An edit to cells/devices.sp or to a model file therefore
-runs the deck again. The record holds the deck, the log, the output files and
-a checksum of all of them, and it is written through a temporary file. A
-rerun prints a line for each result that it reuses. A stored result that is
-empty, cut short, not JSON or whose checksum fails is named in a line and
-run again, never read.
+runs the deck again. Include lines enter the key by file name and contents,
+not by path, so a checkout or a kit in another folder keeps its keys. The
+record holds the deck, the log, the output files and a checksum of all of
+them, and it is written through a temporary file. A rerun prints a line for
+each result that it reuses. A stored result that is empty, cut short, not
+JSON or whose checksum fails is named in a line and run again, never read.
 
-A stage removes its own result (build/devices/CORNER.json) before it starts
+A stage removes its own result (build/devices/RESULT.json) before it starts
 and writes the new one, with a checksum, only when every device is done. A
 failed stage therefore leaves nothing that ``axmis report`` could take for
 its own, and the report stops with a line that names the file and says
@@ -243,13 +333,16 @@ The study check
 
 Every command reads and checks the study file before it writes anything. A
 wrong key, type or value stops the command with one line that names the key
-and the value (``corner.name: must be a plain name of letters, digits and underscore, not '../escape'``).
+and the value
+(``corner[0].name: must be a plain name of letters, digits and underscore, not '../escape'``).
 The check holds the supply and the sweep steps to finite positive values
 below VDD, the temperature above -273.15 C, the corner and process names to
 letters, digits and underscores, every factor on v_inj to a positive
 number, the seeds and sample counts to positive integers, and every unseen
-size to one that the study lists for both types. A file that is not UTF-8
-is refused in the same way.
+size to one that the study lists for both types. It refuses two corners of
+the same name and two corners of the same result name, strike time
+constants below 1 ps, and a tau_r that is not below tau_f. A file that is
+not UTF-8 is refused in the same way.
 
 Sign-off of the device stage
 ----------------------------

@@ -86,12 +86,13 @@ each sample's current and could not fail, so it is not made.
 The full form is the model. A size is in the sigma_ID model only while its
 full prediction lies within 20% of the Monte Carlo at every step above
 threshold. A size that misses is left out of the model and stands in
-signoff/pending as ``miss:sigma_id/SIZE`` with its worst error and gate
-voltage. In the run that made reports/mismatch_tt.md, 13 of the 16 sizes
-are in the model. The three short nfets miss by -22.1% (0.42/0.15 at
-0.95 V), -24.0% (10/0.15 at 0.86 V) and -25.7% (0.84/0.15 at 0.90 V), all at
-the lowest steps above threshold, where a first-order model of a device
-whose Vth0 spreads by 54 mV breaks down.
+signoff/pending as ``miss:sigma_id/RESULT/SIZE``, under the result name of
+its corner, with its worst error and gate voltage. In the run that made
+reports/mismatch_sky130_tt_1p80v_24p85c.md, 13 of the 16 sizes are in the
+model. The three short nfets miss by -22.1% (0.42/0.15 at 0.95 V), -24.0%
+(10/0.15 at 0.86 V) and -25.7% (0.84/0.15 at 0.90 V), all at the lowest
+steps above threshold, where a first-order model of a device whose Vth0
+spreads by 54 mV breaks down.
 
 Area laws
 ---------
@@ -125,21 +126,25 @@ A/sqrt(WL) (1 + B/W)(1 + C/L)(1 + D/(WL)).
 A law is written to the model only where it lies within 20% of the Monte
 Carlo at every fitted size and at both unseen sizes, 0.84/0.15 and 2/0.5. A
 parameter with no written law stands in signoff/pending as
-``miss:area_law/TYPE/PARAMETER`` with the worst error of each law. In the
-run that made reports/mismatch_tt.md, three laws are written: the nfet's
-Vth0 in the geometry form on CoV (worst 6.7%) and on SD (5.8%), and the
-pfet's Vth0 on SD (14.4%). DIBL and r_c follow no law, because on sky130
-they move only through delvto, and DIBL hardly moves with it at all.
+``miss:area_law/RESULT/TYPE/PARAMETER`` with the worst error of each law. In
+the run that made reports/mismatch_sky130_tt_1p80v_24p85c.md, three laws are
+written: the nfet's Vth0 in the geometry form on CoV (worst 6.7%) and on SD
+(5.8%), and the pfet's Vth0 on SD (14.4%). DIBL and r_c follow no law,
+because on sky130 they move only through delvto, and DIBL hardly moves with
+it at all.
 
 Model and commands
 ------------------
 
-build/mismatch/model_tt.json holds every size's mean parameters, CoVs and
-correlation matrix, the written laws, and the sigma_ID model. The stage also
-writes its misses into signoff/pending and the three checked gate steps of
-each size into decks/device_mc.sp. ``make check`` fails when a fresh build
-changes either file, so that the committed list and deck are the ones that
-the run produced.
+The mismatch model of a corner, build/mismatch/model_RESULT.json
+(model_sky130_tt_1p80v_24p85c.json for the default study), holds every
+size's mean parameters, CoVs and correlation matrix, the written laws, and
+the sigma_ID model. The stage also writes its misses into signoff/pending,
+replacing only the rows of its own corner, and writes
+decks/generated/device_mc_RESULT.sp, which measures Idsat of every size at
+its three checked gate steps. ``make check`` fails when a fresh build
+changes signoff/pending or changes or adds a file under decks/generated, so
+that the committed list and decks are the ones that the run produced.
 
 .. list-table::
    :header-rows: 1
@@ -148,16 +153,18 @@ the run produced.
    * - Command
      - Result
    * - ``axmis mismatch``
-     - runs and extracts the samples, and writes build/mismatch/tt.json and
-       build/mismatch/model_tt.json
-   * - ``axmis predict``
-     - redoes the extraction and propagation from the kept sweeps and
-       prints the figures of the predict bench
+     - runs and extracts the samples of each corner, and writes
+       build/mismatch/RESULT.json, build/mismatch/model_RESULT.json and
+       decks/generated/device_mc_RESULT.sp
+   * - ``axmis --corner NAME predict``
+     - redoes the extraction and propagation from the kept sweeps of that
+       corner (the study's first corner without ``--corner``) and prints
+       the figures of the predict bench
    * - ``axmis deck-time``
      - times three sample decks against the same seeds loaded with
        ``.lib sky130.lib.spice tt_mm``, one device a deck
    * - ``axmis report``
-     - writes reports/mismatch_tt.md beside the devices report
+     - writes reports/mismatch_RESULT.md beside the devices report
 
 Sign-off of the mismatch study
 ------------------------------
@@ -172,11 +179,12 @@ Two benches of signoff/axmis.toml hold the stage.
      - What it runs
      - Rows and goals
    * - device_mc
-     - decks/device_mc.sp, Idsat of every size at its lowest step above
-       threshold, at VG_ref and at VDD, over 1,000 of signoff's samples
+     - decks/generated/device_mc_sky130_tt_1p80v_24p85c.sp, Idsat of every
+       size at its lowest step above threshold, at VG_ref and at VDD, over
+       1,000 of signoff's samples
      - stretch rows mc_SIZE_sN of sigma/mean
    * - predict
-     - ``axmis predict``, which simulates nothing
+     - ``python -m axmis --corner tt predict``, which simulates nothing
      - binding rows sigma_id_error_SIZE (at most 0.2) for each size of the
        sigma_ID model and law_error_TYPE_PARAMETER_LAW (at most 0.2) for each
        written law, and stretch rows pred_SIZE_sN

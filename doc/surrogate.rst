@@ -10,19 +10,22 @@ sigma_Qcrit from the mismatch model alone.
 Cell Monte Carlo
 ----------------
 
-``axmis cells`` runs the strike deck with the kit section tt_mm and the
-seeds of the study's [cells] section (200 from seed 200001). A sample
-searches each case over 0.5 to 2 times its nominal Qcrit in 11 halvings
-(0.07% of the nominal), and the deck prints the delvto of every transistor
-of every case before the search. decks/strike.sp carries the nominal Qcrit
-of each case in its case table, and ``axmis cells`` rewrites that line from
-its nominal search.
+``axmis cells`` runs the corner's strike deck,
+decks/generated/strike_RESULT.sp, with the kit section tt_mm and the seeds
+of the study's [cells] section (200 from seed 200001). That deck carries
+the corner's nominal Qcrit of each case, which the same command writes
+from its nominal search. A sample searches each case over 0.5 to 2 times
+its nominal Qcrit, and the search and its quantisation check are described
+in :doc:`cells`. The deck prints the delvto of every transistor of every
+case before the search. The samples and the attribution searches below are
+written to build/cellmc/RESULT.json.
 
 delvto is sky130's only mismatch parameter, so a transistor's Vth0, DIBL and
 r_c follow from its delvto. One deck of the corner holds each transistor
 size of the cells (nfet and pfet at 0.42 and 0.84 um, L = 0.15 um) at 41
 delvto values from -6 to +6 kit sigmas, altered before the sweeps and read
-back, and extracts them as the device stage does. A sample's parameters are
+back, and extracts them as the device stage does. The tables of a corner
+are written to build/tables/RESULT.json. A sample's parameters are
 interpolated linearly in that table at its printed delvto. A delvto outside
 the table stops the stage.
 
@@ -38,10 +41,10 @@ the table stops the stage.
    * - pfet W x L
      - 5.856 mV um / sqrt(WL)
 
-The same stage runs the attribution decks. Each shifts one transistor
-position of every case to +2 kit sigmas of delvto in a nominal search, so
-ten decks cover the 48 transistors of the eight cases, and the readback
-confirms each shift.
+The same stage runs the attribution searches on the corner's deck. Each
+shifts one transistor position of every case to +2 kit sigmas of delvto in
+a nominal search, so ten decks cover the 48 transistors of the eight cases,
+and the readback confirms each shift.
 
 Fit and checks
 --------------
@@ -51,8 +54,9 @@ polynomial terms, standard scaling and ridge regression on the first 150
 samples. The penalty is chosen by five-fold cross-validation on those
 samples alone. The degree is 1 unless degree 1 misses the replay or the
 attribution bound, and then 2. The coefficients are written to
-build/surrogate/model_tt.json, and ``axmis.surrogate.evaluate`` evaluates
-them with numpy alone.
+build/surrogate/model_RESULT.json, the fit's figures to
+build/surrogate/RESULT.json, and ``axmis.regression.evaluate`` evaluates a
+written surrogate with numpy alone.
 
 .. list-table::
    :header-rows: 1
@@ -74,7 +78,8 @@ them with numpy alone.
      - within 20%
 
 A case that misses any check is left out of the written model and stands in
-signoff/pending as ``miss:surrogate/CASE``.
+signoff/pending as ``miss:surrogate/RESULT/CASE``. The stage replaces only
+the rows of its own corner.
 
 The predicted sigma_Qcrit is the SD of the surrogate over 20,000 draws from
 the mismatch model (seed 1). In the full form each transistor draws its
@@ -82,25 +87,32 @@ three parameters with the correlations of its size, and in the reduced form
 independently. On sky130 the three parameters of a transistor move together
 (Vth0 with r_c 0.998 or more), so the reduced form breaks that tie and is
 reported only for comparison. The split of the variance is by transistor,
-because the parameters of one transistor are not separable.
+because the parameters of one transistor are not separable. The report
+names each transistor by its role, read from the cell netlist, for example
+"xpq (the pull-up of q gated by qb, in the inverter that drives q)" in the
+keeper.
 
 Sign-off of the surrogate
 -------------------------
 
-The strike bench of signoff runs decks/strike.sp at ``montecarlo = 1`` over
+The strike bench of signoff runs
+decks/generated/strike_sky130_tt_1p80v_24p85c.sp at ``montecarlo = 1`` over
 300 of signoff's own samples. After each run the post script
-``python -m axmis.replay`` reads the printed delvto and Qcrit, looks the
-parameters up in the tables, evaluates the written surrogates and prints the
-replay ratio of each case. The rows replay_CASE hold it at most 1 in every
-sample. The predict bench prints each case's predicted sigma_Qcrit and worst
-attribution ratio (rows attribution_CASE, at most 1), and the goals
-gap_qcrit_CASE hold abs(predicted / signoff's sigma_Qcrit - 1) at most 0.2.
+``python -m axmis.replay sky130`` forms the result name from the kit and
+signoff's process, VDD and temperature, reads
+build/surrogate/model_RESULT.json and build/tables/RESULT.json of that
+corner, looks up the parameters at the printed delvto, evaluates the
+written surrogates and prints the replay ratio of each case. The rows
+replay_CASE hold it at most 1 in every sample. The predict bench prints
+each case's predicted sigma_Qcrit and worst attribution ratio (rows
+attribution_CASE, at most 1), and the goals gap_qcrit_CASE hold
+abs(predicted / signoff's sigma_Qcrit - 1) at most 0.2.
 
-The run that made reports/surrogate_tt.md wrote all eight cases at degree 1.
-The closest to its bound is sram6t_q1, whose prediction lay 17.6% above the
-project's Monte Carlo and 20.0% (0.19968) above signoff's in the sign-off run
-of that commit. Its spread is carried by the pull-up xpq (pfet 0.42/0.15). The
-Vth0 SD of that size in the mismatch model implies a delvto SD of 26.0 mV,
-11.6% above the kit's 23.3 mV, a sampling error of its 200 samples that the
-prediction inherits. signoff/pending lists it as
-``brief:mismatch_sample_count``.
+The run that made reports/surrogate_sky130_tt_1p80v_24p85c.md wrote all
+eight cases at degree 1. The closest to its bound is sram6t_q1, whose
+prediction lay 17.6% above the project's Monte Carlo and 20.0% (0.19968)
+above signoff's in the sign-off run of that commit. Its spread is carried by
+xpq, the pull-up of q (pfet 0.42/0.15). The Vth0 SD of that size in the
+mismatch model implies a delvto SD of 26.0 mV, 11.6% above the kit's
+23.3 mV, a sampling error of its 200 samples that the prediction inherits.
+signoff/pending lists it as ``brief:mismatch_sample_count``.

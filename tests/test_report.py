@@ -264,12 +264,13 @@ def test_model_of_another_run_stops_the_report(build, tmp_path):
 
 def test_cells_report_and_its_garbled_result(build, tmp_path):
     # every figure of the cells report named, and a result without its steps refused
-    strike = {"tau_rise_ps": 5.0, "tau_fall_ps": 50.0, "start_ps": 100.0, "stop_ns": 1.5, "settle_ns": 1.0,
+    strike = {"tau_rise_ps": 5.0, "tau_fall_ps": 50.0, "start_ps": 100.0, "stop_ns": 1.5, "window_ns": 0.5,
               "margin_v": 0.3, "q_high_fc": 200.0, "halvings": 18}
     steps = {"reference_ps": 1.25, "plain_ps": 2.5, "reference": {"keeper_q1": 7.07}, "plain": {"keeper_q1": 7.0728},
              "seconds": {"strike": 3.1, "step-reference": 9.4, "step-plain": 5.2}}
     result = {"corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}, "kit": "sky130",
-              "result": RESULT, "study": "axmis.toml", "strike": strike,
+              "result": RESULT, "study": "axmis.toml", "strike": strike, "stop_ns": 1.5, "largest_step_ps": 25.0,
+              "grid_points": 83,
               "run": {"command": "axmis cells", "commit": "abc1234"},
               "cases": [{"name": "keeper_q1", "cell": "keeper", "node": "q", "holds": 1, "polarity": "n",
                          "qcrit_fc": 7.0714, "alone_fc": 7.0714, "long_fc": 7.0717}],
@@ -284,6 +285,7 @@ def test_cells_report_and_its_garbled_result(build, tmp_path):
     assert "| keeper_q1 | 7.0700 | 7.0714 | +0.020% | 7.0728 | +0.040% |" in text
     assert "| reference, 1.25 ps | 9.40 |" in text and "| plain, 2.5 ps | 5.20 |" in text
     assert "settling window moved to 2.5 to 3 ns" in text and "commit abc1234" in text
+    assert "a grid of 83 breakpoints" in text and "grow to 25 ps" in text and "from 1 to 1.5 ns" in text
 
     del result["steps"]
     store.write(cells.result_path(build, RESULT), result)

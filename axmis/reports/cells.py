@@ -8,8 +8,9 @@ from axmis.cells import STEP_TOLERANCE
 def cells_markdown(result):
     corner = result["corner"]
     strike = result["strike"]
-    long_stop = 2 * strike["stop_ns"]
-    long_settle = long_stop - (strike["stop_ns"] - strike["settle_ns"])
+    stop = result["stop_ns"]
+    long_stop = 2 * stop
+    long_settle = long_stop - strike["window_ns"]
     lines = [
         f"# Cells at {result['result']}",
         "",
@@ -19,11 +20,12 @@ def cells_markdown(result):
         "",
         f"The strike is I0 [exp(-t/tau_f) - exp(-t/tau_r)] from {strike['start_ps']:g} ps, with tau_r = "
         f"{strike['tau_rise_ps']:g} ps and tau_f = {strike['tau_fall_ps']:g} ps, so its nominal charge is "
-        f"I0 x {strike['tau_fall_ps'] - strike['tau_rise_ps']:g} ps. The maximum step is tau_r/2. A trial flips "
-        f"where the struck node stays on the far side of VDD/2, more than {strike['margin_v']:g} V from it, from "
-        f"{strike['settle_ns']:g} to {strike['stop_ns']:g} ns. Each search runs both ends of 0 to "
-        f"{strike['q_high_fc']:g} fC and then {strike['halvings']} halvings, and Qcrit is the charge that the "
-        "smallest flipping trial delivered.",
+        f"I0 x {strike['tau_fall_ps'] - strike['tau_rise_ps']:g} ps. The step is held by a grid of "
+        f"{result['grid_points']} breakpoints, finest on the rise of the strike, and may grow to "
+        f"{result['largest_step_ps']:g} ps elsewhere. A trial flips where the struck node stays on the far side "
+        f"of VDD/2, more than {strike['margin_v']:g} V from it, from {stop - strike['window_ns']:g} to {stop:g} ns. "
+        f"Each nominal search runs both ends of 0 to {strike['q_high_fc']:g} fC and then {strike['halvings']} "
+        "halvings, and Qcrit is the charge that the smallest flipping trial delivered.",
         "",
         "## Nominal Qcrit",
         "",
@@ -45,7 +47,8 @@ def cells_markdown(result):
               f"Every case is searched again with a plain maximum step of {steps['reference_ps']:g} ps everywhere, "
               f"the reference, and with the plain step of {steps['plain_ps']:g} ps (tau_r/2). The study's own "
               f"search must lie within {STEP_TOLERANCE:.1%} of the reference in every case, or the stage fails. "
-              "Each time is the wall time of one nominal search of all cases in one deck.", "",
+              "Each time is the wall time of one nominal search of all cases in one deck, run beside the stage's "
+              "other decks.", "",
               "| Case | Reference (fC) | Study's step (fC) | Against the reference | Plain tau_r/2 (fC) | "
               "Against the reference |", "|---|---:|---:|---:|---:|---:|"]
     for row in result["cases"]:

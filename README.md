@@ -9,22 +9,34 @@ On a fresh machine two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make study` | creates .venv (Python 3.11, numpy, scipy, matplotlib, scikit-learn) and runs the default study axmis.toml with `python -m axmis run` |
-| `make check` | installs the same plus pytest, runs the tests, builds the models afresh, prints signoff/pending, and runs `signoff run signoff/axmis.toml` |
+| `make check` | installs the same plus pytest, runs the tests, builds the models afresh, prints signoff/pending, and runs `signoff run` on every signoff configuration |
 
-The project needs these tools of the machine: ngspice 45, the sky130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges the models against fresh ngspice runs. The last line of `make check` is signoff's verdict, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not, and where a step fails make adds its own error line after it.
+The project needs these tools of the machine: ngspice 45, the sky130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges the models against fresh ngspice runs.
+
+signoff/axmis.toml is the configuration of the default corner, and each further corner or kit has its own, signoff/axmis_NAME.toml with its own limits file. `make check` runs every configuration whole, one after the other, and fails unless each of them ends with SIGNOFF PASS. The last line of a passing `make check` is therefore the last configuration's SIGNOFF PASS, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not. Where a configuration ends otherwise, make names it and adds its own error line after the last verdict, and where an earlier step fails, signoff does not run.
+
+`make check` also fails when the fresh build changes signoff/pending, or changes or adds a deck under decks/generated, until the change is committed.
 
 signoff reports the lock check as N/A, because no specification of this project is locked yet (there is no shared lock to compare with). The limits in signoff/axmis.limits.toml are the specification's until one is locked.
 
 ## Results
 
+Every result is named by its corner's result name RESULT, which joins the kit, process, VDD and temperature (sky130_tt_1p80v_24p85c for the default study). The reports under reports/ and the decks under decks/generated are committed, and nothing under build/ is.
+
 | Path | Contents |
 |---|---|
-| reports/devices_tt.md | the nominal parameters of the 16 devices, C_eff and the extraction check |
-| reports/mismatch_tt.md | spreads, correlations, sigma_ID predictions against Monte Carlo, area laws and misses of the 16 sizes |
-| reports/cells_tt.md | nominal Qcrit of the eight strike cases, the step and run-length studies and the latch write |
-| reports/surrogate_tt.md | predicted against Monte Carlo sigma_Qcrit of each case, replay and attribution, and the transistor behind each spread |
-| build/mismatch/model_tt.json | the mismatch model: statistics of every size, the written area laws, the sigma_ID model |
-| build/devices/tt.json | the device results that later stages read, with a checksum |
-| build/reports/ | plots of Id-VG and r_c(VG) |
-| build/devices/results/ | each ngspice run, keyed by its deck and every file that the deck includes |
+| reports/devices_RESULT.md | the nominal parameters of the 16 devices, C_eff and the extraction check |
+| reports/mismatch_RESULT.md | spreads, correlations, sigma_ID predictions against Monte Carlo, area laws and misses of the 16 sizes |
+| reports/cells_RESULT.md | nominal Qcrit of the eight strike cases, the step and run-length studies and the latch write |
+| reports/surrogate_RESULT.md | predicted against Monte Carlo sigma_Qcrit of each case, replay and attribution, and the transistor behind each spread |
+| decks/generated/strike_RESULT.sp | the strike deck of the corner, with its nominal Qcrit table, which signoff's strike bench runs |
+| decks/generated/device_mc_RESULT.sp | Idsat of every size at its three checked steps, which signoff's device_mc bench runs |
+| build/devices/RESULT.json | the device results that later stages read, with a checksum |
+| build/mismatch/RESULT.json, build/mismatch/model_RESULT.json | the mismatch results, and the mismatch model: statistics of every size, the written area laws, the sigma_ID model |
+| build/cells/RESULT.json | nominal searches, step study and latch write |
+| build/tables/RESULT.json | the delvto tables of the cell transistor sizes |
+| build/cellmc/RESULT.json | attribution searches and the cell Monte Carlo |
+| build/surrogate/RESULT.json, build/surrogate/model_RESULT.json | the surrogate fits and checks, and the written surrogates that the replay post script evaluates |
+| build/reports/ | plots of Id-VG, r_c(VG) and sigma_ID (devices_RESULT_idvg.png and the like) |
+| build/STAGE/results/ | each ngspice run, keyed by its deck and the name and contents of every file that the deck includes |
 | build/failed/ | the deck, log, seed (or `nominal`) and reason of every failed run, until the same run succeeds |
