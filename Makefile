@@ -56,7 +56,7 @@ signoff: install
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
-	@$(BIN)/python -m axmis.pending signoff/pending signoff/axmis.limits.toml
+	@for limits in signoff/*.limits.toml; do $(BIN)/python -m axmis.pending signoff/pending $$limits || exit 1; done
 
 check: install
 	$(MAKE) test

@@ -330,12 +330,20 @@ def check_quantisation(samples, nominal, settings):
 
 # Stage
 
-def run(study, build="build", project=devices.ROOT):
-    """delvto tables, attribution searches and the cell Monte Carlo of the study's corner."""
+def run(study, nominal, build="build", project=devices.ROOT):
+    """delvto tables, attribution searches and the cell Monte Carlo of the study's corner.
+
+    nominal maps each case to the Qcrit of the nominal search, from which the attribution changes are taken.
+    The Monte Carlo brackets from the table of the corner's generated deck, which must hold the same values.
+    """
     path = result_path(build, study.result)
     store.remove(path)
     every = strike.corner_cases(study, project)
-    nominal = {case.name: case.qnom for case in every}
+    bracket = {case.name: case.qnom for case in every}
+    stale = [name for name, value in bracket.items() if name not in nominal or value != round(nominal[name], 2)]
+    if stale:
+        raise RunError(f"{strike.generated_path(study, project).relative_to(project)} brackets {stale[0]} from "
+                       f"{bracket[stale[0]]} fC, not from the nominal search's Qcrit; run 'axmis cells' again")
     header = kit.header(study.kit, study.corner)
     netlist = strike.cell_netlist(project)
     template = strike.generated_path(study, project)
@@ -355,13 +363,14 @@ def run(study, build="build", project=devices.ROOT):
     shifted = attribution_results(decks, by_label, nominal, every)
 
     samples = monte_carlo(study, build, every, runner, project)
-    resolution = check_quantisation(samples, nominal, study.strike)
+    resolution = check_quantisation(samples, bracket, study.strike)
     worst = max(resolution, key=lambda name: resolution[name]["share"])
     print(f"cells: quantisation SD at most {resolution[worst]['share']:.1%} of sigma_Qcrit ({worst})", flush=True)
     result = {"corner": study.corner, "kit": study.kit, "result": study.result, "study": str(study.path),
               "run": {"command": "axmis cells", "commit": devices.commit(),
                       "seed_base": study.data["cells"]["seed_base"], "samples": len(samples)},
-              "nominal": nominal, "attribution": shifted, "montecarlo": samples, "resolution": resolution}
+              "nominal": nominal, "bracket": bracket, "attribution": shifted, "montecarlo": samples,
+              "resolution": resolution}
     store.write(path, result)
     print(f"cells: wrote {path}", flush=True)
     return result

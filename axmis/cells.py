@@ -127,5 +127,5 @@ def run(study, build="build", project=devices.ROOT):
     print(f"cells: wrote {path}", flush=True)
 
     # delvto tables, attribution and the cell Monte Carlo, which bracket from the nominal Qcrit just written
-    cellmc.run(study, build, project)
+    cellmc.run(study, nominal, build, project)
     return result

@@ -71,13 +71,13 @@ each trial integrates it.
      - q
      - 0
      - p
-     - 15.44
+     - 15.43
    * - asym_q1
      - keeper_asym
      - q
      - 1
      - n
-     - 13.93
+     - 13.92
    * - asym_qb1
      - keeper_asym
      - qb
@@ -89,13 +89,13 @@ each trial integrates it.
      - q
      - 1
      - n
-     - 9.01
+     - 9.00
    * - sram6t_q0
      - sram6t
      - q
      - 0
      - p
-     - 32.38
+     - 32.37
    * - latch_n1
      - latch_node
      - n
@@ -107,7 +107,7 @@ each trial integrates it.
      - n
      - 0
      - p
-     - 13.17
+     - 13.16
 
 The nominal Qcrit column is from the run of ``axmis cells`` that made
 reports/cells_sky130_tt_1p80v_24p85c.md. The bit lines of sram6t stand at

@@ -306,9 +306,9 @@ Findings of the second review
 Findings of the review of the later stages
 ------------------------------------------
 
-The review of the later stages grades two of its four faults R19 to R22 as
-serious without naming them, and gives R24 no grade, so these rows carry
-none.
+R19 and R20 are graded serious here because each would have failed CI or
+lost a listed miss without a word. R24 is graded moderate because it
+arises only at time constants away from the study's defaults.
 
 .. list-table::
    :header-rows: 1
@@ -324,7 +324,7 @@ none.
        9.8 minutes of CI on 2 cores instead of 6, and the two latch cases
        cost 3.5 to 4.4 s a sample on SG13G2 against 1.7 to 1.9 s on
        sky130. The plan reached about 61 minutes before the Liberty step.
-     - not graded
+     - serious
      - A Monte Carlo search runs 9 halvings and runs a bracket end only
        where the halvings leave it in doubt, so a sample takes 9
        transients instead of 13 with the same guarantee. The transient step
@@ -333,17 +333,26 @@ none.
        the latch cases, and a step whose measured time passes 55 minutes
        brings its own cut.
      - The CI time pinned to two cores in the closing note of issue 15.
-       tests/test_cells.py, in which
-       test_monte_carlo_flips_at_every_trial_and_at_the_lower_end and
-       test_monte_carlo_flips_at_no_trial_nor_at_the_upper_end must fail
-       the run. The step study of reports/cells_sky130_tt_1p80v_24p85c.md.
+       test_monte_carlo_end_in_doubt_that_misses_fails of
+       tests/test_cells.py, whose two cases (a case that flips at every
+       trial and then at its lower end, and one that flips at no trial and
+       then not at its upper end) must fail the run after 10 transients,
+       and test_monte_carlo_ends_in_doubt_that_hold. The step study of
+       reports/cells_sky130_tt_1p80v_24p85c.md, where the grid lay within
+       0.020% of a plain 1.25 ps step in every case. With the grid a case
+       no longer reads exactly the same beside other cases. keeper_q1
+       reads 7.06748 fC beside latch_n0 and 7.06901 fC alone on the same
+       time points, because the other case's nodes change where Newton
+       stops iterating. test_shared_deck_equals_decks_of_one_case holds
+       the two to 1e-6 and fails, so it stands in signoff/pending as
+       miss:test/shared_strike_deck.
    * - R20
      - The keys miss:sigma_id/SIZE, miss:area_law/TYPE/PARAMETER and
        miss:surrogate/CASE carried no corner or kit, and a stage replaced
        every row that matched the prefix. The tt row of nfet_w0.42_l0.15
        (-22.1%) would have been erased by the same size's row at 398 K,
        with no difference in the committed list.
-     - not graded
+     - serious
      - A miss key carries the result name of its corner
        (miss:sigma_id/RESULT/SIZE, miss:area_law/RESULT/TYPE/PARAMETER and
        miss:surrogate/RESULT/CASE), and a stage replaces only its own
@@ -357,7 +366,7 @@ none.
        points and 17.8 s against 12,160 points and 5.2 s with a plain
        2.5 ps step. At tau_f = 300 ps a 1.5 ns run left 0.96% of the charge
        undelivered, and every trial failed the 0.5% check.
-     - not graded
+     - moderate
      - After the rise the grid's spacing follows tau_f. The run ends at the
        later of the study's stop and the strike's start plus 10 tau_f plus
        the 0.5 ns settling window, which is the last 0.5 ns of the run. The

@@ -1,12 +1,13 @@
 """Corners and kits in every name"""
 
 import re
+import shutil
 
 import pytest
 
-from axmis import cli, devices, mismatch, pending, strike, study as studies, surrogate
+from axmis import cellmc, cli, devices, mismatch, pending, strike, study as studies, surrogate
 from axmis.cells import nominal_search
-from axmis.ngspice import Runner
+from axmis.ngspice import RunError, Runner, deck_hash
 
 HOT = "sky130_tt_1p80v_125c"
 ROOM = "sky130_tt_1p80v_24p85c"
@@ -96,10 +97,6 @@ def test_surrogate_misses_carry_their_corner(project):
 
 def test_stored_key_does_not_follow_the_checkout(project, tmp_path):
     # The same deck from two checkouts in other folders must keep one key
-    import shutil
-
-    from axmis.ngspice import deck_hash
-
     other = tmp_path / "elsewhere" / "checkout"
     shutil.copytree(project, other)
     study = studies.load(project / "axmis.toml").at("tt")
@@ -116,3 +113,16 @@ def test_stored_key_does_not_follow_the_checkout(project, tmp_path):
     netlist.write_text(netlist.read_text().replace("w=0.42 l=0.15", "w=0.84 l=0.15", 1))
     deck = devices.idvg_deck(study, "", devices.own_netlist(other), project=other)
     assert deck_hash(deck) != keys[0]
+
+
+def test_monte_carlo_refuses_a_stale_generated_deck(project):
+    # the corner's deck brackets keeper_q1 from 7.07 fC, and a nominal search that found 7.2 fC must stop
+    # the Monte Carlo before any run
+    study = studies.load(project / "axmis.toml").at("tt")
+    nominal = {case.name: 10.0 + index for index, case in enumerate(strike.cases(project))}
+    nominal["keeper_q1"] = 7.07
+    strike.write_generated(study, nominal, project)
+    with pytest.raises(RunError, match="brackets keeper_q1 from 7.07 fC") as error:
+        cellmc.run(study, dict(nominal, keeper_q1=7.2), project / "build", project)
+    print(f"stale deck: {error.value}")
+    assert not (project / "build").exists()
