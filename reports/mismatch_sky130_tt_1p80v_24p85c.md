@@ -1,6 +1,6 @@
-# Mismatch at tt
+# Mismatch at sky130_tt_1p80v_24p85c
 
-Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit c5b2ec1, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The only mismatch parameter of sky130 is the BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter moves with it.
+Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit 829d426 with uncommitted changes, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The only mismatch parameter of sky130 is the BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter moves with it.
 
 ## Sizes
 
@@ -27,7 +27,7 @@ A spread is marked below floor where its SD is less than the floor of its size a
 | pfet_w0.84_l0.15 | 0.7438 | 0.01416 | 0.01904 | 0.001499 | 0.003611 | 0.9992 | 0.9999 | 0.9996 | -33.9% at 0.83 V | -10.9% at 0.81 V | -37.6% at 1.80 V | yes |
 | pfet_w2_l0.5 | 0.9581 | 0.005799 | 0.006053 | 6.532e-06 | 0.0009743 | 0.3227 | 1.0000 | 0.3212 | -31.8% at 1.36 V | +11.8% at 1.07 V | -48.7% at 1.80 V | yes |
 
-13 of 16 sizes are in the sigma_ID model, which holds the sizes whose full prediction lies within 20% of Monte Carlo at every step above threshold. The plot build/reports/mismatch_tt_sigma_id.png shows the full and reduced predictions against Monte Carlo for every size.
+13 of 16 sizes are in the sigma_ID model, which holds the sizes whose full prediction lies within 20% of Monte Carlo at every step above threshold. The plot build/reports/mismatch_sky130_tt_1p80v_24p85c_sigma_id.png shows the full and reduced predictions against Monte Carlo for every size.
 
 ## Error distribution
 
@@ -197,14 +197,14 @@ Vth0 and r_c move together on sky130, with a correlation of 0.998 or more in mag
 
 ## Deck time
 
-Measured by `axmis deck-time --samples 3` at commit d63ed58. Each seed was run once as the sample deck, which holds the 16 devices of the study with the mismatch section written out as .include lines, and once as one deck a device that loads the section with .lib. Every time is the wall time of ngspice, one run at a time. The machine's load average was 1.5 at the start and 1.0 at the end.
+Measured by `axmis deck-time --samples 3` at commit 8b2f5cd with uncommitted changes. Each seed was run once as the sample deck, which holds the 16 devices of the study with the mismatch section written out as .include lines, and once as one deck a device that loads the section with .lib. Every time is the wall time of ngspice, one run at a time. The machine's load average was 0.4 at the start and 1.0 at the end.
 
 | Seed | Sample deck (s) | 16 one-device decks with .lib (s) | Ratio |
 |---:|---:|---:|---:|
-| 100001 | 0.84 | 94.95 | 112.5 |
-| 100002 | 0.85 | 92.16 | 108.8 |
-| 100003 | 0.84 | 113.67 | 135.3 |
-| Mean | 0.84 | 100.26 | 118.8 |
+| 100001 | 0.76 | 117.08 | 153.1 |
+| 100002 | 1.09 | 135.97 | 124.8 |
+| 100003 | 1.12 | 133.76 | 118.9 |
+| Mean | 0.99 | 128.94 | 129.9 |
 
 The Idsat curve at VD = VDD of nfet_w0.42_l0.15, the first device and the only one whose draw is the same in both decks, differs by at most 2.3e-09 relative between the two ways.
 
@@ -213,11 +213,11 @@ The Idsat curve at VD = VDD of nfet_w0.42_l0.15, the first device and the only o
 These 7 rows of this run go into signoff/pending.
 
 ```
-miss:sigma_id/nfet_w0.42_l0.15 full prediction off by -22.1% at VG = 0.95 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 100001
-miss:sigma_id/nfet_w10_l0.15   full prediction off by -24.0% at VG = 0.86 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 100001
-miss:sigma_id/nfet_w0.84_l0.15 full prediction off by -25.7% at VG = 0.90 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 100001
-miss:area_law/nfet/dibl        no law within 20% at every size: area_cov worst +132.1% at nfet_w0.84_l0.15; area_sd worst -94.0% at nfet_w10_l0.15; geometry_cov worst +1147.3% at nfet_w0.84_l0.15; geometry_sd worst +470.6% at nfet_w0.84_l0.15, axmis mismatch, 200 samples from seed 100001
-miss:area_law/nfet/rc          no law within 20% at every size: length_cov worst -97.8% at nfet_w0.42_l0.15, axmis mismatch, 200 samples from seed 100001
-miss:area_law/pfet/dibl        no law within 20% at every size: area_cov worst +6224.4% at pfet_w2_l0.5; area_sd worst +1358.7% at pfet_w2_l0.5, axmis mismatch, 200 samples from seed 100001
-miss:area_law/pfet/rc          no law within 20% at every size: length_cov worst -94.8% at pfet_w0.42_l0.15, axmis mismatch, 200 samples from seed 100001
+miss:sigma_id/sky130_tt_1p80v_24p85c/nfet_w0.42_l0.15 full prediction off by -22.1% at VG = 0.95 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 100001
+miss:sigma_id/sky130_tt_1p80v_24p85c/nfet_w10_l0.15 full prediction off by -24.0% at VG = 0.86 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 100001
+miss:sigma_id/sky130_tt_1p80v_24p85c/nfet_w0.84_l0.15 full prediction off by -25.7% at VG = 0.90 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 100001
+miss:area_law/sky130_tt_1p80v_24p85c/nfet/dibl no law within 20% at every size: area_cov worst +132.1% at nfet_w0.84_l0.15; area_sd worst -94.0% at nfet_w10_l0.15; geometry_cov worst +1147.3% at nfet_w0.84_l0.15; geometry_sd worst +470.6% at nfet_w0.84_l0.15, axmis mismatch, 200 samples from seed 100001
+miss:area_law/sky130_tt_1p80v_24p85c/nfet/rc no law within 20% at every size: length_cov worst -97.8% at nfet_w0.42_l0.15, axmis mismatch, 200 samples from seed 100001
+miss:area_law/sky130_tt_1p80v_24p85c/pfet/dibl no law within 20% at every size: area_cov worst +6224.4% at pfet_w2_l0.5; area_sd worst +1358.7% at pfet_w2_l0.5, axmis mismatch, 200 samples from seed 100001
+miss:area_law/sky130_tt_1p80v_24p85c/pfet/rc no law within 20% at every size: length_cov worst -94.8% at pfet_w0.42_l0.15, axmis mismatch, 200 samples from seed 100001
 ```

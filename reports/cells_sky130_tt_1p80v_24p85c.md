@@ -1,0 +1,67 @@
+# Cells at sky130_tt_1p80v_24p85c
+
+Nominal Qcrit of every strike case with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis cells` and `axmis report` from axmis.toml at commit 4d36ace with uncommitted changes.
+
+The strike is I0 [exp(-t/tau_f) - exp(-t/tau_r)] from 100 ps, with tau_r = 5 ps and tau_f = 50 ps, so its nominal charge is I0 x 45 ps. The step is held by a grid of 104 breakpoints, finest on the rise of the strike, and may grow to 25 ps elsewhere. A trial flips where the struck node stays on the far side of VDD/2, more than 0.3 V from it, from 1 to 1.5 ns. Each nominal search runs both ends of 0 to 200 fC and then 18 halvings, and Qcrit is the charge that the smallest flipping trial delivered.
+
+## Nominal Qcrit
+
+Every case is searched in the shared deck, again in a deck of its own, and again with the run extended to 3 ns and the settling window moved to 2.5 to 3 ns.
+
+| Case | Cell | Node | Holds | Strike | Qcrit (fC) | Alone (fC) | Alone - shared (fC) | To 3 ns (fC) | Difference (fC) |
+|---|---|---|---:|---|---:|---:|---:|---:|---:|
+| keeper_q1 | keeper | q | 1 | n | 7.0675 | 7.0690 | +1.53e-03 | 7.0675 | +0.00e+00 |
+| keeper_q0 | keeper | q | 0 | p | 15.4317 | 15.4317 | +0.00e+00 | 15.4317 | +0.00e+00 |
+| asym_q1 | keeper_asym | q | 1 | n | 13.9221 | 13.9236 | +1.53e-03 | 13.9221 | +0.00e+00 |
+| asym_qb1 | keeper_asym | qb | 1 | n | 8.0553 | 8.0561 | +7.65e-04 | 8.0553 | +0.00e+00 |
+| sram6t_q1 | sram6t | q | 1 | n | 9.0050 | 9.0065 | +1.53e-03 | 9.0050 | +0.00e+00 |
+| sram6t_q0 | sram6t | q | 0 | p | 32.3677 | 32.3677 | +0.00e+00 | 32.3677 | +0.00e+00 |
+| latch_n1 | latch_node | n | 1 | n | 8.5092 | 8.5092 | +0.00e+00 | 8.5092 | +0.00e+00 |
+| latch_n0 | latch_node | n | 0 | p | 13.1616 | 13.1616 | +0.00e+00 | 13.1616 | +0.00e+00 |
+
+## Step study
+
+Every case is searched again with a plain maximum step of 1.25 ps everywhere, the reference, and with the plain step of 2.5 ps (tau_r/2). The study's own search must lie within 0.1% of the reference in every case, or the stage fails. Each time is the wall time of one nominal search of all cases in one deck, run beside the stage's other decks.
+
+| Case | Reference (fC) | Study's step (fC) | Against the reference | Plain tau_r/2 (fC) | Against the reference |
+|---|---:|---:|---:|---:|---:|
+| keeper_q1 | 7.0687 | 7.0675 | -0.018% | 7.0709 | +0.031% |
+| keeper_q0 | 15.4346 | 15.4317 | -0.019% | 15.4387 | +0.026% |
+| asym_q1 | 13.9238 | 13.9221 | -0.012% | 13.9273 | +0.025% |
+| asym_qb1 | 8.0569 | 8.0553 | -0.020% | 8.0587 | +0.022% |
+| sram6t_q1 | 9.0068 | 9.0050 | -0.020% | 9.0091 | +0.025% |
+| sram6t_q0 | 32.3739 | 32.3677 | -0.019% | 32.3790 | +0.016% |
+| latch_n1 | 8.5101 | 8.5092 | -0.011% | 8.5113 | +0.014% |
+| latch_n0 | 13.1631 | 13.1616 | -0.011% | 13.1677 | +0.036% |
+
+| Search | Time (s) |
+|---|---:|
+| study's step | 6.73 |
+| reference, 1.25 ps | 17.15 |
+| plain, 2.5 ps | 10.76 |
+
+## Latch write
+
+latch_node is written through its input gate with the feedback off, then held for 1 ns with the gate closed, the feedback on and the data input moved to the other level.
+
+| Level | Written (V) | Held after 1 ns (V) |
+|---:|---:|---:|
+| 0 | 0.0001 | 0.0001 |
+| 1 | 1.7999 | 1.7997 |
+
+## Deck time
+
+Wall times of the runs of this stage, which ran on 6 workers at once, so each shared the machine with the others.
+
+| Deck | Time (s) |
+|---|---:|
+| shared deck of 8 cases | 6.73 |
+| keeper_q1 alone | 1.25 |
+| keeper_q0 alone | 1.18 |
+| asym_q1 alone | 1.14 |
+| asym_qb1 alone | 1.27 |
+| sram6t_q1 alone | 1.20 |
+| sram6t_q0 alone | 1.40 |
+| latch_n1 alone | 1.95 |
+| latch_n0 alone | 1.55 |
+| sum of the 8 decks of one case | 10.94 |
