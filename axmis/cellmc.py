@@ -8,7 +8,7 @@ import numpy as np
 
 from axmis import devices, extract, kit, spec, store, strike
 from axmis.ngspice import Runner, RunError, figures
-from axmis.study import Device
+from axmis.study import QUANTISATION_SHARE, Device
 
 CELL_SIZES = (("nfet", 0.42, 0.15), ("nfet", 0.84, 0.15), ("pfet", 0.42, 0.15), ("pfet", 0.84, 0.15))
 PARAMETERS = ("vth0", "dibl", "rc")
@@ -154,9 +154,9 @@ def tabulate(study, build, project=devices.ROOT, sizes=CELL_SIZES, points=41):
     """Tabulate Vth0, DIBL and r_c of each size against delvto and write build/tables/RESULT.json."""
     corner = study.corner
     path = table_path(build, study.result)
-    store.remove(path)
     ceff = {kind: values["capacitance"] for kind, values in devices.load(build, study.result)["ceff"].items()}
     header = kit.header(study.kit, corner)
+    store.remove(path)
     deck, entries = table_deck(study, header, devices.own_netlist(project), sizes, points, project=project)
 
     # Run the table deck
@@ -302,10 +302,6 @@ def monte_carlo(study, build, every, runner, project=devices.ROOT):
 
 # Resolution of the Monte Carlo search
 
-# The search's quantisation SD may reach this share of a case's Monte Carlo sigma_Qcrit
-QUANTISATION_SHARE = 0.1
-
-
 def quantisation_sd(nominal, low, high, halvings):
     """SD in fC of the rounding of a Monte Carlo search: its last bracket width over sqrt(12)."""
     return (high - low) * nominal / 2 ** halvings / math.sqrt(12)
@@ -337,7 +333,6 @@ def run(study, nominal, build="build", project=devices.ROOT):
     The Monte Carlo brackets from the table of the corner's generated deck, which must hold the same values.
     """
     path = result_path(build, study.result)
-    store.remove(path)
     every = strike.corner_cases(study, project)
     bracket = {case.name: case.qnom for case in every}
     stale = [name for name, value in bracket.items() if name not in nominal or value != round(nominal[name], 2)]
@@ -347,6 +342,7 @@ def run(study, nominal, build="build", project=devices.ROOT):
     header = kit.header(study.kit, study.corner)
     netlist = strike.cell_netlist(project)
     template = strike.generated_path(study, project)
+    store.remove(path)
 
     tabulate(study, build, project)
 

@@ -61,12 +61,12 @@ def run(study, build="build", project=devices.ROOT):
     tables, the attribution searches and the cell Monte Carlo of cellmc."""
     corner = study.corner
     path = result_path(build, study.result)
-    store.remove(path)
     every = strike.cases(project)
     runner = Runner(build, "cells")
     header = kit.header(study.kit, corner)
     netlist = strike.cell_netlist(project)
     settings = study.strike
+    store.remove(path)
     print(f"cells: {len(every)} strike cases at {study.result}, tau_rise {settings['tau_rise_ps']:g} ps, "
           f"tau_fall {settings['tau_fall_ps']:g} ps", flush=True)
 

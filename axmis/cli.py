@@ -75,4 +75,12 @@ def main(argv=None):
     except (studies.StudyError, kit.KitError, ngspice.RunError, extract.ExtractError, store.StoreError) as error:
         print(f"axmis: {error}", file=sys.stderr)
         return 1
+    except KeyboardInterrupt:
+        print(f"axmis: {arguments.command} interrupted; completed runs stay stored, so a rerun resumes",
+              file=sys.stderr)
+        return 130
+    except Exception as error:
+        # Name the kind of any other error, because a bare KeyError or ValueError says little alone
+        print(f"axmis: {arguments.command} failed with {type(error).__name__}: {error}", file=sys.stderr)
+        return 1
     return 0

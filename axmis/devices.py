@@ -181,11 +181,11 @@ def run(study, build="build", project=ROOT):
     """Characterise every device of the study at its corner and write build/devices/RESULT.json."""
     corner = study.corner
     path = result_path(build, study.result)
-    store.remove(path)
     runner = Runner(build, "devices")
     header = kit.header(study.kit, corner)
     netlist = own_netlist(project)
     devices = study.devices
+    store.remove(path)
 
     print(f"devices: sweeping {len(devices)} devices and the C_eff pair at {study.result}", flush=True)
     idvg, cap = runner.map([

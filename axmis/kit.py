@@ -5,6 +5,10 @@ import re
 from pathlib import Path
 
 
+# ngspice skips a larger seed with only a warning and draws the sample at random
+SEED_LIMIT = 2147483647
+
+
 class KitError(Exception):
     pass
 
@@ -64,7 +68,9 @@ def header(kit, corner, seed=None, mismatch=False):
     """Model header of a deck: models, seed, temperature and supply."""
     text = model_section(kit, corner["process"], mismatch)
     if seed is not None:
-        text += f".option seed={int(seed)}\n"
+        if isinstance(seed, bool) or not isinstance(seed, int) or not 1 <= seed <= SEED_LIMIT:
+            raise KitError(f"seed {seed!r}: ngspice takes a seed from 1 to {SEED_LIMIT}")
+        text += f".option seed={seed}\n"
     text += f".temp {corner['temp']:g}\n"
     text += f".param vdd={corner['vdd']:g}\n"
     return text

@@ -234,8 +234,6 @@ def nominal_ceff(result):
 def run(study, build="build", project=devices.ROOT):
     """Run the samples of the study, extract them and write the mismatch model."""
     corner = study.corner
-    for path in (result_path(build, study.result), model_path(build, study.result)):
-        store.remove(path)
     ceff = nominal_ceff(devices.load(build, study.result))
     seeds = range(study.data["mismatch"]["seed_base"], study.data["mismatch"]["seed_base"]
                   + study.data["mismatch"]["samples"])
@@ -254,6 +252,8 @@ def run(study, build="build", project=devices.ROOT):
             for seed in seeds]
     jobs += [(phase_deck(study, phase, project), outputs, f"{study.result}-phase-{phase:g}", None, names)
              for phase in (0.0,) + PHASES]
+    for path in (result_path(build, study.result), model_path(build, study.result)):
+        store.remove(path)
     records = runner.map(jobs, progress)
     samples, phases = records[:len(seeds)], records[len(seeds):]
 

@@ -15,7 +15,8 @@ from axmis import store
 VERSION = "ngspice-45"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 ERROR = re.compile(r"^\s*(error\b|fatal\b)|\berror:|simulation\(s\) aborted|\btimestep too small\b"
-                   r"|no such (command|vector|function|parameter|variable)|not available or has zero length", re.I)
+                   r"|no such (command|vector|function|parameter|variable)|not available or has zero length"
+                   r"|cannot convert .*seed", re.I)
 
 
 class RunError(Exception):

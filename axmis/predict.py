@@ -24,6 +24,13 @@ def check_netlist(project):
 
 def figures(study, build, project=devices.ROOT):
     """Every figure of the bench, redone from the kept sweeps: name to value."""
+    values, stats = device_figures(study, build)
+    values.update(surrogate_figures(study, build, stats, project))
+    return values
+
+
+def device_figures(study, build):
+    """The sigma_ID and area-law figures redone from the kept sweeps, and the statistics of every size."""
     corner = study.result
     result = mismatch.load(build, corner)
     ceff = mismatch.nominal_ceff(devices.load(build, corner))
@@ -47,17 +54,18 @@ def figures(study, build, project=devices.ROOT):
     for law in laws:
         if "failed" not in law:
             values[f"law_error_{law['kind']}_{law['parameter']}_{mismatch.law_label(law)}"] = abs(law["worst"][1])
-    if surrogate.model_path(build, corner).exists():
-        values.update(surrogate_figures(study, build, stats, project))
-    return values
+    return values, stats
 
 
 def surrogate_figures(study, build, stats, project=devices.ROOT):
     """Predicted sigma_Qcrit and the worst attribution ratio of every case of the written surrogate model,
     with the mismatch statistics just redone."""
     corner = study.result
-    written = store.load(surrogate.model_path(build, corner), "surrogate model", "axmis surrogate")["cases"]
+    path = surrogate.model_path(build, corner)
+    model = store.load(path, "surrogate model", "axmis surrogate")
     cell_result = cellmc.load(build, corner)
+    surrogate.check_same_run(model, cell_result, path, cellmc.result_path(build, corner))
+    written = model["cases"]
     table = cellmc.load_table(build, corner)
     sizes = {name: mismatch.summary(entry) for name, entry in stats.items()}
     values = {}

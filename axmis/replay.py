@@ -1,5 +1,6 @@
 """Replay post script of the strike bench"""
 
+import math
 import os
 import re
 import sys
@@ -24,16 +25,30 @@ def features(post, case, delvto):
 def read_log(text):
     """The delvto of every transistor by case and the Qcrit of every case from a strike log."""
     delvto, qcrit = {}, {}
-    for name, value in re.findall(r"^\s*(delvto_\w+|qcrit_\w+_fc)\s*=\s*(\S+)\s*$", text, re.M):
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = re.match(r"^\s*(delvto_\w+|qcrit_\w+_fc)\s*=\s*(\S+)\s*$", line)
+        if not match:
+            continue
+        name, text_value = match.groups()
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise ValueError(f"run.log line {number}: {name} is not a number ({text_value!r})") from None
+        if not math.isfinite(value):
+            raise ValueError(f"run.log line {number}: {name} is {text_value}")
         if name.startswith("qcrit_"):
-            qcrit[name[len("qcrit_"):-len("_fc")]] = float(value)
+            if value <= 0:
+                raise ValueError(f"run.log line {number}: {name} is {value:g} fC, and a Qcrit must be above 0")
+            qcrit[name[len("qcrit_"):-len("_fc")]] = value
         else:
-            delvto[name] = float(value)
+            delvto[name] = value
     return delvto, qcrit
 
 
 def ratios(post, log):
     """The replay ratio of every case of the written model in one strike log."""
+    if not post["cases"]:
+        raise ValueError("the surrogate model holds no case, so there is nothing to replay")
     delvto, qcrit = read_log(log)
     found = {}
     for case, entry in post["cases"].items():

@@ -6,7 +6,24 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from axmis.kit import SEED_LIMIT
+from axmis.propagate import MIN_SAMPLES as STATISTIC_SAMPLES
+from axmis.regression import MIN_SAMPLES as FIT_SAMPLES
+
 KITS = ("sky130",)
+
+# Limits of the strike searches. A run ends within LONGEST_RUN_NS. The nominal search resolves 0.1% of a
+# 1 fC Qcrit, the step study's tolerance. The Monte Carlo bracket holds 6 sigma either side of the
+# largest sigma_Qcrit/Qcrit of a review run (8.3%, at 398 K), and its quantisation SD stays
+# within a tenth of the smallest spread it must resolve (2%, below keeper_q1's 2.6%).
+LONGEST_RUN_NS = 20.0
+NOMINAL_QUANTUM_FC = 0.001
+MOST_HALVINGS = 40
+BRACKET_SIGMAS = 6
+LARGEST_SPREAD = 0.083
+WIDEST_HIGH_FACTOR = 4.0
+SMALLEST_SPREAD = 0.02
+QUANTISATION_SHARE = 0.1
 TYPES = ("nfet", "pfet")
 PLAIN_NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_]*")
 
@@ -271,8 +288,18 @@ def _check_values(data):
     for section in ("mismatch", "cells"):
         _count(data[section]["seed_base"], f"{section}.seed_base")
         _count(data[section]["samples"], f"{section}.samples")
+        last = data[section]["seed_base"] + data[section]["samples"] - 1
+        if last > SEED_LIMIT:
+            raise StudyError(f"{section}.seed_base: seeds {data[section]['seed_base']} to {last} pass "
+                             f"{SEED_LIMIT}, the largest seed that ngspice takes")
+    if data["mismatch"]["samples"] < STATISTIC_SAMPLES:
+        raise StudyError(f"mismatch.samples: the spreads and correlations need at least {STATISTIC_SAMPLES} "
+                         f"samples, not {data['mismatch']['samples']!r}")
     cells = data["cells"]
     _count(cells["training"], "cells.training")
+    if cells["training"] < FIT_SAMPLES:
+        raise StudyError(f"cells.training: the surrogate's cross-validation needs at least {FIT_SAMPLES} "
+                         f"training samples, not {cells['training']!r}")
     if cells["training"] >= cells["samples"]:
         raise StudyError(f"cells.training: must be below cells.samples ({cells['samples']}) to leave unseen "
                          f"samples, not {cells['training']!r}")
@@ -293,10 +320,36 @@ def _check_strike(strike, vdd):
         raise StudyError(f"strike.margin_v: must be below VDD/2 ({vdd / 2:g} V), not {strike['margin_v']!r}")
     _count(strike["halvings"], "strike.halvings")
     _count(strike["mc_halvings"], "strike.mc_halvings")
-    if not 0 < strike["mc_low_factor"] < 1:
-        raise StudyError(f"strike.mc_low_factor: must lie between 0 and 1, not {strike['mc_low_factor']!r}")
-    if not (math.isfinite(strike["mc_high_factor"]) and strike["mc_high_factor"] > 1):
-        raise StudyError(f"strike.mc_high_factor: must be a finite number above 1, not {strike['mc_high_factor']!r}")
+
+    # Check the run length, which the fall time, start and window set with the least stop
+    run = max(strike["stop_ns"], strike["start_ps"] * 1e-3 + 10 * strike["tau_fall_ps"] * 1e-3 + strike["window_ns"])
+    if run > LONGEST_RUN_NS * (1 + 1e-12):
+        raise StudyError(f"strike: a run of {run:g} ns (stop_ns, or start_ps + 10 tau_fall_ps + window_ns) is "
+                         f"longer than {LONGEST_RUN_NS:g} ns")
+
+    # Check the nominal search's resolution
+    quantum = strike["q_high_fc"] / 2 ** strike["halvings"]
+    if quantum > NOMINAL_QUANTUM_FC * (1 + 1e-12):
+        raise StudyError(f"strike.halvings: {strike['halvings']} halvings of 0 to {strike['q_high_fc']:g} fC leave "
+                         f"{quantum:.3g} fC, more than {NOMINAL_QUANTUM_FC:g} fC")
+    if strike["halvings"] > MOST_HALVINGS:
+        raise StudyError(f"strike.halvings: at most {MOST_HALVINGS}, not {strike['halvings']!r}")
+
+    # Check that the Monte Carlo bracket holds every sample and resolves the smallest spread
+    low, high = strike["mc_low_factor"], strike["mc_high_factor"]
+    if not 0 < low <= 1 - BRACKET_SIGMAS * LARGEST_SPREAD + 1e-12:
+        raise StudyError(f"strike.mc_low_factor: must lie above 0 and at most {1 - BRACKET_SIGMAS * LARGEST_SPREAD:g}, "
+                         f"not {low!r}")
+    if not (math.isfinite(high) and 1 + BRACKET_SIGMAS * LARGEST_SPREAD - 1e-12 <= high <= WIDEST_HIGH_FACTOR):
+        raise StudyError(f"strike.mc_high_factor: must lie from {1 + BRACKET_SIGMAS * LARGEST_SPREAD:g} to "
+                         f"{WIDEST_HIGH_FACTOR:g}, not {high!r}")
+    share = (high - low) / 2 ** strike["mc_halvings"] / math.sqrt(12) / SMALLEST_SPREAD
+    if share > QUANTISATION_SHARE * (1 + 1e-12):
+        raise StudyError(f"strike.mc_halvings: {strike['mc_halvings']} halvings of {low:g} to {high:g} times the "
+                         f"nominal Qcrit leave a quantisation SD of {share:.1%} of a {SMALLEST_SPREAD:.0%} spread, "
+                         f"more than {QUANTISATION_SHARE:.0%}")
+    if strike["mc_halvings"] > MOST_HALVINGS:
+        raise StudyError(f"strike.mc_halvings: at most {MOST_HALVINGS}, not {strike['mc_halvings']!r}")
 
 
 def load(path="axmis.toml"):

@@ -29,6 +29,18 @@ def load(build, result):
     return store.load(result_path(build, result), "surrogate results", "axmis surrogate")
 
 
+def check_same_run(made, cell_result, path, cell_path):
+    """A surrogate result or model is taken only with the cell Monte Carlo that made it, by its checksum."""
+    try:
+        checksum = made["run"]["cell_checksum"]
+    except (KeyError, TypeError):
+        raise store.StoreError(f"{path}: names no cell Monte Carlo that made it; run 'axmis surrogate' again") \
+            from None
+    if checksum != store.checksum(cell_result):
+        raise store.StoreError(f"{path}: made from another cell Monte Carlo than {cell_path}; "
+                               "run 'axmis surrogate' again")
+
+
 def case_transistors(case, project=devices.ROOT):
     """(instance, size name) of every transistor of a case, in feature order."""
     return [(instance, Device(kind, width, length).name)
@@ -105,11 +117,11 @@ def run(study, build="build", project=devices.ROOT):
     from axmis import mismatch
 
     result_name = study.result
-    for path in (result_path(build, result_name), model_path(build, result_name)):
-        store.remove(path)
     cell_result = cellmc.load(build, result_name)
     table = cellmc.load_table(build, result_name)
     model = store.load(mismatch.model_path(build, result_name), "mismatch model", "axmis mismatch")
+    for path in (result_path(build, result_name), model_path(build, result_name)):
+        store.remove(path)
 
     entries, written = {}, {}
     for case in strike.cases(project):
@@ -138,7 +150,8 @@ def run(study, build="build", project=devices.ROOT):
               f"against {data['sigma_mc']:.4f} fC of {len(cell_result['montecarlo'])} samples "
               f"({sigma_error:+.1%})", flush=True)
 
-    run_info = {"command": "axmis surrogate", "commit": devices.commit(), "cell_run": cell_result["run"]}
+    run_info = {"command": "axmis surrogate", "commit": devices.commit(), "cell_run": cell_result["run"],
+                "cell_checksum": store.checksum(cell_result)}
     result = {"corner": study.corner, "kit": study.kit, "result": result_name, "run": run_info,
               "training": study.data["cells"]["training"], "draws": DRAWS, "draw_seed": DRAW_SEED, "cases": entries}
     store.write(result_path(build, result_name), result)

@@ -159,12 +159,22 @@ def test_shared_deck_equals_decks_of_one_case(study, tmp_path, every):
 
 @pytest.mark.parametrize("spread", [0.002, 0.004, 0.008])
 def test_search_against_trials_either_side(study, tmp_path, every, spread):
-    # trials of keeper_q1 just below and above its searched Qcrit must keep and flip the node
+    # A bracket whose two ends are one trial runs that trial twice, first as the lower end, which must
+    # keep, and then as the upper end, which must flip. Exactly one of the two fails, and which one
+    # tells the outcome of the trial.
     case = [every[0]]
     found = strike.qcrit(search(study, tmp_path / "search", case), case)["keeper_q1"]
-    log = search(study, tmp_path / "trial", case, qlow=found * (1 - spread), qhigh=found * (1 + spread), halvings=0)
-    print(f"keeper_q1 at {found:.5f} fC: kept at {found * (1 - spread):.5f} fC and flipped at "
-          f"{found * (1 + spread):.5f} fC, {figures(log)}")
+    outcomes = {}
+    for side, charge in (("below", found * (1 - spread)), ("above", found * (1 + spread))):
+        with pytest.raises(RunError) as error:
+            search(study, tmp_path / side, case, qlow=charge, qhigh=charge, halvings=0)
+        message = str(error.value)
+        flipped = "flips at the lower bracket end" in message
+        kept = "does not flip at the upper bracket end" in message
+        assert flipped != kept, message
+        outcomes[side] = "flipped" if flipped else "kept"
+        print(f"keeper_q1 searched at {found:.5f} fC, trial {side} at {charge:.5f} fC: {outcomes[side]}")
+    assert outcomes == {"below": "kept", "above": "flipped"}
 
 
 def test_sample_is_its_delvto_alone(study, tmp_path, every):

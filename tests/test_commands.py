@@ -2,6 +2,7 @@
 
 import json
 import re
+import shutil
 
 import pytest
 from conftest import snapshot
@@ -188,3 +189,36 @@ def test_failed_entry_keeps_seed_and_goes_on_success(small, capsys):
     study.write_text(good)
     assert run(capsys, "devices")[0] == 0
     assert not kept.exists()
+
+
+# Every error on one line
+
+@pytest.mark.parametrize("raised, code, words", [(ValueError("a table of no size"), 1, "ValueError: a table of no size"),
+                                                 (KeyError("vth0"), 1, "KeyError: 'vth0'"),
+                                                 (KeyboardInterrupt(), 130, "devices interrupted")])
+def test_any_error_ends_in_one_line(small, capsys, monkeypatch, raised, code, words):
+    from axmis import devices
+
+    def fail(*args, **kwargs):
+        raise raised
+
+    monkeypatch.setattr(devices, "run", fail)
+    found, out, err = run(capsys, "devices")
+    assert found == code
+    assert len(err.splitlines()) == 1 and err.startswith("axmis: ") and words in err
+    assert "Traceback" not in out + err
+
+
+# Inputs checked before results are removed
+
+def test_missing_kit_keeps_the_last_results(small, capsys, monkeypatch, tmp_path):
+    # start from no reports, because those of the default study have no results in this copy
+    shutil.rmtree(small / "reports")
+    assert run(capsys, "devices")[0] == 0
+    assert run(capsys, "report")[0] == 0
+    kept = snapshot(small / "build" / "devices"), snapshot(small / "reports")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    code, _, err = run(capsys, "devices")
+    assert code == 1 and "kit library not found" in err
+    assert (snapshot(small / "build" / "devices"), snapshot(small / "reports")) == kept
+    assert (small / "build" / "devices" / f"{RESULT}.json").is_file()

@@ -28,6 +28,7 @@ def two_corners(project):
 def test_two_corners_keep_their_results_reports_and_decks(project):
     study = two_corners(project)
     assert [corner.result for corner in study.each()] == [ROOM, HOT]
+    shutil.rmtree(project / "reports")
 
     # Run the device stage and the reports of both corners
     for command in ("devices", "report"):

@@ -10,7 +10,7 @@ import time
 import pytest
 from conftest import ROOT
 
-from axmis import cli, devices, kit, mismatch, pending, store, study as studies
+from axmis import cli, devices, kit, mismatch, pending, predict, store, study as studies
 from axmis.ngspice import Runner, figures
 
 SAMPLES = 8
@@ -111,9 +111,7 @@ def test_damaged_stage_result_stops_predict(small, capsys, damage):
 def test_predict_redoes_the_stage(small, capsys):
     assert cli.main(["mismatch"]) == 0
     result = store.read(small / "build" / "mismatch" / f"{RESULT}.json")
-    capsys.readouterr()
-    assert cli.main(["predict"]) == 0
-    printed = figures(capsys.readouterr().out)
+    printed, _ = predict.device_figures(studies.load(small / "axmis.toml").at("tt"), small / "build")
     for name, entry in result["sizes"].items():
         label = mismatch.figure_name(name)
         error = abs(entry["worst"]["full"][0])
@@ -121,6 +119,18 @@ def test_predict_redoes_the_stage(small, capsys):
         assert printed[f"sigma_id_error_{label}"] == pytest.approx(error, rel=1e-6)
         for number, index in enumerate(entry["checked"], start=1):
             assert printed[f"pred_{label}_s{number}"] == pytest.approx(entry["predicted"]["full"][index], rel=1e-6)
+
+
+def test_predict_without_a_surrogate_model_fails(small, capsys):
+    # the device figures alone were printed before, with an exit of 0
+    assert cli.main(["mismatch"]) == 0
+    capsys.readouterr()
+    assert cli.main(["predict"]) == 1
+    captured = capsys.readouterr()
+    print(f"predict without a surrogate model: {captured.err}")
+    assert captured.err == (f"axmis: build/surrogate/model_{RESULT}.json: no surrogate model, "
+                            "run 'axmis surrogate' first\n")
+    assert " = " not in captured.out
 
 
 def test_misses_go_into_pending(small):

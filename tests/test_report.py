@@ -293,3 +293,15 @@ def test_cells_report_and_its_garbled_result(build, tmp_path):
         reports.write(STUDY, build, tmp_path / "again")
     print(f"cells result without steps: {error.value}")
     assert not (tmp_path / "again").exists()
+
+
+def test_report_left_from_an_earlier_run_stops_the_write(build, tmp_path):
+    # a mismatch report with no mismatch result would stand beside the fresh devices report
+    stale = tmp_path / "reports" / f"mismatch_{RESULT}.md"
+    stale.parent.mkdir()
+    stale.write_text("# Mismatch of an earlier run\n")
+    with pytest.raises(store.StoreError, match="run 'axmis mismatch' first") as error:
+        reports.write(STUDY, build, tmp_path / "reports")
+    print(f"stale mismatch report: {error.value}")
+    assert str(stale) in str(error.value)
+    assert sorted(path.name for path in (tmp_path / "reports").iterdir()) == [stale.name]

@@ -50,7 +50,8 @@ def stage_result(order=(PASSED, MISSED)):
                            {"1": {"worst_replay": 1.8, "worst_attribution": 2.5}, "2": {}}, 0.5),
     }
     return {"corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}, "kit": "sky130", "result": RESULT,
-            "run": {"command": "axmis surrogate", "commit": "def5678", "cell_run": dict(CELL_RUN)},
+            "run": {"command": "axmis surrogate", "commit": "def5678", "cell_run": dict(CELL_RUN),
+                    "cell_checksum": store.checksum(cell_result())},
             "training": 5, "draws": 20000, "draw_seed": 1, "cases": {name: entries[name] for name in order}}
 
 
@@ -271,11 +272,14 @@ def test_cell_result_without_samples_stops_write(build, tmp_path):
 
 
 def test_result_of_another_cell_run_stops_write(build, tmp_path):
-    result = stage_result()
-    result["run"]["cell_run"]["commit"] = "0123abc"
-    store.write(surrogate.result_path(build, RESULT), result)
-    with pytest.raises(store.StoreError, match="made from another run") as error:
+    # a cell Monte Carlo of 151 samples from seed 200002, made by the same command at the same commit
+    store.write(surrogate.result_path(build, RESULT), stage_result())
+    other = cell_result()
+    other["montecarlo"] = [{"seed": 200002 + index} for index in range(151)]
+    assert other["run"] == cell_result()["run"]
+    store.write(cellmc.result_path(build, RESULT), other)
+    with pytest.raises(store.StoreError, match="made from another cell Monte Carlo") as error:
         reports.write(STUDY, build, tmp_path / "reports")
-    print(f"surrogate result of another cell run: {error.value}")
+    print(f"surrogate result of another cell Monte Carlo: {error.value}")
     assert "run 'axmis surrogate' again" in str(error.value)
     assert snapshot(tmp_path / "reports") == {}

@@ -182,3 +182,27 @@ def test_stale_output_is_not_taken(tmp_path):
     with pytest.raises(RunError, match="missing output missing.txt") as error:
         ngspice.run_in(folder, DIVIDER.format(extra=""), ["out.txt", "missing.txt"])
     print(f"stale output: {error.value}")
+
+
+# Seeds past ngspice's range
+
+@pytest.mark.parametrize("seed, fails", [(2147483647, False), (2147483648, True)])
+def test_seed_past_the_range_fails_the_run(tmp_path, seed, fails):
+    # ngspice skips the larger seed with a warning and draws at random, which must not pass for a sample
+    deck = DIVIDER.format(extra="").replace("V1 a 0 1\n", f".option seed={seed}\nV1 a 0 1\n")
+    runner = Runner(tmp_path, "tiny", jobs=1)
+    if fails:
+        with pytest.raises(RunError, match="Cannot convert 'option seed=2147483648'") as error:
+            runner.run(deck, ["out.txt"], "seed")
+        check_failure(error.value, tmp_path, "seed")
+    else:
+        log, _ = runner.run(deck, ["out.txt"], "seed")
+        print(f"seed {seed}: ran, {len(log.splitlines())} log lines")
+
+
+@pytest.mark.parametrize("seed", [2147483648, 0, -1, 1.5, True])
+def test_header_refuses_a_seed_out_of_range(seed):
+    with pytest.raises(KitError, match="ngspice takes a seed from 1 to 2147483647") as error:
+        kit.header("sky130", CORNER, seed=seed, mismatch=True)
+    print(f"seed {seed!r}: {error.value}")
+    assert ".option seed=2147483647" in kit.header("sky130", CORNER, seed=2147483647, mismatch=True)

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from conftest import ROOT
 
-from axmis import cellmc, mismatch, pending, store, strike, study as studies, surrogate
+from axmis import cellmc, mismatch, pending, replay, store, strike, study as studies, surrogate
 from axmis.study import Device
 
 SAMPLES = 60
@@ -148,7 +148,28 @@ def test_post_script_fails_on_a_missing_delvto(study, project, tmp_path):
     run = subprocess.run([sys.executable, "-m", "axmis.replay", "sky130"], cwd=project, capture_output=True, text=True,
                          env=dict(os.environ, PYTHONPATH=str(ROOT), **signoff_corner(tmp_path)))
     print(run.stderr)
-    assert run.returncode == 1 and "replay:" in run.stderr
+    assert run.returncode == 1
+    assert run.stderr == "replay: the strike log gives no delvto of keeper_q1 xpq\n"
+
+
+@pytest.mark.parametrize("log, words", [
+    ("qcrit_keeper_q1_fc = 7.0\ndelvto_keeper_q1_xpq = 1.2e-0x\n",
+     "run.log line 2: delvto_keeper_q1_xpq is not a number ('1.2e-0x')"),
+    ("delvto_keeper_q1_xpq = 0.001\nqcrit_keeper_q1_fc = 0.0\n",
+     "run.log line 2: qcrit_keeper_q1_fc is 0 fC, and a Qcrit must be above 0"),
+    ("qcrit_keeper_q1_fc = -7.0\n", "run.log line 1: qcrit_keeper_q1_fc is -7 fC"),
+    ("qcrit_keeper_q1_fc = nan\n", "run.log line 1: qcrit_keeper_q1_fc is nan")])
+def test_post_script_refuses_a_garbled_log(log, words):
+    with pytest.raises(ValueError) as error:
+        replay.read_log(log)
+    print(f"{log!r}: {error.value}")
+    assert str(error.value).startswith(words)
+
+
+def test_post_script_refuses_a_model_of_no_case():
+    with pytest.raises(ValueError, match="holds no case") as error:
+        replay.ratios({"cases": {}, "tables": made_table()}, "qcrit_keeper_q1_fc = 7.0\n")
+    print(f"no case: {error.value}")
 
 
 def test_exchanged_transistors_fail_attribution(study, project):
@@ -165,3 +186,21 @@ def test_exchanged_transistors_fail_attribution(study, project):
     assert f"miss:surrogate/{RESULT}/keeper_q1" in rows
     assert "keeper_q1" not in store.read(surrogate.model_path(project / "build", RESULT))["cases"]
     assert all(entry["written"] for name, entry in result["cases"].items() if name != "keeper_q1")
+
+
+def test_surrogate_is_taken_with_its_own_cell_monte_carlo(study, project):
+    made_build(project / "build", made_table())
+    surrogate.run(study, project / "build", project)
+    model_path = surrogate.model_path(project / "build", RESULT)
+    cell_path = cellmc.result_path(project / "build", RESULT)
+    model, cell_result = store.read(model_path), store.read(cell_path)
+    surrogate.check_same_run(model, cell_result, model_path, cell_path)
+
+    # one sample fewer, from the same command and commit, is another cell Monte Carlo
+    cell_result["montecarlo"] = cell_result["montecarlo"][1:]
+    with pytest.raises(store.StoreError, match="made from another cell Monte Carlo") as error:
+        surrogate.check_same_run(model, cell_result, model_path, cell_path)
+    print(f"one sample fewer: {error.value}")
+    del model["run"]["cell_checksum"]
+    with pytest.raises(store.StoreError, match="names no cell Monte Carlo"):
+        surrogate.check_same_run(model, store.read(cell_path), model_path, cell_path)

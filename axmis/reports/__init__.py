@@ -16,6 +16,14 @@ from axmis.reports.surrogate import surrogate_report
 DAMAGED = (KeyError, IndexError, TypeError, ValueError, AttributeError)
 
 
+def unstaged(kind, path, command, report):
+    """A stage that has not run: its report is left out, unless an earlier one would stand beside fresh ones."""
+    if report.exists():
+        raise store.StoreError(f"{path}: no {kind} results, run '{command}' first, because {report} is from an "
+                               "earlier run and would stand beside fresh reports")
+    print(f"report: no {path}, so no {kind} report", flush=True)
+
+
 def write(study, build="build", reports=device_stage.ROOT / "reports"):
     """Every report of the study's corner whose stage has run, written only once all of them are made."""
     corner = study.result
@@ -38,7 +46,8 @@ def write(study, build="build", reports=device_stage.ROOT / "reports"):
             raise store.StoreError(f"{mismatch_stage.result_path(build, corner)}: does not hold the mismatch results "
                                    f"({type(error).__name__} {error}); run 'axmis mismatch' again") from None
     else:
-        print(f"report: no {mismatch_stage.result_path(build, corner)}, so no mismatch report", flush=True)
+        unstaged("mismatch", mismatch_stage.result_path(build, corner), "axmis mismatch",
+                 Path(reports) / f"mismatch_{corner}.md")
 
     # Make the cells report where the stage has run
     if cell_stage.result_path(build, corner).exists():
@@ -49,13 +58,14 @@ def write(study, build="build", reports=device_stage.ROOT / "reports"):
             raise store.StoreError(f"{cell_stage.result_path(build, corner)}: does not hold the cell results "
                                    f"({type(error).__name__} {error}); run 'axmis cells' again") from None
     else:
-        print(f"report: no {cell_stage.result_path(build, corner)}, so no cells report", flush=True)
+        unstaged("cells", cell_stage.result_path(build, corner), "axmis cells", Path(reports) / f"cells_{corner}.md")
 
     # Make the surrogate report where the stage has run
     if surrogate_stage.result_path(build, corner).exists():
         texts[f"surrogate_{corner}.md"] = surrogate_report(build, corner)
     else:
-        print(f"report: no {surrogate_stage.result_path(build, corner)}, so no surrogate report", flush=True)
+        unstaged("surrogate", surrogate_stage.result_path(build, corner), "axmis surrogate",
+                 Path(reports) / f"surrogate_{corner}.md")
 
     # Write the reports only once every one of them is made
     for name, text in texts.items():

@@ -236,13 +236,9 @@ def surrogate_report(build, corner):
     except GARBLED as error:
         raise store.StoreError(f"{cellmc.result_path(build, corner)}: does not hold the cell Monte Carlo "
                                f"({type(error).__name__} {error}); run 'axmis cells' again") from None
+    surrogate.check_same_run(result, cell_result, path, cellmc.result_path(build, corner))
     try:
-        text = surrogate_markdown(result, cell_result)
-        made_from = result["run"]["cell_run"]
+        return surrogate_markdown(result, cell_result)
     except GARBLED as error:
         raise store.StoreError(f"{path}: does not hold the surrogate results ({type(error).__name__} {error}); "
                                "run 'axmis surrogate' again") from None
-    if made_from != cell_result["run"]:
-        raise store.StoreError(f"{path}: made from another run than {cellmc.result_path(build, corner)}; "
-                               "run 'axmis surrogate' again")
-    return text
