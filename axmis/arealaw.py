@@ -2,8 +2,8 @@
 
 from dataclasses import dataclass
 
+import lmfit
 import numpy as np
-from scipy.optimize import least_squares
 
 from axmis import spec
 
@@ -72,7 +72,8 @@ def sizes(widths, lengths):
 def fit(name, widths, lengths, covs):
     """Law parameters that minimise the summed squared relative error against the Monte Carlo CoVs.
 
-    The fitted sizes are kept in the result, so that judge can check that each of them is covered.
+    The fitted sizes are kept in the result, so that judge can check that each of them is covered. A
+    standard error that lmfit cannot estimate is None.
     """
     law = law_named(name)
     widths, lengths = sizes(widths, lengths)
@@ -86,17 +87,27 @@ def fit(name, widths, lengths, covs):
     # Scale A to the data so that the start is close for every law
     start = np.array(law.start)
     start[0] = np.median(covs / law.function(start, widths, lengths))
+    parameters = lmfit.Parameters()
+    for parameter, value in zip(law.parameters, start):
+        parameters.add(parameter, value=value)
 
-    def residuals(p):
-        return law.function(p, widths, lengths) / covs - 1.0
+    def residuals(values):
+        return law.function([values[parameter].value for parameter in law.parameters], widths, lengths) / covs - 1.0
 
-    result = least_squares(residuals, start, x_scale="jac", xtol=1e-15, ftol=1e-15, gtol=1e-15)
+    result = lmfit.minimize(residuals, parameters, method="leastsq", xtol=1e-15, ftol=1e-15, gtol=1e-15)
+    fitted = result.params
     return {"law": name,
-            "parameters": dict(zip(law.parameters, (float(value) for value in result.x))),
-            "residuals": residuals(result.x),
+            "parameters": {parameter: float(fitted[parameter].value) for parameter in law.parameters},
+            "stderr": {parameter: standard_error(fitted[parameter]) for parameter in law.parameters},
+            "residuals": residuals(fitted),
             "success": bool(result.success),
             "widths": widths,
             "lengths": lengths}
+
+
+def standard_error(parameter):
+    error = parameter.stderr
+    return float(error) if error is not None and np.isfinite(error) else None
 
 
 def evaluate(law, widths, lengths):

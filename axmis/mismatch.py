@@ -165,7 +165,7 @@ def fit_laws(study, stats):
             except ValueError as error:
                 laws.append(dict(entry, failed=str(error)))
                 continue
-            laws.append(dict(entry, parameters=law["parameters"],
+            laws.append(dict(entry, parameters=law["parameters"], stderr=law["stderr"],
                              residuals=dict(zip(entry["fitted"], law["residuals"].tolist())),
                              errors=judged["errors"], worst=list(judged["worst"]), written=judged["written"]))
     return laws

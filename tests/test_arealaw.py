@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 import pytest
+from scipy.optimize import least_squares
 
 from axmis import arealaw
 
@@ -49,6 +50,62 @@ def test_geometry_law_on_eight_sizes_from_kit_factors():
     print(f"geometry on eight sizes: {result['parameters']} (made from {constants})")
     for parameter, value in constants.items():
         assert result["parameters"][parameter] == pytest.approx(value, rel=1e-7)
+
+
+# Against scipy
+
+# Each CoV leaves its law by its own error, so the fit has a minimum with residuals to find
+DEPARTURES = np.array([0.07, -0.04, 0.11, -0.09, 0.02, -0.06])
+
+
+def scipy_fit(name, widths, lengths, covs):
+    """The same relative least squares solved by scipy, with the standard error of the Jacobian."""
+    law = arealaw.LAWS[name]
+    start = np.array(law.start)
+    start[0] = np.median(covs / law.function(start, widths, lengths))
+
+    def residuals(p):
+        return law.function(p, widths, lengths) / covs - 1.0
+
+    result = least_squares(residuals, start, x_scale="jac", xtol=1e-15, ftol=1e-15, gtol=1e-15)
+    free = len(covs) - len(law.parameters)
+    covariance = np.linalg.inv(result.jac.T @ result.jac) * np.sum(result.fun**2) / free
+    return (dict(zip(law.parameters, result.x)),
+            dict(zip(law.parameters, np.sqrt(np.diag(covariance)))))
+
+
+@pytest.mark.parametrize("name, constants", [
+    ("area", {"A": 0.0045}),
+    ("length", {"A": 0.012}),
+    ("area_two_term", {"A": 0.004, "B": 0.35}),
+    ("geometry", {"A": 0.0045, "B": 0.3, "C": 0.07, "D": 0.05}),
+])
+def test_fit_agrees_with_scipy(name, constants):
+    widths, lengths = table(FITTED)
+    law = arealaw.LAWS[name]
+    covs = law.function([constants[parameter] for parameter in law.parameters], widths, lengths) * (1 + DEPARTURES)
+    result = arealaw.fit(name, widths, lengths, covs)
+    values, errors = scipy_fit(name, widths, lengths, covs)
+    for parameter in law.parameters:
+        print(f"{name} {parameter}: lmfit {result['parameters'][parameter]:.12g} ± {result['stderr'][parameter]:.6g}, "
+              f"scipy {values[parameter]:.12g} ± {errors[parameter]:.6g}, "
+              f"differ by {result['parameters'][parameter] / values[parameter] - 1:+.2e} and "
+              f"{result['stderr'][parameter] / errors[parameter] - 1:+.2e}")
+    assert result["success"]
+    for parameter in law.parameters:
+        assert result["parameters"][parameter] == pytest.approx(values[parameter], rel=1e-7)
+        assert result["stderr"][parameter] == pytest.approx(errors[parameter], rel=1e-6)
+    assert np.max(np.abs(result["residuals"])) > 0.01
+
+
+def test_stderr_not_estimated():
+    # At WL of 1e20 um2 the term B/(WL) lies below double precision, so B moves no residual and lmfit
+    # finds no covariance
+    widths = [1e10, 1e10, 1e10]
+    lengths = [1e10, 2e10, 4e10]
+    result = arealaw.fit("area_two_term", widths, lengths, [1e-12, 0.8e-12, 0.45e-12])
+    print(f"area_two_term at WL of 1e20 um2: {result['parameters']}, standard errors {result['stderr']}")
+    assert result["stderr"] == {"A": None, "B": None}
 
 
 def test_evaluate_matches_the_law():
