@@ -67,12 +67,12 @@ def stage_result(order=(SMALL, UNSEEN)):
     floors = {SMALL: {"vth0": 0.0101, "dibl": 1e-9, "rc": 1e-9},
               UNSEEN: {"vth0": 0.0099, "dibl": 1e-9, "rc": 1e-9}}
     laws = [
-        law("vth0", "area", "sd", written=True, parameters={"A": 0.004}, residuals={SMALL: 0.012},
+        law("vth0", "area", "sd", written=True, parameters={"A": 0.004}, stderr={"A": 0.0002}, residuals={SMALL: 0.012},
             errors={SMALL: 0.012, UNSEEN: 0.15}, worst=[UNSEEN, 0.15]),
-        law("dibl", "area", "cov", parameters={"A": 1.6e-05}, residuals={SMALL: -0.05},
+        law("dibl", "area", "cov", parameters={"A": 1.6e-05}, stderr={"A": None}, residuals={SMALL: -0.05},
             errors={SMALL: -0.05, UNSEEN: 0.4}, worst=[UNSEEN, 0.4]),
         law("dibl", "geometry", "cov", failed="the geometry law needs at least 5 sizes, it was given 1"),
-        law("rc", "length", "cov", parameters={"A": 0.00011}, residuals={SMALL: 0.0},
+        law("rc", "length", "cov", parameters={"A": 0.00011}, stderr={"A": 4.4e-06}, residuals={SMALL: 0.0},
             errors={SMALL: 0.0, UNSEEN: -0.35}, worst=[UNSEEN, -0.35]),
     ]
     return {"corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}, "kit": "sky130",
@@ -173,8 +173,10 @@ def test_histogram_scales_long_bars():
 def test_area_laws_and_split():
     text = make(stage_result())
     laws = section(text, "## Area laws")
-    assert "| nfet | Vth0 | area | SD | A = 0.004000 | +1.2% | +15.0% | +15.0% at 2/0.5 | yes |" in laws
-    assert "| nfet | DIBL | area | CoV | A = 1.600e-05 | -5.0% | +40.0% | +40.0% at 2/0.5 | no |" in laws
+    assert "| nfet | Vth0 | area | SD | A = 0.004000 ± 0.0002000 | +1.2% | +15.0% | +15.0% at 2/0.5 | yes |" in laws
+    assert ("| nfet | DIBL | area | CoV | A = 1.600e-05 (standard error not estimated) | -5.0% | +40.0% | "
+            "+40.0% at 2/0.5 | no |") in laws
+    assert "| nfet | r_c | length | CoV | A = 0.0001100 ± 4.400e-06 | +0.0% | -35.0% | -35.0% at 2/0.5 | no |" in laws
     assert any("geometry law on the CoV: the geometry law needs at least 5 sizes" in line for line in laws)
     assert any(line.endswith("| 2/0.5 unseen | Worst | Written |") for line in laws)
 

@@ -127,6 +127,12 @@ def misses_section(result):
     return lines
 
 
+def with_error(name, value, error):
+    if error is None:
+        return f"{name} = {significant(value)} (standard error not estimated)"
+    return f"{name} = {significant(value)} ± {significant(error)}"
+
+
 def laws_section(result):
     laws = result["laws"]
     fitted_columns = []
@@ -145,7 +151,11 @@ def laws_section(result):
         f"on the CoV. A law is written to the model only where it lies within {spec.BOUND:.0%} at every "
         "fitted and unseen size.",
         "",
-        "| Type | Parameter | Law | Basis | Parameters | " + " | ".join(
+        "Each parameter is fitted with lmfit and given with its standard error, which lmfit takes from the "
+        "covariance of the fit scaled by the reduced chi-square of the residuals. Where lmfit cannot estimate "
+        "it, the table says not estimated.",
+        "",
+        "| Type | Parameter | Law | Basis | Parameters ± standard error | " + " | ".join(
             label if label in fitted_columns else f"{label} unseen" for label in columns)
         + " | Worst | Written |",
         "|---|---|---|---|---|" + "---:|" * len(columns) + "---:|---|",
@@ -157,7 +167,7 @@ def laws_section(result):
             continue
         by_label = {size_label(name): law["residuals"][name] for name in law["fitted"]}
         by_label.update({size_label(name): law["errors"][name] for name in law["unseen"]})
-        values = ", ".join(f"{key} = {significant(value)}" for key, value in law["parameters"].items())
+        values = ", ".join(with_error(key, value, law["stderr"][key]) for key, value in law["parameters"].items())
         cells = [law["kind"], LABELS[law["parameter"]], law["law"], BASES[law["basis"]], values]
         cells += [percent(by_label[label]) if label in by_label else "" for label in columns]
         name, error = law["worst"]
