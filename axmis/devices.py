@@ -135,12 +135,13 @@ def _characterise(study, device, curve, ceff):
     values["rc"] = {}
     for factor in fit["vinj_factors"]:
         scaled = (width, ceff, v_inj * factor, values["vth0"], values["dibl"], vdd)
-        values["rc"][f"{factor:g}"] = extract.fit_rc(vg, idsat, *scaled, fit["vg_ref"], fit["half_window"],
-                                                     device=device.name)
+        values["rc"][f"{factor:g}"] = extract.fit_rc_lmfit(vg, idsat, *scaled, fit["vg_ref"], fit["half_window"],
+                                                           device=device.name)
 
     # r_c that the thesis's DIBL would give, for comparison only
     thesis = (width, ceff, v_inj, values["vth0"], values["dibl_thesis"], vdd)
-    values["rc_thesis"] = extract.fit_rc(vg, idsat, *thesis, fit["vg_ref"], fit["half_window"], device=device.name)
+    values["rc_thesis"] = extract.fit_rc_lmfit(vg, idsat, *thesis, fit["vg_ref"], fit["half_window"],
+                                               device=device.name)
     return values
 
 

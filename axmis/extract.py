@@ -2,6 +2,7 @@
 
 import math
 
+import lmfit
 import numpy as np
 
 EPSILON_0 = 8.8541878128e-12
@@ -159,23 +160,51 @@ def rc_steps(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, floor, device="devic
     return vg[keep], rc
 
 
-def fit_rc(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, device="device"):
-    """One r_c fitted by least squares over VG_ref +- half_window.
-
-    Idsat is linear in g = (1 - r_c)/(1 + r_c), so the least-squares g has a closed form, and r_c
-    follows from it. This is the minimum that an iterative fit in r_c converges to.
-    """
+def rc_window(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, device="device"):
+    """Idsat and the ballistic current W C_eff (VG - (Vth0 - DIBL VD)) v_inj over VG_ref +- half_window."""
     vg = np.asarray(vg, float)
     idsat = np.asarray(idsat, float)
     window = (vg >= vg_ref - half_window - 1e-9) & (vg <= vg_ref + half_window + 1e-9)
     if window.sum() < 3:
         raise ExtractError(f"{device}: fewer than three steps in {vg_ref} +- {half_window} V")
-    ballistic = width * ceff * (vg[window] - (vth0 - dibl * vd)) * v_inj
-    ratio = float(np.dot(idsat[window], ballistic) / np.dot(ballistic, ballistic))
+    return idsat[window], width * ceff * (vg[window] - (vth0 - dibl * vd)) * v_inj
+
+
+def fit_rc(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, device="device"):
+    """One r_c fitted by least squares over VG_ref +- half_window.
+
+    Idsat is linear in g = (1 - r_c)/(1 + r_c), so the least-squares g has a closed form, and r_c
+    follows from it. This is the minimum that fit_rc_lmfit converges to.
+    """
+    current, ballistic = rc_window(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, device)
+    ratio = float(np.dot(current, ballistic) / np.dot(ballistic, ballistic))
     if not 0.0 < ratio < 1.0:
         raise ExtractError(f"{device}: the r_c fit found no value in (0, 1) near VG = {vg_ref} V "
                            f"(fitted Idsat / ballistic current {ratio:.4g})")
     return (1.0 - ratio) / (1.0 + ratio)
+
+
+def fit_rc_lmfit(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, device="device"):
+    """One r_c fitted by lmfit over VG_ref +- half_window, the least squares of fit_rc solved in r_c itself."""
+    current, ballistic = rc_window(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, device)
+    parameters = lmfit.Parameters()
+    parameters.add("rc", value=0.5)
+
+    # Scale the residuals to order one, because the solver's tolerances are relative to them
+    scale = float(np.max(np.abs(current)))
+
+    def residuals(values):
+        rc = values["rc"].value
+        return (ballistic * (1.0 - rc) / (1.0 + rc) - current) / scale
+
+    result = lmfit.minimize(residuals, parameters, method="leastsq", xtol=1e-15, ftol=1e-15, gtol=1e-15)
+    rc = float(result.params["rc"].value)
+    if not result.success:
+        raise ExtractError(f"{device}: the lmfit r_c fit near VG = {vg_ref} V did not converge ({result.message})")
+    if not 0.0 < rc < 1.0:
+        raise ExtractError(f"{device}: the r_c fit found no value in (0, 1) near VG = {vg_ref} V "
+                           f"(lmfit gives r_c {rc:.4g})")
+    return rc
 
 
 # Capacitance and velocity

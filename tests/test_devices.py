@@ -2,7 +2,7 @@
 
 import pytest
 
-from axmis import devices, study as studies
+from axmis import devices, extract, study as studies
 from axmis.ngspice import RunError
 
 # Oxide capacitance from the model cards' toxe, 3.9 x 8.8541878128e-12 / toxe:
@@ -64,6 +64,18 @@ def test_rc_in_range(pair):
         assert all(0 < value < 1 for value in row["rc"].values())
         assert row["rc"]["0.8"] < row["rc"]["1"] < row["rc"]["1.2"]
         assert all(0 < value < 1 for value in row["rc_steps"]["rc"])
+
+
+@pytest.mark.parametrize("kind", ["nfet", "pfet"])
+def test_lmfit_rc_against_closed_form(pair, kind):
+    row = next(row for row in pair["devices"] if row["kind"] == kind)
+    fit = pair["fit"]
+    vg, idsat = row["curves"]["sat_coarse"]
+    closed = extract.fit_rc(vg, idsat, row["width"] * 1e-6, pair["ceff"][kind]["capacitance"], pair["v_inj"][kind],
+                            row["vth0"], row["dibl"], pair["corner"]["vdd"], fit["vg_ref"], fit["half_window"])
+    print(f"{row['name']}: r_c {row['rc']['1']:.12f} by lmfit in the device stage, {closed:.12f} in closed form, "
+          f"differ by {row['rc']['1'] / closed - 1:+.2e}")
+    assert row["rc"]["1"] == pytest.approx(closed, rel=1e-6)
 
 
 def test_long_nfet_dibl(tmp_path, study_copy):

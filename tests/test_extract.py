@@ -186,6 +186,36 @@ def test_fit_returns_known_rc():
     assert rc == pytest.approx(rc_true, abs=1e-6)
 
 
+def test_lmfit_returns_hand_rc():
+    # Idsat at 0.4 of the ballistic current at every step gives (1 - r_c)/(1 + r_c) = 0.4, so r_c = 3/7
+    vg = coarse_grid()
+    idsat = 0.4 * WIDTH * CEFF * (vg - VTH_SAT) * V_INJ
+    rc = extract.fit_rc_lmfit(vg, idsat, WIDTH, CEFF, V_INJ, VTH0, DIBL, VDD, 1.5, 0.2)
+    print(f"lmfit: r_c {rc:.12f} (hand {3 / 7:.12f})")
+    assert rc == pytest.approx(3 / 7, rel=1e-9)
+
+
+def test_lmfit_agrees_with_closed_form_on_a_bent_curve():
+    # r_c rises from 0.30 to 0.42 across the window, so one r_c leaves residuals of either sign
+    vg = coarse_grid()
+    rc_steps = 0.36 + 0.3 * (vg - 1.5)
+    idsat = WIDTH * CEFF * (vg - VTH_SAT) * V_INJ * (1 - rc_steps) / (1 + rc_steps)
+    closed = extract.fit_rc(vg, idsat, WIDTH, CEFF, V_INJ, VTH0, DIBL, VDD, 1.5, 0.2)
+    fitted = extract.fit_rc_lmfit(vg, idsat, WIDTH, CEFF, V_INJ, VTH0, DIBL, VDD, 1.5, 0.2)
+    print(f"bent curve: r_c {fitted:.12f} by lmfit, {closed:.12f} in closed form, differ by {fitted / closed - 1:+.2e}")
+    assert fitted == pytest.approx(closed, rel=1e-9)
+
+
+def test_lmfit_refuses_rc_outside_range():
+    vg = coarse_grid()
+    idsat = 1.05 * WIDTH * CEFF * (vg - VTH_SAT) * V_INJ
+    with pytest.raises(ExtractError) as error:
+        extract.fit_rc_lmfit(vg, idsat, WIDTH, CEFF, V_INJ, VTH0, DIBL, VDD, 1.5, 0.2, device="nfet_w1_l0.15")
+    print(f"Idsat 5% above the ballistic current: {error.value}")
+    assert "nfet_w1_l0.15" in str(error.value)
+    assert "no value in (0, 1)" in str(error.value)
+
+
 # Log interpolation
 
 # One exponential cannot pass through this table
