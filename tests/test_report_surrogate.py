@@ -163,13 +163,12 @@ def test_attribution_rows():
 
 def test_largest_share_named():
     lines = section(make(stage_result()), "## Largest share")
-    sentences = [line for line in lines if line.startswith("- ")]
-    print("\n".join(sentences))
-    assert sentences[0].startswith(f"- In {PASSED}, xpq (the pull-up of q gated by qb, in the inverter that drives "
-                                   "q) carries 90.0% of the predicted variance")
-    assert sentences[1].startswith(f"- In {MISSED}, xaq (the nfet from bl to q gated by wl, in the pass gates) "
-                                   "carries 52.0%")
-    assert all("threshold shift, not DIBL or r_c alone" in sentence for sentence in sentences)
+    print("\n".join(line for line in lines if line.startswith("| ")))
+    assert "| Case | Transistor | Share |" in lines
+    assert row(lines, PASSED, "xpq (the pull-up of q gated by qb, in the inverter that drives q)")[2:] == ["90.0%"]
+    assert row(lines, MISSED, "xaq (the nfet from bl to q gated by wl, in the pass gates)")[2:] == ["52.0%"]
+    assert not any(line.startswith(f"| {PASSED} | xnq") or line.startswith(f"| {MISSED} | xnq") for line in lines)
+    assert sum("threshold shift, not DIBL or r_c alone" in line for line in lines) == 1
 
 
 def test_largest_shares_until_half():

@@ -72,8 +72,3 @@ def ratio_histogram(ratios, width=RATIO_BIN, bar=BAR):
 
 def per_mark(scale):
     return "one sample" if scale == 1 else f"{scale} samples, rounded up"
-
-
-def listing(items):
-    items = list(items)
-    return items[0] if len(items) == 1 else f"{', '.join(items[:-1])} and {items[-1]}"

@@ -3,7 +3,7 @@
 import numpy as np
 
 from axmis import cellmc, devices, regression, spec, store, strike, surrogate
-from axmis.reports.common import GARBLED, histogram, listing, per_mark, percent, ratio_histogram
+from axmis.reports.common import GARBLED, histogram, per_mark, percent, ratio_histogram
 
 RELATIVE_BIN = 0.005
 ABSOLUTE_BIN = 0.01
@@ -135,24 +135,22 @@ def shares_section(entries, facts):
         "## Largest share",
         "",
         "A share is the variance of the surrogate Qcrit with one transistor drawn and every other at its mean, "
-        "over the sum of those variances. Vth0, DIBL and r_c of a transistor all follow its delvto on sky130, so "
-        "the variance splits by transistor and not by parameter. Each case names the fewest transistors, largest "
-        "first, that together carry more than half of the predicted variance.",
+        "over the sum of those variances. Each case names the fewest transistors, largest first, that together "
+        "carry more than half of the predicted variance.",
         "",
+        "| Case | Transistor | Share |",
+        "|---|---|---:|",
     ]
     for name, entry in entries.items():
-        chosen = largest_shares(entry["predicted"]["split"])
-        named = listing(describe(facts["cells"][name], instance) for instance, _ in chosen)
-        shares = listing(f"{share:.1%}" for _, share in chosen)
-        if len(chosen) == 1:
-            lines.append(f"- In {name}, {named} carries {shares} of the predicted variance, and because its delvto "
-                         "moves its Vth0 and r_c together on sky130, the parameter behind the share is its "
-                         "threshold shift, not DIBL or r_c alone.")
-        else:
-            lines.append(f"- In {name}, {named} carry {shares} of the predicted variance, and because the delvto "
-                         "of each moves its Vth0 and r_c together on sky130, the parameter behind the shares is "
-                         "their threshold shift, not DIBL or r_c alone.")
-    lines.append("")
+        for instance, share in largest_shares(entry["predicted"]["split"]):
+            lines.append(f"| {name} | {describe(facts['cells'][name], instance)} | {share:.1%} |")
+    lines += [
+        "",
+        "The delvto of a transistor moves its Vth0 and r_c together on sky130, so the variance splits by "
+        "transistor and not by parameter, and the parameter behind each share is the transistor's threshold "
+        "shift, not DIBL or r_c alone.",
+        "",
+    ]
     return lines
 
 
