@@ -1,6 +1,4 @@
 * Latch storage node: forward inverter, clocked feedback inverter, output inverter and input gate
-* The feedback inverter conducts while en is high and enb low, which is while the latch holds.
-* The input gate conducts while g is high and gb low, which is while the latch is written.
 .subckt latch_node d n q g gb en enb vdd vss
 * input transmission gate
 Xtn d g n vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15

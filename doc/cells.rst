@@ -29,13 +29,15 @@ Cells
    * - latch_node
      - d n q g gb en enb vdd vss
      - a storage node n with a forward inverter (0.42 um), a clocked
-       feedback inverter (0.42 um) that conducts while en is high, an output
-       inverter (0.84 um) that drives 2 fF on q, and an input transmission
-       gate (0.42 um) that conducts while g is high
+       feedback inverter (0.42 um), an output inverter (0.84 um) that
+       drives 2 fF on q, and an input transmission gate (0.42 um)
 
-The feedback inverter of latch_node is clocked, because an always-on
-feedback inverter kept a minimum inverter from writing a 1 through the gate
-(the node stalled at 0.18 V, tests/cases/latch_write_probe.sp). The bench
+In latch_node the feedback inverter conducts while en is high and enb low,
+which is while the latch holds. The input gate conducts while g is high and
+gb low, which is while the latch is written. The feedback inverter is
+clocked, because an always-on feedback inverter kept a minimum inverter
+from writing a 1 through the gate (the node stalled at 0.18 V,
+tests/cases/latch_write_probe.sp). The bench
 decks/latch_write.sp writes 0 and then 1 through the open gate with the
 feedback off, closes the gate, enables the feedback, moves the data input
 to the other level and holds each level for 1 ns.
