@@ -1,6 +1,25 @@
 # Axmis
 
-Axmis characterises the sky130 transistors nfet_01v8 and pfet_01v8 in ngspice 45 with the backscattering view of the saturated MOSFET, propagates their mismatch to the saturation current, searches the critical charge (Qcrit) of four storage cells, and predicts how that Qcrit spreads with mismatch and which transistor causes the spread. It follows the thesis "A Physical MOSFET Saturation Current Mismatch Model Based on Backscattering Theory" (National Chiao Tung University, 2006). The user guide is in doc/index.rst, and the open items are in signoff/pending.
+Axmis tells a soft-error team which transistor parameter makes the critical charge (Qcrit) of a storage node spread from die to die. It reads the saturation current of the sky130 transistors nfet_01v8 and pfet_01v8 in the backscattering view of the thesis "A Physical MOSFET Saturation Current Mismatch Model Based on Backscattering Theory" (National Chiao Tung University, 2006), in which the saturated drain current is
+
+    Idsat = W C_eff [VG - (Vth0 - DIBL VD)] v_inj (1 - r_c)/(1 + r_c)
+
+In this view the mismatch of a transistor is carried by its threshold voltage Vth0, its drain-induced barrier lowering DIBL and its backscattering coefficient r_c. C_eff is measured on the kit's models, and the injection velocity v_inj is an input of the study that is never fitted.
+
+Every curve comes from ngspice 45 in batch mode, one deck a run. The kit draws mismatch into the BSIM4 instance parameter delvto of each transistor, and the three parameters of a transistor all move with it. Their spreads are measured over Monte Carlo samples of every device size, fitted with area laws and propagated to the drain current. A regression of each strike case on four storage cells carries them on to the spread of Qcrit and names the transistor behind it. Every prediction is held against a direct Monte Carlo run, the project's own and that of signoff. The user guide is kept in doc/ as reStructuredText, and the open items are in signoff/pending.
+
+## Dependencies
+
+These are the Python packages that the users asked for. pyproject.toml lists them, with pytest as the test extra, and `make` installs exactly that list.
+
+| Package | What it does here |
+|---|---|
+| numpy | holds the sweeps and samples, computes the spreads, correlations and predicted sigma_ID, draws the mismatch model for the predicted sigma_Qcrit, and evaluates a written surrogate in signoff's replay post script with nothing else |
+| scipy | supplies the Levenberg-Marquardt solver (MINPACK, through scipy.optimize.leastsq) that lmfit runs, and gives the tests their reference fit of the area laws |
+| lmfit | fits every area law by least squares on the relative error, with the standard error of each parameter, and the nominal r_c of each device in the device stage |
+| scikit-learn | fits the Qcrit surrogate of each strike case, a pipeline of polynomial terms, standard scaling and ridge regression with the penalty chosen by five-fold cross-validation |
+| matplotlib | draws the plots under build/reports (Id-VG, r_c(VG) and sigma_ID of every size) |
+| pytest | runs the tests under tests/ |
 
 ## Set-up
 
@@ -8,8 +27,8 @@ On a fresh machine two commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make study` | creates .venv (Python 3.11, numpy, scipy, matplotlib, scikit-learn) and runs the default study axmis.toml with `python -m axmis run` |
-| `make check` | installs the same plus pytest, runs the tests, builds the models afresh, prints signoff/pending, and runs `signoff run` on every signoff configuration |
+| `make study` | creates .venv with Python 3.11 and the packages above, and runs the default study axmis.toml with `python -m axmis run` |
+| `make check` | installs the same, runs the tests, builds the models afresh, prints signoff/pending, and runs `signoff run` on every signoff configuration |
 
 The project needs these tools of the machine: ngspice 45, the sky130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges the models against fresh ngspice runs.
 
