@@ -36,11 +36,10 @@ In latch_node the feedback inverter conducts while en is high and enb low,
 which is while the latch holds. The input gate conducts while g is high and
 gb low, which is while the latch is written. The feedback inverter is
 clocked, because an always-on feedback inverter kept a minimum inverter
-from writing a 1 through the gate (the node stalled at 0.18 V,
-tests/cases/latch_write_probe.sp). The bench
-decks/latch_write.sp writes 0 and then 1 through the open gate with the
-feedback off, closes the gate, enables the feedback, moves the data input
-to the other level and holds each level for 1 ns.
+from writing a 1 through the gate (case C2 of :doc:`design_review`). The
+bench decks/latch_write.sp writes 0 and then 1 through the open gate with
+the feedback off, closes the gate, enables the feedback, moves the data
+input to the other level and holds each level for 1 ns.
 
 Strike cases
 ------------
@@ -54,68 +53,59 @@ each trial integrates it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 18 10 10 10 34
+   :widths: 25 25 15 15 20
 
    * - Case
      - Cell
      - Node
      - Holds
      - Strike
-     - Nominal Qcrit (fC)
    * - keeper_q1
      - keeper
      - q
      - 1
      - n
-     - 7.07
    * - keeper_q0
      - keeper
      - q
      - 0
      - p
-     - 15.43
    * - asym_q1
      - keeper_asym
      - q
      - 1
      - n
-     - 13.92
    * - asym_qb1
      - keeper_asym
      - qb
      - 1
      - n
-     - 8.06
    * - sram6t_q1
      - sram6t
      - q
      - 1
      - n
-     - 9.00
    * - sram6t_q0
      - sram6t
      - q
      - 0
      - p
-     - 32.37
    * - latch_n1
      - latch_node
      - n
      - 1
      - n
-     - 8.51
    * - latch_n0
      - latch_node
      - n
      - 0
      - p
-     - 13.16
 
-The nominal Qcrit column is from the run of ``axmis cells`` that made
-reports/cells_sky130_tt_1p80v_24p85c.md. The bit lines of sram6t stand at
-VDD and its word line at 0. The input gate of latch_node is off, and its
-data input stands at the level opposite to the node, so that the gate's
-leakage works against the stored state.
+The bit lines of sram6t stand at VDD and its word line at 0. The input
+gate of latch_node is off, and its data input stands at the level opposite
+to the node, so that the gate's leakage works against the stored state.
+The report "Cells at sky130_tt_1p80v_24p85c" gives the nominal Qcrit of
+every case in its section Nominal Qcrit.
 
 The strike deck
 ---------------

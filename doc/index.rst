@@ -37,9 +37,9 @@ normal work:
    make check
 
 ``make study`` creates the virtual environment .venv with Python 3.11,
-numpy, scipy, matplotlib and scikit-learn, and runs the package from the
-checkout on the default study. ``make check`` installs the same plus
-pytest, runs the tests, builds the models afresh, prints signoff/pending
+numpy, scipy, lmfit, matplotlib, scikit-learn and pytest, and runs the
+package from the checkout on the default study. ``make check`` installs
+the same, runs the tests, builds the models afresh, prints signoff/pending
 and then runs ``signoff run`` on every signoff configuration in turn,
 signoff/axmis.toml first (see `Corners and kits`_). Each configuration runs
 whole, and ``make check`` fails unless every one of them ends with SIGNOFF
@@ -246,16 +246,23 @@ DIBL. The extraction follows section 2.2 of the thesis, except for DIBL.
        step where the overdrive VG - (Vth0 - DIBL VD) is at least 0.1 V
    * - r_c
      - The least-squares fit of that equation with one r_c over
-       VG_ref ±0.2 V, also at 0.8 and 1.2 times v_inj. Idsat is linear in
-       (1 - r_c)/(1 + r_c), so the fit is solved in closed form.
+       VG_ref ±0.2 V, also at 0.8 and 1.2 times v_inj
+
+The device stage fits r_c with lmfit. Idsat is linear in
+(1 - r_c)/(1 + r_c), so the same least squares also has a closed form,
+which the mismatch samples and the delvto tables use because it is faster.
+A test holds the device stage's r_c against the closed form within 1e-6
+of its value on an ngspice sweep of the nfet and the pfet 0.42/0.15, and
+another holds the lmfit fit to an r_c set by hand.
 
 Differencing C_eff over two lengths removes the overlap and fringe
 capacitance. The capacitances are used rather than the terminal charges
 because the charges are not available in every model family. On sky130
 the result is compared once with the slope of -(qs + qd) over the same
 window. The tests hold C_eff between 0.8 and 1.0 of the oxide capacitance
-from toxe, and within 3% of the charge method. See
-reports/devices_sky130_tt_1p80v_24p85c.md for both figures.
+from toxe, and within 3% of the charge method. The report "Devices at
+sky130_tt_1p80v_24p85c" gives both figures in its section Effective
+capacitance.
 
 v_inj is an input of the study, never fitted. Its default is the
 non-degenerate thermal velocity sqrt(2kT/(pi m*)) at 298 K, which is
@@ -270,23 +277,19 @@ DIBL at two decades below I_crit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The thesis compares the two curves at the constant current I_crit. At
-L = 15 um that comparison reports DIBL where there is none. In the run of
-the 0.42/15 nfet in tests/test_review_cases.py (ngspice 45, tt, 24.85 C),
-it gave 0.040 V/V. The 10 mV
-curve carries only 1 - exp(-10/25.7) = 0.32 of the saturated weak-inversion
-current, and at the threshold current the device is in moderate inversion,
-where that ratio no longer holds. Dividing the 10 mV curve by the drain
-factor and comparing at two decades below I_crit gave 0.00025 V/V in the
-same run. One decade gave 0.00076 V/V, and three decades gave 0.0069 V/V
-because leakage starts to count there. The change is case C3 of
-:doc:`design_review`.
+L = 15 um that comparison reports DIBL where there is none, because the
+10 mV curve carries only 1 - exp(-10/25.7) = 0.32 of the saturated
+weak-inversion current, and at the threshold current the device is in
+moderate inversion, where that ratio no longer holds. Axmis therefore
+divides the 10 mV curve by the drain factor and compares the curves two
+decades below I_crit. At three decades the leakage of the long devices
+starts to count. The change is case C3 of :doc:`design_review`, which
+gives the figures of the review run.
 
-reports/devices_sky130_tt_1p80v_24p85c.md names both currents, I_crit and
-I_ref, and gives the thesis's DIBL at I_crit beside the project's, with the
-r_c that the thesis's DIBL would give. In the run of ``axmis run`` that made
-that report, the thesis's DIBL was 1.5 to 2.2 times the project's at
-L = 0.15 um, and 3.9 to 161 times at L = 1.5 and 15 um, where the barrier hardly
-moves. On the 0.42/0.15 nfet it moved the fitted r_c from 0.4342 to 0.4706.
+The report "Devices at sky130_tt_1p80v_24p85c" names both currents, I_crit
+and I_ref, and gives the thesis's DIBL beside the project's in its section
+Thresholds. Its section Backscattering coefficient gives the r_c that the
+thesis's DIBL would give.
 
 Runner
 ------
@@ -353,9 +356,7 @@ deck extracts Vth0 and DIBL from its own sweeps in ngspice's control
 commands. Binding rows of the specification hold the package's Vth0 within
 2 mV and its DIBL within 0.005 V/V of the deck's for every device. The row
 dibl_long holds DIBL of every L = 15 um device at or below 0.005 V/V, a
-limit that the comparison at I_crit misses eightfold (0.040 V/V). The
-largest long-device DIBL in the signoff run of ``make check`` at tt was
-0.0029 V/V (pfet_w10_l15).
+limit that the comparison at I_crit misses.
 
 The planted fault "maximum gm taken at VD = VDD" feeds the saturated curve
 to the Vth0 extraction, and the faults check of ``make check`` must see it

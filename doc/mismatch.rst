@@ -87,20 +87,17 @@ The full form is the model. A size is in the sigma_ID model only while its
 full prediction lies within 20% of the Monte Carlo at every step above
 threshold. A size that misses is left out of the model and stands in
 signoff/pending as ``miss:sigma_id/RESULT/SIZE``, under the result name of
-its corner, with its worst error and gate voltage. In the run that made
-reports/mismatch_sky130_tt_1p80v_24p85c.md, 13 of the 16 sizes are in the
-model. The three short nfets miss by -22.1% (0.42/0.15 at 0.95 V), -24.0%
-(10/0.15 at 0.86 V) and -25.7% (0.84/0.15 at 0.90 V), all at the lowest
-steps above threshold, where a first-order model of a device whose Vth0
-spreads by 54 mV breaks down.
+its corner, with its worst error and gate voltage. The report "Mismatch
+at sky130_tt_1p80v_24p85c" lists the sizes that miss, with their errors,
+in its section Misses.
 
 Area laws
 ---------
 
 The laws of equation (3.10) are fitted over the six area-law sizes of each
-type (W of 0.42 and 10 um against L of 0.15, 1.5 and 15 um) by least squares
-on the relative error. The thesis fits the CoV. The kit draws delvto with an
-absolute sigma, and the mean Vth0 differs from size to size (0.55 to 1.06 V),
+type (W of 0.42 and 10 um against L of 0.15, 1.5 and 15 um) with lmfit, by
+least squares on the relative error. The thesis fits the CoV. The kit draws
+delvto with an absolute sigma, and the mean Vth0 differs from size to size,
 so the Vth0 and DIBL laws are also fitted on the SD. The nfet's kit sigma
 carries the factors (0.992 + 0.064/L)(0.965 + 0.245/W)(0.999 + 0.056/(WL)), so
 its laws are also fitted in the geometry form
@@ -126,12 +123,16 @@ A/sqrt(WL) (1 + B/W)(1 + C/L)(1 + D/(WL)).
 A law is written to the model only where it lies within 20% of the Monte
 Carlo at every fitted size and at both unseen sizes, 0.84/0.15 and 2/0.5. A
 parameter with no written law stands in signoff/pending as
-``miss:area_law/RESULT/TYPE/PARAMETER`` with the worst error of each law. In
-the run that made reports/mismatch_sky130_tt_1p80v_24p85c.md, three laws are
-written: the nfet's Vth0 in the geometry form on CoV (worst 6.7%) and on SD
-(5.8%), and the pfet's Vth0 on SD (14.4%). DIBL and r_c follow no law,
-because on sky130 they move only through delvto, and DIBL hardly moves with
-it at all.
+``miss:area_law/RESULT/TYPE/PARAMETER`` with the worst error of each law.
+
+The section Area laws of the report "Mismatch at sky130_tt_1p80v_24p85c"
+gives every law with its parameters, their standard errors, its residuals
+and errors, and whether it is written. The standard error is lmfit's,
+from the covariance of the fit scaled by the reduced chi-square of the
+residuals. Where lmfit cannot estimate it, the report says not estimated
+and gives no number. A test holds the lmfit fit of every law against
+scipy's least_squares on made-up sizes whose CoVs leave the law by unequal
+errors, within 1e-7 of each parameter and 1e-6 of each standard error.
 
 Model and commands
 ------------------
@@ -196,8 +197,8 @@ independent estimates.
 
 Two planted faults guard the stage. "nominal Vth0 in every sample" makes
 the extraction return the nominal Vth0 for every sample, and the predict row
-sigma_id_error of the nfet 2/0.5 must fail (0.331 against 0.114 without the
-fault, on the 200 kept samples), because predict redoes the extraction from
-the kept sweeps. "r_c term without its factor 2" halves the r_c sensitivity, and
+sigma_id_error of the nfet 2/0.5 must fail, because predict redoes the
+extraction from the kept sweeps. Case R1 of :doc:`design_review` gives the
+figures of that check. "r_c term without its factor 2" halves the r_c sensitivity, and
 the test that compares every sensitivity with a numerical derivative of the
 Idsat equation must fail.

@@ -84,13 +84,16 @@ the rows of its own corner.
 The predicted sigma_Qcrit is the SD of the surrogate over 20,000 draws from
 the mismatch model (seed 1). In the full form each transistor draws its
 three parameters with the correlations of its size, and in the reduced form
-independently. On sky130 the three parameters of a transistor move together
-(Vth0 with r_c 0.998 or more), so the reduced form breaks that tie and is
+independently. On sky130 the three parameters of a transistor move together,
+as the section Variance split of the report "Mismatch at
+sky130_tt_1p80v_24p85c" shows, so the reduced form breaks that tie and is
 reported only for comparison. The split of the variance is by transistor,
-because the parameters of one transistor are not separable. The report
-names each transistor by its role, read from the cell netlist, for example
-"xpq (the pull-up of q gated by qb, in the inverter that drives q)" in the
-keeper.
+because the parameters of one transistor are not separable. The section
+Largest share of the report tables, for each case, the fewest transistors
+that carry more than half of the predicted variance, with their shares.
+It names each transistor by its role, read from the cell netlist and the
+comment line above each group of its transistors, for example "xpq (the
+pull-up of q gated by qb, in the inverter that drives q)" in the keeper.
 
 Sign-off of the surrogate
 -------------------------
@@ -108,11 +111,8 @@ each case's predicted sigma_Qcrit and worst attribution ratio (rows
 attribution_CASE, at most 1), and the goals gap_qcrit_CASE hold
 abs(predicted / signoff's sigma_Qcrit - 1) at most 0.2.
 
-The run that made reports/surrogate_sky130_tt_1p80v_24p85c.md wrote all
-eight cases at degree 1. The closest to its bound is sram6t_q1, whose
-prediction lay 17.6% above the project's Monte Carlo and 20.0% (0.19968)
-above signoff's in the sign-off run of that commit. Its spread is carried by
-xpq, the pull-up of q (pfet 0.42/0.15). The Vth0 SD of that size in the
-mismatch model implies a delvto SD of 26.0 mV, 11.6% above the kit's
-23.3 mV, a sampling error of its 200 samples that the prediction inherits.
-signoff/pending lists it as ``brief:mismatch_sample_count``.
+The report "Surrogate at sky130_tt_1p80v_24p85c" gives the degree, the
+errors and the worst ratios of every case in its section Cases. The
+sampling error of the mismatch model's 200 samples carries into the
+predicted sigma_Qcrit, and signoff/pending holds it as the open item
+``brief:mismatch_sample_count``.
