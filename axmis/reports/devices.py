@@ -38,7 +38,8 @@ def devices_markdown(result):
         "",
         "## Backscattering coefficient",
         "",
-        f"r_c is fitted over VG = {result['fit']['vg_ref']:g} +- {result['fit']['half_window']:g} V at VD = VDD. "
+        f"r_c is fitted with lmfit over VG = {result['fit']['vg_ref']:g} +- {result['fit']['half_window']:g} V "
+        "at VD = VDD. "
         "The column with the thesis's DIBL refits r_c at v_inj with that DIBL in place of the project's.",
         "",
         "| Device | " + " | ".join(f"r_c at {float(f):g} v_inj" for f in factors)
