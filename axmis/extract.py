@@ -190,12 +190,9 @@ def fit_rc_lmfit(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_win
     parameters = lmfit.Parameters()
     parameters.add("rc", value=0.5)
 
-    # Scale the residuals to order one, because the solver's tolerances are relative to them
-    scale = float(np.max(np.abs(current)))
-
     def residuals(values):
         rc = values["rc"].value
-        return (ballistic * (1.0 - rc) / (1.0 + rc) - current) / scale
+        return ballistic * (1.0 - rc) / (1.0 + rc) - current
 
     result = lmfit.minimize(residuals, parameters, method="leastsq", xtol=1e-15, ftol=1e-15, gtol=1e-15)
     rc = float(result.params["rc"].value)
