@@ -195,10 +195,10 @@ step of each size in the sigma_ID model. signoff's 1,000 samples keep the
 sampling error of its side at about 2%, because each goal compares two
 independent estimates.
 
-Two planted faults guard the stage. "nominal Vth0 in every sample" makes
-the extraction return the nominal Vth0 for every sample, and the predict row
+Two planted faults guard the stage. "nominal Vth0 in every sample" makes the
+extraction return the nominal Vth0 for every sample, and the predict row
 sigma_id_error of the nfet 2/0.5 must fail, because predict redoes the
 extraction from the kept sweeps. Case R1 of :doc:`design_review` gives the
-figures of that check. "r_c term without its factor 2" halves the r_c sensitivity, and
-the test that compares every sensitivity with a numerical derivative of the
-Idsat equation must fail.
+figures of that check. "r_c term without its factor 2" halves the r_c
+sensitivity, and the test that compares every sensitivity with a numerical
+derivative of the Idsat equation must fail.

@@ -89,11 +89,12 @@ as the section Variance split of the report "Mismatch at
 sky130_tt_1p80v_24p85c" shows, so the reduced form breaks that tie and is
 reported only for comparison. The split of the variance is by transistor,
 because the parameters of one transistor are not separable. The section
-Largest share of the report tables, for each case, the fewest transistors
-that carry more than half of the predicted variance, with their shares.
-It names each transistor by its role, read from the cell netlist and the
-comment line above each group of its transistors, for example "xpq (the
-pull-up of q gated by qb, in the inverter that drives q)" in the keeper.
+Largest share of the report "Surrogate at sky130_tt_1p80v_24p85c" gives a
+table of the fewest transistors of each case that carry more than half of
+the predicted variance, with their shares. It names each transistor by its
+role, read from the cell netlist and the comment line above each group of
+its transistors, for example "xpq (the pull-up of q gated by qb, in the
+inverter that drives q)" in the keeper.
 
 Sign-off of the surrogate
 -------------------------
