@@ -124,7 +124,9 @@ result name (see `Corners and kits`_).
      - Fits each case's surrogate and predicts sigma_Qcrit
    * - ``axmis report``
      - Writes the reports of each corner under reports/ and their plots in
-       build/reports/
+       build/reports/. A stage that has not run gets no report, and where
+       an earlier report of it stands in reports/, the command fails and
+       names the stage to run rather than leave it beside fresh reports.
    * - ``axmis run``
      - Runs every stage and the report on the study
 
@@ -346,6 +348,41 @@ size to one that the study lists for both types. It refuses two corners of
 the same name and two corners of the same result name, strike time
 constants below 1 ps, and a tau_r that is not below tau_f. A file that is
 not UTF-8 is refused in the same way.
+
+The check also holds the study to what the method needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Setting
+     - Limit and reason
+   * - seed_base and samples of [mismatch] and [cells]
+     - the last seed at most 2147483647, because ngspice skips a larger
+       seed with only a warning and draws the sample at random
+   * - mismatch.samples
+     - at least 3, for the spreads and correlations
+   * - cells.training
+     - at least 10, for the five-fold cross-validation of the surrogate,
+       and below cells.samples
+   * - stop_ns, start_ps, tau_fall_ps and window_ns
+     - a run of at most 20 ns
+   * - q_high_fc and halvings
+     - a nominal search that resolves 0.001 fC (0.1% of a 1 fC Qcrit, the
+       step study's tolerance), in at most 40 halvings
+   * - mc_low_factor and mc_high_factor
+     - a bracket that holds 6 sigma either side of the largest
+       sigma_Qcrit/Qcrit of a review run at 398 K (8.3%), so the low factor
+       is at most 0.502 and the high factor from 1.498 to 4
+   * - mc_halvings
+     - a quantisation SD within 10% of a 2% spread, and at most 40
+       halvings
+
+Every other error of a stage, and an interrupt, also ends with one line
+and a non-zero exit. A stage checks its inputs, the kit among them, before
+it removes its stored results, so a failed check keeps the last good
+results and the reports that name them. A run whose log says that ngspice
+could not take its seed fails.
 
 Sign-off of the device stage
 ----------------------------

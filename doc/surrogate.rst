@@ -107,10 +107,19 @@ signoff's process, VDD and temperature, reads
 build/surrogate/model_RESULT.json and build/tables/RESULT.json of that
 corner, looks up the parameters at the printed delvto, evaluates the
 written surrogates and prints the replay ratio of each case. The rows
-replay_CASE hold it at most 1 in every sample. The predict bench prints
-each case's predicted sigma_Qcrit and worst attribution ratio (rows
-attribution_CASE, at most 1), and the goals gap_qcrit_CASE hold
-abs(predicted / signoff's sigma_Qcrit - 1) at most 0.2.
+replay_CASE hold it at most 1 in every sample. The post script refuses a
+model that holds no case, a Qcrit of 0 or below, and a number that does not
+parse, and names the line of the log. The predict bench prints each case's
+predicted sigma_Qcrit and worst attribution ratio (rows attribution_CASE,
+at most 1), and the goals gap_qcrit_CASE hold abs(predicted / signoff's
+sigma_Qcrit - 1) at most 0.2. The bench fails and names the file where the
+surrogate model is missing.
+
+The surrogate stage stores the checksum of the cell Monte Carlo that it was
+fitted on. The predict bench and ``axmis report`` take a surrogate result
+or model only beside the cell Monte Carlo of that checksum, so a cell
+Monte Carlo of other samples, made by the same command at the same commit,
+stops them with a message to run ``axmis surrogate`` again.
 
 The report "Surrogate at sky130_tt_1p80v_24p85c" gives the degree, the
 errors and the worst ratios of every case in its section Cases. The
