@@ -4,12 +4,16 @@ from pathlib import Path
 
 import numpy as np
 
-from axmis import arealaw, devices, extract, kit, pending, propagate, spec, store
+from axmis import arealaw, devices, extract, kit, pending, propagate, resample, spec, store
 from axmis.ngspice import Runner
 
 # Figures of each device that the stage keeps per sample
 PARAMETERS = propagate.NAMES
 PHASES = (0.25, 0.5, 0.75)
+
+# Resampling of the samples for the intervals of sigma_ID
+RESAMPLES = 1000
+RESAMPLE_SEED = 1
 
 # Laws of each parameter as (law, basis), the thesis's first. The thesis fits the CoV, and the kit draws
 # delvto with an absolute sigma, so the Vth0 and DIBL laws are also fitted on the SD. The nfet's kit
@@ -101,6 +105,19 @@ def gather(study, records, ceff):
 
 # Statistics of one size
 
+def propagation(vg, vdd, spread, rc_vg):
+    """Sensitivities at the means and the signed CoVs, so that the covariance terms keep the sign of each mean."""
+    mean = spread["mean"]
+    return propagate.sensitivities(vg, mean[0], mean[1], rc_vg, vdd), spread["sd"] / mean
+
+
+def full_prediction(vg, vdd, vth0, dibl, rc, rc_vg):
+    """The full form from per-sample parameters and r_c(VG) of shape (samples, steps), as statistics() forms it."""
+    spread = propagate.spreads(vth0, dibl, rc)
+    sens, cov = propagation(vg, vdd, spread, np.asarray(rc_vg, float).mean(axis=0))
+    return propagate.predict(sens, cov, spread["correlation"])
+
+
 def statistics(study, data):
     """Spreads, Monte Carlo sigma_ID and the reduced and full predictions of one size."""
     vdd = study.corner["vdd"]
@@ -110,17 +127,14 @@ def statistics(study, data):
     if not np.any(mask):
         raise extract.ExtractError("no gate step lies above threshold in every sample")
     steps = np.flatnonzero(mask)
-    mean = spread["mean"]
     rc_vg = data["rc_vg"][:, steps].mean(axis=0)
-    sens = propagate.sensitivities(vg[steps], mean[0], mean[1], rc_vg, vdd)
-
-    # signed CoVs, so that the covariance terms keep the sign of each mean
-    cov = spread["sd"] / mean
+    sens, cov = propagation(vg[steps], vdd, spread, rc_vg)
     monte_carlo = propagate.monte_carlo_sigma(data["idsat"][:, steps])
     forms = {"reduced": propagate.predict(sens, cov, spread["correlation"], full=False),
              "full": propagate.predict(sens, cov, spread["correlation"])}
-    result = {"vg": vg[steps], "monte_carlo": monte_carlo, "sens": sens, "rc_vg": rc_vg, "spread": spread,
-              "predicted": forms, "split": propagate.variance_split(sens, cov, spread["correlation"])}
+    result = {"vg": vg[steps], "steps": steps, "monte_carlo": monte_carlo, "sens": sens, "rc_vg": rc_vg,
+              "spread": spread, "predicted": forms,
+              "split": propagate.variance_split(sens, cov, spread["correlation"])}
     result["worst"] = {form: worst(values, monte_carlo, vg[steps]) for form, values in forms.items()}
     return result
 
@@ -141,6 +155,35 @@ def checked_steps(study, stats):
     vg = stats["vg"]
     targets = (vg[0], study.fit["vg_ref"], study.corner["vdd"])
     return [int(np.argmin(np.abs(vg - target))) for target in targets]
+
+
+# Sampling intervals
+
+def intervals(study, data, entry, count=RESAMPLES, seed=RESAMPLE_SEED):
+    """95% intervals of the full prediction and of the Monte Carlo sigma_ID/ID at the checked steps of one size.
+
+    Both resample the same samples, because one seed and one sample count give the same picks.
+    """
+    columns = np.asarray(entry["steps"])[entry["checked"]]
+    vg = np.asarray(data["vg"])[columns]
+    vdd = study.corner["vdd"]
+
+    def full(vth0, dibl, rc, rc_vg):
+        return full_prediction(vg, vdd, vth0, dibl, rc, rc_vg)
+
+    samples = {name: data[name] for name in PARAMETERS}
+    samples["rc_vg"] = np.asarray(data["rc_vg"])[:, columns]
+    predicted = resample.interval(samples, full, count, seed)
+    monte_carlo = resample.interval({"idsat": np.asarray(data["idsat"])[:, columns]}, propagate.monte_carlo_sigma,
+                                    count, seed)
+    return {"vg": vg.tolist(), "full": np.column_stack(predicted).tolist(),
+            "monte_carlo": np.column_stack(monte_carlo).tolist()}
+
+
+def overlaps(entry):
+    """Whether the intervals of the full prediction and of Monte Carlo overlap, at each checked step."""
+    return [resample.overlap(full, monte_carlo)
+            for full, monte_carlo in zip(entry["intervals"]["full"], entry["intervals"]["monte_carlo"])]
 
 
 # Area laws
@@ -258,8 +301,16 @@ def run(study, build="build", project=devices.ROOT):
     samples, phases = records[:len(seeds)], records[len(seeds):]
 
     print("mismatch: extracting every sample", flush=True)
-    _, stats, laws = analyse(study, samples, ceff)
+    gathered, stats, laws = analyse(study, samples, ceff)
     floor = floors(study, phases, ceff)
+
+    # intervals at the checked steps, which predict does not redo
+    print(f"mismatch: intervals at the checked steps from {RESAMPLES} resamples of the samples", flush=True)
+    for device in study.devices:
+        try:
+            stats[device.name]["intervals"] = intervals(study, gathered[device.name], stats[device.name])
+        except (ValueError, extract.ExtractError) as error:
+            raise extract.ExtractError(f"{device.name}: sampling interval: {error}") from None
 
     # stage result, with the kept sweeps named for the predict bench
     kept = [str(runner.result_path(job[0], job[2]).relative_to(build)) for job in jobs[:len(seeds)]]
@@ -267,7 +318,10 @@ def run(study, build="build", project=devices.ROOT):
               "run": {"command": "axmis mismatch", "commit": devices.commit(), "seed_base": seeds[0],
                       "samples": len(seeds)},
               "samples": kept, "floors": floor, "laws": laws,
-              "sizes": {name: summary(entry) for name, entry in stats.items()}}
+              "sizes": {name: summary(entry) for name, entry in stats.items()},
+              "resampling": {"resamples": RESAMPLES, "seed": RESAMPLE_SEED},
+              "per_sample": {name: {parameter: data[parameter].tolist() for parameter in PARAMETERS}
+                             for name, data in gathered.items()}}
     store.write(result_path(build, study.result), result)
     model = write_model(study, build, stats, laws, result["run"])
     write_device_mc_deck(study, stats, project)
@@ -280,6 +334,9 @@ def run(study, build="build", project=devices.ROOT):
               f"{entry['worst']['full'][1]:.2f} V", flush=True)
     print(f"mismatch: {len(model['sigma_id'])} of {len(stats)} sizes in the sigma_ID model, "
           f"{sum(law['written'] for law in laws)} of {len(laws)} laws written", flush=True)
+    shared = [flag for entry in result["sizes"].values() for flag in overlaps(entry)]
+    print(f"mismatch: the intervals of the full prediction and Monte Carlo overlap at {sum(shared)} of "
+          f"{len(shared)} checked steps", flush=True)
     return result
 
 
@@ -295,7 +352,8 @@ def summary(entry):
             "sd": dict(zip(PARAMETERS, spread["sd"].tolist())),
             "cov": dict(zip(PARAMETERS, spread["cov"].tolist())),
             "correlation": spread["correlation"].tolist(),
-            "law_covs": entry.get("law_covs"), "laws_used": entry.get("laws_used"), "checked": entry["checked"]}
+            "law_covs": entry.get("law_covs"), "laws_used": entry.get("laws_used"), "checked": entry["checked"],
+            "intervals": entry.get("intervals")}
 
 
 def write_model(study, build, stats, laws, run):
@@ -315,7 +373,9 @@ def write_model(study, build, stats, laws, run):
                                      "worst_error": error, "at": at}
     model = {"corner": study.corner, "kit": study.kit, "result": study.result, "run": run,
              "parameters": list(PARAMETERS), "sizes": sizes, "laws": [law for law in laws if law["written"]],
-             "sigma_id": sigma_id}
+             "sigma_id": sigma_id,
+             "sigma_id_intervals": {"resamples": RESAMPLES, "seed": RESAMPLE_SEED,
+                                    "sizes": {name: entry["intervals"] for name, entry in stats.items()}}}
     store.write(model_path(build, study.result), model)
     return model
 

@@ -10,7 +10,7 @@ import time
 import pytest
 from conftest import ROOT
 
-from axmis import cli, devices, kit, mismatch, pending, store, study as studies
+from axmis import cli, devices, kit, mismatch, pending, propagate, store, study as studies
 from axmis.ngspice import Runner, figures
 
 SAMPLES = 8
@@ -121,6 +121,32 @@ def test_predict_redoes_the_stage(small, capsys):
         assert printed[f"sigma_id_error_{label}"] == pytest.approx(error, rel=1e-6)
         for number, index in enumerate(entry["checked"], start=1):
             assert printed[f"pred_{label}_s{number}"] == pytest.approx(entry["predicted"]["full"][index], rel=1e-6)
+
+
+def test_stage_keeps_samples_and_intervals(small):
+    assert cli.main(["mismatch"]) == 0
+    result = store.read(small / "build" / "mismatch" / f"{RESULT}.json")
+    model = store.read(small / "build" / "mismatch" / f"model_{RESULT}.json")
+    assert result["resampling"] == {"resamples": mismatch.RESAMPLES, "seed": mismatch.RESAMPLE_SEED}
+    assert model["sigma_id_intervals"]["resamples"] == mismatch.RESAMPLES
+    for name, entry in result["sizes"].items():
+        # the kept parameters give the stage's own spreads
+        kept = result["per_sample"][name]
+        assert [len(kept[parameter]) for parameter in mismatch.PARAMETERS] == [SAMPLES] * 3
+        spread = propagate.spreads(*(kept[parameter] for parameter in mismatch.PARAMETERS))
+        assert spread["cov"].tolist() == [entry["cov"][parameter] for parameter in mismatch.PARAMETERS]
+
+        # intervals at the checked steps, the same in the result and the model
+        intervals = entry["intervals"]
+        assert intervals == model["sigma_id_intervals"]["sizes"][name]
+        assert intervals["vg"] == [entry["vg"][index] for index in entry["checked"]]
+        for step, index in enumerate(entry["checked"]):
+            full, monte_carlo = intervals["full"][step], intervals["monte_carlo"][step]
+            print(f"{name} at {intervals['vg'][step]:.2f} V: full {entry['predicted']['full'][index]:.5f} in "
+                  f"{full[0]:.5f} to {full[1]:.5f}, Monte Carlo {entry['monte_carlo'][index]:.5f} in "
+                  f"{monte_carlo[0]:.5f} to {monte_carlo[1]:.5f}")
+            assert full[0] < entry["predicted"]["full"][index] < full[1]
+            assert monte_carlo[0] < entry["monte_carlo"][index] < monte_carlo[1]
 
 
 def test_misses_go_into_pending(small):
