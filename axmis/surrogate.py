@@ -4,13 +4,20 @@ from pathlib import Path
 
 import numpy as np
 
-from axmis import cellmc, devices, pending, spec, store, strike
+from axmis import cellmc, devices, pending, propagate, resample, spec, store, strike
 from axmis.regression import (PARAMETERS, attribution_ratio, choose_degree, coefficients, draw, evaluate, fit,
                               predicted_sigma, replay_ratio, split_by_transistor, split_samples)
 from axmis.study import Device
 
 DRAWS = 20000
 DRAW_SEED = 1
+
+# Resampling for the intervals of sigma_Qcrit. A resample of the mismatch samples draws and evaluates
+# the surrogate afresh, so it takes fewer resamples and draws than the cheap Monte Carlo interval.
+RESAMPLES = 200
+RESAMPLE_DRAWS = 4000
+MONTE_CARLO_RESAMPLES = 1000
+RESAMPLE_SEED = 1
 
 
 def miss_key(result):
@@ -74,7 +81,7 @@ def case_inputs(study, case, cell_result, table, project):
     shifts = cell_result["attribution"][case.name]
     return {"transistors": transistors, "names": feature_names(transistors), "train": train,
             "train_qcrit": train_qcrit, "unseen": unseen, "unseen_qcrit": unseen_qcrit,
-            "sigma_mc": float(np.std(qcrit, ddof=1)), "mean_mc": float(np.mean(qcrit)),
+            "qcrit": qcrit, "sigma_mc": float(np.std(qcrit, ddof=1)), "mean_mc": float(np.mean(qcrit)),
             "shifted": shifted_rows(table, transistors),
             "simulated": np.array([shifts[instance]["change_fc"] for instance, _ in transistors])}
 
@@ -100,6 +107,71 @@ def predictions(coefficients_, sizes, transistors):
     return {"full": full, "reduced": reduced, "split": split}
 
 
+# Sampling intervals
+
+def per_sample_parameters(build, result_name, model):
+    """Per-sample Vth0, DIBL and r_c of every size from the mismatch run that wrote the model, and their count."""
+    from axmis import mismatch
+
+    path = mismatch.result_path(build, result_name)
+    result = mismatch.load(build, result_name)
+    if not isinstance(result, dict) or not isinstance(result.get("per_sample"), dict):
+        raise store.StoreError(f"{path}: holds no per-sample parameters; run 'axmis mismatch' again")
+    if result.get("run") != model.get("run"):
+        raise store.StoreError(f"{path}: written by another run than {mismatch.model_path(build, result_name)}; "
+                               "run 'axmis mismatch' again")
+
+    # Check every size's table of samples
+    counts = set()
+    for name, values in result["per_sample"].items():
+        try:
+            missing = [parameter for parameter in PARAMETERS if parameter not in values]
+            if missing:
+                raise ValueError(f"no {', '.join(missing)}")
+            arrays = [propagate.finite_array(values[parameter], parameter) for parameter in PARAMETERS]
+            propagate.same_length(arrays, PARAMETERS)
+        except (TypeError, ValueError) as error:
+            raise store.StoreError(f"{path}: per-sample parameters of {name}: {error}; "
+                                   "run 'axmis mismatch' again") from None
+        counts.add(len(arrays[0]))
+    if len(counts) != 1:
+        raise store.StoreError(f"{path}: the sizes hold {', '.join(map(str, sorted(counts))) or 'no'} samples; "
+                               "run 'axmis mismatch' again")
+    return result["per_sample"], counts.pop()
+
+
+def size_statistics(parameters, names):
+    """Means, CoVs and correlation of each size in the mismatch model's form, from (samples, sizes, 3)."""
+    sizes = {}
+    for index, name in enumerate(names):
+        spread = propagate.spreads(*parameters[:, index, :].T)
+        sizes[name] = {"mean": dict(zip(PARAMETERS, spread["mean"])), "cov": dict(zip(PARAMETERS, spread["cov"])),
+                       "correlation": spread["correlation"]}
+    return sizes
+
+
+def sigma_intervals(coefficients_, transistors, per_sample, qcrit):
+    """95% intervals of the predicted sigma_Qcrit, from resamples of the mismatch samples, and of the Monte
+    Carlo sigma_Qcrit, from resamples of the cell samples."""
+    names = sorted({size for _, size in transistors})
+    missing = [name for name in names if name not in per_sample]
+    if missing:
+        raise ValueError(f"the mismatch samples hold no {', '.join(missing)}")
+    parameters = np.stack([np.column_stack([per_sample[name][parameter] for parameter in PARAMETERS])
+                           for name in names], axis=1)
+
+    def predicted(parameters):
+        draws = draw(size_statistics(parameters, names), transistors, RESAMPLE_DRAWS, DRAW_SEED)
+        return predicted_sigma(coefficients_, draws)
+
+    def monte_carlo(qcrit):
+        return np.std(qcrit, ddof=1)
+
+    return {"predicted": list(resample.interval({"parameters": parameters}, predicted, RESAMPLES, RESAMPLE_SEED)),
+            "monte_carlo": list(resample.interval({"qcrit": qcrit}, monte_carlo, MONTE_CARLO_RESAMPLES,
+                                                  RESAMPLE_SEED))}
+
+
 def run(study, build="build", project=devices.ROOT):
     """Fit each case's surrogate, hold it against replay and attribution, and predict sigma_Qcrit."""
     from axmis import mismatch
@@ -110,6 +182,7 @@ def run(study, build="build", project=devices.ROOT):
     cell_result = cellmc.load(build, result_name)
     table = cellmc.load_table(build, result_name)
     model = store.load(mismatch.model_path(build, result_name), "mismatch model", "axmis mismatch")
+    per_sample, mismatch_samples = per_sample_parameters(build, result_name, model)
 
     entries, written = {}, {}
     for case in strike.cases(project):
@@ -119,6 +192,10 @@ def run(study, build="build", project=devices.ROOT):
         predicted = predictions(chosen, model["sizes"], data["transistors"])
         sigma_error = predicted["full"] / data["sigma_mc"] - 1
         written_case = verdict["passes"] and abs(sigma_error) <= spec.BOUND
+        try:
+            intervals = sigma_intervals(chosen, data["transistors"], per_sample, data["qcrit"])
+        except ValueError as error:
+            raise ValueError(f"{case.name}: sigma_Qcrit interval: {error}") from None
         entries[case.name] = {
             "degree": degree, "verdicts": {str(key): value for key, value in verdicts.items()},
             "alpha": chosen["alpha"], "transistors": data["transistors"], "sigma_mc": data["sigma_mc"],
@@ -130,17 +207,25 @@ def run(study, build="build", project=devices.ROOT):
             "degrees": {str(key): {"worst_replay": float(np.max(value[1]["replay"])),
                                    "worst_attribution": float(np.max(value[1]["attribution"]))}
                         for key, value in fitted.items()},
-            "sigma_error": sigma_error, "written": written_case}
+            "sigma_error": sigma_error, "written": written_case,
+            "intervals": {name: [float(value) for value in pair] for name, pair in intervals.items()}}
         if written_case:
             written[case.name] = {"transistors": data["transistors"], "coefficients": chosen}
         print(f"surrogate: {case.name:10s} degree {degree}, worst replay {np.max(verdict['replay']):.3f}, worst "
               f"attribution {np.max(verdict['attribution']):.3f}, sigma_Qcrit {predicted['full']:.4f} fC predicted "
               f"against {data['sigma_mc']:.4f} fC of {len(cell_result['montecarlo'])} samples "
               f"({sigma_error:+.1%})", flush=True)
+        low, high = intervals["predicted"]
+        low_mc, high_mc = intervals["monte_carlo"]
+        print(f"surrogate: {case.name:10s} 95% intervals {low:.4f} to {high:.4f} fC predicted, {low_mc:.4f} to "
+              f"{high_mc:.4f} fC of Monte Carlo", flush=True)
 
     run_info = {"command": "axmis surrogate", "commit": devices.commit(), "cell_run": cell_result["run"]}
     result = {"corner": study.corner, "kit": study.kit, "result": result_name, "run": run_info,
-              "training": study.data["cells"]["training"], "draws": DRAWS, "draw_seed": DRAW_SEED, "cases": entries}
+              "training": study.data["cells"]["training"], "draws": DRAWS, "draw_seed": DRAW_SEED, "cases": entries,
+              "resampling": {"resamples": RESAMPLES, "draws": RESAMPLE_DRAWS, "seed": RESAMPLE_SEED,
+                             "monte_carlo_resamples": MONTE_CARLO_RESAMPLES, "mismatch_run": model["run"],
+                             "mismatch_samples": mismatch_samples}}
     store.write(result_path(build, result_name), result)
     store.write(model_path(build, result_name), {"run": run_info, "cases": written})
     if pending.replace_rows(Path(project) / pending.LIST, miss_key(result_name), misses(result)):

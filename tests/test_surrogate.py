@@ -13,7 +13,9 @@ from axmis.study import Device
 
 SAMPLES = 60
 TRAINING = 40
+MISMATCH_SAMPLES = 200
 RESULT = "sky130_tt_1p80v_24p85c"
+MISMATCH_RUN = {"command": "made up", "samples": MISMATCH_SAMPLES}
 
 # Made-up nominal Qcrit of each case in fC, in the template's case order
 NOMINAL = dict(zip(("keeper_q1", "keeper_q0", "asym_q1", "asym_qb1", "sram6t_q1", "sram6t_q0", "latch_n1", "latch_n0"),
@@ -23,14 +25,23 @@ NOMINAL = dict(zip(("keeper_q1", "keeper_q0", "asym_q1", "asym_qb1", "sram6t_q1"
 SLOPES = (3.0, -2.0, 1.5, -1.0, 0.8, -0.6, 0.5, -0.4, 0.3, -0.2)
 
 
-@pytest.fixture
-def study(project):
+def cut_study(project):
     text = (project / "axmis.toml").read_text()
     text = text.replace("samples = 200\ntraining = 150", f"samples = {SAMPLES}\ntraining = {TRAINING}")
     (project / "axmis.toml").write_text(text)
     loaded = studies.load(project / "axmis.toml").at("tt")
     assert loaded.data["cells"]["training"] == TRAINING and loaded.result == RESULT
     return loaded
+
+
+@pytest.fixture
+def study(project, monkeypatch):
+    # cut the resampling of the intervals, which test_intervals_hold_the_full_sample_values holds at the
+    # stage's own counts
+    monkeypatch.setattr(surrogate, "RESAMPLES", 40)
+    monkeypatch.setattr(surrogate, "RESAMPLE_DRAWS", 1000)
+    monkeypatch.setattr(surrogate, "MONTE_CARLO_RESAMPLES", 200)
+    return cut_study(project)
 
 
 def signoff_corner(folder):
@@ -60,6 +71,19 @@ def qcrit_of(case, table, delvto, nominal):
         shift = cellmc.lookup(table, size, delvto[instance])["vth0"] - cellmc.lookup(table, size, 0.0)["vth0"]
         value += slope * shift
     return value
+
+
+def samples_of(size, count, seed):
+    """Per-sample parameters whose mean, SD and correlation are exactly those of a size of the model."""
+    mean = np.array([size["mean"][name] for name in mismatch.PARAMETERS])
+    sd = np.array([size["cov"][name] for name in mismatch.PARAMETERS]) * np.abs(mean)
+    target = np.linalg.cholesky(sd[:, None] * np.array(size["correlation"]) * sd[None, :])
+
+    # whiten a normal draw, then give it the model's moments
+    drawn = np.random.default_rng(seed).standard_normal((count, 3))
+    drawn -= drawn.mean(axis=0)
+    white = drawn @ np.linalg.inv(np.linalg.cholesky(np.cov(drawn.T, ddof=1))).T
+    return mean + white @ target.T
 
 
 def made_build(build, table, exchange=None):
@@ -105,7 +129,15 @@ def made_build(build, table, exchange=None):
                                              "rc": 0.4 * sigma / 0.5},
                        "correlation": [[1.0, sign * near, near], [sign * near, 1.0, sign * near],
                                        [near, sign * near, 1.0]]}
-    store.write(mismatch.model_path(build, RESULT), {"sizes": sizes})
+    store.write(mismatch.model_path(build, RESULT), {"run": MISMATCH_RUN, "sizes": sizes})
+
+    # the mismatch samples behind that model
+    per_sample = {}
+    for index, (name, size) in enumerate(sizes.items()):
+        values = samples_of(size, MISMATCH_SAMPLES, 10 + index)
+        per_sample[name] = {parameter: values[:, column].tolist()
+                            for column, parameter in enumerate(mismatch.PARAMETERS)}
+    store.write(mismatch.result_path(build, RESULT), {"run": MISMATCH_RUN, "per_sample": per_sample})
 
 
 def test_stage_writes_a_linear_model_and_replays_it(study, project):
@@ -165,3 +197,51 @@ def test_exchanged_transistors_fail_attribution(study, project):
     assert f"miss:surrogate/{RESULT}/keeper_q1" in rows
     assert "keeper_q1" not in store.read(surrogate.model_path(project / "build", RESULT))["cases"]
     assert all(entry["written"] for name, entry in result["cases"].items() if name != "keeper_q1")
+
+
+def test_intervals_hold_the_full_sample_values(project):
+    # keeper_q1 at the stage's own counts: the predicted sigma_Qcrit of 20000 draws from the model lies in the
+    # interval from the mismatch samples, and the Monte Carlo sigma_Qcrit in the interval from the cell samples
+    loaded = cut_study(project)
+    table = made_table()
+    made_build(project / "build", table)
+    cell_result = store.read(cellmc.result_path(project / "build", RESULT))
+    model = store.read(mismatch.model_path(project / "build", RESULT))
+    per_sample, count = surrogate.per_sample_parameters(project / "build", RESULT, model)
+    assert count == MISMATCH_SAMPLES
+    case = next(case for case in strike.cases(project) if case.name == "keeper_q1")
+    data = surrogate.case_inputs(loaded, case, cell_result, table, project)
+    degree, fitted, _ = surrogate.fit_case(data)
+    coefficients = fitted[degree][0]
+    full = surrogate.predictions(coefficients, model["sizes"], data["transistors"])["full"]
+    found = surrogate.sigma_intervals(coefficients, data["transistors"], per_sample, data["qcrit"])
+    print(f"keeper_q1: predicted {full:.4f} fC in {found['predicted'][0]:.4f} to {found['predicted'][1]:.4f} fC, "
+          f"Monte Carlo {data['sigma_mc']:.4f} fC in {found['monte_carlo'][0]:.4f} to {found['monte_carlo'][1]:.4f} fC")
+    assert found["predicted"][0] < full < found["predicted"][1]
+    assert found["monte_carlo"][0] < data["sigma_mc"] < found["monte_carlo"][1]
+
+    # a size that the mismatch samples do not hold fails with its name
+    del per_sample["pfet_w0.42_l0.15"]
+    with pytest.raises(ValueError, match="the mismatch samples hold no pfet_w0.42_l0.15"):
+        surrogate.sigma_intervals(coefficients, data["transistors"], per_sample, data["qcrit"])
+
+
+@pytest.mark.parametrize("damage", ["other_run", "no_samples", "nan"])
+def test_garbled_mismatch_samples_stop_the_stage(study, project, damage):
+    made_build(project / "build", made_table())
+    path = mismatch.result_path(project / "build", RESULT)
+    result = store.read(path)
+    if damage == "other_run":
+        result["run"] = dict(result["run"], seed_base=300001)
+    elif damage == "no_samples":
+        del result["per_sample"]
+    else:
+        result["per_sample"]["nfet_w0.42_l0.15"]["rc"][3] = float("nan")
+    store.write(path, result)
+    with pytest.raises(store.StoreError) as error:
+        surrogate.run(study, project / "build", project)
+    print(f"{damage}: {error.value}")
+    expected = {"other_run": "written by another run", "no_samples": "holds no per-sample parameters",
+                "nan": "per-sample parameters of nfet_w0.42_l0.15: rc holds a value that is not finite"}[damage]
+    assert expected in str(error.value)
+    assert not surrogate.result_path(project / "build", RESULT).exists()
