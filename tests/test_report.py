@@ -16,6 +16,7 @@ UNSEEN = "nfet_w2_l0.5"
 VG = [0.9, 1.2, 1.5, 1.8]
 MONTE_CARLO = [0.2, 0.15, 0.12, 0.1]
 RUN = {"command": "axmis mismatch", "commit": "abc1234", "seed_base": 100001, "samples": 200}
+RESAMPLING = {"resamples": 1000, "seed": 1}
 
 # Errors of each form at the four steps. The reduced -30% lies on a bin edge exactly.
 ERRORS = {
@@ -24,12 +25,20 @@ ERRORS = {
     UNSEEN: {"reduced": [-0.36, -0.28, -0.26, -0.24], "full": [0.199, 0.04, 0.01, -0.07],
              "area_law": [-0.18, -0.1, 0.0, 0.02]},
 }
+# Intervals (full, Monte Carlo) at the checked steps 0.9, 1.5 and 1.8 V. They lie apart at 0.9 V in both sizes
+# and touch at 1.8 V in the small one, which counts as an overlap.
+INTERVALS = {
+    SMALL: [((0.2290, 0.2520), (0.1850, 0.2160)), ((0.1100, 0.1250), (0.1120, 0.1290)),
+            ((0.1050, 0.1190), (0.0930, 0.1050))],
+    UNSEEN: [((0.2250, 0.2550), (0.1800, 0.2240)), ((0.1150, 0.1300), (0.1080, 0.1320)),
+             ((0.0870, 0.0990), (0.0940, 0.1070))],
+}
 FULL_BINS = {"-10.0% to -5.0%": 1, "-5.0% to +0.0%": 1, "+0.0% to +5.0%": 3, "+5.0% to +10.0%": 0,
              "+10.0% to +15.0%": 1, "+15.0% to +20.0%": 1, "+20.0% to +25.0%": 1}
 REDUCED_BINS = {"-40.0% to -35.0%": 1, "-35.0% to -30.0%": 0, "-30.0% to -25.0%": 4, "-25.0% to -20.0%": 3}
 
 
-def size_entry(errors, mean, sd, correlation):
+def size_entry(errors, mean, sd, correlation, intervals):
     predicted = {form: [mc * (1 + error) for mc, error in zip(MONTE_CARLO, values)]
                  for form, values in errors.items()}
     worst = {}
@@ -44,7 +53,9 @@ def size_entry(errors, mean, sd, correlation):
             "correlation": correlation,
             "law_covs": {"vth0": 0.013, "dibl": 0.004, "rc": 0.01},
             "laws_used": {"vth0": "area_sd", "dibl": "area_cov", "rc": "length_cov"},
-            "checked": [0, 2, 3]}
+            "checked": [0, 2, 3],
+            "intervals": {"vg": [VG[0], VG[2], VG[3]], "full": [list(full) for full, _ in intervals],
+                          "monte_carlo": [list(monte_carlo) for _, monte_carlo in intervals]}}
 
 
 def law(parameter, name, basis, **fields):
@@ -57,10 +68,10 @@ def stage_result(order=(SMALL, UNSEEN)):
     sizes = {
         SMALL: size_entry(ERRORS[SMALL], {"vth0": 0.75, "dibl": 0.045, "rc": 0.44},
                           {"vth0": 0.0100, "dibl": 2e-4, "rc": 0.005},
-                          [[1.0, 0.5, 0.999], [0.5, 1.0, 0.49], [0.999, 0.49, 1.0]]),
+                          [[1.0, 0.5, 0.999], [0.5, 1.0, 0.49], [0.999, 0.49, 1.0]], INTERVALS[SMALL]),
         UNSEEN: size_entry(ERRORS[UNSEEN], {"vth0": 0.65, "dibl": 0.007, "rc": 0.69},
                            {"vth0": 0.0100, "dibl": 1e-4, "rc": 0.004},
-                           [[1.0, -0.3, 0.998], [-0.3, 1.0, -0.31], [0.998, -0.31, 1.0]]),
+                           [[1.0, -0.3, 0.998], [-0.3, 1.0, -0.31], [0.998, -0.31, 1.0]], INTERVALS[UNSEEN]),
     }
 
     # Vth0 floors just above the small size's SD and just below the other's
@@ -77,7 +88,7 @@ def stage_result(order=(SMALL, UNSEEN)):
     ]
     return {"corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}, "kit": "sky130",
             "result": RESULT, "study": "axmis.toml", "run": dict(RUN), "samples": [], "floors": floors, "laws": laws,
-            "sizes": {name: sizes[name] for name in order}}
+            "sizes": {name: sizes[name] for name in order}, "resampling": dict(RESAMPLING)}
 
 
 def stage_model(result):
@@ -170,6 +181,37 @@ def test_histogram_scales_long_bars():
     assert [int(line.split()[-1]) for line in lines] == [120, 3]
 
 
+@pytest.mark.parametrize("order", [(SMALL, UNSEEN), (UNSEEN, SMALL)], ids=["small_first", "small_last"])
+def test_interval_rows(order):
+    lines = section(make(stage_result(order)), "## Sampling intervals")
+    print("\n".join(line for line in lines if line.startswith("| ")))
+    assert row(lines, f"{SMALL} | lowest") == [SMALL, "lowest", "0.90", "0.2402", "0.2290 to 0.2520", "0.2000",
+                                           "0.1850 to 0.2160", "no"]
+    assert row(lines, f"{SMALL} | VG_ref") == [SMALL, "VG_ref", "1.50", "0.1176", "0.1100 to 0.1250", "0.1200",
+                                           "0.1120 to 0.1290", "yes"]
+    assert row(lines, f"{SMALL} | VDD")[3:] == ["0.1120", "0.1050 to 0.1190", "0.1000", "0.09300 to 0.1050", "yes"]
+    assert row(lines, f"{UNSEEN} | lowest")[3:] == ["0.2398", "0.2250 to 0.2550", "0.2000", "0.1800 to 0.2240", "no"]
+    assert row(lines, f"{UNSEEN} | VDD")[3:] == ["0.09300", "0.08700 to 0.09900", "0.1000", "0.09400 to 0.1070", "yes"]
+
+    # the steps apart are named in the order of the table
+    first, last = order
+    assert f"The intervals overlap at 4 of 6 checked steps. They lie apart at {first} at 0.90 V and {last} at " \
+           "0.90 V." in lines
+    text = " ".join(lines)
+    assert "1000 resamples of the 200 samples" in text and "numpy seed 1" in text
+    assert "sampling error given those samples and not its error against the kit" in text
+    assert "Signoff's Monte Carlo of 1000 samples at the same steps is the independent check" in text
+
+
+def test_intervals_all_overlapping():
+    result = stage_result()
+    for entry in result["sizes"].values():
+        entry["intervals"]["monte_carlo"] = [list(full) for full in entry["intervals"]["full"]]
+    lines = section(make(result), "## Sampling intervals")
+    assert "The intervals overlap at 6 of 6 checked steps." in lines
+    assert not any("| no |" in line or "lie apart" in line for line in lines)
+
+
 def test_area_laws_and_split():
     text = make(stage_result())
     laws = section(text, "## Area laws")
@@ -248,6 +290,26 @@ def test_garbled_result_stops_the_report(build, tmp_path):
     assert "run 'axmis mismatch' again" in str(error.value)
     assert snapshot(tmp_path / "reports") == {}
     assert not (build / "reports").exists()
+
+
+@pytest.mark.parametrize("damage", ["missing", "moved"])
+def test_result_without_its_intervals_stops_the_report(build, tmp_path, damage):
+    result = stage_result()
+    model = stage_model(result)
+    if damage == "missing":
+        del result["sizes"][UNSEEN]["intervals"]
+    else:
+        result["sizes"][UNSEEN]["intervals"]["vg"][1] = 1.4
+    path = mismatch.result_path(build, RESULT)
+    store.write(path, result)
+    store.write(mismatch.model_path(build, RESULT), model)
+    with pytest.raises(store.StoreError) as error:
+        reports.write(STUDY, build, tmp_path / "reports")
+    print(f"report of a result with its intervals {damage}: {error.value}")
+    expected = {"missing": "(KeyError 'intervals')",
+                "moved": f"(ValueError {UNSEEN} has its VG_ref interval at 1.400 V, its checked step at 1.500 V)"}
+    assert str(error.value).startswith(f"{path}: does not hold the mismatch results {expected[damage]}")
+    assert snapshot(tmp_path / "reports") == {}
 
 
 def test_model_of_another_run_stops_the_report(build, tmp_path):

@@ -20,6 +20,9 @@ CELL_RUN = {"command": "axmis cells", "commit": "abc1234"}
 # 0, 0.25 (on a bin edge) and 0.999 for the passing case, and 1.0, 1.001 and 0.1 (on an edge) for the other.
 UNSEEN = {PASSED: ([10.0, 10.0, 10.0], [10.0, 10.125, 10.4995]),
           MISSED: ([10.0, 10.0, 20.0], [10.5, 10.5005, 20.1])}
+# Intervals (predicted, Monte Carlo) in fC, overlapping in the passing case and apart in the other
+INTERVALS = {PASSED: ([0.2050, 0.2390], [0.1800, 0.2210]), MISSED: ([0.4300, 0.4700], [0.4710, 0.5400])}
+MISMATCH_RUN = {"command": "axmis mismatch", "commit": "0fed123", "seed_base": 100001, "samples": 200}
 REPLAY_BINS = {"0.00 to 0.05": 1, "0.05 to 0.10": 1, "0.20 to 0.25": 1, "0.95 to 1.00": 2, "above 1": 1}
 
 
@@ -32,12 +35,14 @@ def case_entry(name, transistors, sigma, mean, full, reduced, split, simulated, 
     worst[str(degree)] = {"worst_replay": max(replay), "worst_attribution": max(attribution)}
     sigma_error = full / sigma - 1
     written = max(replay) <= 1 and max(attribution) <= 1 and abs(sigma_error) <= spec.BOUND
+    predicted_interval, monte_carlo_interval = INTERVALS.get(name, INTERVALS[PASSED])
     return {"degree": degree, "verdicts": {key: written if int(key) == degree else False for key in degrees},
             "alpha": alpha, "transistors": transistors, "sigma_mc": sigma, "mean_mc": mean,
             "predicted": {"full": full, "reduced": reduced, "split": split}, "unseen_qcrit": measured,
             "unseen_predicted": predicted, "replay": replay, "attribution": attribution,
             "surrogate_change": change, "simulated_change": simulated, "degrees": worst, "sigma_error": sigma_error,
-            "written": written}
+            "written": written,
+            "intervals": {"predicted": list(predicted_interval), "monte_carlo": list(monte_carlo_interval)}}
 
 
 def stage_result(order=(PASSED, MISSED)):
@@ -51,7 +56,9 @@ def stage_result(order=(PASSED, MISSED)):
     }
     return {"corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}, "kit": "sky130", "result": RESULT,
             "run": {"command": "axmis surrogate", "commit": "def5678", "cell_run": dict(CELL_RUN)},
-            "training": 5, "draws": 20000, "draw_seed": 1, "cases": {name: entries[name] for name in order}}
+            "training": 5, "draws": 20000, "draw_seed": 1, "cases": {name: entries[name] for name in order},
+            "resampling": {"resamples": 200, "draws": 4000, "seed": 1, "monte_carlo_resamples": 1000,
+                           "mismatch_run": dict(MISMATCH_RUN), "mismatch_samples": 200}}
 
 
 def cell_result():
@@ -93,6 +100,40 @@ def test_case_rows():
                           "1.001", "1.500", "no"]
     assert any("within 20% of its own Monte Carlo of 300 samples (goal gap_qcrit_CASE)" in line for line in lines)
     assert any("draws Vth0, DIBL and r_c of each transistor independently" in line for line in lines)
+
+
+@pytest.mark.parametrize("order", [(PASSED, MISSED), (MISSED, PASSED)], ids=["apart_last", "apart_first"])
+def test_interval_rows(order):
+    lines = section(make(stage_result(order)), "## Sampling intervals")
+    print("\n".join(line for line in lines if line.startswith("| ")))
+    assert row(lines, PASSED)[1:] == ["0.2200", "0.2050 to 0.2390", "0.2000", "0.1800 to 0.2210", "yes"]
+    assert row(lines, MISSED)[1:] == ["0.4500", "0.4300 to 0.4700", "0.5000", "0.4710 to 0.5400", "no"]
+    assert f"The intervals overlap in 1 of 2 cases. They lie apart in {MISSED}." in lines
+    text = " ".join(lines)
+    for words in ("200 resamples of the 200 mismatch samples (from seed 100001, made by `axmis mismatch` at commit "
+                  "0fed123)", "draws 4000 parameter sets from seed 1", "draw error of 4000 draws, about 1.1%",
+                  "resamples the 8 cell Monte Carlo samples 1000 times",
+                  "sampling error given those samples and not its error against the kit",
+                  "Signoff's Monte Carlo of 300 samples is the independent check"):
+        assert words in text, words
+    assert "sram6t_q1" not in text
+
+
+def test_interval_of_the_narrow_case():
+    result = stage_result()
+    result["cases"]["sram6t_q1"] = dict(result["cases"][PASSED], intervals={"predicted": [0.1900, 0.2600],
+                                                                            "monte_carlo": [0.1800, 0.2210]})
+    cell = cell_result()
+    cell["nominal"]["sram6t_q1"] = 9.005
+    lines = section(make(result, cell), "## Sampling intervals")
+    sentence = [line for line in lines if line.startswith("In an earlier sign-off run")]
+    print(sentence)
+    assert sentence == ["In an earlier sign-off run the goal gap_qcrit_sram6t_q1 held at 0.19968 against its bound "
+                        "of 0.2. Here the predicted sigma_Qcrit of sram6t_q1 is 0.2200 fC with an interval of 0.1900 "
+                        "to 0.2600 fC (-13.6% to +18.2% of the prediction) from the sampling of the mismatch "
+                        "samples alone. More mismatch samples would narrow the interval, but the users' range of 50 "
+                        "to 200 samples ends at 200, and this run took 200."]
+    assert "The intervals overlap in 2 of 3 cases. They lie apart in sram6t_q0." in lines
 
 
 def test_run_named():
@@ -267,6 +308,18 @@ def test_cell_result_without_samples_stops_write(build, tmp_path):
         reports.write(STUDY, build, tmp_path / "reports")
     print(f"cell result without its Monte Carlo: {error.value}")
     assert str(error.value).startswith(f"{cellmc.result_path(build, RESULT)}: does not hold the cell Monte Carlo")
+    assert snapshot(tmp_path / "reports") == {}
+
+
+def test_result_without_intervals_stops_write(build, tmp_path):
+    result = stage_result()
+    del result["cases"][MISSED]["intervals"]
+    path = surrogate.result_path(build, RESULT)
+    store.write(path, result)
+    with pytest.raises(store.StoreError) as error:
+        reports.write(STUDY, build, tmp_path / "reports")
+    print(f"report of a result without intervals: {error.value}")
+    assert str(error.value).startswith(f"{path}: does not hold the surrogate results (KeyError 'intervals')")
     assert snapshot(tmp_path / "reports") == {}
 
 

@@ -7,7 +7,7 @@ import numpy as np
 
 from axmis import decktime as deck_time
 from axmis import mismatch, spec, store
-from axmis.reports.common import BIN, histogram, percent, pyplot, significant, size_label
+from axmis.reports.common import BIN, histogram, listing, percent, pyplot, significant, size_label
 
 LABELS = {"vth0": "Vth0", "dibl": "DIBL", "rc": "r_c"}
 
@@ -125,6 +125,54 @@ def misses_section(result):
         lines += [f"{', '.join(unpredicted)} {'has' if len(unpredicted) == 1 else 'have'} no area-law form, "
                   "because a parameter of its type has no fitted law.", ""]
     return lines
+
+
+def intervals_section(result):
+    resampling = result["resampling"]
+    lines = [
+        "## Sampling intervals",
+        "",
+        f"An interval holds the middle 95% of a figure over {resampling['resamples']} resamples of the "
+        f"{result['run']['samples']} samples, each drawn with replacement from numpy seed {resampling['seed']}. "
+        "For the full prediction a resample recomputes the spreads, CoVs and correlations, and the sensitivities "
+        "at its own means. For Monte Carlo it recomputes sigma_ID/ID from the Idsat of the same resampled "
+        "samples. Both are given at the three steps that signoff checks.",
+        "",
+        "The interval of the prediction resamples the project's own mismatch samples, so it gives the "
+        "prediction's sampling error given those samples and not its error against the kit. Signoff's Monte "
+        f"Carlo of {spec.DEVICE_SAMPLES} samples at the same steps is the independent check. Where the two "
+        "intervals do not overlap, the gap between prediction and Monte Carlo is larger than the sampling of "
+        "these samples explains.",
+        "",
+        "| Size | Step | VG (V) | Full | Full interval | Monte Carlo | Monte Carlo interval | Overlap |",
+        "|---|---|---:|---:|---|---:|---|---|",
+    ]
+    apart = []
+    count = 0
+    for name, entry in result["sizes"].items():
+        intervals = entry["intervals"]
+        counts = {len(intervals[key]) for key in ("vg", "full", "monte_carlo")} | {len(entry["checked"])}
+        if counts != {len(CHECKED)}:
+            raise ValueError(f"{name} holds intervals that do not match its {len(CHECKED)} checked steps")
+        shared = mismatch.overlaps(entry)
+        for step, (label, index) in enumerate(zip(CHECKED, entry["checked"])):
+            vg = entry["vg"][index]
+            if abs(intervals["vg"][step] - vg) > 1e-9:
+                raise ValueError(f"{name} has its {label} interval at {intervals['vg'][step]:.3f} V, "
+                                 f"its checked step at {vg:.3f} V")
+            full, monte_carlo = intervals["full"][step], intervals["monte_carlo"][step]
+            lines.append(f"| {name} | {label} | {vg:.2f} | {significant(entry['predicted']['full'][index])} | "
+                         f"{significant(full[0])} to {significant(full[1])} | "
+                         f"{significant(entry['monte_carlo'][index])} | "
+                         f"{significant(monte_carlo[0])} to {significant(monte_carlo[1])} | "
+                         f"{'yes' if shared[step] else 'no'} |")
+            count += 1
+            if not shared[step]:
+                apart.append(f"{name} at {vg:.2f} V")
+    lines += ["", f"The intervals overlap at {count - len(apart)} of {count} checked steps."]
+    if apart:
+        lines[-1] += f" They lie apart at {listing(apart)}."
+    return lines + [""]
 
 
 def laws_section(result):
@@ -246,6 +294,7 @@ def mismatch_markdown(result, model, decktime=None):
     lines += sizes_section(result, model)
     lines += histogram_section(result)
     lines += misses_section(result)
+    lines += intervals_section(result)
     lines += laws_section(result)
     lines += split_section(result)
     if decktime is None:

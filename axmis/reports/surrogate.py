@@ -1,12 +1,21 @@
 """Surrogate report"""
 
+import math
+
 import numpy as np
 
-from axmis import cellmc, devices, regression, spec, store, strike, surrogate
+from axmis import cellmc, devices, regression, resample, spec, store, strike, surrogate
 from axmis.reports.common import GARBLED, histogram, listing, per_mark, percent, ratio_histogram
 
 RELATIVE_BIN = 0.005
 ABSOLUTE_BIN = 0.01
+
+# A case that met its goal only narrowly in an earlier sign-off run, and the figure of that run
+NARROW_CASE = "sram6t_q1"
+NARROW_GAP = 0.19968
+
+# The users' range of mismatch sample counts
+USER_SAMPLES = (50, 200)
 
 
 def cell_facts(cell_result, project=devices.ROOT):
@@ -72,6 +81,60 @@ def surrogate_cases_section(entries, facts, corner):
         "",
     ]
     return lines
+
+
+def intervals_section(result, facts):
+    entries = result["cases"]
+    resampling = result["resampling"]
+    mismatch_run = resampling["mismatch_run"]
+    draws = resampling["draws"]
+    lines = [
+        "## Sampling intervals",
+        "",
+        f"The interval of the predicted sigma_Qcrit holds the middle 95% of the prediction over "
+        f"{resampling['resamples']} resamples of the {resampling['mismatch_samples']} mismatch samples (from seed "
+        f"{mismatch_run['seed_base']}, made by `{mismatch_run['command']}` at commit {mismatch_run['commit']}), "
+        f"each a draw of {resampling['mismatch_samples']} with replacement from numpy seed {resampling['seed']}. "
+        "A resample recomputes the means, CoVs and correlation of every transistor size of the case, draws "
+        f"{draws} parameter sets from seed {result['draw_seed']} and evaluates the case's surrogate. The "
+        f"interval therefore also carries the draw error of {draws} draws, about "
+        f"{1 / math.sqrt(2 * (draws - 1)):.1%} of sigma_Qcrit. The interval of the Monte Carlo sigma_Qcrit "
+        f"resamples the {facts['samples']} cell Monte Carlo samples {resampling['monte_carlo_resamples']} times "
+        "from the same seed.",
+        "",
+        "The interval of the prediction resamples the project's own mismatch samples, so it gives the "
+        "prediction's sampling error given those samples and not its error against the kit. Signoff's Monte "
+        f"Carlo of {spec.STRIKE_SAMPLES} samples is the independent check.",
+        "",
+        "| Case | Full (fC) | Full interval (fC) | MC sigma_Qcrit (fC) | MC interval (fC) | Overlap |",
+        "|---|---:|---|---:|---|---|",
+    ]
+    apart = []
+    for name, entry in entries.items():
+        predicted, monte_carlo = entry["intervals"]["predicted"], entry["intervals"]["monte_carlo"]
+        shared = resample.overlap(predicted, monte_carlo)
+        lines.append(f"| {name} | {entry['predicted']['full']:.4f} | {predicted[0]:.4f} to {predicted[1]:.4f} | "
+                     f"{entry['sigma_mc']:.4f} | {monte_carlo[0]:.4f} to {monte_carlo[1]:.4f} | "
+                     f"{'yes' if shared else 'no'} |")
+        if not shared:
+            apart.append(name)
+    lines += ["", f"The intervals overlap in {len(entries) - len(apart)} of {len(entries)} cases."]
+    if apart:
+        lines[-1] += f" They lie apart in {listing(apart)}."
+
+    # Case near its goal
+    if NARROW_CASE in entries:
+        entry = entries[NARROW_CASE]
+        full = entry["predicted"]["full"]
+        low, high = entry["intervals"]["predicted"]
+        lines += ["", f"In an earlier sign-off run the goal gap_qcrit_{NARROW_CASE} held at {NARROW_GAP} against its "
+                      f"bound of {spec.BOUND:g}. Here the predicted sigma_Qcrit of {NARROW_CASE} is {full:.4f} fC with "
+                      f"an interval of {low:.4f} to {high:.4f} fC ({percent(low / full - 1)} to "
+                      f"{percent(high / full - 1)} of the prediction) from the sampling of the mismatch samples "
+                      "alone. More mismatch samples would narrow the interval, but the users' range of "
+                      f"{USER_SAMPLES[0]} to {USER_SAMPLES[1]} samples ends at {USER_SAMPLES[1]}, and this run "
+                      f"took {resampling['mismatch_samples']}."]
+    return lines + [""]
 
 
 def replay_section(entries):
@@ -219,6 +282,7 @@ def surrogate_markdown(result, cell_result):
         "",
     ]
     lines += surrogate_cases_section(entries, facts, result["result"])
+    lines += intervals_section(result, facts)
     lines += replay_section(entries)
     lines += attribution_section(entries)
     lines += shares_section(entries, facts)
