@@ -307,8 +307,10 @@ Findings of the review of the later stages
 ------------------------------------------
 
 R19 and R20 are graded serious here because each would have failed CI or
-lost a listed miss without a word. R24 is graded moderate because it
-arises only at time constants away from the study's defaults.
+lost a listed miss without a word. R23 is graded moderate because a chance
+miss when a part is built leaves a size or case out of its model and on
+the list, which costs coverage and not a failed CI. R24 is graded moderate
+because it arises only at time constants away from the study's defaults.
 
 .. list-table::
    :header-rows: 1
@@ -360,6 +362,33 @@ arises only at time constants away from the study's defaults.
      - tests/test_corners.py: test_misses_of_two_corners_both_stay,
        test_surrogate_misses_carry_their_corner and
        test_two_corners_keep_their_results_reports_and_decks.
+   * - R23
+     - signoff/axmis.limits.toml holds 47 goals, each with a chance of
+       about 0.054% of failing a correct build. Three more configurations
+       add about 41 goals each, and the chance that one of about 170 goals
+       misses on a correct build rises to about 9%.
+     - moderate
+     - Goals stay at every size and case. The mismatch and surrogate
+       reports give each prediction's 95% sampling interval beside that of
+       its Monte Carlo, so that a sampling miss can be told from a model
+       miss. brief:mismatch_sample_count is no longer pending, because
+       more mismatch samples would take the study past 200, where the
+       users' range of 50 to 200 samples ends. The surrogate report gives
+       sram6t_q1, which held its goal at 0.19968 against 0.2 in an earlier
+       sign-off run, with its interval instead.
+     - The tables Sampling intervals of reports/mismatch_RESULT.md (full
+       prediction and Monte Carlo sigma_ID/ID at the three checked steps
+       of every size, 1,000 resamples) and reports/surrogate_RESULT.md
+       (predicted and Monte Carlo sigma_Qcrit of every case, 200 and 1,000
+       resamples). tests/test_resample.py holds the resampled interval of
+       the SD of 200 normal samples against the chi-square interval,
+       an interval of the stage that must hold its full-sample value, and
+       the refusal of too few samples, NaN and a missing seed.
+       tests/test_mismatch.py and tests/test_surrogate.py hold the stages'
+       intervals and kept samples, and tests/test_report.py and
+       tests/test_report_surrogate.py the tables. The committed reports of
+       the default study were made before the intervals and do not hold
+       the tables yet.
    * - R24
      - At tau_r = 2 ps and tau_f = 200 ps a grid spaced by tau_r after the
        rise held 507 breakpoints, and a nominal search took 45,040 time

@@ -94,6 +94,49 @@ model. The three short nfets miss by -22.1% (0.42/0.15 at 0.95 V), -24.0%
 steps above threshold, where a first-order model of a device whose Vth0
 spreads by 54 mV breaks down.
 
+Sampling intervals
+------------------
+
+Each prediction and each Monte Carlo sigma_ID/ID at the three checked steps
+of a size carries a 95% interval, the 2.5 and 97.5 percentiles over 1,000
+resamples of the samples. A resample draws as many samples as the study
+holds, with replacement, from numpy seed 1. For the full prediction it
+recomputes the spreads, CoVs and correlation and the sensitivities at its
+own means, as the stage does for the whole set. For Monte Carlo it
+recomputes sigma_ID/ID from the Idsat of the same resampled samples.
+
+Note that the interval of the prediction resamples the project's own
+mismatch samples. It gives the prediction's sampling error given those
+samples, not its error against the kit, and signoff's Monte Carlo of 1,000
+samples remains the independent check. The report marks the steps where the
+two intervals do not overlap, because there the gap between prediction and
+Monte Carlo is larger than the sampling of these samples explains.
+``axmis predict`` does not redo the intervals, so the figures that it
+prints are those of the stage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Key
+     - File
+     - Contents
+   * - per_sample
+     - build/mismatch/RESULT.json
+     - Vth0, DIBL and fitted r_c of every size in every sample, which the
+       surrogate stage resamples
+   * - sizes.SIZE.intervals
+     - build/mismatch/RESULT.json
+     - vg, full and monte_carlo at the three checked steps, each interval
+       as [2.5%, 97.5%]
+   * - resampling
+     - build/mismatch/RESULT.json
+     - the count of resamples and the seed
+   * - sigma_id_intervals
+     - build/mismatch/model_RESULT.json
+     - the same intervals of every size beside the sigma_ID model, with the
+       count and the seed
+
 Area laws
 ---------
 

@@ -92,6 +92,39 @@ names each transistor by its role, read from the cell netlist, for example
 "xpq (the pull-up of q gated by qb, in the inverter that drives q)" in the
 keeper.
 
+Sampling intervals
+------------------
+
+Each case carries a 95% interval, the 2.5 and 97.5 percentiles over
+resamples drawn with replacement from numpy seed 1, for both of its
+sigma_Qcrit figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Interval
+     - Resamples
+     - Each resample
+   * - predicted sigma_Qcrit
+     - 200
+     - the mismatch samples of the run that wrote the mismatch model, from
+       the per-sample parameters of build/mismatch/RESULT.json. The means,
+       CoVs and correlation of each transistor size are recomputed, 4,000
+       parameter sets are drawn from seed 1, and the written coefficients
+       are evaluated.
+   * - Monte Carlo sigma_Qcrit
+     - 1,000
+     - the samples of the cell Monte Carlo
+
+The stage stores both as cases.CASE.intervals in build/surrogate/RESULT.json,
+with the counts and the mismatch run under resampling, and stops where the
+mismatch result and model come from different runs. The interval of the
+prediction gives its sampling error given the project's own mismatch
+samples, not its error against the kit. Signoff's Monte Carlo of 300
+samples is the independent check. Each resample also carries the draw
+error of 4,000 draws, about 1.1% of sigma_Qcrit.
+
 Sign-off of the surrogate
 -------------------------
 
@@ -115,4 +148,7 @@ above signoff's in the sign-off run of that commit. Its spread is carried by
 xpq, the pull-up of q (pfet 0.42/0.15). The Vth0 SD of that size in the
 mismatch model implies a delvto SD of 26.0 mV, 11.6% above the kit's
 23.3 mV, a sampling error of its 200 samples that the prediction inherits.
-signoff/pending lists it as ``brief:mismatch_sample_count``.
+More mismatch samples would narrow that error, but the study already takes
+200, where the users' range of 50 to 200 samples ends. The surrogate report
+therefore gives the predicted sigma_Qcrit of sram6t_q1 with its sampling
+interval, and the case is not on the pending list.
