@@ -96,6 +96,39 @@ role, read from the cell netlist and the comment line above each group of
 its transistors, for example "xpq (the pull-up of q gated by qb, in the
 inverter that drives q)" in the keeper.
 
+Sampling intervals
+------------------
+
+Each case carries a 95% interval, the 2.5 and 97.5 percentiles over
+resamples drawn with replacement from numpy seed 1, for both of its
+sigma_Qcrit figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - Interval
+     - Resamples
+     - Each resample
+   * - predicted sigma_Qcrit
+     - 200
+     - the mismatch samples of the run that wrote the mismatch model, from
+       the per-sample parameters of build/mismatch/RESULT.json. The means,
+       CoVs and correlation of each transistor size are recomputed, 4,000
+       parameter sets are drawn from seed 1, and the written coefficients
+       are evaluated.
+   * - Monte Carlo sigma_Qcrit
+     - 1,000
+     - the samples of the cell Monte Carlo
+
+The stage stores both as cases.CASE.intervals in build/surrogate/RESULT.json,
+with the counts and the mismatch run under resampling, and stops where the
+mismatch result and model come from different runs. The interval of the
+prediction gives its sampling error given the project's own mismatch
+samples, not its error against the kit. Signoff's Monte Carlo of 300
+samples is the independent check. Each resample also carries the draw
+error of 4,000 draws, about 1.1% of sigma_Qcrit.
+
 Sign-off of the surrogate
 -------------------------
 
@@ -121,8 +154,10 @@ or model only beside the cell Monte Carlo of that checksum, so a cell
 Monte Carlo of other samples, made by the same command at the same commit,
 stops them with a message to run ``axmis surrogate`` again.
 
-The report "Surrogate at sky130_tt_1p80v_24p85c" gives the degree, the
-errors and the worst ratios of every case in its section Cases. The
-sampling error of the mismatch model's 200 samples carries into the
-predicted sigma_Qcrit, and signoff/pending holds it as the open item
-``brief:mismatch_sample_count``.
+The report "Surrogate at RESULT" gives each case's predicted sigma_Qcrit
+with its sampling interval beside the Monte Carlo sigma_Qcrit and its own
+interval. A case that meets signoff's goal only narrowly (sram6t_q1 in the
+first release) can so be read against the sampling error of the 200
+mismatch samples, which its prediction inherits. More samples would narrow
+that error, but the study already takes 200, where the users' range of 50
+to 200 samples ends, so such a case is not on the pending list.
