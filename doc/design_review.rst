@@ -373,9 +373,10 @@ because it arises only at time constants away from the study's defaults.
        its Monte Carlo, so that a sampling miss can be told from a model
        miss. brief:mismatch_sample_count is no longer pending, because
        more mismatch samples would take the study past 200, where the
-       users' range of 50 to 200 samples ends. The surrogate report gives
-       sram6t_q1, which held its goal at 0.19968 against 0.2 in an earlier
-       sign-off run, with its interval instead.
+       users' range of 50 to 200 samples ends. The surrogate report names
+       the case nearest its bound with its interval instead (sram6t_q1,
+       which held its goal at 0.19968 against 0.2 in the CI sign-off run at
+       c15acaa).
      - The tables Sampling intervals of reports/mismatch_RESULT.md (full
        prediction and Monte Carlo sigma_ID/ID at the three checked steps
        of every size, 1,000 resamples) and reports/surrogate_RESULT.md
@@ -386,9 +387,7 @@ because it arises only at time constants away from the study's defaults.
        the refusal of too few samples, NaN and a missing seed.
        tests/test_mismatch.py and tests/test_surrogate.py hold the stages'
        intervals and kept samples, and tests/test_report.py and
-       tests/test_report_surrogate.py the tables. The committed reports of
-       the default study were made before the intervals and do not hold
-       the tables yet.
+       tests/test_report_surrogate.py the tables.
    * - R24
      - At tau_r = 2 ps and tau_f = 200 ps a grid spaced by tau_r after the
        rise held 507 breakpoints, and a nominal search took 45,040 time
