@@ -184,6 +184,21 @@ def sigma_intervals(coefficients_, transistors, per_sample, qcrit):
                                                   RESAMPLE_SEED))}
 
 
+def signoff_misses(result_name, every, project=devices.ROOT):
+    """Cases whose prediction missed signoff's goal, as signoff/pending lists them (miss:signoff/RESULT/CASE).
+
+    signoff's Monte Carlo runs after the stage, so its verdict comes back through the pending list, and the
+    case stays out of the written model until the row is removed.
+    """
+    prefix = f"miss:signoff/{result_name}/"
+    found = {key[len(prefix):]: reason for key, reason in pending.read_rows(Path(project) / pending.LIST)
+             if key.startswith(prefix)}
+    unknown = sorted(set(found) - {case.name for case in every})
+    if unknown:
+        raise pending.PendingError(f"{pending.LIST}: {prefix}{unknown[0]} names no case of the strike deck")
+    return found
+
+
 def run(study, build="build", project=devices.ROOT):
     """Fit each case's surrogate, hold it against replay and attribution, and predict sigma_Qcrit."""
     from axmis import mismatch
@@ -193,17 +208,19 @@ def run(study, build="build", project=devices.ROOT):
     table = cellmc.load_table(build, result_name)
     model = store.load(mismatch.model_path(build, result_name), "mismatch model", "axmis mismatch")
     per_sample, mismatch_samples = per_sample_parameters(build, result_name, model)
+    every = strike.cases(project)
+    left_out = signoff_misses(result_name, every, project)
     for path in (result_path(build, result_name), model_path(build, result_name)):
         store.remove(path)
 
     entries, written = {}, {}
-    for case in strike.cases(project):
+    for case in every:
         data = case_inputs(study, case, cell_result, table, project)
         degree, fitted, verdicts = fit_case(data)
         chosen, verdict = fitted[degree]
         predicted = predictions(chosen, model["sizes"], data["transistors"])
         sigma_error = predicted["full"] / data["sigma_mc"] - 1
-        written_case = verdict["passes"] and abs(sigma_error) <= spec.BOUND
+        written_case = verdict["passes"] and abs(sigma_error) <= spec.BOUND and case.name not in left_out
         try:
             intervals = sigma_intervals(chosen, data["transistors"], per_sample, data["qcrit"])
         except ValueError as error:
@@ -219,7 +236,7 @@ def run(study, build="build", project=devices.ROOT):
             "degrees": {str(key): {"worst_replay": float(np.max(value[1]["replay"])),
                                    "worst_attribution": float(np.max(value[1]["attribution"]))}
                         for key, value in fitted.items()},
-            "sigma_error": sigma_error, "written": written_case,
+            "sigma_error": sigma_error, "written": written_case, "signoff_miss": left_out.get(case.name),
             "intervals": {name: [float(value) for value in pair] for name, pair in intervals.items()}}
         if written_case:
             written[case.name] = {"transistors": data["transistors"], "coefficients": chosen}
@@ -250,7 +267,7 @@ def run(study, build="build", project=devices.ROOT):
 def misses(result):
     rows = []
     for name, entry in result["cases"].items():
-        if not entry["written"]:
+        if not entry["written"] and not entry.get("signoff_miss"):
             worst = entry["degrees"][str(entry["degree"])]
             reason = (f"degree {entry['degree']} surrogate: worst replay ratio {worst['worst_replay']:.2f} and worst "
                       f"attribution ratio {worst['worst_attribution']:.2f} (at most 1), predicted sigma_Qcrit "

@@ -148,6 +148,15 @@ at most 1), and the goals gap_qcrit_CASE hold abs(predicted / signoff's
 sigma_Qcrit - 1) at most 0.2. The bench fails and names the file where the
 surrogate model is missing.
 
+signoff's Monte Carlo runs after the stage, so a case whose prediction
+misses its goal there comes back through signoff/pending. A row
+``miss:signoff/RESULT/CASE`` gives the measured gap and the CI run, and the
+surrogate stage then leaves that case out of the written model, although
+it passes the stage's own bounds. Its replay, attribution and
+predicted-sigma rows and its goal leave the specification with it, and its
+Monte Carlo row stays as a stretch row. A row that names no case of the
+strike deck stops the stage.
+
 The surrogate stage stores the checksum of the cell Monte Carlo that it was
 fitted on. The predict bench and ``axmis report`` take a surrogate result
 or model only beside the cell Monte Carlo of that checksum, so a cell

@@ -194,7 +194,8 @@ def test_no_miss():
     result = stage_result()
     del result["cases"][MISSED]
     text = make(result)
-    assert "Every case passes at its chosen degree and is in the written model." in section(text, "## Misses")
+    assert ("Every case passes its replay, attribution and sigma_Qcrit bounds against the project's own Monte Carlo "
+            "at its chosen degree.") in section(text, "## Misses")
     assert "adds no miss:surrogate row" in "\n".join(section(text, "## Pending rows"))
 
 
@@ -339,3 +340,17 @@ def test_result_of_another_cell_run_stops_write(build, tmp_path):
     print(f"surrogate result of another cell Monte Carlo: {error.value}")
     assert "run 'axmis surrogate' again" in str(error.value)
     assert snapshot(tmp_path / "reports") == {}
+
+
+def test_case_left_out_by_signoff():
+    # the passing case is left out by a miss of signoff's goal, and it adds no miss:surrogate row
+    result = stage_result()
+    result["cases"][PASSED] = dict(result["cases"][PASSED], written=False,
+                                   signoff_miss="predicted +20.0% from signoff's Monte Carlo")
+    text = make(result)
+    misses = section(text, "## Misses")
+    assert (f"{PASSED} passes those bounds but is left out of the written model, because signoff/pending lists a "
+            "miss of signoff's goal against its own Monte Carlo:") in misses
+    assert f"- miss:signoff/{RESULT}/{PASSED}: predicted +20.0% from signoff's Monte Carlo" in misses
+    pending = "\n".join(section(text, "## Pending rows"))
+    assert f"miss:surrogate/{RESULT}/{PASSED}" not in pending and f"miss:surrogate/{RESULT}/{MISSED}" in pending

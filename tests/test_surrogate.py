@@ -284,3 +284,21 @@ def test_garbled_mismatch_samples_stop_the_stage(study, project, damage):
                 "nan": "per-sample parameters of nfet_w0.42_l0.15: rc holds a value that is not finite"}[damage]
     assert expected in str(error.value)
     assert not surrogate.result_path(project / "build", RESULT).exists()
+
+
+def test_case_that_missed_signoffs_goal_is_left_out(study, project):
+    made_build(project / "build", made_table())
+    path = project / pending.LIST
+    pending.replace_rows(path, r"miss:signoff/", [(f"miss:signoff/{RESULT}/latch_n1",
+                                                  "predicted +20.4% from signoff's Monte Carlo, a made-up row")])
+    result = surrogate.run(study, project / "build", project)
+    entry = result["cases"]["latch_n1"]
+    print(f"latch_n1: written {entry['written']}, replay {max(entry['replay']):.2e}, {entry['signoff_miss']}")
+    assert not entry["written"] and max(entry["replay"]) < 1
+    assert "latch_n1" not in store.read(surrogate.model_path(project / "build", RESULT))["cases"]
+    assert f"miss:surrogate/{RESULT}/latch_n1" not in dict(pending.read_rows(path))
+
+    # a row that names no case stops the stage
+    pending.replace_rows(path, r"miss:signoff/", [(f"miss:signoff/{RESULT}/nocase", "names no case of the deck")])
+    with pytest.raises(pending.PendingError, match="nocase names no case"):
+        surrogate.run(study, project / "build", project)

@@ -215,7 +215,8 @@ def shares_section(entries, facts):
 
 def surrogate_misses_section(result):
     entries = result["cases"]
-    missed = [name for name, entry in entries.items() if not entry["written"]]
+    missed = [name for name, entry in entries.items() if not entry["written"] and not entry.get("signoff_miss")]
+    signoff = [name for name, entry in entries.items() if entry.get("signoff_miss")]
     lines = ["## Misses", ""]
     if missed:
         lines += [f"{len(missed)} of {len(entries)} cases miss at their chosen degree and are left out of the "
@@ -232,7 +233,14 @@ def surrogate_misses_section(result):
                              f"| {error} | {'yes' if chosen else 'no'} |")
         lines.append("")
     else:
-        lines += ["Every case passes at its chosen degree and is in the written model.", ""]
+        lines += ["Every case passes its replay, attribution and sigma_Qcrit bounds against the project's own "
+                  "Monte Carlo at its chosen degree.", ""]
+    if signoff:
+        lines += [f"{listing(signoff)} {'passes' if len(signoff) == 1 else 'pass'} those bounds but "
+                  f"{'is' if len(signoff) == 1 else 'are'} left out of the written model, because signoff/pending "
+                  "lists a miss of signoff's goal against its own Monte Carlo:", ""]
+        lines += [f"- miss:signoff/{result['result']}/{name}: {entries[name]['signoff_miss']}" for name in signoff]
+        lines.append("")
 
     rows = surrogate.misses(result)
     lines += ["## Pending rows", ""]
