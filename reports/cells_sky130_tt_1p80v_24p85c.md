@@ -1,6 +1,6 @@
 # Cells at sky130_tt_1p80v_24p85c
 
-Nominal Qcrit of every strike case with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis cells` and `axmis report` from axmis.toml at commit 4d36ace with uncommitted changes.
+Nominal Qcrit of every strike case with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis cells` and `axmis report` from axmis.toml at commit a2e08fc.
 
 The strike is I0 [exp(-t/tau_f) - exp(-t/tau_r)] from 100 ps, with tau_r = 5 ps and tau_f = 50 ps, so its nominal charge is I0 x 45 ps. The step is held by a grid of 104 breakpoints, finest on the rise of the strike, and may grow to 25 ps elsewhere. A trial flips where the struck node stays on the far side of VDD/2, more than 0.3 V from it, from 1 to 1.5 ns. Each nominal search runs both ends of 0 to 200 fC and then 18 halvings, and Qcrit is the charge that the smallest flipping trial delivered.
 
@@ -36,9 +36,9 @@ Every case is searched again with a plain maximum step of 1.25 ps everywhere, th
 
 | Search | Time (s) |
 |---|---:|
-| study's step | 6.73 |
-| reference, 1.25 ps | 17.15 |
-| plain, 2.5 ps | 10.76 |
+| study's step | 5.52 |
+| reference, 1.25 ps | 12.87 |
+| plain, 2.5 ps | 8.39 |
 
 ## Latch write
 
@@ -51,17 +51,17 @@ latch_node is written through its input gate with the feedback off, then held fo
 
 ## Deck time
 
-Wall times of the runs of this stage, which ran on 6 workers at once, so each shared the machine with the others.
+Wall times of the runs of this stage, which ran on 8 workers at once, so each shared the machine with the others.
 
 | Deck | Time (s) |
 |---|---:|
-| shared deck of 8 cases | 6.73 |
-| keeper_q1 alone | 1.25 |
-| keeper_q0 alone | 1.18 |
-| asym_q1 alone | 1.14 |
-| asym_qb1 alone | 1.27 |
-| sram6t_q1 alone | 1.20 |
-| sram6t_q0 alone | 1.40 |
-| latch_n1 alone | 1.95 |
-| latch_n0 alone | 1.55 |
-| sum of the 8 decks of one case | 10.94 |
+| shared deck of 8 cases | 5.52 |
+| keeper_q1 alone | 0.94 |
+| keeper_q0 alone | 0.88 |
+| asym_q1 alone | 0.70 |
+| asym_qb1 alone | 0.98 |
+| sram6t_q1 alone | 0.99 |
+| sram6t_q0 alone | 1.01 |
+| latch_n1 alone | 1.41 |
+| latch_n0 alone | 1.53 |
+| sum of the 8 decks of one case | 8.42 |

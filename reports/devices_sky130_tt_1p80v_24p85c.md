@@ -1,6 +1,6 @@
 # Devices at sky130_tt_1p80v_24p85c
 
-Nominal characterisation of nfet_01v8 and pfet_01v8 with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis devices` and `axmis report` from axmis.toml at commit 829d426 with uncommitted changes. Pfet figures are magnitudes of a mirrored sweep.
+Nominal characterisation of nfet_01v8 and pfet_01v8 with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis devices` and `axmis report` from axmis.toml at commit 78211b8 with uncommitted changes. Pfet figures are magnitudes of a mirrored sweep.
 
 ## Thresholds
 
@@ -27,7 +27,7 @@ I_crit is the thesis's critical current, the current of the 10 mV curve at VG = 
 
 ## Backscattering coefficient
 
-r_c is fitted over VG = 1.5 +- 0.2 V at VD = VDD. The column with the thesis's DIBL refits r_c at v_inj with that DIBL in place of the project's.
+r_c is fitted with lmfit over VG = 1.5 +- 0.2 V at VD = VDD. The column with the thesis's DIBL refits r_c at v_inj with that DIBL in place of the project's.
 
 | Device | r_c at 0.8 v_inj | r_c at 1 v_inj | r_c at 1.2 v_inj | r_c with the thesis's DIBL | r_c(VG) range |
 |---|---|---|---|---|---|

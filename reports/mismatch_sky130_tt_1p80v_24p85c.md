@@ -1,6 +1,6 @@
 # Mismatch at sky130_tt_1p80v_24p85c
 
-Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit 829d426 with uncommitted changes, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The only mismatch parameter of sky130 is the BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter moves with it.
+Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit a2e08fc, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The only mismatch parameter of sky130 is the BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter moves with it.
 
 ## Sizes
 
@@ -108,26 +108,87 @@ The reduced form misses at 16 of 16 sizes, the full form at 3 of 16 and the area
 | area law | pfet_w0.84_l0.15 | -37.6% | 1.80 |
 | area law | pfet_w2_l0.5 | -48.7% | 1.80 |
 
+## Sampling intervals
+
+An interval holds the middle 95% of a figure over 1000 resamples of the 200 samples, each drawn with replacement from numpy seed 1. For the full prediction a resample recomputes the spreads, CoVs and correlations, and the sensitivities at its own means. For Monte Carlo it recomputes sigma_ID/ID from the Idsat of the same resampled samples. Both are given at the three steps that signoff checks.
+
+The interval of the prediction resamples the project's own mismatch samples, so it gives the prediction's sampling error given those samples and not its error against the kit. Signoff's Monte Carlo of 1000 samples at the same steps is the independent check. Where the two intervals do not overlap, the gap between prediction and Monte Carlo is larger than the sampling of these samples explains.
+
+| Size | Step | VG (V) | Full | Full interval | Monte Carlo | Monte Carlo interval | Overlap |
+|---|---|---:|---:|---|---:|---|---|
+| nfet_w0.42_l0.15 | lowest | 0.95 | 0.2699 | 0.2386 to 0.2973 | 0.3463 | 0.3081 to 0.3774 | no |
+| nfet_w0.42_l0.15 | VG_ref | 1.50 | 0.1035 | 0.09174 to 0.1138 | 0.1044 | 0.09276 to 0.1147 | yes |
+| nfet_w0.42_l0.15 | VDD | 1.80 | 0.08237 | 0.07309 to 0.09057 | 0.07638 | 0.06779 to 0.08394 | yes |
+| nfet_w0.42_l1.5 | lowest | 0.69 | 0.09598 | 0.08616 to 0.1049 | 0.09409 | 0.08465 to 0.1031 | yes |
+| nfet_w0.42_l1.5 | VG_ref | 1.50 | 0.01559 | 0.01404 to 0.01705 | 0.01575 | 0.01417 to 0.01724 | yes |
+| nfet_w0.42_l1.5 | VDD | 1.80 | 0.01233 | 0.01110 to 0.01348 | 0.01251 | 0.01126 to 0.01369 | yes |
+| nfet_w0.42_l15 | lowest | 0.66 | 0.02964 | 0.02666 to 0.03228 | 0.02576 | 0.02319 to 0.02799 | yes |
+| nfet_w0.42_l15 | VG_ref | 1.50 | 0.004369 | 0.003929 to 0.004757 | 0.004398 | 0.003957 to 0.004788 | yes |
+| nfet_w0.42_l15 | VDD | 1.80 | 0.003412 | 0.003069 to 0.003715 | 0.003601 | 0.003240 to 0.003921 | yes |
+| nfet_w10_l0.15 | lowest | 0.75 | 0.04301 | 0.03856 to 0.04736 | 0.04819 | 0.04313 to 0.05315 | yes |
+| nfet_w10_l0.15 | VG_ref | 1.50 | 0.006870 | 0.006166 to 0.007557 | 0.006922 | 0.006211 to 0.007616 | yes |
+| nfet_w10_l0.15 | VDD | 1.80 | 0.005531 | 0.004964 to 0.006083 | 0.005270 | 0.004729 to 0.005798 | yes |
+| nfet_w10_l1.5 | lowest | 0.69 | 0.01257 | 0.01123 to 0.01385 | 0.01214 | 0.01085 to 0.01339 | yes |
+| nfet_w10_l1.5 | VG_ref | 1.50 | 0.001945 | 0.001738 to 0.002143 | 0.001966 | 0.001757 to 0.002167 | yes |
+| nfet_w10_l1.5 | VDD | 1.80 | 0.001545 | 0.001381 to 0.001703 | 0.001558 | 0.001393 to 0.001717 | yes |
+| nfet_w10_l15 | lowest | 0.65 | 0.004269 | 0.003842 to 0.004632 | 0.003665 | 0.003298 to 0.003976 | yes |
+| nfet_w10_l15 | VG_ref | 1.50 | 0.0006017 | 0.0005414 to 0.0006529 | 0.0006059 | 0.0005452 to 0.0006574 | yes |
+| nfet_w10_l15 | VDD | 1.80 | 0.0004729 | 0.0004255 to 0.0005131 | 0.0004959 | 0.0004462 to 0.0005380 | yes |
+| nfet_w0.84_l0.15 | lowest | 0.83 | 0.1751 | 0.1598 to 0.1906 | 0.2260 | 0.2061 to 0.2450 | no |
+| nfet_w0.84_l0.15 | VG_ref | 1.50 | 0.04029 | 0.03676 to 0.04376 | 0.04072 | 0.03715 to 0.04421 | yes |
+| nfet_w0.84_l0.15 | VDD | 1.80 | 0.03172 | 0.02895 to 0.03445 | 0.02953 | 0.02695 to 0.03207 | yes |
+| nfet_w2_l0.5 | lowest | 0.75 | 0.05526 | 0.04954 to 0.06017 | 0.05579 | 0.05005 to 0.06076 | yes |
+| nfet_w2_l0.5 | VG_ref | 1.50 | 0.009133 | 0.008189 to 0.009945 | 0.009265 | 0.008306 to 0.01009 | yes |
+| nfet_w2_l0.5 | VDD | 1.80 | 0.007219 | 0.006472 to 0.007861 | 0.007046 | 0.006316 to 0.007676 | yes |
+| pfet_w0.42_l0.15 | lowest | 0.78 | 0.2431 | 0.2213 to 0.2628 | 0.2318 | 0.2112 to 0.2509 | yes |
+| pfet_w0.42_l0.15 | VG_ref | 1.50 | 0.04792 | 0.04351 to 0.05179 | 0.04829 | 0.04395 to 0.05219 | yes |
+| pfet_w0.42_l0.15 | VDD | 1.80 | 0.03747 | 0.03401 to 0.04048 | 0.03825 | 0.03480 to 0.04132 | yes |
+| pfet_w0.42_l1.5 | lowest | 1.05 | 0.09098 | 0.08147 to 0.09999 | 0.07979 | 0.07149 to 0.08751 | yes |
+| pfet_w0.42_l1.5 | VG_ref | 1.50 | 0.02392 | 0.02140 to 0.02632 | 0.02471 | 0.02213 to 0.02718 | yes |
+| pfet_w0.42_l1.5 | VDD | 1.80 | 0.01603 | 0.01434 to 0.01764 | 0.01678 | 0.01502 to 0.01847 | yes |
+| pfet_w0.42_l15 | lowest | 1.05 | 0.02534 | 0.02270 to 0.02804 | 0.02149 | 0.01927 to 0.02381 | yes |
+| pfet_w0.42_l15 | VG_ref | 1.50 | 0.006725 | 0.006029 to 0.007440 | 0.006909 | 0.006197 to 0.007648 | yes |
+| pfet_w0.42_l15 | VDD | 1.80 | 0.004498 | 0.004033 to 0.004976 | 0.004765 | 0.004274 to 0.005273 | yes |
+| pfet_w10_l0.15 | lowest | 0.70 | 0.04657 | 0.04212 to 0.05085 | 0.04609 | 0.04173 to 0.05036 | yes |
+| pfet_w10_l0.15 | VG_ref | 1.50 | 0.007281 | 0.006576 to 0.007948 | 0.007352 | 0.006641 to 0.008022 | yes |
+| pfet_w10_l0.15 | VDD | 1.80 | 0.005729 | 0.005174 to 0.006254 | 0.005864 | 0.005297 to 0.006398 | yes |
+| pfet_w10_l1.5 | lowest | 1.15 | 0.02105 | 0.01895 to 0.02308 | 0.01798 | 0.01618 to 0.01971 | yes |
+| pfet_w10_l1.5 | VG_ref | 1.50 | 0.006019 | 0.005414 to 0.006599 | 0.006300 | 0.005668 to 0.006907 | yes |
+| pfet_w10_l1.5 | VDD | 1.80 | 0.003773 | 0.003393 to 0.004136 | 0.004008 | 0.003605 to 0.004393 | yes |
+| pfet_w10_l15 | lowest | 1.16 | 0.006928 | 0.006281 to 0.007637 | 0.005780 | 0.005240 to 0.006375 | yes |
+| pfet_w10_l15 | VG_ref | 1.50 | 0.001967 | 0.001784 to 0.002168 | 0.002062 | 0.001870 to 0.002273 | yes |
+| pfet_w10_l15 | VDD | 1.80 | 0.001212 | 0.001099 to 0.001336 | 0.001301 | 0.001180 to 0.001435 | yes |
+| pfet_w0.84_l0.15 | lowest | 0.67 | 0.1476 | 0.1325 to 0.1622 | 0.1493 | 0.1325 to 0.1654 | yes |
+| pfet_w0.84_l0.15 | VG_ref | 1.50 | 0.02449 | 0.02200 to 0.02694 | 0.02470 | 0.02215 to 0.02720 | yes |
+| pfet_w0.84_l0.15 | VDD | 1.80 | 0.01943 | 0.01745 to 0.02137 | 0.02037 | 0.01826 to 0.02244 | yes |
+| pfet_w2_l0.5 | lowest | 1.07 | 0.07661 | 0.06844 to 0.08506 | 0.06852 | 0.06123 to 0.07665 | yes |
+| pfet_w2_l0.5 | VG_ref | 1.50 | 0.02008 | 0.01794 to 0.02234 | 0.02079 | 0.01858 to 0.02312 | yes |
+| pfet_w2_l0.5 | VDD | 1.80 | 0.01350 | 0.01206 to 0.01502 | 0.01391 | 0.01242 to 0.01547 | yes |
+
+The intervals overlap at 46 of 48 checked steps. They lie apart at nfet_w0.42_l0.15 at 0.95 V and nfet_w0.84_l0.15 at 0.83 V.
+
 ## Area laws
 
 Each law is fitted on the area-law sizes and judged at every size of its type. The columns are W/L in um. A fitted size gives the residual of the fit and an unseen size gives the error of the law, both as the law's value over the Monte Carlo value, less one. An SD law is fitted on the SD and a CoV law on the CoV. A law is written to the model only where it lies within 20% at every fitted and unseen size.
 
-| Type | Parameter | Law | Basis | Parameters | 0.42/0.15 | 0.42/1.5 | 0.42/15 | 10/0.15 | 10/1.5 | 10/15 | 0.84/0.15 unseen | 2/0.5 unseen | Worst | Written |
+Each parameter is fitted with lmfit and given with its standard error, which lmfit takes from the covariance of the fit scaled by the reduced chi-square of the residuals. Where lmfit cannot estimate it, the table says not estimated.
+
+| Type | Parameter | Law | Basis | Parameters ± standard error | 0.42/0.15 | 0.42/1.5 | 0.42/15 | 10/0.15 | 10/1.5 | 10/15 | 0.84/0.15 unseen | 2/0.5 unseen | Worst | Written |
 |---|---|---|---|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| nfet | Vth0 | area | CoV | A = 0.007083 | -60.9% | -27.8% | -20.0% | +3.8% | +22.9% | +22.7% | -34.6% | +8.5% | -60.9% at 0.42/0.15 | no |
-| nfet | Vth0 | area | SD | A = 0.004157 | -69.7% | -28.2% | -15.1% | -14.8% | +22.3% | +30.4% | -48.7% | -2.2% | -69.7% at 0.42/0.15 | no |
-| nfet | Vth0 | geometry | CoV | A = 0.005575, B = 0.2472, C = 0.02331, D = 0.04875 | +0.2% | -1.1% | +1.0% | -0.2% | +1.0% | -0.8% | +6.7% | +5.3% | +6.7% at 0.84/0.15 | yes |
-| nfet | Vth0 | geometry | SD | A = 0.003127, B = 0.2432, C = 0.07030, D = 0.05658 | +0.4% | -2.7% | +2.2% | +0.0% | -1.0% | +1.0% | +5.8% | -0.6% | +5.8% at 0.84/0.15 | yes |
-| nfet | DIBL | area | CoV | A = 1.610e-05 | -57.3% | +48.8% | -98.9% | -81.7% | -62.4% | -90.5% | +132.1% | -86.2% | +132.1% at 0.84/0.15 | no |
-| nfet | DIBL | area | SD | A = 2.187e-07 | -87.0% | +49.4% | -40.2% | -94.0% | -11.2% | -35.2% | -32.2% | -73.5% | -94.0% at 10/0.15 | no |
-| nfet | DIBL | geometry | CoV | A = 4.955e-05, B = -0.3452, C = 0.09898, D = 0.09894 | -0.0% | +0.6% | -99.4% | -3.6% | +19.8% | -71.7% | +1147.3% | -53.8% | +1147.3% at 0.84/0.15 | no |
-| nfet | DIBL | geometry | SD | A = 2.159e-07, B = -0.2319, C = 0.8411, D = 0.09860 | -2.7% | +19.2% | -71.6% | -59.4% | +34.6% | -33.9% | +470.6% | -31.8% | +470.6% at 0.84/0.15 | no |
-| nfet | r_c | length | CoV | A = 0.0001144 | -97.8% | -92.4% | -73.8% | -69.6% | -48.1% | +49.8% | -94.1% | -85.4% | -97.8% at 0.42/0.15 | no |
-| pfet | Vth0 | area | CoV | A = 0.005717 | -27.6% | -8.0% | +16.0% | -9.9% | +7.1% | +9.2% | -15.4% | -5.5% | -27.6% at 0.42/0.15 | no |
-| pfet | Vth0 | area | SD | A = 0.005347 | -6.1% | -7.4% | +14.4% | +3.6% | -4.0% | -3.9% | +6.4% | -7.8% | +14.4% at 0.42/15 | yes |
-| pfet | DIBL | area | CoV | A = 0.0004131 | -4.0% | +27.1% | -80.4% | -27.4% | -59.5% | +23.6% | -22.3% | +6224.4% | +6224.4% at 2/0.5 | no |
-| pfet | DIBL | area | SD | A = 6.407e-07 | -97.4% | -5.4% | -86.1% | -99.1% | +32.6% | -34.9% | -99.0% | +1358.7% | +1358.7% at 2/0.5 | no |
-| pfet | r_c | length | CoV | A = 6.352e-05 | -94.8% | -90.6% | -67.7% | -60.6% | -53.0% | +54.4% | -88.3% | -87.0% | -94.8% at 0.42/0.15 | no |
+| nfet | Vth0 | area | CoV | A = 0.007083 ± 0.001049 | -60.9% | -27.8% | -20.0% | +3.8% | +22.9% | +22.7% | -34.6% | +8.5% | -60.9% at 0.42/0.15 | no |
+| nfet | Vth0 | area | SD | A = 0.004157 ± 0.0007035 | -69.7% | -28.2% | -15.1% | -14.8% | +22.3% | +30.4% | -48.7% | -2.2% | -69.7% at 0.42/0.15 | no |
+| nfet | Vth0 | geometry | CoV | A = 0.005575 ± 6.387e-05, B = 0.2472 ± 0.01114, C = 0.02331 ± 0.003445, D = 0.04875 ± 0.003207 | +0.2% | -1.1% | +1.0% | -0.2% | +1.0% | -0.8% | +6.7% | +5.3% | +6.7% at 0.84/0.15 | yes |
+| nfet | Vth0 | geometry | SD | A = 0.003127 ± 6.937e-05, B = 0.2432 ± 0.02121, C = 0.07030 ± 0.008490, D = 0.05658 ± 0.006590 | +0.4% | -2.7% | +2.2% | +0.0% | -1.0% | +1.0% | +5.8% | -0.6% | +5.8% at 0.84/0.15 | yes |
+| nfet | DIBL | area | CoV | A = 1.610e-05 ± 8.288e-06 | -57.3% | +48.8% | -98.9% | -81.7% | -62.4% | -90.5% | +132.1% | -86.2% | +132.1% at 0.84/0.15 | no |
+| nfet | DIBL | area | SD | A = 2.187e-07 ± 7.394e-08 | -87.0% | +49.4% | -40.2% | -94.0% | -11.2% | -35.2% | -32.2% | -73.5% | -94.0% at 10/0.15 | no |
+| nfet | DIBL | geometry | CoV | A = 4.955e-05 ± 4.291e-05, B = -0.3452 ± 0.1143, C = 0.09898 ± 0.3848, D = 0.09894 ± 0.3970 | -0.0% | +0.6% | -99.4% | -3.6% | +19.8% | -71.7% | +1147.3% | -53.8% | +1147.3% at 0.84/0.15 | no |
+| nfet | DIBL | geometry | SD | A = 2.159e-07 ± 2.285e-07, B = -0.2319 ± 0.1922, C = 0.8411 ± 2.385, D = 0.09860 ± 0.3674 | -2.7% | +19.2% | -71.6% | -59.4% | +34.6% | -33.9% | +470.6% | -31.8% | +470.6% at 0.84/0.15 | no |
+| nfet | r_c | length | CoV | A = 0.0001144 ± 5.693e-05 | -97.8% | -92.4% | -73.8% | -69.6% | -48.1% | +49.8% | -94.1% | -85.4% | -97.8% at 0.42/0.15 | no |
+| pfet | Vth0 | area | CoV | A = 0.005717 ± 0.0003827 | -27.6% | -8.0% | +16.0% | -9.9% | +7.1% | +9.2% | -15.4% | -5.5% | -27.6% at 0.42/0.15 | no |
+| pfet | Vth0 | area | SD | A = 0.005347 ± 0.0001818 | -6.1% | -7.4% | +14.4% | +3.6% | -4.0% | -3.9% | +6.4% | -7.8% | +14.4% at 0.42/15 | yes |
+| pfet | DIBL | area | CoV | A = 0.0004131 ± 9.264e-05 | -4.0% | +27.1% | -80.4% | -27.4% | -59.5% | +23.6% | -22.3% | +6224.4% | +6224.4% at 2/0.5 | no |
+| pfet | DIBL | area | SD | A = 6.407e-07 ± 2.776e-07 | -97.4% | -5.4% | -86.1% | -99.1% | +32.6% | -34.9% | -99.0% | +1358.7% | +1358.7% at 2/0.5 | no |
+| pfet | r_c | length | CoV | A = 6.352e-05 ± 2.960e-05 | -94.8% | -90.6% | -67.7% | -60.6% | -53.0% | +54.4% | -88.3% | -87.0% | -94.8% at 0.42/0.15 | no |
 
 Every law was fitted.
 

@@ -2,7 +2,7 @@
 
 The surrogate of a strike case gives its Qcrit (fC) from the Vth0, DIBL and r_c of every transistor of its cell, each read from the delvto tables at the transistor's delvto. It is a ridge regression on standardised polynomial terms of degree 1, or of degree 2 where degree 1 misses the replay or attribution bound, with the penalty chosen by cross-validation on the training samples. The predicted sigma_Qcrit is the SD of the surrogate over 20000 draws of every transistor from the mismatch model, from seed 1.
 
-Made by `axmis surrogate` and `axmis report` at commit 4d36ace with uncommitted changes. The cell Monte Carlo, with section tt_mm of the sky130 models at 1.8 V and 24.85 C, was made by `axmis cells` at commit 4d36ace with uncommitted changes and holds 200 samples from seed 200001. The first 150 samples train each surrogate, and the other 50 are kept from the fit for the replay.
+Made by `axmis surrogate` and `axmis report` at commit a2e08fc. The cell Monte Carlo, with section tt_mm of the sky130 models at 1.8 V and 24.85 C, was made by `axmis cells` at commit a2e08fc and holds 200 samples from seed 200001. The first 150 samples train each surrogate, and the other 50 are kept from the fit for the replay.
 
 ## Cases
 
@@ -14,12 +14,33 @@ The Monte Carlo mean and sigma_Qcrit are taken over all 200 samples of the cell 
 | keeper_q0 | 15.4317 | 15.4385 | 1.0796 | 1.0974 | +1.6% | 1.2562 | +16.4% | 1 | 0.0158 | 0.075 | 0.034 | yes |
 | asym_q1 | 13.9221 | 13.9329 | 0.3463 | 0.3567 | +3.0% | 0.2254 | -34.9% | 1 | 0.0398 | 0.054 | 0.138 | yes |
 | asym_qb1 | 8.0553 | 8.0657 | 0.1758 | 0.1870 | +6.4% | 0.1915 | +8.9% | 1 | 0.01 | 0.054 | 0.240 | yes |
-| sram6t_q1 | 9.0050 | 9.0185 | 0.2078 | 0.2440 | +17.4% | 0.2728 | +31.3% | 1 | 0.01 | 0.056 | 0.375 | yes |
+| sram6t_q1 | 9.0050 | 9.0185 | 0.2078 | 0.2440 | +17.4% | 0.2728 | +31.3% | 1 | 0.01 | 0.056 | 0.375 | no |
 | sram6t_q0 | 32.3677 | 32.4541 | 0.9071 | 0.9091 | +0.2% | 0.7459 | -17.8% | 1 | 0.0251 | 0.038 | 0.136 | yes |
 | latch_n1 | 8.5092 | 8.5327 | 0.1954 | 0.2078 | +6.3% | 0.5868 | +200.2% | 1 | 0.01 | 0.138 | 0.378 | yes |
 | latch_n0 | 13.1616 | 13.2017 | 0.7886 | 0.7761 | -1.6% | 0.5253 | -33.4% | 1 | 0.158 | 0.108 | 0.105 | yes |
 
 Signoff holds the full prediction of each case within 20% of its own Monte Carlo of 300 samples (goal gap_qcrit_CASE), while the reduced form draws Vth0, DIBL and r_c of each transistor independently, which breaks the tie that the one delvto of the transistor sets between them on sky130. This report does not run signoff.
+
+## Sampling intervals
+
+The interval of the predicted sigma_Qcrit holds the middle 95% of the prediction over 200 resamples of the 200 mismatch samples (from seed 100001, made by `axmis mismatch` at commit a2e08fc), each a draw of 200 with replacement from numpy seed 1. A resample recomputes the means, CoVs and correlation of every transistor size of the case, draws 4000 parameter sets from seed 1 and evaluates the case's surrogate. The interval therefore also carries the draw error of 4000 draws, about 1.1% of sigma_Qcrit. The interval of the Monte Carlo sigma_Qcrit resamples the 200 cell Monte Carlo samples 1000 times from the same seed.
+
+The interval of the prediction resamples the project's own mismatch samples, so it gives the prediction's sampling error given those samples and not its error against the kit. Signoff's Monte Carlo of 300 samples is the independent check.
+
+| Case | Full (fC) | Full interval (fC) | MC sigma_Qcrit (fC) | MC interval (fC) | Overlap |
+|---|---:|---|---:|---|---|
+| keeper_q1 | 0.2089 | 0.1895 to 0.2283 | 0.1864 | 0.1677 to 0.2050 | yes |
+| keeper_q0 | 1.0974 | 0.9916 to 1.2223 | 1.0796 | 0.9690 to 1.1753 | yes |
+| asym_q1 | 0.3567 | 0.3341 to 0.3777 | 0.3463 | 0.3143 to 0.3798 | yes |
+| asym_qb1 | 0.1870 | 0.1698 to 0.2004 | 0.1758 | 0.1559 to 0.1943 | yes |
+| sram6t_q1 | 0.2440 | 0.2173 to 0.2621 | 0.2078 | 0.1870 to 0.2266 | yes |
+| sram6t_q0 | 0.9091 | 0.8250 to 0.9781 | 0.9071 | 0.8134 to 0.9951 | yes |
+| latch_n1 | 0.2078 | 0.1896 to 0.2158 | 0.1954 | 0.1759 to 0.2140 | yes |
+| latch_n0 | 0.7761 | 0.6795 to 0.8426 | 0.7886 | 0.7073 to 0.8713 | yes |
+
+The intervals overlap in 8 of 8 cases.
+
+The case nearest its bound is sram6t_q1, whose full prediction lies +17.4% from the project's Monte Carlo. Its predicted sigma_Qcrit of 0.2440 fC has an interval of 0.2173 to 0.2621 fC (-10.9% to +7.4% of the prediction) from the sampling of the mismatch samples alone. More mismatch samples would narrow the interval, but the users' range of 50 to 200 samples ends at 200, and this run took 200.
 
 ## Replay
 
@@ -144,20 +165,31 @@ The delvto of one transistor at a time is set to +2 kit sigma of its size in a n
 
 ## Largest share
 
-A share is the variance of the surrogate Qcrit with one transistor drawn and every other at its mean, over the sum of those variances. Vth0, DIBL and r_c of a transistor all follow its delvto on sky130, so the variance splits by transistor and not by parameter. Each case names the fewest transistors, largest first, that together carry more than half of the predicted variance.
+A share is the variance of the surrogate Qcrit with one transistor drawn and every other at its mean, over the sum of those variances. Each case names the fewest transistors, largest first, that together carry more than half of the predicted variance.
 
-- In keeper_q1, xpq (the pull-up of q gated by qb, in the inverter that drives q) carries 81.6% of the predicted variance, and because its delvto moves its Vth0 and r_c together on sky130, the parameter behind the share is its threshold shift, not DIBL or r_c alone.
-- In keeper_q0, xnq (the pull-down of q gated by qb, in the inverter that drives q) carries 80.4% of the predicted variance, and because its delvto moves its Vth0 and r_c together on sky130, the parameter behind the share is its threshold shift, not DIBL or r_c alone.
-- In asym_q1, xpq (the pull-up of q gated by qb, in the inverter that drives q) and xpb (the pull-up of qb gated by q, in the inverter that drives qb) carry 48.7% and 28.0% of the predicted variance, and because the delvto of each moves its Vth0 and r_c together on sky130, the parameter behind the shares is their threshold shift, not DIBL or r_c alone.
-- In asym_qb1, xpb (the pull-up of qb gated by q, in the inverter that drives qb) carries 86.8% of the predicted variance, and because its delvto moves its Vth0 and r_c together on sky130, the parameter behind the share is its threshold shift, not DIBL or r_c alone.
-- In sram6t_q1, xpq (the pull-up of q gated by qb, in the pull-ups) carries 79.7% of the predicted variance, and because its delvto moves its Vth0 and r_c together on sky130, the parameter behind the share is its threshold shift, not DIBL or r_c alone.
-- In sram6t_q0, xnq (the pull-down of q gated by qb, in the pull-downs) carries 80.2% of the predicted variance, and because its delvto moves its Vth0 and r_c together on sky130, the parameter behind the share is its threshold shift, not DIBL or r_c alone.
-- In latch_n1, xfn (the pull-down of m gated by n, in the forward inverter from n to m) and xfp (the pull-up of m gated by n, in the forward inverter from n to m) carry 40.4% and 25.2% of the predicted variance, and because the delvto of each moves its Vth0 and r_c together on sky130, the parameter behind the shares is their threshold shift, not DIBL or r_c alone.
-- In latch_n0, xfn (the pull-down of m gated by n, in the forward inverter from n to m) and xbn2 (the nfet from n to y gated by en, in the clocked feedback inverter from m to n) carry 46.9% and 36.5% of the predicted variance, and because the delvto of each moves its Vth0 and r_c together on sky130, the parameter behind the shares is their threshold shift, not DIBL or r_c alone.
+| Case | Transistor | Share |
+|---|---|---:|
+| keeper_q1 | xpq (the pull-up of q gated by qb, in the inverter that drives q) | 81.6% |
+| keeper_q0 | xnq (the pull-down of q gated by qb, in the inverter that drives q) | 80.4% |
+| asym_q1 | xpq (the pull-up of q gated by qb, in the inverter that drives q) | 48.7% |
+| asym_q1 | xpb (the pull-up of qb gated by q, in the inverter that drives qb) | 28.0% |
+| asym_qb1 | xpb (the pull-up of qb gated by q, in the inverter that drives qb) | 86.8% |
+| sram6t_q1 | xpq (the pull-up of q gated by qb, in the pull-ups) | 79.7% |
+| sram6t_q0 | xnq (the pull-down of q gated by qb, in the pull-downs) | 80.2% |
+| latch_n1 | xfn (the pull-down of m gated by n, in the forward inverter from n to m) | 40.4% |
+| latch_n1 | xfp (the pull-up of m gated by n, in the forward inverter from n to m) | 25.2% |
+| latch_n0 | xfn (the pull-down of m gated by n, in the forward inverter from n to m) | 46.9% |
+| latch_n0 | xbn2 (the nfet from n to y gated by en, in the clocked feedback inverter from m to n) | 36.5% |
+
+The delvto of a transistor moves its Vth0 and r_c together on sky130, so the variance splits by transistor and not by parameter, and the parameter behind each share is the transistor's threshold shift, not DIBL or r_c alone.
 
 ## Misses
 
-Every case passes at its chosen degree and is in the written model.
+Every case passes its replay, attribution and sigma_Qcrit bounds against the project's own Monte Carlo at its chosen degree.
+
+sram6t_q1 passes those bounds but is left out of the written model, because signoff/pending lists a miss of signoff's goal against its own Monte Carlo:
+
+- miss:signoff/sky130_tt_1p80v_24p85c/sram6t_q1: predicted sigma_Qcrit 0.2440 fC lies +20.0% (goal gap_qcrit_sram6t_q1 0.20038 against at most 0.2) from signoff's Monte Carlo of 300 samples (0.2033 fC) in the CI run of make check at eb69db2, after the Monte Carlo search's 9 halvings moved it from 0.19968 at c15acaa; the surrogate stage leaves the case out of the written model, and its replay, attribution and predicted-sigma rows and its goal leave the specification
 
 ## Pending rows
 
