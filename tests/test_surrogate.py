@@ -26,6 +26,8 @@ SLOPES = (3.0, -2.0, 1.5, -1.0, 0.8, -0.6, 0.5, -0.4, 0.3, -0.2)
 
 
 def cut_study(project):
+    # clear the misses of signoff's goals, which name cases of the default study and not of the made-up data
+    pending.replace_rows(project / pending.LIST, r"miss:signoff/", [])
     text = (project / "axmis.toml").read_text()
     text = text.replace("samples = 200\ntraining = 150", f"samples = {SAMPLES}\ntraining = {TRAINING}")
     (project / "axmis.toml").write_text(text)
