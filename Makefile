@@ -42,14 +42,14 @@ models: install
 	    { git status --short -- $(GENERATED); git diff -- $(GENERATED); \
 	      echo "models: the fresh build changed $(GENERATED), commit them"; exit 1; }
 
-# Each configuration runs whole. Its verdict is the last line that it prints, and any other than
-# SIGNOFF PASS fails make after every configuration has run.
+# Each configuration runs whole. Its verdict is the last line that it prints ("SIGNOFF PASS axmis: ..."),
+# and any other verdict fails make after every configuration has run.
 signoff: install
 	@mkdir -p build; failed=""; for config in $(CONFIGS); do \
 	    echo "signoff: $$config"; \
 	    PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $$config 2>&1 | tee build/signoff.out; \
 	    verdict=$$(grep -v '^[[:space:]]*$$' build/signoff.out | tail -n 1); \
-	    [ "$$verdict" = "SIGNOFF PASS" ] || failed="$$failed $$config"; \
+	    case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF PASS "*) ;; *) failed="$$failed $$config";; esac; \
 	done; \
 	if [ -n "$$failed" ]; then echo "signoff: no SIGNOFF PASS from$$failed"; exit 1; fi
 
