@@ -57,8 +57,14 @@ def idvg_params(study):
             "decades": sweep["weak_decades"], "vt": study.thermal_voltage}
 
 
-def idvg_deck(study, header, netlist, devices=None, project=ROOT):
-    return assemble(Path(project) / IDVG_DECK, header, netlist, idvg_params(study),
+def idvg_deck(study, header, netlist, devices=None, project=ROOT, vg_stop=None):
+    """The Id-VG deck of a device set, its coarse sweeps ending at vg_stop where given and at VDD otherwise."""
+    params = idvg_params(study)
+    if vg_stop is not None:
+        if vg_stop < study.corner["vdd"]:
+            raise ValueError(f"the coarse sweeps must reach VDD ({study.corner['vdd']:g} V), not end at {vg_stop:g} V")
+        params["vgstop"] = vg_stop
+    return assemble(Path(project) / IDVG_DECK, header, netlist, params,
                     {"devices": device_block(devices or study.devices)})
 
 

@@ -1,7 +1,8 @@
 * Id-VG sweeps and threshold extraction of a device set
-.param vdd=1.8 vgstart=-0.3 vdlin=0.01 vgstep=0.01 substep=0.001 window=0.05 decades=2 vt=0.02568
+.param vdd=1.8 vgstart=-0.3 vgstop={vdd} vdlin=0.01 vgstep=0.01 substep=0.001 window=0.05 decades=2 vt=0.02568
 .csparam vdd={vdd}
 .csparam vgstart={vgstart}
+.csparam vgstop={vgstop}
 .csparam vdlin={vdlin}
 .csparam vgstep={vgstep}
 .csparam substep={substep}
@@ -41,8 +42,8 @@ while k <= ndev
   let k = k + 1
 end
 
-* coarse sweeps, linear then saturated
-dc Vs $&vgstart $&vdd $&vgstep
+* coarse sweeps, linear then saturated, up to vgstop (VDD unless extended)
+dc Vs $&vgstart $&vgstop $&vgstep
 let k = 1
 while k <= ndev
   set kk = "$&k"
@@ -52,7 +53,7 @@ end
 wrdata lin_coarse.txt $names
 alter Vdn dc = $&vdd
 alter Vdp dc = -$&vdd
-dc Vs $&vgstart $&vdd $&vgstep
+dc Vs $&vgstart $&vgstop $&vgstep
 let k = 1
 while k <= ndev
   set kk = "$&k"
