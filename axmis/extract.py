@@ -160,14 +160,28 @@ def rc_steps(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, floor, device="devic
     return vg[keep], rc
 
 
+def fit_steps(vg, vg_ref, half_window, device="device"):
+    """Mask of the gate steps in VG_ref +- half_window, at least three of them."""
+    vg = np.asarray(vg, float)
+    window = (vg >= vg_ref - half_window - 1e-9) & (vg <= vg_ref + half_window + 1e-9)
+    if window.sum() < 3:
+        raise ExtractError(f"{device}: fewer than three steps in {vg_ref} +- {half_window} V")
+    return window
+
+
 def rc_window(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, device="device"):
     """Idsat and the ballistic current W C_eff (VG - (Vth0 - DIBL VD)) v_inj over VG_ref +- half_window."""
     vg = np.asarray(vg, float)
     idsat = np.asarray(idsat, float)
-    window = (vg >= vg_ref - half_window - 1e-9) & (vg <= vg_ref + half_window + 1e-9)
-    if window.sum() < 3:
-        raise ExtractError(f"{device}: fewer than three steps in {vg_ref} +- {half_window} V")
+    window = fit_steps(vg, vg_ref, half_window, device)
     return idsat[window], width * ceff * (vg[window] - (vth0 - dibl * vd)) * v_inj
+
+
+def fitted_ratio(current, ballistic):
+    """Least-squares Idsat / ballistic current over the last axis, which is (1 - r_c)/(1 + r_c)."""
+    current = np.asarray(current, float)
+    ballistic = np.asarray(ballistic, float)
+    return np.sum(current * ballistic, axis=-1) / np.sum(ballistic * ballistic, axis=-1)
 
 
 def fit_rc(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, device="device"):
@@ -177,7 +191,7 @@ def fit_rc(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, d
     follows from it. This is the minimum that fit_rc_lmfit converges to.
     """
     current, ballistic = rc_window(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, device)
-    ratio = float(np.dot(current, ballistic) / np.dot(ballistic, ballistic))
+    ratio = float(fitted_ratio(current, ballistic))
     if not 0.0 < ratio < 1.0:
         raise ExtractError(f"{device}: the r_c fit found no value in (0, 1) near VG = {vg_ref} V "
                            f"(fitted Idsat / ballistic current {ratio:.4g})")
