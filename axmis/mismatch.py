@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from axmis import arealaw, devices, extract, kit, pending, propagate, resample, spec, store
+from axmis import arealaw, corrected, devices, extract, kit, pending, propagate, resample, spec, store
 from axmis.ngspice import Runner
 
 # Figures of each device that the stage keeps per sample
@@ -58,6 +58,12 @@ def phase_deck(study, phase, project):
     moved = study.with_data(sweep=shifted)
     return devices.idvg_deck(moved, kit.header(study.kit, study.corner), devices.own_netlist(project),
                              project=project)
+
+
+def extended_deck(study, stop, project):
+    """The nominal deck with its coarse sweeps run on past VDD to stop."""
+    return devices.idvg_deck(study, kit.header(study.kit, study.corner), devices.own_netlist(project),
+                             project=project, vg_stop=stop)
 
 
 # Per-sample extraction
@@ -234,6 +240,56 @@ def law_cov(law, device, mean):
     return value / abs(mean) if law["basis"] == "sd" else value
 
 
+# Corrected prediction
+
+def model_draws(stats):
+    """The draws of every size from its means, SDs and correlation."""
+    return {name: corrected.draws(entry["spread"]["mean"], entry["spread"]["sd"], entry["spread"]["correlation"])
+            for name, entry in stats.items()}
+
+
+def nominal_curves(study, record, ceff):
+    """The VD = VDD curve and threshold x = Vth0 - DIBL VD of every nominal device of one run."""
+    vdd = study.corner["vdd"]
+    rows = extract_sample(study, record, ceff)
+    return {device.name: corrected.nominal_curve(row["vg"], row["idsat"], row["vth0"] - row["dibl"] * vdd)
+            for device, row in zip(study.devices, rows)}
+
+
+def sweep_end(study, stats, drawn, nominal):
+    """End of the nominal sweep that the draws of every size need."""
+    vdd = study.corner["vdd"]
+    reaches = [corrected.reach(stats[name]["vg"], nominal[name]["threshold"], drawn[name], vdd, study.fit)
+               for name in stats]
+    return corrected.sweep_stop(reaches, vdd, study.sweep["vg_start"], study.sweep["vg_step"])
+
+
+def corrected_forms(study, stats, nominal, ceff, drawn=None):
+    """The corrected form and the exact-overdrive form of every size from the same draws.
+
+    A size whose form cannot be made keeps the message under failed and has no prediction of that form.
+    """
+    vdd = study.corner["vdd"]
+    drawn = drawn or model_draws(stats)
+    for device in study.devices:
+        entry = stats[device.name]
+        fit = {"vg_ref": study.fit["vg_ref"], "half_window": study.fit["half_window"],
+               "width": device.width * 1e-6, "ceff": ceff[device.kind], "v_inj": study.v_inj(device.kind)}
+        mean = entry["spread"]["mean"]
+        sample = drawn[device.name]
+        forms = {"corrected": lambda: corrected.corrected(entry["vg"], nominal[device.name], fit, sample, mean, vdd),
+                 "exact": lambda: corrected.exact_overdrive(entry["vg"], sample, vdd)}
+        entry["failed"] = {}
+        for form, compute in forms.items():
+            try:
+                entry["predicted"][form] = compute()
+            except ValueError as error:
+                entry["failed"][form] = str(error)
+                continue
+            entry["worst"][form] = worst(entry["predicted"][form], entry["monte_carlo"], entry["vg"])
+    return stats
+
+
 # Floors
 
 def floors(study, records, ceff):
@@ -304,6 +360,15 @@ def run(study, build="build", project=devices.ROOT):
     gathered, stats, laws = analyse(study, samples, ceff)
     floor = floors(study, phases, ceff)
 
+    # nominal sweep run on as far as the draws read it, then the corrected form
+    drawn = model_draws(stats)
+    stop = sweep_end(study, stats, drawn, nominal_curves(study, phases[0], ceff))
+    print(f"mismatch: {corrected.DRAWS} draws of each size from numpy seed {corrected.SEED} read the nominal "
+          f"curves up to {stop - corrected.MARGIN:.3f} V, so the nominal sweep runs on to {stop:.2f} V", flush=True)
+    extended = (extended_deck(study, stop, project), outputs, f"{study.result}-extended", None, names)
+    nominal = runner.map([extended])[0]
+    corrected_forms(study, stats, nominal_curves(study, nominal, ceff), ceff, drawn)
+
     # intervals at the checked steps, which predict does not redo
     print(f"mismatch: intervals at the checked steps from {RESAMPLES} resamples of the samples", flush=True)
     for device in study.devices:
@@ -317,22 +382,31 @@ def run(study, build="build", project=devices.ROOT):
     result = {"corner": corner, "kit": study.kit, "result": study.result, "study": str(study.path),
               "run": {"command": "axmis mismatch", "commit": devices.commit(), "seed_base": seeds[0],
                       "samples": len(seeds)},
-              "samples": kept, "floors": floor, "laws": laws,
+              "samples": kept, "nominal": str(runner.result_path(extended[0], extended[2]).relative_to(build)),
+              "corrected": {"draws": corrected.DRAWS, "seed": corrected.SEED, "margin": corrected.MARGIN,
+                            "sweep_stop": stop},
+              "floors": floor, "laws": laws,
               "sizes": {name: summary(entry) for name, entry in stats.items()},
               "resampling": {"resamples": RESAMPLES, "seed": RESAMPLE_SEED},
               "per_sample": {name: {parameter: data[parameter].tolist() for parameter in PARAMETERS}
                              for name, data in gathered.items()}}
     store.write(result_path(build, study.result), result)
-    model = write_model(study, build, stats, laws, result["run"])
+    model = write_model(study, build, stats, laws, result["run"], result["corrected"])
     write_device_mc_deck(study, stats, project)
     if pending.replace_rows(Path(project) / pending.LIST, miss_key(study.result), misses(result)):
         print(f"mismatch: wrote the misses of this run into {pending.LIST}", flush=True)
-    for name in study.devices:
-        entry = result["sizes"][name.name]
-        print(f"mismatch: {name.name:18s} CoV Vth0 {entry['cov']['vth0']:.4f} DIBL {entry['cov']['dibl']:.4f} "
+    for device in study.devices:
+        entry = result["sizes"][device.name]
+        if "corrected" in entry["worst"]:
+            error, at = entry["worst"]["corrected"]
+            closing = f"corrected {error:+.1%} at {at:.2f} V"
+        else:
+            closing = f"no corrected form ({entry['failed']['corrected']})"
+        print(f"mismatch: {device.name:18s} CoV Vth0 {entry['cov']['vth0']:.4f} DIBL {entry['cov']['dibl']:.4f} "
               f"r_c {entry['cov']['rc']:.4f}  worst full {entry['worst']['full'][0]:+.1%} at "
-              f"{entry['worst']['full'][1]:.2f} V", flush=True)
+              f"{entry['worst']['full'][1]:.2f} V, {closing}", flush=True)
     print(f"mismatch: {len(model['sigma_id'])} of {len(stats)} sizes in the sigma_ID model, "
+          f"{len(model['sigma_id_corrected'])} in the corrected model, "
           f"{sum(law['written'] for law in laws)} of {len(laws)} laws written", flush=True)
     shared = [flag for entry in result["sizes"].values() for flag in overlaps(entry)]
     print(f"mismatch: the intervals of the full prediction and Monte Carlo overlap at {sum(shared)} of "
@@ -353,13 +427,15 @@ def summary(entry):
             "cov": dict(zip(PARAMETERS, spread["cov"].tolist())),
             "correlation": spread["correlation"].tolist(),
             "law_covs": entry.get("law_covs"), "laws_used": entry.get("laws_used"), "checked": entry["checked"],
-            "intervals": entry.get("intervals")}
+            "failed": entry.get("failed", {}), "intervals": entry.get("intervals")}
 
 
-def write_model(study, build, stats, laws, run):
-    """build/mismatch/model_CORNER.json: every size's statistics, the written laws, the sigma_ID model."""
+def write_model(study, build, stats, laws, run, settings=None):
+    """build/mismatch/model_CORNER.json: every size's statistics, the written laws, the sigma_ID model and
+    the corrected model."""
     sizes = {}
     sigma_id = {}
+    sigma_id_corrected = {}
     for device in study.devices:
         entry = stats[device.name]
         spread = entry["spread"]
@@ -371,9 +447,14 @@ def write_model(study, build, stats, laws, run):
         if abs(error) <= spec.BOUND:
             sigma_id[device.name] = {"vg": entry["vg"].tolist(), "sigma_id": entry["predicted"]["full"].tolist(),
                                      "worst_error": error, "at": at}
+        if "corrected" in entry["worst"] and abs(entry["worst"]["corrected"][0]) <= spec.BOUND:
+            error, at = entry["worst"]["corrected"]
+            sigma_id_corrected[device.name] = {"vg": entry["vg"].tolist(),
+                                               "sigma_id": entry["predicted"]["corrected"].tolist(),
+                                               "worst_error": error, "at": at}
     model = {"corner": study.corner, "kit": study.kit, "result": study.result, "run": run,
              "parameters": list(PARAMETERS), "sizes": sizes, "laws": [law for law in laws if law["written"]],
-             "sigma_id": sigma_id,
+             "sigma_id": sigma_id, "sigma_id_corrected": sigma_id_corrected, "corrected": settings,
              "sigma_id_intervals": {"resamples": RESAMPLES, "seed": RESAMPLE_SEED,
                                     "sizes": {name: entry["intervals"] for name, entry in stats.items()}}}
     store.write(model_path(build, study.result), model)
@@ -392,6 +473,15 @@ def misses(result):
         if abs(error) > spec.BOUND:
             rows.append((f"miss:sigma_id/{corner}/{size}", f"full prediction off by {error:+.1%} at VG = {at:.2f} V "
                                                            f"against the project's Monte Carlo, {run}"))
+    for size, entry in result["sizes"].items():
+        key = f"miss:sigma_id_corrected/{corner}/{size}"
+        if "corrected" not in entry["worst"]:
+            rows.append((key, f"corrected prediction not made ({entry['failed']['corrected']}), {run}"))
+            continue
+        error, at = entry["worst"]["corrected"]
+        if abs(error) > spec.BOUND:
+            rows.append((key, f"corrected prediction off by {error:+.1%} at VG = {at:.2f} V against the project's "
+                              f"Monte Carlo, {run}"))
     keyed = {}
     for law in result["laws"]:
         keyed.setdefault((law["kind"], law["parameter"]), []).append(law)
@@ -407,7 +497,7 @@ def misses(result):
 
 def miss_key(result):
     """Pattern of the keys that the stage writes for one corner, so it replaces that corner's rows alone."""
-    return rf"miss:(sigma_id|area_law)/{result}/"
+    return rf"miss:(sigma_id|sigma_id_corrected|area_law)/{result}/"
 
 
 # Deck of signoff's Monte Carlo

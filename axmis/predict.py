@@ -2,11 +2,12 @@
 
 import os
 import re
+import sys
 from pathlib import Path
 
 import numpy as np
 
-from axmis import cellmc, devices, mismatch, regression, store, strike, surrogate
+from axmis import cellmc, corrected, devices, mismatch, regression, store, strike, surrogate
 
 
 def check_netlist(project):
@@ -34,14 +35,17 @@ def device_figures(study, build):
     corner = study.result
     result = mismatch.load(build, corner)
     ceff = mismatch.nominal_ceff(devices.load(build, corner))
-    records = []
-    for name in result["samples"]:
-        try:
-            records.append(store.read(Path(build) / name))
-        except store.StoreError as error:
-            raise store.StoreError(f"kept sweep {error}; run 'axmis mismatch' again") from None
+    records = [kept_record(build, name) for name in result["samples"]]
     print(f"predict: extracting {len(records)} kept samples", flush=True)
     _, stats, laws = mismatch.analyse(study, records, ceff)
+
+    # corrected form from the kept extended nominal sweep
+    if not isinstance(result.get("nominal"), str):
+        raise store.StoreError(f"{mismatch.result_path(build, corner)}: names no kept nominal sweep for the corrected "
+                               "form; run 'axmis mismatch' again")
+    nominal = mismatch.nominal_curves(study, kept_record(build, result["nominal"]), ceff)
+    print(f"predict: {corrected.DRAWS} draws of each size for the corrected form", flush=True)
+    mismatch.corrected_forms(study, stats, nominal, ceff)
 
     values = {}
     for device in study.devices:
@@ -51,10 +55,27 @@ def device_figures(study, build):
         for number, index in enumerate(entry["checked"], start=1):
             values[f"vg_{label}_s{number}"] = float(entry["vg"][index])
             values[f"pred_{label}_s{number}"] = float(entry["predicted"]["full"][index])
+
+        # a size without a corrected form prints none of its figures, so its rows fail
+        if "corrected" not in entry["worst"]:
+            print(f"predict: {device.name} has no corrected form: {entry['failed']['corrected']}", file=sys.stderr,
+                  flush=True)
+            continue
+        values[f"corrected_error_{label}"] = abs(entry["worst"]["corrected"][0])
+        for number, index in enumerate(entry["checked"], start=1):
+            values[f"cpred_{label}_s{number}"] = float(entry["predicted"]["corrected"][index])
     for law in laws:
         if "failed" not in law:
             values[f"law_error_{law['kind']}_{law['parameter']}_{mismatch.law_label(law)}"] = abs(law["worst"][1])
     return values, stats
+
+
+def kept_record(build, name):
+    """A run record that the mismatch stage kept, or a StoreError that says what to do."""
+    try:
+        return store.read(Path(build) / name)
+    except store.StoreError as error:
+        raise store.StoreError(f"kept sweep {error}; run 'axmis mismatch' again") from None
 
 
 def surrogate_figures(study, build, stats, project=devices.ROOT):

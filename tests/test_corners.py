@@ -59,8 +59,9 @@ def test_two_corners_keep_their_results_reports_and_decks(project):
 
 
 def miss_result(result, error):
-    """A mismatch result of one size whose full prediction misses by error."""
-    size = {"worst": {"full": [error, 0.95]}}
+    """A mismatch result of one size whose full prediction misses by error and corrected one by half of it
+    less 10 points."""
+    size = {"worst": {"full": [error, 0.95], "corrected": [error / 2 - 0.1, 0.95]}, "failed": {}}
     return {"result": result, "run": {"samples": 200, "seed_base": 100001}, "sizes": {"nfet_w0.42_l0.15": size},
             "laws": []}
 
@@ -73,15 +74,17 @@ def test_misses_of_two_corners_both_stay(project, order):
         pending.replace_rows(path, mismatch.miss_key(name), mismatch.misses(miss_result(name, errors[name])))
     rows = dict(pending.read_rows(path))
     for name, error in errors.items():
-        key = f"miss:sigma_id/{name}/nfet_w0.42_l0.15"
-        print(f"{key}  {rows.get(key)}")
-        assert f"{error:+.1%}" in rows[key]
+        for model, value in (("sigma_id", error), ("sigma_id_corrected", error / 2 - 0.1)):
+            key = f"miss:{model}/{name}/nfet_w0.42_l0.15"
+            print(f"{key}  {rows.get(key)}")
+            assert f"{value:+.1%}" in rows[key]
 
-    # A rerun of one corner that no longer misses removes its own row alone
+    # A rerun of one corner that no longer misses removes its own rows alone
     pending.replace_rows(path, mismatch.miss_key(order[0]), mismatch.misses(miss_result(order[0], -0.1)))
     rows = dict(pending.read_rows(path))
-    assert f"miss:sigma_id/{order[0]}/nfet_w0.42_l0.15" not in rows
-    assert f"miss:sigma_id/{order[1]}/nfet_w0.42_l0.15" in rows
+    for model in ("sigma_id", "sigma_id_corrected"):
+        assert f"miss:{model}/{order[0]}/nfet_w0.42_l0.15" not in rows
+        assert f"miss:{model}/{order[1]}/nfet_w0.42_l0.15" in rows
 
 
 def test_surrogate_misses_carry_their_corner(project):

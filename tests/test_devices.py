@@ -97,3 +97,15 @@ def test_deck_fails_without_a_crossing(tmp_path, study_copy):
     print("running the devices stage with the weak-inversion current twelve decades below I_crit")
     with pytest.raises(RunError, match="never reaches the weak-inversion current"):
         devices.run(studies.load(path), build=tmp_path / "build")
+
+
+def test_sweep_end_defaults_to_vdd(pair, root):
+    # the device stage's decks carry no vgstop, so their coarse sweeps end at VDD as before
+    study = studies.load(root / "axmis.toml").at("tt")
+    deck = devices.idvg_deck(study, "", devices.own_netlist())
+    curve = pair["devices"][0]["curves"]["sat_coarse"][0]
+    print(f"default deck: coarse sweep ends at {curve[-1]:.3f} V")
+    assert ".param vgstop=" not in deck and curve[-1] == pytest.approx(1.8, abs=1e-9)
+    assert ".param vgstop=2.13\n" in devices.idvg_deck(study, "", devices.own_netlist(), vg_stop=2.13)
+    with pytest.raises(ValueError, match="must reach VDD"):
+        devices.idvg_deck(study, "", devices.own_netlist(), vg_stop=1.79)

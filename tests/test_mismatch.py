@@ -10,7 +10,7 @@ import time
 import pytest
 from conftest import ROOT
 
-from axmis import cli, devices, kit, mismatch, pending, predict, propagate, store, study as studies
+from axmis import cli, corrected, devices, kit, mismatch, pending, predict, propagate, store, study as studies
 from axmis.ngspice import Runner, figures
 
 SAMPLES = 8
@@ -120,6 +120,93 @@ def test_predict_redoes_the_stage(small, capsys):
         for number, index in enumerate(entry["checked"], start=1):
             assert printed[f"pred_{label}_s{number}"] == pytest.approx(entry["predicted"]["full"][index], rel=1e-6)
 
+        # the corrected form, redone from the kept extended nominal sweep
+        error = abs(entry["worst"]["corrected"][0])
+        print(f"{name}: worst corrected error {printed[f'corrected_error_{label}']:.6e} (stage {error:.6e})")
+        assert printed[f"corrected_error_{label}"] == pytest.approx(error, rel=1e-9)
+        for number, index in enumerate(entry["checked"], start=1):
+            assert printed[f"cpred_{label}_s{number}"] == pytest.approx(entry["predicted"]["corrected"][index],
+                                                                        rel=1e-9)
+
+
+def cut_to_vdd(path):
+    """Rewrite a kept run record with its coarse sweeps cut at VDD, as a run without the extension."""
+    record = store.read(path)
+    for name in ("lin_coarse.txt", "sat_coarse.txt"):
+        lines = record["outputs"][name].splitlines()
+        record["outputs"][name] = "\n".join(lines[:1] + [line for line in lines[1:] if float(line.split()[0]) <=
+                                                         1.8 + 1e-9]) + "\n"
+    store.write(path, record)
+
+
+def test_nominal_sweep_reaches_every_draw(small):
+    assert cli.main(["mismatch"]) == 0
+    study = studies.load(small / "axmis.toml").at("tt")
+    result = store.read(small / "build" / "mismatch" / f"{RESULT}.json")
+    record = store.read(small / "build" / result["nominal"])
+    stop = result["corrected"]["sweep_stop"]
+    vg, _ = devices.curves(record["outputs"], record["log"], len(study.devices))[0][0]["sat_coarse"]
+    print(f"extended nominal sweep ends at {vg[-1]:.3f} V, stop {stop:.3f} V")
+    assert stop > 1.8 and vg[-1] == pytest.approx(stop, abs=1e-9)
+    assert ".param vgstop=" in record["deck"]
+
+    # every other deck of the stage keeps its sweeps ending at VDD
+    sample = store.read(kept(small)[0])
+    assert ".param vgstop=" not in sample["deck"]
+    vg, _ = devices.curves(sample["outputs"], sample["log"], len(study.devices))[0][0]["sat_coarse"]
+    assert vg[-1] == pytest.approx(1.8, abs=1e-9)
+
+    # the draws of each size reach no further than the sweep less its margin
+    gathered, stats, _ = mismatch.analyse(study, [store.read(path) for path in kept(small)],
+                                          mismatch.nominal_ceff(devices.load(small / "build", RESULT)))
+    nominal = mismatch.nominal_curves(study, record, mismatch.nominal_ceff(devices.load(small / "build", RESULT)))
+    reach = max(corrected.reach(stats[name]["vg"], nominal[name]["threshold"], drawn, 1.8, study.fit)
+                for name, drawn in mismatch.model_draws(stats).items())
+    print(f"furthest reach of the draws {reach:.4f} V")
+    assert reach + corrected.MARGIN <= stop < reach + corrected.MARGIN + study.sweep["vg_step"]
+
+
+def test_nominal_sweep_cut_at_vdd_fails_the_sizes_in_predict(small, capsys):
+    assert cli.main(["mismatch"]) == 0
+    result = store.read(small / "build" / "mismatch" / f"{RESULT}.json")
+    cut_to_vdd(small / "build" / result["nominal"])
+    study = studies.load(small / "axmis.toml").at("tt")
+    capsys.readouterr()
+    printed, _ = predict.device_figures(study, small / "build")
+    err = capsys.readouterr().err
+    print(err)
+    for device in study.devices:
+        label = mismatch.figure_name(device.name)
+        assert f"predict: {device.name} has no corrected form: a draw reads the nominal curve at VG = " in err
+        assert "outside its sweep of -0.300 to 1.800 V" in err
+        assert f"corrected_error_{label}" not in printed and f"cpred_{label}_s1" not in printed
+        assert f"sigma_id_error_{label}" in printed
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled", "unnamed"])
+def test_damaged_nominal_sweep_stops_predict(small, capsys, damage):
+    assert cli.main(["mismatch"]) == 0
+    stage = small / "build" / "mismatch" / f"{RESULT}.json"
+    result = store.read(stage)
+    path = small / "build" / result["nominal"]
+    if damage == "missing":
+        path.unlink()
+    elif damage == "garbled":
+        path.write_bytes(path.read_bytes()[:200] + b"\x00garbled")
+    else:
+        del result["nominal"]
+        store.write(stage, result)
+    capsys.readouterr()
+
+    assert cli.main(["predict"]) == 1
+    err = capsys.readouterr().err
+    print(f"{damage} nominal sweep: {err}")
+    assert "run 'axmis mismatch' again" in err
+    if damage == "unnamed":
+        assert "names no kept nominal sweep" in err
+    else:
+        assert result["nominal"] in err
+
 
 def test_predict_without_a_surrogate_model_fails(small, capsys):
     # the device figures alone were printed before, with an exit of 0
@@ -211,3 +298,23 @@ def test_floor_is_the_spread_over_grid_phases(monkeypatch):
     assert floor["nfet_w0.42_l0.15"]["rc"] == pytest.approx(2 ** 0.5 * 1e-3, rel=1e-9)
     assert floor["pfet_w0.42_l0.15"]["vth0"] == pytest.approx(2 * 2 ** 0.5 * 1e-3, rel=1e-9)
     assert floor["nfet_w0.42_l0.15"]["dibl"] == 0
+
+
+@pytest.mark.parametrize("order", [("inside", "past"), ("past", "inside")], ids=["inside_first", "past_first"])
+def test_corrected_misses_just_past_the_bound(order):
+    # a corrected worst error of -20.00% stays in the model, -20.01% goes to the pending list, and a size whose
+    # corrected form could not be made is listed with its message
+    sizes = {"inside": {"worst": {"full": [-0.1, 0.9], "corrected": [-0.2, 0.95]}, "failed": {}},
+             "past": {"worst": {"full": [-0.1, 0.9], "corrected": [-0.2001, 0.95]}, "failed": {}},
+             "unmade": {"worst": {"full": [-0.1, 0.9]}, "failed": {"corrected": "a draw reads the nominal curve at "
+                                                                                "VG = 2.140 V"}}}
+    result = {"result": RESULT, "run": {"samples": 200, "seed_base": 100001}, "laws": [],
+              "sizes": {name: sizes[name] for name in (*order, "unmade")}}
+    rows = dict(mismatch.misses(result))
+    print("\n".join(f"{key}  {reason}" for key, reason in rows.items()))
+    assert list(rows) == [f"miss:sigma_id_corrected/{RESULT}/past", f"miss:sigma_id_corrected/{RESULT}/unmade"]
+    assert rows[f"miss:sigma_id_corrected/{RESULT}/past"].startswith("corrected prediction off by -20.0% at "
+                                                                    "VG = 0.95 V")
+    assert rows[f"miss:sigma_id_corrected/{RESULT}/unmade"].startswith("corrected prediction not made (a draw reads")
+    assert re.match(mismatch.miss_key(RESULT), f"miss:sigma_id_corrected/{RESULT}/past")
+    assert not re.match(mismatch.miss_key(RESULT), "miss:sigma_id_corrected/sky130_tt_1p80v_125c/past")
