@@ -21,10 +21,13 @@ RESAMPLING = {"resamples": 1000, "seed": 1}
 # Errors of each form at the four steps. The reduced -30% lies on a bin edge exactly.
 ERRORS = {
     SMALL: {"reduced": [-0.30, -0.26, -0.23, -0.21], "full": [0.201, 0.03, -0.02, 0.12],
-            "area_law": [0.05, 0.02, -0.01, 0.03]},
+            "area_law": [0.05, 0.02, -0.01, 0.03], "exact": [0.17, 0.02, -0.03, 0.10],
+            "corrected": [0.04, 0.01, -0.06, 0.05]},
     UNSEEN: {"reduced": [-0.36, -0.28, -0.26, -0.24], "full": [0.199, 0.04, 0.01, -0.07],
-             "area_law": [-0.18, -0.1, 0.0, 0.02]},
+             "area_law": [-0.18, -0.1, 0.0, 0.02], "exact": [0.16, 0.03, 0.0, -0.08],
+             "corrected": [0.08, 0.02, -0.01, -0.09]},
 }
+CORRECTED = {"draws": 20000, "seed": 2006, "margin": 0.05, "sweep_stop": 2.13}
 # Intervals (full, Monte Carlo) at the checked steps 0.9, 1.5 and 1.8 V. They lie apart at 0.9 V in both sizes
 # and touch at 1.8 V in the small one, which counts as an overlap.
 INTERVALS = {
@@ -51,7 +54,7 @@ def size_entry(errors, mean, sd, correlation, intervals):
             "sens": [[-2.0] * 4, [0.2] * 4, [-1.5] * 4], "rc_vg": [0.6, 0.5, 0.45, 0.4],
             "mean": mean, "sd": sd, "cov": {name: sd[name] / mean[name] for name in mean},
             "correlation": correlation,
-            "law_covs": {"vth0": 0.013, "dibl": 0.004, "rc": 0.01},
+            "law_covs": {"vth0": 0.013, "dibl": 0.004, "rc": 0.01}, "failed": {},
             "laws_used": {"vth0": "area_sd", "dibl": "area_cov", "rc": "length_cov"},
             "checked": [0, 2, 3],
             "intervals": {"vg": [VG[0], VG[2], VG[3]], "full": [list(full) for full, _ in intervals],
@@ -88,13 +91,16 @@ def stage_result(order=(SMALL, UNSEEN)):
     ]
     return {"corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}, "kit": "sky130",
             "result": RESULT, "study": "axmis.toml", "run": dict(RUN), "samples": [], "floors": floors, "laws": laws,
+            "nominal": "mismatch/results/extended.json.gz", "corrected": dict(CORRECTED),
             "sizes": {name: sizes[name] for name in order}, "resampling": dict(RESAMPLING)}
 
 
 def stage_model(result):
-    inside = {name: {"worst_error": entry["worst"]["full"][0]} for name, entry in result["sizes"].items()
-              if abs(entry["worst"]["full"][0]) <= spec.BOUND}
-    return {"run": dict(result["run"]), "sigma_id": inside}
+    models = {}
+    for key, form in (("sigma_id", "full"), ("sigma_id_corrected", "corrected")):
+        models[key] = {name: {"worst_error": entry["worst"][form][0]} for name, entry in result["sizes"].items()
+                       if form in entry["worst"] and abs(entry["worst"][form][0]) <= spec.BOUND}
+    return {"run": dict(result["run"]), **models}
 
 
 def make(result, decktime=None):
@@ -128,9 +134,10 @@ def test_size_rows():
     assert small[2] == "0.01000 (below floor)" and small[4] == "0.004444" and small[5] == "0.01136"
     assert small[6:9] == ["0.5000", "0.9990", "0.4900"]
     assert unseen[6:9] == ["-0.3000", "0.9980", "-0.3100"]
-    assert small[9:12] == ["-30.0% at 0.90 V", "+20.1% at 0.90 V", "+5.0% at 0.90 V"]
-    assert unseen[9:12] == ["-36.0% at 0.90 V", "+19.9% at 0.90 V", "-18.0% at 0.90 V"]
-    assert small[12] == "no" and unseen[12] == "yes"
+    assert small[9:13] == ["-30.0% at 0.90 V", "+20.1% at 0.90 V", "+5.0% at 0.90 V", "-6.0% at 1.50 V"]
+    assert unseen[9:13] == ["-36.0% at 0.90 V", "+19.9% at 0.90 V", "-18.0% at 0.90 V", "-9.0% at 1.80 V"]
+    assert small[13:] == ["no", "yes"] and unseen[13:] == ["yes", "yes"]
+    assert "20000 parameter vectors" in " ".join(lines) and "ran on to 2.13 V" in " ".join(lines)
 
 
 def test_below_floor_either_side():
@@ -152,9 +159,9 @@ def test_misses_past_the_bound_only(order):
     assert f"| reduced | {SMALL} | -30.0% | 0.90 |" in lines
     assert f"| reduced | {UNSEEN} | -36.0% | 0.90 |" in lines
     assert not any(line.startswith("| area law |") for line in lines)
-    assert "The reduced form misses at 2 of 2 sizes, the full form at 1 of 2 and the area-law form at 0 of 2." \
-        in lines
-    assert sum("Only the full form" in line for line in lines) == 1
+    assert ("The reduced form misses at 2 of 2 sizes, the full form at 1 of 2, the area-law form at 0 of 2 and "
+            "the corrected form at 0 of 2.") in lines
+    assert sum("The full form decides" in line for line in lines) == 1
 
     # only the full miss and the unwritten laws reach the pending rows
     pending = "\n".join(section(text, "## Pending rows"))
@@ -162,6 +169,46 @@ def test_misses_past_the_bound_only(order):
     assert f"miss:sigma_id/{RESULT}/{UNSEEN}" not in pending
     assert f"miss:area_law/{RESULT}/nfet/dibl " in pending and f"miss:area_law/{RESULT}/nfet/rc " in pending
     assert f"miss:area_law/{RESULT}/nfet/vth0" not in pending
+    assert "miss:sigma_id_corrected" not in pending
+
+
+@pytest.mark.parametrize("order", [(SMALL, UNSEEN), (UNSEEN, SMALL)], ids=["small_first", "small_last"])
+def test_forms_table_takes_the_worst_size(order):
+    lines = section(make(stage_result(order)), "## Forms")
+    print("\n".join(line for line in lines if line.startswith("| ")))
+    assert row(lines, "reduced") == ["reduced", "-36.0%", UNSEEN, "0.90", "0 of 2"]
+    assert row(lines, "full") == ["full", "+20.1%", SMALL, "0.90", "1 of 2"]
+    assert row(lines, "area law") == ["area law", "-18.0%", UNSEEN, "0.90", "2 of 2"]
+    assert row(lines, "corrected") == ["corrected", "-9.0%", UNSEEN, "1.80", "2 of 2"]
+
+
+def test_decomposition_of_the_full_miss():
+    # SMALL at 0.90 V: full +20.1%, exact +17.0%, corrected +4.0%, so the curvature moves the error by
+    # 17.0 - 20.1 = -3.1 points and r_c(VG) by 4.0 - 17.0 = -13.0 points, both towards zero
+    lines = section(make(stage_result()), "## The full form's miss")
+    assert row(lines, SMALL) == [SMALL, "0.90", "+20.1%", "+17.0%", "+4.0%", "-3.1", "-13.0"]
+    assert row(lines, UNSEEN) == [UNSEEN, "0.90", "+19.9%", "+16.0%", "+8.0%", "-3.9", "-8.0"]
+    assert (f"Where the full form misses, {SMALL} misses by +20.1%, of which 3.1 points come from the curvature "
+            "in Vov and 13.0 from r_c(VG). A negative share would widen the miss.") in lines
+
+
+def test_size_without_a_corrected_form():
+    result = stage_result()
+    entry = result["sizes"][UNSEEN]
+    del entry["worst"]["corrected"], entry["predicted"]["corrected"]
+    entry["failed"] = {"corrected": "a draw reads the nominal curve at VG = 2.140 V, outside its sweep of -0.300 "
+                                    "to 2.130 V"}
+    text = make(result)
+    assert row(section(text, "## Sizes"), UNSEEN)[12:] == ["not made", "yes", "no"]
+    assert row(section(text, "## The full form's miss"), UNSEEN)[4:] == ["not made", "", ""]
+    assert row(section(text, "## Forms"), "corrected") == ["corrected", "-6.0%", SMALL, "1.50", "1 of 2"]
+    assert "Not made at every size, so not counted." in section(text, "### Corrected form")
+    misses = section(text, "## Misses")
+    assert f"{UNSEEN} has no corrected form: a draw reads the nominal curve at VG = 2.140 V, outside its sweep " \
+           "of -0.300 to 2.130 V." in misses
+    pending = "\n".join(section(text, "## Pending rows"))
+    print(pending)
+    assert f"miss:sigma_id_corrected/{RESULT}/{UNSEEN} corrected prediction not made (a draw reads" in pending
 
 
 def test_histogram_counts():
@@ -312,6 +359,18 @@ def test_result_without_its_intervals_stops_the_report(build, tmp_path, damage):
                 "moved": f"(ValueError {UNSEEN} has its VG_ref interval at 1.400 V, its checked step at 1.500 V)"}
     assert str(error.value).startswith(f"{path}: does not hold the mismatch results {expected[damage]}")
     assert snapshot(tmp_path / "reports") == {}
+
+
+def test_model_without_the_corrected_model_stops_the_report(build, tmp_path):
+    result = stage_result()
+    model = stage_model(result)
+    del model["sigma_id_corrected"]
+    store.write(mismatch.result_path(build, RESULT), result)
+    store.write(mismatch.model_path(build, RESULT), model)
+    with pytest.raises(store.StoreError, match="no sigma_id_corrected") as error:
+        reports.write(STUDY, build, tmp_path / "reports")
+    print(f"report with a model without the corrected model: {error.value}")
+    assert not (tmp_path / "reports").exists()
 
 
 def test_model_of_another_run_stops_the_report(build, tmp_path):

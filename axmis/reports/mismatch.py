@@ -11,7 +11,10 @@ from axmis.reports.common import BIN, histogram, listing, percent, pyplot, signi
 
 LABELS = {"vth0": "Vth0", "dibl": "DIBL", "rc": "r_c"}
 
-FORMS = {"reduced": "reduced", "full": "full", "area_law": "area law"}
+FORMS = {"reduced": "reduced", "full": "full", "area_law": "area law", "corrected": "corrected"}
+
+# Forms of the decomposition of the full form's miss, in order
+STAGES = {"full": "full", "exact": "exact overdrive", "corrected": "corrected"}
 
 BASES = {"cov": "CoV", "sd": "SD"}
 
@@ -20,7 +23,7 @@ CHECKED = ("lowest", "VG_ref", "VDD")
 
 def worst_cell(entry, form):
     if form not in entry["worst"]:
-        return "not predicted"
+        return "not made" if form in entry.get("failed", {}) else "not predicted"
     error, vg = entry["worst"][form]
     return f"{percent(error)} at {vg:.2f} V"
 
@@ -38,6 +41,8 @@ def step_errors(entry, form):
 def sizes_section(result, model):
     floors = result["floors"]
     in_model = set(model["sigma_id"])
+    in_corrected = set(model["sigma_id_corrected"])
+    settings = result["corrected"]
     lines = [
         "## Sizes",
         "",
@@ -45,15 +50,21 @@ def sizes_section(result, model):
         "at each gate step above threshold in every sample. The worst error is the largest in magnitude, "
         "given with its gate voltage (a magnitude for pfets). The reduced form keeps the variance terms of "
         "Vth0, DIBL and r_c alone, the full form adds their covariance terms, and the area-law form is the "
-        "full form with each CoV taken from an area law.",
+        "full form with each CoV taken from an area law. The corrected form draws "
+        f"{settings['draws']} parameter vectors of each size from its means and covariance (numpy seed "
+        f"{settings['seed']}), moves the nominal VD = VDD curve to each draw's threshold x = Vth0 - DIBL VD, and "
+        "scales the current by the part of the draw's r_c that the move does not explain, through "
+        "G(r) = (1 - r)/(1 + r). The nominal sweep for it ran on to "
+        f"{settings['sweep_stop']:.2f} V.",
         "",
         "A spread is marked below floor where its SD is less than the floor of its size and parameter. "
         "The floor is the SD of the nominal device's figure over four phases of the coarse gate grid. "
         "A spread below it lies within the scatter of the method itself.",
         "",
         "| Size | Vth0 mean (V) | Vth0 SD (V) | Vth0 CoV | DIBL CoV | r_c CoV | Corr. Vth0-DIBL | "
-        "Corr. Vth0-r_c | Corr. DIBL-r_c | Worst reduced | Worst full | Worst area law | In sigma_ID model |",
-        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|",
+        "Corr. Vth0-r_c | Corr. DIBL-r_c | Worst reduced | Worst full | Worst area law | Worst corrected | "
+        "In sigma_ID model | In corrected model |",
+        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|---|",
     ]
     for name, entry in result["sizes"].items():
         low = {parameter: entry["sd"][parameter] < floors[name][parameter] for parameter in LABELS}
@@ -67,18 +78,82 @@ def sizes_section(result, model):
                  marked(entry["cov"]["rc"], "rc"), f"{correlation[0][1]:.4f}", f"{correlation[0][2]:.4f}",
                  f"{correlation[1][2]:.4f}"]
         row += [worst_cell(entry, form) for form in FORMS]
-        row.append("yes" if name in in_model else "no")
+        row += ["yes" if name in in_model else "no", "yes" if name in in_corrected else "no"]
         lines.append("| " + " | ".join(row) + " |")
 
     count = sum(name in in_model for name in result["sizes"])
+    corrected_count = sum(name in in_corrected for name in result["sizes"])
     lines += [
         "",
         f"{count} of {len(result['sizes'])} sizes are in the sigma_ID model, which holds the sizes whose full "
-        f"prediction lies within {spec.BOUND:.0%} of Monte Carlo at every step above threshold. "
-        f"The plot build/reports/mismatch_{result['result']}_sigma_id.png shows the full and reduced "
+        f"prediction lies within {spec.BOUND:.0%} of Monte Carlo at every step above threshold, and "
+        f"{corrected_count} are in the corrected model, which holds them by the same rule on the corrected form. "
+        f"The plot build/reports/mismatch_{result['result']}_sigma_id.png shows the reduced, full and corrected "
         "predictions against Monte Carlo for every size.",
         "",
     ]
+    return lines
+
+
+def forms_section(result):
+    lines = [
+        "## Forms",
+        "",
+        "The worst error of a form is the largest in magnitude over every size that the form predicts, and a "
+        f"size counts as within {spec.BOUND:.0%} where the form's worst error at that size is.",
+        "",
+        f"| Form | Worst error | Size | VG (V) | Sizes within {spec.BOUND:.0%} |",
+        "|---|---:|---|---:|---:|",
+    ]
+    for form, label in FORMS.items():
+        predicted = [(name, entry["worst"][form]) for name, entry in result["sizes"].items() if form in entry["worst"]]
+        if not predicted:
+            lines.append(f"| {label} | not made | | | 0 of {len(result['sizes'])} |")
+            continue
+
+        # take the first of equal magnitudes, which is the first size in the table
+        name, (error, vg) = max(predicted, key=lambda item: abs(item[1][0]))
+        within = sum(abs(value[0]) <= spec.BOUND for _, value in predicted)
+        lines.append(f"| {label} | {percent(error)} | {name} | {vg:.2f} | {within} of {len(result['sizes'])} |")
+    return lines + [""]
+
+
+def decomposition_section(result):
+    lines = [
+        "## The full form's miss",
+        "",
+        "Each size is read at the step of the full form's worst error. The exact-overdrive form takes the "
+        "corrected form's draws through Idsat = W C_eff v_inj (VG - x) G(r_c) with the drawn r_c held at every "
+        "step, so its difference from the full form is the curvature in Vov that the first order leaves out. The "
+        "corrected form lets r_c follow the overdrive along the nominal curve, so its further difference is the "
+        "part that comes from r_c(VG). Both parts are in points of error.",
+        "",
+        "| Size | VG (V) | Full | Exact overdrive | Corrected | Curvature in Vov | r_c(VG) |",
+        "|---|---:|---:|---:|---:|---:|---:|",
+    ]
+    parts = {}
+    for name, entry in result["sizes"].items():
+        _, vg = entry["worst"]["full"]
+        index = int(np.argmin(np.abs(np.asarray(entry["vg"], float) - vg)))
+        errors = {form: step_errors(entry, form)[index] if form in entry["worst"] else None for form in STAGES}
+        cells = [percent(value) if value is not None else "not made" for value in errors.values()]
+        if None in errors.values():
+            cells += ["", ""]
+        else:
+            curvature = errors["exact"] - errors["full"]
+            rc_part = errors["corrected"] - errors["exact"]
+            parts[name] = (errors["full"], curvature, rc_part)
+            cells += [f"{curvature * 100:+.1f}", f"{rc_part * 100:+.1f}"]
+        lines.append(f"| {name} | {vg:.2f} | " + " | ".join(cells) + " |")
+    lines.append("")
+
+    missed = {name: value for name, value in parts.items() if abs(value[0]) > spec.BOUND}
+    if missed:
+        # count a part as closing the miss where it moves the error towards zero
+        sentences = [f"{name} misses by {percent(full)}, of which {-np.sign(full) * curvature * 100:.1f} "
+                     f"points come from the curvature in Vov and {-np.sign(full) * rc_part * 100:.1f} from "
+                     "r_c(VG)" for name, (full, curvature, rc_part) in missed.items()]
+        lines += [f"Where the full form misses, {listing(sentences)}. A negative share would widen the miss.", ""]
     return lines
 
 
@@ -90,7 +165,10 @@ def histogram_section(result):
         "including its upper edge, over every step above threshold of every size.",
         "",
     ]
-    for form in ("full", "reduced"):
+    for form in ("full", "corrected", "reduced"):
+        if not all(form in entry["worst"] for entry in result["sizes"].values()):
+            lines += [f"### {FORMS[form].capitalize()} form", "", "Not made at every size, so not counted.", ""]
+            continue
         errors = np.concatenate([step_errors(entry, form) for entry in result["sizes"].values()])
         rows, scale = histogram(errors)
         unit = "one step" if scale == 1 else f"{scale} steps, rounded up"
@@ -103,8 +181,9 @@ def misses_section(result):
     lines = [
         "## Misses",
         "",
-        f"A size misses in a form where the form's worst error exceeds {spec.BOUND:.0%}. Only the full form "
-        "decides whether a size enters the sigma_ID model, and the other two forms are listed for comparison.",
+        f"A size misses in a form where the form's worst error exceeds {spec.BOUND:.0%}. The full form "
+        "decides whether a size enters the sigma_ID model and the corrected form whether it enters the corrected "
+        "model. The reduced and area-law forms are listed for comparison.",
         "",
     ]
     rows = []
@@ -114,8 +193,8 @@ def misses_section(result):
         missed = [name for name in predicted if abs(result["sizes"][name]["worst"][form][0]) > spec.BOUND]
         rows += [(label, name) + tuple(result["sizes"][name]["worst"][form]) for name in missed]
         counts.append(f"{len(missed)} of {len(predicted)}")
-    lines += [f"The reduced form misses at {counts[0]} sizes, the full form at {counts[1]} and the area-law "
-              f"form at {counts[2]}.", ""]
+    lines += [f"The reduced form misses at {counts[0]} sizes, the full form at {counts[1]}, the area-law "
+              f"form at {counts[2]} and the corrected form at {counts[3]}.", ""]
     if rows:
         lines += ["| Form | Size | Worst error | VG (V) |", "|---|---|---:|---:|"]
         lines += [f"| {form} | {name} | {percent(error)} | {vg:.2f} |" for form, name, error, vg in rows]
@@ -124,6 +203,9 @@ def misses_section(result):
     if unpredicted:
         lines += [f"{', '.join(unpredicted)} {'has' if len(unpredicted) == 1 else 'have'} no area-law form, "
                   "because a parameter of its type has no fitted law.", ""]
+    for name, entry in result["sizes"].items():
+        if "corrected" in entry.get("failed", {}):
+            lines += [f"{name} has no corrected form: {entry['failed']['corrected']}.", ""]
     return lines
 
 
@@ -302,6 +384,8 @@ def mismatch_markdown(result, model, decktime=None):
         "",
     ]
     lines += sizes_section(result, model)
+    lines += forms_section(result)
+    lines += decomposition_section(result)
     lines += histogram_section(result)
     lines += misses_section(result)
     lines += intervals_section(result)
@@ -330,6 +414,9 @@ def plot_mismatch(result, folder):
         axis.plot(entry["vg"], np.asarray(entry["monte_carlo"]) * 100, color="black", label="Monte Carlo")
         axis.plot(entry["vg"], np.asarray(entry["predicted"]["full"]) * 100, label="full")
         axis.plot(entry["vg"], np.asarray(entry["predicted"]["reduced"]) * 100, linestyle="--", label="reduced")
+        if "corrected" in entry["predicted"]:
+            axis.plot(entry["vg"], np.asarray(entry["predicted"]["corrected"]) * 100, linestyle=":",
+                      label="corrected")
         axis.set_title(size, fontsize=9)
     for axis in axes.flat[len(sizes):]:
         axis.set_visible(False)
@@ -353,9 +440,9 @@ def mismatch_results(build, corner):
         model = store.read(path)
     except store.StoreError as error:
         raise store.StoreError(f"{error}; run 'axmis mismatch' again to remake it") from None
-    if not isinstance(model, dict) or not isinstance(model.get("sigma_id"), dict):
-        raise store.StoreError(f"{path}: does not hold the mismatch model (no sigma_id); "
-                               "run 'axmis mismatch' again")
+    for key in ("sigma_id", "sigma_id_corrected"):
+        if not isinstance(model, dict) or not isinstance(model.get(key), dict):
+            raise store.StoreError(f"{path}: does not hold the mismatch model (no {key}); run 'axmis mismatch' again")
     if not isinstance(result, dict) or model.get("run") != result.get("run"):
         raise store.StoreError(f"{path}: written by another run than {mismatch.result_path(build, corner)}; "
                                "run 'axmis mismatch' again")
