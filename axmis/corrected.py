@@ -145,18 +145,31 @@ def corrected(vg, nominal, fit, drawn, mean, vd):
     return spread(current * residual[:, None])
 
 
-def exact_overdrive(vg, drawn, vd):
-    """sigma_ID/ID of the draws through W C_eff v_inj (VG - x) G(r_c), r_c held as drawn.
+def exact_overdrive(vg, drawn, vd, rc_vg, mean_rc):
+    """sigma_ID/ID of the draws through W C_eff v_inj (VG - x) G(r_c(VG) r_c / mean r_c).
 
-    W C_eff v_inj is common to every draw, so it leaves sigma over mean unchanged and is left out.
+    This is the full form's own model without its linearisation: the draw's relative r_c applies at the
+    step's mean r_c(VG), where the full form takes its r_c sensitivity. W C_eff v_inj is common to every
+    draw, so it leaves sigma over mean unchanged and is left out.
     """
     vg = finite_array(vg, "vg")
+    rc_vg = finite_array(rc_vg, "rc_vg")
+    if rc_vg.shape != vg.shape:
+        raise ValueError(f"rc_vg has {rc_vg.size} steps against {vg.size} gate steps")
+    mean_rc = finite_scalar(mean_rc, "mean r_c")
+    if not 0 < mean_rc < 1:
+        raise ValueError(f"the mean r_c {mean_rc:.4g} lies outside (0, 1)")
     overdrive = vg[None, :] - thresholds(drawn, vd)[:, None]
     if np.any(overdrive <= 0):
         draw, step = np.unravel_index(int(np.argmax(overdrive <= 0)), overdrive.shape)
         raise ValueError(f"draw {draw} has no overdrive at VG = {vg[step]:.3f} V "
                          f"(x = {vg[step] - overdrive[draw, step]:.4f} V)")
-    return spread(overdrive * drawn_ratio(drawn)[:, None])
+    rc = rc_vg[None, :] * np.asarray(drawn, float)[:, 2:3] / mean_rc
+    outside = (rc <= 0) | (rc >= 1)
+    if np.any(outside):
+        draw, step = np.unravel_index(int(np.argmax(outside)), rc.shape)
+        raise ValueError(f"draw {draw} gives r_c = {rc[draw, step]:.4g} at VG = {vg[step]:.3f} V, outside (0, 1)")
+    return spread(overdrive * backscattering(rc))
 
 
 # Extension of the nominal sweep

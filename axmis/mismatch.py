@@ -278,7 +278,7 @@ def corrected_forms(study, stats, nominal, ceff, drawn=None):
         mean = entry["spread"]["mean"]
         sample = drawn[device.name]
         forms = {"corrected": lambda: corrected.corrected(entry["vg"], nominal[device.name], fit, sample, mean, vdd),
-                 "exact": lambda: corrected.exact_overdrive(entry["vg"], sample, vdd)}
+                 "exact": lambda: corrected.exact_overdrive(entry["vg"], sample, vdd, entry["rc_vg"], mean[2])}
         entry["failed"] = {}
         for form, compute in forms.items():
             try:

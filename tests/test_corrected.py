@@ -78,6 +78,21 @@ def test_linear_curve_matches_first_order_full_form():
     assert np.all(np.abs(predicted / first_order - 1) < 0.01)
 
 
+def test_exact_overdrive_linearises_to_the_full_form():
+    # with spreads of a few mV the full form is the first order of the exact-overdrive form, correlations and
+    # an r_c(VG) that moves with VG included
+    vg = np.array([0.8, 1.2, 1.8])
+    rc_vg = np.array([0.62, 0.5, 0.41])
+    mean = np.array([VTH0, DIBL, 0.45])
+    sd = np.array([0.004, 0.0005, 0.0015])
+    correlation = np.array([[1, 0.4, 0.95], [0.4, 1, 0.3], [0.95, 0.3, 1]])
+    exact = corrected.exact_overdrive(vg, corrected.draws(mean, sd, correlation), VD, rc_vg, mean[2])
+    full = propagate.predict(propagate.sensitivities(vg, VTH0, DIBL, rc_vg, VD), sd / mean, correlation)
+    for step, value, reference in zip(vg, exact, full):
+        print(f"VG {step:.1f} V: exact overdrive {value:.6f} full {reference:.6f} ({value / reference - 1:+.3%})")
+    assert np.all(np.abs(exact / full - 1) < 0.01)
+
+
 def test_one_point_against_a_loop_over_draws():
     # five draws through scalar arithmetic and extract.fit_rc on each moved curve
     curve = nominal(0.4)
@@ -245,7 +260,11 @@ SD = np.array([0.01, 0.001, 0.004])
     lambda: corrected.nominal_curve([1.0, 1.1, 1.2], [1e-5, 2e-5, 3e-5], math.inf),
     lambda: corrected.corrected([1.0], nominal(0.3), FIT, np.array([[0.55, 0.05, 1.2]] * 3), MEAN, VD),
     lambda: corrected.exact_overdrive([0.47], np.array([[0.55, 0.05, 0.4], [0.58, 0.05, 0.4], [0.52, 0.05, 0.4]]),
-                                      VD),
+                                      VD, [0.5], 0.4),
+    lambda: corrected.exact_overdrive([1.0], np.array([[0.55, 0.05, 0.4], [0.58, 0.05, 0.5], [0.52, 0.05, 0.4]]),
+                                      VD, [0.9], 0.4),
+    lambda: corrected.exact_overdrive([1.0, 1.2], np.array([[0.55, 0.05, 0.4]] * 3), VD, [0.5], 0.4),
+    lambda: corrected.exact_overdrive([1.0], np.array([[0.55, 0.05, 0.4]] * 3), VD, [math.nan], 0.4),
     lambda: corrected.sweep_stop([], VD, -0.3, 0.01),
     lambda: corrected.sweep_stop([math.nan], VD, -0.3, 0.01),
 ])
