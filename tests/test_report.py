@@ -188,8 +188,9 @@ def test_decomposition_of_the_full_miss():
     lines = section(make(stage_result()), "## The full form's miss")
     assert row(lines, SMALL) == [SMALL, "0.90", "+20.1%", "+17.0%", "+4.0%", "-3.1", "-13.0"]
     assert row(lines, UNSEEN) == [UNSEEN, "0.90", "+19.9%", "+16.0%", "+8.0%", "-3.9", "-8.0"]
-    assert (f"Where the full form misses, {SMALL} misses by +20.1%, of which 3.1 points come from the curvature "
-            "in Vov and 13.0 from r_c(VG). A negative share would widen the miss.") in lines
+    assert f"{SMALL} misses by +20.1%. Of that miss, 13.0 points come from r_c(VG) and 3.1 from the curvature in Vov." \
+        in lines
+    assert not any(line.startswith(f"{UNSEEN} misses") for line in lines)
 
 
 def test_size_without_a_corrected_form():

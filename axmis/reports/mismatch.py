@@ -123,10 +123,12 @@ def decomposition_section(result):
         "## The full form's miss",
         "",
         "Each size is read at the step of the full form's worst error. The exact-overdrive form takes the "
-        "corrected form's draws through Idsat = W C_eff v_inj (VG - x) G(r_c) with the drawn r_c held at every "
-        "step, so its difference from the full form is the curvature in Vov that the first order leaves out. The "
-        "corrected form lets r_c follow the overdrive along the nominal curve, so its further difference is the "
-        "part that comes from r_c(VG). Both parts are in points of error.",
+        "corrected form's draws through Idsat = W C_eff v_inj (VG - x) G(r_c(VG) r_c / mean r_c), which is the "
+        "full form's own model without its linearisation, because the draw's relative r_c applies at the step's "
+        "mean r_c(VG) where the full form takes its r_c sensitivity. Its difference from the full form is "
+        "therefore the curvature in Vov (and in G) that the first order leaves out. The corrected form lets r_c "
+        "follow the overdrive along the nominal curve, so its further difference is the part that comes from "
+        "r_c(VG). Both parts are in points of error.",
         "",
         "| Size | VG (V) | Full | Exact overdrive | Corrected | Curvature in Vov | r_c(VG) |",
         "|---|---:|---:|---:|---:|---:|---:|",
@@ -150,10 +152,11 @@ def decomposition_section(result):
     missed = {name: value for name, value in parts.items() if abs(value[0]) > spec.BOUND}
     if missed:
         # count a part as closing the miss where it moves the error towards zero
-        sentences = [f"{name} misses by {percent(full)}, of which {-np.sign(full) * curvature * 100:.1f} "
-                     f"points come from the curvature in Vov and {-np.sign(full) * rc_part * 100:.1f} from "
-                     "r_c(VG)" for name, (full, curvature, rc_part) in missed.items()]
-        lines += [f"Where the full form misses, {listing(sentences)}. A negative share would widen the miss.", ""]
+        for name, (full, curvature, rc_part) in missed.items():
+            lines.append(f"{name} misses by {percent(full)}. Of that miss, {-np.sign(full) * rc_part * 100:.1f} "
+                         f"points come from r_c(VG) and {-np.sign(full) * curvature * 100:.1f} from the curvature "
+                         "in Vov.")
+        lines += ["", "A negative share widens the miss instead of closing it.", ""]
     return lines
 
 
