@@ -311,6 +311,9 @@ lost a listed miss without a word. R23 is graded moderate because a chance
 miss when a part is built leaves a size or case out of its model and on
 the list, which costs coverage and not a failed CI. R24 is graded moderate
 because it arises only at time constants away from the study's defaults.
+R25 to R27 come from the check of the corrected sigma_ID prediction and are
+graded serious, because each would have dropped a listed miss, passed a
+planted fault or put a clamped curve into a model without a word.
 
 .. list-table::
    :header-rows: 1
@@ -405,6 +408,66 @@ because it arises only at time constants away from the study's defaults.
        past each bound, and the step study of
        reports/cells_sky130_tt_1p80v_24p85c.md at the study's own time
        constants.
+   * - R25
+     - The users ask for the sensitivity formula's full prediction beside
+       the reduced one, held within 20%. Making the corrected form the
+       judged sigma_ID model would have left the thesis's misses on the
+       three short nfets (-23.4% at 0.42/0.15, -23.9% at 10/0.15 and
+       -26.3% at 0.84/0.15 in the review run) as findings and off the
+       printed list.
+     - serious
+     - The sigma_ID model stays the thesis's full form with its misses
+       listed. The corrected form is a second model beside it
+       (sigma_id_corrected in build/mismatch/model_RESULT.json) with
+       binding rows corrected_error_SIZE, stretch rows cpred_SIZE_sN, goals
+       gap_corrected_SIZE_sN and misses of its own under
+       miss:sigma_id_corrected/RESULT/SIZE.
+     - The rows miss:sigma_id/sky130_tt_1p80v_24p85c of signoff/pending
+       (nfet 0.42/0.15 -22.1%, 10/0.15 -24.0%, 0.84/0.15 -25.7%), which
+       the run of the report "Mismatch at sky130_tt_1p80v_24p85c" wrote
+       beside a corrected model of all 16 sizes, and that report's section
+       Forms, which gives the reduced, full, area-law and corrected forms
+       at every size. test_corrected_misses_just_past_the_bound of
+       tests/test_mismatch.py and test_misses_of_two_corners_both_stay of
+       tests/test_corners.py hold the keys of both models.
+   * - R26
+     - On SG13G2 the factuo and w draws scale the current and not the
+       threshold. Carried as an offset on r_c, that part blew up where
+       1 - r_nom is small (+189.5% at nmos 0.15/10 and +207.2% at pmos
+       0.15/10 in the review run, 7 of 16 sizes within 20%). On sky130 the
+       same form let the planted nominal-Vth0 fault pass at 6 of 16 sizes,
+       because the fitted r_c absorbed the lost threshold spread.
+     - serious
+     - The part of the draw's r_c that the move of the nominal curve does
+       not explain scales the current through G(r) = (1 - r)/(1 + r).
+     - test_model_damage_moves_every_size_past_the_bound of
+       tests/test_corrected.py, on four made-up sizes whose samples are the
+       nominal curve moved by a drawn threshold. The intact model holds
+       every size within 0.3%, and with the Vth0 spread removed, the r_c
+       spread doubled or dropped, or the Vth0-r_c correlation set to zero
+       every size misses by 41% to 97%. The nominal_vth0 fault, applied to
+       a copy and run through ``axmis predict`` on the 200 kept samples,
+       moved corrected_error of all 16 sizes to 0.68 to 0.87. SG13G2 is
+       not built, so the case where mismatch is not a gate shift is held
+       by the review run alone until that stage.
+   * - R27
+     - The reference current and r_shift were read with interpolation that
+       holds the last value past the sweep. With the nominal sweep cut at
+       1.8 V, the current-factor form read clamped values and missed by -30
+       to -50% at 1.8 V on every size.
+     - serious
+     - After the draws the stage runs one nominal deck whose coarse sweeps
+       end at the furthest point that a draw reads plus 0.05 V (vgstop of
+       decks/idvg.sp, VDD by default). A draw that reads the curve outside
+       the sweep fails its size with a message, and no curve is clamped or
+       extrapolated.
+     - test_draw_past_the_sweep_fails and
+       test_sweep_end_at_the_reach_and_one_step_short of
+       tests/test_corrected.py, and
+       test_nominal_sweep_reaches_every_draw and
+       test_nominal_sweep_cut_at_vdd_fails_the_sizes_in_predict of
+       tests/test_mismatch.py. In the default study the draws read the
+       nominal curves up to 2.010 V and the sweep ran on to 2.06 V.
 
 Changes to the architecture in the device stage
 -----------------------------------------------

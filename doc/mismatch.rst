@@ -83,13 +83,94 @@ The per-step r_c enters only the sensitivities and the split of the
 variance. A prediction that took the per-step r_c's own spread would rebuild
 each sample's current and could not fail, so it is not made.
 
-The full form is the model. A size is in the sigma_ID model only while its
-full prediction lies within 20% of the Monte Carlo at every step above
-threshold. A size that misses is left out of the model and stands in
+The full form is the sigma_ID model, as the users asked. A size is in the
+sigma_ID model only while its full prediction lies within 20% of the Monte
+Carlo at every step above threshold. A size that misses is left out of the model and stands in
 signoff/pending as ``miss:sigma_id/RESULT/SIZE``, under the result name of
 its corner, with its worst error and gate voltage. The report "Mismatch
 at sky130_tt_1p80v_24p85c" lists the sizes that miss, with their errors,
 in its section Misses.
+
+Corrected prediction
+--------------------
+
+The thesis's forms are first order in the spread of each parameter. On the
+three short nfets the full form misses by -22 to -26% at the lowest steps
+above threshold, and almost all of that miss comes from r_c(VG), not from
+the curvature in Vov. A sample with a higher Vth0 is read at a lower
+overdrive over the fixed fit window of VG_ref ±0.2 V, so part of the fitted
+r_c's spread belongs to the window and not to the channel.
+
+The corrected form follows the nominal curve instead of a first-order
+expansion. For each size the stage draws 20,000 parameter vectors (Vth0,
+DIBL, fitted r_c) from the size's means, SDs and correlation with numpy seed
+2006. Each draw's threshold x = Vth0 - DIBL VD moves the nominal VD = VDD
+curve along VG, and the part of the draw's r_c that the move does not
+explain scales the current:
+
+.. math::
+
+   I_{Dsat} = I_{nom}(V_G - (x - x_{nom}))
+   \frac{G(r_c) / G(\bar{r}_c)}{G(r_{shift}(x)) / G(r_{shift}(\bar{x}))},
+   \qquad G(r) = \frac{1 - r}{1 + r}
+
+Here x_nom is the nominal device's own Vth0 - DIBL VD, the bars are the
+model's means, and r_shift(x) is the r_c that the stage's closed-form fit
+gives for the nominal curve moved to threshold x, with Vov = VG - x over
+VG_ref ±0.2 V. sigma_ID/ID is the SD of the draws' Idsat divided by their
+mean, at every step above threshold. Only the model's statistics and the
+nominal curve enter, so a wrong spread or correlation in the model moves
+the prediction. A version that added the unexplained part to r_c instead of
+scaling the current failed where mismatch is not a gate shift, and let the
+planted nominal-Vth0 fault pass at 6 of 16 sizes (R26 of
+:doc:`design_review`).
+
+The draws read the nominal curve above VDD, by as much as the lowest drawn
+threshold lies below x_nom. After the draws the stage therefore runs one
+more nominal deck of every size, whose coarse sweeps end at the furthest
+point that a draw reads plus 0.05 V, rounded up to the 10 mV grid. The
+furthest point is the highest step or the fit window's top, whichever is
+higher, less the lowest drawn shift. decks/idvg.sp takes the end of its
+coarse sweeps as the parameter vgstop, which defaults to VDD, so every other
+deck runs as before. The stage keeps the record of this run beside the
+samples, and ``axmis predict`` redoes the corrected form from it. A draw
+that reads the curve outside the sweep fails its size with a message that
+gives the gate voltage and the sweep, because np.interp would hold the end
+value and the prediction would be wrong without a word. No curve is
+clamped or extrapolated.
+
+The corrected form is a second model beside the sigma_ID model, judged by
+the same rule. A size is in the corrected model only while its corrected
+prediction lies within 20% of the Monte Carlo at every step above
+threshold. A size that misses, or whose corrected form could not be made,
+stands in signoff/pending as ``miss:sigma_id_corrected/RESULT/SIZE`` with
+its worst error or the message.
+
+The report splits the full form's miss at each size with a third form from
+the same draws, the exact-overdrive form, in which Idsat = W C_eff v_inj
+(VG - x) G(r_c(VG) r_c / mean r_c). This is the full form's own model
+without its linearisation, because the draw's relative r_c applies at the
+step's mean r_c(VG), where the full form takes its r_c sensitivity. Note that
+a version with the drawn r_c held at every step is not the full form's model,
+and its difference from the full form would mix the curvature with the move
+from r_c(VG) to the fitted r_c.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Difference
+     - What it measures
+   * - exact overdrive less full
+     - the curvature in Vov and in G that the first order leaves out
+   * - corrected less exact overdrive
+     - the part that comes from r_c(VG), the r_c of each draw following
+       its own overdrive along the nominal curve
+
+In the run of the report "Mismatch at sky130_tt_1p80v_24p85c" the
+curvature moved the three short nfets' errors by -0.1 to -0.9 points and
+r_c(VG) closed 21.5 to 25.7 points of their misses, and the corrected form
+held all 16 sizes within 20% (worst -16.8% at pfet 0.84/0.15, 1.80 V).
 
 Sampling intervals
 ------------------
@@ -133,6 +214,9 @@ prints are those of the stage.
      - build/mismatch/model_RESULT.json
      - the same intervals of every size beside the sigma_ID model, with the
        count and the seed
+
+The corrected form has no sampling interval yet, because 1,000 resamples of
+20,000 draws at every size would cost far more than the stage itself.
 
 Area laws
 ---------
@@ -180,10 +264,38 @@ errors, within 1e-7 of each parameter and 1e-6 of each standard error.
 Model and commands
 ------------------
 
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Key
+     - File
+     - Contents
+   * - sigma_id
+     - build/mismatch/model_RESULT.json
+     - vg, sigma_id, worst_error and at of every size in the sigma_ID
+       model
+   * - sigma_id_corrected
+     - build/mismatch/model_RESULT.json
+     - the same figures of every size in the corrected model
+   * - corrected
+     - build/mismatch/model_RESULT.json and build/mismatch/RESULT.json
+     - draws, seed, margin and sweep_stop of the corrected form
+   * - nominal
+     - build/mismatch/RESULT.json
+     - the kept record of the extended nominal sweep, relative to build/
+   * - sizes.SIZE.predicted
+     - build/mismatch/RESULT.json
+     - reduced, full, area_law, exact and corrected sigma_ID/ID at every
+       step above threshold
+   * - sizes.SIZE.failed
+     - build/mismatch/RESULT.json
+     - the message of a form that could not be made at that size
+
 The mismatch model of a corner, build/mismatch/model_RESULT.json
 (model_sky130_tt_1p80v_24p85c.json for the default study), holds every
-size's mean parameters, CoVs and correlation matrix, the written laws, and
-the sigma_ID model. The stage also writes its misses into signoff/pending,
+size's mean parameters, CoVs and correlation matrix, the written laws, the
+sigma_ID model and the corrected model. The stage also writes its misses into signoff/pending,
 replacing only the rows of its own corner, and writes
 decks/generated/device_mc_RESULT.sp, which measures Idsat of every size at
 its three checked gate steps. ``make check`` fails when a fresh build
@@ -197,8 +309,9 @@ that the committed list and decks are the ones that the run produced.
    * - Command
      - Result
    * - ``axmis mismatch``
-     - runs and extracts the samples of each corner, and writes
-       build/mismatch/RESULT.json, build/mismatch/model_RESULT.json and
+     - runs and extracts the samples of each corner, runs the extended
+       nominal sweep, and writes build/mismatch/RESULT.json,
+       build/mismatch/model_RESULT.json and
        decks/generated/device_mc_RESULT.sp
    * - ``axmis --corner NAME predict``
      - redoes the extraction and propagation from the kept sweeps of that
@@ -229,12 +342,15 @@ Two benches of signoff/axmis.toml hold the stage.
      - stretch rows mc_SIZE_sN of sigma/mean
    * - predict
      - ``python -m axmis --corner tt predict``, which simulates nothing
-     - binding rows sigma_id_error_SIZE (at most 0.2) for each size of the
-       sigma_ID model and law_error_TYPE_PARAMETER_LAW (at most 0.2) for each
-       written law, and stretch rows pred_SIZE_sN
+     - binding rows sigma_id_error_SIZE and corrected_error_SIZE (each at
+       most 0.2) for each size of the sigma_ID and the corrected model, and
+       law_error_TYPE_PARAMETER_LAW (at most 0.2) for each written law.
+       Stretch rows pred_SIZE_sN and cpred_SIZE_sN
 
 The goals gap_SIZE_sN hold abs(pred / mc - 1) at most 0.2 at each checked
-step of each size in the sigma_ID model. signoff's 1,000 samples keep the
+step of each size in the sigma_ID model, and the goals
+gap_corrected_SIZE_sN hold abs(cpred / mc - 1) the same way for each size
+in the corrected model. signoff's 1,000 samples keep the
 sampling error of its side at about 2%, because each goal compares two
 independent estimates.
 
@@ -242,6 +358,8 @@ Two planted faults guard the stage. "nominal Vth0 in every sample" makes the
 extraction return the nominal Vth0 for every sample, and the predict row
 sigma_id_error of the nfet 2/0.5 must fail, because predict redoes the
 extraction from the kept sweeps. Case R1 of :doc:`design_review` gives the
-figures of that check. "r_c term without its factor 2" halves the r_c
+figures of that check. The same fault reaches the corrected form, which
+predict redoes from the same sweeps, and moves corrected_error of every size
+past 0.2 (R26 of :doc:`design_review`). "r_c term without its factor 2" halves the r_c
 sensitivity, and the test that compares every sensitivity with a numerical
 derivative of the Idsat equation must fail.
