@@ -1,33 +1,73 @@
 # Mismatch at sky130_tt_1p80v_24p85c
 
-Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit a2e08fc, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The only mismatch parameter of sky130 is the BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter moves with it.
+Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit 52df5fc, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The only mismatch parameter of sky130 is the BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter moves with it.
 
 ## Sizes
 
-The error of a form is its predicted sigma_ID/ID divided by the Monte Carlo sigma_ID/ID, less one, at each gate step above threshold in every sample. The worst error is the largest in magnitude, given with its gate voltage (a magnitude for pfets). The reduced form keeps the variance terms of Vth0, DIBL and r_c alone, the full form adds their covariance terms, and the area-law form is the full form with each CoV taken from an area law.
+The error of a form is its predicted sigma_ID/ID divided by the Monte Carlo sigma_ID/ID, less one, at each gate step above threshold in every sample. The worst error is the largest in magnitude, given with its gate voltage (a magnitude for pfets). The reduced form keeps the variance terms of Vth0, DIBL and r_c alone, the full form adds their covariance terms, and the area-law form is the full form with each CoV taken from an area law. The corrected form draws 20000 parameter vectors of each size from its means and covariance (numpy seed 2006), moves the nominal VD = VDD curve to each draw's threshold x = Vth0 - DIBL VD, and scales the current by the part of the draw's r_c that the move does not explain, through G(r) = (1 - r)/(1 + r). The nominal sweep for it ran on to 2.06 V.
 
 A spread is marked below floor where its SD is less than the floor of its size and parameter. The floor is the SD of the nominal device's figure over four phases of the coarse gate grid. A spread below it lies within the scatter of the method itself.
 
-| Size | Vth0 mean (V) | Vth0 SD (V) | Vth0 CoV | DIBL CoV | r_c CoV | Corr. Vth0-DIBL | Corr. Vth0-r_c | Corr. DIBL-r_c | Worst reduced | Worst full | Worst area law | In sigma_ID model |
-|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| nfet_w0.42_l0.15 | 0.7563 | 0.05460 | 0.07220 | 0.0001500 | 0.03434 | 0.9965 | 0.9979 | 0.9994 | -39.0% at 0.95 V | -22.1% at 0.95 V | -41.8% at 0.95 V | no |
-| nfet_w0.42_l1.5 | 0.5908 | 0.007297 | 0.01235 | 1.363e-05 | 0.001005 | -0.9779 | 1.0000 | -0.9782 | -32.8% at 0.79 V | -6.1% at 0.79 V | -50.1% at 1.80 V | yes |
-| nfet_w0.42_l15 | 0.5530 | 0.001951 | 0.003528 | 0.0005897 | 2.910e-05 | 0.9833 | 1.0000 | 0.9837 | -32.8% at 1.80 V | +15.1% at 0.66 V | -42.2% at 1.80 V | yes |
-| nfet_w10_l0.15 | 0.7148 | 0.003984 | 0.005573 | 7.167e-05 | 0.002511 | -0.9990 | 0.9999 | -0.9993 | -37.9% at 0.87 V | -24.0% at 0.86 V | -35.1% at 0.87 V | no |
-| nfet_w10_l1.5 | 0.5899 | 0.0008779 | 0.001488 | 1.106e-05 | 0.0001469 (below floor) | -0.9569 | 1.0000 | -0.9570 | -32.2% at 0.80 V | -5.3% at 0.79 V | -26.8% at 1.80 V | yes |
-| nfet_w10_l15 | 0.5524 | 0.0002604 | 0.0004713 | 1.388e-05 | 5.092e-06 (below floor) | -0.6800 | 1.0000 | -0.6800 | -32.1% at 1.80 V | +16.5% at 0.65 V | +40.2% at 0.65 V | yes |
-| nfet_w0.84_l0.15 | 0.7484 | 0.02285 | 0.03053 | 1.953e-05 | 0.01290 | 0.9872 | 0.9997 | 0.9908 | -40.3% at 0.91 V | -25.7% at 0.90 V | -38.4% at 0.92 V | no |
-| nfet_w2_l0.5 | 0.6510 | 0.004250 | 0.006528 | 0.0001169 | 0.001566 | 0.9993 | 1.0000 | 0.9993 | -35.5% at 0.89 V | -11.4% at 0.87 V | -41.0% at 1.80 V | yes |
-| pfet_w0.42_l0.15 | 0.7217 | 0.02270 | 0.03145 | 0.001715 | 0.008192 | 0.9997 | 0.9998 | 1.0000 | -34.0% at 0.95 V | -7.5% at 0.95 V | -50.8% at 1.80 V | yes |
-| pfet_w0.42_l1.5 | 0.9291 | 0.007276 | 0.007831 | 0.0004094 | 0.0004520 | -0.9961 | 1.0000 | -0.9962 | -32.4% at 1.80 V | +14.0% at 1.05 V | -49.8% at 1.80 V | yes |
-| pfet_w0.42_l15 | 0.9486 | 0.001862 | 0.001963 | 0.0008393 | 1.311e-05 (below floor) | 0.9999 | 1.0000 | 0.9999 | -33.2% at 1.80 V | +17.9% at 1.05 V | -32.0% at 1.80 V | yes |
-| pfet_w10_l0.15 | 0.8135 | 0.004214 | 0.005180 | 0.0004645 | 0.001075 | 0.9999 | 1.0000 | 1.0000 | -34.0% at 0.87 V | -13.1% at 0.85 V | -28.4% at 0.88 V | yes |
-| pfet_w10_l1.5 | 1.0431 | 0.001438 | 0.001379 | 0.0002631 | 9.002e-05 (below floor) | -0.9144 | 1.0000 | -0.9143 | -33.4% at 1.80 V | +17.1% at 1.15 V | -32.5% at 1.80 V | yes |
-| pfet_w10_l15 | 1.0635 | 0.0004544 | 0.0004273 | 2.730e-05 | 2.742e-06 (below floor) | -0.3600 | 1.0000 | -0.3596 | -34.1% at 1.80 V | +19.9% at 1.16 V | +40.0% at 1.16 V | yes |
-| pfet_w0.84_l0.15 | 0.7438 | 0.01416 | 0.01904 | 0.001499 | 0.003611 | 0.9992 | 0.9999 | 0.9996 | -33.9% at 0.83 V | -10.9% at 0.81 V | -37.6% at 1.80 V | yes |
-| pfet_w2_l0.5 | 0.9581 | 0.005799 | 0.006053 | 6.532e-06 | 0.0009743 | 0.3227 | 1.0000 | 0.3212 | -31.8% at 1.36 V | +11.8% at 1.07 V | -48.7% at 1.80 V | yes |
+| Size | Vth0 mean (V) | Vth0 SD (V) | Vth0 CoV | DIBL CoV | r_c CoV | Corr. Vth0-DIBL | Corr. Vth0-r_c | Corr. DIBL-r_c | Worst reduced | Worst full | Worst area law | Worst corrected | In sigma_ID model | In corrected model |
+|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|---|
+| nfet_w0.42_l0.15 | 0.7563 | 0.05460 | 0.07220 | 0.0001500 | 0.03434 | 0.9965 | 0.9979 | 0.9994 | -39.0% at 0.95 V | -22.1% at 0.95 V | -41.8% at 0.95 V | -1.4% at 0.95 V | no | yes |
+| nfet_w0.42_l1.5 | 0.5908 | 0.007297 | 0.01235 | 1.363e-05 | 0.001005 | -0.9779 | 1.0000 | -0.9782 | -32.8% at 0.79 V | -6.1% at 0.79 V | -50.1% at 1.80 V | -3.8% at 1.80 V | yes | yes |
+| nfet_w0.42_l15 | 0.5530 | 0.001951 | 0.003528 | 0.0005897 | 2.910e-05 | 0.9833 | 1.0000 | 0.9837 | -32.8% at 1.80 V | +15.1% at 0.66 V | -42.2% at 1.80 V | -4.6% at 1.80 V | yes | yes |
+| nfet_w10_l0.15 | 0.7148 | 0.003984 | 0.005573 | 7.167e-05 | 0.002511 | -0.9990 | 0.9999 | -0.9993 | -37.9% at 0.87 V | -24.0% at 0.86 V | -35.1% at 0.87 V | -2.7% at 1.80 V | no | yes |
+| nfet_w10_l1.5 | 0.5899 | 0.0008779 | 0.001488 | 1.106e-05 | 0.0001469 (below floor) | -0.9569 | 1.0000 | -0.9570 | -32.2% at 0.80 V | -5.3% at 0.79 V | -26.8% at 1.80 V | +3.0% at 1.05 V | yes | yes |
+| nfet_w10_l15 | 0.5524 | 0.0002604 | 0.0004713 | 1.388e-05 | 5.092e-06 (below floor) | -0.6800 | 1.0000 | -0.6800 | -32.1% at 1.80 V | +16.5% at 0.65 V | +40.2% at 0.65 V | +3.8% at 1.00 V | yes | yes |
+| nfet_w0.84_l0.15 | 0.7484 | 0.02285 | 0.03053 | 1.953e-05 | 0.01290 | 0.9872 | 0.9997 | 0.9908 | -40.3% at 0.91 V | -25.7% at 0.90 V | -38.4% at 0.92 V | -0.2% at 0.94 V | no | yes |
+| nfet_w2_l0.5 | 0.6510 | 0.004250 | 0.006528 | 0.0001169 | 0.001566 | 0.9993 | 1.0000 | 0.9993 | -35.5% at 0.89 V | -11.4% at 0.87 V | -41.0% at 1.80 V | -3.0% at 1.80 V | yes | yes |
+| pfet_w0.42_l0.15 | 0.7217 | 0.02270 | 0.03145 | 0.001715 | 0.008192 | 0.9997 | 0.9998 | 1.0000 | -34.0% at 0.95 V | -7.5% at 0.95 V | -50.8% at 1.80 V | -12.5% at 1.80 V | yes | yes |
+| pfet_w0.42_l1.5 | 0.9291 | 0.007276 | 0.007831 | 0.0004094 | 0.0004520 | -0.9961 | 1.0000 | -0.9962 | -32.4% at 1.80 V | +14.0% at 1.05 V | -49.8% at 1.80 V | -1.9% at 1.05 V | yes | yes |
+| pfet_w0.42_l15 | 0.9486 | 0.001862 | 0.001963 | 0.0008393 | 1.311e-05 (below floor) | 0.9999 | 1.0000 | 0.9999 | -33.2% at 1.80 V | +17.9% at 1.05 V | -32.0% at 1.80 V | -9.4% at 1.05 V | yes | yes |
+| pfet_w10_l0.15 | 0.8135 | 0.004214 | 0.005180 | 0.0004645 | 0.001075 | 0.9999 | 1.0000 | 1.0000 | -34.0% at 0.87 V | -13.1% at 0.85 V | -28.4% at 0.88 V | -14.7% at 1.80 V | yes | yes |
+| pfet_w10_l1.5 | 1.0431 | 0.001438 | 0.001379 | 0.0002631 | 9.002e-05 (below floor) | -0.9144 | 1.0000 | -0.9143 | -33.4% at 1.80 V | +17.1% at 1.15 V | -32.5% at 1.80 V | -0.9% at 1.80 V | yes | yes |
+| pfet_w10_l15 | 1.0635 | 0.0004544 | 0.0004273 | 2.730e-05 | 2.742e-06 (below floor) | -0.3600 | 1.0000 | -0.3596 | -34.1% at 1.80 V | +19.9% at 1.16 V | +40.0% at 1.16 V | -0.5% at 1.16 V | yes | yes |
+| pfet_w0.84_l0.15 | 0.7438 | 0.01416 | 0.01904 | 0.001499 | 0.003611 | 0.9992 | 0.9999 | 0.9996 | -33.9% at 0.83 V | -10.9% at 0.81 V | -37.6% at 1.80 V | -16.8% at 1.80 V | yes | yes |
+| pfet_w2_l0.5 | 0.9581 | 0.005799 | 0.006053 | 6.532e-06 | 0.0009743 | 0.3227 | 1.0000 | 0.3212 | -31.8% at 1.36 V | +11.8% at 1.07 V | -48.7% at 1.80 V | -1.7% at 1.80 V | yes | yes |
 
-13 of 16 sizes are in the sigma_ID model, which holds the sizes whose full prediction lies within 20% of Monte Carlo at every step above threshold. The plot build/reports/mismatch_sky130_tt_1p80v_24p85c_sigma_id.png shows the full and reduced predictions against Monte Carlo for every size.
+13 of 16 sizes are in the sigma_ID model, which holds the sizes whose full prediction lies within 20% of Monte Carlo at every step above threshold, and 16 are in the corrected model, which holds them by the same rule on the corrected form. The plot build/reports/mismatch_sky130_tt_1p80v_24p85c_sigma_id.png shows the reduced, full and corrected predictions against Monte Carlo for every size.
+
+## Forms
+
+The worst error of a form is the largest in magnitude over every size that the form predicts, and a size counts as within 20% where the form's worst error at that size is.
+
+| Form | Worst error | Size | VG (V) | Sizes within 20% |
+|---|---:|---|---:|---:|
+| reduced | -40.3% | nfet_w0.84_l0.15 | 0.91 | 0 of 16 |
+| full | -25.7% | nfet_w0.84_l0.15 | 0.90 | 13 of 16 |
+| area law | -50.8% | pfet_w0.42_l0.15 | 1.80 | 0 of 16 |
+| corrected | -16.8% | pfet_w0.84_l0.15 | 1.80 | 16 of 16 |
+
+## The full form's miss
+
+Each size is read at the step of the full form's worst error. The exact-overdrive form takes the corrected form's draws through Idsat = W C_eff v_inj (VG - x) G(r_c(VG) r_c / mean r_c), which is the full form's own model without its linearisation, because the draw's relative r_c applies at the step's mean r_c(VG) where the full form takes its r_c sensitivity. Its difference from the full form is therefore the curvature in Vov (and in G) that the first order leaves out. The corrected form lets r_c follow the overdrive along the nominal curve, so its further difference is the part that comes from r_c(VG). Both parts are in points of error.
+
+| Size | VG (V) | Full | Exact overdrive | Corrected | Curvature in Vov | r_c(VG) |
+|---|---:|---:|---:|---:|---:|---:|
+| nfet_w0.42_l0.15 | 0.95 | -22.1% | -23.0% | -1.4% | -0.9 | +21.5 |
+| nfet_w0.42_l1.5 | 0.79 | -6.1% | -6.2% | +1.9% | -0.1 | +8.1 |
+| nfet_w0.42_l15 | 0.66 | +15.1% | +15.0% | +1.2% | -0.1 | -13.7 |
+| nfet_w10_l0.15 | 0.86 | -24.0% | -24.1% | +0.7% | -0.1 | +24.8 |
+| nfet_w10_l1.5 | 0.79 | -5.3% | -5.3% | +1.5% | -0.0 | +6.8 |
+| nfet_w10_l15 | 0.65 | +16.5% | +16.7% | +1.5% | +0.2 | -15.2 |
+| nfet_w0.84_l0.15 | 0.90 | -25.7% | -25.9% | -0.2% | -0.2 | +25.7 |
+| nfet_w2_l0.5 | 0.87 | -11.4% | -11.6% | +1.3% | -0.1 | +12.8 |
+| pfet_w0.42_l0.15 | 0.95 | -7.5% | -7.9% | +3.9% | -0.4 | +11.8 |
+| pfet_w0.42_l1.5 | 1.05 | +14.0% | +13.7% | -1.9% | -0.3 | -15.7 |
+| pfet_w0.42_l15 | 1.05 | +17.9% | +17.7% | -9.4% | -0.2 | -27.1 |
+| pfet_w10_l0.15 | 0.85 | -13.1% | -13.3% | +2.0% | -0.2 | +15.3 |
+| pfet_w10_l1.5 | 1.15 | +17.1% | +17.1% | -0.4% | +0.0 | -17.5 |
+| pfet_w10_l15 | 1.16 | +19.9% | +20.1% | -0.5% | +0.2 | -20.6 |
+| pfet_w0.84_l0.15 | 0.81 | -10.9% | -11.2% | -0.6% | -0.3 | +10.6 |
+| pfet_w2_l0.5 | 1.07 | +11.8% | +11.9% | +0.1% | +0.1 | -11.7 |
+
+nfet_w0.42_l0.15 misses by -22.1%. Of that miss, 21.5 points come from r_c(VG) and -0.9 from the curvature in Vov.
+nfet_w10_l0.15 misses by -24.0%. Of that miss, 24.8 points come from r_c(VG) and -0.1 from the curvature in Vov.
+nfet_w0.84_l0.15 misses by -25.7%. Of that miss, 25.7 points come from r_c(VG) and -0.2 from the curvature in Vov.
+
+A negative share widens the miss instead of closing it.
 
 ## Error distribution
 
@@ -50,6 +90,19 @@ Each line counts the steps whose error lies in a 5% bin, from its lower edge up 
  +15.0% to  +20.0% | #                                                  6
 ```
 
+### Corrected form
+
+1536 steps. Each # stands for 17 steps, rounded up.
+
+```
+ -20.0% to  -15.0% | #                                                  3
+ -15.0% to  -10.0% | ##                                                 21
+ -10.0% to   -5.0% | ####                                               54
+  -5.0% to   +0.0% | ##############################                     509
+  +0.0% to   +5.0% | ################################################   813
+  +5.0% to  +10.0% | ########                                           136
+```
+
 ### Reduced form
 
 1536 steps. Each # stands for 15 steps, rounded up.
@@ -66,9 +119,9 @@ Each line counts the steps whose error lies in a 5% bin, from its lower edge up 
 
 ## Misses
 
-A size misses in a form where the form's worst error exceeds 20%. Only the full form decides whether a size enters the sigma_ID model, and the other two forms are listed for comparison.
+A size misses in a form where the form's worst error exceeds 20%. The full form decides whether a size enters the sigma_ID model and the corrected form whether it enters the corrected model. The reduced and area-law forms are listed for comparison.
 
-The reduced form misses at 16 of 16 sizes, the full form at 3 of 16 and the area-law form at 16 of 16.
+The reduced form misses at 16 of 16 sizes, the full form at 3 of 16, the area-law form at 16 of 16 and the corrected form at 0 of 16.
 
 | Form | Size | Worst error | VG (V) |
 |---|---|---:|---:|
