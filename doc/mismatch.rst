@@ -95,9 +95,9 @@ Corrected prediction
 --------------------
 
 The thesis's forms are first order in the spread of each parameter. On the
-three short nfets the full form misses by -22 to -26% at the lowest steps
-above threshold, and almost all of that miss comes from r_c(VG), not from
-the curvature in Vov. A sample with a higher Vth0 is read at a lower
+three short nfets the full form misses by more than 20% at the lowest steps
+above threshold (the report "Mismatch at RESULT" gives each figure), and
+almost all of that miss comes from r_c(VG), not from the curvature in Vov. A sample with a higher Vth0 is read at a lower
 overdrive over the fixed fit window of VG_ref ±0.2 V, so part of the fitted
 r_c's spread belongs to the window and not to the channel.
 
