@@ -100,7 +100,7 @@ def forms_section(result):
         "## Forms",
         "",
         "The worst error of a form is the largest in magnitude over every size that the form predicts, and a "
-        f"size counts as within {spec.BOUND:.0%} where the form's worst error at that size is.",
+        f"size counts as within {spec.BOUND:.0%} where the form's worst error at that size lies within it.",
         "",
         f"| Form | Worst error | Size | VG (V) | Sizes within {spec.BOUND:.0%} |",
         "|---|---:|---|---:|---:|",

@@ -1,6 +1,6 @@
 # Mismatch at sky130_tt_1p80v_24p85c
 
-Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit 52df5fc, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The only mismatch parameter of sky130 is the BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter moves with it.
+Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit 32fe904 with uncommitted changes, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The only mismatch parameter of sky130 is the BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter moves with it.
 
 ## Sizes
 
@@ -31,7 +31,7 @@ A spread is marked below floor where its SD is less than the floor of its size a
 
 ## Forms
 
-The worst error of a form is the largest in magnitude over every size that the form predicts, and a size counts as within 20% where the form's worst error at that size is.
+The worst error of a form is the largest in magnitude over every size that the form predicts, and a size counts as within 20% where the form's worst error at that size lies within it.
 
 | Form | Worst error | Size | VG (V) | Sizes within 20% |
 |---|---:|---|---:|---:|
