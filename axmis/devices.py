@@ -45,7 +45,11 @@ def assemble(template, header, netlist, params, blocks=None):
         if count != 1:
             raise ValueError(f"{template}: no block '{name}'")
     control = body.index("\n.control")
-    return (title + "\n" + header + netlist + body[:control] + "\n" + kit.overrides(**params)
+
+    # End the header and netlist with a newline, because signoff's netlist file has none after its last
+    # .include, which would swallow the template's first .param line
+    parts = [part if not part or part.endswith("\n") else part + "\n" for part in (header, netlist)]
+    return (title + "\n" + parts[0] + parts[1] + body[:control] + "\n" + kit.overrides(**params)
             + body[control:])
 
 

@@ -14,7 +14,8 @@ def bench(tmp_path, monkeypatch, study_copy):
     header = tmp_path / "header.sp"
     header.write_text(kit.header("sky130", CORNER, seed=1))
     netlist = tmp_path / "netlist.sp"
-    netlist.write_text(f'.include "{devices.ROOT / devices.DEVICE_NETLIST}"\n')
+    # signoff writes its netlist file with no newline after the last line
+    netlist.write_text(f'.include "{devices.ROOT / devices.DEVICE_NETLIST}"')
     for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist), ("SIGNOFF_DIR", tmp_path / "run"),
                         ("SIGNOFF_PROCESS", "tt"), ("SIGNOFF_VDD", "1.8"), ("SIGNOFF_TEMP", "24.85")):
         monkeypatch.setenv(name, str(value))
