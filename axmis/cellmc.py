@@ -285,13 +285,16 @@ def monte_carlo(study, build, every, runner, project=devices.ROOT):
 
     print(f"cells: {len(seeds)} Monte Carlo samples of {len(every)} cases from seed {seeds[0]} on {runner.jobs} "
           f"workers", flush=True)
+    # Read each case's transistors once, not once a sample
+    readback = {case.name: [strike.delvto_name(case, instance)
+                            for instance, _, _, _ in strike.transistors(case.cell, project)] for case in every}
     samples = []
     for seed, record in zip(seeds, runner.map(jobs, progress)):
         printed = figures(record["log"])
         entry = {"seed": seed, "qcrit_fc": strike.qcrit(record["log"], every), "delvto": {},
                  "seconds": record["seconds"]}
         for case in every:
-            names = [strike.delvto_name(case, instance) for instance, _, _, _ in strike.transistors(case.cell, project)]
+            names = readback[case.name]
             missing = [name for name in names if name not in printed]
             if missing:
                 raise RunError(f"sample {seed}: the strike log gives no {missing[0]}")

@@ -6,7 +6,7 @@ import re
 import pytest
 from conftest import ROOT
 
-from axmis import kit, strike, study as studies
+from axmis import cells, kit, strike, study as studies
 from axmis.ngspice import RunError, Runner, figures
 
 CORNER = {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}
@@ -266,3 +266,33 @@ def test_monte_carlo_without_nominal_qcrit_fails(study, tmp_path, every):
     print(f"keeper_q1 with no nominal Qcrit: {count} transients, {error.value}")
     assert "(case keeper_q1)" in str(error.value)
     assert count == 0
+
+
+# Step study bound
+
+@pytest.mark.parametrize("error, passes", [(0.000999, True), (0.001001, False), (-0.001001, False)])
+def test_step_study_just_inside_and_past(error, passes):
+    reference = {"keeper_q1": 7.0, "latch_n0": 13.0}
+    searched = {"keeper_q1": 7.0 * (1 + error), "latch_n0": 13.0 * (1 + error / 2)}
+    errors = cells.step_errors(searched, reference)
+    if passes:
+        assert cells.check_steps(errors) == "keeper_q1"
+        print(f"{error:+.4%}: passes, worst keeper_q1")
+    else:
+        with pytest.raises(RunError, match="step study: keeper_q1 lies") as failure:
+            cells.check_steps(errors)
+        print(f"{error:+.4%}: {failure.value}")
+
+
+@pytest.mark.parametrize("order", [("keeper_q1", "latch_n0"), ("latch_n0", "keeper_q1")])
+def test_step_study_names_the_worst_case_in_either_order(order):
+    reference = {name: 10.0 for name in order}
+    searched = {order[0]: 10.0 * (1 - 0.0004), order[1]: 10.0 * (1 + 0.0002)}
+    worst = cells.check_steps(cells.step_errors(searched, reference))
+    print(f"order {order}: worst {worst}")
+    assert worst == order[0]
+
+
+def test_step_study_needs_every_case():
+    with pytest.raises(RunError, match="no reference or no search of latch_n0"):
+        cells.step_errors({"keeper_q1": 7.0}, {"keeper_q1": 7.0, "latch_n0": 13.0})
