@@ -157,7 +157,7 @@ def tabulate(study, build, project=devices.ROOT, sizes=CELL_SIZES, points=41):
     ceff = {kind: values["capacitance"] for kind, values in devices.load(build, study.result)["ceff"].items()}
     header = kit.header(study.kit, corner)
     store.remove(path)
-    deck, entries = table_deck(study, header, devices.own_netlist(project), sizes, points, project=project)
+    deck, entries = table_deck(study, header, devices.own_netlist(project, study.kit), sizes, points, project=project)
 
     # Run the table deck
     chosen = list(dict.fromkeys(device for device, _ in entries))

@@ -53,7 +53,7 @@ def measure(study, build, samples=3, project=devices.ROOT):
     seed_base = study.data["mismatch"]["seed_base"]
     seeds = list(range(seed_base, seed_base + samples))
     members = study.devices
-    netlist = devices.own_netlist(project)
+    netlist = devices.own_netlist(project, study.kit)
     print(f"decktime: {len(seeds)} seeds of {len(members)} devices from seed {seed_base}", flush=True)
     load = [os.getloadavg()[0]]
 

@@ -15,20 +15,21 @@ SWEEPS = ("lin_coarse", "sat_coarse", "lin_vth0", "lin_weak", "sat_weak")
 CENTRES = {"lin_vth0": "cth", "lin_weak": "clin", "sat_weak": "csat"}
 
 
-def device_block(devices):
-    """Instances of a device set: one gate offset, ammeter and device each."""
+def device_block(devices, kit_name="sky130"):
+    """Instances of a device set: one gate offset, ammeter and device each, by the kit's device handles."""
+    handles = kit.kit_info(kit_name)["handles"]
     lines = [f".csparam ndev={len(devices)}"]
     for index, device in enumerate(devices, start=1):
         size = f"w={device.width:g} l={device.length:g}"
         if device.kind == "nfet":
             lines += [f"Vc{index} g{index} s 0",
                       f"Vm{index} dn d{index} 0",
-                      f"X{index} d{index} g{index} 0 0 nfet_01v8 {size}"]
+                      f"X{index} d{index} g{index} 0 0 {handles['nfet']} {size}"]
         else:
             lines += [f"Vc{index} h{index} s 0",
                       f"E{index} g{index} 0 h{index} 0 -1",
                       f"Vm{index} d{index} dp 0",
-                      f"X{index} d{index} g{index} 0 0 pfet_01v8 {size}"]
+                      f"X{index} d{index} g{index} 0 0 {handles['pfet']} {size}"]
     return "\n".join(lines) + "\n"
 
 
@@ -69,17 +70,26 @@ def idvg_deck(study, header, netlist, devices=None, project=ROOT, vg_stop=None):
             raise ValueError(f"the coarse sweeps must reach VDD ({study.corner['vdd']:g} V), not end at {vg_stop:g} V")
         params["vgstop"] = vg_stop
     return assemble(Path(project) / IDVG_DECK, header, netlist, params,
-                    {"devices": device_block(devices or study.devices)})
+                    {"devices": device_block(devices or study.devices, study.kit)})
 
 
 def ceff_deck(study, header, netlist, project=ROOT):
     params = {"vdd": study.corner["vdd"], "vgstep": study.sweep["vg_step"], "width": study.ceff["width"],
               "short": study.ceff["lengths"][0], "long": study.ceff["lengths"][1]}
-    return assemble(Path(project) / CEFF_DECK, header, netlist, params)
+    return assemble(Path(project) / ceff_template(study.kit), header, netlist, params)
 
 
-def own_netlist(project=ROOT):
-    return f".include {(Path(project) / DEVICE_NETLIST).resolve()}\n"
+def ceff_template(kit_name):
+    """The C_eff deck of the kit's model family, which sets the sign of its cross capacitances."""
+    return CEFF_DECK if kit_name == "sky130" else CEFF_DECK.with_name(f"ceff_{kit.short_name(kit_name)}.sp")
+
+
+def netlist_path(kit_name="sky130"):
+    return kit.cell_folder(kit_name) / DEVICE_NETLIST.name
+
+
+def own_netlist(project=ROOT, kit_name="sky130"):
+    return f".include {(Path(project) / netlist_path(kit_name)).resolve()}\n"
 
 
 def instance_names(devices):
@@ -156,24 +166,26 @@ def _characterise(study, device, curve, ceff):
 
 
 def read_ceff(study, outputs, log):
+    """C_eff of both types from the capacitances, and from the charges where the model family gives them."""
     names, data = extract.read_sweep(outputs["ceff.txt"], "ceff.txt")
     columns = dict(zip(names[1:], data[:, 1:].T))
     vg = data[:, 0]
     fit, ceff = study.fit, study.ceff
-    thicknesses = re.findall(r"^\s*toxe\s+([-+0-9.eE]+)", log, re.M)
+    thicknesses = re.findall(r"^\s*(?:toxe|toxo)\s+([-+0-9.eE]+)", log, re.M)
     if len(thicknesses) != 2:
-        raise extract.ExtractError(f"the C_eff log gives {len(thicknesses)} toxe values, not one of each type")
+        raise extract.ExtractError(f"the C_eff log gives {len(thicknesses)} oxide thicknesses, not one of each type")
     oxide = dict(zip(("nfet", "pfet"), thicknesses))
     result = {}
     for kind, letter in (("nfet", "n"), ("pfet", "p")):
         window = (vg, columns[f"c{letter}_short"], columns[f"c{letter}_long"], ceff["width"], ceff["lengths"],
                   fit["vg_ref"], fit["half_window"])
-        charge = (vg, columns[f"q{letter}_short"], columns[f"q{letter}_long"], ceff["width"], ceff["lengths"],
-                  fit["vg_ref"], fit["half_window"])
         toxe = float(oxide[kind])
         result[kind] = {"capacitance": extract.ceff_from_capacitance(*window),
-                        "charge": extract.ceff_from_charge(*charge),
-                        "toxe": toxe, "oxide": extract.oxide_capacitance(toxe)}
+                        "charge": None, "toxe": toxe, "oxide": extract.oxide_capacitance(toxe)}
+        if f"q{letter}_short" in columns:
+            charge = (vg, columns[f"q{letter}_short"], columns[f"q{letter}_long"], ceff["width"], ceff["lengths"],
+                      fit["vg_ref"], fit["half_window"])
+            result[kind]["charge"] = extract.ceff_from_charge(*charge)
     return result
 
 
@@ -194,7 +206,7 @@ def run(study, build="build", project=ROOT):
     path = result_path(build, study.result)
     runner = Runner(build, "devices")
     header = kit.header(study.kit, corner)
-    netlist = own_netlist(project)
+    netlist = own_netlist(project, study.kit)
     devices = study.devices
     store.remove(path)
 
@@ -206,8 +218,9 @@ def run(study, build="build", project=ROOT):
 
     ceff = read_ceff(study, cap["outputs"], cap["log"])
     for kind, values in ceff.items():
+        charge = "no charges" if values["charge"] is None else f"charge {values['charge'] * 100:.4f}"
         print(f"devices: C_eff {kind} {values['capacitance'] * 100:.4f} uF/cm2 "
-              f"(charge {values['charge'] * 100:.4f}, oxide {values['oxide'] * 100:.4f})", flush=True)
+              f"({charge}, oxide {values['oxide'] * 100:.4f})", flush=True)
 
     per_device, printed = curves(idvg["outputs"], idvg["log"], len(devices))
     rows = []

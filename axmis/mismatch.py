@@ -49,20 +49,20 @@ def load(build, result):
 
 def sample_deck(study, seed, project):
     header = kit.header(study.kit, study.corner, seed=seed, mismatch=True)
-    return devices.idvg_deck(study, header, devices.own_netlist(project), project=project)
+    return devices.idvg_deck(study, header, devices.own_netlist(project, study.kit), project=project)
 
 
 def phase_deck(study, phase, project):
     """The nominal deck with its coarse grid moved by a share of a step."""
     shifted = dict(study.sweep, vg_start=study.sweep["vg_start"] + phase * study.sweep["vg_step"])
     moved = study.with_data(sweep=shifted)
-    return devices.idvg_deck(moved, kit.header(study.kit, study.corner), devices.own_netlist(project),
+    return devices.idvg_deck(moved, kit.header(study.kit, study.corner), devices.own_netlist(project, study.kit),
                              project=project)
 
 
 def extended_deck(study, stop, project):
     """The nominal deck with its coarse sweeps run on past VDD to stop."""
-    return devices.idvg_deck(study, kit.header(study.kit, study.corner), devices.own_netlist(project),
+    return devices.idvg_deck(study, kit.header(study.kit, study.corner), devices.own_netlist(project, study.kit),
                              project=project, vg_stop=stop)
 
 
@@ -518,15 +518,16 @@ def device_mc_deck(study, checked):
              f".param vdd={study.corner['vdd']:g}",
              "Vdn dn 0 {vdd}",
              "Vdp dp 0 {-vdd}"]
+    handles = kit.kit_info(study.kit)["handles"]
     for index, device in enumerate(study.devices, start=1):
         first = checked[device.name][0]
         size = f"w={device.width:g} l={device.length:g}"
         if device.kind == "nfet":
             lines += [f"Vg{index} g{index} 0 {first:.3f}", f"Vm{index} dn d{index} 0",
-                      f"X{index} d{index} g{index} 0 0 nfet_01v8 {size}"]
+                      f"X{index} d{index} g{index} 0 0 {handles['nfet']} {size}"]
         else:
             lines += [f"Vg{index} h{index} 0 {first:.3f}", f"E{index} g{index} 0 h{index} 0 -1",
-                      f"Vm{index} d{index} dp 0", f"X{index} d{index} g{index} 0 0 pfet_01v8 {size}"]
+                      f"Vm{index} d{index} dp 0", f"X{index} d{index} g{index} 0 0 {handles['pfet']} {size}"]
     lines += [".control", "set noaskquit"]
     for step in range(3):
         lines.append(f"* step {step + 1}")

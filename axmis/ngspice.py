@@ -10,7 +10,7 @@ import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from pathlib import Path
 
-from axmis import store
+from axmis import kit, store
 
 VERSION = "ngspice-45"
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
@@ -128,7 +128,7 @@ def run_in(folder, deck, outputs, name="deck", names=None):
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(SPICEINIT + kit.spiceinit_lines(deck))
     (folder / f"{name}.sp").write_text(deck)
 
     # clear outputs of an earlier run, which would otherwise pass for this run's

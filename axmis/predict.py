@@ -10,16 +10,16 @@ import numpy as np
 from axmis import cellmc, corrected, devices, mismatch, regression, store, strike, surrogate
 
 
-def check_netlist(project):
+def check_netlist(project, kit_name="sky130"):
     """Under signoff, the configured netlist must hold the device handles that the samples ran."""
     path = os.environ.get("SIGNOFF_NETLIST")
     if not path:
         return
     text = Path(path).read_text()
-    handles = (Path(project) / devices.DEVICE_NETLIST).read_text()
+    handles = (Path(project) / devices.netlist_path(kit_name)).read_text()
     included = [Path(name) for name in re.findall(r'^\s*\.include\s+"?([^"\s]+)"?', text, re.M | re.I)]
     if handles not in text and not any(name.is_file() and name.read_text() == handles for name in included):
-        raise store.StoreError(f"{path}: does not hold the device handles of {devices.DEVICE_NETLIST}, "
+        raise store.StoreError(f"{path}: does not hold the device handles of {devices.netlist_path(kit_name)}, "
                                "which the kept samples ran")
 
 
@@ -107,7 +107,7 @@ def surrogate_figures(study, build, stats, project=devices.ROOT):
 
 
 def main(study, build="build", project=devices.ROOT):
-    check_netlist(project)
+    check_netlist(project, study.kit)
     for name, value in figures(study, build, project).items():
         print(f"{name} = {value:.6e}")
     return 0

@@ -6,11 +6,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from axmis.kit import SEED_LIMIT
+from axmis.kit import KITS as KIT_TABLE, SEED_LIMIT
 from axmis.propagate import MIN_SAMPLES as STATISTIC_SAMPLES
 from axmis.regression import MIN_SAMPLES as FIT_SAMPLES
 
-KITS = ("sky130",)
+KITS = tuple(KIT_TABLE)
 
 # Limits of the strike searches. A run ends within LONGEST_RUN_NS. The nominal search resolves 0.1% of a
 # 1 fC Qcrit, the step study's tolerance. The Monte Carlo bracket holds 6 sigma either side of the
@@ -64,6 +64,7 @@ class Device:
 
 def result_name(kit, corner):
     """Name of a corner's results, reports and decks: kit, process, VDD and temperature (sky130_tt_1p80v_24p85c)."""
+    kit = KIT_TABLE[kit]["short"] if kit in KIT_TABLE else kit
     volts = f"{corner['vdd']:.2f}".replace(".", "p")
     degrees = f"{corner['temp']:.2f}".rstrip("0").rstrip(".").replace("-", "m").replace(".", "p")
     name = f"{kit}_{corner['process']}_{volts}v_{degrees}c"
