@@ -22,8 +22,11 @@ $(VENV)/installed: pyproject.toml
 
 install: $(VENV)/installed
 
+# The default study and one study file for each further kit
+STUDIES := axmis.toml axmis_sg13g2.toml
+
 study: install
-	$(AXMIS) run
+	@for study in $(STUDIES); do $(AXMIS) --study $$study run || exit 1; done
 
 test: install
 	$(BIN)/python -m pytest
@@ -37,7 +40,7 @@ CONFIGS := signoff/axmis.toml $(filter-out signoff/axmis.toml %.limits.toml,$(wi
 
 models: install
 	rm -rf build/devices build/mismatch build/cells build/cellmc build/tables build/surrogate
-	$(AXMIS) run
+	@for study in $(STUDIES); do $(AXMIS) --study $$study run || exit 1; done
 	@git diff --quiet -- $(GENERATED) && [ -z "$$(git ls-files --others --exclude-standard -- $(GENERATED))" ] || \
 	    { git status --short -- $(GENERATED); git diff -- $(GENERATED); \
 	      echo "models: the fresh build changed $(GENERATED), commit them"; exit 1; }
