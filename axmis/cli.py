@@ -17,6 +17,8 @@ def main(argv=None):
     commands.add_parser("devices", help="characterise every device of the study")
     commands.add_parser("mismatch", help="run the Monte Carlo samples and write the mismatch model")
     commands.add_parser("cells", help="search the nominal Qcrit of every strike case and write the latch")
+    commands.add_parser("maps", help="fit the draw maps of the kit's cell transistor sizes and hold them against "
+                                     "direct kit draws")
     commands.add_parser("surrogate", help="fit the Qcrit surrogates and predict sigma_Qcrit")
     commands.add_parser("predict", help="signoff bench: redo the extraction and propagation from the kept sweeps")
     timing = commands.add_parser("deck-time", help="time sample decks against one .lib deck a device")
@@ -26,7 +28,7 @@ def main(argv=None):
     commands.add_parser("device-check", help="signoff bench: extract twice and print the differences")
     arguments = parser.parse_args(argv)
 
-    from axmis import devices, extract, kit, mismatch, ngspice, reports, store
+    from axmis import devices, drawmap, extract, kit, mismatch, ngspice, reports, store
 
     # The decks and cells are the project's in the current folder, so a copy of the project runs its own.
     project = Path.cwd()
@@ -64,6 +66,9 @@ def main(argv=None):
 
             for corner in corners:
                 cells.run(corner, arguments.build, project)
+        if arguments.command == "maps":
+            for corner in corners:
+                drawmap.run(corner, arguments.build, project)
         if arguments.command in ("surrogate", "run"):
             from axmis import surrogate
 
@@ -72,7 +77,8 @@ def main(argv=None):
         if arguments.command in ("report", "run"):
             for corner in corners:
                 reports.write(corner, arguments.build, project / "reports")
-    except (studies.StudyError, kit.KitError, ngspice.RunError, extract.ExtractError, store.StoreError) as error:
+    except (studies.StudyError, kit.KitError, ngspice.RunError, extract.ExtractError, store.StoreError,
+            drawmap.MapError) as error:
         print(f"axmis: {error}", file=sys.stderr)
         return 1
     except KeyboardInterrupt:
