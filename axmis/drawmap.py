@@ -156,8 +156,10 @@ def checked_map(entry, name="map"):
             raise MapError(f"{name}: {key} holds {values.size} coefficients for {exponents.shape[0]} terms")
     if not all(math.isfinite(value) and value > 0 for value in sigmas.values()):
         raise MapError(f"{name}: a kit sigma is not a positive number")
-    if not (all(math.isfinite(value) for value in nominal.values()) and math.isfinite(span) and span > 0):
-        raise MapError(f"{name}: the nominal draws or the span are not finite")
+    if not all(math.isfinite(value) for value in nominal.values()):
+        raise MapError(f"{name}: a nominal draw is not finite")
+    if isinstance(entry["span"], bool) or not isinstance(entry["span"], (int, float)) or not 0 < span < math.inf:
+        raise MapError(f"{name}: the span {entry['span']!r} is not a positive number of kit sigmas")
     return exponents, nominal, sigmas, span, coefficients
 
 
