@@ -177,8 +177,9 @@ def evaluate(entry, draws, instance="instance"):
     if np.any(outside):
         row, column = np.argwhere(outside)[0]
         name = DRAWS[column]
-        value = float(np.atleast_1d(np.asarray(draws[name], float))[row]) if np.ndim(draws[name]) else float(draws[name])
-        raise MapError(f"{instance}: draw {name} = {value:.9g} lies {z[row, column]:+.4f} kit sigmas from "
+        value = float(np.atleast_1d(np.asarray(draws[name], float))[row])
+        where = f"{instance} (row {row + 1})" if np.ndim(draws[name]) else instance
+        raise MapError(f"{where}: draw {name} = {value:.9g} lies {z[row, column]:+.4f} kit sigmas from "
                        f"nominal, beyond the map's {span:g}")
     terms = term_values(z, exponents)
     found = {key: terms @ values for key, values in coefficients.items()}

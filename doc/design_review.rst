@@ -365,6 +365,20 @@ planted fault or put a clamped curve into a model without a word.
      - tests/test_corners.py: test_misses_of_two_corners_both_stay,
        test_surrogate_misses_carry_their_corner and
        test_two_corners_keep_their_results_reports_and_decks.
+   * - R22
+     - The latch cases hold about 20 transistors with four draws each, so
+       signoff's 300 samples hold about 24,000 draws, and a design that
+       stopped at 4 sigmas would meet a draw beyond it in about 78% of runs.
+     - serious
+     - The design of each draw map spans -6 to +6 kit sigmas on each draw,
+       and a draw beyond it fails with the instance, draw and value in the
+       message and is never extrapolated.
+     - tests/test_drawmap.py, whose draws at 6.0001 sigmas on each draw and
+       sign must fail and at 5.9999 must pass, and the map test of
+       ``axmis maps`` against 20 direct kit draws of each size that the
+       design never held. The widths of 0.15 um miss that test
+       (reports/maps_sg13g2_tt_1p20v_24p85c.md), so their maps are not
+       written yet.
    * - R23
      - signoff/axmis.limits.toml holds 47 goals, each with a chance of
        about 0.054% of failing a correct build. Three more configurations

@@ -141,7 +141,7 @@ def test_draw_past_the_span_in_an_array_and_not_a_number():
     entry = synthetic_map()
     z = np.zeros((3, 4))
     z[2, 1] = -6.5
-    with pytest.raises(MapError, match="draw l .* -6.5000 kit sigmas"):
+    with pytest.raises(MapError, match=r"x2 \(row 3\): draw l .* -6.5000 kit sigmas"):
         drawmap.evaluate(entry, drawmap.unstandardise(z, entry["nominal"], entry["sigma"]), "x2")
     draws = drawmap.unstandardise(np.zeros(4), entry["nominal"], entry["sigma"])
     draws["factuo"] = math.nan
