@@ -476,14 +476,15 @@ def run(study, build="build", project=None, sizes=CELL_SIZES, report_folder=None
         extracted = characterise(study, device, record["outputs"], record["log"], len(points), ceff[device.kind],
                                  labels)
         coefficients = {name: fit(points, extracted[name], exponents) for name in PARAMETERS}
-        residual = {name: float(np.max(np.abs(term_values(points, exponents) @ coefficients[name] - extracted[name])))
-                    for name in PARAMETERS}
+        misfit = {name: term_values(points, exponents) @ coefficients[name] - extracted[name] for name in PARAMETERS}
+        residual = {name: float(np.max(np.abs(values))) for name, values in misfit.items()}
+        residual_at = {name: points[int(np.argmax(np.abs(values)))].tolist() for name, values in misfit.items()}
         maps[device.name] = {"kind": device.kind, "width": device.width, "length": device.length,
                              "draws": list(DRAWS), "nominal": nominal_draws(device.width, device.length),
                              "sigma": kit.draw_sigmas(study.kit, device.kind, device.width, device.length),
                              "span": SPAN, "terms": term_names(exponents), "powers": exponents.tolist(),
                              "coefficients": {name: values.tolist() for name, values in coefficients.items()},
-                             "design_residual": residual}
+                             "design_residual": residual, "design_residual_at": residual_at}
         timing[device.name] = {"map": record["seconds"]}
         print(f"maps: {device.name:18s} map deck {record['seconds']:.1f} s, largest residual on the design "
               f"Vth0 {residual['vth0'] * 1e3:.3f} mV, DIBL {residual['dibl']:.2e} V/V, r_c {residual['rc']:.2e}",

@@ -75,8 +75,13 @@ def maps_markdown(result):
 
     lines += ["## Misses", ""]
     if result["misses"]:
-        lines += [f"- {miss['size']} {NAMES[miss['parameter']]}: worst error {miss['error']:+.4g}, "
-                  f"{miss['share']:.1%} of the Monte Carlo sigma" for miss in result["misses"]]
+        for miss in result["misses"]:
+            entry = result["maps"][miss["size"]]
+            at = entry["design_residual_at"][miss["parameter"]]
+            point = ", ".join(f"{name} {value:+g}" for name, value in zip(entry["draws"], at))
+            lines.append(f"- {miss['size']} {NAMES[miss['parameter']]}: worst error {miss['error']:+.4g}, "
+                         f"{miss['share']:.1%} of the Monte Carlo sigma. The fit's largest residual on the design, "
+                         f"{entry['design_residual'][miss['parameter']]:.4g}, lies at ({point}) sigmas.")
     else:
         lines.append(f"No map exceeds {limit:.0%} of its Monte Carlo sigma at the direct draws.")
 
