@@ -97,6 +97,7 @@ def maps_markdown(result):
         if run["sigma_source"] == "own":
             row += f" {entry['sigma']:.2f} |"
         lines.append(row)
-    lines += ["", f"The alter check took {altered['seconds']:.2f} s, and the whole stage {run['seconds']:.1f} s "
-              "including extraction and fits.", ""]
+    lines += ["", f"The alter check took {altered['seconds']:.2f} s, and this run of the stage {run['seconds']:.1f} s "
+              "including extraction and fits. A deck that a run reuses from build/maps keeps the time of the run "
+              "that made it.", ""]
     return "\n".join(lines)
