@@ -398,6 +398,8 @@ def mismatch_sigmas(build, result, names):
         except (KeyError, TypeError, ValueError) as error:
             raise MapError(f"{path}: no Monte Carlo sigma of {name} ({type(error).__name__} {error}); "
                            "run 'axmis mismatch' again") from None
+    run = data.get("run", {})
+    found["run"] = {key: run.get(key) for key in ("command", "commit", "seed_base", "samples")}
     return found
 
 
@@ -437,6 +439,7 @@ def run(study, build="build", project=None, sizes=CELL_SIZES, report_folder=None
     # Take the Monte Carlo sigma from the mismatch stage where it has run
     sigmas = mismatch_sigmas(build, study.result, [device.name for device in chosen])
     source = "mismatch" if sigmas is not None else "own"
+    mismatch_run = sigmas.pop("run") if sigmas is not None else None
 
     # Put every deck on the workers at once: map decks, map test decks and the stand-in sigma decks
     jobs, design_values = [], {}
@@ -540,7 +543,7 @@ def run(study, build="build", project=None, sizes=CELL_SIZES, report_folder=None
     seconds = time.perf_counter() - started
     result = {"corner": study.corner, "kit": study.kit, "result": study.result, "study": str(study.path),
               "run": {"command": "axmis maps", "commit": devices.commit(), "check_seed_base": CHECK_SEED_BASE,
-                      "check_draws": CHECK_DRAWS, "sigma_source": source,
+                      "check_draws": CHECK_DRAWS, "sigma_source": source, "mismatch_run": mismatch_run,
                       "sigma_seed_base": SIGMA_SEED_BASE if source == "own" else None,
                       "sigma_draws": SIGMA_DECKS * SIGMA_COPIES if source == "own" else None,
                       "sigma_decks": SIGMA_DECKS if source == "own" else None,

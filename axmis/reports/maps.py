@@ -50,7 +50,10 @@ def maps_markdown(result):
         "",
     ]
     if run["sigma_source"] == "mismatch":
-        lines.append("The Monte Carlo sigma is the SD of the mismatch stage's samples at the size.")
+        made = run.get("mismatch_run") or {}
+        lines.append(f"The Monte Carlo sigma is the SD of the mismatch stage's {made.get('samples')} samples at the "
+                     f"size, from seed {made.get('seed_base')}, made by `{made.get('command')}` at commit "
+                     f"{made.get('commit')}.")
     else:
         lines.append(f"The mismatch stage had not run, so the Monte Carlo sigma is the SD over {run['sigma_draws']} "
                      "direct kit draws that the stage runs for this alone, in "
@@ -58,7 +61,7 @@ def maps_markdown(result):
                      "is a stand-in for the mismatch stage's sigma and is replaced by it once that stage has run.")
     lines += [
         "",
-        f"| Size | Parameter | Worst error ({'/'.join(UNITS.values())}) | MC sigma | Share of sigma | "
+        "| Size | Parameter | Worst error | MC sigma | Share of sigma | "
         "Largest residual on the design | Result |",
         "|---|---|---:|---:|---:|---:|---|",
     ]
