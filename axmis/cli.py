@@ -61,14 +61,15 @@ def main(argv=None):
         if arguments.command in ("mismatch", "run"):
             for corner in corners:
                 mismatch.run(corner, arguments.build, project)
+        if arguments.command == "maps" or (arguments.command == "run"
+                                             and tuple(kit.kit_info(study.kit)["draws"]) == drawmap.DRAWS):
+            for corner in corners:
+                drawmap.run(corner, arguments.build, project)
         if arguments.command in ("cells", "run"):
             from axmis import cells
 
             for corner in corners:
                 cells.run(corner, arguments.build, project)
-        if arguments.command == "maps":
-            for corner in corners:
-                drawmap.run(corner, arguments.build, project)
         if arguments.command in ("surrogate", "run"):
             from axmis import surrogate
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from axmis import kit, store
+from axmis import kit, pending, store
 from axmis.ngspice import Runner, RunError, figures
 from axmis.study import Device
 
@@ -555,15 +555,50 @@ def run(study, build="build", project=None, sizes=CELL_SIZES, report_folder=None
                          for size, name, entry in misses],
               "maps": maps}
 
-    # Write the report first, so that a miss stands there with its error
+    # Leave a size whose map misses out of the written maps, and list it
+    left_out = sorted({size for size, _, _ in misses})
+    result["left_out"] = left_out
+    result["fitted"] = maps
+    result["maps"] = {name: entry for name, entry in maps.items() if name not in left_out}
+
     folder = Path(report_folder) if report_folder else project / "reports"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / report_name(study.result)).write_text(maps_markdown(result))
     print(f"maps: wrote {folder / report_name(study.result)}, {seconds:.1f} s in all", flush=True)
-    if misses:
-        listed = "; ".join(f"{size} {name} {entry['error']:+.3e} ({entry['share']:.1%} of sigma)"
-                           for size, name, entry in misses)
-        raise MapError(f"maps past {SIGMA_SHARE:.0%} of the Monte Carlo sigma at the direct draws: {listed}")
     store.write(path, result)
-    print(f"maps: wrote {path}", flush=True)
+    print(f"maps: wrote {path} with the maps of {len(result['maps'])} of {len(chosen)} sizes", flush=True)
+    if pending.replace_rows(project / pending.LIST, miss_key(study.result), miss_rows(result)):
+        print(f"maps: wrote the misses of this run into {pending.LIST}", flush=True)
+    for size in left_out:
+        print(f"maps: {size} left out, its map misses the {SIGMA_SHARE:.0%} bound", flush=True)
     return result
+
+
+def miss_key(result):
+    """Pattern of the keys that the stage writes for one corner, so it replaces that corner's rows alone."""
+    return rf"miss:maps/{result}/"
+
+
+def miss_rows(result):
+    """Pending rows of the sizes left out, with each missed parameter's error and the run."""
+    run = result["run"]
+    if run["sigma_source"] == "mismatch":
+        basis = (f"sigma of {run['mismatch_run']['samples']} mismatch samples from seed "
+                 f"{run['mismatch_run']['seed_base']}")
+    else:
+        basis = f"stand-in sigma of {run['sigma_draws']} direct draws from seed {run['sigma_seed_base']}"
+    rows = []
+    for size in result["left_out"]:
+        parts = []
+        for entry in result["misses"]:
+            if entry["size"] != size:
+                continue
+            scale, unit = {"vth0": (1e3, " mV"), "dibl": (1e3, " mV/V"), "rc": (1.0, "")}[entry["parameter"]]
+            name = {"vth0": "Vth0", "dibl": "DIBL", "rc": "r_c"}[entry["parameter"]]
+            parts.append(f"{name} {entry['error'] * scale:+.3g}{unit} ({entry['share']:.1%} of the Monte Carlo sigma)")
+        check = result["checks"][size]
+        rows.append((f"miss:maps/{result['result']}/{size}",
+                     f"draw map worst error at {run['check_draws']} direct kit draws {', '.join(parts)} against "
+                     f"{result['share_limit']:.0%}, left out of the written maps, axmis maps with check seed "
+                     f"{check['seed']} and the {basis}"))
+    return rows

@@ -306,3 +306,23 @@ def test_a_kit_of_delvto_alone_has_no_maps(tmp_path, root):
     study = studies.load(root / "axmis.toml").each()[0]
     with pytest.raises(MapError, match="delvto tables"):
         drawmap.run(study, tmp_path, root)
+
+
+# Sizes left out
+
+def test_miss_rows_name_each_size_left_out_with_its_errors():
+    result = {"result": "sg13g2_tt_1p20v_24p85c", "share_limit": 0.05, "left_out": ["pfet_w0.15_l0.13"],
+              "run": {"sigma_source": "mismatch", "check_draws": 20,
+                      "mismatch_run": {"samples": 200, "seed_base": 300001}},
+              "checks": {"pfet_w0.15_l0.13": {"seed": 500003}, "nfet_w0.3_l0.13": {"seed": 500002}},
+              "misses": [{"size": "pfet_w0.15_l0.13", "parameter": "vth0", "error": 3.3677e-3, "share": 0.188},
+                         {"size": "pfet_w0.15_l0.13", "parameter": "rc", "error": 4.5355e-3, "share": 0.340}]}
+    rows = drawmap.miss_rows(result)
+    print(rows)
+    assert [key for key, _ in rows] == ["miss:maps/sg13g2_tt_1p20v_24p85c/pfet_w0.15_l0.13"]
+    reason = rows[0][1]
+    assert "Vth0 +3.37 mV (18.8% of the Monte Carlo sigma)" in reason
+    assert "r_c +0.00454 (34.0% of the Monte Carlo sigma)" in reason
+    assert "check seed 500003" in reason and "200 mismatch samples from seed 300001" in reason
+    assert re.match(drawmap.miss_key("sg13g2_tt_1p20v_24p85c"), rows[0][0])
+    assert not re.match(drawmap.miss_key("sg13g2_tt_1p20v_125c"), rows[0][0])

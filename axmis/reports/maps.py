@@ -66,10 +66,10 @@ def maps_markdown(result):
         "|---|---|---:|---:|---:|---:|---|",
     ]
     for name, entry in result["checks"].items():
-        residual = result["maps"][name]["design_residual"]
+        residual = result["fitted"][name]["design_residual"]
         for parameter in NAMES:
             worst = entry["worst"][parameter]
-            lines.append(f"| {result['maps'][name]['kind']} {size_label(name)} | {NAMES[parameter]} "
+            lines.append(f"| {result['fitted'][name]['kind']} {size_label(name)} | {NAMES[parameter]} "
                          f"({UNITS[parameter]}) | {scaled(worst['error'])} | {worst['sigma'] * 1e3:.4f} | "
                          f"{worst['share']:.1%} | {abs(residual[parameter]) * 1e3:.4f} | "
                          f"{'miss' if worst['missed'] else 'within'} |")
@@ -79,12 +79,15 @@ def maps_markdown(result):
     lines += ["## Misses", ""]
     if result["misses"]:
         for miss in result["misses"]:
-            entry = result["maps"][miss["size"]]
+            entry = result["fitted"][miss["size"]]
             at = entry["design_residual_at"][miss["parameter"]]
             point = ", ".join(f"{name} {value:+g}" for name, value in zip(entry["draws"], at))
             lines.append(f"- {miss['size']} {NAMES[miss['parameter']]}: worst error {miss['error']:+.4g}, "
                          f"{miss['share']:.1%} of the Monte Carlo sigma. The fit's largest residual on the design, "
                          f"{entry['design_residual'][miss['parameter']]:.4g}, lies at ({point}) sigmas.")
+        lines += ["", "A size with a miss is left out of the written maps in build/maps and stands in signoff/pending as "
+                  "miss:maps/RESULT/SIZE, so the cell Monte Carlo cannot take its transistors' parameters from a "
+                  "map that misses."]
     else:
         lines.append(f"No map exceeds {limit:.0%} of its Monte Carlo sigma at the direct draws.")
 
@@ -96,7 +99,7 @@ def maps_markdown(result):
               "| Size | Map deck (s) | Map test deck (s) |" + (" Sigma deck (s) |" if run["sigma_source"] == "own" else ""),
               "|---|---:|---:|" + ("---:|" if run["sigma_source"] == "own" else "")]
     for name, entry in result["timing"].items():
-        row = f"| {result['maps'][name]['kind']} {size_label(name)} | {entry['map']:.2f} | {entry['check']:.2f} |"
+        row = f"| {result['fitted'][name]['kind']} {size_label(name)} | {entry['map']:.2f} | {entry['check']:.2f} |"
         if run["sigma_source"] == "own":
             row += f" {entry['sigma']:.2f} |"
         lines.append(row)
