@@ -6,6 +6,7 @@ from axmis import cellmc, devices, kit, store, strike
 from axmis.ngspice import Runner, RunError, figures
 
 LATCH_DECK = Path("decks") / "latch_write.sp"
+LATCH_DECKS = {"sky130": LATCH_DECK, "ihp-sg13g2": Path("decks") / "latch_write_sg13g2.sp"}
 LATCH_FIGURES = ("written0_v", "held0_v", "written1_v", "held1_v")
 
 # The grid's Qcrit must lie this close to that of a fine plain step in every case
@@ -22,7 +23,15 @@ def load(build, result):
 
 
 def latch_deck(study, header, netlist, project=devices.ROOT):
-    return devices.assemble(Path(project) / LATCH_DECK, header, netlist, {"vdd": study.corner["vdd"]})
+    if study.kit not in LATCH_DECKS:
+        raise RunError(f"no latch write deck of kit '{study.kit}'")
+    return devices.assemble(Path(project) / LATCH_DECKS[study.kit], header, netlist, {"vdd": study.corner["vdd"]})
+
+
+def montecarlo_built(kit_name):
+    """Whether the delvto tables, cell Monte Carlo and surrogate serve the kit. They read a transistor's
+    parameters from its delvto alone, which holds only where delvto is the kit's one mismatch draw."""
+    return tuple(kit.kit_info(kit_name)["draws"]) == ("delvto",)
 
 
 def reference_step(study):
@@ -49,22 +58,22 @@ def check_steps(errors, tolerance=STEP_TOLERANCE):
 
 def nominal_search(study, runner, project=devices.ROOT, label="strike", **changes):
     """Nominal Qcrit of every case in one shared deck, and the run's record."""
-    every = strike.cases(project)
-    deck = strike.deck(kit.header(study.kit, study.corner), strike.cell_netlist(project),
-                       strike.params(study, **changes), every, project=project)
+    every = strike.cases(project, study.kit)
+    deck = strike.deck(kit.header(study.kit, study.corner), strike.cell_netlist(project, study.kit),
+                       strike.params(study, **changes), every, project=project, kit_name=study.kit)
     record = runner.run_cached(deck, [], f"{study.result}-{label}", None, strike.instance_names(every))
     return strike.qcrit(record["log"], every), record
 
 
 def run(study, build="build", project=devices.ROOT):
     """Nominal Qcrit of every case, the step and run-length studies and the latch write, then the delvto
-    tables, the attribution searches and the cell Monte Carlo of cellmc."""
+    tables, the attribution searches and the cell Monte Carlo of cellmc where they serve the kit."""
     corner = study.corner
     path = result_path(build, study.result)
-    every = strike.cases(project)
+    every = strike.cases(project, study.kit)
     runner = Runner(build, "cells")
     header = kit.header(study.kit, corner)
-    netlist = strike.cell_netlist(project)
+    netlist = strike.cell_netlist(project, study.kit)
     settings = study.strike
     store.remove(path)
     print(f"cells: {len(every)} strike cases at {study.result}, tau_rise {settings['tau_rise_ps']:g} ps, "
@@ -73,7 +82,7 @@ def run(study, build="build", project=devices.ROOT):
     # shared deck, the plain steps, each case alone, the long run and the latch write
     def job(label, values, chosen=None, grid=None):
         chosen = every if chosen is None else chosen
-        return (strike.deck(header, netlist, values, chosen, grid=grid, project=project), [],
+        return (strike.deck(header, netlist, values, chosen, grid=grid, project=project, kit_name=study.kit), [],
                 f"{study.result}-{label}", None, strike.instance_names(chosen))
 
     values = strike.params(study)
@@ -83,7 +92,7 @@ def run(study, build="build", project=devices.ROOT):
             job("step-plain", strike.params(study, tmax=plain), grid=())]
     jobs += [job(f"alone-{case.name}", values, [case]) for case in every]
     jobs.append((latch_deck(study, header, netlist, project), [], f"{study.result}-latch_write", None,
-                 {"xl": "cell latch_node"}))
+                 {"xl": f"cell {strike.kit_deck(study.kit)['prefix']}latch_node"}))
     records = runner.map(jobs)
     by_label = {job[2].removeprefix(f"{study.result}-"): record for job, record in zip(jobs, records)}
 
@@ -117,6 +126,8 @@ def run(study, build="build", project=devices.ROOT):
         print(f"cells: {case.name:10s} Qcrit {nominal[case.name]:.4f} fC (alone {alone[case.name]:.4f}, "
               f"to {2 * values['tstop'] * 1e9:g} ns {long[case.name]:.4f})", flush=True)
     strike.write_generated(study, nominal, project)
+    if strike.kit_deck(study.kit)["montecarlo"]:
+        strike.write_generated(study, nominal, project, latch=True)
 
     result = {"corner": corner, "kit": study.kit, "result": study.result, "study": str(study.path),
               "strike": settings, "stop_ns": values["tstop"] * 1e9, "largest_step_ps": values["tmax"] * 1e12,
@@ -127,5 +138,10 @@ def run(study, build="build", project=devices.ROOT):
     print(f"cells: wrote {path}", flush=True)
 
     # delvto tables, attribution and the cell Monte Carlo, which bracket from the nominal Qcrit just written
+    if not montecarlo_built(study.kit):
+        print(f"cells: {study.kit} draws {', '.join(kit.kit_info(study.kit)['draws'])} for every transistor, and its "
+              "cell Monte Carlo is not built yet, so the stage ends after the nominal searches and the latch write",
+              flush=True)
+        return result
     cellmc.run(study, nominal, build, project)
     return result

@@ -65,10 +65,17 @@ def main(argv=None):
             for corner in corners:
                 cells.run(corner, arguments.build, project)
         if arguments.command in ("surrogate", "run"):
-            from axmis import surrogate
+            from axmis import cells, surrogate
 
+            # A kit without the cell Monte Carlo has nothing to fit, which ends run's surrogate stage there
             for corner in corners:
-                surrogate.run(corner, arguments.build, project)
+                if cells.montecarlo_built(corner.kit):
+                    surrogate.run(corner, arguments.build, project)
+                elif arguments.command == "surrogate":
+                    raise studies.StudyError(f"the surrogate of {corner.kit} is not built yet, because its cell "
+                                             "Monte Carlo is not")
+                else:
+                    print(f"surrogate: not built for {corner.kit} yet, skipped at {corner.result}", flush=True)
         if arguments.command in ("report", "run"):
             for corner in corners:
                 reports.write(corner, arguments.build, project / "reports")

@@ -5,24 +5,67 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from axmis import devices
+from axmis import devices, kit
 from axmis.ngspice import RunError, figures
 
 TEMPLATE = Path("decks") / "strike.sp"
 GENERATED = Path("decks") / "generated"
 CELLS = ("keeper", "keeper_asym", "sram6t", "latch_node")
 PAIRS_A_LINE = 8
-TRANSISTOR = re.compile(r"^(X\w+) (\S+) (\S+) (\S+) (\S+) sky130_fd_pr__(nfet|pfet)_01v8 w=(\S+) l=(\S+)$", re.M)
+
+# Per kit: the strike template, the prefix of its cells' subcircuit names, the block of the template
+# that reads back every transistor's mismatch draws, the unit of a bare W or L in a cell netlist, and
+# the cases of the deck that the cell Monte Carlo runs where it holds fewer cases than the template.
+KIT_DECKS = {
+    "sky130": {"template": TEMPLATE, "prefix": "", "readback": "delvto", "unit": 1.0, "montecarlo": ()},
+    "ihp-sg13g2": {"template": Path("decks") / "strike_sg13g2.sp", "prefix": "sg13_", "readback": "draws",
+                   "unit": 1e6, "montecarlo": ("latch_n1", "latch_n0")},
+}
+SUFFIXES = {"": 1.0, "u": 1e-6, "n": 1e-9}
 
 
-def generated_path(study, project=devices.ROOT):
-    """The strike deck of the study's corner, with that corner's nominal Qcrit."""
-    return Path(project) / GENERATED / f"strike_{study.result}.sp"
+def kit_deck(kit_name):
+    if kit_name not in KIT_DECKS:
+        raise RunError(f"no strike deck of kit '{kit_name}', the project has {', '.join(KIT_DECKS)}")
+    return KIT_DECKS[kit_name]
 
 
-def cell_netlist(project=devices.ROOT):
+def template_path(kit_name="sky130"):
+    return kit_deck(kit_name)["template"]
+
+
+def kit_cells(kit_name="sky130"):
+    """Subcircuit names of the storage cells of a kit."""
+    return tuple(kit_deck(kit_name)["prefix"] + name for name in CELLS)
+
+
+def transistor_pattern(kit_name="sky130"):
+    models = kit.kit_info(kit_name)["models"]
+    names = "|".join(re.escape(models[kind]) for kind in ("nfet", "pfet"))
+    return re.compile(rf"^(X\w+) (\S+) (\S+) (\S+) (\S+) ({names}) w=(\S+) l=(\S+)$", re.M)
+
+
+def micrometres(text, kit_name="sky130"):
+    """A W or L of a cell netlist in um, bare numbers in the kit's own unit."""
+    match = re.fullmatch(r"([-+]?[0-9.]+(?:[eE][-+]?\d+)?)([un]?)", text)
+    if not match:
+        raise RunError(f"cannot read the size '{text}' of a {kit_name} cell transistor")
+    value, suffix = float(match.group(1)), match.group(2)
+    scale = SUFFIXES[suffix] * 1e6 if suffix else kit_deck(kit_name)["unit"]
+    return round(value * scale, 9)
+
+
+def generated_path(study, project=devices.ROOT, latch=False):
+    """The strike deck of the study's corner, with that corner's nominal Qcrit, or its deck of the latch
+    cases alone."""
+    name = f"strike_latch_{study.result}.sp" if latch else f"strike_{study.result}.sp"
+    return Path(project) / GENERATED / name
+
+
+def cell_netlist(project=devices.ROOT, kit_name="sky130"):
     """.include lines of every storage cell."""
-    return "".join(f".include {(Path(project) / 'cells' / f'{name}.sp').resolve()}\n" for name in CELLS)
+    folder = Path(project) / kit.cell_folder(kit_name)
+    return "".join(f".include {(folder / f'{name}.sp').resolve()}\n" for name in kit_cells(kit_name))
 
 
 # Cases
@@ -68,19 +111,23 @@ def read_cases(path):
     return [Case(*values) for values in zip(names, holds, nominal, pieces)]
 
 
-def cases(project=devices.ROOT):
+def cases(project=devices.ROOT, kit_name="sky130"):
     """Every case of the template, in deck order, with no nominal Qcrit."""
-    return read_cases(Path(project) / TEMPLATE)
+    return read_cases(Path(project) / template_path(kit_name))
 
 
-def corner_cases(study, project=devices.ROOT):
+def corner_cases(study, project=devices.ROOT, latch=False):
     """Every case with the nominal Qcrit of the study's corner, from its generated deck."""
-    path = generated_path(study, project)
+    path = generated_path(study, project, latch)
     if not path.is_file():
         raise RunError(f"no {path.relative_to(project)}, run 'axmis cells' for {study.result} first")
     found = read_cases(path)
-    if [case.name for case in found] != [case.name for case in cases(project)]:
-        raise RunError(f"{path.relative_to(project)} holds other cases than {TEMPLATE}, run 'axmis cells' again")
+    expected = [case.name for case in cases(project, study.kit)]
+    if latch:
+        expected = [name for name in expected if name in kit_deck(study.kit)["montecarlo"]]
+    if [case.name for case in found] != expected:
+        raise RunError(f"{path.relative_to(project)} holds other cases than {template_path(study.kit)}, "
+                       "run 'axmis cells' again")
     return found
 
 
@@ -110,35 +157,43 @@ class Transistor:
         return f"{action}, in the {self.group}" if self.group else action
 
 
-def cell_transistors(cell, project=devices.ROOT):
-    """Every transistor of a storage cell, in netlist order."""
-    path = Path(project) / "cells" / f"{cell}.sp"
+def cell_transistors(cell, project=devices.ROOT, kit_name="sky130"):
+    """Every transistor of a storage cell, in netlist order, W and L in um."""
+    relative = kit.cell_folder(kit_name) / f"{cell}.sp"
+    kinds = {model: kind for kind, model in kit.kit_info(kit_name)["models"].items()}
+    pattern = transistor_pattern(kit_name)
     found, group = [], ""
-    for line in path.read_text().splitlines():
+    for line in (Path(project) / relative).read_text().splitlines():
         if line.startswith("* ") and not line.startswith("* ."):
             group = line[2:].strip()
             continue
-        match = TRANSISTOR.match(line)
+        match = pattern.match(line)
         if match:
-            instance, drain, gate, source, _, kind, width, length = match.groups()
-            found.append(Transistor(instance.lower(), kind, float(width), float(length), drain, gate, source, group))
+            instance, drain, gate, source, _, model, width, length = match.groups()
+            found.append(Transistor(instance.lower(), kinds[model], micrometres(width, kit_name),
+                                    micrometres(length, kit_name), drain, gate, source, group))
     if not found:
-        raise RunError(f"cells/{cell}.sp: no transistor")
+        raise RunError(f"{relative}: no transistor")
     return found
 
 
-def transistors(cell, project=devices.ROOT):
+def transistors(cell, project=devices.ROOT, kit_name="sky130"):
     """(instance, kind, W, L) of every transistor of a storage cell, in netlist order."""
-    return [(item.instance, item.kind, item.width, item.length) for item in cell_transistors(cell, project)]
+    return [(item.instance, item.kind, item.width, item.length)
+            for item in cell_transistors(cell, project, kit_name)]
+
+
+def draw_name(case, instance, draw="delvto"):
+    return f"{draw}_{case.name}_{instance}"
 
 
 def delvto_name(case, instance):
-    return f"delvto_{case.name}_{instance}"
+    return draw_name(case, instance, "delvto")
 
 
-def device_path(index, instance, kind):
-    """The BSIM4 device of a transistor of case index, as ngspice names it."""
-    return f"@m.xc{index}.{instance}.msky130_fd_pr__{kind}_01v8[delvto]"
+def device_path(index, instance, kind, kit_name="sky130", draw="delvto"):
+    """A draw of the kit's device inside a transistor of case index, as ngspice names it."""
+    return kit.device_parameter(kit_name, kind, f"xc{index}.{instance}", draw)
 
 
 # Breakpoint grid
@@ -189,26 +244,30 @@ def renumber(piece, old, new):
     return re.sub(rf"(?<![\w.])([a-zA-Z]+){old}(?![\w])", lambda match: f"{match.group(1)}{new}", piece)
 
 
-def blocks(chosen, nominal=None, project=devices.ROOT):
-    """The case block, case table and delvto block of a deck that holds the chosen cases.
+def blocks(chosen, nominal=None, project=devices.ROOT, kit_name="sky130"):
+    """The case block, case table and readback block of a deck that holds the chosen cases.
 
     nominal maps case names to the nominal Qcrit that the table carries, each case's own by default.
+    The readback block prints every mismatch draw of the kit of every cell transistor.
     """
     nominal = nominal or {}
+    draws = kit.kit_info(kit_name)["draws"]
     lines = [f".csparam ncase={len(chosen)}\n"]
     readback = []
     for index, case in enumerate(chosen, start=1):
         number = int(re.search(r"^Xc(\d+) ", case.piece, re.M).group(1))
         lines.append(renumber(case.piece, number, index))
-        if case.cell in CELLS:
-            for instance, kind, _, _ in transistors(case.cell, project):
-                readback.append(f"let {delvto_name(case, instance)} = {device_path(index, instance, kind)}\n"
-                                f"print {delvto_name(case, instance)}\n")
+        if case.cell in kit_cells(kit_name):
+            for instance, kind, _, _ in transistors(case.cell, project, kit_name):
+                for draw in draws:
+                    name = draw_name(case, instance, draw)
+                    readback.append(f"let {name} = {device_path(index, instance, kind, kit_name, draw)}\n"
+                                    f"print {name}\n")
     values = [nominal.get(case.name, case.qnom) for case in chosen]
     table = (f"compose hold values {' '.join(str(case.holds) for case in chosen)} 0\n"
              f"compose qnom values {' '.join(f'{value:.2f}' for value in values)} 0\n"
              f"set names = ( {' '.join(case.name for case in chosen)} )\n")
-    return {"cases": "".join(lines), "case table": table, "delvto": "".join(readback)}
+    return {"cases": "".join(lines), "case table": table, kit_deck(kit_name)["readback"]: "".join(readback)}
 
 
 def instance_names(chosen):
@@ -231,17 +290,17 @@ def params(study, **changes):
 
 
 def deck(header, netlist, values, chosen=None, shifts="", nominal=None, template=None, grid=None,
-         project=devices.ROOT):
-    """A runnable strike deck with the chosen cases, or with every case of the template.
+         project=devices.ROOT, kit_name="sky130"):
+    """A runnable strike deck with the chosen cases, or with every case of the kit's template.
 
-    shifts holds control lines that run before the delvto readback, such as alter lines. grid holds the
-    breakpoint times, by default the grid of values, and an empty grid leaves the step to tmax alone.
+    shifts holds control lines that run before the readback of the draws, such as alter lines. grid holds
+    the breakpoint times, by default the grid of values, and an empty grid leaves the step to tmax alone.
     """
-    chosen = cases(project) if chosen is None else chosen
-    source = Path(project) / TEMPLATE if template is None else template
+    chosen = cases(project, kit_name) if chosen is None else chosen
+    source = Path(project) / template_path(kit_name) if template is None else template
     if grid is None:
         grid = breakpoints(values["taur"], values["tauf"], values["tstrike"], values["tstop"])
-    parts = dict(blocks(chosen, nominal, project), grid=pwl_source(grid))
+    parts = dict(blocks(chosen, nominal, project, kit_name), grid=pwl_source(grid))
     text = devices.assemble(source, header, netlist, values, parts)
     return text.replace("\n.control\nset noaskquit\n", "\n.control\nset noaskquit\n" + shifts, 1)
 
@@ -260,7 +319,7 @@ def qcrit(log, chosen):
 
 # Generated deck of a corner
 
-def defaults(text, values):
+def defaults(text, values, template=TEMPLATE):
     """The template's .param default lines rewritten with values, in the template's own order."""
     lines = []
     for line in text.splitlines():
@@ -268,37 +327,45 @@ def defaults(text, values):
             names = re.findall(r"(\w+)=\S+", line)
             missing = [name for name in names if name not in values]
             if missing:
-                raise ValueError(f"{TEMPLATE}: no value for .param {missing[0]}")
+                raise ValueError(f"{template}: no value for .param {missing[0]}")
             line = ".param " + " ".join(f"{name}={values[name]:.12g}" for name in names)
         lines.append(line)
     return "\n".join(lines) + "\n"
 
 
-def generated_text(study, nominal, project=devices.ROOT):
-    """The strike deck of a corner: the template with the corner's parameters and nominal Qcrit."""
-    template = (Path(project) / TEMPLATE).read_text()
+def generated_text(study, nominal, project=devices.ROOT, latch=False):
+    """The strike deck of a corner: the template with the corner's parameters and nominal Qcrit, with
+    every case or with the latch cases of the kit's cell Monte Carlo alone."""
+    relative = template_path(study.kit)
+    template = (Path(project) / relative).read_text()
     title, body = template.split("\n", 1)
-    every = cases(project)
+    every = cases(project, study.kit)
+    if latch:
+        every = [case for case in every if case.name in kit_deck(study.kit)["montecarlo"]]
     missing = [case.name for case in every if case.name not in nominal]
     if missing:
         raise ValueError(f"no nominal Qcrit of {missing[0]}")
     values = params(study)
-    parts = dict(blocks(every, nominal, project),
+    parts = dict(blocks(every, nominal, project, study.kit),
                  grid=pwl_source(breakpoints(values["taur"], values["tauf"], values["tstrike"], values["tstop"])))
     for name, lines in parts.items():
         body, count = re.subn(rf"^\* {name}\n.*?^\* end {name}\n", lambda match: f"* {name}\n{lines}* end {name}\n",
                               body, flags=re.M | re.S)
         if count != 1:
-            raise ValueError(f"{TEMPLATE}: no block '{name}'")
-    note = (f"* Generated by axmis cells from {TEMPLATE} for {study.result}, with its nominal Qcrit.\n"
-            f"* Edit the template or the study, not this file.\n")
-    return title + "\n" + note + defaults(body, values)
+            raise ValueError(f"{relative}: no block '{name}'")
+    if latch:
+        held = " and ".join(case.name for case in every)
+        note = f"* Generated by axmis cells from {relative} for {study.result}, {held} alone, with their nominal Qcrit.\n"
+    else:
+        note = f"* Generated by axmis cells from {relative} for {study.result}, with its nominal Qcrit.\n"
+    note += "* Edit the template or the study, not this file.\n"
+    return title + "\n" + note + defaults(body, values, relative)
 
 
-def write_generated(study, nominal, project=devices.ROOT):
+def write_generated(study, nominal, project=devices.ROOT, latch=False):
     """Write the corner's strike deck where it changed, and say so."""
-    path = generated_path(study, project)
-    text = generated_text(study, nominal, project)
+    path = generated_path(study, project, latch)
+    text = generated_text(study, nominal, project, latch)
     if not path.is_file() or path.read_text() != text:
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)

@@ -1,0 +1,658 @@
+* Qcrit of every strike case by bisection of the strike charge
+.param vdd=1.2 taur=5p tauf=50p tstrike=100p tstop=1.5n twindow=0.5n tmax=25p margin=0.3
+.param qlow=0 qhigh=200 halvings=18 montecarlo=0 lowfactor=0.5 highfactor=2 mchalvings=9
+.csparam vdd={vdd}
+.csparam taur={taur}
+.csparam tauf={tauf}
+.csparam tstop={tstop}
+.csparam twindow={twindow}
+.csparam tmax={tmax}
+.csparam margin={margin}
+.csparam qlow={qlow}
+.csparam qhigh={qhigh}
+.csparam halvings={halvings}
+.csparam montecarlo={montecarlo}
+.csparam lowfactor={lowfactor}
+.csparam highfactor={highfactor}
+.csparam mchalvings={mchalvings}
+
+* supply and the unit strike shape exp(-t/tauf) - exp(-t/taur) from tstrike, scaled by each case's gain
+Vdd vdd 0 {vdd}
+Vshape shape 0 EXP(0 1 {tstrike} {taur} {tstrike} {tauf})
+
+* Breakpoints of the step, finest through the rise of the strike. ngspice breaks at every corner of
+* this source, which drives nothing. The grid here is that of the .param defaults, and axmis writes
+* the grid of each run's own time constants and end.
+* grid
+Vgrid grid 0 PWL(0p 0 25p 1 50p 0 75p 1 100p 0 102.5p 1 105p 0 107.5p 1
++ 110p 0 112.5p 1 115p 0 117.5p 1 120p 0 122.5p 1 125p 0 130p 1
++ 135p 0 140p 1 145p 0 150p 1 155p 0 160p 1 165p 0 170p 1
++ 175p 0 180p 1 185p 0 190p 1 195p 0 200p 1 205p 0 210p 1
++ 215p 0 220p 1 225p 0 230p 1 235p 0 240p 1 245p 0 250p 1
++ 255p 0 260p 1 265p 0 270p 1 275p 0 280p 1 285p 0 290p 1
++ 295p 0 300p 1 316.6667p 0 333.3333p 1 350p 0 366.6667p 1 383.3333p 0 400p 1
++ 416.6667p 0 433.3333p 1 450p 0 466.6667p 1 483.3333p 0 500p 1 516.6667p 0 533.3333p 1
++ 550p 0 566.6667p 1 583.3333p 0 600p 1 625p 0 650p 1 675p 0 700p 1
++ 725p 0 750p 1 775p 0 800p 1 825p 0 850p 1 875p 0 900p 1
++ 925p 0 950p 1 975p 0 1000p 1 1025p 0 1050p 1 1075p 0 1100p 1
++ 1125p 0 1150p 1 1175p 0 1200p 1 1225p 0 1250p 1 1275p 0 1300p 1
++ 1325p 0 1350p 1 1375p 0 1400p 1 1425p 0 1450p 1 1475p 0 1500p 1)
+* end grid
+
+* cases
+.csparam ncase=8
+* keeper_q1: keeper, q holds 1, n strike
+Xc1 s1 o1 vdd 0 sg13_keeper
+Vs1 s1 t1 0
+G1 t1 0 shape 0 0
+.ic v(s1)={vdd} v(o1)=0
+* keeper_q0: keeper, q holds 0, p strike
+Xc2 s2 o2 vdd 0 sg13_keeper
+Vs2 t2 s2 0
+G2 0 t2 shape 0 0
+.ic v(s2)=0 v(o2)={vdd}
+* asym_q1: keeper_asym, q holds 1, n strike
+Xc3 s3 o3 vdd 0 sg13_keeper_asym
+Vs3 s3 t3 0
+G3 t3 0 shape 0 0
+.ic v(s3)={vdd} v(o3)=0
+* asym_qb1: keeper_asym, qb holds 1, n strike
+Xc4 o4 s4 vdd 0 sg13_keeper_asym
+Vs4 s4 t4 0
+G4 t4 0 shape 0 0
+.ic v(s4)={vdd} v(o4)=0
+* sram6t_q1: sram6t, q holds 1, n strike, bit lines at VDD, word line at 0
+Xc5 s5 o5 vdd vdd 0 vdd 0 sg13_sram6t
+Vs5 s5 t5 0
+G5 t5 0 shape 0 0
+.ic v(s5)={vdd} v(o5)=0
+* sram6t_q0: sram6t, q holds 0, p strike, bit lines at VDD, word line at 0
+Xc6 s6 o6 vdd vdd 0 vdd 0 sg13_sram6t
+Vs6 t6 s6 0
+G6 0 t6 shape 0 0
+.ic v(s6)=0 v(o6)={vdd}
+* latch_n1: latch_node, n holds 1, n strike, input gate off with d at 0, feedback on
+Xc7 0 s7 o7 0 vdd vdd 0 vdd 0 sg13_latch_node
+Vs7 s7 t7 0
+G7 t7 0 shape 0 0
+.ic v(s7)={vdd} v(xc7.m)=0 v(o7)=0
+* latch_n0: latch_node, n holds 0, p strike, input gate off with d at VDD, feedback on
+Xc8 vdd s8 o8 0 vdd vdd 0 vdd 0 sg13_latch_node
+Vs8 t8 s8 0
+G8 0 t8 shape 0 0
+.ic v(s8)=0 v(xc8.m)={vdd} v(o8)={vdd}
+* end cases
+
+.control
+set noaskquit
+* held level and nominal Qcrit (fC) of each case, with one spare element because a vector of one is
+* a scalar that cannot be indexed. The template carries no nominal Qcrit, and the deck of each corner
+* under decks/generated carries that corner's own.
+* case table
+compose hold values 1 0 1 1 1 0 1 0 0
+compose qnom values 0.00 0.00 0.00 0.00 0.00 0.00 0.00 0.00 0
+set names = ( keeper_q1 keeper_q0 asym_q1 asym_qb1 sram6t_q1 sram6t_q0 latch_n1 latch_n0 )
+* end case table
+
+* The four mismatch draws of every transistor (w, l, delvto and factuo), which give its parameters
+* through the draw maps of its size.
+* draws
+let w_keeper_q1_xpq = @n.xc1.xpq.nsg13_lv_pmos[w]
+print w_keeper_q1_xpq
+let l_keeper_q1_xpq = @n.xc1.xpq.nsg13_lv_pmos[l]
+print l_keeper_q1_xpq
+let delvto_keeper_q1_xpq = @n.xc1.xpq.nsg13_lv_pmos[delvto]
+print delvto_keeper_q1_xpq
+let factuo_keeper_q1_xpq = @n.xc1.xpq.nsg13_lv_pmos[factuo]
+print factuo_keeper_q1_xpq
+let w_keeper_q1_xnq = @n.xc1.xnq.nsg13_lv_nmos[w]
+print w_keeper_q1_xnq
+let l_keeper_q1_xnq = @n.xc1.xnq.nsg13_lv_nmos[l]
+print l_keeper_q1_xnq
+let delvto_keeper_q1_xnq = @n.xc1.xnq.nsg13_lv_nmos[delvto]
+print delvto_keeper_q1_xnq
+let factuo_keeper_q1_xnq = @n.xc1.xnq.nsg13_lv_nmos[factuo]
+print factuo_keeper_q1_xnq
+let w_keeper_q1_xpb = @n.xc1.xpb.nsg13_lv_pmos[w]
+print w_keeper_q1_xpb
+let l_keeper_q1_xpb = @n.xc1.xpb.nsg13_lv_pmos[l]
+print l_keeper_q1_xpb
+let delvto_keeper_q1_xpb = @n.xc1.xpb.nsg13_lv_pmos[delvto]
+print delvto_keeper_q1_xpb
+let factuo_keeper_q1_xpb = @n.xc1.xpb.nsg13_lv_pmos[factuo]
+print factuo_keeper_q1_xpb
+let w_keeper_q1_xnb = @n.xc1.xnb.nsg13_lv_nmos[w]
+print w_keeper_q1_xnb
+let l_keeper_q1_xnb = @n.xc1.xnb.nsg13_lv_nmos[l]
+print l_keeper_q1_xnb
+let delvto_keeper_q1_xnb = @n.xc1.xnb.nsg13_lv_nmos[delvto]
+print delvto_keeper_q1_xnb
+let factuo_keeper_q1_xnb = @n.xc1.xnb.nsg13_lv_nmos[factuo]
+print factuo_keeper_q1_xnb
+let w_keeper_q0_xpq = @n.xc2.xpq.nsg13_lv_pmos[w]
+print w_keeper_q0_xpq
+let l_keeper_q0_xpq = @n.xc2.xpq.nsg13_lv_pmos[l]
+print l_keeper_q0_xpq
+let delvto_keeper_q0_xpq = @n.xc2.xpq.nsg13_lv_pmos[delvto]
+print delvto_keeper_q0_xpq
+let factuo_keeper_q0_xpq = @n.xc2.xpq.nsg13_lv_pmos[factuo]
+print factuo_keeper_q0_xpq
+let w_keeper_q0_xnq = @n.xc2.xnq.nsg13_lv_nmos[w]
+print w_keeper_q0_xnq
+let l_keeper_q0_xnq = @n.xc2.xnq.nsg13_lv_nmos[l]
+print l_keeper_q0_xnq
+let delvto_keeper_q0_xnq = @n.xc2.xnq.nsg13_lv_nmos[delvto]
+print delvto_keeper_q0_xnq
+let factuo_keeper_q0_xnq = @n.xc2.xnq.nsg13_lv_nmos[factuo]
+print factuo_keeper_q0_xnq
+let w_keeper_q0_xpb = @n.xc2.xpb.nsg13_lv_pmos[w]
+print w_keeper_q0_xpb
+let l_keeper_q0_xpb = @n.xc2.xpb.nsg13_lv_pmos[l]
+print l_keeper_q0_xpb
+let delvto_keeper_q0_xpb = @n.xc2.xpb.nsg13_lv_pmos[delvto]
+print delvto_keeper_q0_xpb
+let factuo_keeper_q0_xpb = @n.xc2.xpb.nsg13_lv_pmos[factuo]
+print factuo_keeper_q0_xpb
+let w_keeper_q0_xnb = @n.xc2.xnb.nsg13_lv_nmos[w]
+print w_keeper_q0_xnb
+let l_keeper_q0_xnb = @n.xc2.xnb.nsg13_lv_nmos[l]
+print l_keeper_q0_xnb
+let delvto_keeper_q0_xnb = @n.xc2.xnb.nsg13_lv_nmos[delvto]
+print delvto_keeper_q0_xnb
+let factuo_keeper_q0_xnb = @n.xc2.xnb.nsg13_lv_nmos[factuo]
+print factuo_keeper_q0_xnb
+let w_asym_q1_xpq = @n.xc3.xpq.nsg13_lv_pmos[w]
+print w_asym_q1_xpq
+let l_asym_q1_xpq = @n.xc3.xpq.nsg13_lv_pmos[l]
+print l_asym_q1_xpq
+let delvto_asym_q1_xpq = @n.xc3.xpq.nsg13_lv_pmos[delvto]
+print delvto_asym_q1_xpq
+let factuo_asym_q1_xpq = @n.xc3.xpq.nsg13_lv_pmos[factuo]
+print factuo_asym_q1_xpq
+let w_asym_q1_xnq = @n.xc3.xnq.nsg13_lv_nmos[w]
+print w_asym_q1_xnq
+let l_asym_q1_xnq = @n.xc3.xnq.nsg13_lv_nmos[l]
+print l_asym_q1_xnq
+let delvto_asym_q1_xnq = @n.xc3.xnq.nsg13_lv_nmos[delvto]
+print delvto_asym_q1_xnq
+let factuo_asym_q1_xnq = @n.xc3.xnq.nsg13_lv_nmos[factuo]
+print factuo_asym_q1_xnq
+let w_asym_q1_xpb = @n.xc3.xpb.nsg13_lv_pmos[w]
+print w_asym_q1_xpb
+let l_asym_q1_xpb = @n.xc3.xpb.nsg13_lv_pmos[l]
+print l_asym_q1_xpb
+let delvto_asym_q1_xpb = @n.xc3.xpb.nsg13_lv_pmos[delvto]
+print delvto_asym_q1_xpb
+let factuo_asym_q1_xpb = @n.xc3.xpb.nsg13_lv_pmos[factuo]
+print factuo_asym_q1_xpb
+let w_asym_q1_xnb = @n.xc3.xnb.nsg13_lv_nmos[w]
+print w_asym_q1_xnb
+let l_asym_q1_xnb = @n.xc3.xnb.nsg13_lv_nmos[l]
+print l_asym_q1_xnb
+let delvto_asym_q1_xnb = @n.xc3.xnb.nsg13_lv_nmos[delvto]
+print delvto_asym_q1_xnb
+let factuo_asym_q1_xnb = @n.xc3.xnb.nsg13_lv_nmos[factuo]
+print factuo_asym_q1_xnb
+let w_asym_qb1_xpq = @n.xc4.xpq.nsg13_lv_pmos[w]
+print w_asym_qb1_xpq
+let l_asym_qb1_xpq = @n.xc4.xpq.nsg13_lv_pmos[l]
+print l_asym_qb1_xpq
+let delvto_asym_qb1_xpq = @n.xc4.xpq.nsg13_lv_pmos[delvto]
+print delvto_asym_qb1_xpq
+let factuo_asym_qb1_xpq = @n.xc4.xpq.nsg13_lv_pmos[factuo]
+print factuo_asym_qb1_xpq
+let w_asym_qb1_xnq = @n.xc4.xnq.nsg13_lv_nmos[w]
+print w_asym_qb1_xnq
+let l_asym_qb1_xnq = @n.xc4.xnq.nsg13_lv_nmos[l]
+print l_asym_qb1_xnq
+let delvto_asym_qb1_xnq = @n.xc4.xnq.nsg13_lv_nmos[delvto]
+print delvto_asym_qb1_xnq
+let factuo_asym_qb1_xnq = @n.xc4.xnq.nsg13_lv_nmos[factuo]
+print factuo_asym_qb1_xnq
+let w_asym_qb1_xpb = @n.xc4.xpb.nsg13_lv_pmos[w]
+print w_asym_qb1_xpb
+let l_asym_qb1_xpb = @n.xc4.xpb.nsg13_lv_pmos[l]
+print l_asym_qb1_xpb
+let delvto_asym_qb1_xpb = @n.xc4.xpb.nsg13_lv_pmos[delvto]
+print delvto_asym_qb1_xpb
+let factuo_asym_qb1_xpb = @n.xc4.xpb.nsg13_lv_pmos[factuo]
+print factuo_asym_qb1_xpb
+let w_asym_qb1_xnb = @n.xc4.xnb.nsg13_lv_nmos[w]
+print w_asym_qb1_xnb
+let l_asym_qb1_xnb = @n.xc4.xnb.nsg13_lv_nmos[l]
+print l_asym_qb1_xnb
+let delvto_asym_qb1_xnb = @n.xc4.xnb.nsg13_lv_nmos[delvto]
+print delvto_asym_qb1_xnb
+let factuo_asym_qb1_xnb = @n.xc4.xnb.nsg13_lv_nmos[factuo]
+print factuo_asym_qb1_xnb
+let w_sram6t_q1_xpq = @n.xc5.xpq.nsg13_lv_pmos[w]
+print w_sram6t_q1_xpq
+let l_sram6t_q1_xpq = @n.xc5.xpq.nsg13_lv_pmos[l]
+print l_sram6t_q1_xpq
+let delvto_sram6t_q1_xpq = @n.xc5.xpq.nsg13_lv_pmos[delvto]
+print delvto_sram6t_q1_xpq
+let factuo_sram6t_q1_xpq = @n.xc5.xpq.nsg13_lv_pmos[factuo]
+print factuo_sram6t_q1_xpq
+let w_sram6t_q1_xpb = @n.xc5.xpb.nsg13_lv_pmos[w]
+print w_sram6t_q1_xpb
+let l_sram6t_q1_xpb = @n.xc5.xpb.nsg13_lv_pmos[l]
+print l_sram6t_q1_xpb
+let delvto_sram6t_q1_xpb = @n.xc5.xpb.nsg13_lv_pmos[delvto]
+print delvto_sram6t_q1_xpb
+let factuo_sram6t_q1_xpb = @n.xc5.xpb.nsg13_lv_pmos[factuo]
+print factuo_sram6t_q1_xpb
+let w_sram6t_q1_xnq = @n.xc5.xnq.nsg13_lv_nmos[w]
+print w_sram6t_q1_xnq
+let l_sram6t_q1_xnq = @n.xc5.xnq.nsg13_lv_nmos[l]
+print l_sram6t_q1_xnq
+let delvto_sram6t_q1_xnq = @n.xc5.xnq.nsg13_lv_nmos[delvto]
+print delvto_sram6t_q1_xnq
+let factuo_sram6t_q1_xnq = @n.xc5.xnq.nsg13_lv_nmos[factuo]
+print factuo_sram6t_q1_xnq
+let w_sram6t_q1_xnb = @n.xc5.xnb.nsg13_lv_nmos[w]
+print w_sram6t_q1_xnb
+let l_sram6t_q1_xnb = @n.xc5.xnb.nsg13_lv_nmos[l]
+print l_sram6t_q1_xnb
+let delvto_sram6t_q1_xnb = @n.xc5.xnb.nsg13_lv_nmos[delvto]
+print delvto_sram6t_q1_xnb
+let factuo_sram6t_q1_xnb = @n.xc5.xnb.nsg13_lv_nmos[factuo]
+print factuo_sram6t_q1_xnb
+let w_sram6t_q1_xaq = @n.xc5.xaq.nsg13_lv_nmos[w]
+print w_sram6t_q1_xaq
+let l_sram6t_q1_xaq = @n.xc5.xaq.nsg13_lv_nmos[l]
+print l_sram6t_q1_xaq
+let delvto_sram6t_q1_xaq = @n.xc5.xaq.nsg13_lv_nmos[delvto]
+print delvto_sram6t_q1_xaq
+let factuo_sram6t_q1_xaq = @n.xc5.xaq.nsg13_lv_nmos[factuo]
+print factuo_sram6t_q1_xaq
+let w_sram6t_q1_xab = @n.xc5.xab.nsg13_lv_nmos[w]
+print w_sram6t_q1_xab
+let l_sram6t_q1_xab = @n.xc5.xab.nsg13_lv_nmos[l]
+print l_sram6t_q1_xab
+let delvto_sram6t_q1_xab = @n.xc5.xab.nsg13_lv_nmos[delvto]
+print delvto_sram6t_q1_xab
+let factuo_sram6t_q1_xab = @n.xc5.xab.nsg13_lv_nmos[factuo]
+print factuo_sram6t_q1_xab
+let w_sram6t_q0_xpq = @n.xc6.xpq.nsg13_lv_pmos[w]
+print w_sram6t_q0_xpq
+let l_sram6t_q0_xpq = @n.xc6.xpq.nsg13_lv_pmos[l]
+print l_sram6t_q0_xpq
+let delvto_sram6t_q0_xpq = @n.xc6.xpq.nsg13_lv_pmos[delvto]
+print delvto_sram6t_q0_xpq
+let factuo_sram6t_q0_xpq = @n.xc6.xpq.nsg13_lv_pmos[factuo]
+print factuo_sram6t_q0_xpq
+let w_sram6t_q0_xpb = @n.xc6.xpb.nsg13_lv_pmos[w]
+print w_sram6t_q0_xpb
+let l_sram6t_q0_xpb = @n.xc6.xpb.nsg13_lv_pmos[l]
+print l_sram6t_q0_xpb
+let delvto_sram6t_q0_xpb = @n.xc6.xpb.nsg13_lv_pmos[delvto]
+print delvto_sram6t_q0_xpb
+let factuo_sram6t_q0_xpb = @n.xc6.xpb.nsg13_lv_pmos[factuo]
+print factuo_sram6t_q0_xpb
+let w_sram6t_q0_xnq = @n.xc6.xnq.nsg13_lv_nmos[w]
+print w_sram6t_q0_xnq
+let l_sram6t_q0_xnq = @n.xc6.xnq.nsg13_lv_nmos[l]
+print l_sram6t_q0_xnq
+let delvto_sram6t_q0_xnq = @n.xc6.xnq.nsg13_lv_nmos[delvto]
+print delvto_sram6t_q0_xnq
+let factuo_sram6t_q0_xnq = @n.xc6.xnq.nsg13_lv_nmos[factuo]
+print factuo_sram6t_q0_xnq
+let w_sram6t_q0_xnb = @n.xc6.xnb.nsg13_lv_nmos[w]
+print w_sram6t_q0_xnb
+let l_sram6t_q0_xnb = @n.xc6.xnb.nsg13_lv_nmos[l]
+print l_sram6t_q0_xnb
+let delvto_sram6t_q0_xnb = @n.xc6.xnb.nsg13_lv_nmos[delvto]
+print delvto_sram6t_q0_xnb
+let factuo_sram6t_q0_xnb = @n.xc6.xnb.nsg13_lv_nmos[factuo]
+print factuo_sram6t_q0_xnb
+let w_sram6t_q0_xaq = @n.xc6.xaq.nsg13_lv_nmos[w]
+print w_sram6t_q0_xaq
+let l_sram6t_q0_xaq = @n.xc6.xaq.nsg13_lv_nmos[l]
+print l_sram6t_q0_xaq
+let delvto_sram6t_q0_xaq = @n.xc6.xaq.nsg13_lv_nmos[delvto]
+print delvto_sram6t_q0_xaq
+let factuo_sram6t_q0_xaq = @n.xc6.xaq.nsg13_lv_nmos[factuo]
+print factuo_sram6t_q0_xaq
+let w_sram6t_q0_xab = @n.xc6.xab.nsg13_lv_nmos[w]
+print w_sram6t_q0_xab
+let l_sram6t_q0_xab = @n.xc6.xab.nsg13_lv_nmos[l]
+print l_sram6t_q0_xab
+let delvto_sram6t_q0_xab = @n.xc6.xab.nsg13_lv_nmos[delvto]
+print delvto_sram6t_q0_xab
+let factuo_sram6t_q0_xab = @n.xc6.xab.nsg13_lv_nmos[factuo]
+print factuo_sram6t_q0_xab
+let w_latch_n1_xtn = @n.xc7.xtn.nsg13_lv_nmos[w]
+print w_latch_n1_xtn
+let l_latch_n1_xtn = @n.xc7.xtn.nsg13_lv_nmos[l]
+print l_latch_n1_xtn
+let delvto_latch_n1_xtn = @n.xc7.xtn.nsg13_lv_nmos[delvto]
+print delvto_latch_n1_xtn
+let factuo_latch_n1_xtn = @n.xc7.xtn.nsg13_lv_nmos[factuo]
+print factuo_latch_n1_xtn
+let w_latch_n1_xtp = @n.xc7.xtp.nsg13_lv_pmos[w]
+print w_latch_n1_xtp
+let l_latch_n1_xtp = @n.xc7.xtp.nsg13_lv_pmos[l]
+print l_latch_n1_xtp
+let delvto_latch_n1_xtp = @n.xc7.xtp.nsg13_lv_pmos[delvto]
+print delvto_latch_n1_xtp
+let factuo_latch_n1_xtp = @n.xc7.xtp.nsg13_lv_pmos[factuo]
+print factuo_latch_n1_xtp
+let w_latch_n1_xfp = @n.xc7.xfp.nsg13_lv_pmos[w]
+print w_latch_n1_xfp
+let l_latch_n1_xfp = @n.xc7.xfp.nsg13_lv_pmos[l]
+print l_latch_n1_xfp
+let delvto_latch_n1_xfp = @n.xc7.xfp.nsg13_lv_pmos[delvto]
+print delvto_latch_n1_xfp
+let factuo_latch_n1_xfp = @n.xc7.xfp.nsg13_lv_pmos[factuo]
+print factuo_latch_n1_xfp
+let w_latch_n1_xfn = @n.xc7.xfn.nsg13_lv_nmos[w]
+print w_latch_n1_xfn
+let l_latch_n1_xfn = @n.xc7.xfn.nsg13_lv_nmos[l]
+print l_latch_n1_xfn
+let delvto_latch_n1_xfn = @n.xc7.xfn.nsg13_lv_nmos[delvto]
+print delvto_latch_n1_xfn
+let factuo_latch_n1_xfn = @n.xc7.xfn.nsg13_lv_nmos[factuo]
+print factuo_latch_n1_xfn
+let w_latch_n1_xbp1 = @n.xc7.xbp1.nsg13_lv_pmos[w]
+print w_latch_n1_xbp1
+let l_latch_n1_xbp1 = @n.xc7.xbp1.nsg13_lv_pmos[l]
+print l_latch_n1_xbp1
+let delvto_latch_n1_xbp1 = @n.xc7.xbp1.nsg13_lv_pmos[delvto]
+print delvto_latch_n1_xbp1
+let factuo_latch_n1_xbp1 = @n.xc7.xbp1.nsg13_lv_pmos[factuo]
+print factuo_latch_n1_xbp1
+let w_latch_n1_xbp2 = @n.xc7.xbp2.nsg13_lv_pmos[w]
+print w_latch_n1_xbp2
+let l_latch_n1_xbp2 = @n.xc7.xbp2.nsg13_lv_pmos[l]
+print l_latch_n1_xbp2
+let delvto_latch_n1_xbp2 = @n.xc7.xbp2.nsg13_lv_pmos[delvto]
+print delvto_latch_n1_xbp2
+let factuo_latch_n1_xbp2 = @n.xc7.xbp2.nsg13_lv_pmos[factuo]
+print factuo_latch_n1_xbp2
+let w_latch_n1_xbn2 = @n.xc7.xbn2.nsg13_lv_nmos[w]
+print w_latch_n1_xbn2
+let l_latch_n1_xbn2 = @n.xc7.xbn2.nsg13_lv_nmos[l]
+print l_latch_n1_xbn2
+let delvto_latch_n1_xbn2 = @n.xc7.xbn2.nsg13_lv_nmos[delvto]
+print delvto_latch_n1_xbn2
+let factuo_latch_n1_xbn2 = @n.xc7.xbn2.nsg13_lv_nmos[factuo]
+print factuo_latch_n1_xbn2
+let w_latch_n1_xbn1 = @n.xc7.xbn1.nsg13_lv_nmos[w]
+print w_latch_n1_xbn1
+let l_latch_n1_xbn1 = @n.xc7.xbn1.nsg13_lv_nmos[l]
+print l_latch_n1_xbn1
+let delvto_latch_n1_xbn1 = @n.xc7.xbn1.nsg13_lv_nmos[delvto]
+print delvto_latch_n1_xbn1
+let factuo_latch_n1_xbn1 = @n.xc7.xbn1.nsg13_lv_nmos[factuo]
+print factuo_latch_n1_xbn1
+let w_latch_n1_xop = @n.xc7.xop.nsg13_lv_pmos[w]
+print w_latch_n1_xop
+let l_latch_n1_xop = @n.xc7.xop.nsg13_lv_pmos[l]
+print l_latch_n1_xop
+let delvto_latch_n1_xop = @n.xc7.xop.nsg13_lv_pmos[delvto]
+print delvto_latch_n1_xop
+let factuo_latch_n1_xop = @n.xc7.xop.nsg13_lv_pmos[factuo]
+print factuo_latch_n1_xop
+let w_latch_n1_xon = @n.xc7.xon.nsg13_lv_nmos[w]
+print w_latch_n1_xon
+let l_latch_n1_xon = @n.xc7.xon.nsg13_lv_nmos[l]
+print l_latch_n1_xon
+let delvto_latch_n1_xon = @n.xc7.xon.nsg13_lv_nmos[delvto]
+print delvto_latch_n1_xon
+let factuo_latch_n1_xon = @n.xc7.xon.nsg13_lv_nmos[factuo]
+print factuo_latch_n1_xon
+let w_latch_n0_xtn = @n.xc8.xtn.nsg13_lv_nmos[w]
+print w_latch_n0_xtn
+let l_latch_n0_xtn = @n.xc8.xtn.nsg13_lv_nmos[l]
+print l_latch_n0_xtn
+let delvto_latch_n0_xtn = @n.xc8.xtn.nsg13_lv_nmos[delvto]
+print delvto_latch_n0_xtn
+let factuo_latch_n0_xtn = @n.xc8.xtn.nsg13_lv_nmos[factuo]
+print factuo_latch_n0_xtn
+let w_latch_n0_xtp = @n.xc8.xtp.nsg13_lv_pmos[w]
+print w_latch_n0_xtp
+let l_latch_n0_xtp = @n.xc8.xtp.nsg13_lv_pmos[l]
+print l_latch_n0_xtp
+let delvto_latch_n0_xtp = @n.xc8.xtp.nsg13_lv_pmos[delvto]
+print delvto_latch_n0_xtp
+let factuo_latch_n0_xtp = @n.xc8.xtp.nsg13_lv_pmos[factuo]
+print factuo_latch_n0_xtp
+let w_latch_n0_xfp = @n.xc8.xfp.nsg13_lv_pmos[w]
+print w_latch_n0_xfp
+let l_latch_n0_xfp = @n.xc8.xfp.nsg13_lv_pmos[l]
+print l_latch_n0_xfp
+let delvto_latch_n0_xfp = @n.xc8.xfp.nsg13_lv_pmos[delvto]
+print delvto_latch_n0_xfp
+let factuo_latch_n0_xfp = @n.xc8.xfp.nsg13_lv_pmos[factuo]
+print factuo_latch_n0_xfp
+let w_latch_n0_xfn = @n.xc8.xfn.nsg13_lv_nmos[w]
+print w_latch_n0_xfn
+let l_latch_n0_xfn = @n.xc8.xfn.nsg13_lv_nmos[l]
+print l_latch_n0_xfn
+let delvto_latch_n0_xfn = @n.xc8.xfn.nsg13_lv_nmos[delvto]
+print delvto_latch_n0_xfn
+let factuo_latch_n0_xfn = @n.xc8.xfn.nsg13_lv_nmos[factuo]
+print factuo_latch_n0_xfn
+let w_latch_n0_xbp1 = @n.xc8.xbp1.nsg13_lv_pmos[w]
+print w_latch_n0_xbp1
+let l_latch_n0_xbp1 = @n.xc8.xbp1.nsg13_lv_pmos[l]
+print l_latch_n0_xbp1
+let delvto_latch_n0_xbp1 = @n.xc8.xbp1.nsg13_lv_pmos[delvto]
+print delvto_latch_n0_xbp1
+let factuo_latch_n0_xbp1 = @n.xc8.xbp1.nsg13_lv_pmos[factuo]
+print factuo_latch_n0_xbp1
+let w_latch_n0_xbp2 = @n.xc8.xbp2.nsg13_lv_pmos[w]
+print w_latch_n0_xbp2
+let l_latch_n0_xbp2 = @n.xc8.xbp2.nsg13_lv_pmos[l]
+print l_latch_n0_xbp2
+let delvto_latch_n0_xbp2 = @n.xc8.xbp2.nsg13_lv_pmos[delvto]
+print delvto_latch_n0_xbp2
+let factuo_latch_n0_xbp2 = @n.xc8.xbp2.nsg13_lv_pmos[factuo]
+print factuo_latch_n0_xbp2
+let w_latch_n0_xbn2 = @n.xc8.xbn2.nsg13_lv_nmos[w]
+print w_latch_n0_xbn2
+let l_latch_n0_xbn2 = @n.xc8.xbn2.nsg13_lv_nmos[l]
+print l_latch_n0_xbn2
+let delvto_latch_n0_xbn2 = @n.xc8.xbn2.nsg13_lv_nmos[delvto]
+print delvto_latch_n0_xbn2
+let factuo_latch_n0_xbn2 = @n.xc8.xbn2.nsg13_lv_nmos[factuo]
+print factuo_latch_n0_xbn2
+let w_latch_n0_xbn1 = @n.xc8.xbn1.nsg13_lv_nmos[w]
+print w_latch_n0_xbn1
+let l_latch_n0_xbn1 = @n.xc8.xbn1.nsg13_lv_nmos[l]
+print l_latch_n0_xbn1
+let delvto_latch_n0_xbn1 = @n.xc8.xbn1.nsg13_lv_nmos[delvto]
+print delvto_latch_n0_xbn1
+let factuo_latch_n0_xbn1 = @n.xc8.xbn1.nsg13_lv_nmos[factuo]
+print factuo_latch_n0_xbn1
+let w_latch_n0_xop = @n.xc8.xop.nsg13_lv_pmos[w]
+print w_latch_n0_xop
+let l_latch_n0_xop = @n.xc8.xop.nsg13_lv_pmos[l]
+print l_latch_n0_xop
+let delvto_latch_n0_xop = @n.xc8.xop.nsg13_lv_pmos[delvto]
+print delvto_latch_n0_xop
+let factuo_latch_n0_xop = @n.xc8.xop.nsg13_lv_pmos[factuo]
+print factuo_latch_n0_xop
+let w_latch_n0_xon = @n.xc8.xon.nsg13_lv_nmos[w]
+print w_latch_n0_xon
+let l_latch_n0_xon = @n.xc8.xon.nsg13_lv_nmos[l]
+print l_latch_n0_xon
+let delvto_latch_n0_xon = @n.xc8.xon.nsg13_lv_nmos[delvto]
+print delvto_latch_n0_xon
+let factuo_latch_n0_xon = @n.xc8.xon.nsg13_lv_nmos[factuo]
+print factuo_latch_n0_xon
+* end draws
+
+* brackets of the strike amplitude I0, whose nominal charge is I0 (tauf - taur)
+let span = tauf - taur
+let unit = vector(ncase + 1) * 0 + 1
+let lo = unit * qlow * 1e-15 / span
+let hi = unit * qhigh * 1e-15 / span
+let npass = halvings + 2
+let bad = unit * 0
+
+* A Monte Carlo sample searches lowfactor to highfactor times each case's nominal Qcrit. A case table
+* that holds no positive nominal value has not been filled in, so the deck fails before any transient.
+if montecarlo eq 1
+  let lo = qnom * lowfactor * 1e-15 / span
+  let hi = qnom * highfactor * 1e-15 / span
+  let npass = mchalvings
+  let k = 1
+  while k le ncase
+    if qnom[k-1] le 0
+      set kk = "$&k"
+      let nominal = qnom[k-1]
+      echo "Error: xc$kk has a nominal Qcrit of $&nominal fC in the case table, so no Monte Carlo bracket"
+      let bad[k-1] = 1
+      let npass = 0
+    end
+    let k = k + 1
+  end
+end
+let qflip = unit * 0
+let flips = unit * 0
+let keeps = unit * 0
+let half = vdd / 2
+let settle = tstop - twindow
+
+* Each case of a transient has a role: 0 a halving, 1 the lower bracket end, 2 the upper bracket end,
+* 3 a rerun at its last kept amplitude whose outcome is ignored. The nominal search runs both ends
+* first. A Monte Carlo search runs an end after its halvings only where they leave the case in doubt.
+let pass = 0
+let again = npass gt 0
+while again eq 1
+  let role = unit * 0
+  let amp = (lo + hi) / 2
+  if montecarlo eq 0
+    if pass eq 0
+      let role = unit
+      let amp = lo
+    end
+    if pass eq 1
+      let role = unit * 2
+      let amp = hi
+    end
+  end
+  if montecarlo eq 1
+    if pass eq npass
+      let role = unit * 3
+      let amp = lo
+      let k = 1
+      while k le ncase
+        if keeps[k-1] eq 0
+          let role[k-1] = 1
+        end
+        if flips[k-1] eq 0
+          let role[k-1] = 2
+          let amp[k-1] = hi[k-1]
+        end
+        let k = k + 1
+      end
+    end
+  end
+
+  * set every case's trial and run
+  let k = 1
+  while k le ncase
+    set kk = "$&k"
+    let gain = amp[k-1]
+    alter g$kk gain = $&gain
+    let k = k + 1
+  end
+  tran $&tmax $&tstop 0 $&tmax
+  let window = time ge settle
+
+  * decide each case on its struck node over the settling window
+  let k = 1
+  while k le ncase
+    set kk = "$&k"
+    if role[k-1] lt 3
+      let node = v(s$kk)
+      let top = vecmax(node * window - 10 * (1 - window))
+      let bottom = vecmin(node * window + 10 * (1 - window))
+      let current = i(vs$kk)
+      let delivered = integ(current)
+      let charge = delivered[length(delivered) - 1]
+      let expected = amp[k-1] * span
+      if abs(charge - expected) gt 0.005 * expected + 1e-21
+        echo "Error: xc$kk delivered $&charge C of a nominal $&expected C, more than 0.5% off"
+        let bad[k-1] = 1
+      end
+      if hold[k-1] eq 1
+        let flipped = top lt half - margin
+        let kept = bottom gt half + margin
+      else
+        let flipped = bottom gt half + margin
+        let kept = top lt half - margin
+      end
+      if flipped eq 0
+        if kept eq 0
+          echo "Error: xc$kk undecided, the struck node lies between $&bottom and $&top V in the settling window"
+          let bad[k-1] = 1
+        end
+      end
+      if role[k-1] eq 0
+        if flipped eq 1
+          let hi[k-1] = amp[k-1]
+          let qflip[k-1] = charge
+          let flips[k-1] = flips[k-1] + 1
+        else
+          let lo[k-1] = amp[k-1]
+          let keeps[k-1] = keeps[k-1] + 1
+        end
+      end
+      if role[k-1] eq 1
+        if flipped eq 1
+          echo "Error: xc$kk flips at the lower bracket end"
+          let bad[k-1] = 1
+        end
+      end
+      if role[k-1] eq 2
+        if flipped eq 0
+          let low = vecmin(node)
+          let high = vecmax(node)
+          echo "Error: xc$kk does not flip at the upper bracket end (struck node from $&low to $&high V)"
+          let bad[k-1] = 1
+        end
+        let qflip[k-1] = charge
+      end
+    end
+    let k = k + 1
+  end
+
+  * go on to the next halving, or to the bracket ends that a Monte Carlo search left in doubt
+  let pass = pass + 1
+  let again = pass lt npass
+  if montecarlo eq 1
+    if pass eq npass
+      let k = 1
+      while k le ncase
+        if keeps[k-1] eq 0
+          let again = 1
+        end
+        if flips[k-1] eq 0
+          let again = 1
+        end
+        let k = k + 1
+      end
+    end
+  end
+end
+
+* Qcrit of each case from the charge that its smallest flipping trial delivered
+let k = 0
+foreach name $names
+  if bad[k] eq 0
+    if qflip[k] gt 0
+      let qcrit_{$name}_fc = qflip[k] * 1e15
+      print qcrit_{$name}_fc
+    else
+      let number = k + 1
+      set kk = "$&number"
+      echo "Error: xc$kk has no flipping trial"
+    end
+  end
+  let k = k + 1
+end
+.endc
+.end
