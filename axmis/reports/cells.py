@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from axmis.cells import STEP_TOLERANCE
+from axmis.cells import STEP_TOLERANCE, montecarlo_built
 
 
 def cells_markdown(result):
@@ -78,4 +78,11 @@ def cells_markdown(result):
               f"| shared deck of {len(alone)} cases | {times['shared_s']:.2f} |"]
     lines += [f"| {name} alone | {seconds:.2f} |" for name, seconds in alone.items()]
     lines += [f"| sum of the {len(alone)} decks of one case | {sum(alone.values()):.2f} |", ""]
+
+    # Say where the stage ended before the cell Monte Carlo
+    if not montecarlo_built(result["kit"]):
+        lines += ["## Not run", "",
+                  f"The delvto tables, the attribution searches and the cell Monte Carlo were not run, because "
+                  f"{result['kit']} draws more than delvto for every transistor and its cell Monte Carlo is not "
+                  "built yet. The generated deck of the latch cases alone carries their nominal Qcrit for it.", ""]
     return "\n".join(lines)
