@@ -9,9 +9,10 @@ PATCHES = sorted((ROOT / "tests" / "faults").glob("*.patch"))
 
 
 def test_every_fault_is_listed():
-    text = (ROOT / "signoff" / "axmis.toml").read_text()
+    configs = [ROOT / "signoff" / "axmis.toml", ROOT / "signoff" / "axmis_sg13g2.toml"]
+    text = "".join(path.read_text() for path in configs)
     print("patches: " + ", ".join(path.name for path in PATCHES))
-    assert len(PATCHES) == 5
+    assert len(PATCHES) == 6
     for path in PATCHES:
         assert f'patch = "tests/faults/{path.name}"' in text
 
