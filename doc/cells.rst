@@ -255,3 +255,36 @@ doubled" draws the pull-down of the keeper inverter that drives q at
 L = 0.3 um and must fail the row of keeper_q0, and "struck and opposite
 node exchanged" instantiates asym_q1 with q and qb exchanged and must fail
 the row of asym_q1.
+
+At SG13G2
+---------
+
+The study axmis_sg13g2.toml runs the same cases on the kit's sg13_lv_nmos
+and sg13_lv_pmos at 1.2 V. The cells under cells/sg13g2 keep the
+topologies above under the subcircuit names sg13_keeper, sg13_keeper_asym,
+sg13_sram6t and sg13_latch_node. Every transistor is drawn at L = 0.13 um,
+with W = 0.15 um where the sky130 cell has 0.42 um and W = 0.3 um where it
+has 0.84 um, and W and L are given in metres (w=0.15u l=0.13u) as the kit's
+subcircuits take them.
+
+decks/strike_sg13g2.sp is the kit's strike template. Its cases, strike,
+grid, search and flip checks are those of decks/strike.sp, and its readback
+prints the kit's four mismatch draws of every transistor as w_CASE_INSTANCE,
+l_CASE_INSTANCE, delvto_CASE_INSTANCE and factuo_CASE_INSTANCE, in metres,
+volts and as a factor. ``axmis cells`` writes two generated decks for each
+corner of the kit: decks/generated/strike_RESULT.sp with every case, which
+signoff's strike bench runs, and decks/generated/strike_latch_RESULT.sp with
+latch_n1 and latch_n0 alone, for the cell Monte Carlo of the latch cases.
+decks/latch_write_sg13g2.sp is the kit's write bench, with the kit's devices
+as the data driver.
+
+At this kit the stage ends after the nominal searches, the step and
+run-length studies and the latch write, and says so. The delvto tables,
+the cell Monte Carlo and the surrogate read a transistor's parameters from
+its delvto alone, which does not hold where the kit draws w, l and factuo
+too, so ``axmis run`` skips the surrogate stage there and ``axmis
+surrogate`` refuses the kit. The signoff configuration
+signoff/axmis_sg13g2.toml holds the nominal row of each case within 5% of
+the value of reports/cells_sg13g2_tt_1p20v_24p85c.md, the four latch write
+rows, and the planted fault that draws the keeper's q pull-down at
+L = 0.26 um, which must fail the row of keeper_q0.
