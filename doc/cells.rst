@@ -285,6 +285,6 @@ its delvto alone, which does not hold where the kit draws w, l and factuo
 too, so ``axmis run`` skips the surrogate stage there and ``axmis
 surrogate`` refuses the kit. The signoff configuration
 signoff/axmis_sg13g2.toml holds the nominal row of each case within 5% of
-the value of reports/cells_sg13g2_tt_1p20v_24p85c.md, the four latch write
+the value that the stage measured when it was built, the four latch write
 rows, and the planted fault that draws the keeper's q pull-down at
 L = 0.26 um, which must fail the row of keeper_q0.

@@ -344,7 +344,9 @@ planted fault or put a clamped curve into a model without a word.
        then not at its upper end) must fail the run after 10 transients,
        and test_monte_carlo_ends_in_doubt_that_hold. The step study of
        reports/cells_sky130_tt_1p80v_24p85c.md, where the grid lay within
-       0.020% of a plain 1.25 ps step in every case. With the grid a case
+       0.020% of a plain 1.25 ps step in every case, and that of
+       reports/cells_sg13g2_tt_1p20v_24p85c.md, where it lay within 0.029%
+       in every case of SG13G2 (latch_n0 and asym_qb1). With the grid a case
        no longer reads exactly the same beside other cases. keeper_q1
        reads 7.06748 fC beside latch_n0 and 7.06901 fC alone on the same
        time points, because the other case's nodes change where Newton
