@@ -14,14 +14,14 @@ CELLS = ("keeper", "keeper_asym", "sram6t", "latch_node")
 PAIRS_A_LINE = 8
 
 # Per kit: the strike template, the prefix of its cells' subcircuit names, the block of the template
-# that reads back every transistor's mismatch draws, the unit of a bare W or L in a cell netlist, and
-# the cases of the deck that the cell Monte Carlo runs where it holds fewer cases than the template.
+# that reads back every transistor's mismatch draws, the factor from a bare W or L of a cell netlist to um,
+# and the cases of the deck that the cell Monte Carlo runs where it holds fewer cases than the template.
 KIT_DECKS = {
-    "sky130": {"template": TEMPLATE, "prefix": "", "readback": "delvto", "unit": 1.0, "montecarlo": ()},
+    "sky130": {"template": TEMPLATE, "prefix": "", "readback": "delvto", "bare": 1.0, "montecarlo": ()},
     "ihp-sg13g2": {"template": Path("decks") / "strike_sg13g2.sp", "prefix": "sg13_", "readback": "draws",
-                   "unit": 1e6, "montecarlo": ("latch_n1", "latch_n0")},
+                   "bare": 1e6, "montecarlo": ("latch_n1", "latch_n0")},
 }
-SUFFIXES = {"": 1.0, "u": 1e-6, "n": 1e-9}
+SUFFIXES = {"u": 1e-6, "n": 1e-9}
 
 
 def kit_deck(kit_name):
@@ -51,7 +51,7 @@ def micrometres(text, kit_name="sky130"):
     if not match:
         raise RunError(f"cannot read the size '{text}' of a {kit_name} cell transistor")
     value, suffix = float(match.group(1)), match.group(2)
-    scale = SUFFIXES[suffix] * 1e6 if suffix else kit_deck(kit_name)["unit"]
+    scale = SUFFIXES[suffix] * 1e6 if suffix else kit_deck(kit_name)["bare"]
     return round(value * scale, 9)
 
 
