@@ -12,6 +12,8 @@ IDVG_DECK = Path("decks") / "idvg.sp"
 CEFF_DECK = Path("decks") / "ceff.sp"
 DEVICE_NETLIST = Path("cells") / "devices.sp"
 SWEEPS = ("lin_coarse", "sat_coarse", "lin_vth0", "lin_weak", "sat_weak")
+# Decades below I_crit at which the report gives the DIBL of the longest devices
+LONG_DECADES = (1, 2, 3)
 CENTRES = {"lin_vth0": "cth", "lin_weak": "clin", "sat_weak": "csat"}
 
 
@@ -62,15 +64,45 @@ def idvg_params(study):
             "decades": sweep["weak_decades"], "vt": study.thermal_voltage}
 
 
-def idvg_deck(study, header, netlist, devices=None, project=ROOT, vg_stop=None):
-    """The Id-VG deck of a device set, its coarse sweeps ending at vg_stop where given and at VDD otherwise."""
+def idvg_deck(study, header, netlist, devices=None, project=ROOT, vg_stop=None, draws=False):
+    """The Id-VG deck of a device set, its coarse sweeps ending at vg_stop where given and at VDD otherwise.
+
+    With draws, the deck prints the mismatch draws of every instance where the kit draws more than delvto.
+    """
     params = idvg_params(study)
     if vg_stop is not None:
         if vg_stop < study.corner["vdd"]:
             raise ValueError(f"the coarse sweeps must reach VDD ({study.corner['vdd']:g} V), not end at {vg_stop:g} V")
         params["vgstop"] = vg_stop
-    return assemble(Path(project) / IDVG_DECK, header, netlist, params,
-                    {"devices": device_block(devices or study.devices, study.kit)})
+    devices = devices or study.devices
+    blocks = {"devices": device_block(devices, study.kit)}
+    if draws and len(kit.kit_info(study.kit)["draws"]) > 1:
+        blocks["draws"] = draw_block(devices, study.kit)
+    return assemble(Path(project) / IDVG_DECK, header, netlist, params, blocks)
+
+
+def draw_block(devices, kit_name):
+    """Lines that print each draw of every instance as draw_NAME_INDEX, in the units that ngspice holds."""
+    lines = []
+    for index, device in enumerate(devices, start=1):
+        for name in kit.kit_info(kit_name)["draws"]:
+            lines += [f"let draw_{name}_{index} = {kit.device_parameter(kit_name, device.kind, f'x{index}.x0', name)}",
+                      f"print draw_{name}_{index}"]
+    return "\n".join(lines) + "\n"
+
+
+def read_draws(printed, devices, kit_name, label="the run"):
+    """The draws of every instance that a deck with draws printed, {name: value} a device."""
+    found = []
+    for index, device in enumerate(devices, start=1):
+        values = {}
+        for name in kit.kit_info(kit_name)["draws"]:
+            key = f"draw_{name}_{index}"
+            if key not in printed:
+                raise extract.ExtractError(f"{device.name} of {label}: the log gives no {key}")
+            values[name] = printed[key]
+        found.append(values)
+    return found
 
 
 def ceff_deck(study, header, netlist, project=ROOT):
@@ -162,6 +194,16 @@ def _characterise(study, device, curve, ceff):
     thesis = (width, ceff, v_inj, values["vth0"], values["dibl_thesis"], vdd)
     values["rc_thesis"] = extract.fit_rc_lmfit(vg, idsat, *thesis, fit["vg_ref"], fit["half_window"],
                                                device=device.name)
+
+    # DIBL of the longest devices at other depths below I_crit, for the report alone
+    if device.length == max(other.length for other in study.devices):
+        values["dibl_decades"] = {}
+        for decades in LONG_DECADES:
+            try:
+                deeper = extract.thresholds(curve, vdd, sweep["vd_lin"], study.thermal_voltage, decades)
+                values["dibl_decades"][str(decades)] = deeper["dibl"]
+            except extract.ExtractError as error:
+                values["dibl_decades"][str(decades)] = str(error)
     return values
 
 

@@ -2,7 +2,11 @@
 
 from pathlib import Path
 
+from axmis import kit
 from axmis.reports.common import pyplot
+
+# How each model family gives the gate-to-channel capacitance, by the sign of its cross capacitances
+CAPACITANCE = {-1.0: ("-(csg + cdg)", "toxe", "epsrox"), 1.0: ("+(csg + cdg)", "toxo", "epsroxo")}
 
 
 def devices_markdown(result):
@@ -10,11 +14,15 @@ def devices_markdown(result):
     factors = sorted(result["devices"][0]["rc"], key=float)
     decades = result["sweep"]["weak_decades"]
     vd_lin = result["sweep"]["vd_lin"]
+    models = kit.kit_info(result["kit"])["models"]
+    section = kit.kit_info(result["kit"])["sections"][0].format(process=corner["process"])
+    sky130 = result["kit"] == "sky130"
+    device_names = "nfet_01v8 and pfet_01v8" if sky130 else f"{models['nfet']} and {models['pfet']}"
     lines = [
         f"# Devices at {result['result']}",
         "",
-        f"Nominal characterisation of nfet_01v8 and pfet_01v8 with the {result['kit']} models of section "
-        f"{corner['process']}, at {corner['vdd']:g} V and {corner['temp']:g} C. "
+        f"Nominal characterisation of {device_names} with the {result['kit']} models of section "
+        f"{section}, at {corner['vdd']:g} V and {corner['temp']:g} C. "
         f"Made by `axmis devices` and `axmis report` from {Path(result['study']).name} "
         f"at commit {result['run']['commit']}. Pfet figures are magnitudes of a mirrored sweep.",
         "",
@@ -51,21 +59,31 @@ def devices_markdown(result):
         lines.append(f"| {row['name']} | " + " | ".join(f"{row['rc'][f]:.4f}" for f in factors)
                      + f" | {row['rc_thesis']:.4f} | {min(steps):.3f} to {max(steps):.3f} |")
 
+    lines += long_section(result)
+
     ceff = result["ceff"]
+    capacitance, thickness, permittivity = CAPACITANCE[kit.kit_info(result["kit"])["cap_sign"]]
+    charged = any(cap["charge"] is not None for cap in ceff.values())
     lines += [
         "",
         "## Effective capacitance",
         "",
-        "C_eff is -(csg + cdg) of W = 2 um devices of two lengths at VD = 0, differenced over the lengths, "
-        f"averaged over VG = {result['fit']['vg_ref']:g} +- {result['fit']['half_window']:g} V. The charge method "
-        "takes the slope of -(qs + qd) over the same window. C_ox is epsrox eps0 / toxe of the model card.",
+        f"C_eff is {capacitance} of W = 2 um devices of two lengths at VD = 0, differenced over the lengths, "
+        f"averaged over VG = {result['fit']['vg_ref']:g} +- {result['fit']['half_window']:g} V. "
+        + ("The charge method takes the slope of -(qs + qd) over the same window. " if charged else
+           "The models give no terminal charges, so there is no charge method. ")
+        + f"C_ox is {permittivity} eps0 / {thickness} of the model card.",
         "",
-        "| Type | C_eff (uF/cm2) | Charge method (uF/cm2) | Difference | toxe (nm) | C_ox (uF/cm2) | C_eff / C_ox |",
+        f"| Type | C_eff (uF/cm2) | Charge method (uF/cm2) | Difference | {thickness} (nm) | C_ox (uF/cm2) | "
+        "C_eff / C_ox |",
         "|---|---|---|---|---|---|---|",
     ]
     for kind, cap in ceff.items():
-        difference = cap["charge"] / cap["capacitance"] - 1
-        lines.append(f"| {kind} | {cap['capacitance'] * 100:.4f} | {cap['charge'] * 100:.4f} | {difference:+.2%} | "
+        if cap["charge"] is None:
+            charge, difference = "none", "none"
+        else:
+            charge, difference = f"{cap['charge'] * 100:.4f}", f"{cap['charge'] / cap['capacitance'] - 1:+.2%}"
+        lines.append(f"| {kind} | {cap['capacitance'] * 100:.4f} | {charge} | {difference} | "
                      f"{cap['toxe'] * 1e9:.3f} | {cap['oxide'] * 100:.4f} | {cap['capacitance'] / cap['oxide']:.3f} |")
 
     lines += ["", "## Injection velocity", "", "| Type | v_inj (cm/s) | Basis |", "|---|---|---|"]
@@ -85,6 +103,31 @@ def devices_markdown(result):
     lines += [f"| Figure | Largest difference |", "|---|---|",
               f"| Vth0 | {dvth0 * 1e3:.4f} mV |", f"| DIBL | {ddibl:.2e} V/V |", ""]
     return "\n".join(lines)
+
+
+def long_section(result):
+    """DIBL of the longest devices at one, two and three decades below I_crit."""
+    rows = [row for row in result["devices"] if "dibl_decades" in row]
+    if not rows:
+        return []
+    decades = sorted(rows[0]["dibl_decades"], key=int)
+    lines = [
+        "",
+        "## Long devices",
+        "",
+        f"DIBL of the L = {rows[0]['length']:g} um devices with I_ref taken at one, two and three decades below "
+        "I_crit, each with the drain factor removed from the 10 mV curve. Where the barrier does not move, the "
+        "three agree near zero.",
+        "",
+        "| Device | " + " | ".join(f"{decade} decade{'s' if int(decade) > 1 else ''} (V/V)" for decade in decades)
+        + " |",
+        "|---|" + "---|" * len(decades),
+    ]
+    for row in rows:
+        cells = [f"{value:.5f}" if isinstance(value, float) else f"not read ({value})"
+                 for value in (row["dibl_decades"][decade] for decade in decades)]
+        lines.append(f"| {row['name']} | " + " | ".join(cells) + " |")
+    return lines
 
 
 def plot_devices(result, folder):
