@@ -49,7 +49,13 @@ def load(build, result):
 
 def sample_deck(study, seed, project):
     header = kit.header(study.kit, study.corner, seed=seed, mismatch=True)
-    return devices.idvg_deck(study, header, devices.own_netlist(project, study.kit), project=project)
+    return devices.idvg_deck(study, header, devices.own_netlist(project, study.kit), project=project, draws=True)
+
+
+def draw_names(study):
+    """The draws that the sample decks print, none where the kit draws delvto alone."""
+    names = kit.kit_info(study.kit)["draws"]
+    return names if len(names) > 1 else ()
 
 
 def phase_deck(study, phase, project):
@@ -72,9 +78,12 @@ def extract_sample(study, record, ceff):
     """Vth0, DIBL, fitted r_c, r_c(VG) and Idsat of every device of one stored run."""
     vdd = study.corner["vdd"]
     sweep, fit = study.sweep, study.fit
-    per_device, _ = devices.curves(record["outputs"], record["log"], len(study.devices))
+    per_device, printed = devices.curves(record["outputs"], record["log"], len(study.devices))
+    drawn = [None] * len(study.devices)
+    if draw_names(study) and record.get("seed") is not None:
+        drawn = devices.read_draws(printed, study.devices, study.kit, record["label"])
     rows = []
-    for device, curve in zip(study.devices, per_device):
+    for device, curve, draws in zip(study.devices, per_device, drawn):
         try:
             values = extract.thresholds(curve, vdd, sweep["vd_lin"], study.thermal_voltage, sweep["weak_decades"])
             vg, idsat = curve["sat_coarse"]
@@ -88,7 +97,7 @@ def extract_sample(study, record, ceff):
         ratio, overdrive = extract.ballistic_ratio(vg, idsat, *args)
         rc_vg = np.where(overdrive >= fit["overdrive_floor"] - 1e-12, (1 - ratio) / (1 + ratio), np.nan)
         rows.append({"vth0": values["vth0"], "dibl": values["dibl"], "rc": rc, "vg": vg, "idsat": idsat,
-                     "rc_vg": rc_vg})
+                     "rc_vg": rc_vg, "draws": draws})
     return rows
 
 
@@ -106,7 +115,55 @@ def gather(study, records, ceff):
         gathered[device.name]["vg"] = rows[0]["vg"]
         for name in ("idsat", "rc_vg"):
             gathered[device.name][name] = np.vstack([row[name] for row in rows])
+        if all(row["draws"] is not None for row in rows):
+            gathered[device.name]["draws"] = {name: np.array([row["draws"][name] for row in rows])
+                                              for name in draw_names(study)}
     return gathered
+
+
+# Draws of the kit
+
+def standard_draws(study, device, draws):
+    """Each draw of one size over the samples in kit sigmas about its nominal value, (samples, draws)."""
+    sigmas = kit.draw_sigmas(study.kit, device.kind, device.width, device.length)
+    nominal = {"w": device.width * 1e-6, "l": device.length * 1e-6, "delvto": 0.0, "factuo": 1.0}
+    return np.column_stack([(np.asarray(draws[name], float) - nominal[name]) / sigmas[name] for name in draws])
+
+
+def variance_shares(draws, values):
+    """Share of the variance of values that each column of draws explains, and the rest.
+
+    values is fitted by least squares on the columns and a constant. Term j holds beta_j cov(z_j, y) / var(y),
+    so the terms sum to R^2 and the rest, 1 - R^2, is the share that the fit leaves unexplained.
+    """
+    draws = np.asarray(draws, float)
+    values = np.asarray(values, float)
+    if draws.ndim != 2 or draws.shape[0] != values.shape[0] or values.ndim != 1:
+        raise ValueError(f"draws of shape {draws.shape} do not match {values.shape[0]} values")
+    if draws.shape[0] <= draws.shape[1] + 1:
+        raise ValueError(f"{draws.shape[0]} samples cannot fit {draws.shape[1]} draws and a constant")
+    centred = draws - draws.mean(axis=0)
+    target = values - values.mean()
+    total = float(target @ target)
+    if not total > 0:
+        raise ValueError("the values do not vary")
+    beta, *_ = np.linalg.lstsq(centred, target, rcond=None)
+    terms = beta * (centred.T @ target) / total
+    residual = target - centred @ beta
+    return terms, float(residual @ residual) / total
+
+
+def draw_statistics(study, device, data):
+    """Spread of each standardised draw and the shares of the variance of Vth0, DIBL and r_c that the draws
+    explain, of one size."""
+    draws = data["draws"]
+    standard = standard_draws(study, device, draws)
+    shares = {}
+    for parameter in PARAMETERS:
+        terms, rest = variance_shares(standard, data[parameter])
+        shares[parameter] = dict(zip(draws, terms.tolist()), rest=rest)
+    return {"names": list(draws), "sd_ratio": dict(zip(draws, standard.std(axis=0, ddof=1).tolist())),
+            "mean_sigmas": dict(zip(draws, standard.mean(axis=0).tolist())), "shares": shares}
 
 
 # Statistics of one size
@@ -309,6 +366,8 @@ def analyse(study, records, ceff):
     for device in study.devices:
         try:
             stats[device.name] = statistics(study, gathered[device.name])
+            if "draws" in gathered[device.name]:
+                stats[device.name]["draws"] = draw_statistics(study, device, gathered[device.name])
         except (ValueError, extract.ExtractError) as error:
             raise extract.ExtractError(f"{device.name}: {error}") from None
     laws = fit_laws(study, stats)
@@ -388,8 +447,7 @@ def run(study, build="build", project=devices.ROOT):
               "floors": floor, "laws": laws,
               "sizes": {name: summary(entry) for name, entry in stats.items()},
               "resampling": {"resamples": RESAMPLES, "seed": RESAMPLE_SEED},
-              "per_sample": {name: {parameter: data[parameter].tolist() for parameter in PARAMETERS}
-                             for name, data in gathered.items()}}
+              "per_sample": {name: per_sample(data) for name, data in gathered.items()}}
     store.write(result_path(build, study.result), result)
     model = write_model(study, build, stats, laws, result["run"], result["corrected"])
     write_device_mc_deck(study, stats, project)
@@ -414,6 +472,15 @@ def run(study, build="build", project=devices.ROOT):
     return result
 
 
+def per_sample(data):
+    """Vth0, DIBL and r_c of one size in every sample, with the draws that ngspice read back where the kit has
+    several."""
+    kept = {parameter: data[parameter].tolist() for parameter in PARAMETERS}
+    if "draws" in data:
+        kept["draws"] = {name: values.tolist() for name, values in data["draws"].items()}
+    return kept
+
+
 def summary(entry):
     """The figures of one size as plain lists, for JSON."""
     spread = entry["spread"]
@@ -427,7 +494,7 @@ def summary(entry):
             "cov": dict(zip(PARAMETERS, spread["cov"].tolist())),
             "correlation": spread["correlation"].tolist(),
             "law_covs": entry.get("law_covs"), "laws_used": entry.get("laws_used"), "checked": entry["checked"],
-            "failed": entry.get("failed", {}), "intervals": entry.get("intervals")}
+            "failed": entry.get("failed", {}), "intervals": entry.get("intervals"), "draws": entry.get("draws")}
 
 
 def write_model(study, build, stats, laws, run, settings=None):

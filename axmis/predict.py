@@ -23,9 +23,18 @@ def check_netlist(project, kit_name="sky130"):
                                "which the kept samples ran")
 
 
+# Kits whose surrogate stage is built. At any other kit the bench prints the device figures alone and says so,
+# while at these a missing surrogate model fails the bench.
+SURROGATE_KITS = ("sky130",)
+
+
 def figures(study, build, project=devices.ROOT):
     """Every figure of the bench, redone from the kept sweeps: name to value."""
     values, stats = device_figures(study, build)
+    if study.kit not in SURROGATE_KITS:
+        print(f"predict: the surrogate stage of {study.kit} is not built, so this bench prints the sigma_ID and "
+              "area-law figures alone", file=sys.stderr, flush=True)
+        return values
     values.update(surrogate_figures(study, build, stats, project))
     return values
 

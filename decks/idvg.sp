@@ -51,6 +51,10 @@ while k <= ndev
   let k = k + 1
 end
 wrdata lin_coarse.txt $names
+
+* mismatch draws of every instance, read back where the kit draws more than delvto
+* draws
+* end draws
 alter Vdn dc = $&vdd
 alter Vdp dc = -$&vdd
 dc Vs $&vgstart $&vgstop $&vgstep

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 
 from axmis import decktime as deck_time
-from axmis import mismatch, spec, store
+from axmis import kit, mismatch, spec, store
 from axmis.reports.common import BIN, histogram, listing, percent, pyplot, significant, size_label
 
 LABELS = {"vth0": "Vth0", "dibl": "DIBL", "rc": "r_c"}
@@ -350,15 +350,62 @@ def split_section(result):
             shares = [percent(split[parameter][index]) for parameter in (*LABELS, "covariance")]
             lines.append(f"| {name} | {label} | {entry['vg'][index]:.2f} | " + " | ".join(shares) + " |")
 
-    lowest = min(abs(entry["correlation"][0][2]) for entry in result["sizes"].values())
+    correlations = [entry["correlation"][0][2] for entry in result["sizes"].values()]
+    if result["kit"] == "sky130":
+        lines += [
+            "",
+            f"Vth0 and r_c move together on sky130, with a correlation of {min(map(abs, correlations)):.3f} or more "
+            "in magnitude at every size, because both follow the one delvto draw of each transistor. The split is "
+            "therefore not a separation of causes.",
+            "",
+        ]
+    else:
+        lines += [
+            "",
+            f"The correlation of Vth0 with r_c lies between {min(correlations):+.2f} and {max(correlations):+.2f} "
+            f"over the sizes, because {result['kit']} moves each transistor by several independent draws. The "
+            "covariance terms are therefore small beside the variance terms, and the reduced and full forms differ "
+            "where the sensitivities are large, not through collinear parameters.",
+            "",
+        ]
+    return lines
+
+
+def draws_section(result):
+    """Shares of each parameter's variance that each draw of the kit explains, at every size."""
+    sizes = {name: entry["draws"] for name, entry in result["sizes"].items() if entry.get("draws")}
+    if not sizes:
+        return []
+    names = next(iter(sizes.values()))["names"]
+    lines = [
+        "## Draws",
+        "",
+        f"Each sample deck prints the {len(names)} draws of every instance ({', '.join(names)}) as ngspice read "
+        "them, and the stage keeps them beside the sample's Vth0, DIBL and r_c. Each parameter is fitted by least "
+        "squares on the standardised draws (each draw less its nominal value, over the kit's sigma at the size) "
+        "and a constant. The share of a draw is its coefficient times its covariance with the parameter, over the "
+        "parameter's variance, so the shares of the draws and the rest, the variance that the fit leaves, add up "
+        "to 100%.",
+        "",
+        "| Size | Parameter | " + " | ".join(names) + " | Rest |",
+        "|---|---|" + "---:|" * (len(names) + 1),
+    ]
+    for size, entry in sizes.items():
+        for parameter, label in LABELS.items():
+            shares = entry["shares"][parameter]
+            lines.append(f"| {size} | {label} | " + " | ".join(percent(shares[name]) for name in names)
+                         + f" | {percent(shares['rest'])} |")
+
+    ratios = {name: [entry["sd_ratio"][name] for entry in sizes.values()] for name in names}
     lines += [
         "",
-        f"Vth0 and r_c move together on sky130, with a correlation of {lowest:.3f} or more in magnitude at "
-        "every size, because both follow the one delvto draw of each transistor. The split is therefore not "
-        "a separation of causes.",
+        "SD of each read-back draw over its kit sigma, over the sizes:",
         "",
+        "| Draw | Least | Greatest |",
+        "|---|---:|---:|",
     ]
-    return lines
+    lines += [f"| {name} | {min(values):.3f} | {max(values):.3f} |" for name, values in ratios.items()]
+    return lines + [""]
 
 
 def pending_section(result):
@@ -371,19 +418,34 @@ def pending_section(result):
     return lines + ["```", ""]
 
 
+def devices_named(result):
+    if result["kit"] == "sky130":
+        return "nfet_01v8 and pfet_01v8"
+    models = kit.kit_info(result["kit"])["models"]
+    return f"{models['nfet']} and {models['pfet']}"
+
+
+def section_named(result):
+    if result["kit"] == "sky130":
+        return f"{result['corner']['process']}_mm"
+    return kit.kit_info(result["kit"])["sections"][1].format(process=result["corner"]["process"])
+
+
 def mismatch_markdown(result, model, decktime=None):
     corner = result["corner"]
     run = result["run"]
     lines = [
         f"# Mismatch at {result['result']}",
         "",
-        f"Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section {corner['process']}_mm of the "
+        f"Monte Carlo mismatch of {devices_named(result)} with section {section_named(result)} of the "
         f"{result['kit']} models, at {corner['vdd']:g} V and {corner['temp']:g} C. Made by `{run['command']}` "
         f"and `axmis report` from {Path(result['study']).name} at commit {run['commit']}, with "
         f"{run['samples']} samples from seed {run['seed_base']}. Pfet figures are magnitudes of a mirrored sweep. "
-        "The only mismatch parameter of sky130 is the "
-        "BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter "
-        "moves with it.",
+        + ("The only mismatch parameter of sky130 is the "
+           "BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter "
+           "moves with it." if result["kit"] == "sky130" else
+           "The kit draws w, l, delvto and factuo of every instance independently, so the three parameters of a "
+           "transistor are separable and the section Draws splits their variance by draw."),
         "",
     ]
     lines += sizes_section(result, model)
@@ -394,6 +456,7 @@ def mismatch_markdown(result, model, decktime=None):
     lines += intervals_section(result)
     lines += laws_section(result)
     lines += split_section(result)
+    lines += draws_section(result)
     if decktime is None:
         lines += ["## Deck time", "",
                   "The deck-time comparison was not run with this report, and `axmis deck-time` measures it.", ""]
