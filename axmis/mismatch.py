@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from axmis import arealaw, corrected, devices, extract, kit, pending, propagate, resample, spec, store
-from axmis.ngspice import Runner
+from axmis.ngspice import Runner, figures
 
 # Figures of each device that the stage keeps per sample
 PARAMETERS = propagate.NAMES
@@ -78,12 +78,9 @@ def extract_sample(study, record, ceff):
     """Vth0, DIBL, fitted r_c, r_c(VG) and Idsat of every device of one stored run."""
     vdd = study.corner["vdd"]
     sweep, fit = study.sweep, study.fit
-    per_device, printed = devices.curves(record["outputs"], record["log"], len(study.devices))
-    drawn = [None] * len(study.devices)
-    if draw_names(study) and record.get("seed") is not None:
-        drawn = devices.read_draws(printed, study.devices, study.kit, record["label"])
+    per_device, _ = devices.curves(record["outputs"], record["log"], len(study.devices))
     rows = []
-    for device, curve, draws in zip(study.devices, per_device, drawn):
+    for device, curve in zip(study.devices, per_device):
         try:
             values = extract.thresholds(curve, vdd, sweep["vd_lin"], study.thermal_voltage, sweep["weak_decades"])
             vg, idsat = curve["sat_coarse"]
@@ -97,7 +94,14 @@ def extract_sample(study, record, ceff):
         ratio, overdrive = extract.ballistic_ratio(vg, idsat, *args)
         rc_vg = np.where(overdrive >= fit["overdrive_floor"] - 1e-12, (1 - ratio) / (1 + ratio), np.nan)
         rows.append({"vth0": values["vth0"], "dibl": values["dibl"], "rc": rc, "vg": vg, "idsat": idsat,
-                     "rc_vg": rc_vg, "draws": draws})
+                     "rc_vg": rc_vg})
+
+    # draws that a sample deck printed, where the kit has several
+    drawn = [None] * len(rows)
+    if draw_names(study) and record.get("seed") is not None:
+        drawn = devices.read_draws(figures(record["log"]), study.devices, study.kit, record["label"])
+    for row, draws in zip(rows, drawn):
+        row["draws"] = draws
     return rows
 
 

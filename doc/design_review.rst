@@ -127,14 +127,19 @@ built.
      - PSP devices (sg13_lv_nmos) give no terminal charges, and their
        capacitances carry the opposite sign to BSIM4's.
      - moderate
-     - C_eff comes from -(csg + cdg), differenced over two lengths, with the
-       sign set per model family, and is compared once with the charge
-       method on sky130.
+     - C_eff comes from the gate capacitances, differenced over two lengths,
+       with the sign set per model family (-(csg + cdg) on BSIM4,
+       +(csg + cdg) on PSP), and is compared once with the charge method on
+       sky130.
      - The test that holds C_eff between 0.8 and 1.0 of the oxide
        capacitance from toxe, and the test that holds C_eff within 3% of the
        charge method (tests/test_extract.py and tests/test_devices.py). The
        charge-method figure is reported in
-       reports/devices_sky130_tt_1p80v_24p85c.md.
+       reports/devices_sky130_tt_1p80v_24p85c.md. test_ceff_against_ac of
+       tests/test_sg13g2_devices.py holds C_eff of both kits and both types
+       within 1e-6 of an AC measurement at 1 MHz, and
+       reports/devices_sg13g2_tt_1p20v_24p85c.md gives C_eff / C_ox (0.798
+       and 0.670) with no charge method.
    * - R11
      - The nominal Qcrit of keeper_q0 moves by 12% between 298 K and 233 K,
        so one window cannot hold at every corner.
@@ -447,9 +452,11 @@ planted fault or put a clamped curve into a model without a word.
        spread doubled or dropped, or the Vth0-r_c correlation set to zero
        every size misses by 41% to 97%. The nominal_vth0 fault, applied to
        a copy and run through ``axmis predict`` on the 200 kept samples,
-       moved corrected_error of all 16 sizes to 0.68 to 0.87. SG13G2 is
-       not built, so the case where mismatch is not a gate shift is held
-       by the review run alone until that stage.
+       moved corrected_error of all 16 sizes to 0.68 to 0.87. On SG13G2,
+       where mismatch is not a gate shift, the run of
+       reports/mismatch_sg13g2_tt_1p20v_24p85c.md holds all 16 sizes with
+       the corrected form (worst -8.5%, pmos 0.15/0.13), and the rows
+       corrected_error_* of signoff/axmis_sg13g2.limits.toml hold them.
    * - R27
      - The reference current and r_shift were read with interpolation that
        holds the last value past the sweep. With the nominal sweep cut at

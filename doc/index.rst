@@ -405,4 +405,5 @@ fail the Vth0 row.
    mismatch
    cells
    surrogate
+   sg13g2
    design_review
