@@ -124,10 +124,12 @@ hand calculation on eight samples with orthogonal draws.
 
 In the committed run the rest stays below 1.1% for every parameter of
 every size. delvto carries 76 to 100% of the Vth0 variance, except on the
-10/0.13 nmos, where l carries 55%. DIBL follows l on the wide and short
-devices and w on the narrow long ones. r_c is shared between all four
-draws, with factuo the largest part on most nmos sizes. The read-back
-draws have SDs of 0.88 to 1.08 times the kit's sigmas over the 200 samples.
+10/0.13 nmos, where l carries 55%. DIBL follows l on most sizes and w on
+the narrow long ones, and the near-zero DIBL of the 10/10 pmos follows
+factuo. r_c follows w on the narrow long devices (82 to 98%) and l on most
+wide short ones, and is shared between all four draws elsewhere. The
+read-back draws have SDs of 0.88 to 1.08 times the kit's sigmas over the
+200 samples.
 
 Because the draws are independent, Vth0 and r_c are only weakly correlated
 (-0.32 to +0.52 over the sizes) and the three parameters are separable.
