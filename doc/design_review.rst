@@ -9,8 +9,11 @@ and misses are named by kit and corner, ``make check`` runs a signoff
 configuration for every corner, and the strike deck runs on its breakpoint
 grid.
 The default study and its signoff configuration hold the one corner tt at
-1.8 V and 24.85 C. SG13G2, the corners at -40 C and 125 C and the Liberty
-latch are not built yet. A finding whose part is not built names the part
+1.8 V and 24.85 C. The SG13G2 study has the corner tt at 1.2 V and
+24.85 C, with its device stage, mismatch study, draw maps and the nominal
+Qcrit of its cells built, and its cell Monte Carlo and surrogate not built
+yet. The corners at -40 C and 125 C and the Liberty latch are not built
+yet. A finding whose part is not built names the part
 that will cover it, and that part stands in signoff/pending until it is
 built.
 
@@ -666,3 +669,100 @@ Changes to the architecture in the surrogate stage
        data, not a copy, and scikit-learn is imported only inside the fit.
      - tests/test_surrogate.py (the post script against the stage) and
        tests/test_regression.py (evaluate with scikit-learn blocked)
+
+Findings of the SG13G2 step
+---------------------------
+
+These findings come from the runs of the SG13G2 step at tt, 1.2 V and
+24.85 C, each named beside it. SG1 is graded serious because it keeps the
+cell Monte Carlo of the latch cases from being built on this kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SG1
+     - The draw maps of W = 0.15 um miss the map test. Along the w draw,
+       Vth0 and r_c of the design's copies bend sharply between -4 and -2
+       kit sigmas, and the cubic of each draw cannot follow the bend. At
+       the 20 direct kit draws the nmos map is off by 6.8% (Vth0) and
+       15.8% (r_c) of the Monte Carlo sigma, and the pmos map by 18.8% and
+       34.0%, against 5%. A refit of the same sweeps with a fifth or sixth
+       power a draw brought the nmos within 5% but left the pmos at 12.6%
+       and 11.1%.
+     - serious
+     - None yet. A size whose map misses is left out of the written maps
+       and stands in signoff/pending as miss:maps/RESULT/SIZE with its
+       errors. Every latch transistor but the output inverter is 0.15 um
+       wide, so brief:sg13g2_cell_montecarlo also waits for a map of that
+       width that holds, which changes the form of the maps and needs its
+       own review.
+     - The map test of ``axmis maps`` in
+       reports/maps_sg13g2_tt_1p20v_24p85c.md, and
+       test_miss_rows_name_each_size_left_out_with_its_errors of
+       tests/test_drawmap.py.
+   * - SG2
+     - The thesis's full sigma_ID prediction misses 11 of the 16 sizes by
+       +20.6 to +178.7%, almost all of it from the r_c sensitivity
+       -2 r_c/(1 - r_c^2) at low overdrive, where r_c of the long devices
+       and of the pmos approaches 1.
+     - moderate
+     - None to the form, which stays the judged model as R25 decides. The
+       sizes stand in signoff/pending as miss:sigma_id/RESULT/SIZE. The
+       corrected form holds all 16 sizes within 8.5%, and its goals are in
+       signoff/axmis_sg13g2.limits.toml.
+     - reports/mismatch_sg13g2_tt_1p20v_24p85c.md and the device_mc goals
+       of signoff/axmis_sg13g2.toml.
+   * - SG3
+     - signoff's device_mc bench loads the kit's whole header (MOS lv and
+       hv, resistors, capacitors, HBT, diodes) in each of its 1,000
+       samples, and it took most of the 372 s of the first run of
+       signoff/axmis_sg13g2.toml on two loaded cores.
+     - moderate
+     - The project cannot change how signoff loads the kit. The CI time is
+       measured with the configuration in place and given in the closing
+       note of the step.
+     - The CI run of the step, pinned to two cores.
+   * - SG4
+     - At three decades below I_crit the weak-inversion current of the
+       10/10 pmos lies within 10 times the floor of its VDD curve, so its
+       DIBL cannot be read there.
+     - minor
+     - The leakage guard stays. The devices report names that depth with
+       the guard's message in place of a figure.
+     - reports/devices_sg13g2_tt_1p20v_24p85c.md, section Long devices.
+
+Changes to the architecture at SG13G2
+-------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Change
+     - Reason
+     - Test or run
+   * - A draw map that misses the map test leaves its size out of the
+       written maps and puts it on the pending list, instead of failing the
+       stage
+     - A size whose model misses is left out of the written model and
+       listed with its error, as the sigma_ID and area-law misses are. The
+       cell Monte Carlo cannot read a map that is not written.
+     - tests/test_drawmap.py and reports/maps_sg13g2_tt_1p20v_24p85c.md
+   * - The study files of both kits call the two types nfet and pfet, and
+       the kit table maps them to sg13_lv_nmos and sg13_lv_pmos through the
+       handles sg13_nmos and sg13_pmos of cells/sg13g2/devices.sp, which
+       take W and L in um
+     - The stages, miss keys and reports then read the same on both kits,
+       and the handles give the decks of both kits the same size lines.
+     - The device and mismatch reports of sg13g2_tt_1p20v_24p85c
+   * - The maps extract r_c with the closed form of the least-squares fit
+       rather than lmfit
+     - It is the same minimum, and the 81 copies of each design would run
+       lmfit four times each.
+     - tests/test_extract.py holds the closed form against lmfit

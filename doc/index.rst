@@ -6,7 +6,8 @@ charge (Qcrit) of a storage node spread from die to die. A blind Monte Carlo
 run on a latch gives the sigma of Qcrit but cannot say whether the threshold
 voltage, the drain-induced barrier lowering or the carrier transport of a
 transistor caused it. Axmis characterises the sky130 transistors nfet_01v8
-and pfet_01v8 in ngspice 45 with the backscattering view of the saturated
+and pfet_01v8, and the IHP SG13G2 transistors sg13_lv_nmos and sg13_lv_pmos
+(:doc:`sg13g2`), in ngspice 45 with the backscattering view of the saturated
 MOSFET, in which the saturation current is
 
 .. math::
@@ -23,13 +24,16 @@ Chiao Tung University, 2006), chapters 2 and 3. In this release the device
 stage, the mismatch study (:doc:`mismatch`), the nominal Qcrit of the
 storage cells (:doc:`cells`) and the Qcrit surrogate (:doc:`surrogate`) are
 built for every corner of the study, with their reports. The default study
-has one corner, tt at 1.8 V and 24.85 C.
+has one corner, tt at 1.8 V and 24.85 C. The SG13G2 study, axmis_sg13g2.toml,
+has the corner tt at 1.2 V and 24.85 C, where the device stage, the mismatch
+study, the draw maps and the nominal Qcrit of the cells are built, and its
+cell Monte Carlo and surrogate are not built yet.
 
 Setting up
 ----------
 
-ngspice 45 and the sky130 PDK must be installed. Two commands cover the
-normal work:
+ngspice 45, the sky130 PDK and the IHP SG13G2 PDK must be installed under
+$PDK_ROOT. Two commands cover the normal work:
 
 .. code-block:: sh
 
@@ -38,8 +42,9 @@ normal work:
 
 ``make study`` creates the virtual environment .venv with Python 3.11,
 numpy, scipy, lmfit, matplotlib, scikit-learn and pytest, and runs the
-package from the checkout on the default study. ``make check`` installs
-the same, runs the tests, builds the models afresh, prints signoff/pending
+package from the checkout on the default study and then on
+axmis_sg13g2.toml. ``make check`` installs the same, runs the tests,
+builds the models of both studies afresh, prints signoff/pending
 and then runs ``signoff run`` on every signoff configuration in turn,
 signoff/axmis.toml first (see `Corners and kits`_). Each configuration runs
 whole, and ``make check`` fails unless every one of them ends with SIGNOFF
@@ -60,7 +65,7 @@ study file is named with ``axmis --study FILE`` ahead of the command.
    * - Section
      - Contents
    * - [kit]
-     - the kit, sky130
+     - the kit, sky130 or ihp-sg13g2
    * - [[corner]]
      - one table a corner: name, process (the kit's section), vdd in V
        and temp in C. The default study has tt at 1.8 V and 24.85 C.
@@ -120,6 +125,12 @@ result name (see `Corners and kits`_).
        study and the latch write, writes the corner's strike deck, and runs
        the delvto tables, the attribution searches and the cell Monte Carlo
        (see :doc:`cells` and :doc:`surrogate`)
+   * - ``axmis maps``
+     - Fits the draw maps of the cell transistor sizes of a kit that draws
+       four values an instance, holds them against direct kit draws and
+       writes build/maps/RESULT.json and reports/maps_RESULT.md (see
+       :doc:`sg13g2`). ``axmis run`` runs it after the mismatch study on
+       such a kit.
    * - ``axmis surrogate``
      - Fits each case's surrogate and predicts sigma_Qcrit
    * - ``axmis report``
@@ -166,6 +177,8 @@ written p and a minus sign m.
      - sky130_tt_1p80v_125c
    * - sky130 tt, 1.8 V, -40 C
      - sky130_tt_1p80v_m40c
+   * - ihp-sg13g2 tt, 1.2 V, 24.85 C
+     - sg13g2_tt_1p20v_24p85c
 
 .. list-table::
    :header-rows: 1
@@ -302,7 +315,8 @@ by name is much slower with the same results. The runner writes each deck
 into the run folder of its worker (build/runs/STAGE/WORKER) and starts
 ``ngspice -b`` there. It runs as many workers as the process may use cores.
 The .spiceinit of every run folder sets num_threads=1, ngbehavior=hsa and
-ng_nomodcheck.
+ng_nomodcheck, and where the deck's models come from SG13G2 it also loads
+the kit's psp103 OSDI modules, as the kit's own .spiceinit does.
 
 Any error line in the log, a missing output file or a non-zero exit fails
 the run. The message quotes the first error line of the log, with the lines

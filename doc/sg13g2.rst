@@ -1,17 +1,15 @@
-SG13G2 devices and mismatch
-===========================
+SG13G2
+======
 
-The study file axmis_sg13g2.toml runs the device and mismatch stages on the
-IHP SG13G2 kit. It characterises the PSP devices sg13_lv_nmos and
+The study file axmis_sg13g2.toml runs the device and mismatch stages, the
+draw maps and the nominal Qcrit of the cells on the IHP SG13G2 kit. It characterises the PSP devices sg13_lv_nmos and
 sg13_lv_pmos at 1.2 V and 24.85 C with the same sweeps, extraction and
 propagation as on sky130, and its results, reports and generated decks carry
 the result name sg13g2_tt_1p20v_24p85c.
 
 .. code-block:: sh
 
-   .venv/bin/python -m axmis --study axmis_sg13g2.toml devices
-   .venv/bin/python -m axmis --study axmis_sg13g2.toml mismatch
-   .venv/bin/python -m axmis --study axmis_sg13g2.toml report
+   .venv/bin/python -m axmis --study axmis_sg13g2.toml run
 
 Models
 ------
@@ -148,6 +146,52 @@ r_c approaches 1. These sizes stand in signoff/pending as
 only the pmos Vth0 law on the SD is written (worst +8.9%), and the other
 parameters stand in signoff/pending as
 ``miss:area_law/sg13g2_tt_1p20v_24p85c/TYPE/PARAMETER``.
+
+Draw maps
+---------
+
+On sky130 each cell transistor's Vth0, DIBL and r_c follow its one delvto
+draw through the delvto tables. Here four draws move each transistor, so
+``axmis maps`` fits a draw map of each cell transistor size (nmos and pmos at
+W of 0.15 and 0.3 um, L of 0.13 um), and ``axmis run`` runs it after the
+mismatch study.
+
+A map is a least-squares polynomial in the standardised draws
+z = (draw - nominal)/(kit sigma), with a cubic in each draw, the six
+pairwise products and a constant (19 terms). Each size's design holds 81
+copies of the nominal device in one deck: every draw's axis at 13 values
+from -6 to +6 kit sigmas, the corners of the 4-cube at plus and minus 2 and
+plus and minus 4 sigmas, and the centre. The draws are set with alter after
+the operating point and read back, and the copies are swept and extracted
+as in the device stage. The design spans 6 sigmas because signoff's 300
+samples of the latch cases hold about 24,000 draws. A draw beyond 6 kit
+sigmas fails with the instance, draw and value in its message and is never
+extrapolated. The stage first checks that alters stand in for the kit's
+draws: a nominal instance of each size with the four draws of a mismatch
+sample altered in must give that sample's currents within 1e-6.
+
+Each map is held against 20 direct kit draws of its size that the design
+never held, from seeds of its own. A size whose worst error there exceeds 5%
+of its parameter's Monte Carlo sigma (the SD of the mismatch stage's 200
+samples) is left out of build/maps/RESULT.json and stands in signoff/pending
+as ``miss:maps/RESULT/SIZE`` with its errors. In the committed run
+(reports/maps_sg13g2_tt_1p20v_24p85c.md) the 0.3 um maps lie within 0.9% of
+the sigma, and both 0.15 um maps miss: along the w draw, Vth0 and r_c of the
+design's copies bend sharply between -4 and -2 sigmas, which a cubic cannot
+follow (nmos Vth0 6.8% and r_c 15.8%, pmos Vth0 18.8% and r_c 34.0% of the
+sigma).
+
+Not built yet
+-------------
+
+The cell Monte Carlo of the latch cases, their surrogate and predicted
+sigma_Qcrit, the replay post script that evaluates the maps with numpy
+alone, the attribution that shifts delvto and then factuo of each
+transistor, signoff's 300-sample rows and goals of the latch cases, and the
+planted patch that drops factuo from the maps are not built yet, and each
+stands in signoff/pending under a key that begins with ``brief:sg13g2_``. Every latch transistor
+except the output inverter is 0.15 um wide, so the cell Monte Carlo also
+waits for maps of that width that hold.
 
 Sign-off
 --------

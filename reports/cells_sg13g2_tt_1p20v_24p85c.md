@@ -1,6 +1,6 @@
 # Cells at sg13g2_tt_1p20v_24p85c
 
-Nominal Qcrit of every strike case with the ihp-sg13g2 models of section tt, at 1.2 V and 24.85 C. Made by `axmis cells` and `axmis report` from axmis_sg13g2.toml at commit b9e7b8d.
+Nominal Qcrit of every strike case with the ihp-sg13g2 models of section tt, at 1.2 V and 24.85 C. Made by `axmis cells` and `axmis report` from axmis_sg13g2.toml at commit e32fb01 with uncommitted changes.
 
 The strike is I0 [exp(-t/tau_f) - exp(-t/tau_r)] from 100 ps, with tau_r = 5 ps and tau_f = 50 ps, so its nominal charge is I0 x 45 ps. The step is held by a grid of 104 breakpoints, finest on the rise of the strike, and may grow to 25 ps elsewhere. A trial flips where the struck node stays on the far side of VDD/2, more than 0.3 V from it, from 1 to 1.5 ns. Each nominal search runs both ends of 0 to 200 fC and then 18 halvings, and Qcrit is the charge that the smallest flipping trial delivered.
 
@@ -36,9 +36,9 @@ Every case is searched again with a plain maximum step of 1.25 ps everywhere, th
 
 | Search | Time (s) |
 |---|---:|
-| study's step | 15.31 |
-| reference, 1.25 ps | 35.70 |
-| plain, 2.5 ps | 18.21 |
+| study's step | 11.12 |
+| reference, 1.25 ps | 25.82 |
+| plain, 2.5 ps | 15.00 |
 
 ## Latch write
 
@@ -51,20 +51,20 @@ latch_node is written through its input gate with the feedback off, then held fo
 
 ## Deck time
 
-Wall times of the runs of this stage, which ran on 2 workers at once, so each shared the machine with the others.
+Wall times of the runs of this stage, which ran on 6 workers at once, so each shared the machine with the others.
 
 | Deck | Time (s) |
 |---|---:|
-| shared deck of 8 cases | 15.31 |
-| keeper_q1 alone | 1.48 |
-| keeper_q0 alone | 1.38 |
-| asym_q1 alone | 1.20 |
-| asym_qb1 alone | 1.25 |
-| sram6t_q1 alone | 1.92 |
-| sram6t_q0 alone | 2.90 |
-| latch_n1 alone | 3.32 |
-| latch_n0 alone | 3.17 |
-| sum of the 8 decks of one case | 16.62 |
+| shared deck of 8 cases | 11.12 |
+| keeper_q1 alone | 1.23 |
+| keeper_q0 alone | 1.20 |
+| asym_q1 alone | 1.26 |
+| asym_qb1 alone | 1.31 |
+| sram6t_q1 alone | 1.46 |
+| sram6t_q0 alone | 1.86 |
+| latch_n1 alone | 2.02 |
+| latch_n0 alone | 2.55 |
+| sum of the 8 decks of one case | 12.88 |
 
 ## Not run
 

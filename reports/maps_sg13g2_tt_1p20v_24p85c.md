@@ -4,13 +4,13 @@ On ihp-sg13g2 every transistor instance draws four mismatch values (w, l, delvto
 
 Each size's design holds 81 copies of the nominal device in one deck: every draw's axis at 13 values from -6 to +6 sigmas, the corners of the 4-cube at plus and minus 2 and plus and minus 4 sigmas, and the centre. The draws are set with alter after the operating point and read back, and the copies are swept and extracted as the device stage does. A nominal instance of each size with the four draws of a mismatch sample (seed 520001) altered in gave that sample's currents at VG = VDD to a relative 7.3e-12 (lin3).
 
-Made by `axmis maps` at commit 243149d from axmis_sg13g2.toml, with section mos_tt of the ihp-sg13g2 models at 1.2 V and 24.85 C.
+Made by `axmis maps` at commit e32fb01 from axmis_sg13g2.toml, with section mos_tt of the ihp-sg13g2 models at 1.2 V and 24.85 C.
 
 ## Map test
 
 Each map is held against 20 direct kit draws of its size, copies that draw their own mismatch in one deck with section mos_tt_mismatch and a seed of their own (from 500001). Every copy's four draws are read back, and its parameters are extracted from its own sweeps and evaluated from the map. The error is the map's value less the direct one, and a map whose worst error exceeds 5% of its parameter's Monte Carlo sigma at its size fails the stage.
 
-The Monte Carlo sigma is the SD of the mismatch stage's 200 samples at the size, from seed 300001, made by `axmis mismatch` at commit no commit.
+The Monte Carlo sigma is the SD of the mismatch stage's 200 samples at the size, from seed 300001, made by `axmis mismatch` at commit e32fb01.
 
 | Size | Parameter | Worst error | MC sigma | Share of sigma | Largest residual on the design | Result |
 |---|---|---:|---:|---:|---:|---|
@@ -36,15 +36,17 @@ The draws of the map test reach 3.34 kit sigmas at most.
 - pfet_w0.15_l0.13 Vth0: worst error +0.003368, 18.8% of the Monte Carlo sigma. The fit's largest residual on the design, 0.01074, lies at (w +6, l +0, delvto +0, factuo +0) sigmas.
 - pfet_w0.15_l0.13 r_c: worst error +0.004535, 34.0% of the Monte Carlo sigma. The fit's largest residual on the design, 0.008436, lies at (w -2, l -2, delvto +2, factuo +2) sigmas.
 
+A size with a miss is left out of the written maps in build/maps and stands in signoff/pending as miss:maps/RESULT/SIZE, so the cell Monte Carlo cannot take its transistors' parameters from a map that misses.
+
 ## Deck times
 
-The decks ran on 2 workers at once, one ngspice thread each. The map test deck holds the direct draws of one size.
+The decks ran on 6 workers at once, one ngspice thread each. The map test deck holds the direct draws of one size.
 
 | Size | Map deck (s) | Map test deck (s) |
 |---|---:|---:|
-| nfet 0.15/0.13 | 6.77 | 1.09 |
-| nfet 0.3/0.13 | 7.29 | 1.08 |
-| pfet 0.15/0.13 | 8.41 | 1.16 |
-| pfet 0.3/0.13 | 8.47 | 1.22 |
+| nfet 0.15/0.13 | 5.27 | 0.76 |
+| nfet 0.3/0.13 | 5.91 | 0.96 |
+| pfet 0.15/0.13 | 7.91 | 0.71 |
+| pfet 0.3/0.13 | 9.15 | 0.94 |
 
-The alter check took 0.13 s, and this run of the stage 18.9 s including extraction and fits. A deck that a run reuses from build/maps keeps the time of the run that made it.
+The alter check took 0.12 s, and this run of the stage 9.9 s including extraction and fits. A deck that a run reuses from build/maps keeps the time of the run that made it.
