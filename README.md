@@ -1,6 +1,6 @@
 # Axmis
 
-Axmis tells a soft-error team which transistor parameter makes the critical charge (Qcrit) of a storage node spread from die to die. It reads the saturation current of the sky130 transistors nfet_01v8 and pfet_01v8 in the backscattering view of the thesis "A Physical MOSFET Saturation Current Mismatch Model Based on Backscattering Theory" (National Chiao Tung University, 2006), in which the saturated drain current is
+Axmis tells a soft-error team which transistor parameter makes the critical charge (Qcrit) of a storage node spread from die to die. It reads the saturation current of the sky130 transistors nfet_01v8 and pfet_01v8, and of the IHP SG13G2 transistors sg13_lv_nmos and sg13_lv_pmos, in the backscattering view of the thesis "A Physical MOSFET Saturation Current Mismatch Model Based on Backscattering Theory" (National Chiao Tung University, 2006), in which the saturated drain current is
 
     Idsat = W C_eff [VG - (Vth0 - DIBL VD)] v_inj (1 - r_c)/(1 + r_c)
 
@@ -27,12 +27,12 @@ On a fresh machine two commands cover the work:
 
 | Command | What it does |
 |---|---|
-| `make study` | creates .venv with Python 3.11 and the packages above, and runs the default study axmis.toml with `python -m axmis run` |
+| `make study` | creates .venv with Python 3.11 and the packages above, and runs the default study axmis.toml and the SG13G2 study axmis_sg13g2.toml with `python -m axmis --study FILE run` |
 | `make check` | installs the same, runs the tests, builds the models afresh, prints signoff/pending, and runs `signoff run` on every signoff configuration |
 
-The project needs these tools of the machine: ngspice 45, the sky130 PDK under `$PDK_ROOT`, and the sign-off command `signoff`, which judges the models against fresh ngspice runs.
+The project needs these tools of the machine: ngspice 45, the sky130 and IHP SG13G2 PDKs under `$PDK_ROOT`, and the sign-off command `signoff`, which judges the models against fresh ngspice runs.
 
-signoff/axmis.toml is the configuration of the default corner, and each further corner or kit has its own, signoff/axmis_NAME.toml with its own limits file. `make check` runs every configuration whole, one after the other, and fails unless each of them ends with SIGNOFF PASS. The last line of a passing `make check` is therefore the last configuration's SIGNOFF PASS, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not. Where a configuration ends otherwise, make names it and adds its own error line after the last verdict, and where an earlier step fails, signoff does not run.
+signoff/axmis.toml is the configuration of the default corner, signoff/axmis_sg13g2.toml that of the SG13G2 corner, and each further corner or kit has its own, signoff/axmis_NAME.toml with its own limits file. `make check` runs every configuration whole, one after the other, and fails unless each of them ends with SIGNOFF PASS. The last line of a passing `make check` is therefore the last configuration's SIGNOFF PASS, and only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN, PARTIAL, FAIL or ERROR is not. Where a configuration ends otherwise, make names it and adds its own error line after the last verdict, and where an earlier step fails, signoff does not run.
 
 `make check` also fails when the fresh build changes signoff/pending, or changes or adds a deck under decks/generated, until the change is committed.
 
@@ -40,7 +40,7 @@ signoff reports the lock check as N/A, because no specification of this project 
 
 ## Results
 
-Every result is named by its corner's result name RESULT, which joins the kit, process, VDD and temperature (sky130_tt_1p80v_24p85c for the default study). The reports under reports/ and the decks under decks/generated are committed, and nothing under build/ is.
+Every result is named by its corner's result name RESULT, which joins the kit, process, VDD and temperature (sky130_tt_1p80v_24p85c for the default study, sg13g2_tt_1p20v_24p85c for the SG13G2 study). The reports under reports/ and the decks under decks/generated are committed, and nothing under build/ is.
 
 | Path | Contents |
 |---|---|
@@ -49,11 +49,14 @@ Every result is named by its corner's result name RESULT, which joins the kit, p
 | reports/cells_RESULT.md | nominal Qcrit of the eight strike cases, the step and run-length studies and the latch write |
 | reports/surrogate_RESULT.md | predicted against Monte Carlo sigma_Qcrit of each case, replay and attribution, and the transistor behind each spread |
 | decks/generated/strike_RESULT.sp | the strike deck of the corner, with its nominal Qcrit table, which signoff's strike bench runs |
+| decks/generated/strike_latch_RESULT.sp | the strike deck of the latch cases alone at an SG13G2 corner, for their cell Monte Carlo |
+| reports/maps_RESULT.md | the draw maps of an SG13G2 corner and their test against direct kit draws |
 | decks/generated/device_mc_RESULT.sp | Idsat of every size at its three checked steps, which signoff's device_mc bench runs |
 | build/devices/RESULT.json | the device results that later stages read, with a checksum |
 | build/mismatch/RESULT.json, build/mismatch/model_RESULT.json | the mismatch results, and the mismatch model: statistics of every size, the written area laws, the sigma_ID model |
 | build/cells/RESULT.json | nominal searches, step study and latch write |
-| build/tables/RESULT.json | the delvto tables of the cell transistor sizes |
+| build/tables/RESULT.json | the delvto tables of the cell transistor sizes (sky130) |
+| build/maps/RESULT.json | the draw maps of the cell transistor sizes that pass their test (SG13G2) |
 | build/cellmc/RESULT.json | attribution searches and the cell Monte Carlo |
 | build/surrogate/RESULT.json, build/surrogate/model_RESULT.json | the surrogate fits and checks, and the written surrogates that the replay post script evaluates |
 | build/reports/ | plots of Id-VG, r_c(VG) and sigma_ID (devices_RESULT_idvg.png and the like) |
