@@ -1,6 +1,6 @@
 # Devices at sky130_tt_1p80v_24p85c
 
-Nominal characterisation of nfet_01v8 and pfet_01v8 with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis devices` and `axmis report` from axmis.toml at commit 32fe904 with uncommitted changes. Pfet figures are magnitudes of a mirrored sweep.
+Nominal characterisation of nfet_01v8 and pfet_01v8 with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis devices` and `axmis report` from axmis.toml at commit 73733f4 with uncommitted changes. Pfet figures are magnitudes of a mirrored sweep.
 
 ## Thresholds
 
@@ -47,6 +47,17 @@ r_c is fitted with lmfit over VG = 1.5 +- 0.2 V at VD = VDD. The column with the
 | pfet_w10_l15 | 0.9959 | 0.9968 | 0.9973 | 0.9973 | 0.995 to 0.999 |
 | pfet_w0.84_l0.15 | 0.6406 | 0.7017 | 0.7451 | 0.7287 | 0.661 to 0.928 |
 | pfet_w2_l0.5 | 0.8736 | 0.8976 | 0.9139 | 0.9117 | 0.865 to 0.970 |
+
+## Long devices
+
+DIBL of the L = 15 um devices with I_ref taken at one, two and three decades below I_crit, each with the drain factor removed from the 10 mV curve. Where the barrier does not move, the three agree near zero.
+
+| Device | 1 decade (V/V) | 2 decades (V/V) | 3 decades (V/V) |
+|---|---|---|---|
+| nfet_w0.42_l15 | 0.00076 | 0.00025 | not read (I_ref 6.32e-12 A lies within 10 times the floor 1.81e-12 A of the VDD curve) |
+| nfet_w10_l15 | 0.00291 | 0.00198 | 0.00203 |
+| pfet_w0.42_l15 | 0.00380 | 0.00219 | not read (I_ref 4.16e-12 A lies within 10 times the floor 1.87e-12 A of the VDD curve) |
+| pfet_w10_l15 | 0.00473 | 0.00295 | 0.00274 |
 
 ## Effective capacitance
 

@@ -4,13 +4,13 @@ On ihp-sg13g2 every transistor instance draws four mismatch values (w, l, delvto
 
 Each size's design holds 81 copies of the nominal device in one deck: every draw's axis at 13 values from -6 to +6 sigmas, the corners of the 4-cube at plus and minus 2 and plus and minus 4 sigmas, and the centre. The draws are set with alter after the operating point and read back, and the copies are swept and extracted as the device stage does. A nominal instance of each size with the four draws of a mismatch sample (seed 520001) altered in gave that sample's currents at VG = VDD to a relative 7.3e-12 (lin3).
 
-Made by `axmis maps` at commit e32fb01 from axmis_sg13g2.toml, with section mos_tt of the ihp-sg13g2 models at 1.2 V and 24.85 C.
+Made by `axmis maps` at commit 73733f4 with uncommitted changes from axmis_sg13g2.toml, with section mos_tt of the ihp-sg13g2 models at 1.2 V and 24.85 C.
 
 ## Map test
 
 Each map is held against 20 direct kit draws of its size, copies that draw their own mismatch in one deck with section mos_tt_mismatch and a seed of their own (from 500001). Every copy's four draws are read back, and its parameters are extracted from its own sweeps and evaluated from the map. The error is the map's value less the direct one, and a map whose worst error exceeds 5% of its parameter's Monte Carlo sigma at its size fails the stage.
 
-The Monte Carlo sigma is the SD of the mismatch stage's 200 samples at the size, from seed 300001, made by `axmis mismatch` at commit e32fb01.
+The Monte Carlo sigma is the SD of the mismatch stage's 200 samples at the size, from seed 300001, made by `axmis mismatch` at commit 73733f4 with uncommitted changes.
 
 | Size | Parameter | Worst error | MC sigma | Share of sigma | Largest residual on the design | Result |
 |---|---|---:|---:|---:|---:|---|
@@ -49,4 +49,4 @@ The decks ran on 6 workers at once, one ngspice thread each. The map test deck h
 | pfet 0.15/0.13 | 7.91 | 0.71 |
 | pfet 0.3/0.13 | 9.15 | 0.94 |
 
-The alter check took 0.12 s, and this run of the stage 9.9 s including extraction and fits. A deck that a run reuses from build/maps keeps the time of the run that made it.
+The alter check took 0.12 s, and this run of the stage 0.6 s including extraction and fits. A deck that a run reuses from build/maps keeps the time of the run that made it.

@@ -1,6 +1,6 @@
 # Mismatch at sky130_tt_1p80v_24p85c
 
-Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit 32fe904 with uncommitted changes, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The only mismatch parameter of sky130 is the BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter moves with it.
+Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit 73733f4 with uncommitted changes, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The only mismatch parameter of sky130 is the BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter moves with it.
 
 ## Sizes
 

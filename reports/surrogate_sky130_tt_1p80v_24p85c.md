@@ -2,7 +2,7 @@
 
 The surrogate of a strike case gives its Qcrit (fC) from the Vth0, DIBL and r_c of every transistor of its cell, each read from the delvto tables at the transistor's delvto. It is a ridge regression on standardised polynomial terms of degree 1, or of degree 2 where degree 1 misses the replay or attribution bound, with the penalty chosen by cross-validation on the training samples. The predicted sigma_Qcrit is the SD of the surrogate over 20000 draws of every transistor from the mismatch model, from seed 1.
 
-Made by `axmis surrogate` and `axmis report` at commit 32fe904 with uncommitted changes. The cell Monte Carlo, with section tt_mm of the sky130 models at 1.8 V and 24.85 C, was made by `axmis cells` at commit 32fe904 with uncommitted changes and holds 200 samples from seed 200001. The first 150 samples train each surrogate, and the other 50 are kept from the fit for the replay.
+Made by `axmis surrogate` and `axmis report` at commit 73733f4 with uncommitted changes. The cell Monte Carlo, with section tt_mm of the sky130 models at 1.8 V and 24.85 C, was made by `axmis cells` at commit 73733f4 with uncommitted changes and holds 200 samples from seed 200001. The first 150 samples train each surrogate, and the other 50 are kept from the fit for the replay.
 
 ## Cases
 
@@ -23,7 +23,7 @@ Signoff holds the full prediction of each case within 20% of its own Monte Carlo
 
 ## Sampling intervals
 
-The interval of the predicted sigma_Qcrit holds the middle 95% of the prediction over 200 resamples of the 200 mismatch samples (from seed 100001, made by `axmis mismatch` at commit 32fe904 with uncommitted changes), each a draw of 200 with replacement from numpy seed 1. A resample recomputes the means, CoVs and correlation of every transistor size of the case, draws 4000 parameter sets from seed 1 and evaluates the case's surrogate. The interval therefore also carries the draw error of 4000 draws, about 1.1% of sigma_Qcrit. The interval of the Monte Carlo sigma_Qcrit resamples the 200 cell Monte Carlo samples 1000 times from the same seed.
+The interval of the predicted sigma_Qcrit holds the middle 95% of the prediction over 200 resamples of the 200 mismatch samples (from seed 100001, made by `axmis mismatch` at commit 73733f4 with uncommitted changes), each a draw of 200 with replacement from numpy seed 1. A resample recomputes the means, CoVs and correlation of every transistor size of the case, draws 4000 parameter sets from seed 1 and evaluates the case's surrogate. The interval therefore also carries the draw error of 4000 draws, about 1.1% of sigma_Qcrit. The interval of the Monte Carlo sigma_Qcrit resamples the 200 cell Monte Carlo samples 1000 times from the same seed.
 
 The interval of the prediction resamples the project's own mismatch samples, so it gives the prediction's sampling error given those samples and not its error against the kit. Signoff's Monte Carlo of 300 samples is the independent check.
 
