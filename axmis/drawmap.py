@@ -17,10 +17,34 @@ PARAMETERS = ("vth0", "dibl", "rc")
 UNITS = {"vth0": "V", "dibl": "V/V", "rc": ""}
 CELL_SIZES = (("nfet", 0.15, 0.13), ("nfet", 0.3, 0.13), ("pfet", 0.15, 0.13), ("pfet", 0.3, 0.13))
 
-# Design in kit sigmas: each axis at 13 values, the 4-cube corners at two radii, the centre once
+# Design in kit sigmas: the w axis at 49 values and every other axis at 13, the 4-cube corners at two
+# radii, the centre once, and each other draw at plus and minus 2 sigmas beside w at 8 values
 SPAN = 6.0
 AXIS_POINTS = 13
+W_AXIS_POINTS = 49
 CORNER_SIGMAS = (2.0, 4.0)
+CROSS_W = (-6.0, -5.0, -3.0, -1.0, 1.0, 3.0, 5.0, 6.0)
+CROSS_SIGMA = 2.0
+
+# Cubic knots of the w terms, on the design's axis
+W_KNOTS = (-4.0, -2.0, 0.0, 2.0, 4.0)
+
+# The kit's PSP model takes another branch below some drawn widths, which puts a kink in every parameter
+# along w. Splits are searched for one at a time at the design's w axis points and their midpoints, each
+# placed to 0.01 sigma by a cubic with a hinge over the axis within 1.5 sigmas, and a split is kept only while
+# dropping it raises the axis residual at least tenfold. Each split needs 3 axis points beyond it.
+SPLIT_GAIN = 10.0
+MOST_SPLITS = 3
+SPLIT_SIDE_POINTS = 3
+SPLIT_STEP = 0.01
+SPLIT_WINDOW = 1.5
+
+# An axis residual below this, on parameters scaled to their range, is round-off and counts as none
+ROUND_OFF = 1e-20
+
+# The Id-VG deck's control loops cost about the square of its copies, so a design runs in decks of at most
+# 28 copies
+DECK_COPIES = 28
 
 # Map test against direct kit draws, and the Monte Carlo sigma that judges it
 CHECK_DRAWS = 20
@@ -72,12 +96,14 @@ def unstandardise(z, nominal, sigmas):
     return {name: nominal[name] + z[..., index] * sigmas[name] for index, name in enumerate(DRAWS)}
 
 
-def design(span=SPAN, axis_points=AXIS_POINTS, corners=CORNER_SIGMAS):
-    """The design's points in standardised draws: centre, each axis off the centre, then the cube corners."""
+def design(span=SPAN, axis_points=AXIS_POINTS, w_points=W_AXIS_POINTS, corners=CORNER_SIGMAS, cross=CROSS_W,
+           cross_sigma=CROSS_SIGMA):
+    """The design's points in standardised draws: centre, each axis off the centre, the cube corners, then
+    each other draw at plus and minus cross_sigma beside w."""
     count = len(DRAWS)
     points = [np.zeros(count)]
     for axis in range(count):
-        for value in np.linspace(-span, span, axis_points):
+        for value in np.linspace(-span, span, w_points if axis == 0 else axis_points):
             if value != 0.0:
                 point = np.zeros(count)
                 point[axis] = value
@@ -85,7 +111,21 @@ def design(span=SPAN, axis_points=AXIS_POINTS, corners=CORNER_SIGMAS):
     for radius in corners:
         for signs in itertools.product((-1.0, 1.0), repeat=count):
             points.append(radius * np.array(signs))
+    for value in cross:
+        for axis in range(1, count):
+            for sign in (-1.0, 1.0):
+                point = np.zeros(count)
+                point[0], point[axis] = value, sign * cross_sigma
+                points.append(point)
     return np.array(points)
+
+
+def deck_parts(count, most=DECK_COPIES):
+    """Start and stop of each deck's share of count design points, as even as the count allows."""
+    if count < 1 or most < 1:
+        raise MapError(f"cannot share {count} design points among decks of {most}")
+    bounds = np.linspace(0, count, math.ceil(count / most) + 1).round().astype(int)
+    return list(zip(bounds[:-1].tolist(), bounds[1:].tolist()))
 
 
 # Polynomial terms
@@ -105,23 +145,66 @@ def powers(count=len(DRAWS)):
     return np.array(rows, dtype=int)
 
 
-def term_names(exponents, names=DRAWS):
+def hinge(zw, knot):
+    """Distance of z_w past a knot away from the centre: below a knot under 0, above a knot at 0 or over."""
+    zw = np.asarray(zw, float)
+    return np.maximum(0.0, knot - zw) if knot < 0 else np.maximum(0.0, zw - knot)
+
+
+def map_terms(splits=(), knots=W_KNOTS, count=len(DRAWS)):
+    """Exponents and hinges (knot, power) of a map's terms.
+
+    The polynomial terms come first, then z_w^2 times each other draw, a cubic hinge at each knot, and at
+    each split the hinge's first three powers and the hinge times each other draw.
+    """
+    rows = powers(count).tolist()
+    hinges = [[0.0, 0]] * len(rows)
+    for axis in range(1, count):
+        row = [0] * count
+        row[0], row[axis] = 2, 1
+        rows.append(row)
+        hinges.append([0.0, 0])
+    for knot in knots:
+        rows.append([0] * count)
+        hinges.append([float(knot), 3])
+    for split in splits:
+        for power in (1, 2, 3):
+            rows.append([0] * count)
+            hinges.append([float(split), power])
+        for axis in range(1, count):
+            row = [0] * count
+            row[axis] = 1
+            rows.append(row)
+            hinges.append([float(split), 1])
+    return np.array(rows, dtype=int), np.array(hinges, dtype=float)
+
+
+def term_names(exponents, hinges=None, names=DRAWS):
     labels = []
-    for row in exponents:
+    for index, row in enumerate(exponents):
         factors = [f"z_{name}" + (f"^{power}" if power > 1 else "") for name, power in zip(names, row) if power]
+        if hinges is not None and hinges[index][1]:
+            knot, power = hinges[index]
+            side = "below" if knot < 0 else "above"
+            factors.append(f"h_{side}({knot:+.2f})" + (f"^{int(power)}" if power > 1 else ""))
         labels.append(" ".join(factors) or "1")
     return labels
 
 
-def term_values(z, exponents):
+def term_values(z, exponents, hinges=None):
     """Every term at every point, points by terms."""
     z = np.atleast_2d(np.asarray(z, float))
-    return np.prod(z[:, None, :] ** exponents[None, :, :], axis=2)
+    values = np.prod(z[:, None, :] ** exponents[None, :, :], axis=2)
+    if hinges is not None:
+        for index, (knot, power) in enumerate(hinges):
+            if power:
+                values[:, index] *= hinge(z[:, 0], knot) ** power
+    return values
 
 
-def fit(z, values, exponents):
+def fit(z, values, exponents, hinges=None):
     """Least-squares coefficients of the terms, which the design must determine."""
-    matrix = term_values(z, exponents)
+    matrix = term_values(z, exponents, hinges)
     values = np.asarray(values, float)
     if matrix.shape[0] < matrix.shape[1]:
         raise MapError(f"a design of {matrix.shape[0]} points cannot fit {matrix.shape[1]} terms")
@@ -134,6 +217,110 @@ def fit(z, values, exponents):
     return coefficients
 
 
+# Splits along w
+
+def w_axis(points, values):
+    """The design's w axis (the centre and every point that moves w alone) in order, with each parameter's
+    values there."""
+    points = np.asarray(points, float)
+    on_axis = np.all(points[:, 1:] == 0, axis=1)
+    order = np.argsort(points[on_axis, 0], kind="stable")
+    return points[on_axis, 0][order], {name: np.asarray(values[name], float)[on_axis][order] for name in values}
+
+
+def axis_matrix(zw, splits, knots=W_KNOTS):
+    """The w terms of a map along its w axis: a cubic, a cubic hinge at each knot, and the first three powers
+    of the hinge at each split."""
+    columns = [np.ones_like(zw), zw, zw ** 2, zw ** 3] + [hinge(zw, knot) ** 3 for knot in knots]
+    for split in splits:
+        columns += [hinge(zw, split) ** power for power in (1, 2, 3)]
+    return np.column_stack(columns)
+
+
+def axis_residual(zw, scaled, splits, knots=W_KNOTS):
+    """Sum of squared residuals of the w terms' least-squares fit over the scaled parameter columns."""
+    matrix = axis_matrix(zw, splits, knots)
+    coefficients, *_ = np.linalg.lstsq(matrix, scaled, rcond=None)
+    return float(np.sum((matrix @ coefficients - scaled) ** 2))
+
+
+def split_holds(before, after, gain=SPLIT_GAIN):
+    """A split is kept where it cuts the axis residual at least gain-fold, round-off counted as none."""
+    return bool(before >= gain * max(after, ROUND_OFF))
+
+
+def place_split(zw, scaled, near, knots=W_KNOTS, step=SPLIT_STEP, window=SPLIT_WINDOW):
+    """The split within one axis interval of near where a cubic over the axis within window sigmas of it,
+    with the first two powers of the split's hinge, fits best, off every knot.
+
+    The hinge's cube is left out here, because with it the 3 axis points beyond a split near the end of the
+    axis would fit every place alike.
+    """
+    inside = np.abs(zw - near) <= window
+    if np.sum(inside) < 9:
+        raise MapError(f"the w axis holds {np.sum(inside)} points within {window:g} sigmas of {near:+.3f}, "
+                       "too few to place a split")
+    spacing = float(np.min(np.diff(zw)))
+    trial = (round(near / step) + np.arange(-round(spacing / step), round(spacing / step) + 1)) * step
+    trial = [value for value in trial if not np.any(np.isclose(value, knots, rtol=0, atol=step / 2))]
+    residuals = []
+    for value in trial:
+        part = hinge(zw[inside], value)
+        matrix = np.column_stack([zw[inside] ** power for power in range(4)] + [part, part ** 2])
+        coefficients, *_ = np.linalg.lstsq(matrix, scaled[inside], rcond=None)
+        residuals.append(float(np.sum((matrix @ coefficients - scaled[inside]) ** 2)))
+    return float(round(trial[int(np.argmin(residuals))], 6))
+
+
+def find_splits(zw, values, knots=W_KNOTS, gain=SPLIT_GAIN, most=MOST_SPLITS, side_points=SPLIT_SIDE_POINTS):
+    """Splits of the w terms, each kept only while dropping it raises the axis residual at least gain-fold.
+
+    Each parameter is scaled by its range along the axis, so all three weigh alike. Returns the kept splits
+    in the order found and, for each split tried, its place, the residual without it and with it, and
+    whether it was kept.
+    """
+    zw = np.asarray(zw, float)
+    columns = [np.asarray(values[name], float) for name in values]
+    if zw.ndim != 1 or not np.all(np.isfinite(zw)) or any(column.shape != zw.shape or not np.all(np.isfinite(column))
+                                                          for column in columns):
+        raise MapError("the w axis needs one finite value of each parameter a point")
+    if len(zw) < 2 * side_points + 4 + len(knots) or np.any(np.diff(zw) <= 0):
+        raise MapError(f"the w axis of {len(zw)} points is too short or not in order to search for splits")
+    ranges = [np.ptp(column) for column in columns]
+    scaled = np.column_stack([column / spread for column, spread in zip(columns, ranges) if spread > 0])
+
+    # Add splits one at a time at the axis point or midpoint that leaves the least residual
+    first, last = zw[side_points - 1], zw[-side_points]
+    candidates = np.sort(np.concatenate([zw, (zw[:-1] + zw[1:]) / 2]))
+    candidates = candidates[(candidates > first) & (candidates < last)]
+    splits = []
+    for _ in range(most):
+        taken = list(knots) + splits
+        trial = [value for value in candidates if not np.any(np.isclose(value, taken, rtol=0, atol=SPLIT_STEP))]
+        if not trial:
+            break
+        residuals = [axis_residual(zw, scaled, splits + [value], knots) for value in trial]
+        splits.append(place_split(zw, scaled, trial[int(np.argmin(residuals))], knots))
+
+    # Drop the split whose loss raises the residual least, while that is less than gain-fold
+    dropped = []
+    while splits:
+        whole = axis_residual(zw, scaled, splits, knots)
+        without = [axis_residual(zw, scaled, splits[:index] + splits[index + 1:], knots)
+                   for index in range(len(splits))]
+        least = min(range(len(splits)), key=lambda index: (without[index], index))
+        if split_holds(without[least], whole, gain):
+            break
+        dropped.append({"split": splits[least], "before": without[least], "after": whole, "kept": False})
+        del splits[least]
+    trials = []
+    if splits:
+        whole = axis_residual(zw, scaled, splits, knots)
+        trials = [{"split": split, "before": axis_residual(zw, scaled, splits[:index] + splits[index + 1:], knots),
+                   "after": whole, "kept": True} for index, split in enumerate(splits)]
+    return splits, trials + dropped
+
+
 # Evaluation with numpy alone
 
 def checked_map(entry, name="map"):
@@ -141,6 +328,7 @@ def checked_map(entry, name="map"):
     try:
         draws = list(entry["draws"])
         exponents = np.asarray(entry["powers"], dtype=int)
+        hinges = np.asarray(entry["hinges"], dtype=float)
         nominal = {key: float(entry["nominal"][key]) for key in draws}
         sigmas = {key: float(entry["sigma"][key]) for key in draws}
         span = float(entry["span"])
@@ -151,6 +339,11 @@ def checked_map(entry, name="map"):
         raise MapError(f"{name}: draws {draws}, the maps take {list(DRAWS)}")
     if exponents.ndim != 2 or exponents.shape[1] != len(DRAWS) or np.any(exponents < 0):
         raise MapError(f"{name}: the powers are not a table of {len(DRAWS)} columns")
+    if hinges.shape != (exponents.shape[0], 2) or not np.all(np.isfinite(hinges)):
+        raise MapError(f"{name}: the hinges are not a table of a knot and a power for each of "
+                       f"{exponents.shape[0]} terms")
+    if np.any(hinges[:, 1] < 0) or np.any(hinges[:, 1] != np.round(hinges[:, 1])):
+        raise MapError(f"{name}: a hinge power is not a whole number of 0 or more")
     for key, values in coefficients.items():
         if values.shape != (exponents.shape[0],) or not np.all(np.isfinite(values)):
             raise MapError(f"{name}: {key} holds {values.size} coefficients for {exponents.shape[0]} terms")
@@ -160,13 +353,15 @@ def checked_map(entry, name="map"):
         raise MapError(f"{name}: a nominal draw is not finite")
     if isinstance(entry["span"], bool) or not isinstance(entry["span"], (int, float)) or not 0 < span < math.inf:
         raise MapError(f"{name}: the span {entry['span']!r} is not a positive number of kit sigmas")
-    return exponents, nominal, sigmas, span, coefficients
+    if np.any(np.abs(hinges[hinges[:, 1] > 0, 0]) >= span):
+        raise MapError(f"{name}: a hinge knot lies at or beyond the span of {span:g} kit sigmas")
+    return exponents, hinges, nominal, sigmas, span, coefficients
 
 
 def evaluate(entry, draws, instance="instance"):
     """Vth0, DIBL and r_c of one size's map at draws (by name, in ngspice's units); a draw beyond the span
     fails and is never extrapolated."""
-    exponents, nominal, sigmas, span, coefficients = checked_map(entry, instance)
+    exponents, hinges, nominal, sigmas, span, coefficients = checked_map(entry, instance)
     missing = [name for name in DRAWS if name not in draws]
     if missing:
         raise MapError(f"{instance}: no draw {missing[0]}")
@@ -181,7 +376,7 @@ def evaluate(entry, draws, instance="instance"):
         where = f"{instance} (row {row + 1})" if np.ndim(draws[name]) else instance
         raise MapError(f"{where}: draw {name} = {value:.9g} lies {z[row, column]:+.4f} kit sigmas from "
                        f"nominal, beyond the map's {span:g}")
-    terms = term_values(z, exponents)
+    terms = term_values(z, exponents, hinges)
     found = {key: terms @ values for key, values in coefficients.items()}
     if np.ndim(draws[DRAWS[0]]) == 0:
         return {key: float(values[0]) for key, values in found.items()}
@@ -426,7 +621,7 @@ def run(study, build="build", project=None, sizes=CELL_SIZES, report_folder=None
     header = kit.header(study.kit, study.corner)
     runner = Runner(build, "maps")
     points = design()
-    exponents = powers()
+    parts = deck_parts(len(points))
     outputs = [f"{name}.txt" for name in devices.SWEEPS]
     started = time.perf_counter()
 
@@ -444,9 +639,12 @@ def run(study, build="build", project=None, sizes=CELL_SIZES, report_folder=None
     # Put every deck on the workers at once: map decks, map test decks and the stand-in sigma decks
     jobs, design_values = [], {}
     for device in chosen:
-        deck, design_values[device.name] = map_deck(study, header, netlist, device, points, project)
-        jobs.append((deck, outputs, f"{study.result}-{device.name}-map", None,
-                     device_names(device, len(points), "design point")))
+        for part, (start, stop) in enumerate(parts, start=1):
+            deck, design_values[device.name, part] = map_deck(study, header, netlist, device, points[start:stop],
+                                                              project)
+            names = {f"x{index}": f"{device.name} design point {start + index}"
+                     for index in range(1, stop - start + 1)}
+            jobs.append((deck, outputs, f"{study.result}-{device.name}-map-{part}", None, names))
     for index, device in enumerate(chosen):
         seed = CHECK_SEED_BASE + index
         drawn = kit.header(study.kit, study.corner, seed=seed, mismatch=True)
@@ -464,34 +662,47 @@ def run(study, build="build", project=None, sizes=CELL_SIZES, report_folder=None
     def progress(done, total, label):
         print(f"maps: {done} of {total} decks done ({label})", flush=True)
 
-    print(f"maps: {len(chosen)} sizes, {len(points)} design points each and {CHECK_DRAWS} direct draws for the "
-          f"map test, {len(jobs)} decks on {runner.jobs} workers", flush=True)
+    print(f"maps: {len(chosen)} sizes, {len(points)} design points each in {len(parts)} decks and {CHECK_DRAWS} "
+          f"direct draws for the map test, {len(jobs)} decks on {runner.jobs} workers", flush=True)
     records = dict(zip((job[2] for job in jobs), runner.map(jobs, progress)))
 
-    # Fit each size's map
+    # Fit each size's map, its w terms split where the model takes another branch
     maps, timing = {}, {}
     for device in chosen:
-        record = records[f"{study.result}-{device.name}-map"]
-        readback(study, record["log"], device, len(points), f"{device.name} map", design_values[device.name])
-        labels = [f"{device.name} at design point {index} (" + ", ".join(f"{name} {value:+g}" for name, value in
-                                                                         zip(DRAWS, point)) + " sigma)"
-                  for index, point in enumerate(points, start=1)]
-        extracted = characterise(study, device, record["outputs"], record["log"], len(points), ceff[device.kind],
+        extracted = {name: [] for name in PARAMETERS}
+        timing[device.name] = {"map": 0.0}
+        for part, (start, stop) in enumerate(parts, start=1):
+            record = records[f"{study.result}-{device.name}-map-{part}"]
+            readback(study, record["log"], device, stop - start, f"{device.name} map deck {part}",
+                     design_values[device.name, part])
+            labels = [f"{device.name} at design point {index} (" + ", ".join(f"{name} {value:+g}" for name, value in
+                                                                             zip(DRAWS, points[index - 1])) + " sigma)"
+                      for index in range(start + 1, stop + 1)]
+            found = characterise(study, device, record["outputs"], record["log"], stop - start, ceff[device.kind],
                                  labels)
-        coefficients = {name: fit(points, extracted[name], exponents) for name in PARAMETERS}
-        misfit = {name: term_values(points, exponents) @ coefficients[name] - extracted[name] for name in PARAMETERS}
+            for name in PARAMETERS:
+                extracted[name] += found[name].tolist()
+            timing[device.name]["map"] += record["seconds"]
+        extracted = {name: np.array(values) for name, values in extracted.items()}
+        splits, trials = find_splits(*w_axis(points, extracted))
+        exponents, hinges = map_terms(splits)
+        coefficients = {name: fit(points, extracted[name], exponents, hinges) for name in PARAMETERS}
+        matrix = term_values(points, exponents, hinges)
+        misfit = {name: matrix @ coefficients[name] - extracted[name] for name in PARAMETERS}
         residual = {name: float(np.max(np.abs(values))) for name, values in misfit.items()}
         residual_at = {name: points[int(np.argmax(np.abs(values)))].tolist() for name, values in misfit.items()}
         maps[device.name] = {"kind": device.kind, "width": device.width, "length": device.length,
                              "draws": list(DRAWS), "nominal": nominal_draws(device.width, device.length),
                              "sigma": kit.draw_sigmas(study.kit, device.kind, device.width, device.length),
-                             "span": SPAN, "terms": term_names(exponents), "powers": exponents.tolist(),
+                             "span": SPAN, "terms": term_names(exponents, hinges), "powers": exponents.tolist(),
+                             "hinges": hinges.tolist(), "knots": list(W_KNOTS), "splits": splits,
+                             "split_trials": trials,
                              "coefficients": {name: values.tolist() for name, values in coefficients.items()},
                              "design_residual": residual, "design_residual_at": residual_at}
-        timing[device.name] = {"map": record["seconds"]}
-        print(f"maps: {device.name:18s} map deck {record['seconds']:.1f} s, largest residual on the design "
-              f"Vth0 {residual['vth0'] * 1e3:.3f} mV, DIBL {residual['dibl']:.2e} V/V, r_c {residual['rc']:.2e}",
-              flush=True)
+        print(f"maps: {device.name:18s} map decks {timing[device.name]['map']:.1f} s, splits of w at "
+              f"{', '.join(f'{value:+.2f}' for value in splits) or 'none'} sigma, {len(exponents)} terms, largest "
+              f"residual on the design Vth0 {residual['vth0'] * 1e3:.3f} mV, DIBL {residual['dibl']:.2e} V/V, "
+              f"r_c {residual['rc']:.2e}", flush=True)
 
     # Take each size's sigma from the stand-in decks where the mismatch stage has not run
     if source == "own":
@@ -548,8 +759,10 @@ def run(study, build="build", project=None, sizes=CELL_SIZES, report_folder=None
                       "sigma_draws": SIGMA_DECKS * SIGMA_COPIES if source == "own" else None,
                       "sigma_decks": SIGMA_DECKS if source == "own" else None,
                       "workers": runner.jobs, "seconds": seconds},
-              "design": {"span": SPAN, "axis_points": AXIS_POINTS, "corner_sigmas": list(CORNER_SIGMAS),
-                         "points": len(points)},
+              "design": {"span": SPAN, "axis_points": AXIS_POINTS, "w_axis_points": W_AXIS_POINTS,
+                         "corner_sigmas": list(CORNER_SIGMAS), "cross_w": list(CROSS_W),
+                         "cross_sigma": CROSS_SIGMA, "points": len(points), "decks": len(parts),
+                         "knots": list(W_KNOTS), "split_step": SPLIT_STEP, "split_gain": SPLIT_GAIN},
               "share_limit": SIGMA_SHARE, "alter_check": altered, "timing": timing, "checks": checks,
               "misses": [{"size": size, "parameter": name, "error": entry["error"], "share": entry["share"]}
                          for size, name, entry in misses],

@@ -15,14 +15,15 @@ from axmis.study import Device
 SG13G2 = "axmis_sg13g2.toml"
 
 
-def synthetic_map(seed=7):
+def synthetic_map(seed=7, splits=(-2.4,)):
     """A map of nfet 0.15/0.13 with known coefficients, the kit sigmas written out by hand."""
-    exponents = drawmap.powers()
+    exponents, hinges = drawmap.map_terms(splits)
     generator = np.random.default_rng(seed)
     return {"kind": "nfet", "width": 0.15, "length": 0.13, "draws": list(drawmap.DRAWS),
             "nominal": drawmap.nominal_draws(0.15, 0.13),
             "sigma": {"w": 4e-9, "l": 2e-9, "delvto": 0.027928480087537882, "factuo": 0.03580574370197164},
-            "span": drawmap.SPAN, "terms": drawmap.term_names(exponents), "powers": exponents.tolist(),
+            "span": drawmap.SPAN, "terms": drawmap.term_names(exponents, hinges), "powers": exponents.tolist(),
+            "hinges": hinges.tolist(),
             "coefficients": {name: generator.normal(size=len(exponents)).tolist() for name in drawmap.PARAMETERS}}
 
 
@@ -31,10 +32,30 @@ def by_hand(entry, z):
     found = {}
     for name in drawmap.PARAMETERS:
         total = 0.0
-        for row, coefficient in zip(entry["powers"], entry["coefficients"][name]):
-            total += coefficient * math.prod(value ** power for value, power in zip(z, row))
+        for row, (knot, power), coefficient in zip(entry["powers"], entry["hinges"], entry["coefficients"][name]):
+            term = math.prod(value ** exponent for value, exponent in zip(z, row))
+            if power:
+                term *= max(0.0, knot - z[0]) ** power if knot < 0 else max(0.0, z[0] - knot) ** power
+            total += coefficient * term
         found[name] = total
     return found
+
+
+def kinked(z, kinks, smooth=(0.8, -0.3, 0.05, 0.01)):
+    """A cubic along w with a slope change of the given size at each kink, and the other draws added in."""
+    z = np.atleast_2d(z)
+    zw = z[:, 0]
+    value = smooth[0] + smooth[1] * zw + smooth[2] * zw ** 2 + smooth[3] * zw ** 3
+    for place, size in kinks:
+        value = value + size * drawmap.hinge(zw, place) + 0.2 * size * drawmap.hinge(zw, place) ** 2
+    return value + 0.3 * z[:, 1] - 0.1 * z[:, 2] + 0.05 * z[:, 3] + 0.02 * zw * z[:, 1]
+
+
+def axis_values(kinks):
+    points = drawmap.design()
+    values = kinked(points, kinks)
+    return points, drawmap.w_axis(points, {name: values * scale for name, scale in
+                                          zip(drawmap.PARAMETERS, (1.0, 0.01, 2.0))})
 
 
 # Standardisation
@@ -62,38 +83,81 @@ def test_standardise_by_hand():
 def test_design_points():
     points = drawmap.design()
     print(f"design of {len(points)} points")
-    assert points.shape == (81, 4)
+    assert points.shape == (165, 4)
     assert np.all(points[0] == 0) and not np.any(np.all(points[1:] == 0, axis=1))
+    assert len(np.unique(points, axis=0)) == len(points)
     for axis in range(4):
         others = np.delete(points, axis, axis=1)
         on_axis = points[np.all(others == 0, axis=1), axis]
-        assert sorted(on_axis.tolist()) == list(np.arange(-6.0, 7.0))
+        step = 0.25 if axis == 0 else 1.0
+        assert sorted(on_axis.tolist()) == list(np.arange(-6.0, 6.0 + step / 2, step))
     for radius in (2.0, 4.0):
         assert np.sum(np.all(np.abs(points) == radius, axis=1)) == 16
+
+    # Each other draw at plus and minus 2 sigmas beside w at 8 values
+    beside = points[(np.sum(points != 0, axis=1) == 2) & (points[:, 0] != 0) & (np.abs(points[:, 0]) != 2)
+                    & (np.abs(points[:, 0]) != 4)]
+    assert len(beside) == 48
+    assert sorted(set(beside[:, 0].tolist())) == [-6.0, -5.0, -3.0, -1.0, 1.0, 3.0, 5.0, 6.0]
+    assert np.all(np.sort(np.abs(beside[:, 1:]), axis=1)[:, :2] == 0) and np.all(np.max(np.abs(beside[:, 1:]), axis=1) == 2)
     assert np.max(np.abs(points)) == drawmap.SPAN
+
+
+@pytest.mark.parametrize("count, most, expected", [(165, 28, [28, 27, 27, 28, 28, 27]), (28, 28, [28]),
+                                                    (29, 28, [14, 15]), (1, 28, [1])])
+def test_deck_parts_cover_the_design_in_order(count, most, expected):
+    parts = drawmap.deck_parts(count, most)
+    print(f"{count} points in decks of at most {most}: {parts}")
+    assert [stop - start for start, stop in parts] == expected
+    assert parts[0][0] == 0 and parts[-1][1] == count
+    assert all(first[1] == second[0] for first, second in zip(parts, parts[1:]))
+
+
+@pytest.mark.parametrize("count, most", [(0, 28), (165, 0)])
+def test_deck_parts_refuse_nothing_to_share(count, most):
+    with pytest.raises(MapError, match="cannot share"):
+        drawmap.deck_parts(count, most)
 
 
 # Fit
 
+def test_map_terms_begin_with_the_polynomial():
+    exponents, hinges = drawmap.map_terms([-2.4, -5.3])
+    print("\n".join(drawmap.term_names(exponents, hinges)))
+    assert len(exponents) == 19 + 3 + 5 + 2 * 6 and hinges.shape == (len(exponents), 2)
+    assert exponents[:19].tolist() == drawmap.powers().tolist() and not np.any(hinges[:22, 1])
+    assert hinges[22:27].tolist() == [[knot, 3] for knot in drawmap.W_KNOTS]
+    assert drawmap.term_names(exponents, hinges)[-1] == "z_factuo h_below(-5.30)"
+
+
+def test_hinge_points_away_from_the_centre():
+    zw = np.array([-3.0, -2.5, -2.0, 0.0, 1.0, 2.0])
+    assert drawmap.hinge(zw, -2.5).tolist() == [0.5, 0.0, 0.0, 0.0, 0.0, 0.0]
+    assert drawmap.hinge(zw, 0.0).tolist() == [0.0, 0.0, 0.0, 0.0, 1.0, 2.0]
+    assert drawmap.hinge(zw, 1.5).tolist() == [0.0, 0.0, 0.0, 0.0, 0.0, 0.5]
+
+
 def test_fit_recovers_a_known_polynomial():
     entry = synthetic_map()
     points = drawmap.design()
-    exponents = np.array(entry["powers"])
-    assert len(exponents) == 19
+    exponents, hinges = np.array(entry["powers"]), np.array(entry["hinges"])
+    assert len(exponents) == 33
     for name in drawmap.PARAMETERS:
         values = np.array([by_hand(entry, point)[name] for point in points])
-        found = drawmap.fit(points, values, exponents)
+        found = drawmap.fit(points, values, exponents, hinges)
         error = np.max(np.abs(found - entry["coefficients"][name]))
         print(f"{name}: largest coefficient error {error:.2e}")
         assert error < 1e-10
 
-    # Evaluate at draws off the design, against the hand sum
-    z = np.array([0.37, -1.91, 4.13, -2.6])
-    draws = drawmap.unstandardise(z, entry["nominal"], entry["sigma"])
-    mapped = drawmap.evaluate(entry, draws, "x1")
-    expected = by_hand(entry, z)
-    print(f"at {z.tolist()}: map {mapped}, hand {expected}")
-    assert mapped == pytest.approx(expected, rel=1e-9, abs=1e-9)
+    # Evaluate off the design on both sides of the split and in the last interval of the w axis at each end
+    for z in ([0.37, -1.91, 4.13, -2.6], [-2.47, 1.3, -0.4, 2.2], [-2.33, 1.3, -0.4, 2.2],
+              [5.87, 0.5, -0.5, 0.1], [-5.93, -0.5, 0.5, -0.1]):
+        z = np.array(z)
+        draws = drawmap.unstandardise(z, entry["nominal"], entry["sigma"])
+        mapped = drawmap.evaluate(entry, draws, "x1")
+        expected = by_hand(entry, z)
+        print(f"at {z.tolist()}: map {mapped}, hand {expected}")
+        assert mapped == pytest.approx(expected, rel=1e-9, abs=1e-9)
 
 
 def test_fit_needs_a_design_that_holds_its_terms():
@@ -104,7 +168,7 @@ def test_fit_needs_a_design_that_holds_its_terms():
     print(error.value)
 
     # The axes alone give no pairwise product
-    axes = drawmap.design(corners=())
+    axes = drawmap.design(w_points=13, corners=(), cross=())
     with pytest.raises(MapError, match="determines only 13 of 19 terms") as error:
         drawmap.fit(axes, np.zeros(len(axes)), exponents)
     print(error.value)
@@ -114,6 +178,67 @@ def test_fit_needs_a_design_that_holds_its_terms():
     values[5] = math.nan
     with pytest.raises(MapError, match="finite"):
         drawmap.fit(points, values, exponents)
+
+
+# Splits along w
+
+@pytest.mark.parametrize("place", (-2.37, -5.29, 1.63))
+def test_split_found_at_a_known_kink_and_the_map_holds_both_sides(place):
+    points, (zw, values) = axis_values([(place, 1.5)])
+    splits, trials = drawmap.find_splits(zw, values)
+    print(f"kink at {place:+.2f}: splits {splits}, trials {trials}")
+    assert splits == [pytest.approx(place, abs=1e-9)]
+    assert trials[0]["kept"] and trials[0]["before"] > 1000 * trials[0]["after"]
+    assert not trials[-1]["kept"]
+
+    # Fit the whole design and evaluate off the grid just either side of the kink and in each last interval
+    exponents, hinges = drawmap.map_terms(splits)
+    coefficients = drawmap.fit(points, kinked(points, [(place, 1.5)]), exponents, hinges)
+    for zw_value in (place - 0.07, place + 0.07, 5.91, -5.91):
+        z = np.array([[zw_value, 0.7, -1.3, 2.1]])
+        mapped = float((drawmap.term_values(z, exponents, hinges) @ coefficients)[0])
+        expected = float(kinked(z, [(place, 1.5)])[0])
+        print(f"  z_w {zw_value:+.2f}: map {mapped:.12f}, function {expected:.12f}")
+        assert mapped == pytest.approx(expected, abs=1e-9)
+
+
+def test_no_split_along_a_smooth_axis():
+    _, (zw, values) = axis_values([])
+    splits, trials = drawmap.find_splits(zw, values)
+    print(f"smooth axis: trials {trials}")
+    assert splits == [] and len(trials) == drawmap.MOST_SPLITS and not any(trial["kept"] for trial in trials)
+
+
+@pytest.mark.parametrize("kinks, first", [([(-3.12, 1.0), (2.62, 0.3)], -3.12), ([(-3.12, 0.3), (2.62, 1.0)], 2.62)])
+def test_the_larger_kink_is_split_first(kinks, first):
+    _, (zw, values) = axis_values(kinks)
+    splits, trials = drawmap.find_splits(zw, values)
+    print(f"kinks {kinks}: splits {splits}")
+    assert splits[0] == pytest.approx(first, abs=1e-9)
+    assert sorted(splits) == pytest.approx(sorted(place for place, _ in kinks), abs=1e-9)
+
+
+@pytest.mark.parametrize("ratio, kept", [(10.000001, True), (10.0, True), (9.999999, False)])
+def test_split_gain_just_inside_and_past(ratio, kept):
+    assert drawmap.split_holds(ratio * 2e-4, 2e-4) is kept
+    assert drawmap.split_holds(ratio * drawmap.ROUND_OFF, 0.0) is kept
+    assert drawmap.split_holds(ratio * drawmap.ROUND_OFF, drawmap.ROUND_OFF / 100) is kept
+    assert drawmap.split_holds(0.0, 0.0) is False
+    assert drawmap.split_holds(math.nan, 1e-4) is False
+
+
+def test_split_search_refuses_a_bad_axis():
+    _, (zw, values) = axis_values([(-2.37, 1.5)])
+    garbled = {name: column.copy() for name, column in values.items()}
+    garbled["rc"][10] = math.nan
+    with pytest.raises(MapError, match="finite value"):
+        drawmap.find_splits(zw, garbled)
+    with pytest.raises(MapError, match="finite value"):
+        drawmap.find_splits(zw, {**values, "dibl": values["dibl"][:-1]})
+    with pytest.raises(MapError, match="too short or not in order"):
+        drawmap.find_splits(zw[::4], {name: column[::4] for name, column in values.items()})
+    with pytest.raises(MapError, match="too short or not in order"):
+        drawmap.find_splits(zw[::-1], {name: column[::-1] for name, column in values.items()})
 
 
 # Span
@@ -183,7 +308,12 @@ def test_missing_and_garbled_map_files_fail(tmp_path):
 
 @pytest.mark.parametrize("damage, match", [
     (lambda entry: entry.pop("coefficients"), "not a draw map"),
-    (lambda entry: entry["coefficients"]["rc"].pop(), "rc holds 18 coefficients for 19 terms"),
+    (lambda entry: entry["coefficients"]["rc"].pop(), "rc holds 32 coefficients for 33 terms"),
+    (lambda entry: entry.pop("hinges"), "not a draw map"),
+    (lambda entry: entry["hinges"].pop(), "hinges are not a table"),
+    (lambda entry: entry["hinges"][-1].__setitem__(1, 1.5), "not a whole number"),
+    (lambda entry: entry["hinges"][-1].__setitem__(0, -6.0), "beyond the span"),
+    (lambda entry: entry["hinges"][-1].__setitem__(0, math.nan), "hinges are not a table"),
     (lambda entry: entry["coefficients"]["dibl"].__setitem__(3, "x"), "not a draw map"),
     (lambda entry: entry["sigma"].__setitem__("l", 0.0), "kit sigma is not a positive"),
     (lambda entry: entry["sigma"].pop("factuo"), "not a draw map"),

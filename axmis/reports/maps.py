@@ -23,18 +23,47 @@ def maps_markdown(result):
         "",
         f"On {result['kit']} every transistor instance draws four mismatch values (w, l, delvto and factuo), so "
         "a cell transistor's Vth0, DIBL and fitted r_c are read from a draw map of its size. A map is a "
-        "least-squares polynomial in the standardised draws z = (draw - nominal)/(kit sigma), with a cubic in "
-        "each draw, the six pairwise products and a constant (19 terms). You can evaluate it from "
-        "build/maps with numpy alone, and a draw beyond "
-        f"{design['span']:g} kit sigmas fails with the instance, draw and value in its message.",
+        "least-squares fit in the standardised draws z = (draw - nominal)/(kit sigma). It holds a cubic in "
+        "each draw, the six pairwise products, z_w^2 times each other draw and a constant, and along w a "
+        "cubic hinge at each knot (" + ", ".join(f"{value:+g}" for value in design["knots"]) + " sigmas). "
+        "Where the kit's model takes another branch along w, the map is split there, and each split adds the "
+        "first three powers of its hinge and the hinge times each other draw. A hinge is the distance of z_w "
+        "past its knot away from the centre. You can evaluate a map from build/maps with numpy alone, and a "
+        f"draw beyond {design['span']:g} kit sigmas fails with the instance, draw and value in its message.",
         "",
-        f"Each size's design holds {design['points']} copies of the nominal device in one deck: every draw's "
-        f"axis at {design['axis_points']} values from -{design['span']:g} to +{design['span']:g} sigmas, the "
-        "corners of the 4-cube at " + " and ".join(f"plus and minus {value:g}" for value in design["corner_sigmas"])
-        + " sigmas, and the centre. The draws are set with alter after the operating point and read back, and "
-        "the copies are swept and extracted as the device stage does. A nominal instance of each size with the "
-        f"four draws of a mismatch sample (seed {altered['seed']}) altered in gave that sample's currents at "
-        f"VG = VDD to a relative {altered['difference']:.2g} ({altered['at']}).",
+        f"Each size's design holds {design['points']} copies of the nominal device in {design['decks']} decks: "
+        f"the w axis at {design['w_axis_points']} values and every other draw's axis at "
+        f"{design['axis_points']} values from -{design['span']:g} to +{design['span']:g} sigmas, the corners "
+        "of the 4-cube at " + " and ".join(f"plus and minus {value:g}" for value in design["corner_sigmas"])
+        + f" sigmas, each other draw at plus and minus {design['cross_sigma']:g} sigmas beside w at "
+        + ", ".join(f"{value:+g}" for value in design["cross_w"]) + " sigmas, and the centre. The draws are "
+        "set with alter after the operating point and read back, and the copies are swept and extracted as "
+        "the device stage does. A nominal instance of each size with the four draws of a mismatch sample "
+        f"(seed {altered['seed']}) altered in gave that sample's currents at VG = VDD to a relative "
+        f"{altered['difference']:.2g} ({altered['at']}).",
+        "",
+        "Splits are searched for one at a time on the design's w axis, each at the axis point or midpoint "
+        "that leaves the least residual of the w terms, with each parameter scaled by its range along the "
+        f"axis, and each is placed to {design['split_step']:g} sigmas by a cubic with a hinge over the axis "
+        f"near it. A split is kept only while dropping it raises that residual at least "
+        f"{design['split_gain']:g}-fold, so a smooth axis gets none.",
+        "",
+        "| Size | Splits of w (sigma) | Drawn W at the splits (um) | Residual rise without each split | "
+        "Splits tried and dropped | Terms |",
+        "|---|---|---|---|---|---:|",
+    ]
+    for name, entry in result["fitted"].items():
+        kept = [trial for trial in entry["split_trials"] if trial["kept"]]
+        refused = [trial for trial in entry["split_trials"] if not trial["kept"]]
+        sigma_w = entry["sigma"]["w"] * 1e6
+        lines.append(f"| {entry['kind']} {size_label(name)} | "
+                     + (", ".join(f"{trial['split']:+.3f}" for trial in kept) or "none") + " | "
+                     + (", ".join(f"{entry['width'] + trial['split'] * sigma_w:.4f}" for trial in kept) or "none")
+                     + " | " + (", ".join(f"{trial['before'] / trial['after']:.0f}-fold" for trial in kept) or "none")
+                     + " | " + (", ".join(f"{trial['split']:+.3f}, {trial['before'] / trial['after']:.1f}-fold"
+                                          for trial in refused) or "none")
+                     + f" | {len(entry['powers'])} |")
+    lines += [
         "",
         f"Made by `{run['command']}` at commit {run['commit']} from {Path(result['study']).name}, with section "
         f"mos_{corner['process']} of the {result['kit']} models at {corner['vdd']:g} V and {corner['temp']:g} C.",
@@ -92,11 +121,11 @@ def maps_markdown(result):
         lines.append(f"No map exceeds {limit:.0%} of its Monte Carlo sigma at the direct draws.")
 
     lines += ["", "## Deck times", "",
-              f"The decks ran on {run['workers']} workers at once, one ngspice thread each. The map test deck "
-              "holds the direct draws of one size."
+              f"The decks ran on {run['workers']} workers at once, one ngspice thread each. The map decks "
+              "column adds up a size's design decks, and the map test deck holds the direct draws of one size."
               + (" The sigma column adds up the stand-in sigma decks of the size." if run["sigma_source"] == "own"
                  else ""), "",
-              "| Size | Map deck (s) | Map test deck (s) |" + (" Sigma deck (s) |" if run["sigma_source"] == "own" else ""),
+              "| Size | Map decks (s) | Map test deck (s) |" + (" Sigma deck (s) |" if run["sigma_source"] == "own" else ""),
               "|---|---:|---:|" + ("---:|" if run["sigma_source"] == "own" else "")]
     for name, entry in result["timing"].items():
         row = f"| {result['fitted'][name]['kind']} {size_label(name)} | {entry['map']:.2f} | {entry['check']:.2f} |"
