@@ -60,7 +60,7 @@ def maps_markdown(result):
                      + (", ".join(f"{trial['split']:+.3f}" for trial in kept) or "none") + " | "
                      + (", ".join(f"{entry['width'] + trial['split'] * sigma_w:.4f}" for trial in kept) or "none")
                      + " | " + (", ".join(f"{trial['before'] / trial['after']:.0f}-fold" for trial in kept) or "none")
-                     + " | " + (", ".join(f"{trial['split']:+.3f}, {trial['before'] / trial['after']:.1f}-fold"
+                     + " | " + (", ".join(f"{trial['split']:+.3f} ({trial['before'] / trial['after']:.1f}-fold)"
                                           for trial in refused) or "none")
                      + f" | {len(entry['powers'])} |")
     lines += [
