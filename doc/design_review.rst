@@ -674,7 +674,7 @@ Findings of the SG13G2 step
 ---------------------------
 
 These findings come from the runs of the SG13G2 step at tt, 1.2 V and
-24.85 C, each named beside it. SG1 is graded serious because it keeps the
+24.85 C, each named beside it. SG1 is graded serious because it kept the
 cell Monte Carlo of the latch cases from being built on this kit.
 
 .. list-table::
@@ -687,25 +687,30 @@ cell Monte Carlo of the latch cases from being built on this kit.
      - Fix
      - Covered by
    * - SG1
-     - The draw maps of W = 0.15 um miss the map test. Along the w draw,
-       Vth0 and r_c of the design's copies bend sharply between -4 and -2
-       kit sigmas, and the cubic of each draw cannot follow the bend. At
-       the 20 direct kit draws the nmos map is off by 6.8% (Vth0) and
-       15.8% (r_c) of the Monte Carlo sigma, and the pmos map by 18.8% and
-       34.0%, against 5%. A refit of the same sweeps with a fifth or sixth
-       power a draw brought the nmos within 5% but left the pmos at 12.6%
-       and 11.1%.
+     - The draw maps of W = 0.15 um missed the map test. The kit's PSP
+       model takes another branch below a drawn W of about 0.135 um (nmos)
+       and 0.140 um (pmos), so Vth0 and r_c of the design's copies have a
+       kink along w at -3.86 and -2.39 kit sigmas, which the cubic of each
+       draw could not follow. At the 20 direct kit draws the nmos map was
+       off by 6.8% (Vth0) and 15.8% (r_c) of the Monte Carlo sigma, and the
+       pmos map by 18.8% and 34.0%, against 5%. A refit of the same sweeps
+       with a fifth or sixth power a draw brought the nmos within 5% but
+       left the pmos at 12.6% and 11.1%.
      - serious
-     - None yet. A size whose map misses is left out of the written maps
-       and stands in signoff/pending as miss:maps/RESULT/SIZE with its
-       errors. Every latch transistor but the output inverter is 0.15 um
-       wide, so brief:sg13g2_cell_montecarlo also waits for a map of that
-       width that holds, which changes the form of the maps and needs its
-       own review.
+     - Fixed. The map is split along w at each kink that the design's own
+       w axis shows, with cubic knots on that axis, z_w^2 times each other
+       draw, and the hinge of each split times each other draw. The design
+       holds the w axis at 49 values and each other draw beside w at 8
+       values, 165 copies in 6 decks. Every size now lies within 1.5% of
+       its sigma (pmos 0.15/0.13 r_c), and no size is left out.
      - The map test of ``axmis maps`` in
-       reports/maps_sg13g2_tt_1p20v_24p85c.md, and
-       test_miss_rows_name_each_size_left_out_with_its_errors of
-       tests/test_drawmap.py.
+       reports/maps_sg13g2_tt_1p20v_24p85c.md, and the split and hinge
+       tests of tests/test_drawmap.py
+       (test_split_found_at_a_known_kink_and_the_map_holds_both_sides,
+       test_no_split_along_a_smooth_axis,
+       test_the_larger_kink_is_split_first,
+       test_split_gain_just_inside_and_past and
+       test_split_search_refuses_a_bad_axis).
    * - SG2
      - The thesis's full sigma_ID prediction misses 11 of the 16 sizes by
        +20.6 to +178.7%, almost all of it from the r_c sensitivity
@@ -761,6 +766,19 @@ Changes to the architecture at SG13G2
      - The stages, miss keys and reports then read the same on both kits,
        and the handles give the decks of both kits the same size lines.
      - The device and mismatch reports of sg13g2_tt_1p20v_24p85c
+   * - A draw map is split along w where the kit's model takes another
+       branch, found from the design's own w axis, and the design holds
+       165 copies in 6 decks of at most 28 in place of 81 in one deck
+     - A cubic in z_w over -6 to +6 sigmas could not follow the kink of
+       the 0.15 um devices (finding SG1), and a deck's control loops cost
+       about the square of its copies, so 6 decks of 28 cost little more
+       than one of 81.
+     - reports/maps_sg13g2_tt_1p20v_24p85c.md at commit 8038c29: every
+       size within 1.5% of its sigma at the 20 direct draws, the map decks
+       7.7 to 9.4 s a size against 5.4 to 6.4 s, and the command 39.8 s of
+       user CPU against 27.8 s, on 2 cores. The maps of that run also lay
+       within 2.3% at 60 further direct draws of each size from seeds
+       530001 on, a probe outside the stage. tests/test_drawmap.py
    * - The maps extract r_c with the closed form of the least-squares fit
        rather than lmfit
      - It is the same minimum, and the 81 copies of each design would run

@@ -156,30 +156,83 @@ draw through the delvto tables. Here four draws move each transistor, so
 W of 0.15 and 0.3 um, L of 0.13 um), and ``axmis run`` runs it after the
 mismatch study.
 
-A map is a least-squares polynomial in the standardised draws
-z = (draw - nominal)/(kit sigma), with a cubic in each draw, the six
-pairwise products and a constant (19 terms). Each size's design holds 81
-copies of the nominal device in one deck: every draw's axis at 13 values
-from -6 to +6 kit sigmas, the corners of the 4-cube at plus and minus 2 and
-plus and minus 4 sigmas, and the centre. The draws are set with alter after
-the operating point and read back, and the copies are swept and extracted
-as in the device stage. The design spans 6 sigmas because signoff's 300
-samples of the latch cases hold about 24,000 draws. A draw beyond 6 kit
-sigmas fails with the instance, draw and value in its message and is never
-extrapolated. The stage first checks that alters stand in for the kit's
-draws: a nominal instance of each size with the four draws of a mismatch
-sample altered in must give that sample's currents within 1e-6.
+A map is a least-squares fit in the standardised draws
+z = (draw - nominal)/(kit sigma). It holds a cubic in each draw, the six
+pairwise products, z_w^2 times each other draw and a constant, and along w
+a cubic hinge at each knot of -4, -2, 0, +2 and +4 sigmas. A hinge is the
+distance of z_w past its knot away from the centre. The kit's PSP model
+takes another branch below some drawn widths, so Vth0, DIBL and r_c each
+have a kink along w there (the drain current at VG = 0.5 V and VD = 10 mV
+of a 0.15/0.13 nmos rises with w up to about 0.134 um and then falls).
+The map is split at each kink, and each split adds the first three powers
+of its hinge and the hinge times each other draw. You can evaluate a map
+from its JSON with numpy alone.
+
+Each size's design holds 165 copies of the nominal device in 6 decks of at
+most 28 copies, because a deck's control loops cost about the square of its
+copies. The w axis is held at 49 values and every other draw's axis at 13
+values from -6 to +6 kit sigmas, with the corners of the 4-cube at plus and
+minus 2 and plus and minus 4 sigmas, each other draw at plus and minus 2
+sigmas beside w at -6, -5, -3, -1, +1, +3, +5 and +6 sigmas, and the
+centre. The draws are set with alter after the operating point and read
+back, and the copies are swept and extracted as in the device stage. The
+design spans 6 sigmas because signoff's 300 samples of the latch cases hold
+about 24,000 draws. A draw beyond 6 kit sigmas fails with the instance,
+draw and value in its message and is never extrapolated. The stage first
+checks that alters stand in for the kit's draws: a nominal instance of each
+size with the four draws of a mismatch sample altered in must give that
+sample's currents within 1e-6.
+
+The splits are found from the design's own w axis. They are searched for
+one at a time at the axis points and midpoints, each where the residual of
+the w terms is least with every parameter scaled by its range along the
+axis, and each is placed to 0.01 sigma by a cubic with a hinge over the
+axis within 1.5 sigmas. A split is kept only while dropping it raises that
+residual at least tenfold, so a smooth axis gets none. In the committed run
+the splits lie at the following places.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 30 25 20
+
+   * - Size
+     - Splits (kit sigmas)
+     - Drawn W (um)
+     - Residual rise without it
+   * - nfet 0.15/0.13
+     - -3.86
+     - 0.1346
+     - 1308-fold
+   * - nfet 0.3/0.13
+     - none
+     - none
+     - none
+   * - pfet 0.15/0.13
+     - -2.39 and -5.29
+     - 0.1404 and 0.1288
+     - 9414-fold and 91-fold
+   * - pfet 0.3/0.13
+     - -3.00
+     - 0.2880
+     - 174-fold
 
 Each map is held against 20 direct kit draws of its size that the design
 never held, from seeds of its own. A size whose worst error there exceeds 5%
 of its parameter's Monte Carlo sigma (the SD of the mismatch stage's 200
 samples) is left out of build/maps/RESULT.json and stands in signoff/pending
 as ``miss:maps/RESULT/SIZE`` with its errors. In the committed run
-(reports/maps_sg13g2_tt_1p20v_24p85c.md) the 0.3 um maps lie within 0.9% of
-the sigma, and both 0.15 um maps miss: along the w draw, Vth0 and r_c of the
-design's copies bend sharply between -4 and -2 sigmas, which a cubic cannot
-follow (nmos Vth0 6.8% and r_c 15.8%, pmos Vth0 18.8% and r_c 34.0% of the
-sigma).
+(reports/maps_sg13g2_tt_1p20v_24p85c.md) every map lies within 1.5% of the
+sigma (pmos 0.15/0.13 r_c), and no size is left out. The 6 map decks of a
+size took 7.7 to 9.4 s on 2 cores, against 5.4 to 6.4 s for the earlier
+81-copy deck.
+
+Note that the maps are least sure where a draw of 3 sigmas in l, delvto or
+factuo meets a w draw near a split. Probe decks outside the stage held w at
+31 values within 1.5 sigmas of the first split of each 0.15 um size, with l
+at plus and minus 3, delvto at +3 or factuo at plus and minus 3 sigmas.
+There the pmos map was off by up to 6.4% (Vth0), 13.9% (DIBL) and 15.7%
+(r_c) of the sigma, and the nmos map by up to 5.4% (DIBL). Such a pair of
+draws is rare, and no map test draw lay there.
 
 Not built yet
 -------------
@@ -189,9 +242,7 @@ sigma_Qcrit, the replay post script that evaluates the maps with numpy
 alone, the attribution that shifts delvto and then factuo of each
 transistor, signoff's 300-sample rows and goals of the latch cases, and the
 planted patch that drops factuo from the maps are not built yet, and each
-stands in signoff/pending under a key that begins with ``brief:sg13g2_``. Every latch transistor
-except the output inverter is 0.15 um wide, so the cell Monte Carlo also
-waits for maps of that width that hold.
+stands in signoff/pending under a key that begins with ``brief:sg13g2_``.
 
 Sign-off
 --------
