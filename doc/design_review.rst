@@ -781,6 +781,6 @@ Changes to the architecture at SG13G2
        530001 on, a probe outside the stage. tests/test_drawmap.py
    * - The maps extract r_c with the closed form of the least-squares fit
        rather than lmfit
-     - It is the same minimum, and the 81 copies of each design would run
+     - It is the same minimum, and the 165 copies of each design would run
        lmfit four times each.
      - tests/test_extract.py holds the closed form against lmfit
