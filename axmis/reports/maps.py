@@ -74,8 +74,8 @@ def maps_markdown(result):
         f"mismatch in one deck with section mos_{corner['process']}_mismatch and a seed of their own (from "
         f"{run['check_seed_base']}). Every copy's four draws are read back, and its parameters are extracted from "
         "its own sweeps and evaluated from the map. The error is the map's value less the direct one, and a "
-        f"map whose worst error exceeds {limit:.0%} of its parameter's Monte Carlo sigma at its size fails "
-        "the stage.",
+        f"size whose worst error exceeds {limit:.0%} of its parameter's Monte Carlo sigma there is left out "
+        "of the written maps and listed in signoff/pending.",
         "",
     ]
     if run["sigma_source"] == "mismatch":

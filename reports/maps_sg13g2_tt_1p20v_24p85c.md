@@ -17,7 +17,7 @@ Made by `axmis maps` at commit 8038c29 from axmis_sg13g2.toml, with section mos_
 
 ## Map test
 
-Each map is held against 20 direct kit draws of its size, copies that draw their own mismatch in one deck with section mos_tt_mismatch and a seed of their own (from 500001). Every copy's four draws are read back, and its parameters are extracted from its own sweeps and evaluated from the map. The error is the map's value less the direct one, and a map whose worst error exceeds 5% of its parameter's Monte Carlo sigma at its size fails the stage.
+Each map is held against 20 direct kit draws of its size, copies that draw their own mismatch in one deck with section mos_tt_mismatch and a seed of their own (from 500001). Every copy's four draws are read back, and its parameters are extracted from its own sweeps and evaluated from the map. The error is the map's value less the direct one, and a size whose worst error exceeds 5% of its parameter's Monte Carlo sigma there is left out of the written maps and listed in signoff/pending.
 
 The Monte Carlo sigma is the SD of the mismatch stage's 200 samples at the size, from seed 300001, made by `axmis mismatch` at commit 73733f4.
 
