@@ -40,13 +40,18 @@ def study_copy():
     return write
 
 
+def copy_project(copy, source=ROOT, build=False):
+    """Copy the study, decks, cells, reports and signoff files of a project, and its build folder where asked."""
+    for name in ("decks", "cells", "reports", "signoff") + (("build",) if build else ()):
+        shutil.copytree(source / name, copy / name)
+    shutil.copy(source / "axmis.toml", copy / "axmis.toml")
+    return copy
+
+
 @pytest.fixture
 def project(tmp_path, monkeypatch):
     """A copy of the project's study, decks, cells, reports and signoff files, made the current folder."""
-    copy = tmp_path / "project"
-    for name in ("decks", "cells", "reports", "signoff"):
-        shutil.copytree(ROOT / name, copy / name)
-    shutil.copy(ROOT / "axmis.toml", copy / "axmis.toml")
+    copy = copy_project(tmp_path / "project")
     monkeypatch.chdir(copy)
     return copy
 

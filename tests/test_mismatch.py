@@ -8,7 +8,7 @@ import sys
 import time
 
 import pytest
-from conftest import ROOT
+from conftest import ROOT, copy_project
 
 from axmis import cli, corrected, devices, kit, mismatch, pending, predict, propagate, store, study as studies
 from axmis.ngspice import Runner, figures
@@ -17,16 +17,50 @@ SAMPLES = 8
 RESULT = "sky130_tt_1p80v_24p85c"
 
 
+@pytest.fixture(scope="module")
+def stages(tmp_path_factory, study_copy):
+    """Two project copies with two devices and eight samples, one after its device stage and one after its
+    own device and mismatch stages.
+
+    The stages run here once with their fixed seeds, and every test works on a copy of one of them.
+    """
+    folder = tmp_path_factory.mktemp("stages")
+    done = {}
+    for last in ("devices", "mismatch"):
+        done[last] = copy_project(folder / last)
+        path = study_copy(done[last], [("nfet", 0.42, 0.15), ("pfet", 0.84, 0.15)])
+        text, count = re.subn(r"^(\[mismatch\]\nseed_base = \d+\nsamples = )\d+$", rf"\g<1>{SAMPLES}",
+                              path.read_text(), flags=re.M)
+        assert count == 1, "the study has no mismatch sample count"
+        path.write_text(text)
+
+    # run each copy's stages up to its last
+    with pytest.MonkeyPatch.context() as patch:
+        for last, commands in (("devices", ["devices"]), ("mismatch", ["devices", "mismatch"])):
+            patch.chdir(done[last])
+            for command in commands:
+                print(f"running the {command} stage of the small study in the {last} copy")
+                assert cli.main([command]) == 0
+    return done
+
+
+def taken(source, tmp_path, monkeypatch):
+    """Copy a project with its build into the test's own folder and make it the current folder."""
+    copy = copy_project(tmp_path / "project", source, build=True)
+    monkeypatch.chdir(copy)
+    return copy
+
+
 @pytest.fixture
-def small(project, study_copy):
+def small(stages, tmp_path, monkeypatch):
     """The project copy with two devices and eight samples, its device stage run."""
-    path = study_copy(project, [("nfet", 0.42, 0.15), ("pfet", 0.84, 0.15)])
-    text, count = re.subn(r"^(\[mismatch\]\nseed_base = \d+\nsamples = )\d+$", rf"\g<1>{SAMPLES}",
-                          path.read_text(), flags=re.M)
-    assert count == 1, "the study has no mismatch sample count"
-    path.write_text(text)
-    assert cli.main(["devices"]) == 0
-    return project
+    return taken(stages["devices"], tmp_path, monkeypatch)
+
+
+@pytest.fixture
+def measured(stages, tmp_path, monkeypatch):
+    """The small project copy with its device and mismatch stages run."""
+    return taken(stages["mismatch"], tmp_path, monkeypatch)
 
 
 def axmis(project, *argv, cpus=None):
@@ -42,7 +76,7 @@ def kept(project):
     return sorted((project / "build" / "mismatch" / "results").glob(f"{RESULT}-sample-*.json.gz"))
 
 
-def test_killed_stage_resumes_to_equal_results(small, tmp_path):
+def test_killed_stage_resumes_to_equal_results(small, stages):
     # kill the stage on one core once three samples are stored
     process = axmis(small, "mismatch", cpus="0")
     deadline = time.monotonic() + 120
@@ -65,12 +99,8 @@ def test_killed_stage_resumes_to_equal_results(small, tmp_path):
         assert (small / "build" / "mismatch" / "results" / name).read_bytes() == data
     resumed = store.read(small / "build" / "mismatch" / f"{RESULT}.json")
 
-    # an uninterrupted run in a build of its own
-    whole = axmis(small, "--build", "whole", "devices")
-    assert whole.wait(timeout=120) == 0
-    whole = axmis(small, "--build", "whole", "mismatch")
-    assert whole.wait(timeout=300) == 0
-    fresh = store.read(small / "whole" / "mismatch" / f"{RESULT}.json")
+    # the module's uninterrupted run of both stages in a build of its own
+    fresh = store.read(stages["mismatch"] / "build" / "mismatch" / f"{RESULT}.json")
     for name in resumed["sizes"]:
         print(f"{name}: CoV {resumed['sizes'][name]['cov']} resumed, {fresh['sizes'][name]['cov']} whole")
         assert resumed["sizes"][name] == fresh["sizes"][name]
@@ -78,9 +108,8 @@ def test_killed_stage_resumes_to_equal_results(small, tmp_path):
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled"])
-def test_damaged_kept_sweep_stops_predict(small, capsys, damage):
-    assert cli.main(["mismatch"]) == 0
-    path = kept(small)[2]
+def test_damaged_kept_sweep_stops_predict(measured, capsys, damage):
+    path = kept(measured)[2]
     if damage == "missing":
         path.unlink()
     else:
@@ -94,9 +123,8 @@ def test_damaged_kept_sweep_stops_predict(small, capsys, damage):
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled"])
-def test_damaged_stage_result_stops_predict(small, capsys, damage):
-    assert cli.main(["mismatch"]) == 0
-    path = small / "build" / "mismatch" / f"{RESULT}.json"
+def test_damaged_stage_result_stops_predict(measured, capsys, damage):
+    path = measured / "build" / "mismatch" / f"{RESULT}.json"
     if damage == "missing":
         path.unlink()
     else:
@@ -108,10 +136,9 @@ def test_damaged_stage_result_stops_predict(small, capsys, damage):
     assert err.startswith(f"axmis: build/mismatch/{RESULT}.json: ")
 
 
-def test_predict_redoes_the_stage(small, capsys):
-    assert cli.main(["mismatch"]) == 0
-    result = store.read(small / "build" / "mismatch" / f"{RESULT}.json")
-    printed, _ = predict.device_figures(studies.load(small / "axmis.toml").at("tt"), small / "build")
+def test_predict_redoes_the_stage(measured, capsys):
+    result = store.read(measured / "build" / "mismatch" / f"{RESULT}.json")
+    printed, _ = predict.device_figures(studies.load(measured / "axmis.toml").at("tt"), measured / "build")
     for name, entry in result["sizes"].items():
         label = mismatch.figure_name(name)
         error = abs(entry["worst"]["full"][0])
@@ -139,11 +166,10 @@ def cut_to_vdd(path):
     store.write(path, record)
 
 
-def test_nominal_sweep_reaches_every_draw(small):
-    assert cli.main(["mismatch"]) == 0
-    study = studies.load(small / "axmis.toml").at("tt")
-    result = store.read(small / "build" / "mismatch" / f"{RESULT}.json")
-    record = store.read(small / "build" / result["nominal"])
+def test_nominal_sweep_reaches_every_draw(measured):
+    study = studies.load(measured / "axmis.toml").at("tt")
+    result = store.read(measured / "build" / "mismatch" / f"{RESULT}.json")
+    record = store.read(measured / "build" / result["nominal"])
     stop = result["corrected"]["sweep_stop"]
     vg, _ = devices.curves(record["outputs"], record["log"], len(study.devices))[0][0]["sat_coarse"]
     print(f"extended nominal sweep ends at {vg[-1]:.3f} V, stop {stop:.3f} V")
@@ -151,28 +177,28 @@ def test_nominal_sweep_reaches_every_draw(small):
     assert ".param vgstop=" in record["deck"]
 
     # every other deck of the stage keeps its sweeps ending at VDD
-    sample = store.read(kept(small)[0])
+    sample = store.read(kept(measured)[0])
     assert ".param vgstop=" not in sample["deck"]
     vg, _ = devices.curves(sample["outputs"], sample["log"], len(study.devices))[0][0]["sat_coarse"]
     assert vg[-1] == pytest.approx(1.8, abs=1e-9)
 
     # the draws of each size reach no further than the sweep less its margin
-    gathered, stats, _ = mismatch.analyse(study, [store.read(path) for path in kept(small)],
-                                          mismatch.nominal_ceff(devices.load(small / "build", RESULT)))
-    nominal = mismatch.nominal_curves(study, record, mismatch.nominal_ceff(devices.load(small / "build", RESULT)))
+    gathered, stats, _ = mismatch.analyse(study, [store.read(path) for path in kept(measured)],
+                                          mismatch.nominal_ceff(devices.load(measured / "build", RESULT)))
+    nominal = mismatch.nominal_curves(study, record,
+                                      mismatch.nominal_ceff(devices.load(measured / "build", RESULT)))
     reach = max(corrected.reach(stats[name]["vg"], nominal[name]["threshold"], drawn, 1.8, study.fit)
                 for name, drawn in mismatch.model_draws(stats).items())
     print(f"furthest reach of the draws {reach:.4f} V")
     assert reach + corrected.MARGIN <= stop < reach + corrected.MARGIN + study.sweep["vg_step"]
 
 
-def test_nominal_sweep_cut_at_vdd_fails_the_sizes_in_predict(small, capsys):
-    assert cli.main(["mismatch"]) == 0
-    result = store.read(small / "build" / "mismatch" / f"{RESULT}.json")
-    cut_to_vdd(small / "build" / result["nominal"])
-    study = studies.load(small / "axmis.toml").at("tt")
+def test_nominal_sweep_cut_at_vdd_fails_the_sizes_in_predict(measured, capsys):
+    result = store.read(measured / "build" / "mismatch" / f"{RESULT}.json")
+    cut_to_vdd(measured / "build" / result["nominal"])
+    study = studies.load(measured / "axmis.toml").at("tt")
     capsys.readouterr()
-    printed, _ = predict.device_figures(study, small / "build")
+    printed, _ = predict.device_figures(study, measured / "build")
     err = capsys.readouterr().err
     print(err)
     for device in study.devices:
@@ -184,11 +210,10 @@ def test_nominal_sweep_cut_at_vdd_fails_the_sizes_in_predict(small, capsys):
 
 
 @pytest.mark.parametrize("damage", ["missing", "garbled", "unnamed"])
-def test_damaged_nominal_sweep_stops_predict(small, capsys, damage):
-    assert cli.main(["mismatch"]) == 0
-    stage = small / "build" / "mismatch" / f"{RESULT}.json"
+def test_damaged_nominal_sweep_stops_predict(measured, capsys, damage):
+    stage = measured / "build" / "mismatch" / f"{RESULT}.json"
     result = store.read(stage)
-    path = small / "build" / result["nominal"]
+    path = measured / "build" / result["nominal"]
     if damage == "missing":
         path.unlink()
     elif damage == "garbled":
@@ -208,9 +233,8 @@ def test_damaged_nominal_sweep_stops_predict(small, capsys, damage):
         assert result["nominal"] in err
 
 
-def test_predict_without_a_surrogate_model_fails(small, capsys):
+def test_predict_without_a_surrogate_model_fails(measured, capsys):
     # the device figures alone were printed before, with an exit of 0
-    assert cli.main(["mismatch"]) == 0
     capsys.readouterr()
     assert cli.main(["predict"]) == 1
     captured = capsys.readouterr()
@@ -220,10 +244,9 @@ def test_predict_without_a_surrogate_model_fails(small, capsys):
     assert " = " not in captured.out
 
 
-def test_stage_keeps_samples_and_intervals(small):
-    assert cli.main(["mismatch"]) == 0
-    result = store.read(small / "build" / "mismatch" / f"{RESULT}.json")
-    model = store.read(small / "build" / "mismatch" / f"model_{RESULT}.json")
+def test_stage_keeps_samples_and_intervals(measured):
+    result = store.read(measured / "build" / "mismatch" / f"{RESULT}.json")
+    model = store.read(measured / "build" / "mismatch" / f"model_{RESULT}.json")
     assert result["resampling"] == {"resamples": mismatch.RESAMPLES, "seed": mismatch.RESAMPLE_SEED}
     assert model["sigma_id_intervals"]["resamples"] == mismatch.RESAMPLES
     for name, entry in result["sizes"].items():
@@ -246,10 +269,9 @@ def test_stage_keeps_samples_and_intervals(small):
             assert monte_carlo[0] < entry["monte_carlo"][index] < monte_carlo[1]
 
 
-def test_misses_go_into_pending(small):
-    assert cli.main(["mismatch"]) == 0
-    result = store.read(small / "build" / "mismatch" / f"{RESULT}.json")
-    rows = dict(pending.read_rows(small / "signoff" / "pending"))
+def test_misses_go_into_pending(measured):
+    result = store.read(measured / "build" / "mismatch" / f"{RESULT}.json")
+    rows = dict(pending.read_rows(measured / "signoff" / "pending"))
     expected = dict(mismatch.misses(result))
     print("misses: " + ", ".join(expected))
     assert expected
@@ -258,17 +280,17 @@ def test_misses_go_into_pending(small):
     assert not [key for key in rows if re.match(mismatch.miss_key(RESULT), key) and key not in expected]
 
 
-def test_device_mc_deck_against_the_sweep(small, tmp_path):
+def test_device_mc_deck_against_the_sweep(measured, tmp_path):
     # the nominal deck of checked steps must read the device stage's own VDD curve at those steps
-    assert cli.main(["mismatch"]) == 0
-    study = studies.load(small / "axmis.toml")
-    result = store.read(small / "build" / "devices" / f"{RESULT}.json")
+    study = studies.load(measured / "axmis.toml")
+    result = store.read(measured / "build" / "devices" / f"{RESULT}.json")
     checked = {}
     for row in result["devices"]:
         vg = row["curves"]["sat_coarse"][0]
         checked[row["name"]] = [vg[120], vg[165], vg[-1]]
     deck = mismatch.device_mc_deck(study, checked)
-    deck = deck.replace("\n", "\n" + kit.header("sky130", study.corner) + f".include {small / devices.DEVICE_NETLIST}\n", 1)
+    deck = deck.replace("\n", "\n" + kit.header("sky130", study.corner)
+                        + f".include {measured / devices.DEVICE_NETLIST}\n", 1)
     log, _ = Runner(tmp_path, "device_mc", jobs=1).run(deck, [], "device_mc")
     printed = figures(log)
     for row in result["devices"]:
