@@ -1,12 +1,13 @@
 """Surrogate stage on a made-up cell Monte Carlo"""
 
+import copy
 import os
 import subprocess
 import sys
 
 import numpy as np
 import pytest
-from conftest import ROOT
+from conftest import ROOT, copy_project
 
 from axmis import cellmc, mismatch, pending, replay, store, strike, study as studies, surrogate
 from axmis.study import Device
@@ -36,13 +37,17 @@ def cut_study(project):
     return loaded
 
 
-@pytest.fixture
-def study(project, monkeypatch):
+def cut_resampling(patch):
     # cut the resampling of the intervals, which test_intervals_hold_the_full_sample_values holds at the
     # stage's own counts
-    monkeypatch.setattr(surrogate, "RESAMPLES", 40)
-    monkeypatch.setattr(surrogate, "RESAMPLE_DRAWS", 1000)
-    monkeypatch.setattr(surrogate, "MONTE_CARLO_RESAMPLES", 200)
+    patch.setattr(surrogate, "RESAMPLES", 40)
+    patch.setattr(surrogate, "RESAMPLE_DRAWS", 1000)
+    patch.setattr(surrogate, "MONTE_CARLO_RESAMPLES", 200)
+
+
+@pytest.fixture
+def study(project, monkeypatch):
+    cut_resampling(monkeypatch)
     return cut_study(project)
 
 
@@ -142,10 +147,33 @@ def made_build(build, table, exchange=None):
     store.write(mismatch.result_path(build, RESULT), {"run": MISMATCH_RUN, "per_sample": per_sample})
 
 
-def test_stage_writes_a_linear_model_and_replays_it(study, project):
-    table = made_table()
-    made_build(project / "build", table)
-    result = surrogate.run(study, project / "build", project)
+@pytest.fixture(scope="module")
+def fitted(tmp_path_factory):
+    """A project copy whose made-up build has been through the surrogate stage, and the stage's result.
+
+    The stage runs here once, and every test that takes it works on a copy of its own.
+    """
+    project = copy_project(tmp_path_factory.mktemp("fitted") / "project")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.chdir(project)
+        cut_resampling(patch)
+        loaded = cut_study(project)
+        made_build(project / "build", made_table())
+        print("running the surrogate stage on the made-up build once for the module")
+        result = surrogate.run(loaded, project / "build", project)
+    return {"project": project, "result": result}
+
+
+@pytest.fixture
+def replayed(fitted, tmp_path, monkeypatch):
+    """A copy of the project that the surrogate stage ran on, made the current folder, and the stage's result."""
+    project = copy_project(tmp_path / "project", fitted["project"], build=True)
+    monkeypatch.chdir(project)
+    return project, copy.deepcopy(fitted["result"])
+
+
+def test_stage_writes_a_linear_model_and_replays_it(replayed):
+    project, result = replayed
     written = store.read(surrogate.model_path(project / "build", RESULT))["cases"]
     for name, entry in result["cases"].items():
         print(f"{name}: degree {entry['degree']}, worst replay {max(entry['replay']):.2e}, worst attribution "
@@ -156,11 +184,9 @@ def test_stage_writes_a_linear_model_and_replays_it(study, project):
         assert entry["predicted"]["full"] == pytest.approx(entry["sigma_mc"], rel=0.2)
 
 
-def test_post_script_replays_as_the_stage(study, project, tmp_path):
+def test_post_script_replays_as_the_stage(replayed, tmp_path):
     # a strike log of the last made-up sample, through the post script, must give the stage's ratios
-    table = made_table()
-    made_build(project / "build", table)
-    result = surrogate.run(study, project / "build", project)
+    project, result = replayed
     sample = store.read(cellmc.result_path(project / "build", RESULT))["montecarlo"][-1]
     lines = [f"qcrit_{case}_fc = {value!r}" for case, value in sample["qcrit_fc"].items()]
     lines += [f"delvto_{case}_{instance} = {value!r}" for case, values in sample["delvto"].items()
@@ -175,9 +201,8 @@ def test_post_script_replays_as_the_stage(study, project, tmp_path):
         assert float(printed[f"replay_{name}"]) == pytest.approx(entry["replay"][-1], rel=1e-9, abs=1e-12)
 
 
-def test_post_script_fails_on_a_missing_delvto(study, project, tmp_path):
-    made_build(project / "build", made_table())
-    surrogate.run(study, project / "build", project)
+def test_post_script_fails_on_a_missing_delvto(replayed, tmp_path):
+    project, _ = replayed
     (tmp_path / "run.log").write_text("qcrit_keeper_q1_fc = 7.0\n")
     run = subprocess.run([sys.executable, "-m", "axmis.replay", "sky130"], cwd=project, capture_output=True, text=True,
                          env=dict(os.environ, PYTHONPATH=str(ROOT), **signoff_corner(tmp_path)))
@@ -222,9 +247,8 @@ def test_exchanged_transistors_fail_attribution(study, project):
     assert all(entry["written"] for name, entry in result["cases"].items() if name != "keeper_q1")
 
 
-def test_surrogate_is_taken_with_its_own_cell_monte_carlo(study, project):
-    made_build(project / "build", made_table())
-    surrogate.run(study, project / "build", project)
+def test_surrogate_is_taken_with_its_own_cell_monte_carlo(replayed):
+    project, _ = replayed
     model_path = surrogate.model_path(project / "build", RESULT)
     cell_path = cellmc.result_path(project / "build", RESULT)
     model, cell_result = store.read(model_path), store.read(cell_path)
