@@ -39,6 +39,13 @@ def search(study, tmp_path, chosen, grid=None, **changes):
     return log
 
 
+@pytest.fixture(scope="module")
+def keeper_log(study, every, tmp_path_factory):
+    """The log of keeper_q1's nominal search alone with the grid, which several tests read."""
+    print("searching keeper_q1 alone with the grid once for the module")
+    return search(study, tmp_path_factory.mktemp("keeper"), [every[0]])
+
+
 def transients(log):
     return log.count("Initial Transient Solution")
 
@@ -124,12 +131,11 @@ def test_coarse_step_fails_the_charge_check(study, tmp_path, every):
     print(f"20 ps plain step: {error.value}")
 
 
-def test_grid_agrees_with_a_fine_plain_step(study, tmp_path, every):
+def test_grid_agrees_with_a_fine_plain_step(study, tmp_path, every, keeper_log):
     case = [every[0]]
     fine = min(1.25e-12, strike.params(study)["taur"] / 4)
-    gridded = search(study, tmp_path / "grid", case)
     plain = search(study, tmp_path / "plain", case, grid=(), tmax=fine)
-    found = strike.qcrit(gridded, case)["keeper_q1"]
+    found = strike.qcrit(keeper_log, case)["keeper_q1"]
     reference = strike.qcrit(plain, case)["keeper_q1"]
     print(f"keeper_q1: {found:.5f} fC with the grid, {reference:.5f} fC at a plain {fine * 1e12:g} ps step "
           f"({found / reference - 1:+.4%})")
@@ -158,12 +164,12 @@ def test_shared_deck_equals_decks_of_one_case(study, tmp_path, every):
 
 
 @pytest.mark.parametrize("spread", [0.002, 0.004, 0.008])
-def test_search_against_trials_either_side(study, tmp_path, every, spread):
+def test_search_against_trials_either_side(study, tmp_path, every, keeper_log, spread):
     # A bracket whose two ends are one trial runs that trial twice, first as the lower end, which must
     # keep, and then as the upper end, which must flip. Exactly one of the two fails, and which one
     # tells the outcome of the trial.
     case = [every[0]]
-    found = strike.qcrit(search(study, tmp_path / "search", case), case)["keeper_q1"]
+    found = strike.qcrit(keeper_log, case)["keeper_q1"]
     outcomes = {}
     for side, charge in (("below", found * (1 - spread)), ("above", found * (1 + spread))):
         with pytest.raises(RunError) as error:
