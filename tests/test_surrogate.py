@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from conftest import ROOT, copy_project
 
-from axmis import cellmc, mismatch, pending, replay, store, strike, study as studies, surrogate
+from axmis import cellmc, mismatch, pending, regression, replay, store, strike, study as studies, surrogate
 from axmis.study import Device
 
 SAMPLES = 60
@@ -37,17 +37,37 @@ def cut_study(project):
     return loaded
 
 
-def cut_resampling(patch):
+# Fitted pipelines of this module's stage runs, keyed by their exact inputs
+FITS = {}
+
+
+def fit_once(features, qcrit, degree, seed=0):
+    """regression.fit, run once for each exact set of inputs and handed out as a copy.
+
+    The stage runs of this module fit the same made-up samples again and again, and a fit is deterministic,
+    so a repeated fit takes the pipeline of the first.
+    """
+    key = tuple((array.shape, array.tobytes()) for array in (np.asarray(features, float), np.asarray(qcrit, float)))
+    key += (degree, seed)
+    if key not in FITS:
+        FITS[key] = regression.fit(features, qcrit, degree, seed)
+    return copy.deepcopy(FITS[key])
+
+
+def cut_stage(patch):
     # cut the resampling of the intervals, which test_intervals_hold_the_full_sample_values holds at the
     # stage's own counts
     patch.setattr(surrogate, "RESAMPLES", 40)
     patch.setattr(surrogate, "RESAMPLE_DRAWS", 1000)
     patch.setattr(surrogate, "MONTE_CARLO_RESAMPLES", 200)
 
+    # share repeated fits
+    patch.setattr(surrogate, "fit", fit_once)
+
 
 @pytest.fixture
 def study(project, monkeypatch):
-    cut_resampling(monkeypatch)
+    cut_stage(monkeypatch)
     return cut_study(project)
 
 
@@ -156,7 +176,7 @@ def fitted(tmp_path_factory):
     project = copy_project(tmp_path_factory.mktemp("fitted") / "project")
     with pytest.MonkeyPatch.context() as patch:
         patch.chdir(project)
-        cut_resampling(patch)
+        cut_stage(patch)
         loaded = cut_study(project)
         made_build(project / "build", made_table())
         print("running the surrogate stage on the made-up build once for the module")
