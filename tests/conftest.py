@@ -40,11 +40,14 @@ def study_copy():
     return write
 
 
-def copy_project(copy, source=ROOT, build=False):
-    """Copy the study, decks, cells, reports and signoff files of a project, and its build folder where asked."""
-    for name in ("decks", "cells", "reports", "signoff") + (("build",) if build else ()):
+def copy_project(copy, source=ROOT, build=None):
+    """Copy the study, decks, cells, reports and signoff files of a project, and the build folder of that name
+    where one is named, as the copy's build."""
+    for name in ("decks", "cells", "reports", "signoff"):
         shutil.copytree(source / name, copy / name)
     shutil.copy(source / "axmis.toml", copy / "axmis.toml")
+    if build:
+        shutil.copytree(source / build, copy / "build")
     return copy
 
 

@@ -20,7 +20,7 @@ RESULT = "sky130_tt_1p80v_24p85c"
 @pytest.fixture(scope="module")
 def stages(tmp_path_factory, study_copy):
     """Two project copies with two devices and eight samples, one after its device stage and one after its
-    own device and mismatch stages.
+    own device and mismatch stages in the build folder whole.
 
     The stages run here once with their fixed seeds, and every test works on a copy of one of them.
     """
@@ -36,17 +36,20 @@ def stages(tmp_path_factory, study_copy):
 
     # run each copy's stages up to its last
     with pytest.MonkeyPatch.context() as patch:
-        for last, commands in (("devices", ["devices"]), ("mismatch", ["devices", "mismatch"])):
+        for last, commands in (("devices", [["devices"]]),
+                               ("mismatch", [["--build", "whole", "devices"], ["--build", "whole", "mismatch"]])):
             patch.chdir(done[last])
-            for command in commands:
-                print(f"running the {command} stage of the small study in the {last} copy")
-                assert cli.main([command]) == 0
+            for argv in commands:
+                print(f"running axmis {' '.join(argv)} on the small study in the {last} copy")
+                assert cli.main(argv) == 0
+    assert (done["mismatch"] / "whole" / "mismatch" / f"{RESULT}.json").is_file()
+    assert not (done["mismatch"] / "build").exists()
     return done
 
 
-def taken(source, tmp_path, monkeypatch):
-    """Copy a project with its build into the test's own folder and make it the current folder."""
-    copy = copy_project(tmp_path / "project", source, build=True)
+def taken(source, build, tmp_path, monkeypatch):
+    """Copy a project with the named build folder into the test's own folder and make it the current folder."""
+    copy = copy_project(tmp_path / "project", source, build)
     monkeypatch.chdir(copy)
     return copy
 
@@ -54,13 +57,16 @@ def taken(source, tmp_path, monkeypatch):
 @pytest.fixture
 def small(stages, tmp_path, monkeypatch):
     """The project copy with two devices and eight samples, its device stage run."""
-    return taken(stages["devices"], tmp_path, monkeypatch)
+    return taken(stages["devices"], "build", tmp_path, monkeypatch)
 
 
 @pytest.fixture
 def measured(stages, tmp_path, monkeypatch):
-    """The small project copy with its device and mismatch stages run."""
-    return taken(stages["mismatch"], tmp_path, monkeypatch)
+    """The small project copy with its device and mismatch stages run, their build folder copied as build.
+
+    The stored results name no build folder, so a build made under another name reads alike.
+    """
+    return taken(stages["mismatch"], "whole", tmp_path, monkeypatch)
 
 
 def axmis(project, *argv, cpus=None):
@@ -100,7 +106,7 @@ def test_killed_stage_resumes_to_equal_results(small, stages):
     resumed = store.read(small / "build" / "mismatch" / f"{RESULT}.json")
 
     # the module's uninterrupted run of both stages in a build of its own
-    fresh = store.read(stages["mismatch"] / "build" / "mismatch" / f"{RESULT}.json")
+    fresh = store.read(stages["mismatch"] / "whole" / "mismatch" / f"{RESULT}.json")
     for name in resumed["sizes"]:
         print(f"{name}: CoV {resumed['sizes'][name]['cov']} resumed, {fresh['sizes'][name]['cov']} whole")
         assert resumed["sizes"][name] == fresh["sizes"][name]

@@ -187,7 +187,7 @@ def fitted(tmp_path_factory):
 @pytest.fixture
 def replayed(fitted, tmp_path, monkeypatch):
     """A copy of the project that the surrogate stage ran on, made the current folder, and the stage's result."""
-    project = copy_project(tmp_path / "project", fitted["project"], build=True)
+    project = copy_project(tmp_path / "project", fitted["project"], "build")
     monkeypatch.chdir(project)
     return project, copy.deepcopy(fitted["result"])
 
