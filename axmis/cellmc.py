@@ -1,12 +1,13 @@
-"""delvto tables, cell Monte Carlo and attribution decks"""
+"""delvto tables or draw maps, cell Monte Carlo and attribution decks"""
 
 import math
 import re
+import time
 from pathlib import Path
 
 import numpy as np
 
-from axmis import devices, extract, kit, spec, store, strike
+from axmis import devices, drawmap, extract, kit, mapfeatures, spec, store, strike
 from axmis.ngspice import Runner, RunError, figures
 from axmis.study import QUANTISATION_SHARE, Device
 
@@ -370,6 +371,170 @@ def run(study, nominal, build="build", project=devices.ROOT):
                       "seed_base": study.data["cells"]["seed_base"], "samples": len(samples)},
               "nominal": nominal, "bracket": bracket, "attribution": shifted, "montecarlo": samples,
               "resolution": resolution}
+    store.write(path, result)
+    print(f"cells: wrote {path}", flush=True)
+    return result
+
+
+# Kits of several draws: the latch deck, its Monte Carlo and attribution through the draw maps
+
+ATTRIBUTION_DRAWS = ("delvto", "factuo")
+
+
+def map_transistors(case, project=devices.ROOT, kit_name="ihp-sg13g2"):
+    """(instance, size name) of every transistor of a case, in feature order."""
+    return [(instance, Device(kind, width, length).name)
+            for instance, kind, width, length in strike.transistors(case.cell, project, kit_name)]
+
+
+def unmapped_cases(maps, every, project=devices.ROOT, kit_name="ihp-sg13g2"):
+    """Each case with a transistor whose size has no written map, and the message that fails it."""
+    failed = {}
+    for case in every:
+        try:
+            mapfeatures.check_mapped(maps, map_transistors(case, project, kit_name), case.name)
+        except mapfeatures.MissingMap as error:
+            failed[case.name] = str(error)
+    return failed
+
+
+def draw_shifts(study, every, draw, project=devices.ROOT):
+    """One nominal search a transistor position with one draw at +2 kit sigmas of its size:
+    (label, [(case, instance, value, alter line)])."""
+    listed = [strike.transistors(case.cell, project, study.kit) for case in every]
+    decks = []
+    for position in range(max(len(found) for found in listed)):
+        shifted = []
+        for index, (case, found) in enumerate(zip(every, listed), start=1):
+            if position < len(found):
+                instance, kind, width, length = found[position]
+                sigma = kit.draw_sigmas(study.kit, kind, width, length)[draw]
+                value = drawmap.nominal_draws(width, length)[draw] + spec.ATTRIBUTION_SIGMAS * sigma
+                path = strike.device_path(index, instance, kind, study.kit, draw)
+                shifted.append((case, instance, value, f"alter {path} = {value:.9g}\n"))
+        decks.append((f"attribution-{draw}-{position + 1}", shifted))
+    return decks
+
+
+def draw_attribution_results(decks, by_label, nominal, every, draw):
+    """Each transistor's shifted draw and the Qcrit change it caused, checked against the readback."""
+    found = {case.name: {} for case in every}
+    for label, shifted in decks:
+        log = by_label[label]["log"]
+        printed = figures(log)
+        searched = strike.qcrit(log, every)
+        for case, instance, value, _ in shifted:
+            read = printed.get(strike.draw_name(case, instance, draw))
+
+            # the log prints seven significant digits
+            if read is None or abs(read - value) > 1e-6 * abs(value):
+                raise RunError(f"{label}: {case.name} {instance} reads {draw} {read}, it was set to {value:.6g}")
+            found[case.name][instance] = {draw: value, "qcrit_fc": searched[case.name],
+                                          "change_fc": searched[case.name] - nominal[case.name]}
+    return found
+
+
+def draw_monte_carlo(study, every, runner, project=devices.ROOT):
+    """Every sample's four draws of each transistor and Qcrit of each case, from the latch deck with the
+    mismatch section."""
+    section = study.data["cells"]
+    seeds = range(section["seed_base"], section["seed_base"] + section["samples"])
+    template = strike.generated_path(study, project, latch=True)
+    values = strike.params(study, montecarlo=1)
+    netlist = strike.cell_netlist(project, study.kit)
+    jobs = [(strike.deck(kit.header(study.kit, study.corner, seed=seed, mismatch=True), netlist, values, every,
+                         template=template, project=project, kit_name=study.kit), [],
+             f"{study.result}-sample-{seed}", seed, strike.instance_names(every)) for seed in seeds]
+
+    def progress(done, total, label):
+        if done == total or done % max(1, total // 10) == 0:
+            print(f"cells: {done} of {total} Monte Carlo samples done ({label})", flush=True)
+
+    print(f"cells: {len(seeds)} Monte Carlo samples of {', '.join(case.name for case in every)} from seed "
+          f"{seeds[0]} on {runner.jobs} workers", flush=True)
+    transistors = {case.name: map_transistors(case, project, study.kit) for case in every}
+    samples = []
+    for seed, record in zip(seeds, runner.map(jobs, progress)):
+        printed = figures(record["log"])
+        entry = {"seed": seed, "qcrit_fc": strike.qcrit(record["log"], every), "draws": {},
+                 "seconds": record["seconds"]}
+        for case in every:
+            try:
+                entry["draws"][case.name] = mapfeatures.read_draws(printed, case.name, transistors[case.name],
+                                                                   f"sample {seed}")
+            except ValueError as error:
+                raise RunError(str(error)) from None
+        samples.append(entry)
+    return samples
+
+
+def run_maps(study, nominal, build="build", project=devices.ROOT):
+    """Attribution searches and the cell Monte Carlo of the latch cases of a kit whose transistors draw
+    several parameters, read through the written draw maps.
+
+    A case with a transistor whose size has no written map fails with a message. Where every case fails,
+    the stage runs no sample, because no surrogate could take them.
+    """
+    path = result_path(build, study.result)
+    every = strike.corner_cases(study, project, latch=True)
+    bracket = {case.name: case.qnom for case in every}
+    template = strike.generated_path(study, project, latch=True)
+    stale = [name for name, value in bracket.items() if name not in nominal or value != round(nominal[name], 2)]
+    if stale:
+        raise RunError(f"{template.relative_to(project)} brackets {stale[0]} from {bracket[stale[0]]} fC, not from "
+                       "the nominal search's Qcrit; run 'axmis cells' again")
+    store.remove(path)
+    maps = drawmap.load(build, study.result)["maps"]
+    failed = unmapped_cases(maps, every, project, study.kit)
+    for name, message in failed.items():
+        print(f"cells: {name} fails: {message}", flush=True)
+    result = {"corner": study.corner, "kit": study.kit, "result": study.result, "study": str(study.path),
+              "deck": str(template.relative_to(project)),
+              "run": {"command": "axmis cells", "commit": devices.commit(),
+                      "seed_base": study.data["cells"]["seed_base"], "samples": 0},
+              "nominal": {case.name: nominal[case.name] for case in every}, "bracket": bracket,
+              "failed": failed, "attribution": {}, "montecarlo": [], "resolution": {}, "times": {}}
+    if len(failed) == len(every):
+        print(f"cells: no latch case of {study.result} has a written map of every transistor, so the stage runs "
+              "no Monte Carlo sample and no attribution search", flush=True)
+        store.write(path, result)
+        print(f"cells: wrote {path}", flush=True)
+        return result
+
+    # attribution decks, one draw of one transistor position of both cases at a time
+    runner = Runner(build, "cellmc", compress=True)
+    header = kit.header(study.kit, study.corner)
+    netlist = strike.cell_netlist(project, study.kit)
+    values = strike.params(study)
+    decks = [deck for draw in ATTRIBUTION_DRAWS for deck in draw_shifts(study, every, draw, project)]
+    jobs = [(strike.deck(header, netlist, values, every, "".join(item[3] for item in shifted), template=template,
+                         project=project, kit_name=study.kit), [], f"{study.result}-{label}", None,
+             strike.instance_names(every)) for label, shifted in decks]
+    print(f"cells: {len(jobs)} attribution searches at {study.result}", flush=True)
+    started = time.perf_counter()
+    records = runner.map(jobs)
+    result["times"]["attribution_s"] = time.perf_counter() - started
+    result["times"]["attribution_cpu_s"] = sum(record["seconds"] for record in records)
+    by_label = {label: record for (label, _), record in zip(decks, records)}
+    for draw in ATTRIBUTION_DRAWS:
+        chosen = [(label, shifted) for label, shifted in decks if label.startswith(f"attribution-{draw}-")]
+        result["attribution"][draw] = draw_attribution_results(chosen, by_label, nominal, every, draw)
+    print(f"cells: attribution searches took {result['times']['attribution_s']:.1f} s "
+          f"({result['times']['attribution_cpu_s']:.1f} s of ngspice) on {runner.jobs} workers", flush=True)
+
+    # Monte Carlo of both cases, which share each sample's deck
+    started = time.perf_counter()
+    samples = draw_monte_carlo(study, every, runner, project)
+    result["times"]["montecarlo_s"] = time.perf_counter() - started
+    result["times"]["sample_s"] = float(np.mean([sample["seconds"] for sample in samples]))
+    result["times"]["workers"] = runner.jobs
+    print(f"cells: {len(samples)} samples took {result['times']['montecarlo_s']:.1f} s, "
+          f"{result['times']['sample_s']:.2f} s a sample on one worker", flush=True)
+    resolution = check_quantisation(samples, bracket, study.strike)
+    worst = max(resolution, key=lambda name: resolution[name]["share"])
+    print(f"cells: quantisation SD at most {resolution[worst]['share']:.1%} of sigma_Qcrit ({worst})", flush=True)
+    result["run"]["samples"] = len(samples)
+    result.update(montecarlo=samples, resolution=resolution)
     store.write(path, result)
     print(f"cells: wrote {path}", flush=True)
     return result

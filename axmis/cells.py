@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from axmis import cellmc, devices, kit, store, strike
+from axmis import cellmc, devices, drawmap, kit, store, strike
 from axmis.ngspice import Runner, RunError, figures
 
 LATCH_DECK = Path("decks") / "latch_write.sp"
@@ -29,9 +29,17 @@ def latch_deck(study, header, netlist, project=devices.ROOT):
 
 
 def montecarlo_built(kit_name):
-    """Whether the delvto tables, cell Monte Carlo and surrogate serve the kit. They read a transistor's
-    parameters from its delvto alone, which holds only where delvto is the kit's one mismatch draw."""
-    return tuple(kit.kit_info(kit_name)["draws"]) == ("delvto",)
+    """Whether the cell Monte Carlo and surrogate serve the kit: through the delvto tables where delvto is the
+    kit's one mismatch draw, and through the draw maps on the latch deck where the kit draws w, l, delvto and
+    factuo."""
+    draws = tuple(kit.kit_info(kit_name)["draws"])
+    if draws == ("delvto",):
+        return True
+    return draws == drawmap.DRAWS and bool(strike.kit_deck(kit_name)["montecarlo"])
+
+
+def uses_maps(kit_name):
+    return tuple(kit.kit_info(kit_name)["draws"]) == drawmap.DRAWS
 
 
 def reference_step(study):
@@ -137,11 +145,14 @@ def run(study, build="build", project=devices.ROOT):
     store.write(path, result)
     print(f"cells: wrote {path}", flush=True)
 
-    # delvto tables, attribution and the cell Monte Carlo, which bracket from the nominal Qcrit just written
+    # delvto tables or draw maps, attribution and the cell Monte Carlo, which bracket from the nominal Qcrit
+    # just written
     if not montecarlo_built(study.kit):
-        print(f"cells: {study.kit} draws {', '.join(kit.kit_info(study.kit)['draws'])} for every transistor, and its "
-              "cell Monte Carlo is not built yet, so the stage ends after the nominal searches and the latch write",
-              flush=True)
+        print(f"cells: {study.kit} has no cell Monte Carlo, so the stage ends after the nominal searches and the "
+              "latch write", flush=True)
         return result
-    cellmc.run(study, nominal, build, project)
+    if uses_maps(study.kit):
+        cellmc.run_maps(study, nominal, build, project)
+    else:
+        cellmc.run(study, nominal, build, project)
     return result

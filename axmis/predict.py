@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from axmis import cellmc, corrected, devices, mismatch, regression, store, strike, surrogate
+from axmis import cellmc, corrected, devices, drawmap, kit, mismatch, regression, store, strike, surrogate
 
 
 def check_netlist(project, kit_name="sky130"):
@@ -25,7 +25,7 @@ def check_netlist(project, kit_name="sky130"):
 
 # Kits whose surrogate stage is built. At any other kit the bench prints the device figures alone and says so,
 # while at these a missing surrogate model fails the bench.
-SURROGATE_KITS = ("sky130",)
+SURROGATE_KITS = ("sky130", "ihp-sg13g2")
 
 
 def figures(study, build, project=devices.ROOT):
@@ -90,6 +90,8 @@ def kept_record(build, name):
 def surrogate_figures(study, build, stats, project=devices.ROOT):
     """Predicted sigma_Qcrit and the worst attribution ratio of every case of the written surrogate model,
     with the mismatch statistics just redone."""
+    if tuple(kit.kit_info(study.kit)["draws"]) == drawmap.DRAWS:
+        return map_surrogate_figures(study, build, stats, project)
     corner = study.result
     path = surrogate.model_path(build, corner)
     model = store.load(path, "surrogate model", "axmis surrogate")
@@ -112,6 +114,38 @@ def surrogate_figures(study, build, stats, project=devices.ROOT):
         ratios = regression.attribution_ratio(changes[1:] - changes[0], simulated, sigma_mc)
         values[f"sigma_qcrit_{case.name}"] = predicted["full"]
         values[f"attribution_{case.name}"] = float(np.max(ratios))
+    return values
+
+
+def map_surrogate_figures(study, build, stats, project=devices.ROOT):
+    """Predicted sigma_Qcrit and the worst attribution ratio over the delvto and factuo shifts of every latch
+    case of the written surrogate model, through the written draw maps."""
+    corner = study.result
+    path = surrogate.model_path(build, corner)
+    model = store.load(path, "surrogate model", "axmis surrogate")
+    cell_result = cellmc.load(build, corner)
+    surrogate.check_same_run(model, cell_result, path, cellmc.result_path(build, corner))
+    maps = drawmap.load(build, corner)["maps"]
+    if model["run"].get("maps_checksum") != store.checksum(maps):
+        raise store.StoreError(f"{path}: fitted through other draw maps than {drawmap.result_path(build, corner)}; "
+                               "run 'axmis surrogate' again")
+    sizes = {name: mismatch.summary(entry) for name, entry in stats.items()}
+    values = {}
+    for case in strike.corner_cases(study, project, latch=True):
+        if case.name not in model["cases"]:
+            continue
+        entry = model["cases"][case.name]
+        transistors = [tuple(pair) for pair in entry["transistors"]]
+        predicted = surrogate.predictions(entry["coefficients"], sizes, transistors)
+        sigma_mc = float(np.std([sample["qcrit_fc"][case.name] for sample in cell_result["montecarlo"]], ddof=1))
+        shifted, simulated, _ = surrogate.map_attribution(maps, transistors, cell_result, case.name)
+        changes = regression.evaluate(entry["coefficients"], shifted)
+        ratios = regression.attribution_ratio(changes[1:] - changes[0], simulated, sigma_mc)
+        values[f"sigma_qcrit_{case.name}"] = predicted["full"]
+        values[f"attribution_{case.name}"] = float(np.max(ratios))
+    if not values:
+        print(f"predict: the written surrogate model of {corner} holds no case, so this bench prints no sigma_Qcrit "
+              "or attribution figure", file=sys.stderr, flush=True)
     return values
 
 

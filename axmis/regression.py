@@ -245,3 +245,30 @@ def split_by_transistor(coefficients, sizes, transistors, count, seed):
     if total == 0:
         raise ValueError("the surrogate Qcrit does not vary with any transistor")
     return {name: variance / total for name, variance in variances.items()}
+
+
+def split_by_parameter(coefficients, sizes, transistors, count, seed):
+    """Share of the Qcrit variance due to each parameter of each transistor alone, every other parameter held
+    at its mean: {transistor: {parameter: share}}, the shares summing to 1 over all of them."""
+    count = whole_number(count, "count", 2)
+    if 3 * len(transistors) != len(coefficients["names"]):
+        raise ValueError(f"{len(transistors)} transistors need {3 * len(transistors)} features, "
+                         f"the surrogate has {len(coefficients['names'])}")
+    draws = draw(sizes, transistors, count, seed)
+    nominal = np.concatenate([size_moments(sizes, size)[0] for _, size in transistors])
+
+    # Vary one column at a time
+    variances = {}
+    for index, (name, _) in enumerate(transistors):
+        variances[name] = {}
+        for offset, parameter in enumerate(PARAMETERS):
+            column = 3 * index + offset
+            features = np.tile(nominal, (count, 1))
+            features[:, column] = draws[:, column]
+            variances[name][parameter] = float(np.var(evaluate(coefficients, features), ddof=1))
+
+    total = sum(value for shares in variances.values() for value in shares.values())
+    if total == 0:
+        raise ValueError("the surrogate Qcrit does not vary with any parameter")
+    return {name: {parameter: value / total for parameter, value in shares.items()}
+            for name, shares in variances.items()}

@@ -8,14 +8,20 @@ from pathlib import Path
 
 import numpy as np
 
-from axmis import regression, store
-from axmis.cellmc import feature_row, table_path
+from axmis import drawmap, mapfeatures, regression, store
+from axmis.mapfeatures import model_path
 from axmis.study import StudyError, result_name
-from axmis.surrogate import model_path
+
+# Kits whose post script reads the four draws through the draw maps. These import numpy alone, while the
+# delvto tables of the other kits come through the cell stage's module.
+MAP_KITS = ("ihp-sg13g2",)
+DRAW_LINE = re.compile(r"^\s*((?:w|l|delvto|factuo)_\w+|qcrit_\w+_fc)\s*=\s*(\S+)\s*$")
 
 
 def features(post, case, delvto):
     """The surrogate's features of a case from the delvto of each of its transistors."""
+    from axmis.cellmc import feature_row
+
     try:
         return np.array([feature_row(post["tables"], post["cases"][case]["transistors"], delvto)])
     except ValueError as error:
@@ -63,6 +69,58 @@ def ratios(post, log):
     return found
 
 
+def read_draw_log(text):
+    """Every printed draw by its name (w_CASE_INSTANCE and so on) and the Qcrit of every case from a strike log."""
+    draws, qcrit = {}, {}
+    for number, line in enumerate(text.splitlines(), start=1):
+        match = DRAW_LINE.match(line)
+        if not match:
+            continue
+        name, text_value = match.groups()
+        try:
+            value = float(text_value)
+        except ValueError:
+            raise ValueError(f"run.log line {number}: {name} is not a number ({text_value!r})") from None
+        if not math.isfinite(value):
+            raise ValueError(f"run.log line {number}: {name} is {text_value}")
+        if name.startswith("qcrit_"):
+            if value <= 0:
+                raise ValueError(f"run.log line {number}: {name} is {value:g} fC, and a Qcrit must be above 0")
+            qcrit[name[len("qcrit_"):-len("_fc")]] = value
+        else:
+            draws[name] = value
+    return draws, qcrit
+
+
+def map_ratios(post, log):
+    """The replay ratio of every case of the written model in one strike log, its features from the draw maps."""
+    if not post["cases"]:
+        raise ValueError("the surrogate model holds no case, so there is nothing to replay")
+    printed, qcrit = read_draw_log(log)
+    found = {}
+    for case, entry in post["cases"].items():
+        if case not in qcrit:
+            raise ValueError(f"the strike log gives no Qcrit of {case}")
+        transistors = [tuple(pair) for pair in entry["transistors"]]
+        draws = mapfeatures.read_draws(printed, case, transistors, "run.log")
+        features = mapfeatures.features(post["maps"], transistors, draws, case)
+        predicted = regression.evaluate(entry["coefficients"], features)[0]
+        found[case] = float(regression.replay_ratio(predicted, qcrit[case]))
+    return found
+
+
+def map_post(result, build="build"):
+    """The written model and the draw maps that it was fitted through, which must be the written maps."""
+    model = store.read(model_path(build, result))
+    maps = store.read(drawmap.result_path(build, result))
+    if not isinstance(maps, dict) or not isinstance(maps.get("maps"), dict):
+        raise ValueError(f"{drawmap.result_path(build, result)}: holds no draw maps")
+    if model.get("run", {}).get("maps_checksum") != store.checksum(maps["maps"]):
+        raise ValueError(f"{model_path(build, result)}: was fitted through other draw maps than "
+                         f"{drawmap.result_path(build, result)}; run 'axmis surrogate' again")
+    return {"cases": model["cases"], "maps": maps["maps"]}
+
+
 def signoff_result(kit):
     """The result name of signoff's corner, from the kit and the corner's process, supply and temperature."""
     values = {}
@@ -84,10 +142,15 @@ def main(argv=None):
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         result = signoff_result(argv[0])
-        post = {"cases": store.read(model_path("build", result))["cases"],
-                "tables": store.read(table_path("build", result))}
-        found = ratios(post, (folder / "run.log").read_text())
-    except (OSError, ValueError, KeyError, StudyError, store.StoreError) as error:
+        if argv[0] in MAP_KITS:
+            found = map_ratios(map_post(result), (folder / "run.log").read_text())
+        else:
+            from axmis.cellmc import table_path
+
+            post = {"cases": store.read(model_path("build", result))["cases"],
+                    "tables": store.read(table_path("build", result))}
+            found = ratios(post, (folder / "run.log").read_text())
+    except (OSError, ValueError, KeyError, TypeError, StudyError, store.StoreError, drawmap.MapError) as error:
         print(f"replay: {error}", file=sys.stderr)
         return 1
     for case, ratio in found.items():

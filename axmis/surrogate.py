@@ -4,9 +4,10 @@ from pathlib import Path
 
 import numpy as np
 
-from axmis import cellmc, devices, pending, propagate, resample, spec, store, strike
+from axmis import cellmc, devices, drawmap, kit, mapfeatures, pending, propagate, resample, spec, store, strike
 from axmis.regression import (PARAMETERS, attribution_ratio, choose_degree, coefficients, draw, evaluate, fit,
-                              predicted_sigma, replay_ratio, split_by_transistor, split_samples)
+                              predicted_sigma, replay_ratio, split_by_parameter, split_by_transistor,
+                              split_samples)
 from axmis.study import Device
 
 DRAWS = 20000
@@ -29,7 +30,7 @@ def result_path(build, result):
 
 
 def model_path(build, result):
-    return Path(build) / "surrogate" / f"model_{result}.json"
+    return mapfeatures.model_path(build, result)
 
 
 def load(build, result):
@@ -203,6 +204,9 @@ def run(study, build="build", project=devices.ROOT):
     """Fit each case's surrogate, hold it against replay and attribution, and predict sigma_Qcrit."""
     from axmis import mismatch
 
+    if tuple(kit.kit_info(study.kit)["draws"]) == drawmap.DRAWS:
+        return run_maps(study, build, project)
+
     result_name = study.result
     cell_result = cellmc.load(build, result_name)
     table = cellmc.load_table(build, result_name)
@@ -267,6 +271,11 @@ def run(study, build="build", project=devices.ROOT):
 def misses(result):
     rows = []
     for name, entry in result["cases"].items():
+        if entry.get("failed"):
+            rows.append((f"miss:surrogate/{result['result']}/{name}",
+                         f"{entry['failed']}, so the case has no surrogate and is left out of the written model, "
+                         f"{entry['stage']}"))
+            continue
         if not entry["written"] and not entry.get("signoff_miss"):
             worst = entry["degrees"][str(entry["degree"])]
             reason = (f"degree {entry['degree']} surrogate: worst replay ratio {worst['worst_replay']:.2f} and worst "
@@ -275,3 +284,128 @@ def misses(result):
                       "axmis surrogate")
             rows.append((f"miss:surrogate/{result['result']}/{name}", reason))
     return rows
+
+
+# Kits of several draws, through the draw maps
+
+def map_attribution(maps, transistors, cell_result, case_name):
+    """Features of the nominal row and of each shifted draw, the simulated Qcrit changes, and a label of each
+    shift (delvto of every transistor, then factuo of every transistor)."""
+    shifts, simulated, labels = [], [], []
+    for draw in cellmc.ATTRIBUTION_DRAWS:
+        found = cell_result["attribution"][draw][case_name]
+        for instance, _ in transistors:
+            shifts.append((instance, draw, found[instance][draw]))
+            simulated.append(found[instance]["change_fc"])
+            labels.append(f"{draw} {instance}")
+    shifted = mapfeatures.features(maps, transistors, mapfeatures.shifted_draws(maps, transistors, shifts),
+                                   case_name)
+    return shifted, np.array(simulated, float), labels
+
+
+def map_case_inputs(study, case, cell_result, maps, project=devices.ROOT):
+    """Training, unseen and attribution data of one latch case, its features read through the draw maps."""
+    transistors = cellmc.map_transistors(case, project, study.kit)
+    samples = cell_result["montecarlo"]
+    draws = {instance: {name: np.array([sample["draws"][case.name][instance][name] for sample in samples])
+                        for name in drawmap.DRAWS} for instance, _ in transistors}
+    features = mapfeatures.features(maps, transistors, draws, case.name)
+    qcrit = np.array([sample["qcrit_fc"][case.name] for sample in samples])
+    train, train_qcrit, unseen, unseen_qcrit = split_samples(features, qcrit, study.data["cells"]["training"])
+    shifted, simulated, labels = map_attribution(maps, transistors, cell_result, case.name)
+    return {"transistors": transistors, "names": feature_names(transistors), "train": train,
+            "train_qcrit": train_qcrit, "unseen": unseen, "unseen_qcrit": unseen_qcrit, "qcrit": qcrit,
+            "sigma_mc": float(np.std(qcrit, ddof=1)), "mean_mc": float(np.mean(qcrit)), "shifted": shifted,
+            "simulated": simulated, "shift_labels": labels}
+
+
+def map_predictions(coefficients_, sizes, transistors):
+    """Predicted sigma_Qcrit, full and reduced, and the split of the variance by transistor and by parameter."""
+    found = predictions(coefficients_, sizes, transistors)
+    found["split_parameters"] = split_by_parameter(coefficients_, sizes, transistors, DRAWS, DRAW_SEED)
+    return found
+
+
+def run_maps(study, build="build", project=devices.ROOT):
+    """The surrogate of each latch case of a kit of several draws, its parameters read through the written
+    draw maps at each transistor's printed draws.
+
+    A case with a transistor whose size has no written map fails with a message and stands in the list of
+    misses, and never takes a default.
+    """
+    from axmis import mismatch
+
+    result_name = study.result
+    cell_result = cellmc.load(build, result_name)
+    maps_data = drawmap.load(build, result_name)
+    maps = maps_data["maps"]
+    model = store.load(mismatch.model_path(build, result_name), "mismatch model", "axmis mismatch")
+    every = strike.corner_cases(study, project, latch=True)
+    left_out = signoff_misses(result_name, every, project)
+    for path in (result_path(build, result_name), model_path(build, result_name)):
+        store.remove(path)
+
+    entries, written = {}, {}
+    failed = dict(cell_result.get("failed", {}))
+    failed.update({name: message for name, message in cellmc.unmapped_cases(maps, every, project, study.kit).items()
+                   if name not in failed})
+    if len(failed) < len(every):
+        per_sample, mismatch_samples = per_sample_parameters(build, result_name, model)
+    else:
+        mismatch_samples = None
+    for case in every:
+        if case.name in failed:
+            stage = "axmis cells" if case.name in cell_result.get("failed", {}) else "axmis surrogate"
+            entries[case.name] = {"failed": failed[case.name], "stage": stage, "written": False,
+                                  "transistors": cellmc.map_transistors(case, project, study.kit)}
+            print(f"surrogate: {case.name:10s} fails: {failed[case.name]}", flush=True)
+            continue
+        data = map_case_inputs(study, case, cell_result, maps, project)
+        degree, fitted, verdicts = fit_case(data)
+        chosen, verdict = fitted[degree]
+        predicted = map_predictions(chosen, model["sizes"], data["transistors"])
+        sigma_error = predicted["full"] / data["sigma_mc"] - 1
+        written_case = verdict["passes"] and abs(sigma_error) <= spec.BOUND and case.name not in left_out
+        try:
+            intervals = sigma_intervals(chosen, data["transistors"], per_sample, data["qcrit"])
+        except ValueError as error:
+            raise ValueError(f"{case.name}: sigma_Qcrit interval: {error}") from None
+        entries[case.name] = {
+            "degree": degree, "verdicts": {str(key): value for key, value in verdicts.items()},
+            "alpha": chosen["alpha"], "transistors": data["transistors"], "sigma_mc": data["sigma_mc"],
+            "mean_mc": data["mean_mc"], "predicted": predicted,
+            "unseen_qcrit": data["unseen_qcrit"].tolist(),
+            "unseen_predicted": evaluate(chosen, data["unseen"]).tolist(),
+            "replay": verdict["replay"].tolist(), "attribution": verdict["attribution"].tolist(),
+            "attribution_shifts": data["shift_labels"],
+            "surrogate_change": verdict["surrogate_change"].tolist(), "simulated_change": data["simulated"].tolist(),
+            "degrees": {str(key): {"worst_replay": float(np.max(value[1]["replay"])),
+                                   "worst_attribution": float(np.max(value[1]["attribution"]))}
+                        for key, value in fitted.items()},
+            "sigma_error": sigma_error, "written": written_case, "signoff_miss": left_out.get(case.name),
+            "intervals": {name: [float(value) for value in pair] for name, pair in intervals.items()}}
+        if written_case:
+            written[case.name] = {"transistors": data["transistors"], "coefficients": chosen}
+        print(f"surrogate: {case.name:10s} degree {degree}, worst replay {np.max(verdict['replay']):.3f}, worst "
+              f"attribution {np.max(verdict['attribution']):.3f}, sigma_Qcrit {predicted['full']:.4f} fC predicted "
+              f"(reduced {predicted['reduced']:.4f}) against {data['sigma_mc']:.4f} fC of "
+              f"{len(cell_result['montecarlo'])} samples ({sigma_error:+.1%})", flush=True)
+        low, high = intervals["predicted"]
+        low_mc, high_mc = intervals["monte_carlo"]
+        print(f"surrogate: {case.name:10s} 95% intervals {low:.4f} to {high:.4f} fC predicted, {low_mc:.4f} to "
+              f"{high_mc:.4f} fC of Monte Carlo", flush=True)
+
+    run_info = {"command": "axmis surrogate", "commit": devices.commit(), "cell_run": cell_result["run"],
+                "cell_checksum": store.checksum(cell_result), "maps_checksum": store.checksum(maps)}
+    result = {"corner": study.corner, "kit": study.kit, "result": result_name, "run": run_info,
+              "training": study.data["cells"]["training"], "draws": DRAWS, "draw_seed": DRAW_SEED, "cases": entries,
+              "maps_run": maps_data.get("run"), "written_maps": sorted(maps),
+              "resampling": {"resamples": RESAMPLES, "draws": RESAMPLE_DRAWS, "seed": RESAMPLE_SEED,
+                             "monte_carlo_resamples": MONTE_CARLO_RESAMPLES, "mismatch_run": model["run"],
+                             "mismatch_samples": mismatch_samples}}
+    store.write(result_path(build, result_name), result)
+    store.write(model_path(build, result_name), {"run": run_info, "kit": study.kit, "cases": written})
+    if pending.replace_rows(Path(project) / pending.LIST, miss_key(result_name), misses(result)):
+        print(f"surrogate: wrote the misses of this run into {pending.LIST}", flush=True)
+    print(f"surrogate: {len(written)} of {len(entries)} cases in the written model", flush=True)
+    return result

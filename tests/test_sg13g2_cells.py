@@ -173,31 +173,31 @@ class CannedRunner:
         return records
 
 
-def test_cells_stage_stops_after_the_nominal_part(study, tmp_path, monkeypatch, capsys):
+def test_cells_stage_runs_the_map_monte_carlo_after_the_nominal_part(study, tmp_path, monkeypatch, capsys):
     for folder in ("decks", "cells"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     monkeypatch.setattr(cells, "Runner", CannedRunner)
+    called = []
 
     def refused(*arguments, **options):
-        raise AssertionError("cellmc ran at a kit without the cell Monte Carlo")
+        raise AssertionError("the delvto tables ran at a kit of four draws")
+
+    def recorded(stage_study, nominal, build, project):
+        assert cells.result_path(build, stage_study.result).is_file()
+        called.append(nominal)
 
     monkeypatch.setattr(cellmc, "run", refused)
+    monkeypatch.setattr(cellmc, "run_maps", recorded)
     result = cells.run(study, tmp_path / "build", tmp_path)
-    out = capsys.readouterr().out
-    print(out)
+    print(capsys.readouterr().out)
     assert [row["qcrit_fc"] for row in result["cases"]] == [4.5] * 8
-    assert "its cell Monte Carlo is not built yet, so the stage ends after the nominal searches" in out
+    assert called == [{row["name"]: 4.5 for row in result["cases"]}]
     assert (tmp_path / strike.generated_path(study, latch=True).relative_to(ROOT)).is_file()
-    assert cells.result_path(tmp_path / "build", study.result).is_file()
 
 
-def test_cell_montecarlo_serves_sky130_alone():
-    assert cells.montecarlo_built("sky130") and not cells.montecarlo_built(KIT)
-
-
-def test_surrogate_command_refuses_the_kit(tmp_path, capsys, monkeypatch):
+def test_surrogate_command_needs_the_cell_monte_carlo(tmp_path, capsys, monkeypatch):
     monkeypatch.chdir(ROOT)
     code = cli.main(["--study", "axmis_sg13g2.toml", "--build", str(tmp_path), "surrogate"])
     err = capsys.readouterr().err
     print(err)
-    assert code == 1 and "the surrogate of ihp-sg13g2 is not built yet" in err
+    assert code == 1 and "run 'axmis cells' first" in err

@@ -156,13 +156,13 @@ def test_stage_keeps_draws_and_predict_prints_device_figures(small, capsys):
     assert not re.search(r"^miss:(sigma_id|sigma_id_corrected|area_law)/(?!sky130|sg13g2_tt_1p20v_24p85c/)", pending,
                          re.M)
 
-    # predict prints the device figures alone at this kit and says why
-    capsys.readouterr()
-    assert cli.main(["--study", "axmis_sg13g2.toml", "predict"]) == 0
-    captured = capsys.readouterr()
-    printed = figures(captured.out)
-    print(f"predict printed {len(printed)} figures; {captured.err.strip().splitlines()[-1]}")
+    # predict redoes the device figures, and fails at this kit without a written surrogate model, as on sky130
+    printed, _ = predict.device_figures(studies.load(small / "axmis_sg13g2.toml").at("tt"), small / "build")
+    print(f"predict redid {len(printed)} device figures")
     assert "sigma_id_error_nfet_w0p15_l0p13" in printed and "pred_pfet_w1_l0p5_s3" in printed
-    assert not any(name.startswith(("sigma_qcrit_", "attribution_")) for name in printed)
-    assert "surrogate stage of ihp-sg13g2 is not built" in captured.err
-    assert "ihp-sg13g2" not in predict.SURROGATE_KITS
+    capsys.readouterr()
+    assert cli.main(["--study", "axmis_sg13g2.toml", "predict"]) == 1
+    captured = capsys.readouterr()
+    print(captured.err.strip().splitlines()[-1])
+    assert "no surrogate model, run 'axmis surrogate' first" in captured.err
+    assert "ihp-sg13g2" in predict.SURROGATE_KITS

@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from axmis import cellmc, devices, regression, resample, spec, store, strike, surrogate
+from axmis import cellmc, devices, drawmap, kit, regression, resample, spec, store, strike, surrogate
 from axmis.reports.common import GARBLED, histogram, listing, per_mark, percent, ratio_histogram
 
 RELATIVE_BIN = 0.005
@@ -297,6 +297,13 @@ def surrogate_report(build, corner):
     path = surrogate.result_path(build, corner)
     result = surrogate.load(build, corner)
     cell_result = cellmc.load(build, corner)
+    if result.get("kit") in kit.KITS and tuple(kit.kit_info(result["kit"])["draws"]) == drawmap.DRAWS:
+        surrogate.check_same_run(result, cell_result, path, cellmc.result_path(build, corner))
+        try:
+            return map_surrogate_markdown(result, cell_result)
+        except GARBLED as error:
+            raise store.StoreError(f"{path}: does not hold the surrogate results ({type(error).__name__} {error}); "
+                                   "run 'axmis surrogate' again") from None
     try:
         cell_facts(cell_result)
     except GARBLED as error:
@@ -308,3 +315,186 @@ def surrogate_report(build, corner):
     except GARBLED as error:
         raise store.StoreError(f"{path}: does not hold the surrogate results ({type(error).__name__} {error}); "
                                "run 'axmis surrogate' again") from None
+
+
+# Kits of several draws
+
+PARAMETER_NAMES = {"vth0": "Vth0", "dibl": "DIBL", "rc": "r_c"}
+
+
+def largest_parameter_shares(split):
+    """The fewest (transistor, parameter) pairs, largest share first, that together carry more than half of the
+    variance."""
+    ranked = sorted(((instance, parameter, share) for instance, shares in split.items()
+                     for parameter, share in shares.items()), key=lambda item: item[2], reverse=True)
+    chosen, total = [], 0.0
+    for item in ranked:
+        chosen.append(item)
+        total += item[2]
+        if total > 0.5:
+            break
+    return chosen
+
+
+def parameter_totals(split):
+    """Each parameter's share summed over the transistors."""
+    return {parameter: sum(shares[parameter] for shares in split.values()) for parameter in regression.PARAMETERS}
+
+
+def map_describe(cell, instance, kit_name, project=devices.ROOT):
+    roles = {item.instance: item.role for item in strike.cell_transistors(cell, project, kit_name)}
+    if instance not in roles:
+        raise ValueError(f"{cell} has no transistor {instance}")
+    return f"{instance} ({roles[instance]})"
+
+
+def map_cases_section(entries, samples):
+    lines = [
+        "## Cases",
+        "",
+        f"The Monte Carlo mean and sigma_Qcrit are taken over all {samples} samples of the cell Monte Carlo. The "
+        "full prediction draws each transistor's Vth0, DIBL and r_c with the correlations of its size, and the "
+        "reduced prediction draws them independently. On this kit the four draws move the three parameters "
+        "apart, so the two forms differ for a physical reason. A case is written to the model where its worst "
+        "replay and attribution ratios are 1 or less and its full prediction lies within "
+        f"{spec.BOUND:.0%} of the Monte Carlo sigma_Qcrit.",
+        "",
+        "| Case | MC mean (fC) | MC sigma_Qcrit (fC) | Full (fC) | Full error | Reduced (fC) | Reduced error | "
+        "Degree | Penalty | Worst replay | Worst attribution | Written |",
+        "|---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|",
+    ]
+    for name, entry in entries.items():
+        sigma = entry["sigma_mc"]
+        full, reduced = entry["predicted"]["full"], entry["predicted"]["reduced"]
+        lines.append(f"| {name} | {entry['mean_mc']:.4f} | {sigma:.4f} | {full:.4f} | {percent(full / sigma - 1)} | "
+                     f"{reduced:.4f} | {percent(reduced / sigma - 1)} | {entry['degree']} | {entry['alpha']:.3g} | "
+                     f"{max(entry['replay']):.3f} | {max(entry['attribution']):.3f} | "
+                     f"{'yes' if entry['written'] else 'no'} |")
+    return lines + [""]
+
+
+def map_attribution_section(entries):
+    lines = [
+        "## Attribution",
+        "",
+        f"The delvto and then the factuo of one transistor at a time is set to +{spec.ATTRIBUTION_SIGMAS:g} kit "
+        "sigmas of its size in a nominal search of `axmis cells`, and the surrogate is evaluated through the draw "
+        "maps at the same draws. The ratio is abs(surrogate change - simulated change) / "
+        f"max({regression.ATTRIBUTION_SHARE:g} abs(simulated change), {regression.ATTRIBUTION_SIGMA_SHARE:g} "
+        "sigma_Qcrit), with the Monte Carlo sigma_Qcrit of the case, and must be 1 or less.",
+        "",
+        "| Case | Shifted draw | Simulated change (fC) | Surrogate change (fC) | Ratio |",
+        "|---|---|---:|---:|---:|",
+    ]
+    for name, entry in entries.items():
+        columns = (entry["attribution_shifts"], entry["simulated_change"], entry["surrogate_change"],
+                   entry["attribution"])
+        if len({len(column) for column in columns}) != 1:
+            raise ValueError(f"{name} has {', '.join(str(len(column)) for column in columns)} shifts, changes "
+                             "and ratios")
+        for label, simulated, change, ratio in zip(*columns):
+            lines.append(f"| {name} | {label} | {simulated:+.4f} | {change:+.4f} | {ratio:.3f} |")
+    return lines + [""]
+
+
+def map_shares_section(entries, cells, kit_name):
+    lines = [
+        "## Variance split",
+        "",
+        "A transistor's share is the variance of the surrogate Qcrit with that transistor's three parameters "
+        "drawn and every other at its mean, over the sum of those variances. A parameter's share draws one "
+        "parameter of one transistor alone in the same way, over the sum over every parameter of every "
+        "transistor. The two splits are normalised apart, so the shares by parameter of a transistor need not add up to its transistor share.",
+        "",
+        "| Case | Transistor | Transistor share | Vth0 | DIBL | r_c |",
+        "|---|---|---:|---:|---:|---:|",
+    ]
+    for name, entry in entries.items():
+        split, parameters = entry["predicted"]["split"], entry["predicted"]["split_parameters"]
+        for instance in sorted(split, key=lambda key: split[key], reverse=True):
+            shares = parameters[instance]
+            lines.append(f"| {name} | {instance} | {split[instance]:.1%} | {shares['vth0']:.1%} | "
+                         f"{shares['dibl']:.1%} | {shares['rc']:.1%} |")
+    lines += ["", "### Largest shares", "",
+              "Each case names the fewest parameters, largest first, that together carry more than half of the "
+              "predicted variance, and the share of each parameter summed over the transistors.", "",
+              "| Case | Transistor | Parameter | Share |", "|---|---|---|---:|"]
+    for name, entry in entries.items():
+        for instance, parameter, share in largest_parameter_shares(entry["predicted"]["split_parameters"]):
+            lines.append(f"| {name} | {map_describe(cells[name], instance, kit_name)} | "
+                         f"{PARAMETER_NAMES[parameter]} | {share:.1%} |")
+    lines += ["", "| Case | Vth0 | DIBL | r_c |", "|---|---:|---:|---:|"]
+    for name, entry in entries.items():
+        totals = parameter_totals(entry["predicted"]["split_parameters"])
+        lines.append(f"| {name} | {totals['vth0']:.1%} | {totals['dibl']:.1%} | {totals['rc']:.1%} |")
+    return lines + [""]
+
+
+def map_misses_section(result):
+    entries = result["cases"]
+    lines = ["## Misses", ""]
+    failed = [name for name, entry in entries.items() if entry.get("failed")]
+    missed = [name for name, entry in entries.items()
+              if not entry.get("failed") and not entry["written"] and not entry.get("signoff_miss")]
+    if failed:
+        lines += [f"{len(failed)} of {len(entries)} cases fail before any fit, and have no surrogate:", ""]
+        lines += [f"- {name}: {entries[name]['failed']} ({entries[name]['stage']})" for name in failed]
+        lines.append("")
+    if missed:
+        lines += ["| Case | Degree | Worst replay | Worst attribution | Full error |", "|---|---:|---:|---:|---:|"]
+        for name in missed:
+            entry = entries[name]
+            worst = entry["degrees"][str(entry["degree"])]
+            lines.append(f"| {name} | {entry['degree']} | {worst['worst_replay']:.3f} | "
+                         f"{worst['worst_attribution']:.3f} | {percent(entry['sigma_error'])} |")
+        lines.append("")
+    if not failed and not missed:
+        lines += ["Every case passes its replay, attribution and sigma_Qcrit bounds against the project's own "
+                  "Monte Carlo at its chosen degree.", ""]
+    rows = surrogate.misses(result)
+    lines += ["## Pending rows", ""]
+    if not rows:
+        return lines + ["No case missed, so this run adds no miss:surrogate row to signoff/pending.", ""]
+    lines += ["These rows of this run go into signoff/pending.", "", "```"]
+    lines += [f"{key} {reason}" for key, reason in rows]
+    return lines + ["```", ""]
+
+
+def map_surrogate_markdown(result, cell_result, project=devices.ROOT):
+    corner = result["corner"]
+    run = result["run"]
+    entries = result["cases"]
+    if not entries:
+        raise ValueError("the result holds no case")
+    fitted = {name: entry for name, entry in entries.items() if not entry.get("failed")}
+    cells = {case.name: case.cell for case in strike.cases(project, result["kit"])}
+    samples = len(cell_result["montecarlo"])
+    lines = [
+        f"# Surrogate at {result['result']}",
+        "",
+        "The surrogate of a latch case gives its Qcrit (fC) from the Vth0, DIBL and r_c of every transistor of "
+        "the cell. Each transistor's parameters come from the written draw map of its size at its four printed "
+        "draws (w, l, delvto and factuo). The regression and its degree rule are those of sky130, and the "
+        f"predicted sigma_Qcrit is the SD of the surrogate over {result['draws']} draws of every transistor from "
+        f"the mismatch model, from seed {result['draw_seed']}.",
+        "",
+        f"Made by `{run['command']}` and `axmis report` at commit {run['commit']}, with the draw maps of "
+        f"{', '.join(result['written_maps']) or 'no size'}. The cell Monte Carlo on "
+        f"{cell_result['deck']}, with the kit's mismatch section at {corner['vdd']:g} V and {corner['temp']:g} C, "
+        f"was made by `{cell_result['run']['command']}` at commit {cell_result['run']['commit']} and holds "
+        f"{samples} samples from seed {cell_result['run']['seed_base']}.",
+        "",
+    ]
+    if fitted:
+        lines[-2] += (f" The first {result['training']} samples train each surrogate, and the others are kept "
+                      "from the fit for the replay.")
+        lines += map_cases_section(fitted, samples)
+        lines += intervals_section({**result, "cases": fitted}, {"samples": samples})
+        lines += replay_section(fitted)
+        lines += map_attribution_section(fitted)
+        lines += map_shares_section(fitted, cells, result["kit"])
+    else:
+        lines += ["No case has a surrogate in this run, so the report holds no prediction, replay, attribution "
+                  "or variance split.", ""]
+    lines += map_misses_section(result)
+    return "\n".join(lines)
