@@ -12,7 +12,7 @@ def test_every_fault_is_listed():
     configs = [ROOT / "signoff" / "axmis.toml", ROOT / "signoff" / "axmis_sg13g2.toml"]
     text = "".join(path.read_text() for path in configs)
     print("patches: " + ", ".join(path.name for path in PATCHES))
-    assert len(PATCHES) == 6
+    assert len(PATCHES) == 7
     for path in PATCHES:
         assert f'patch = "tests/faults/{path.name}"' in text
 
