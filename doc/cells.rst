@@ -278,12 +278,9 @@ latch_n1 and latch_n0 alone, for the cell Monte Carlo of the latch cases.
 decks/latch_write_sg13g2.sp is the kit's write bench, with the kit's devices
 as the data driver.
 
-At this kit the stage ends after the nominal searches, the step and
-run-length studies and the latch write, and says so. The delvto tables,
-the cell Monte Carlo and the surrogate read a transistor's parameters from
-its delvto alone, which does not hold where the kit draws w, l and factuo
-too, so ``axmis run`` skips the surrogate stage there and ``axmis
-surrogate`` refuses the kit. The signoff configuration
+After the nominal part the stage runs the cell Monte Carlo and the
+attribution searches of the latch cases through the draw maps, as
+:doc:`sg13g2` describes. The signoff configuration
 signoff/axmis_sg13g2.toml holds the nominal row of each case within 5% of
 the value that the stage measured when it was built, the four latch write
 rows, and the planted fault that draws the keeper's q pull-down at

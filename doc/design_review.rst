@@ -766,3 +766,24 @@ Changes to the architecture at SG13G2
      - It is the same minimum, and the 81 copies of each design would run
        lmfit four times each.
      - tests/test_extract.py holds the closed form against lmfit
+   * - Where no latch case has a written map of every transistor, the
+       cells stage runs no Monte Carlo sample and no attribution search,
+       and both cases stand in signoff/pending as
+       miss:surrogate/RESULT/CASE
+     - No surrogate could use the samples, and the 150 samples and 20
+       searches cost about 3.5 minutes of CI on two cores. signoff does not
+       run the strike_latch bench while it has no row.
+     - test_unmapped_cases_stand_as_misses_and_run_nothing of
+       tests/test_sg13g2_surrogate.py
+   * - The written surrogate model of a kit of draw maps holds the
+       checksum of the maps it was fitted through, and the post script and
+       the predict bench refuse other maps
+     - A refit of the maps would otherwise change the features under a
+       surrogate that never saw them.
+     - test_replay_post_script_against_the_stage_at_one_sample
+   * - The planted fault that drops factuo from the maps is caught by the
+       map test of the features, a command of its own, and not by an
+       attribution row
+     - No attribution row of the latch cases stands while both cases miss,
+       and the map test holds the 0.3 um maps, which are written.
+     - The fault drop_factuo of signoff/axmis_sg13g2.toml

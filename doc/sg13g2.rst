@@ -2,7 +2,8 @@ SG13G2
 ======
 
 The study file axmis_sg13g2.toml runs the device and mismatch stages, the
-draw maps and the nominal Qcrit of the cells on the IHP SG13G2 kit. It characterises the PSP devices sg13_lv_nmos and
+draw maps, the nominal Qcrit of the cells and the cell Monte Carlo and
+surrogate of the latch cases on the IHP SG13G2 kit. It characterises the PSP devices sg13_lv_nmos and
 sg13_lv_pmos at 1.2 V and 24.85 C with the same sweeps, extraction and
 propagation as on sky130, and its results, reports and generated decks carry
 the result name sg13g2_tt_1p20v_24p85c.
@@ -181,17 +182,52 @@ design's copies bend sharply between -4 and -2 sigmas, which a cubic cannot
 follow (nmos Vth0 6.8% and r_c 15.8%, pmos Vth0 18.8% and r_c 34.0% of the
 sigma).
 
-Not built yet
--------------
+Latch cases
+-----------
 
-The cell Monte Carlo of the latch cases, their surrogate and predicted
-sigma_Qcrit, the replay post script that evaluates the maps with numpy
-alone, the attribution that shifts delvto and then factuo of each
-transistor, signoff's 300-sample rows and goals of the latch cases, and the
-planted patch that drops factuo from the maps are not built yet, and each
-stands in signoff/pending under a key that begins with ``brief:sg13g2_``. Every latch transistor
-except the output inverter is 0.15 um wide, so the cell Monte Carlo also
-waits for maps of that width that hold.
+The cell Monte Carlo and the surrogate cover latch_n1 and latch_n0 on
+decks/generated/strike_latch_sg13g2_tt_1p20v_24p85c.sp. ``axmis cells``
+runs them after the nominal part, and ``axmis run`` runs the surrogate after
+the maps and the cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Step
+     - What it does
+   * - Cell Monte Carlo
+     - 150 samples from seed 400001 with the section mos_tt_mismatch. The
+       first 100 train each surrogate and the other 50 are never used in
+       training. Every transistor's w, l, delvto and factuo are read from
+       the deck's readback (w_CASE_INSTANCE and so on), and the quantisation
+       check is that of sky130.
+   * - Features
+     - Vth0, DIBL and r_c of every transistor from the written draw map of
+       its size at its four draws (``axmis.mapfeatures``, numpy alone).
+   * - Attribution
+     - 20 nominal searches. Each sets delvto, and then factuo, of one
+       transistor position of both cases to +2 kit sigmas of its size
+       (``kit.draw_sigmas``), and the readback confirms the value.
+   * - Surrogate
+     - The regression, degree rule, checks and predicted sigma_Qcrit (full
+       and reduced, with sampling intervals) of sky130. The attribution
+       ratio is taken over the 20 shifts of each case.
+
+The results go to build/cellmc/RESULT.json and build/surrogate/, and the
+written model stores the checksum of the maps that it was fitted through.
+The surrogate report splits each case's predicted variance by transistor
+and by parameter and names the fewest parameters that carry more than half
+of it.
+
+A transistor whose size has no written map fails its case with a message
+that names every such transistor. The case then has no surrogate, stands in
+signoff/pending as ``miss:surrogate/RESULT/CASE``, and its rows and goals
+stay out of the specification. Where no case can be mapped, the cells stage
+runs no Monte Carlo sample and no attribution search, because no surrogate
+could use them. Every latch transistor except the output inverter is
+0.15 um wide, and the written maps hold the 0.3 um sizes alone, so in the
+committed run both latch cases fail this way.
 
 Sign-off
 --------
@@ -221,6 +257,19 @@ default corner's.
        worst corrected error of each size of the corrected model and the
        worst error of each written law, each at most 20%.
 
-The surrogate stage of this kit is not built, so its predict bench prints the
-sigma_ID and area-law figures alone, and says so on its error stream. On
-sky130 a missing surrogate model still fails the bench.
+The predict bench also prints sigma_qcrit_CASE and attribution_CASE for
+every case of the written surrogate model, and fails where the model is
+missing. The bench strike_latch runs the latch deck with the post script
+``python -m axmis.replay ihp-sg13g2``, which reads each sample's four draws
+of every transistor, evaluates the written maps and the written surrogate
+with numpy alone, and prints replay_CASE. A case of the written model gets
+the rows mcq_CASE (300 samples, statistic sigma), replay_CASE (at most 1 in
+every sample), sigma_qcrit_CASE and attribution_CASE (at most 1) and the
+goal gap_qcrit_CASE (at most 0.2), as on sky130. While no case is written,
+the bench has no row and signoff does not run it.
+
+The planted patch tests/faults/sg13g2_drop_factuo.patch evaluates the maps
+with every factuo at its nominal value. The fault drop_factuo runs the map
+test of the features, which holds Vth0, DIBL and r_c of the 0.3 um nmos
+through the maps against a direct sweep with factuo at +2 kit sigmas and
+delvto at -1, within 5% of the Monte Carlo SD, and must fail on r_c.

@@ -89,6 +89,7 @@ def test_misses_of_two_corners_both_stay(project, order):
 
 def test_surrogate_misses_carry_their_corner(project):
     path = project / pending.LIST
+    before = [key for key, _ in pending.read_rows(path) if key.startswith("miss:surrogate/")]
     entry = {"written": False, "degree": 2, "degrees": {"2": {"worst_replay": 1.2, "worst_attribution": 0.4}},
              "sigma_error": -0.05}
     for name in (ROOM, HOT):
@@ -96,7 +97,7 @@ def test_surrogate_misses_carry_their_corner(project):
         pending.replace_rows(path, surrogate.miss_key(name), rows)
     keys = [key for key, _ in pending.read_rows(path) if key.startswith("miss:surrogate/")]
     print(f"surrogate misses: {keys}")
-    assert keys == [f"miss:surrogate/{ROOM}/latch_n1", f"miss:surrogate/{HOT}/latch_n1"]
+    assert keys == before + [f"miss:surrogate/{ROOM}/latch_n1", f"miss:surrogate/{HOT}/latch_n1"]
 
 
 def test_stored_key_does_not_follow_the_checkout(project, tmp_path):

@@ -438,7 +438,7 @@ def map_misses_section(result):
               if not entry.get("failed") and not entry["written"] and not entry.get("signoff_miss")]
     if failed:
         lines += [f"{len(failed)} of {len(entries)} cases fail before any fit, and have no surrogate:", ""]
-        lines += [f"- {name}: {entries[name]['failed']} ({entries[name]['stage']})" for name in failed]
+        lines += [f"- {entries[name]['failed']} ({entries[name]['stage']})" for name in failed]
         lines.append("")
     if missed:
         lines += ["| Case | Degree | Worst replay | Worst attribution | Full error |", "|---|---:|---:|---:|---:|"]
@@ -485,6 +485,11 @@ def map_surrogate_markdown(result, cell_result, project=devices.ROOT):
         f"{samples} samples from seed {cell_result['run']['seed_base']}.",
         "",
     ]
+    if not samples:
+        lines[-2] = (f"Made by `{run['command']}` and `axmis report` at commit {run['commit']}, with the draw maps "
+                     f"of {', '.join(result['written_maps']) or 'no size'}. `{cell_result['run']['command']}` at "
+                     f"commit {cell_result['run']['commit']} ran no sample of {cell_result['deck']} and no "
+                     "attribution search, because no latch case could be mapped.")
     if fitted:
         lines[-2] += (f" The first {result['training']} samples train each surrogate, and the others are kept "
                       "from the fit for the replay.")
