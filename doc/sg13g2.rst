@@ -272,4 +272,6 @@ The planted patch tests/faults/sg13g2_drop_factuo.patch evaluates the maps
 with every factuo at its nominal value. The fault drop_factuo runs the map
 test of the features, which holds Vth0, DIBL and r_c of the 0.3 um nmos
 through the maps against a direct sweep with factuo at +2 kit sigmas and
-delvto at -1, within 5% of the Monte Carlo SD, and must fail on r_c.
+delvto at -1, within 5% of the Monte Carlo SD. Unpatched the worst
+parameter is r_c at 0.55% of its SD. With the patch r_c is off by 142% of
+its SD and Vth0 by 10.9%, and the test fails.

@@ -265,10 +265,12 @@ def test_mapped_factuo_against_direct_sweep(study, tmp_path):
     direct = direct_parameters(study, device, draws, tmp_path)
     mapped = mapfeatures.features({device.name: entry}, [("xon", device.name)],
                                   {"xon": {name: [value] for name, value in draws.items()}}, "map test")[0]
+    shares = {}
     for index, name in enumerate(regression.PARAMETERS):
-        share = abs(mapped[index] - direct[name]) / MAPS["sd"][device.name][name]
-        print(f"{name}: mapped {mapped[index]:.6g}, direct {direct[name]:.6g}, {share:.2%} of the Monte Carlo SD")
-        assert share <= drawmap.SIGMA_SHARE
+        shares[name] = abs(mapped[index] - direct[name]) / MAPS["sd"][device.name][name]
+        print(f"{name}: mapped {mapped[index]:.6g}, direct {direct[name]:.6g}, {shares[name]:.2%} of the Monte Carlo "
+              "SD")
+    assert max(shares.values()) <= drawmap.SIGMA_SHARE
 
 
 # Attribution of factuo against a second simulation
