@@ -375,6 +375,21 @@ planted fault or put a clamped curve into a model without a word.
      - tests/test_corners.py: test_misses_of_two_corners_both_stay,
        test_surrogate_misses_carry_their_corner and
        test_two_corners_keep_their_results_reports_and_decks.
+   * - R21
+     - The Surrogate section gave SG13G2 twins swept inside each sample and
+       the SG13G2 section gave draw maps read from the printed draws, and
+       only the maps were in the budget. Twins inside each of signoff's 300
+       samples would have swept about 20 devices a sample, and the post
+       script's input differed between the two.
+     - serious
+     - Draw maps only. The latch deck prints the four draws of every
+       transistor, and the post script ``python -m axmis.replay
+       ihp-sg13g2`` evaluates the written maps from their JSON with numpy
+       alone (axmis.mapfeatures).
+     - The rows replay_latch_n1 and replay_latch_n0 of the bench
+       strike_latch in signoff/axmis_sg13g2.toml, and the post script
+       against the stage at one sample in
+       tests/test_sg13g2_surrogate.py.
    * - R22
      - The latch cases hold about 20 transistors with four draws each, so
        signoff's 300 samples hold about 24,000 draws, and a design that

@@ -280,6 +280,17 @@ stay out of the specification. Where no case can be mapped, the cells stage
 runs no Monte Carlo sample and no attribution search, because no surrogate
 could use them.
 
+In the committed run (reports/surrogate_sg13g2_tt_1p20v_24p85c.md) both
+latch cases are written at degree 1. The full prediction of latch_n1 is
+0.1177 fC against 0.1179 fC of the project's 150 samples (-0.1%), and that
+of latch_n0 is 0.2468 fC against 0.2232 fC (+10.6%). The worst replay ratios
+are 0.280 and 0.299, and the worst attribution ratios over the 20 shifts
+are 0.875 and 0.704. This is the kit where the question "which parameter"
+has an answer beyond the threshold: Vth0 carries 74.8% of the predicted
+variance of latch_n1 and 82.3% of latch_n0, r_c 23.8% and 15.0%, and DIBL
+1.4% and 2.8%. The forward inverter's pull-up (xfp, Vth0) leads latch_n1,
+and its pull-down (xfn, Vth0) leads latch_n0.
+
 Sign-off
 --------
 
@@ -316,8 +327,7 @@ of every transistor, evaluates the written maps and the written surrogate
 with numpy alone, and prints replay_CASE. A case of the written model gets
 the rows mcq_CASE (300 samples, statistic sigma), replay_CASE (at most 1 in
 every sample), sigma_qcrit_CASE and attribution_CASE (at most 1) and the
-goal gap_qcrit_CASE (at most 0.2), as on sky130. While no case is written,
-the bench has no row and signoff does not run it.
+goal gap_qcrit_CASE (at most 0.2), as on sky130.
 
 The planted patch tests/faults/sg13g2_drop_factuo.patch evaluates the maps
 with every factuo at its nominal value. The fault drop_factuo runs the map

@@ -1,6 +1,6 @@
 # Cells at sg13g2_tt_1p20v_24p85c
 
-Nominal Qcrit of every strike case with the ihp-sg13g2 models of section tt, at 1.2 V and 24.85 C. Made by `axmis cells` and `axmis report` from axmis_sg13g2.toml at commit 73733f4 with uncommitted changes.
+Nominal Qcrit of every strike case with the ihp-sg13g2 models of section tt, at 1.2 V and 24.85 C. Made by `axmis cells` and `axmis report` from axmis_sg13g2.toml at commit d861a51 with uncommitted changes.
 
 The strike is I0 [exp(-t/tau_f) - exp(-t/tau_r)] from 100 ps, with tau_r = 5 ps and tau_f = 50 ps, so its nominal charge is I0 x 45 ps. The step is held by a grid of 104 breakpoints, finest on the rise of the strike, and may grow to 25 ps elsewhere. A trial flips where the struck node stays on the far side of VDD/2, more than 0.3 V from it, from 1 to 1.5 ns. Each nominal search runs both ends of 0 to 200 fC and then 18 halvings, and Qcrit is the charge that the smallest flipping trial delivered.
 
@@ -65,7 +65,3 @@ Wall times of the runs of this stage, which ran on 6 workers at once, so each sh
 | latch_n1 alone | 2.02 |
 | latch_n0 alone | 2.55 |
 | sum of the 8 decks of one case | 12.88 |
-
-## Not run
-
-The delvto tables, the attribution searches and the cell Monte Carlo were not run, because ihp-sg13g2 draws more than delvto for every transistor and its cell Monte Carlo is not built yet. The generated deck of the latch cases alone carries their nominal Qcrit for it.
