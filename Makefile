@@ -39,7 +39,7 @@ GENERATED := signoff/pending decks/generated
 CONFIGS := signoff/axmis.toml $(filter-out signoff/axmis.toml %.limits.toml,$(wildcard signoff/axmis*.toml))
 
 models: install
-	rm -rf build/devices build/mismatch build/cells build/cellmc build/tables build/surrogate
+	rm -rf build/devices build/mismatch build/maps build/cells build/cellmc build/tables build/surrogate
 	@for study in $(STUDIES); do $(AXMIS) --study $$study run || exit 1; done
 	@git diff --quiet -- $(GENERATED) && [ -z "$$(git ls-files --others --exclude-standard -- $(GENERATED))" ] || \
 	    { git status --short -- $(GENERATED); git diff -- $(GENERATED); \
