@@ -15,6 +15,7 @@ from axmis.study import StudyError, result_name
 # Kits whose post script reads the four draws through the draw maps. These import numpy alone, while the
 # delvto tables of the other kits come through the cell stage's module.
 MAP_KITS = ("ihp-sg13g2",)
+DELVTO_LINE = re.compile(r"^\s*(delvto_\w+|qcrit_\w+_fc)\s*=\s*(\S+)\s*$")
 DRAW_LINE = re.compile(r"^\s*((?:w|l|delvto|factuo)_\w+|qcrit_\w+_fc)\s*=\s*(\S+)\s*$")
 
 
@@ -28,11 +29,11 @@ def features(post, case, delvto):
         raise ValueError(f"{case}: {error}") from None
 
 
-def read_log(text):
-    """The delvto of every transistor by case and the Qcrit of every case from a strike log."""
-    delvto, qcrit = {}, {}
+def read_log(text, pattern=DELVTO_LINE):
+    """The printed values by name (delvto_CASE_INSTANCE) and the Qcrit of every case from a strike log."""
+    values, qcrit = {}, {}
     for number, line in enumerate(text.splitlines(), start=1):
-        match = re.match(r"^\s*(delvto_\w+|qcrit_\w+_fc)\s*=\s*(\S+)\s*$", line)
+        match = pattern.match(line)
         if not match:
             continue
         name, text_value = match.groups()
@@ -47,8 +48,8 @@ def read_log(text):
                 raise ValueError(f"run.log line {number}: {name} is {value:g} fC, and a Qcrit must be above 0")
             qcrit[name[len("qcrit_"):-len("_fc")]] = value
         else:
-            delvto[name] = value
-    return delvto, qcrit
+            values[name] = value
+    return values, qcrit
 
 
 def ratios(post, log):
@@ -71,25 +72,7 @@ def ratios(post, log):
 
 def read_draw_log(text):
     """Every printed draw by its name (w_CASE_INSTANCE and so on) and the Qcrit of every case from a strike log."""
-    draws, qcrit = {}, {}
-    for number, line in enumerate(text.splitlines(), start=1):
-        match = DRAW_LINE.match(line)
-        if not match:
-            continue
-        name, text_value = match.groups()
-        try:
-            value = float(text_value)
-        except ValueError:
-            raise ValueError(f"run.log line {number}: {name} is not a number ({text_value!r})") from None
-        if not math.isfinite(value):
-            raise ValueError(f"run.log line {number}: {name} is {text_value}")
-        if name.startswith("qcrit_"):
-            if value <= 0:
-                raise ValueError(f"run.log line {number}: {name} is {value:g} fC, and a Qcrit must be above 0")
-            qcrit[name[len("qcrit_"):-len("_fc")]] = value
-        else:
-            draws[name] = value
-    return draws, qcrit
+    return read_log(text, DRAW_LINE)
 
 
 def map_ratios(post, log):

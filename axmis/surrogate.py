@@ -200,6 +200,42 @@ def signoff_misses(result_name, every, project=devices.ROOT):
     return found
 
 
+def judged_case(case, data, predict, per_sample, left_out, samples):
+    """Fit one case, judge it and predict its sigma_Qcrit: the case's entry of the result, and its entry of the
+    written model where it is written (None otherwise)."""
+    degree, fitted, verdicts = fit_case(data)
+    chosen, verdict = fitted[degree]
+    predicted = predict(chosen)
+    sigma_error = predicted["full"] / data["sigma_mc"] - 1
+    written_case = verdict["passes"] and abs(sigma_error) <= spec.BOUND and case.name not in left_out
+    try:
+        intervals = sigma_intervals(chosen, data["transistors"], per_sample, data["qcrit"])
+    except ValueError as error:
+        raise ValueError(f"{case.name}: sigma_Qcrit interval: {error}") from None
+    entry = {
+        "degree": degree, "verdicts": {str(key): value for key, value in verdicts.items()},
+        "alpha": chosen["alpha"], "transistors": data["transistors"], "sigma_mc": data["sigma_mc"],
+        "mean_mc": data["mean_mc"], "predicted": predicted,
+        "unseen_qcrit": data["unseen_qcrit"].tolist(),
+        "unseen_predicted": evaluate(chosen, data["unseen"]).tolist(),
+        "replay": verdict["replay"].tolist(), "attribution": verdict["attribution"].tolist(),
+        "surrogate_change": verdict["surrogate_change"].tolist(), "simulated_change": data["simulated"].tolist(),
+        "degrees": {str(key): {"worst_replay": float(np.max(value[1]["replay"])),
+                               "worst_attribution": float(np.max(value[1]["attribution"]))}
+                    for key, value in fitted.items()},
+        "sigma_error": sigma_error, "written": written_case, "signoff_miss": left_out.get(case.name),
+        "intervals": {name: [float(value) for value in pair] for name, pair in intervals.items()}}
+    print(f"surrogate: {case.name:10s} degree {degree}, worst replay {np.max(verdict['replay']):.3f}, worst "
+          f"attribution {np.max(verdict['attribution']):.3f}, sigma_Qcrit {predicted['full']:.4f} fC predicted "
+          f"(reduced {predicted['reduced']:.4f}) against {data['sigma_mc']:.4f} fC of {samples} samples "
+          f"({sigma_error:+.1%})", flush=True)
+    low, high = intervals["predicted"]
+    low_mc, high_mc = intervals["monte_carlo"]
+    print(f"surrogate: {case.name:10s} 95% intervals {low:.4f} to {high:.4f} fC predicted, {low_mc:.4f} to "
+          f"{high_mc:.4f} fC of Monte Carlo", flush=True)
+    return entry, ({"transistors": data["transistors"], "coefficients": chosen} if written_case else None)
+
+
 def run(study, build="build", project=devices.ROOT):
     """Fit each case's surrogate, hold it against replay and attribution, and predict sigma_Qcrit."""
     from axmis import mismatch
@@ -220,38 +256,10 @@ def run(study, build="build", project=devices.ROOT):
     entries, written = {}, {}
     for case in every:
         data = case_inputs(study, case, cell_result, table, project)
-        degree, fitted, verdicts = fit_case(data)
-        chosen, verdict = fitted[degree]
-        predicted = predictions(chosen, model["sizes"], data["transistors"])
-        sigma_error = predicted["full"] / data["sigma_mc"] - 1
-        written_case = verdict["passes"] and abs(sigma_error) <= spec.BOUND and case.name not in left_out
-        try:
-            intervals = sigma_intervals(chosen, data["transistors"], per_sample, data["qcrit"])
-        except ValueError as error:
-            raise ValueError(f"{case.name}: sigma_Qcrit interval: {error}") from None
-        entries[case.name] = {
-            "degree": degree, "verdicts": {str(key): value for key, value in verdicts.items()},
-            "alpha": chosen["alpha"], "transistors": data["transistors"], "sigma_mc": data["sigma_mc"],
-            "mean_mc": data["mean_mc"], "predicted": predicted,
-            "unseen_qcrit": data["unseen_qcrit"].tolist(),
-            "unseen_predicted": evaluate(chosen, data["unseen"]).tolist(),
-            "replay": verdict["replay"].tolist(), "attribution": verdict["attribution"].tolist(),
-            "surrogate_change": verdict["surrogate_change"].tolist(), "simulated_change": data["simulated"].tolist(),
-            "degrees": {str(key): {"worst_replay": float(np.max(value[1]["replay"])),
-                                   "worst_attribution": float(np.max(value[1]["attribution"]))}
-                        for key, value in fitted.items()},
-            "sigma_error": sigma_error, "written": written_case, "signoff_miss": left_out.get(case.name),
-            "intervals": {name: [float(value) for value in pair] for name, pair in intervals.items()}}
-        if written_case:
-            written[case.name] = {"transistors": data["transistors"], "coefficients": chosen}
-        print(f"surrogate: {case.name:10s} degree {degree}, worst replay {np.max(verdict['replay']):.3f}, worst "
-              f"attribution {np.max(verdict['attribution']):.3f}, sigma_Qcrit {predicted['full']:.4f} fC predicted "
-              f"against {data['sigma_mc']:.4f} fC of {len(cell_result['montecarlo'])} samples "
-              f"({sigma_error:+.1%})", flush=True)
-        low, high = intervals["predicted"]
-        low_mc, high_mc = intervals["monte_carlo"]
-        print(f"surrogate: {case.name:10s} 95% intervals {low:.4f} to {high:.4f} fC predicted, {low_mc:.4f} to "
-              f"{high_mc:.4f} fC of Monte Carlo", flush=True)
+        entries[case.name], model_entry = judged_case(case, data, lambda chosen: predictions(
+            chosen, model["sizes"], data["transistors"]), per_sample, left_out, len(cell_result["montecarlo"]))
+        if model_entry:
+            written[case.name] = model_entry
 
     run_info = {"command": "axmis surrogate", "commit": devices.commit(), "cell_run": cell_result["run"],
                 "cell_checksum": store.checksum(cell_result)}
@@ -361,39 +369,11 @@ def run_maps(study, build="build", project=devices.ROOT):
             print(f"surrogate: {case.name:10s} fails: {failed[case.name]}", flush=True)
             continue
         data = map_case_inputs(study, case, cell_result, maps, project)
-        degree, fitted, verdicts = fit_case(data)
-        chosen, verdict = fitted[degree]
-        predicted = map_predictions(chosen, model["sizes"], data["transistors"])
-        sigma_error = predicted["full"] / data["sigma_mc"] - 1
-        written_case = verdict["passes"] and abs(sigma_error) <= spec.BOUND and case.name not in left_out
-        try:
-            intervals = sigma_intervals(chosen, data["transistors"], per_sample, data["qcrit"])
-        except ValueError as error:
-            raise ValueError(f"{case.name}: sigma_Qcrit interval: {error}") from None
-        entries[case.name] = {
-            "degree": degree, "verdicts": {str(key): value for key, value in verdicts.items()},
-            "alpha": chosen["alpha"], "transistors": data["transistors"], "sigma_mc": data["sigma_mc"],
-            "mean_mc": data["mean_mc"], "predicted": predicted,
-            "unseen_qcrit": data["unseen_qcrit"].tolist(),
-            "unseen_predicted": evaluate(chosen, data["unseen"]).tolist(),
-            "replay": verdict["replay"].tolist(), "attribution": verdict["attribution"].tolist(),
-            "attribution_shifts": data["shift_labels"],
-            "surrogate_change": verdict["surrogate_change"].tolist(), "simulated_change": data["simulated"].tolist(),
-            "degrees": {str(key): {"worst_replay": float(np.max(value[1]["replay"])),
-                                   "worst_attribution": float(np.max(value[1]["attribution"]))}
-                        for key, value in fitted.items()},
-            "sigma_error": sigma_error, "written": written_case, "signoff_miss": left_out.get(case.name),
-            "intervals": {name: [float(value) for value in pair] for name, pair in intervals.items()}}
-        if written_case:
-            written[case.name] = {"transistors": data["transistors"], "coefficients": chosen}
-        print(f"surrogate: {case.name:10s} degree {degree}, worst replay {np.max(verdict['replay']):.3f}, worst "
-              f"attribution {np.max(verdict['attribution']):.3f}, sigma_Qcrit {predicted['full']:.4f} fC predicted "
-              f"(reduced {predicted['reduced']:.4f}) against {data['sigma_mc']:.4f} fC of "
-              f"{len(cell_result['montecarlo'])} samples ({sigma_error:+.1%})", flush=True)
-        low, high = intervals["predicted"]
-        low_mc, high_mc = intervals["monte_carlo"]
-        print(f"surrogate: {case.name:10s} 95% intervals {low:.4f} to {high:.4f} fC predicted, {low_mc:.4f} to "
-              f"{high_mc:.4f} fC of Monte Carlo", flush=True)
+        entries[case.name], model_entry = judged_case(case, data, lambda chosen: map_predictions(
+            chosen, model["sizes"], data["transistors"]), per_sample, left_out, len(cell_result["montecarlo"]))
+        entries[case.name]["attribution_shifts"] = data["shift_labels"]
+        if model_entry:
+            written[case.name] = model_entry
 
     run_info = {"command": "axmis surrogate", "commit": devices.commit(), "cell_run": cell_result["run"],
                 "cell_checksum": store.checksum(cell_result), "maps_checksum": store.checksum(maps)}
