@@ -10,9 +10,9 @@ configuration for every corner, and the strike deck runs on its breakpoint
 grid.
 The default study and its signoff configuration hold the one corner tt at
 1.8 V and 24.85 C. The SG13G2 study has the corner tt at 1.2 V and
-24.85 C, with its device stage, mismatch study, draw maps and the nominal
-Qcrit of its cells built, and its cell Monte Carlo and surrogate not built
-yet. The corners at -40 C and 125 C and the Liberty latch are not built
+24.85 C, with its device stage, mismatch study, draw maps, the nominal Qcrit
+of its cells and the cell Monte Carlo and surrogate of its two latch cases
+built. The corners at -40 C and 125 C and the Liberty latch are not built
 yet. A finding whose part is not built names the part
 that will cover it, and that part stands in signoff/pending until it is
 built.

@@ -26,8 +26,8 @@ storage cells (:doc:`cells`) and the Qcrit surrogate (:doc:`surrogate`) are
 built for every corner of the study, with their reports. The default study
 has one corner, tt at 1.8 V and 24.85 C. The SG13G2 study, axmis_sg13g2.toml,
 has the corner tt at 1.2 V and 24.85 C, where the device stage, the mismatch
-study, the draw maps and the nominal Qcrit of the cells are built, and its
-cell Monte Carlo and surrogate are not built yet.
+study, the draw maps, the nominal Qcrit of the cells and the cell Monte
+Carlo and surrogate of the two latch cases are built.
 
 Setting up
 ----------
