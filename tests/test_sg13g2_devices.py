@@ -89,8 +89,8 @@ def ac_deck(header, netlist, handle, kind, vg, width, lengths):
 
 @pytest.fixture(scope="module", params=["sky130", "ihp-sg13g2"])
 def ceff_run(request, tmp_path_factory):
-    root = ROOT
     """The C_eff deck of a kit, run once."""
+    root = ROOT
     study = load(root, request.param)
     folder = tmp_path_factory.mktemp(f"ceff_{kit.short_name(study.kit)}")
     header = kit.header(study.kit, study.corner)
