@@ -2,7 +2,6 @@
 
 import math
 
-import lmfit
 import numpy as np
 
 EPSILON_0 = 8.8541878128e-12
@@ -200,6 +199,10 @@ def fit_rc(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, d
 
 def fit_rc_lmfit(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, device="device"):
     """One r_c fitted by lmfit over VG_ref +- half_window, the least squares of fit_rc solved in r_c itself."""
+    # Import lmfit here, because the replay post script reaches this module in every one of signoff's
+    # samples, and lmfit with scipy takes about 2 s to load
+    import lmfit
+
     current, ballistic = rc_window(vg, idsat, width, ceff, v_inj, vth0, dibl, vd, vg_ref, half_window, device)
     parameters = lmfit.Parameters()
     parameters.add("rc", value=0.5)
