@@ -61,11 +61,9 @@ pending:
 	@cat signoff/pending
 	@for limits in signoff/*.limits.toml; do $(BIN)/python -m axmis.pending signoff/pending $$limits || exit 1; done
 
-# The tests and the fresh build share no files and run side by side, because the tests leave a core idle
-# much of the time. Neither writes what the other reads: the tests work in copies under /tmp, and the build
-# rewrites signoff/pending and decks/generated only where they change, which fails make check anyway.
 check: install
-	$(MAKE) -j2 --output-sync=line test models
+	$(MAKE) test
+	$(MAKE) models
 	$(MAKE) pending
 	@if [ -n "$$CI_START" ]; then echo "check: $$(( $$(date +%s) - CI_START )) s before signoff on $$(nproc) cores"; fi
 	$(MAKE) signoff

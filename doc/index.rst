@@ -43,9 +43,8 @@ $PDK_ROOT. Two commands cover the normal work:
 ``make study`` creates the virtual environment .venv with Python 3.11,
 numpy, scipy, lmfit, matplotlib, scikit-learn and pytest, and runs the
 package from the checkout on the default study and then on
-axmis_sg13g2.toml. ``make check`` installs the same, runs the tests and,
-side by side with them, builds the models of both studies afresh, prints
-signoff/pending
+axmis_sg13g2.toml. ``make check`` installs the same, runs the tests,
+builds the models of both studies afresh, prints signoff/pending
 and then runs ``signoff run`` on every signoff configuration in turn,
 signoff/axmis.toml first (see `Corners and kits`_). Each configuration runs
 whole, and ``make check`` fails unless every one of them ends with SIGNOFF

@@ -28,7 +28,7 @@ On a fresh machine two commands cover the work:
 | Command | What it does |
 |---|---|
 | `make study` | creates .venv with Python 3.11 and the packages above, and runs the default study axmis.toml and the SG13G2 study axmis_sg13g2.toml with `python -m axmis --study FILE run` |
-| `make check` | installs the same, runs the tests and, side by side with them, builds the models afresh, prints signoff/pending, and runs `signoff run` on every signoff configuration |
+| `make check` | installs the same, runs the tests, builds the models afresh, prints signoff/pending, and runs `signoff run` on every signoff configuration |
 
 The project needs these tools of the machine: ngspice 45, the sky130 and IHP SG13G2 PDKs under `$PDK_ROOT`, and the sign-off command `signoff`, which judges the models against fresh ngspice runs.
 
