@@ -42,9 +42,30 @@ def uses_maps(kit_name):
     return tuple(kit.kit_info(kit_name)["draws"]) == drawmap.DRAWS
 
 
-def reference_step(study):
-    """The plain step of the step study's reference, min(1.25 ps, tau_r/4)."""
-    return min(REFERENCE_STEP, study.strike["tau_rise_ps"] * 1e-12 / 4)
+def reference_step(study, taus=None):
+    """The plain step of the step study's reference, min(1.25 ps, tau_r/4), at the study's time constants or at
+    taus (tau_rise_ps, tau_fall_ps)."""
+    rise = taus[0] if taus else study.strike["tau_rise_ps"]
+    return min(REFERENCE_STEP, rise * 1e-12 / 4)
+
+
+def step_taus(study):
+    """The time constants (tau_rise_ps, tau_fall_ps) of the step study, the study's own first."""
+    strike = study.strike
+    return [(strike["tau_rise_ps"], strike["tau_fall_ps"])] + [(float(rise), float(fall))
+                                                                for rise, fall in strike["step_study_taus_ps"]]
+
+
+def taus_label(taus):
+    return f"{taus[0]:g}-{taus[1]:g}ps"
+
+
+def time_points(log, label):
+    """Time points of the last transient of a search, which the deck prints."""
+    printed = figures(log)
+    if "timepoints" not in printed:
+        raise RunError(f"the {label} log gives no timepoints")
+    return int(printed["timepoints"])
 
 
 def step_errors(searched, reference):
@@ -95,9 +116,13 @@ def run(study, build="build", project=devices.ROOT):
 
     values = strike.params(study)
     plain = settings["tau_rise_ps"] * 1e-12 / 2
+    taus = step_taus(study)
     jobs = [job("strike", values), job("strike-long", strike.params(study, tstop=2 * values["tstop"])),
-            job("step-reference", strike.params(study, tmax=reference_step(study)), grid=()),
             job("step-plain", strike.params(study, tmax=plain), grid=())]
+    for pair in taus:
+        jobs.append(job(f"step-reference-{taus_label(pair)}",
+                        strike.params(study, pair, tmax=reference_step(study, pair)), grid=()))
+    jobs += [job(f"step-grid-{taus_label(pair)}", strike.params(study, pair)) for pair in taus[1:]]
     jobs += [job(f"alone-{case.name}", values, [case]) for case in every]
     jobs.append((latch_deck(study, header, netlist, project), [], f"{study.result}-latch_write", None,
                  {"xl": f"cell {strike.kit_deck(study.kit)['prefix']}latch_node"}))
@@ -112,15 +137,28 @@ def run(study, build="build", project=devices.ROOT):
     if missing:
         raise RunError(f"the latch_write log gives no {', '.join(missing)}")
 
-    # step study of every case against a fine plain step
-    reference = strike.qcrit(by_label["step-reference"]["log"], every)
-    errors = step_errors(nominal, reference)
-    steps = {"reference_ps": reference_step(study) * 1e12, "plain_ps": plain * 1e12,
-             "reference": reference, "plain": strike.qcrit(by_label["step-plain"]["log"], every),
-             "seconds": {name: by_label[name]["seconds"] for name in ("strike", "step-reference", "step-plain")}}
-    worst = check_steps(errors)
-    print(f"cells: step study worst {worst} {errors[worst]:+.4%} against a plain step of "
-          f"{steps['reference_ps']:g} ps", flush=True)
+    # step study of every case against a fine plain step, at the study's time constants and the further pairs
+    studies = []
+    for pair in taus:
+        label = taus_label(pair)
+        grid_label = "strike" if pair == taus[0] else f"step-grid-{label}"
+        searched = nominal if pair == taus[0] else strike.qcrit(by_label[grid_label]["log"], every)
+        reference = strike.qcrit(by_label[f"step-reference-{label}"]["log"], every)
+        errors = step_errors(searched, reference)
+        worst = check_steps(errors)
+        pair_values = strike.params(study, pair)
+        studies.append({"tau_rise_ps": pair[0], "tau_fall_ps": pair[1], "reference_ps": reference_step(study, pair) * 1e12,
+                        "stop_ns": pair_values["tstop"] * 1e9, "largest_step_ps": pair_values["tmax"] * 1e12,
+                        "grid": searched, "reference": reference, "worst": worst,
+                        "time_points": {"grid": time_points(by_label[grid_label]["log"], grid_label),
+                                        "reference": time_points(by_label[f"step-reference-{label}"]["log"], label)},
+                        "seconds": {"grid": by_label[grid_label]["seconds"],
+                                    "reference": by_label[f"step-reference-{label}"]["seconds"]}})
+        print(f"cells: step study at {pair[0]:g}/{pair[1]:g} ps worst {worst} {errors[worst]:+.4%} against a plain "
+              f"step of {reference_step(study, pair) * 1e12:g} ps", flush=True)
+    steps = {"plain_ps": plain * 1e12, "plain": strike.qcrit(by_label["step-plain"]["log"], every),
+             "plain_seconds": by_label["step-plain"]["seconds"],
+             "plain_time_points": time_points(by_label["step-plain"]["log"], "step-plain"), "studies": studies}
 
     # deck times, each run on one of the runner's workers
     times = {"workers": runner.jobs, "shared_s": by_label["strike"]["seconds"],

@@ -208,13 +208,17 @@ def run_end(tau_fall, start, least_stop, window):
 
 
 def breakpoints(tau_rise, tau_fall, start, stop):
-    """Sorted grid times in s from 0 to stop, finest on the rise of the strike."""
+    """Sorted grid times in s from 0 to the end of the strike's tail or to stop, finest on the rise of the strike.
+
+    The grid ends 10 tau_f after the start, because past it the largest step alone held every Qcrit to
+    6e-7 of itself with a quarter fewer time points. The fall is spaced by tau_f/20 at most, because at
+    2/200 ps a spacing of tau_f/10 put the Qcrit of asym_q1 0.15% below a plain 0.5 ps step.
+    """
     widest = largest_step(tau_rise, tau_fall)
     pieces = [(start, widest),
               (start + 5 * tau_rise, tau_rise / 2),
-              (start + 4 * tau_fall, max(tau_rise, tau_fall / 10)),
-              (start + 10 * tau_fall, max(3 * tau_rise, tau_fall / 3)),
-              (stop, widest)]
+              (start + 4 * tau_fall, max(tau_rise, tau_fall / 20)),
+              (start + 10 * tau_fall, max(3 * tau_rise, tau_fall / 3))]
     times = [0.0]
     for end, spacing in pieces:
         begin = times[-1]
@@ -274,17 +278,20 @@ def instance_names(chosen):
     return {f"xc{index}": f"case {case.name}" for index, case in enumerate(chosen, start=1)}
 
 
-def params(study, **changes):
-    """The deck's .param values from the study, with changes."""
+def params(study, taus=None, **changes):
+    """The deck's .param values from the study, at other time constants (tau_rise_ps, tau_fall_ps) where
+    given, with changes."""
     strike = study.strike
-    tau_rise, tau_fall = strike["tau_rise_ps"] * 1e-12, strike["tau_fall_ps"] * 1e-12
+    rise, fall = taus or (strike["tau_rise_ps"], strike["tau_fall_ps"])
+    tau_rise, tau_fall = rise * 1e-12, fall * 1e-12
     start, window = strike["start_ps"] * 1e-12, strike["window_ns"] * 1e-9
     values = {"vdd": study.corner["vdd"], "taur": tau_rise, "tauf": tau_fall, "tstrike": start,
               "tstop": run_end(tau_fall, start, strike["stop_ns"] * 1e-9, window), "twindow": window,
               "tmax": largest_step(tau_rise, tau_fall), "margin": strike["margin_v"], "qlow": 0.0,
               "qhigh": strike["q_high_fc"], "halvings": strike["halvings"], "montecarlo": 0,
               "lowfactor": strike["mc_low_factor"], "highfactor": strike["mc_high_factor"],
-              "mchalvings": strike["mc_halvings"]}
+              "mchalvings": strike["mc_halvings"], "widelow": strike["mc_wide_low_factor"],
+              "widehigh": strike["mc_wide_high_factor"]}
     values.update(changes)
     return values
 

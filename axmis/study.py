@@ -13,9 +13,9 @@ from axmis.regression import MIN_SAMPLES as FIT_SAMPLES
 KITS = tuple(KIT_TABLE)
 
 # Limits of the strike searches. A run ends within LONGEST_RUN_NS. The nominal search resolves 0.1% of a
-# 1 fC Qcrit, the step study's tolerance. The Monte Carlo bracket holds 6 sigma either side of the
-# largest sigma_Qcrit/Qcrit of a review run (8.3%, at 398 K), and its quantisation SD stays
-# within a tenth of the smallest spread it must resolve (2%, below keeper_q1's 2.6%).
+# 1 fC Qcrit, the step study's tolerance. The Monte Carlo bracket, widened where a case lies past its narrow
+# ends, holds 6 sigma either side of the largest sigma_Qcrit/Qcrit of a review run (8.3%, at 398 K), and
+# its quantisation SD stays within a tenth of the smallest spread it must resolve (2%, below keeper_q1's 2.6%).
 LONGEST_RUN_NS = 20.0
 NOMINAL_QUANTUM_FC = 0.001
 MOST_HALVINGS = 40
@@ -46,7 +46,8 @@ SCHEMA = {
     "mismatch": {"seed_base": int, "samples": int},
     "strike": {"tau_rise_ps": float, "tau_fall_ps": float, "start_ps": float, "stop_ns": float,
                "window_ns": float, "margin_v": float, "q_high_fc": float, "halvings": int,
-               "mc_low_factor": float, "mc_high_factor": float, "mc_halvings": int},
+               "mc_low_factor": float, "mc_high_factor": float, "mc_halvings": int,
+               "mc_wide_low_factor": float, "mc_wide_high_factor": float, "step_study_taus_ps": list},
     "cells": {"seed_base": int, "samples": int, "training": int},
 }
 
@@ -306,27 +307,35 @@ def _check_values(data):
                          f"samples, not {cells['training']!r}")
 
 
-def _check_strike(strike, vdd):
-    for key in ("tau_rise_ps", "tau_fall_ps", "start_ps", "stop_ns", "window_ns", "margin_v", "q_high_fc"):
-        _positive(strike[key], f"strike.{key}")
+def _check_taus(strike, rise, fall, where):
+    """Refuse time constants that the breakpoint grid cannot serve or whose run passes the longest."""
+    for name, value in (("tau_rise_ps", rise), ("tau_fall_ps", fall)):
+        _positive(value, f"{where}{name}")
+        if value < 1:
+            raise StudyError(f"{where}{name}: must be 1 ps or more, not {value!r}")
+    if fall <= rise:
+        raise StudyError(f"{where}tau_fall_ps: must be longer than tau_rise_ps ({rise:g} ps), not {fall!r}")
+    run = max(strike["stop_ns"], strike["start_ps"] * 1e-3 + 10 * fall * 1e-3 + strike["window_ns"])
+    if run > LONGEST_RUN_NS * (1 + 1e-12):
+        raise StudyError(f"{where.rstrip('.')}: a run of {run:g} ns (stop_ns, or start_ps + 10 tau_fall_ps + window_ns) is "
+                         f"longer than {LONGEST_RUN_NS:g} ns")
 
-    # Check time constants, which set the breakpoint grid
-    for key in ("tau_rise_ps", "tau_fall_ps"):
-        if strike[key] < 1:
-            raise StudyError(f"strike.{key}: must be 1 ps or more, not {strike[key]!r}")
-    if strike["tau_fall_ps"] <= strike["tau_rise_ps"]:
-        raise StudyError(f"strike.tau_fall_ps: must be longer than strike.tau_rise_ps "
-                         f"({strike['tau_rise_ps']:g} ps), not {strike['tau_fall_ps']!r}")
+
+def _check_strike(strike, vdd):
+    for key in ("start_ps", "stop_ns", "window_ns", "margin_v", "q_high_fc"):
+        _positive(strike[key], f"strike.{key}")
     if strike["margin_v"] >= vdd / 2:
         raise StudyError(f"strike.margin_v: must be below VDD/2 ({vdd / 2:g} V), not {strike['margin_v']!r}")
     _count(strike["halvings"], "strike.halvings")
     _count(strike["mc_halvings"], "strike.mc_halvings")
 
-    # Check the run length, which the fall time, start and window set with the least stop
-    run = max(strike["stop_ns"], strike["start_ps"] * 1e-3 + 10 * strike["tau_fall_ps"] * 1e-3 + strike["window_ns"])
-    if run > LONGEST_RUN_NS * (1 + 1e-12):
-        raise StudyError(f"strike: a run of {run:g} ns (stop_ns, or start_ps + 10 tau_fall_ps + window_ns) is "
-                         f"longer than {LONGEST_RUN_NS:g} ns")
+    # Check the study's time constants and each pair of the step study
+    _check_taus(strike, strike["tau_rise_ps"], strike["tau_fall_ps"], "strike.")
+    for index, pair in enumerate(strike["step_study_taus_ps"]):
+        where = f"strike.step_study_taus_ps[{index}]"
+        if not (isinstance(pair, list) and len(pair) == 2):
+            raise StudyError(f"{where}: must be a pair [tau_rise_ps, tau_fall_ps], not {pair!r}")
+        _check_taus(strike, pair[0], pair[1], f"{where}.")
 
     # Check the nominal search's resolution
     quantum = strike["q_high_fc"] / 2 ** strike["halvings"]
@@ -336,14 +345,24 @@ def _check_strike(strike, vdd):
     if strike["halvings"] > MOST_HALVINGS:
         raise StudyError(f"strike.halvings: at most {MOST_HALVINGS}, not {strike['halvings']!r}")
 
-    # Check that the Monte Carlo bracket holds every sample and resolves the smallest spread
+    # Check that the widened Monte Carlo bracket holds every sample
+    wide_low, wide_high = strike["mc_wide_low_factor"], strike["mc_wide_high_factor"]
+    if not 0 < wide_low <= 1 - BRACKET_SIGMAS * LARGEST_SPREAD + 1e-12:
+        raise StudyError(f"strike.mc_wide_low_factor: must lie above 0 and at most "
+                         f"{1 - BRACKET_SIGMAS * LARGEST_SPREAD:g}, not {wide_low!r}")
+    if not (math.isfinite(wide_high)
+            and 1 + BRACKET_SIGMAS * LARGEST_SPREAD - 1e-12 <= wide_high <= WIDEST_HIGH_FACTOR):
+        raise StudyError(f"strike.mc_wide_high_factor: must lie from {1 + BRACKET_SIGMAS * LARGEST_SPREAD:g} to "
+                         f"{WIDEST_HIGH_FACTOR:g}, not {wide_high!r}")
+
+    # Check that the narrow bracket lies inside the wide one and resolves the smallest spread
     low, high = strike["mc_low_factor"], strike["mc_high_factor"]
-    if not 0 < low <= 1 - BRACKET_SIGMAS * LARGEST_SPREAD + 1e-12:
-        raise StudyError(f"strike.mc_low_factor: must lie above 0 and at most {1 - BRACKET_SIGMAS * LARGEST_SPREAD:g}, "
-                         f"not {low!r}")
-    if not (math.isfinite(high) and 1 + BRACKET_SIGMAS * LARGEST_SPREAD - 1e-12 <= high <= WIDEST_HIGH_FACTOR):
-        raise StudyError(f"strike.mc_high_factor: must lie from {1 + BRACKET_SIGMAS * LARGEST_SPREAD:g} to "
-                         f"{WIDEST_HIGH_FACTOR:g}, not {high!r}")
+    if not wide_low < low < 1:
+        raise StudyError(f"strike.mc_low_factor: must lie above strike.mc_wide_low_factor ({wide_low:g}) and "
+                         f"below 1, not {low!r}")
+    if not 1 < high < wide_high:
+        raise StudyError(f"strike.mc_high_factor: must lie above 1 and below strike.mc_wide_high_factor "
+                         f"({wide_high:g}), not {high!r}")
     share = (high - low) / 2 ** strike["mc_halvings"] / math.sqrt(12) / SMALLEST_SPREAD
     if share > QUANTISATION_SHARE * (1 + 1e-12):
         raise StudyError(f"strike.mc_halvings: {strike['mc_halvings']} halvings of {low:g} to {high:g} times the "

@@ -1,6 +1,6 @@
 * Qcrit of every strike case by bisection of the strike charge
 .param vdd=1.2 taur=5p tauf=50p tstrike=100p tstop=1.5n twindow=0.5n tmax=25p margin=0.3
-.param qlow=0 qhigh=200 halvings=18 montecarlo=0 lowfactor=0.5 highfactor=2 mchalvings=9
+.param qlow=0 qhigh=200 halvings=18 montecarlo=0 lowfactor=0.7 highfactor=1.428571428571 mchalvings=8 widelow=0.5 widehigh=2
 .csparam vdd={vdd}
 .csparam taur={taur}
 .csparam tauf={tauf}
@@ -15,6 +15,8 @@
 .csparam lowfactor={lowfactor}
 .csparam highfactor={highfactor}
 .csparam mchalvings={mchalvings}
+.csparam widelow={widelow}
+.csparam widehigh={widehigh}
 
 * supply and the unit strike shape exp(-t/tauf) - exp(-t/taur) from tstrike, scaled by each case's gain
 Vdd vdd 0 {vdd}
@@ -488,85 +490,74 @@ let span = tauf - taur
 let unit = vector(ncase + 1) * 0 + 1
 let lo = unit * qlow * 1e-15 / span
 let hi = unit * qhigh * 1e-15 / span
-let npass = halvings + 2
+let width = unit * (qhigh - qlow) * 1e-15 / span / 2^halvings
 let bad = unit * 0
 
-* A Monte Carlo sample searches lowfactor to highfactor times each case's nominal Qcrit. A case table
-* that holds no positive nominal value has not been filled in, so the deck fails before any transient.
+* Each case steps through phases: 0 a halving, 1 its lower bracket end, 2 its upper bracket end, 3 done,
+* after which it reruns its lower end with the outcome ignored until every case is done. The nominal search
+* runs both ends first and then halves to the bracket's width. A Monte Carlo sample searches lowfactor to
+* highfactor times each case's nominal Qcrit and runs an end only where its halvings leave it in doubt.
+let phase = unit
 if montecarlo eq 1
   let lo = qnom * lowfactor * 1e-15 / span
   let hi = qnom * highfactor * 1e-15 / span
-  let npass = mchalvings
-  let k = 1
-  while k le ncase
-    if qnom[k-1] le 0
-      set kk = "$&k"
-      let nominal = qnom[k-1]
-      echo "Error: xc$kk has a nominal Qcrit of $&nominal fC in the case table, so no Monte Carlo bracket"
-      let bad[k-1] = 1
-      let npass = 0
-    end
-    let k = k + 1
-  end
+  let width = (hi - lo) / 2^mchalvings
+  let phase = unit * 0
 end
+let wide = unit * 0
 let qflip = unit * 0
 let flips = unit * 0
 let keeps = unit * 0
 let half = vdd / 2
 let settle = tstop - twindow
 
-* Each case of a transient has a role: 0 a halving, 1 the lower bracket end, 2 the upper bracket end,
-* 3 a rerun at its last kept amplitude whose outcome is ignored. The nominal search runs both ends
-* first. A Monte Carlo search runs an end after its halvings only where they leave the case in doubt.
-let pass = 0
-let again = npass gt 0
-while again eq 1
-  let role = unit * 0
-  let amp = (lo + hi) / 2
-  if montecarlo eq 0
-    if pass eq 0
-      let role = unit
-      let amp = lo
-    end
-    if pass eq 1
-      let role = unit * 2
-      let amp = hi
-    end
-  end
+* A case table that holds no positive nominal value has not been filled in, so a Monte Carlo deck fails
+* before any transient
+let k = 1
+while k le ncase
   if montecarlo eq 1
-    if pass eq npass
-      let role = unit * 3
-      let amp = lo
-      let k = 1
-      while k le ncase
-        if keeps[k-1] eq 0
-          let role[k-1] = 1
-        end
-        if flips[k-1] eq 0
-          let role[k-1] = 2
-          let amp[k-1] = hi[k-1]
-        end
-        let k = k + 1
-      end
+    if qnom[k-1] le 0
+      set kk = "$&k"
+      let nominal = qnom[k-1]
+      echo "Error: xc$kk has a nominal Qcrit of $&nominal fC in the case table, so no Monte Carlo bracket"
+      let bad[k-1] = 1
+      let phase[k-1] = 3
     end
   end
+  let k = k + 1
+end
+let transients = 0
+let again = vecmin(phase[0,ncase-1]) lt 3
 
+while again eq 1
   * set every case's trial and run
+  let amp = (lo + hi) / 2
   let k = 1
   while k le ncase
     set kk = "$&k"
+    if phase[k-1] eq 1
+      let amp[k-1] = lo[k-1]
+    end
+    if phase[k-1] eq 2
+      let amp[k-1] = hi[k-1]
+    end
+    if phase[k-1] eq 3
+      let amp[k-1] = lo[k-1]
+    end
     let gain = amp[k-1]
     alter g$kk gain = $&gain
     let k = k + 1
   end
   tran $&tmax $&tstop 0 $&tmax
+  let transients = transients + 1
   let window = time ge settle
 
   * decide each case on its struck node over the settling window
   let k = 1
   while k le ncase
     set kk = "$&k"
-    if role[k-1] lt 3
+    let now = phase[k-1]
+    if now lt 3
       let node = v(s$kk)
       let top = vecmax(node * window - 10 * (1 - window))
       let bottom = vecmin(node * window + 10 * (1 - window))
@@ -591,7 +582,9 @@ while again eq 1
           let bad[k-1] = 1
         end
       end
-      if role[k-1] eq 0
+
+      * a halving, then the ends that leave the case in doubt
+      if now eq 0
         if flipped eq 1
           let hi[k-1] = amp[k-1]
           let qflip[k-1] = charge
@@ -600,43 +593,83 @@ while again eq 1
           let lo[k-1] = amp[k-1]
           let keeps[k-1] = keeps[k-1] + 1
         end
+        if hi[k-1] - lo[k-1] le width[k-1] * (1 + 1e-9)
+          let phase[k-1] = 3
+          if montecarlo eq 1
+            if flips[k-1] eq 0
+              let phase[k-1] = 2
+            end
+            if keeps[k-1] eq 0
+              let phase[k-1] = 1
+            end
+          end
+        end
       end
-      if role[k-1] eq 1
+
+      * The lower end of a Monte Carlo bracket that flips moves out to widelow times the nominal Qcrit, and
+      * the case is halved on to the same width. Any other lower end that flips fails the run.
+      if now eq 1
         if flipped eq 1
-          echo "Error: xc$kk flips at the lower bracket end"
-          let bad[k-1] = 1
+          if montecarlo + (1 - wide[k-1]) eq 2
+            let hi[k-1] = lo[k-1]
+            let qflip[k-1] = charge
+            let lo[k-1] = qnom[k-1] * widelow * 1e-15 / span
+            let keeps[k-1] = 0
+            let wide[k-1] = 1
+            let phase[k-1] = 0
+          else
+            let low = lo[k-1] * span * 1e15
+            echo "Error: xc$kk flips at the lower bracket end, $&low fC"
+            let bad[k-1] = 1
+          end
+        else
+          let keeps[k-1] = keeps[k-1] + 1
+          let phase[k-1] = 3
+          if montecarlo eq 0
+            let phase[k-1] = 2
+          end
         end
       end
-      if role[k-1] eq 2
-        if flipped eq 0
-          let low = vecmin(node)
-          let high = vecmax(node)
-          echo "Error: xc$kk does not flip at the upper bracket end (struck node from $&low to $&high V)"
-          let bad[k-1] = 1
+
+      * the upper end, moved out to widehigh times the nominal Qcrit where a Monte Carlo bracket's does not flip
+      if now eq 2
+        if flipped eq 1
+          let qflip[k-1] = charge
+          let flips[k-1] = flips[k-1] + 1
+          let phase[k-1] = 3
+          if montecarlo eq 0
+            if hi[k-1] - lo[k-1] gt width[k-1] * (1 + 1e-9)
+              let phase[k-1] = 0
+            end
+          end
+        else
+          if montecarlo + (1 - wide[k-1]) eq 2
+            let lo[k-1] = hi[k-1]
+            let hi[k-1] = qnom[k-1] * widehigh * 1e-15 / span
+            let flips[k-1] = 0
+            let wide[k-1] = 1
+            let phase[k-1] = 0
+          else
+            let low = vecmin(node)
+            let high = vecmax(node)
+            let top = hi[k-1] * span * 1e15
+            echo "Error: xc$kk does not flip at the upper bracket end, $&top fC (struck node from $&low to $&high V)"
+            let bad[k-1] = 1
+          end
         end
-        let qflip[k-1] = charge
+      end
+      if bad[k-1] eq 1
+        let phase[k-1] = 3
       end
     end
     let k = k + 1
   end
-
-  * go on to the next halving, or to the bracket ends that a Monte Carlo search left in doubt
-  let pass = pass + 1
-  let again = pass lt npass
-  if montecarlo eq 1
-    if pass eq npass
-      let k = 1
-      while k le ncase
-        if keeps[k-1] eq 0
-          let again = 1
-        end
-        if flips[k-1] eq 0
-          let again = 1
-        end
-        let k = k + 1
-      end
-    end
-  end
+  let again = vecmin(phase[0,ncase-1]) lt 3
+end
+print transients
+if transients gt 0
+  let timepoints = length(time)
+  print timepoints
 end
 
 * Qcrit of each case from the charge that its smallest flipping trial delivered

@@ -136,7 +136,8 @@ ngspice's step control does not follow the strike's rise, so the step is
 held by a grid of breakpoints through the strike. A PWL source on a node
 of its own toggles at each grid time, and ngspice sets a breakpoint at
 every corner of a PWL waveform. The spacing follows the strike's time
-constants.
+constants, and the grid ends 10 tau_f after the strike's start (600 ps with
+the defaults).
 
 .. list-table::
    :header-rows: 1
@@ -149,18 +150,24 @@ constants.
      - tau_r/2
      - 2.5 ps
    * - from there to 4 tau_f after the strike's start
-     - max(tau_r, tau_f/10)
+     - max(tau_r, tau_f/20)
      - 5 ps
    * - from there to 10 tau_f after the start
      - max(3 tau_r, tau_f/3)
      - 16.7 ps
-   * - elsewhere, as the maximum step
+   * - before the strike, as breakpoints, and after the grid, as the
+       maximum step alone
      - max(5 tau_r, tau_f/2)
      - 25 ps
 
 After the rise the spacing follows tau_f, because a grid spaced by tau_r
 alone holds hundreds of breakpoints when tau_f is long (R24 of
-:doc:`design_review`).
+:doc:`design_review`). Past the strike's tail every time point of a latch
+transient was set by the grid, and the maximum step alone serves there
+with the same Qcrit: a latch transient takes 346 time points in place of
+464 (R33 of :doc:`design_review`). The fall is spaced by tau_f/20 at most, because at
+2/200 ps a spacing of tau_f/10 left asym_q1 0.15% below the reference step
+of the step study.
 
 The run ends at the later of the study's stop (strike.stop_ns, 1.5 ns) and
 the strike's start plus 10 tau_f plus the settling window
@@ -194,9 +201,10 @@ Decisions and brackets
        flip at the upper end fails the run. Then 18 halvings of 0 to
        200 fC.
    * - Monte Carlo search
-     - 9 halvings (strike.mc_halvings) of 0.5 to 2 times the case's
+     - 8 halvings (strike.mc_halvings) of 0.7 to 1/0.7 times the case's
        nominal Qcrit, with a bracket end run only where the halvings leave
-       it in doubt, as described below
+       it in doubt, and widened to 0.5 or 2 times nominal where that end
+       fails, as described below
    * - Qcrit
      - the charge that the smallest flipping trial delivered
 
@@ -208,27 +216,40 @@ A Monte Carlo sample runs the corner's deck with ``montecarlo = 1`` and
 starts with the halvings. A bracket end is run only where they leave a case
 in doubt: the lower end where every trial of the case flipped, and the
 upper end where none did. The ends of every case in doubt run together in
-one extra transient. A case that then flips at the lower end, or does not
-flip at the upper end, fails the run. A sample therefore takes 9
-transients, or 10 where a case is in doubt, and keeps the guarantee of a
-search that runs both ends first.
+one extra transient. A case whose narrow lower end flips has that end
+moved out to strike.mc_wide_low_factor (0.5) times its nominal Qcrit, and a
+case whose narrow upper end does not flip has it moved out to
+strike.mc_wide_high_factor (2). Such a case is halved on until its bracket
+is no wider than the others' (7 more halvings below, 8 above), and its
+wide end is checked where the halvings again leave it in doubt. A case
+that flips at the wide lower end, or does not flip at the wide upper end,
+fails the run with a message that gives the end in fC. A sample therefore
+takes 8 transients, 9 where a case is in doubt, and about 17 where a case
+lies past a narrow end, and it keeps the guarantee of a search that runs
+both ends first. The narrow bracket holds 4.3 sigma of keeper_q0's spread at
+24.85 C but only 3.6 sigma at 125 C, so a few samples of a run take the
+widening there (R37 of :doc:`design_review`).
 
 The search leaves each Monte Carlo Qcrit quantised to its last bracket
-width, 1.5 times the nominal Qcrit over 2^9 (0.29% of the nominal). The
-quantisation SD is that width over sqrt(12). The cell Monte Carlo fails
+width, (1/0.7 - 0.7) times the nominal Qcrit over 2^8 (0.28% of the
+nominal), and a widened case to a finer width. The quantisation SD is that
+width over sqrt(12). The cell Monte Carlo fails
 the stage where a case's quantisation SD exceeds 10% of its Monte Carlo
 sigma_Qcrit, and the message asks for more halvings in strike.mc_halvings.
 
 Step and run-length studies
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``axmis cells`` searches every case twice more at the study's own time
-constants, each time with a plain maximum step everywhere and no grid:
-once at the reference step min(1.25 ps, tau_r/4) and once at the first
-release's tau_r/2. The stage fails unless the grid's Qcrit lies within
-0.1% of the reference in every case. The cells report gives each case's
-Qcrit at the three steps, the difference of each from the reference and
-the time of each search.
+``axmis cells`` searches every case again with a plain maximum step
+everywhere and no grid, at the reference step min(1.25 ps, tau_r/4), at
+the study's own time constants and at each further pair of
+strike.step_study_taus_ps (2/200 ps and 20/100 ps by default), where it also
+runs the grid's own search. At the study's time constants each case is also
+searched at the first release's plain step of tau_r/2. The stage fails
+unless the grid's Qcrit lies within 0.1% of the reference in every case at
+every pair. The cells report gives each case's Qcrit at each step, the
+difference from the reference, the time points of a transient and the time
+of each search.
 
 Every case is also searched in a deck of its own, and again with the
 study's stop doubled to 3 ns and the settling window at the last 0.5 ns of

@@ -87,9 +87,10 @@ study file is named with ``axmis --study FILE`` ahead of the command.
      - the strike's time constants tau_rise_ps and tau_fall_ps and its
        start start_ps, the earliest end of the run stop_ns, the settling window
        window_ns, the margin margin_v about VDD/2, q_high_fc and halvings
-       of the nominal search, and mc_low_factor, mc_high_factor and
-       mc_halvings of the Monte Carlo search, all described in
-       :doc:`cells`
+       of the nominal search, mc_low_factor, mc_high_factor, mc_halvings,
+       mc_wide_low_factor and mc_wide_high_factor of the Monte Carlo search,
+       and the further time constants step_study_taus_ps of the step study,
+       all described in :doc:`cells`
 
 Both device types are characterised at W of 0.42 and 10 um against L of
 0.15, 1.5 and 15 um, which is the area-law set and spans the kit's W and L
@@ -384,13 +385,20 @@ The check also holds the study to what the method needs.
    * - q_high_fc and halvings
      - a nominal search that resolves 0.001 fC (0.1% of a 1 fC Qcrit, the
        step study's tolerance), in at most 40 halvings
-   * - mc_low_factor and mc_high_factor
-     - a bracket that holds 6 sigma either side of the largest
+   * - mc_wide_low_factor and mc_wide_high_factor
+     - a widened bracket that holds 6 sigma either side of the largest
        sigma_Qcrit/Qcrit of a review run at 398 K (8.3%), so the low factor
        is at most 0.502 and the high factor from 1.498 to 4
+   * - mc_low_factor and mc_high_factor
+     - a narrow bracket inside the wide one, the low factor between the wide
+       low factor and 1 and the high factor between 1 and the wide high
+       factor
    * - mc_halvings
-     - a quantisation SD within 10% of a 2% spread, and at most 40
-       halvings
+     - a quantisation SD of the narrow bracket within 10% of a 2% spread,
+       and at most 40 halvings
+   * - step_study_taus_ps
+     - pairs of tau_rise_ps and tau_fall_ps, each held to the same limits as
+       the study's own time constants
 
 Every other error of a stage, and an interrupt, also ends with one line
 and a non-zero exit. A stage checks its inputs, the kit among them, before

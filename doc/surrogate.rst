@@ -14,8 +14,8 @@ Cell Monte Carlo
 decks/generated/strike_RESULT.sp, with the kit section tt_mm and the seeds
 of the study's [cells] section (200 from seed 200001). That deck carries
 the corner's nominal Qcrit of each case, which the same command writes
-from its nominal search. A sample searches each case over 0.5 to 2 times
-its nominal Qcrit, and the search and its quantisation check are described
+from its nominal search. A sample searches each case over 0.7 to 1/0.7 times
+its nominal Qcrit, widened to 0.5 or 2 times where a case lies past an end, and the search and its quantisation check are described
 in :doc:`cells`. The deck prints the delvto of every transistor of every
 case before the search. The samples and the attribution searches below are
 written to build/cellmc/RESULT.json.

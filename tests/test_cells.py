@@ -224,44 +224,113 @@ def shifted(case, name, nominal):
     return dataclasses.replace(case, name=name, qnom=nominal)
 
 
-@pytest.mark.parametrize("nominal, words", [(20.0, "flips at the lower bracket end"),
-                                            (3.0, "does not flip at the upper bracket end")],
-                         ids=["flips_at_every_trial_and_the_lower_end", "flips_at_no_trial_nor_the_upper_end"])
-def test_monte_carlo_end_in_doubt_that_misses_fails(study, tmp_path, every, nominal, words):
-    # keeper_q1 (7.07 fC) flips at every trial from 10 to 40 fC and at none from 1.5 to 6 fC
+def quantum(settings, nominal):
+    """The last bracket width of a Monte Carlo search of the narrow bracket, in fC."""
+    return (settings["mc_high_factor"] - settings["mc_low_factor"]) * nominal / 2 ** settings["mc_halvings"]
+
+
+def widened_halvings(settings, low, high):
+    """Halvings of a widened bracket from low to high times nominal down to the narrow bracket's width."""
+    count, width = 0, high - low
+    while width > (settings["mc_high_factor"] - settings["mc_low_factor"]) / 2 ** settings["mc_halvings"] * (1 + 1e-9):
+        width, count = width / 2, count + 1
+    return count
+
+
+def capacitor_case(name, qcrit, nominal=10.0):
+    """A node that flips once the strike has delivered qcrit fC (C VDD/2 with no margin), bracketed from nominal."""
+    lines = f"Cnode q vss {qcrit / (CORNER['vdd'] / 2):.9g}f\nRopen q vdd 1e15\nRload qb vss 1k\n"
+    return shifted(node(name, lines), name, nominal)
+
+
+@pytest.mark.parametrize("nominal, side", [(20.0, "lower"), (3.0, "upper")],
+                         ids=["flips_at_every_trial_and_the_wide_lower_end", "flips_at_no_trial_nor_the_wide_upper_end"])
+def test_monte_carlo_past_a_wide_end_fails(study, tmp_path, every, nominal, side):
+    # keeper_q1 (7.07 fC) flips at every trial from 10 to 28.6 fC and at none from 2.1 to 6 fC
+    settings = study.strike
+    words = "flips at the lower bracket end" if side == "lower" else "does not flip at the upper bracket end"
+    widened = (widened_halvings(settings, settings["mc_wide_low_factor"], settings["mc_low_factor"]) if side == "lower"
+               else widened_halvings(settings, settings["mc_high_factor"], settings["mc_wide_high_factor"]))
     case = [shifted(every[0], "keeper_q1", nominal)]
     with pytest.raises(RunError, match=words) as error:
         search(study, tmp_path, case, montecarlo=1)
     count = transients(failed_log(tmp_path))
     print(f"keeper_q1 bracketed from a nominal {nominal:g} fC: {count} transients, {error.value}")
     assert "(case keeper_q1)" in str(error.value)
-    assert count == study.strike["mc_halvings"] + 1
+    assert count == settings["mc_halvings"] + 1 + widened + 1
+
+
+@pytest.mark.parametrize("share, side", [(0.45, "lower"), (2.1, "upper")], ids=["at_0.45", "at_2.1"])
+def test_monte_carlo_case_past_a_wide_end_fails_with_its_message(study, tmp_path, share, side):
+    settings = study.strike
+    edge = settings["mc_wide_low_factor"] if side == "lower" else settings["mc_wide_high_factor"]
+    words = (f"flips at the lower bracket end, {edge * 10:g} fC" if side == "lower"
+             else f"does not flip at the upper bracket end, {edge * 10:g} fC")
+    chosen = [capacitor_case("middle", 9.0), capacitor_case("past", share * 10)]
+    with pytest.raises(RunError, match=words) as error:
+        search(study, tmp_path, chosen, margin=0.0, montecarlo=1)
+    print(f"a node at {share:g} times its nominal Qcrit: {transients(failed_log(tmp_path))} transients, {error.value}")
+    assert "(case past)" in str(error.value)
 
 
 def test_monte_carlo_ends_in_doubt_that_hold(study, tmp_path):
-    # Capacitor nodes flip at C VDD/2 with no margin, and all three bracket from a nominal 10 fC. The
-    # 10 fF node flips well inside, the low node just above the lower end and the high node just below
-    # the upper end.
+    # All three nodes bracket from a nominal 10 fC. The middle node flips well inside, the low node just
+    # above the narrow lower end and the high node just below the narrow upper end, so one end check decides.
     settings = study.strike
     low, high, count = settings["mc_low_factor"] * 10, settings["mc_high_factor"] * 10, settings["mc_halvings"]
-    quantum = (high - low) / 2 ** count
-    half = CORNER["vdd"] / 2
-    inside = (low + quantum / 2) / half, (high - quantum / 2) / half
-
-    # name the elements without a case number, which renumbering would change
-    chosen = []
-    for name, capacitance in (("middle", 10.0), ("low", inside[0]), ("high", inside[1])):
-        lines = f"Cnode q vss {capacitance:.6g}f\nRopen q vdd 1e15\nRload qb vss 1k\n"
-        chosen.append(shifted(node(name, lines), name, 10.0))
+    step = quantum(settings, 10.0)
+    chosen = [capacitor_case("middle", 9.0), capacitor_case("low", low + step / 2),
+              capacitor_case("high", high - step / 2)]
     log = search(study, tmp_path, chosen, margin=0.0, montecarlo=1)
     value = strike.qcrit(log, chosen)
-    print(f"bracket {low:g} to {high:g} fC in {count} halvings of {quantum:.4f} fC, then {transients(log) - count} "
-          f"more: {value['middle']:.5f} fC (hand 9), {value['low']:.5f} fC (hand {inside[0] * half:.4f}, lowest "
-          f"trial {low + quantum:.4f}), {value['high']:.5f} fC (hand {inside[1] * half:.4f}, upper end {high:g})")
+    print(f"bracket {low:g} to {high:g} fC in {count} halvings of {step:.4f} fC, then {transients(log) - count} "
+          f"more: {value['middle']:.5f} fC (hand 9), {value['low']:.5f} fC (hand {low + step / 2:.4f}), "
+          f"{value['high']:.5f} fC (hand {high - step / 2:.4f}, upper end {high:g})")
     assert transients(log) == count + 1
-    assert value["middle"] == pytest.approx(9.0, abs=quantum)
-    assert value["low"] == pytest.approx(low + quantum, abs=quantum / 2)
-    assert value["high"] == pytest.approx(high, abs=quantum / 2)
+    assert 9.0 <= value["middle"] <= 9.0 + step * 1.005
+    assert value["low"] == pytest.approx(low + step, abs=step / 2)
+    assert value["high"] == pytest.approx(high, abs=step / 2)
+
+
+def test_monte_carlo_just_past_the_narrow_ends_is_found_to_the_same_resolution(study, tmp_path):
+    # Nodes at 0.69 and 1.44 times nominal take the widening, and are halved on to the narrow bracket's width
+    settings = study.strike
+    step = quantum(settings, 10.0)
+    chosen = [capacitor_case("middle", 9.0), capacitor_case("below", 6.9), capacitor_case("above", 14.4)]
+    log = search(study, tmp_path, chosen, margin=0.0, montecarlo=1)
+    value = strike.qcrit(log, chosen)
+    lower = widened_halvings(settings, settings["mc_wide_low_factor"], settings["mc_low_factor"])
+    upper = widened_halvings(settings, settings["mc_high_factor"], settings["mc_wide_high_factor"])
+    print(f"narrow width {step:.5f} fC; {transients(log)} transients ({lower} and {upper} widened halvings): "
+          f"{value['below']:.5f} fC (hand 6.9), {value['above']:.5f} fC (hand 14.4), {value['middle']:.5f} fC (hand 9)")
+    assert transients(log) == settings["mc_halvings"] + 1 + max(lower, upper)
+    for name, hand in (("below", 6.9), ("above", 14.4), ("middle", 9.0)):
+        assert hand <= value[name] <= hand + step * 1.005, name
+
+
+def test_monte_carlo_agrees_with_nine_halvings_of_the_old_bracket(study, tmp_path, every):
+    # A second search of the same three dies with today's deck set to 9 halvings of 0.5 to 2 times nominal.
+    # Each search gives the smallest flipping trial, so the two differ by less than the wider of their widths.
+    nominal = {"keeper_q1": 7.07, "keeper_q0": 15.43, "asym_q1": 13.92, "asym_qb1": 8.06, "sram6t_q1": 9.01,
+               "sram6t_q0": 32.37, "latch_n1": 8.51, "latch_n0": 13.16}
+    settings = study.strike
+    old = {"lowfactor": 0.5, "highfactor": 2.0, "mchalvings": 9}
+    jobs = []
+    for seed in (200001, 200002, 200003):
+        header = kit.header("sky130", CORNER, seed=seed, mismatch=True)
+        for label, changes in (("narrow", {}), ("old", old)):
+            deck = strike.deck(header, strike.cell_netlist(), strike.params(study, montecarlo=1, **changes), every,
+                               nominal=nominal)
+            jobs.append((deck, [], f"{label}-{seed}", seed, strike.instance_names(every)))
+    records = Runner(tmp_path, "strike").map(jobs)
+    found = {job[2]: strike.qcrit(record["log"], every) for job, record in zip(jobs, records)}
+    for seed in (200001, 200002, 200003):
+        for case in every:
+            narrow, wide = found[f"narrow-{seed}"][case.name], found[f"old-{seed}"][case.name]
+            bound = max(quantum(settings, nominal[case.name]), 1.5 * nominal[case.name] / 2 ** 9) * 1.005
+            print(f"seed {seed} {case.name}: {narrow:.4f} fC against {wide:.4f} fC, {narrow - wide:+.4f} "
+                  f"(bound {bound:.4f})")
+            assert abs(narrow - wide) <= bound
 
 
 def test_monte_carlo_without_nominal_qcrit_fails(study, tmp_path, every):
@@ -302,3 +371,11 @@ def test_step_study_names_the_worst_case_in_either_order(order):
 def test_step_study_needs_every_case():
     with pytest.raises(RunError, match="no reference or no search of latch_n0"):
         cells.step_errors({"keeper_q1": 7.0}, {"keeper_q1": 7.0, "latch_n0": 13.0})
+
+
+def test_time_points_are_read_from_the_log_and_a_missing_figure_fails():
+    log = "transients = 2.000000e+01\ntimepoints = 3.460000e+02\n"
+    print(f"time points of the last transient: {cells.time_points(log, 'strike')}")
+    assert cells.time_points(log, "strike") == 346
+    with pytest.raises(RunError, match="the strike log gives no timepoints"):
+        cells.time_points("transients = 2.000000e+01\n", "strike")

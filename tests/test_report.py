@@ -390,8 +390,14 @@ def test_cells_report_and_its_garbled_result(build, tmp_path):
     # every figure of the cells report named, and a result without its steps refused
     strike = {"tau_rise_ps": 5.0, "tau_fall_ps": 50.0, "start_ps": 100.0, "stop_ns": 1.5, "window_ns": 0.5,
               "margin_v": 0.3, "q_high_fc": 200.0, "halvings": 18}
-    steps = {"reference_ps": 1.25, "plain_ps": 2.5, "reference": {"keeper_q1": 7.07}, "plain": {"keeper_q1": 7.0728},
-             "seconds": {"strike": 3.1, "step-reference": 9.4, "step-plain": 5.2}}
+    own = {"tau_rise_ps": 5.0, "tau_fall_ps": 50.0, "reference_ps": 1.25, "stop_ns": 1.5, "largest_step_ps": 25.0,
+           "grid": {"keeper_q1": 7.0714}, "reference": {"keeper_q1": 7.07}, "worst": "keeper_q1",
+           "time_points": {"grid": 346, "reference": 1210}, "seconds": {"grid": 3.1, "reference": 9.4}}
+    slow = {"tau_rise_ps": 2.0, "tau_fall_ps": 200.0, "reference_ps": 0.5, "stop_ns": 2.6, "largest_step_ps": 100.0,
+            "grid": {"keeper_q1": 9.1009}, "reference": {"keeper_q1": 9.1}, "worst": "keeper_q1",
+            "time_points": {"grid": 402, "reference": 5230}, "seconds": {"grid": 4.4, "reference": 40.2}}
+    steps = {"plain_ps": 2.5, "plain": {"keeper_q1": 7.0728}, "plain_seconds": 5.2, "plain_time_points": 640,
+             "studies": [own, slow]}
     result = {"corner": {"name": "tt", "process": "tt", "vdd": 1.8, "temp": 24.85}, "kit": "sky130",
               "result": RESULT, "study": "axmis.toml", "strike": strike, "stop_ns": 1.5, "largest_step_ps": 25.0,
               "grid_points": 83,
@@ -407,7 +413,10 @@ def test_cells_report_and_its_garbled_result(build, tmp_path):
     print(text)
     assert "| keeper_q1 | keeper | q | 1 | n | 7.0714 | 7.0714 | +0.00e+00 | 7.0717 | +3.00e-04 |" in text
     assert "| keeper_q1 | 7.0700 | 7.0714 | +0.020% | 7.0728 | +0.040% |" in text
-    assert "| reference, 1.25 ps | 9.40 |" in text and "| plain, 2.5 ps | 5.20 |" in text
+    assert "| keeper_q1 | 9.1000 | 9.1009 | +0.010% |" in text
+    assert "| 5/50 | grid | 346 | 3.10 |" in text and "| 5/50 | plain 1.25 ps | 1210 | 9.40 |" in text
+    assert "| 5/50 | plain 2.5 ps | 640 | 5.20 |" in text and "| 2/200 | plain 0.5 ps | 5230 | 40.20 |" in text
+    assert "the run ends at 2.6 ns and the largest step is 100 ps" in text
     assert "settling window moved to 2.5 to 3 ns" in text and "commit abc1234" in text
     assert "a grid of 83 breakpoints" in text and "grow to 25 ps" in text and "from 1 to 1.5 ns" in text
 

@@ -21,7 +21,7 @@ def cells_markdown(result):
         f"The strike is I0 [exp(-t/tau_f) - exp(-t/tau_r)] from {strike['start_ps']:g} ps, with tau_r = "
         f"{strike['tau_rise_ps']:g} ps and tau_f = {strike['tau_fall_ps']:g} ps, so its nominal charge is "
         f"I0 x {strike['tau_fall_ps'] - strike['tau_rise_ps']:g} ps. The step is held by a grid of "
-        f"{result['grid_points']} breakpoints, finest on the rise of the strike, and may grow to "
+        f"{result['grid_points']} breakpoints through the strike, finest on its rise, and may grow to "
         f"{result['largest_step_ps']:g} ps elsewhere. A trial flips where the struck node stays on the far side "
         f"of VDD/2, more than {strike['margin_v']:g} V from it, from {stop - strike['window_ns']:g} to {stop:g} ns. "
         f"Each nominal search runs both ends of 0 to {strike['q_high_fc']:g} fC and then {strike['halvings']} "
@@ -42,24 +42,42 @@ def cells_markdown(result):
                      f"{row['long_fc']:.4f} | {row['long_fc'] - row['qcrit_fc']:+.2e} |")
 
     steps = result["steps"]
-    seconds = steps["seconds"]
+    own = steps["studies"][0]
     lines += ["", "## Step study", "",
-              f"Every case is searched again with a plain maximum step of {steps['reference_ps']:g} ps everywhere, "
-              f"the reference, and with the plain step of {steps['plain_ps']:g} ps (tau_r/2). The study's own "
-              f"search must lie within {STEP_TOLERANCE:.1%} of the reference in every case, or the stage fails. "
-              "Each time is the wall time of one nominal search of all cases in one deck, run beside the stage's "
-              "other decks.", "",
-              "| Case | Reference (fC) | Study's step (fC) | Against the reference | Plain tau_r/2 (fC) | "
-              "Against the reference |", "|---|---:|---:|---:|---:|---:|"]
+              "Every case is searched again with a plain maximum step everywhere, the reference, of min(1.25 ps, "
+              "tau_r/4). The grid's search must lie within "
+              f"{STEP_TOLERANCE:.1%} of the reference in every case at every pair of time constants, or the stage "
+              "fails. The grid ends 10 tau_f after the start of the strike, and the largest step alone holds the rest "
+              "of the run. At the study's own time constants each case is also searched with the plain step of "
+              f"{steps['plain_ps']:g} ps (tau_r/2).", "",
+              f"| Case | Reference, {own['reference_ps']:g} ps (fC) | Grid (fC) | Against the reference | "
+              f"Plain {steps['plain_ps']:g} ps (fC) | Against the reference |", "|---|---:|---:|---:|---:|---:|"]
     for row in result["cases"]:
         name = row["name"]
-        reference = steps["reference"][name]
-        lines.append(f"| {name} | {reference:.4f} | {row['qcrit_fc']:.4f} | {row['qcrit_fc'] / reference - 1:+.3%} | "
+        reference = own["reference"][name]
+        lines.append(f"| {name} | {reference:.4f} | {own['grid'][name]:.4f} | {own['grid'][name] / reference - 1:+.3%} | "
                      f"{steps['plain'][name]:.4f} | {steps['plain'][name] / reference - 1:+.3%} |")
-    lines += ["", "| Search | Time (s) |", "|---|---:|",
-              f"| study's step | {seconds['strike']:.2f} |",
-              f"| reference, {steps['reference_ps']:g} ps | {seconds['step-reference']:.2f} |",
-              f"| plain, {steps['plain_ps']:g} ps | {seconds['step-plain']:.2f} |"]
+    for entry in steps["studies"][1:]:
+        lines += ["", f"At tau_r = {entry['tau_rise_ps']:g} ps and tau_f = {entry['tau_fall_ps']:g} ps the run ends at "
+                  f"{entry['stop_ns']:g} ns and the largest step is {entry['largest_step_ps']:g} ps.", "",
+                  f"| Case | Reference, {entry['reference_ps']:g} ps (fC) | Grid (fC) | Against the reference |",
+                  "|---|---:|---:|---:|"]
+        for row in result["cases"]:
+            name = row["name"]
+            reference = entry["reference"][name]
+            lines.append(f"| {name} | {reference:.4f} | {entry['grid'][name]:.4f} | "
+                         f"{entry['grid'][name] / reference - 1:+.3%} |")
+    lines += ["", "Each search is a nominal search of every case in one deck, run beside the stage's other decks, "
+              "and its time points are those of its last transient.", "",
+              "| tau_r/tau_f (ps) | Step | Time points of a transient | Search (s) |", "|---|---|---:|---:|"]
+    for entry in steps["studies"]:
+        pair = f"{entry['tau_rise_ps']:g}/{entry['tau_fall_ps']:g}"
+        lines += [f"| {pair} | grid | {entry['time_points']['grid']} | {entry['seconds']['grid']:.2f} |",
+                  f"| {pair} | plain {entry['reference_ps']:g} ps | {entry['time_points']['reference']} | "
+                  f"{entry['seconds']['reference']:.2f} |"]
+        if entry is own:
+            lines.append(f"| {pair} | plain {steps['plain_ps']:g} ps | {steps['plain_time_points']} | "
+                         f"{steps['plain_seconds']:.2f} |")
 
     latch = result["latch_write"]
     lines += ["", "## Latch write", "",
