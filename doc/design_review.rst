@@ -510,6 +510,49 @@ planted fault or put a clamped curve into a model without a word.
        tests/test_mismatch.py. In the default study the draws read the
        nominal curves up to 2.010 V and the sweep ran on to 2.06 V.
 
+Findings of the review of the cuts
+----------------------------------
+
+The review of the cuts and the paired temperatures found six faults. R33 and
+R37 belong to the cuts of the strike search, and R34 to the judgement of a
+case's two models. R32, R35 and R36 belong to the temperature step, which is
+not built yet, and brief:temperature stands in signoff/pending for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - The unit costs of the plan took the present work to about 41 minutes
+       of CI after the cuts, not 38, and the later stages to about 64.
+     - serious
+     - The cuts are measured before the temperatures are built on them:
+       the breakpoint grid ends 10 tau_f after the strike's start, a Monte
+       Carlo search halves 0.7 to 1/0.7 times nominal 8 times, the replay
+       post script evaluates the written JSON with the standard library,
+       and the device sample deck is held to 0.5 s.
+     - The CI time by part, pinned to two cores, in the closing note of the
+       cuts step and in brief:budget_later_stages.
+   * - R37
+     - 30% below nominal is 4.3 sigma of keeper_q0 at 298 K but 3.6 sigma at
+       398 K, so a few samples a run lie outside 0.7 to 1/0.7 times
+       nominal, and the old test that a flip at the lower end fails the run
+       forbade the widening.
+     - minor
+     - A case whose narrow end fails its check has that end moved out to
+       0.5 or 2 times nominal and is halved on to the same width. Only a
+       case past a wide end fails the run.
+     - tests/test_cells.py: nodes at 0.69 and 1.44 times nominal found
+       within the narrow width, nodes at 0.45 and 2.1 times and keeper_q1
+       bracketed from 20 and 3 fC failing with the end named, and three
+       samples of every case within the wider width of a 9-halving search of
+       0.5 to 2 times nominal on the same seeds.
+
 Changes to the architecture in the device stage
 -----------------------------------------------
 
@@ -646,6 +689,23 @@ Changes to the architecture in the cells stage
        at every corner, whose spreads are not known before the run.
      - tests/test_cellmc.py (the SD by hand, a share just inside and just
        past 10%, and the case that fails named)
+   * - The breakpoint grid spaces the strike's fall by max(tau_r,
+       tau_f/20), not max(tau_r, tau_f/10)
+     - At 2/200 ps the spacing of tau_f/10 put asym_q1 0.15% and keeper_q1
+       0.12% below the reference step of 0.5 ps on sky130 (keeper_q1 and
+       asym_q1 0.13% on SG13G2), with the grid through the whole run or
+       through the strike alone, against the step study's 0.1%. tau_f/20
+       took them to 0.045% and 0.036%. At the default 5/50 ps the spacing
+       stays tau_r = 5 ps, so the default grid is unchanged.
+     - The step study of the cells reports of both kits at 2/200 ps and
+       tests/test_grid.py
+   * - The cells stage's step study also runs at the further time
+       constants of strike.step_study_taus_ps (2/200 and 20/100 ps), each
+       grid search against its own reference
+     - The architecture names a review run at those constants, and the
+       stage fails where the grid misses there too.
+     - The step study of the cells reports of both kits
+
 
 Changes to the architecture in the surrogate stage
 --------------------------------------------------
