@@ -147,20 +147,20 @@ def samples_of(values, name="keeper_q1"):
     return [{"qcrit_fc": {name: value}} for value in values]
 
 
-SEARCH = {"mc_low_factor": 0.5, "mc_high_factor": 2.0, "mc_halvings": 9}
+SEARCH = {"mc_low_factor": 0.7, "mc_high_factor": 1 / 0.7, "mc_halvings": 8}
 
 
 def test_quantisation_sd_by_hand():
-    # 1.5 x 8 fC / 512 = 0.0234375 fC, over sqrt(12) 0.00676582 fC
-    found = cellmc.quantisation_sd(8.0, 0.5, 2.0, 9)
-    print(f"quantisation SD of an 8 fC case at 9 halvings: {found:.8f} fC")
-    assert found == pytest.approx(0.0234375 / math.sqrt(12), rel=1e-12)
+    # (1/0.7 - 0.7) x 8 fC / 256 = 0.0227678571 fC, over sqrt(12) 0.00657251 fC
+    found = cellmc.quantisation_sd(8.0, 0.7, 1 / 0.7, 8)
+    print(f"quantisation SD of an 8 fC case at 8 halvings of 0.7 to 1/0.7: {found:.8f} fC")
+    assert found == pytest.approx(0.0227678571428 / math.sqrt(12), rel=1e-10)
 
 
 @pytest.mark.parametrize("share, passes", [(0.0999, True), (0.1001, False)])
 def test_quantisation_just_inside_and_past(share, passes):
     # two samples at the mean plus and minus d have an SD of d sqrt(2)
-    sd = cellmc.quantisation_sd(8.0, 0.5, 2.0, 9)
+    sd = cellmc.quantisation_sd(8.0, 0.7, 1 / 0.7, 8)
     spread = sd / share / math.sqrt(2)
     samples = samples_of([8.0 - spread, 8.0 + spread])
     if passes:
@@ -176,7 +176,7 @@ def test_quantisation_just_inside_and_past(share, passes):
 @pytest.mark.parametrize("order", [("wide", "narrow"), ("narrow", "wide")])
 def test_quantisation_names_the_case_that_fails(order):
     # the narrow case's spread is a tenth of the wide one's, so it alone lies past the share
-    sd = cellmc.quantisation_sd(8.0, 0.5, 2.0, 9)
+    sd = cellmc.quantisation_sd(8.0, 0.7, 1 / 0.7, 8)
     spreads = {"wide": sd / 0.05 / math.sqrt(2), "narrow": sd / 0.5 / math.sqrt(2)}
     samples = [{"qcrit_fc": {name: 8.0 + sign * spreads[name] for name in order}} for sign in (-1, 1)]
     with pytest.raises(RunError, match="^narrow: ") as error:
