@@ -22,9 +22,10 @@
 Vdd vdd 0 {vdd}
 Vshape shape 0 EXP(0 1 {tstrike} {taur} {tstrike} {tauf})
 
-* Breakpoints of the step, finest through the rise of the strike. ngspice breaks at every corner of
-* this source, which drives nothing. The grid here is that of the .param defaults, and axmis writes
-* the grid of each run's own time constants and end.
+* Breakpoints of the step through the strike, finest on its rise. ngspice breaks at every corner of
+* this source, which drives nothing, and after its last corner the largest step alone holds the run.
+* The grid here is that of the .param defaults, and axmis writes the grid of each run's own time
+* constants and end.
 * grid
 Vgrid grid 0 PWL(0p 0 25p 1 50p 0 75p 1 100p 0 102.5p 1 105p 0 107.5p 1
 + 110p 0 112.5p 1 115p 0 117.5p 1 120p 0 122.5p 1 125p 0 130p 1
@@ -34,11 +35,7 @@ Vgrid grid 0 PWL(0p 0 25p 1 50p 0 75p 1 100p 0 102.5p 1 105p 0 107.5p 1
 + 255p 0 260p 1 265p 0 270p 1 275p 0 280p 1 285p 0 290p 1
 + 295p 0 300p 1 316.6667p 0 333.3333p 1 350p 0 366.6667p 1 383.3333p 0 400p 1
 + 416.6667p 0 433.3333p 1 450p 0 466.6667p 1 483.3333p 0 500p 1 516.6667p 0 533.3333p 1
-+ 550p 0 566.6667p 1 583.3333p 0 600p 1 625p 0 650p 1 675p 0 700p 1
-+ 725p 0 750p 1 775p 0 800p 1 825p 0 850p 1 875p 0 900p 1
-+ 925p 0 950p 1 975p 0 1000p 1 1025p 0 1050p 1 1075p 0 1100p 1
-+ 1125p 0 1150p 1 1175p 0 1200p 1 1225p 0 1250p 1 1275p 0 1300p 1
-+ 1325p 0 1350p 1 1375p 0 1400p 1 1425p 0 1450p 1 1475p 0 1500p 1)
++ 550p 0 566.6667p 1 583.3333p 0 600p 1)
 * end grid
 
 * cases
