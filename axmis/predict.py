@@ -87,9 +87,19 @@ def kept_record(build, name):
         raise store.StoreError(f"kept sweep {error}; run 'axmis mismatch' again") from None
 
 
+def sigma_figure(entry, name, path, sizes, transistors):
+    """The predicted sigma_Qcrit of a written case, or nothing where the model left it out."""
+    if not surrogate.keeps_sigma(entry, name, path):
+        print(f"predict: the predicted sigma_Qcrit of {name} is left out of {path}, so this bench prints the case's "
+              "attribution alone", file=sys.stderr, flush=True)
+        return {}
+    return {f"sigma_qcrit_{name}": surrogate.predictions(entry["coefficients"], sizes, transistors)["full"]}
+
+
 def surrogate_figures(study, build, stats, project=devices.ROOT):
     """Predicted sigma_Qcrit and the worst attribution ratio of every case of the written surrogate model,
-    with the mismatch statistics just redone."""
+    with the mismatch statistics just redone. A case whose predicted sigma_Qcrit the model left out gives its
+    attribution ratio alone."""
     if tuple(kit.kit_info(study.kit)["draws"]) == drawmap.DRAWS:
         return map_surrogate_figures(study, build, stats, project)
     corner = study.result
@@ -106,13 +116,12 @@ def surrogate_figures(study, build, stats, project=devices.ROOT):
             continue
         entry = written[case.name]
         transistors = [tuple(pair) for pair in entry["transistors"]]
-        predicted = surrogate.predictions(entry["coefficients"], sizes, transistors)
         sigma_mc = float(np.std([sample["qcrit_fc"][case.name] for sample in cell_result["montecarlo"]], ddof=1))
         simulated = np.array([cell_result["attribution"][case.name][instance]["change_fc"]
                               for instance, _ in transistors])
         changes = regression.evaluate(entry["coefficients"], surrogate.shifted_rows(table, transistors))
         ratios = regression.attribution_ratio(changes[1:] - changes[0], simulated, sigma_mc)
-        values[f"sigma_qcrit_{case.name}"] = predicted["full"]
+        values.update(sigma_figure(entry, case.name, path, sizes, transistors))
         values[f"attribution_{case.name}"] = float(np.max(ratios))
     return values
 
@@ -136,12 +145,11 @@ def map_surrogate_figures(study, build, stats, project=devices.ROOT):
             continue
         entry = model["cases"][case.name]
         transistors = [tuple(pair) for pair in entry["transistors"]]
-        predicted = surrogate.predictions(entry["coefficients"], sizes, transistors)
         sigma_mc = float(np.std([sample["qcrit_fc"][case.name] for sample in cell_result["montecarlo"]], ddof=1))
         shifted, simulated, _ = surrogate.map_attribution(maps, transistors, cell_result, case.name)
         changes = regression.evaluate(entry["coefficients"], shifted)
         ratios = regression.attribution_ratio(changes[1:] - changes[0], simulated, sigma_mc)
-        values[f"sigma_qcrit_{case.name}"] = predicted["full"]
+        values.update(sigma_figure(entry, case.name, path, sizes, transistors))
         values[f"attribution_{case.name}"] = float(np.max(ratios))
     if not values:
         print(f"predict: the written surrogate model of {corner} holds no case, so this bench prints no sigma_Qcrit "

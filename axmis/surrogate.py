@@ -22,7 +22,9 @@ RESAMPLE_SEED = 1
 
 
 def miss_key(result):
-    return rf"miss:surrogate/{result}/"
+    """Pattern of the keys that the stage writes for one corner: a case left out whole, and a predicted sigma_Qcrit
+    left out while the case's regression is written."""
+    return rf"miss:(surrogate|sigma_qcrit)/{result}/"
 
 
 def result_path(build, result):
@@ -47,6 +49,16 @@ def check_same_run(made, cell_result, path, cell_path):
     if checksum != store.checksum(cell_result):
         raise store.StoreError(f"{path}: made from another cell Monte Carlo than {cell_path}; "
                                "run 'axmis surrogate' again")
+
+
+def keeps_sigma(entry, name, path):
+    """Whether a case of the written model carries its predicted sigma_Qcrit, which a model that does not say
+    is refused."""
+    value = entry.get("sigma_written") if isinstance(entry, dict) else None
+    if not isinstance(value, bool):
+        raise store.StoreError(f"{path}: {name} does not say whether its predicted sigma_Qcrit is written; "
+                               "run 'axmis surrogate' again")
+    return value
 
 
 def case_transistors(case, project=devices.ROOT):
@@ -188,8 +200,9 @@ def sigma_intervals(coefficients_, transistors, per_sample, qcrit):
 def signoff_misses(result_name, every, project=devices.ROOT):
     """Cases whose prediction missed signoff's goal, as signoff/pending lists them (miss:signoff/RESULT/CASE).
 
-    signoff's Monte Carlo runs after the stage, so its verdict comes back through the pending list, and the
-    case stays out of the written model until the row is removed.
+    signoff's Monte Carlo runs after the stage, so its verdict comes back through the pending list. The case's
+    regression is still written, and only its predicted sigma_Qcrit stays out of the written model until the row
+    is removed.
     """
     prefix = f"miss:signoff/{result_name}/"
     found = {key[len(prefix):]: reason for key, reason in pending.read_rows(Path(project) / pending.LIST)
@@ -202,12 +215,18 @@ def signoff_misses(result_name, every, project=devices.ROOT):
 
 def judged_case(case, data, predict, per_sample, left_out, samples):
     """Fit one case, judge it and predict its sigma_Qcrit: the case's entry of the result, and its entry of the
-    written model where it is written (None otherwise)."""
+    written model where its regression is written (None otherwise).
+
+    The regression and the predicted sigma_Qcrit are judged apart. A regression that passes replay and
+    attribution is written even where its predicted sigma_Qcrit misses, so that its rows stay binding, and the
+    entry then says that predict must print no sigma_Qcrit of the case.
+    """
     degree, fitted, verdicts = fit_case(data)
     chosen, verdict = fitted[degree]
     predicted = predict(chosen)
     sigma_error = predicted["full"] / data["sigma_mc"] - 1
-    written_case = verdict["passes"] and abs(sigma_error) <= spec.BOUND and case.name not in left_out
+    written_case = verdict["passes"]
+    sigma_written = written_case and abs(sigma_error) <= spec.BOUND and case.name not in left_out
     try:
         intervals = sigma_intervals(chosen, data["transistors"], per_sample, data["qcrit"])
     except ValueError as error:
@@ -223,7 +242,8 @@ def judged_case(case, data, predict, per_sample, left_out, samples):
         "degrees": {str(key): {"worst_replay": float(np.max(value[1]["replay"])),
                                "worst_attribution": float(np.max(value[1]["attribution"]))}
                     for key, value in fitted.items()},
-        "sigma_error": sigma_error, "written": written_case, "signoff_miss": left_out.get(case.name),
+        "sigma_error": sigma_error, "written": written_case, "sigma_written": sigma_written,
+        "signoff_miss": left_out.get(case.name),
         "intervals": {name: [float(value) for value in pair] for name, pair in intervals.items()}}
     print(f"surrogate: {case.name:10s} degree {degree}, worst replay {np.max(verdict['replay']):.3f}, worst "
           f"attribution {np.max(verdict['attribution']):.3f}, sigma_Qcrit {predicted['full']:.4f} fC predicted "
@@ -233,7 +253,10 @@ def judged_case(case, data, predict, per_sample, left_out, samples):
     low_mc, high_mc = intervals["monte_carlo"]
     print(f"surrogate: {case.name:10s} 95% intervals {low:.4f} to {high:.4f} fC predicted, {low_mc:.4f} to "
           f"{high_mc:.4f} fC of Monte Carlo", flush=True)
-    return entry, ({"transistors": data["transistors"], "coefficients": chosen} if written_case else None)
+    if written_case and not sigma_written:
+        print(f"surrogate: {case.name:10s} regression written without its predicted sigma_Qcrit", flush=True)
+    model_entry = {"transistors": data["transistors"], "coefficients": chosen, "sigma_written": sigma_written}
+    return entry, (model_entry if written_case else None)
 
 
 def run(study, build="build", project=devices.ROOT):
@@ -272,25 +295,44 @@ def run(study, build="build", project=devices.ROOT):
     store.write(model_path(build, result_name), {"run": run_info, "cases": written})
     if pending.replace_rows(Path(project) / pending.LIST, miss_key(result_name), misses(result)):
         print(f"surrogate: wrote the misses of this run into {pending.LIST}", flush=True)
-    print(f"surrogate: {len(written)} of {len(entries)} cases in the written model", flush=True)
+    report_written(written, entries)
     return result
 
 
+def report_written(written, entries):
+    sigmas = sum(1 for entry in written.values() if entry["sigma_written"])
+    print(f"surrogate: {len(written)} of {len(entries)} cases in the written model, {sigmas} of them with their "
+          "predicted sigma_Qcrit", flush=True)
+
+
+def sigma_missed(entry):
+    """A written regression whose predicted sigma_Qcrit missed the project's own Monte Carlo."""
+    return entry["written"] and abs(entry["sigma_error"]) > spec.BOUND
+
+
 def misses(result):
+    """Pending rows of the stage's own verdicts. A miss of signoff's goal has its own row, which the stage reads
+    and never writes."""
     rows = []
     for name, entry in result["cases"].items():
         if entry.get("failed"):
             rows.append((f"miss:surrogate/{result['result']}/{name}",
                          f"{entry['failed']}, so the case has no surrogate and is left out of the written model, "
                          f"{entry['stage']}"))
-            continue
-        if not entry["written"] and not entry.get("signoff_miss"):
+        elif not entry["written"]:
             worst = entry["degrees"][str(entry["degree"])]
             reason = (f"degree {entry['degree']} surrogate: worst replay ratio {worst['worst_replay']:.2f} and worst "
                       f"attribution ratio {worst['worst_attribution']:.2f} (at most 1), predicted sigma_Qcrit "
                       f"{entry['sigma_error']:+.1%} against the project's Monte Carlo (at most {spec.BOUND:.0%}), "
-                      "axmis surrogate")
+                      "so the case is left out of the written model, axmis surrogate")
             rows.append((f"miss:surrogate/{result['result']}/{name}", reason))
+        elif sigma_missed(entry):
+            samples = result["training"] + len(entry["unseen_qcrit"])
+            reason = (f"predicted sigma_Qcrit {entry['predicted']['full']:.4f} fC lies {entry['sigma_error']:+.1%} "
+                      f"from the project's Monte Carlo of {samples} samples ({entry['sigma_mc']:.4f} fC) against at "
+                      f"most {spec.BOUND:.0%}, so the predicted sigma_Qcrit is left out of the written model, "
+                      "axmis surrogate")
+            rows.append((f"miss:sigma_qcrit/{result['result']}/{name}", reason))
     return rows
 
 
@@ -364,7 +406,7 @@ def run_maps(study, build="build", project=devices.ROOT):
     for case in every:
         if case.name in failed:
             stage = "axmis cells" if case.name in cell_result.get("failed", {}) else "axmis surrogate"
-            entries[case.name] = {"failed": failed[case.name], "stage": stage, "written": False,
+            entries[case.name] = {"failed": failed[case.name], "stage": stage, "written": False, "sigma_written": False,
                                   "transistors": cellmc.map_transistors(case, project, study.kit)}
             print(f"surrogate: {case.name:10s} fails: {failed[case.name]}", flush=True)
             continue
@@ -387,5 +429,5 @@ def run_maps(study, build="build", project=devices.ROOT):
     store.write(model_path(build, result_name), {"run": run_info, "kit": study.kit, "cases": written})
     if pending.replace_rows(Path(project) / pending.LIST, miss_key(result_name), misses(result)):
         print(f"surrogate: wrote the misses of this run into {pending.LIST}", flush=True)
-    print(f"surrogate: {len(written)} of {len(entries)} cases in the written model", flush=True)
+    report_written(written, entries)
     return result

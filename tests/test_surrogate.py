@@ -2,6 +2,7 @@
 
 import copy
 import os
+import re
 import subprocess
 import sys
 
@@ -9,7 +10,8 @@ import numpy as np
 import pytest
 from conftest import ROOT, copy_project
 
-from axmis import cellmc, mismatch, pending, regression, replay, store, strike, study as studies, surrogate
+from axmis import (cellmc, mismatch, pending, predict, regression, replay, spec, store, strike, study as studies,
+                   surrogate)
 from axmis.study import Device
 
 SAMPLES = 60
@@ -113,19 +115,28 @@ def samples_of(size, count, seed):
     return mean + white @ target.T
 
 
-def made_build(build, table, exchange=None):
-    """Cell results, delvto tables and a mismatch model that agree with the made-up Qcrit."""
+def made_build(build, table, exchange=None, spread=None, bump=None):
+    """Cell results, delvto tables and a mismatch model that agree with the made-up Qcrit.
+
+    spread widens the cell Monte Carlo's delvto draws of a case by a factor, so the case's Qcrit follows the
+    surrogate in every sample while its sigma_Qcrit lies apart from the mismatch model's prediction. bump moves
+    the Qcrit of a case in the last sample, which the fit never sees, by a factor.
+    """
     generator = np.random.default_rng(5)
     every = strike.cases()
+    spread = spread or {}
     samples = []
     for seed in range(SAMPLES):
         entry = {"seed": seed, "qcrit_fc": {}, "delvto": {}}
         for case in every:
-            delvto = {instance: float(generator.normal(0, table[size]["kit_sigma"]))
+            scale = spread.get(case.name, 1.0)
+            delvto = {instance: scale * float(generator.normal(0, table[size]["kit_sigma"]))
                       for instance, size in surrogate.case_transistors(case)}
             entry["delvto"][case.name] = delvto
             entry["qcrit_fc"][case.name] = qcrit_of(case, table, delvto, NOMINAL[case.name])
         samples.append(entry)
+    if bump:
+        samples[-1]["qcrit_fc"][bump[0]] *= bump[1]
 
     # simulated +2 sigma changes, with two transistors' changes exchanged where asked
     attribution = {}
@@ -198,7 +209,7 @@ def test_stage_writes_a_linear_model_and_replays_it(replayed):
     for name, entry in result["cases"].items():
         print(f"{name}: degree {entry['degree']}, worst replay {max(entry['replay']):.2e}, worst attribution "
               f"{max(entry['attribution']):.2e}, sigma {entry['predicted']['full']:.4f} against {entry['sigma_mc']:.4f}")
-        assert entry["written"] and name in written
+        assert entry["written"] and entry["sigma_written"] and written[name]["sigma_written"] is True
         assert entry["degree"] == 1
         assert max(entry["replay"]) < 0.05 and max(entry["attribution"]) < 0.05
         assert entry["predicted"]["full"] == pytest.approx(entry["sigma_mc"], rel=0.2)
@@ -332,19 +343,178 @@ def test_garbled_mismatch_samples_stop_the_stage(study, project, damage):
     assert not surrogate.result_path(project / "build", RESULT).exists()
 
 
-def test_case_that_missed_signoffs_goal_is_left_out(study, project):
+def predicted_figures(project, study, monkeypatch):
+    """The surrogate figures of the predict bench on the made-up build, with the mismatch model's sizes standing
+    in for the statistics that the bench redoes from the kept sweeps."""
+    monkeypatch.setattr(mismatch, "summary", lambda entry: entry)
+    sizes = store.read(mismatch.model_path(project / "build", RESULT))["sizes"]
+    return predict.surrogate_figures(study, project / "build", sizes, project)
+
+
+def replayed_ratios(project):
+    """The post script's replay ratios of the last made-up sample, through the written model."""
+    build = project / "build"
+    sample = store.read(cellmc.result_path(build, RESULT))["montecarlo"][-1]
+    lines = [f"qcrit_{case}_fc = {value!r}" for case, value in sample["qcrit_fc"].items()]
+    lines += [f"delvto_{case}_{instance} = {value!r}" for case, values in sample["delvto"].items()
+              for instance, value in values.items()]
+    post = {"cases": store.read(surrogate.model_path(build, RESULT))["cases"],
+            "tables": store.read(cellmc.table_path(build, RESULT))}
+    return replay.ratios(post, "\n".join(lines) + "\n")
+
+
+def test_case_that_missed_signoffs_goal_keeps_its_regression(study, project, monkeypatch):
     made_build(project / "build", made_table())
     path = project / pending.LIST
     pending.replace_rows(path, r"miss:signoff/", [(f"miss:signoff/{RESULT}/latch_n1",
                                                   "predicted +20.4% from signoff's Monte Carlo, a made-up row")])
     result = surrogate.run(study, project / "build", project)
     entry = result["cases"]["latch_n1"]
-    print(f"latch_n1: written {entry['written']}, replay {max(entry['replay']):.2e}, {entry['signoff_miss']}")
-    assert not entry["written"] and max(entry["replay"]) < 1
-    assert "latch_n1" not in store.read(surrogate.model_path(project / "build", RESULT))["cases"]
-    assert f"miss:surrogate/{RESULT}/latch_n1" not in dict(pending.read_rows(path))
+    print(f"latch_n1: written {entry['written']}, sigma written {entry['sigma_written']}, replay "
+          f"{max(entry['replay']):.2e}, {entry['signoff_miss']}")
+    assert entry["written"] and not entry["sigma_written"] and max(entry["replay"]) < 1
+    assert abs(entry["sigma_error"]) <= spec.BOUND
+    model = store.read(surrogate.model_path(project / "build", RESULT))["cases"]
+    assert model["latch_n1"]["sigma_written"] is False
+    assert all(model[name]["sigma_written"] for name in model if name != "latch_n1") and len(model) == len(NOMINAL)
+    rows = dict(pending.read_rows(path))
+    assert not [key for key in rows if re.match(surrogate.miss_key(RESULT), key)]
+    assert rows[f"miss:signoff/{RESULT}/latch_n1"].startswith("predicted +20.4%")
+
+    # the post script replays the case, and predict gives its attribution alone
+    ratios = replayed_ratios(project)
+    print(f"replayed: {sorted(ratios)}")
+    assert sorted(ratios) == sorted(NOMINAL)
+    assert ratios["latch_n1"] == pytest.approx(entry["replay"][-1], rel=1e-9, abs=1e-12)
+    figures = predicted_figures(project, study, monkeypatch)
+    print(f"predict: {sorted(figures)}")
+    assert "sigma_qcrit_latch_n1" not in figures
+    assert figures["attribution_latch_n1"] == pytest.approx(max(entry["attribution"]), rel=1e-9, abs=1e-12)
+    for name, other in result["cases"].items():
+        if name != "latch_n1":
+            assert figures[f"sigma_qcrit_{name}"] == pytest.approx(other["predicted"]["full"], rel=1e-12)
 
     # a row that names no case stops the stage
     pending.replace_rows(path, r"miss:signoff/", [(f"miss:signoff/{RESULT}/nocase", "names no case of the deck")])
     with pytest.raises(pending.PendingError, match="nocase names no case"):
         surrogate.run(study, project / "build", project)
+
+
+@pytest.mark.parametrize("name", ["keeper_q1", "latch_n0"], ids=["first_case", "last_case"])
+def test_sigma_that_misses_own_monte_carlo_keeps_the_regression(study, project, monkeypatch, name):
+    # the case's delvto drawn 1.5 times wider than the mismatch model's spread: its Qcrit follows the
+    # surrogate in every sample, while the prediction lies about a third below the Monte Carlo
+    made_build(project / "build", made_table(), spread={name: 1.5})
+    result = surrogate.run(study, project / "build", project)
+    entry = result["cases"][name]
+    print(f"{name}: written {entry['written']}, sigma written {entry['sigma_written']}, replay "
+          f"{max(entry['replay']):.2e}, attribution {max(entry['attribution']):.2e}, sigma {entry['sigma_error']:+.1%}")
+    assert entry["written"] and not entry["sigma_written"]
+    assert entry["sigma_error"] < -spec.BOUND
+    assert max(entry["replay"]) < 1 and max(entry["attribution"]) < 1
+    assert all(other["written"] and other["sigma_written"] for other_name, other in result["cases"].items()
+               if other_name != name)
+    model = store.read(surrogate.model_path(project / "build", RESULT))["cases"]
+    assert model[name]["sigma_written"] is False and len(model) == len(NOMINAL)
+
+    # the row names the predicted sigma alone
+    rows = {key: reason for key, reason in pending.read_rows(project / pending.LIST)
+            if re.match(surrogate.miss_key(RESULT), key)}
+    print(rows)
+    assert list(rows) == [f"miss:sigma_qcrit/{RESULT}/{name}"]
+    reason = rows[f"miss:sigma_qcrit/{RESULT}/{name}"]
+    assert reason == (f"predicted sigma_Qcrit {entry['predicted']['full']:.4f} fC lies {entry['sigma_error']:+.1%} "
+                      f"from the project's Monte Carlo of {SAMPLES} samples ({entry['sigma_mc']:.4f} fC) against at "
+                      "most 20%, so the predicted sigma_Qcrit is left out of the written model, axmis surrogate")
+    assert "replay" not in reason and "attribution" not in reason
+
+    # the post script replays it, and predict gives its attribution alone
+    assert name in replayed_ratios(project)
+    figures = predicted_figures(project, study, monkeypatch)
+    assert f"sigma_qcrit_{name}" not in figures and f"attribution_{name}" in figures
+    assert len([key for key in figures if key.startswith("sigma_qcrit_")]) == len(NOMINAL) - 1
+
+
+def test_case_that_misses_replay_is_left_out_whole(study, project):
+    # asym_q1's Qcrit 10% high in the last sample, which the fit never sees, gives a replay ratio of about 2
+    made_build(project / "build", made_table(), bump=("asym_q1", 1.1))
+    result = surrogate.run(study, project / "build", project)
+    entry = result["cases"]["asym_q1"]
+    print(f"asym_q1: written {entry['written']}, sigma written {entry['sigma_written']}, degrees {entry['degrees']}")
+    assert not entry["written"] and not entry["sigma_written"]
+    assert max(entry["replay"]) > 1 and entry["degree"] == 2
+    model = store.read(surrogate.model_path(project / "build", RESULT))["cases"]
+    assert "asym_q1" not in model and len(model) == len(NOMINAL) - 1
+    assert "asym_q1" not in replayed_ratios(project)
+    rows = {key: reason for key, reason in pending.read_rows(project / pending.LIST)
+            if re.match(surrogate.miss_key(RESULT), key)}
+    print(rows)
+    assert list(rows) == [f"miss:surrogate/{RESULT}/asym_q1"]
+    assert rows[f"miss:surrogate/{RESULT}/asym_q1"].startswith("degree 2 surrogate: worst replay ratio ")
+    assert "so the case is left out of the written model" in rows[f"miss:surrogate/{RESULT}/asym_q1"]
+
+
+def judged(study, project, factor, name="keeper_q1", left_out=None):
+    """One case judged with its full prediction set to a factor of its Monte Carlo sigma_Qcrit."""
+    table = made_table()
+    made_build(project / "build", table)
+    build = project / "build"
+    cell_result = store.read(cellmc.result_path(build, RESULT))
+    model = store.read(mismatch.model_path(build, RESULT))
+    per_sample, _ = surrogate.per_sample_parameters(build, RESULT, model)
+    case = next(case for case in strike.cases(project) if case.name == name)
+    data = surrogate.case_inputs(study, case, cell_result, table, project)
+
+    def predicted(coefficients):
+        return {"full": factor * data["sigma_mc"], "reduced": data["sigma_mc"], "split": {}}
+
+    return surrogate.judged_case(case, data, predicted, per_sample, left_out or {}, SAMPLES)
+
+
+@pytest.mark.parametrize("factor, kept", [(1 + spec.BOUND - 1e-9, True), (1 + spec.BOUND + 1e-9, False),
+                                          (1 - spec.BOUND + 1e-9, True), (1 - spec.BOUND - 1e-9, False)],
+                         ids=["inside_high", "past_high", "inside_low", "past_low"])
+def test_sigma_bound_just_inside_and_just_past(study, project, factor, kept):
+    entry, model_entry = judged(study, project, factor)
+    print(f"factor {factor!r}: sigma error {entry['sigma_error']!r}, sigma written {entry['sigma_written']}")
+    assert entry["written"] and model_entry is not None
+    assert entry["sigma_written"] is kept and model_entry["sigma_written"] is kept
+
+
+def test_signoff_row_takes_the_sigma_of_a_case_that_passes(study, project):
+    entry, model_entry = judged(study, project, 1.0, left_out={"keeper_q1": "a made-up row of three words"})
+    assert entry["written"] and not entry["sigma_written"] and model_entry["sigma_written"] is False
+    assert entry["signoff_miss"] == "a made-up row of three words"
+
+
+def miss_entry(written, sigma_error, signoff_miss=None):
+    """A result entry of a case for the pending rows alone."""
+    return {"written": written, "sigma_written": written and abs(sigma_error) <= spec.BOUND and not signoff_miss,
+            "degree": 1, "degrees": {"1": {"worst_replay": 0.2 if written else 1.4, "worst_attribution": 0.3}},
+            "sigma_error": sigma_error, "predicted": {"full": 0.25 * (1 + sigma_error)}, "sigma_mc": 0.25,
+            "unseen_qcrit": [9.0] * 50, "signoff_miss": signoff_miss}
+
+
+@pytest.mark.parametrize("order", [("sram6t_q1", "asym_q1"), ("asym_q1", "sram6t_q1")],
+                         ids=["sigma_first", "replay_first"])
+def test_pending_rows_of_two_cases_in_both_orders(order):
+    entries = {"sram6t_q1": miss_entry(True, 0.21), "asym_q1": miss_entry(False, 0.05),
+               "keeper_q1": miss_entry(True, 0.0, signoff_miss="a made-up row of three words"),
+               "latch_n1": miss_entry(True, -0.1)}
+    result = {"result": RESULT, "training": 150, "cases": {name: entries[name] for name in order + ("keeper_q1",
+                                                                                                    "latch_n1")}}
+    rows = surrogate.misses(result)
+    print("\n".join(f"{key} {reason}" for key, reason in rows))
+    expected = {"sram6t_q1": f"miss:sigma_qcrit/{RESULT}/sram6t_q1", "asym_q1": f"miss:surrogate/{RESULT}/asym_q1"}
+    assert [key for key, _ in rows] == [expected[name] for name in order]
+    reasons = dict(rows)
+    assert reasons[expected["sram6t_q1"]] == (
+        "predicted sigma_Qcrit 0.3025 fC lies +21.0% from the project's Monte Carlo of 200 samples (0.2500 fC) "
+        "against at most 20%, so the predicted sigma_Qcrit is left out of the written model, axmis surrogate")
+    assert reasons[expected["asym_q1"]] == (
+        "degree 1 surrogate: worst replay ratio 1.40 and worst attribution ratio 0.30 (at most 1), predicted "
+        "sigma_Qcrit +5.0% against the project's Monte Carlo (at most 20%), so the case is left out of the written "
+        "model, axmis surrogate")
+    for key, _ in rows:
+        assert re.match(surrogate.miss_key(RESULT), key) and pending.KEY.match(key)
+    assert not re.match(surrogate.miss_key(RESULT), f"miss:sigma_qcrit/sky130_tt_1p80v_125c/sram6t_q1")
