@@ -27,21 +27,21 @@ REPLAY_BINS = {"0.00 to 0.05": 1, "0.05 to 0.10": 1, "0.20 to 0.25": 1, "0.95 to
 
 
 def case_entry(name, transistors, sigma, mean, full, reduced, split, simulated, change, degrees, alpha):
-    measured, predicted = UNSEEN[name]
+    measured, predicted = UNSEEN.get(name, UNSEEN[PASSED])
     replay = regression.replay_ratio(predicted, measured).tolist()
     attribution = regression.attribution_ratio(change, simulated, sigma).tolist()
     degree = max(int(key) for key in degrees)
     worst = {key: dict(value) for key, value in degrees.items()}
     worst[str(degree)] = {"worst_replay": max(replay), "worst_attribution": max(attribution)}
     sigma_error = full / sigma - 1
-    written = max(replay) <= 1 and max(attribution) <= 1 and abs(sigma_error) <= spec.BOUND
+    written = max(replay) <= 1 and max(attribution) <= 1
     predicted_interval, monte_carlo_interval = INTERVALS.get(name, INTERVALS[PASSED])
     return {"degree": degree, "verdicts": {key: written if int(key) == degree else False for key in degrees},
             "alpha": alpha, "transistors": transistors, "sigma_mc": sigma, "mean_mc": mean,
             "predicted": {"full": full, "reduced": reduced, "split": split}, "unseen_qcrit": measured,
             "unseen_predicted": predicted, "replay": replay, "attribution": attribution,
             "surrogate_change": change, "simulated_change": simulated, "degrees": worst, "sigma_error": sigma_error,
-            "written": written,
+            "written": written, "sigma_written": written and abs(sigma_error) <= spec.BOUND,
             "intervals": {"predicted": list(predicted_interval), "monte_carlo": list(monte_carlo_interval)}}
 
 
@@ -184,7 +184,8 @@ def test_miss_listed_and_pass_not(order):
     assert f"| {MISSED} | 1 | 1.800 | 2.500 | not predicted | no |" in misses
     assert f"| {MISSED} | 2 | 1.001 | 1.500 | -10.0% | yes |" in misses
     assert not any(PASSED in line for line in misses)
-    assert any(line.startswith("1 of 2 cases miss") for line in misses)
+    assert any(line.startswith("1 of 2 cases miss the replay or attribution bound") and "left out of the written "
+               "model whole" in line for line in misses)
 
     pending = "\n".join(section(text, "## Pending rows"))
     assert f"miss:surrogate/{RESULT}/{MISSED} " in pending and f"miss:surrogate/{RESULT}/{PASSED}" not in pending
@@ -196,7 +197,7 @@ def test_no_miss():
     text = make(result)
     assert ("Every case passes its replay, attribution and sigma_Qcrit bounds against the project's own Monte Carlo "
             "at its chosen degree.") in section(text, "## Misses")
-    assert "adds no miss:surrogate row" in "\n".join(section(text, "## Pending rows"))
+    assert "adds no miss:surrogate or miss:sigma_qcrit row" in "\n".join(section(text, "## Pending rows"))
 
 
 def test_attribution_rows():
@@ -342,15 +343,74 @@ def test_result_of_another_cell_run_stops_write(build, tmp_path):
     assert snapshot(tmp_path / "reports") == {}
 
 
-def test_case_left_out_by_signoff():
-    # the passing case is left out by a miss of signoff's goal, and it adds no miss:surrogate row
+def test_case_whose_sigma_signoff_missed_keeps_its_regression():
+    # the passing case's predicted sigma_Qcrit is left out by a miss of signoff's goal, and it adds no
+    # miss:surrogate or miss:sigma_qcrit row
     result = stage_result()
-    result["cases"][PASSED] = dict(result["cases"][PASSED], written=False,
+    result["cases"][PASSED] = dict(result["cases"][PASSED], sigma_written=False,
                                    signoff_miss="predicted +20.0% from signoff's Monte Carlo")
     text = make(result)
+    assert row(section(text, "## Cases"), PASSED)[-1] == "regression alone"
     misses = section(text, "## Misses")
-    assert (f"{PASSED} passes those bounds but is left out of the written model, because signoff/pending lists a "
-            "miss of signoff's goal against its own Monte Carlo:") in misses
+    assert (f"signoff/pending lists a miss of signoff's goal against its own Monte Carlo for {PASSED}. The "
+            "regression of such a case stays in the written model where it passes replay and attribution, and only "
+            "its predicted sigma_Qcrit is left out:") in misses
     assert f"- miss:signoff/{RESULT}/{PASSED}: predicted +20.0% from signoff's Monte Carlo" in misses
     pending = "\n".join(section(text, "## Pending rows"))
-    assert f"miss:surrogate/{RESULT}/{PASSED}" not in pending and f"miss:surrogate/{RESULT}/{MISSED}" in pending
+    assert PASSED not in pending and f"miss:surrogate/{RESULT}/{MISSED}" in pending
+
+
+SIGMA_MISSED = "latch_n1"
+
+
+def sigma_missed_result(order):
+    """The two cases of stage_result and a third whose regression passes and whose prediction lies +25.0% from
+    the Monte Carlo, the three in the given order."""
+    result = stage_result()
+    entry = case_entry(SIGMA_MISSED, [["xtn", "nfet_w0.42_l0.15"], ["xfn", "nfet_w0.42_l0.15"]], 0.2, 8.5, 0.25,
+                       0.3, {"xtn": 0.6, "xfn": 0.4}, [0.3, -0.1], [0.31, -0.12], {"1": {}}, 0.01)
+    cases = dict(result["cases"], **{SIGMA_MISSED: entry})
+    result["cases"] = {name: cases[name] for name in order}
+    return result
+
+
+@pytest.mark.parametrize("order", [(SIGMA_MISSED, PASSED, MISSED), (PASSED, MISSED, SIGMA_MISSED)],
+                         ids=["sigma_first", "sigma_last"])
+def test_case_whose_sigma_missed_own_monte_carlo_keeps_its_regression(order):
+    result = sigma_missed_result(order)
+    cell = cell_result()
+    cell["nominal"][SIGMA_MISSED] = 8.5092
+    text = make(result, cell)
+    cases = section(text, "## Cases")
+    assert row(cases, SIGMA_MISSED)[-1] == "regression alone" and row(cases, SIGMA_MISSED)[5] == "+25.0%"
+    assert row(cases, PASSED)[-1] == "yes" and row(cases, MISSED)[-1] == "no"
+
+    misses = section(text, "## Misses")
+    print("\n".join(misses))
+    assert f"| {SIGMA_MISSED} | 0.2500 | 0.2000 | +25.0% | 0.999 | 1.000 |" in misses
+    assert any(line.startswith("The cases below pass replay and attribution, so each keeps its regression in the "
+                               "written model") for line in misses)
+    assert any(line.startswith("1 of 3 cases miss the replay or attribution bound") for line in misses)
+    assert not any(line.startswith("Every case passes") for line in misses)
+
+    # one row a case, in the order of the result, the sigma row naming the predicted sigma alone
+    pending = [line for line in section(text, "## Pending rows") if line.startswith("miss:")]
+    print("\n".join(pending))
+    keys = {SIGMA_MISSED: f"miss:sigma_qcrit/{RESULT}/{SIGMA_MISSED}", MISSED: f"miss:surrogate/{RESULT}/{MISSED}"}
+    assert [line.split()[0] for line in pending] == [keys[name] for name in order if name in keys]
+    sigma_row = next(line for line in pending if line.startswith(keys[SIGMA_MISSED]))
+    assert sigma_row.split(None, 1)[1] == (
+        "predicted sigma_Qcrit 0.2500 fC lies +25.0% from the project's Monte Carlo of 8 samples (0.2000 fC) "
+        "against at most 20%, so the predicted sigma_Qcrit is left out of the written model, axmis surrogate")
+
+
+def test_result_without_the_sigma_verdict_stops_write(build, tmp_path):
+    result = stage_result()
+    del result["cases"][PASSED]["sigma_written"]
+    path = surrogate.result_path(build, RESULT)
+    store.write(path, result)
+    with pytest.raises(store.StoreError) as error:
+        reports.write(STUDY, build, tmp_path / "reports")
+    print(f"report of a result without the sigma verdict: {error.value}")
+    assert str(error.value).startswith(f"{path}: does not hold the surrogate results (KeyError 'sigma_written')")
+    assert snapshot(tmp_path / "reports") == {}

@@ -46,16 +46,25 @@ def largest_shares(split):
     return chosen
 
 
+def written_label(entry):
+    """What the written model holds of a case: its regression and predicted sigma_Qcrit, its regression alone,
+    or nothing."""
+    if entry["sigma_written"]:
+        return "yes"
+    return "regression alone" if entry["written"] else "no"
+
+
 def surrogate_cases_section(entries, facts, corner):
     lines = [
         "## Cases",
         "",
         f"The Monte Carlo mean and sigma_Qcrit are taken over all {facts['samples']} samples of the cell Monte "
         "Carlo. The error of a prediction is the predicted sigma_Qcrit over the Monte Carlo sigma_Qcrit, less "
-        "one. The penalty is the ridge alpha on the standardised terms. A case is written to the model "
-        f"(build/surrogate/model_{corner}.json) where its worst replay ratio and its worst attribution ratio are "
-        f"both 1 or less and its full prediction lies within {spec.BOUND:.0%} of the Monte Carlo "
-        "sigma_Qcrit. You can evaluate a written surrogate with numpy alone.",
+        "one. The penalty is the ridge alpha on the standardised terms. The regression of a case is written to "
+        f"the model (build/surrogate/model_{corner}.json) where its worst replay ratio and its worst attribution "
+        "ratio are both 1 or less. Its predicted sigma_Qcrit is written with it where the full prediction also "
+        f"lies within {spec.BOUND:.0%} of the Monte Carlo sigma_Qcrit and signoff/pending lists no miss of "
+        "signoff's goal for the case. You can evaluate a written surrogate with numpy alone.",
         "",
         "| Case | Nominal Qcrit (fC) | MC mean (fC) | MC sigma_Qcrit (fC) | Full (fC) | Full error | "
         "Reduced (fC) | Reduced error | Degree | Penalty | Worst replay | Worst attribution | Written |",
@@ -67,7 +76,7 @@ def surrogate_cases_section(entries, facts, corner):
         lines.append(f"| {name} | {facts['nominal'][name]:.4f} | {entry['mean_mc']:.4f} | {sigma:.4f} | "
                      f"{full:.4f} | {percent(full / sigma - 1)} | {reduced:.4f} | {percent(reduced / sigma - 1)} | "
                      f"{entry['degree']} | {entry['alpha']:.3g} | {max(entry['replay']):.3f} | "
-                     f"{max(entry['attribution']):.3f} | {'yes' if entry['written'] else 'no'} |")
+                     f"{max(entry['attribution']):.3f} | {written_label(entry)} |")
     lines += [
         "",
         f"Signoff holds the full prediction of each case within {spec.BOUND:.0%} of its own Monte Carlo of "
@@ -213,15 +222,44 @@ def shares_section(entries, facts):
     return lines
 
 
+def sigma_misses(result):
+    """Lines on the cases whose regression is written without its predicted sigma_Qcrit, by the project's own
+    Monte Carlo and by signoff's."""
+    entries = result["cases"]
+    own = [name for name, entry in entries.items() if surrogate.sigma_missed(entry)]
+    signoff = [name for name, entry in entries.items() if entry.get("signoff_miss")]
+    lines = []
+    if own:
+        lines += ["The cases below pass replay and attribution, so each keeps its regression in the written model "
+                  "and its rows replay_CASE and attribution_CASE bind. Their full prediction lies more than "
+                  f"{spec.BOUND:.0%} from the project's own Monte Carlo, so only the predicted sigma_Qcrit is left "
+                  "out, and the predict bench prints no sigma_qcrit_CASE for them.", "",
+                  "| Case | Full (fC) | MC sigma_Qcrit (fC) | Full error | Worst replay | Worst attribution |",
+                  "|---|---:|---:|---:|---:|---:|"]
+        for name in own:
+            entry = entries[name]
+            lines.append(f"| {name} | {entry['predicted']['full']:.4f} | {entry['sigma_mc']:.4f} | "
+                         f"{percent(entry['sigma_error'])} | {max(entry['replay']):.3f} | "
+                         f"{max(entry['attribution']):.3f} |")
+        lines.append("")
+    if signoff:
+        lines += ["signoff/pending lists a miss of signoff's goal against its own Monte Carlo for "
+                  f"{listing(signoff)}. The regression of such a case stays in the written model where it passes "
+                  "replay and attribution, and only its predicted sigma_Qcrit is left out:", ""]
+        lines += [f"- miss:signoff/{result['result']}/{name}: {entries[name]['signoff_miss']}" for name in signoff]
+        lines.append("")
+    return lines
+
+
 def surrogate_misses_section(result):
     entries = result["cases"]
-    missed = [name for name, entry in entries.items() if not entry["written"] and not entry.get("signoff_miss")]
-    signoff = [name for name, entry in entries.items() if entry.get("signoff_miss")]
+    missed = [name for name, entry in entries.items() if not entry["written"]]
     lines = ["## Misses", ""]
     if missed:
-        lines += [f"{len(missed)} of {len(entries)} cases miss at their chosen degree and are left out of the "
-                  "written model. Degree 2 is fitted only where degree 1 misses the replay or attribution bound, "
-                  "and sigma_Qcrit is predicted at the chosen degree alone.", "",
+        lines += [f"{len(missed)} of {len(entries)} cases miss the replay or attribution bound at their chosen "
+                  "degree and are left out of the written model whole. Degree 2 is fitted only where degree 1 "
+                  "misses the replay or attribution bound, and sigma_Qcrit is predicted at the chosen degree "
+                  "alone.", "",
                   "| Case | Degree | Worst replay | Worst attribution | Full error | Chosen |",
                   "|---|---:|---:|---:|---:|---|"]
         for name in missed:
@@ -232,20 +270,16 @@ def surrogate_misses_section(result):
                 lines.append(f"| {name} | {degree} | {worst['worst_replay']:.3f} | {worst['worst_attribution']:.3f} "
                              f"| {error} | {'yes' if chosen else 'no'} |")
         lines.append("")
-    else:
+    elif not any(surrogate.sigma_missed(entry) for entry in entries.values()):
         lines += ["Every case passes its replay, attribution and sigma_Qcrit bounds against the project's own "
                   "Monte Carlo at its chosen degree.", ""]
-    if signoff:
-        lines += [f"{listing(signoff)} {'passes' if len(signoff) == 1 else 'pass'} those bounds but "
-                  f"{'is' if len(signoff) == 1 else 'are'} left out of the written model, because signoff/pending "
-                  "lists a miss of signoff's goal against its own Monte Carlo:", ""]
-        lines += [f"- miss:signoff/{result['result']}/{name}: {entries[name]['signoff_miss']}" for name in signoff]
-        lines.append("")
+    lines += sigma_misses(result)
 
     rows = surrogate.misses(result)
     lines += ["## Pending rows", ""]
     if not rows:
-        return lines + ["No case missed, so this run adds no miss:surrogate row to signoff/pending.", ""]
+        return lines + ["No case missed, so this run adds no miss:surrogate or miss:sigma_qcrit row to "
+                        "signoff/pending.", ""]
     counted = "This row of this run goes" if len(rows) == 1 else f"These {len(rows)} rows of this run go"
     lines += [f"{counted} into signoff/pending.", "", "```"]
     lines += [f"{key:<30} {reason}" for key, reason in rows]
@@ -355,9 +389,10 @@ def map_cases_section(entries, samples):
         f"The Monte Carlo mean and sigma_Qcrit are taken over all {samples} samples of the cell Monte Carlo. The "
         "full prediction draws each transistor's Vth0, DIBL and r_c with the correlations of its size, and the "
         "reduced prediction draws them independently. On this kit the four draws move the three parameters "
-        "apart, so the two forms differ for a physical reason. A case is written to the model where its worst "
-        "replay and attribution ratios are 1 or less and its full prediction lies within "
-        f"{spec.BOUND:.0%} of the Monte Carlo sigma_Qcrit.",
+        "apart, so the two forms differ for a physical reason. The regression of a case is written to the model "
+        "where its worst replay and attribution ratios are 1 or less, and its predicted sigma_Qcrit with it where "
+        f"the full prediction also lies within {spec.BOUND:.0%} of the Monte Carlo sigma_Qcrit and "
+        "signoff/pending lists no miss of signoff's goal for the case.",
         "",
         "| Case | MC mean (fC) | MC sigma_Qcrit (fC) | Full (fC) | Full error | Reduced (fC) | Reduced error | "
         "Degree | Penalty | Worst replay | Worst attribution | Written |",
@@ -368,8 +403,7 @@ def map_cases_section(entries, samples):
         full, reduced = entry["predicted"]["full"], entry["predicted"]["reduced"]
         lines.append(f"| {name} | {entry['mean_mc']:.4f} | {sigma:.4f} | {full:.4f} | {percent(full / sigma - 1)} | "
                      f"{reduced:.4f} | {percent(reduced / sigma - 1)} | {entry['degree']} | {entry['alpha']:.3g} | "
-                     f"{max(entry['replay']):.3f} | {max(entry['attribution']):.3f} | "
-                     f"{'yes' if entry['written'] else 'no'} |")
+                     f"{max(entry['replay']):.3f} | {max(entry['attribution']):.3f} | {written_label(entry)} |")
     return lines + [""]
 
 
@@ -434,27 +468,30 @@ def map_misses_section(result):
     entries = result["cases"]
     lines = ["## Misses", ""]
     failed = [name for name, entry in entries.items() if entry.get("failed")]
-    missed = [name for name, entry in entries.items()
-              if not entry.get("failed") and not entry["written"] and not entry.get("signoff_miss")]
+    missed = [name for name, entry in entries.items() if not entry.get("failed") and not entry["written"]]
     if failed:
         lines += [f"{len(failed)} of {len(entries)} cases fail before any fit, and have no surrogate:", ""]
         lines += [f"- {entries[name]['failed']} ({entries[name]['stage']})" for name in failed]
         lines.append("")
     if missed:
-        lines += ["| Case | Degree | Worst replay | Worst attribution | Full error |", "|---|---:|---:|---:|---:|"]
+        lines += [f"{len(missed)} of {len(entries)} cases miss the replay or attribution bound at their chosen "
+                  "degree and are left out of the written model whole.", "",
+                  "| Case | Degree | Worst replay | Worst attribution | Full error |", "|---|---:|---:|---:|---:|"]
         for name in missed:
             entry = entries[name]
             worst = entry["degrees"][str(entry["degree"])]
             lines.append(f"| {name} | {entry['degree']} | {worst['worst_replay']:.3f} | "
                          f"{worst['worst_attribution']:.3f} | {percent(entry['sigma_error'])} |")
         lines.append("")
-    if not failed and not missed:
+    if not failed and not missed and not any(surrogate.sigma_missed(entry) for entry in entries.values()):
         lines += ["Every case passes its replay, attribution and sigma_Qcrit bounds against the project's own "
                   "Monte Carlo at its chosen degree.", ""]
+    lines += sigma_misses(result)
     rows = surrogate.misses(result)
     lines += ["## Pending rows", ""]
     if not rows:
-        return lines + ["No case missed, so this run adds no miss:surrogate row to signoff/pending.", ""]
+        return lines + ["No case missed, so this run adds no miss:surrogate or miss:sigma_qcrit row to "
+                        "signoff/pending.", ""]
     lines += ["These rows of this run go into signoff/pending.", "", "```"]
     lines += [f"{key} {reason}" for key, reason in rows]
     return lines + ["```", ""]
