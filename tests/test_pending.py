@@ -1,9 +1,12 @@
 """Pending list tests"""
 
+import tomllib
+
 import pytest
 
 from axmis import pending
 from axmis.pending import PendingError
+from axmis.study import result_name
 
 
 @pytest.fixture
@@ -114,3 +117,44 @@ def test_main_fails_on_missing_limits(cases, tmp_path, capsys):
     print(f"missing limits: status {status}, {message.strip()}")
     assert status == 1
     assert "no limits file" in message
+
+
+# Misses of signoff's goals in the project's own list
+
+def limits_by_result(root):
+    """The limits of every signoff configuration of the project, by the result name of each of its corners."""
+    found = {}
+    for path in sorted((root / "signoff").glob("axmis*.limits.toml")):
+        data = tomllib.loads(path.read_text())
+        for corner in data["corner"]:
+            found[result_name(data["kit"], corner)] = data
+    return found
+
+
+def test_signoff_miss_takes_the_predicted_sigma_alone(root):
+    # a case whose prediction missed signoff's goal keeps its replay and attribution rows, and loses its
+    # predicted-sigma row and goal alone
+    limits = limits_by_result(root)
+    rows = [(key, reason) for key, reason in pending.read_rows(root / pending.LIST) if key.startswith("miss:signoff/")]
+    print(f"{len(rows)} rows of signoff misses: {[key for key, _ in rows]}")
+    for key, reason in rows:
+        _, result, case = key.split("/")
+        data = limits[result]
+        specs = {row["name"]: row for row in data["spec"]}
+        goals = {goal["figure"] for goal in data.get("goal", [])}
+        print(f"{key}: replay {specs[f'replay_{case}']}, attribution {specs[f'attribution_{case}']}")
+        assert reason.startswith("predicted sigma_Qcrit ")
+        assert "leaves the predicted sigma_Qcrit out of the written model" in reason
+        assert not any(word in reason for word in ("replay", "attribution", "the case out"))
+        for name in (f"replay_{case}", f"attribution_{case}"):
+            assert specs[name]["max"] == 1 and not specs[name].get("stretch")
+        assert specs[f"mcq_{case}"]["stretch"]
+        assert f"sigma_qcrit_{case}" not in specs and f"gap_qcrit_{case}" not in goals
+
+
+def test_limits_are_found_for_each_result(root):
+    limits = limits_by_result(root)
+    print(sorted(limits))
+    assert {"sky130_tt_1p80v_24p85c", "sg13g2_tt_1p20v_24p85c"} <= set(limits)
+    with pytest.raises(KeyError):
+        limits["nokit_tt_1p80v_24p85c"]
