@@ -321,7 +321,9 @@ the list, which costs coverage and not a failed CI. R24 is graded moderate
 because it arises only at time constants away from the study's defaults.
 R25 to R27 come from the check of the corrected sigma_ID prediction and are
 graded serious, because each would have dropped a listed miss, passed a
-planted fault or put a clamped curve into a model without a word.
+planted fault or put a clamped curve into a model without a word. R34 is
+graded serious because a chance miss of a prediction took a binding replay
+check out of CI.
 
 .. list-table::
    :header-rows: 1
@@ -509,6 +511,38 @@ planted fault or put a clamped curve into a model without a word.
        test_nominal_sweep_cut_at_vdd_fails_the_sizes_in_predict of
        tests/test_mismatch.py. In the default study the draws read the
        nominal curves up to 2.010 V and the sweep ran on to 2.06 V.
+   * - R34
+     - A miss of a predicted sigma_Qcrit left the whole case out of the
+       written model, and its replay and attribution rows left the
+       specification with it. sram6t_q1 at 24.85 C lay +20.0% from
+       signoff's 300 samples (0.2440 against 0.2033 fC) with a worst replay
+       ratio of 0.056, so its check on unseen draws no longer failed CI. At
+       200 samples each latch goal at -40 C and 125 C misses about one
+       build in twenty on a correct model.
+     - serious
+     - A case's regression and its predicted sigma_Qcrit are judged apart.
+       A regression that passes replay and attribution is written, with
+       ``sigma_written = false`` where the prediction misses the project's
+       own Monte Carlo (``miss:sigma_qcrit/RESULT/CASE``) or
+       signoff/pending lists a miss of signoff's goal. The predict bench
+       then prints the case's attribution ratio and no sigma_qcrit_CASE, so
+       the case's predicted-sigma row and goal leave the specification and
+       its replay and attribution rows stay. A case whose regression misses
+       stays out whole (``miss:surrogate/RESULT/CASE``).
+     - The rows replay_sram6t_q1 and attribution_sram6t_q1 of
+       signoff/axmis.limits.toml. In tests/test_surrogate.py,
+       test_case_that_missed_signoffs_goal_keeps_its_regression and
+       test_sigma_that_misses_own_monte_carlo_keeps_the_regression (as the
+       first and as the last case), whose regression the post script
+       replays and whose attribution alone predict prints,
+       test_case_that_misses_replay_is_left_out_whole,
+       test_sigma_bound_just_inside_and_just_past and
+       test_pending_rows_of_two_cases_in_both_orders.
+       test_case_whose_sigma_missed_own_monte_carlo_keeps_its_regression of
+       tests/test_report_surrogate.py, and
+       test_signoff_miss_takes_the_predicted_sigma_alone of
+       tests/test_pending.py, which holds every miss:signoff row against
+       the limits of its corner.
 
 Changes to the architecture in the device stage
 -----------------------------------------------
@@ -667,12 +701,13 @@ Changes to the architecture in the surrogate stage
      - The rows mcq_CASE and replay_CASE, which run at montecarlo = 1, and
        tests/test_corners.py (each corner's deck with its own nominal
        table)
-   * - A case is written only where its predicted sigma_Qcrit also lies
-       within 20% of the project's own Monte Carlo
+   * - A case's predicted sigma_Qcrit is written only where it also lies
+       within 20% of the project's own Monte Carlo, while the case's
+       regression is written on replay and attribution alone (R34)
      - The architecture holds the prediction only against signoff's Monte
-       Carlo. The same rule as the sigma_ID model keeps a case that misses
-       the project's own samples out of the written model before signoff
-       runs.
+       Carlo. The same rule as the sigma_ID model keeps a prediction that
+       misses the project's own samples out of the written model before
+       signoff runs.
      - tests/test_surrogate.py
    * - The replay post script is ``python -m axmis.replay sky130``. It
        finds its corner's results from signoff's process, VDD and

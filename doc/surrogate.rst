@@ -77,9 +77,43 @@ written surrogate with numpy alone.
      - the predicted sigma_Qcrit against the project's own Monte Carlo
      - within 20%
 
-A case that misses any check is left out of the written model and stands in
-signoff/pending as ``miss:surrogate/RESULT/CASE``. The stage replaces only
-the rows of its own corner.
+A case carries two models that are judged apart: its regression, by the
+replay and attribution checks, and its predicted sigma_Qcrit, by the
+sigma_Qcrit check and by signoff's goal. The prediction can miss through the
+sampling of the mismatch samples alone while the regression holds every
+sample, so a passing regression is written even where its prediction misses,
+and its replay and attribution rows keep failing CI when it goes wrong.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 24 24
+
+   * - Replay and attribution
+     - Predicted sigma_Qcrit
+     - Written model
+     - Row in signoff/pending
+   * - pass
+     - within 20% of the project's Monte Carlo, and no signoff row
+     - regression and prediction
+     - none
+   * - pass
+     - more than 20% from the project's Monte Carlo
+     - regression alone
+     - ``miss:sigma_qcrit/RESULT/CASE``
+   * - pass
+     - listed as ``miss:signoff/RESULT/CASE``
+     - regression alone
+     - the signoff row
+   * - miss
+     - any
+     - nothing
+     - ``miss:surrogate/RESULT/CASE``
+
+A case whose regression is written alone carries ``sigma_written = false``
+in build/surrogate/model_RESULT.json. The reason of its
+``miss:sigma_qcrit`` row gives the predicted and the Monte Carlo sigma_Qcrit
+and names the prediction alone. The stage replaces only the rows of its own
+corner.
 
 The predicted sigma_Qcrit is the SD of the surrogate over 20,000 draws from
 the mismatch model (seed 1). In the full form each transistor draws its
@@ -145,17 +179,22 @@ model that holds no case, a Qcrit of 0 or below, and a number that does not
 parse, and names the line of the log. The predict bench prints each case's
 predicted sigma_Qcrit and worst attribution ratio (rows attribution_CASE,
 at most 1), and the goals gap_qcrit_CASE hold abs(predicted / signoff's
-sigma_Qcrit - 1) at most 0.2. The bench fails and names the file where the
-surrogate model is missing.
+sigma_Qcrit - 1) at most 0.2. For a case written without its prediction
+the bench prints the attribution ratio alone and says so on stderr. The
+bench fails and names the file where the surrogate model is missing, or
+where a case of it does not say whether its prediction is written.
 
 signoff's Monte Carlo runs after the stage, so a case whose prediction
 misses its goal there comes back through signoff/pending. A row
 ``miss:signoff/RESULT/CASE`` gives the measured gap and the CI run, and the
-surrogate stage then leaves that case out of the written model, although
-it passes the stage's own bounds. Its replay, attribution and
-predicted-sigma rows and its goal leave the specification with it, and its
-Monte Carlo row stays as a stretch row. A row that names no case of the
-strike deck stops the stage.
+surrogate stage then writes the case's regression without its prediction.
+The row sigma_qcrit_CASE and the goal gap_qcrit_CASE leave the
+specification, the rows replay_CASE and attribution_CASE stay and bind,
+and the Monte Carlo row mcq_CASE stays as a stretch row. When the row is
+removed, the prediction returns to the model, and its row and goal return
+to the specification with it. A row that names no case of the strike deck
+stops the stage. A case whose regression misses replay or attribution is
+left out whole whether or not signoff lists it.
 
 The surrogate stage stores the checksum of the cell Monte Carlo that it was
 fitted on. The predict bench and ``axmis report`` take a surrogate result
