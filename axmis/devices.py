@@ -231,15 +231,55 @@ def read_ceff(study, outputs, log):
     return result
 
 
-def commit():
+# Paths that the stages themselves write, whose changes do not make a run's commit unclean
+STAGE_OUTPUTS = ("reports/", "decks/generated/", "signoff/pending")
+# Changed files named in full; past this many they are counted
+NAMED_CHANGES = 5
+
+
+def changed_files(status):
+    """Every path of `git status --porcelain -z`, both paths of a rename or copy."""
+    fields = status.split("\0")
+    paths = []
+    index = 0
+    while index < len(fields):
+        field = fields[index]
+        index += 1
+        if len(field) < 4:
+            continue
+        paths.append(field[3:])
+
+        # a rename or copy is followed by its source path
+        if "R" in field[:2] or "C" in field[:2]:
+            paths.append(fields[index])
+            index += 1
+    return paths
+
+
+def stage_output(path):
+    return any(path == name or (name.endswith("/") and path.startswith(name)) for name in STAGE_OUTPUTS)
+
+
+def commit(root=ROOT):
+    """The commit of the tree, with the files that differ from it outside the stages' own outputs named.
+
+    Untracked files count unless git ignores them, because a new module or cell changes a run as much as an
+    edited one.
+    """
     try:
-        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                              text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True).stdout.strip()
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                              check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "-z", "--untracked-files=all"], cwd=root,
+                                capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "no commit"
-    return head + (" with uncommitted changes" if dirty else "")
+    changed = sorted({path for path in changed_files(status) if not stage_output(path)})
+    if not changed:
+        return head
+    if len(changed) > NAMED_CHANGES:
+        return f"{head} with uncommitted changes to {len(changed)} files"
+    named = changed[0] if len(changed) == 1 else f"{', '.join(changed[:-1])} and {changed[-1]}"
+    return f"{head} with uncommitted changes to {named}"
 
 
 def run(study, build="build", project=ROOT):

@@ -62,3 +62,5 @@ Every result is named by its corner's result name RESULT, which joins the kit, p
 | build/reports/ | plots of Id-VG, r_c(VG) and sigma_ID (devices_RESULT_idvg.png and the like) |
 | build/STAGE/results/ | each ngspice run, keyed by its deck and the name and contents of every file that the deck includes |
 | build/failed/ | the deck, log, seed (or `nominal`) and reason of every failed run, until the same run succeeds |
+
+Every result and report names the commit of the run that made it. Changes under reports/ and decks/generated and to signoff/pending, which the stages write themselves, leave that name the bare commit. Any other difference from the commit is named by file, for example "at commit abc1234 with uncommitted changes to axmis/strike.py and cells/keeper.sp", and counted once there are more than five files. An untracked file counts unless git ignores it, and a tree without git or outside a repository gives "no commit".
