@@ -518,3 +518,20 @@ def test_pending_rows_of_two_cases_in_both_orders(order):
     for key, _ in rows:
         assert re.match(surrogate.miss_key(RESULT), key) and pending.KEY.match(key)
     assert not re.match(surrogate.miss_key(RESULT), f"miss:sigma_qcrit/sky130_tt_1p80v_125c/sram6t_q1")
+
+
+@pytest.mark.parametrize("flag", [None, "false"], ids=["missing", "not_a_bool"])
+def test_model_case_without_the_sigma_verdict_stops_predict(replayed, monkeypatch, flag):
+    project, _ = replayed
+    path = surrogate.model_path(project / "build", RESULT)
+    model = store.read(path)
+    if flag is None:
+        del model["cases"]["keeper_q1"]["sigma_written"]
+    else:
+        model["cases"]["keeper_q1"]["sigma_written"] = flag
+    store.write(path, model)
+    with pytest.raises(store.StoreError) as error:
+        predicted_figures(project, cut_study(project), monkeypatch)
+    print(f"{flag}: {error.value}")
+    assert str(error.value) == (f"{path}: keeper_q1 does not say whether its predicted sigma_Qcrit is written; run "
+                                "'axmis surrogate' again")
