@@ -321,9 +321,7 @@ the list, which costs coverage and not a failed CI. R24 is graded moderate
 because it arises only at time constants away from the study's defaults.
 R25 to R27 come from the check of the corrected sigma_ID prediction and are
 graded serious, because each would have dropped a listed miss, passed a
-planted fault or put a clamped curve into a model without a word. R34 is
-graded serious because a chance miss of a prediction took a binding replay
-check out of CI.
+planted fault or put a clamped curve into a model without a word.
 
 .. list-table::
    :header-rows: 1
@@ -511,6 +509,35 @@ check out of CI.
        test_nominal_sweep_cut_at_vdd_fails_the_sizes_in_predict of
        tests/test_mismatch.py. In the default study the draws read the
        nominal curves up to 2.010 V and the sweep ran on to 2.06 V.
+
+Findings of the review of the cuts
+----------------------------------
+
+The review of the cuts and the paired temperatures found six faults. R33 and
+R37 belong to the cuts of the strike search, and R34 to the judgement of a
+case's two models. R32, R35 and R36 belong to the temperature step, which is
+not built yet, and brief:temperature stands in signoff/pending for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R33
+     - The unit costs of the plan took the present work to about 41 minutes
+       of CI after the cuts, not 38, and the later stages to about 64.
+     - serious
+     - The cuts are measured before the temperatures are built on them:
+       the breakpoint grid ends 10 tau_f after the strike's start, a Monte
+       Carlo search halves 0.7 to 1/0.7 times nominal 8 times, the replay
+       post script evaluates the written JSON with the standard library,
+       and the device sample deck is held to 0.5 s.
+     - The CI time by part, pinned to two cores, in the closing note of the
+       cuts step and in brief:budget_later_stages.
    * - R34
      - A miss of a predicted sigma_Qcrit left the whole case out of the
        written model, and its replay and attribution rows left the
@@ -543,35 +570,6 @@ check out of CI.
        test_signoff_miss_takes_the_predicted_sigma_alone of
        tests/test_pending.py, which holds every miss:signoff row against
        the limits of its corner.
-
-Findings of the review of the cuts
-----------------------------------
-
-The review of the cuts and the paired temperatures found six faults. R33 and
-R37 belong to the cuts of the strike search, and R34 to the judgement of a
-case's two models. R32, R35 and R36 belong to the temperature step, which is
-not built yet, and brief:temperature stands in signoff/pending for them.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 30 9 28 28
-
-   * - ID
-     - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - R33
-     - The unit costs of the plan took the present work to about 41 minutes
-       of CI after the cuts, not 38, and the later stages to about 64.
-     - serious
-     - The cuts are measured before the temperatures are built on them:
-       the breakpoint grid ends 10 tau_f after the strike's start, a Monte
-       Carlo search halves 0.7 to 1/0.7 times nominal 8 times, the replay
-       post script evaluates the written JSON with the standard library,
-       and the device sample deck is held to 0.5 s.
-     - The CI time by part, pinned to two cores, in the closing note of the
-       cuts step and in brief:budget_later_stages.
    * - R37
      - 30% below nominal is 4.3 sigma of keeper_q0 at 298 K but 3.6 sigma at
        398 K, so a few samples a run lie outside 0.7 to 1/0.7 times
