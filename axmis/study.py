@@ -1,12 +1,12 @@
 """Study file"""
 
 import math
-import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 from axmis.kit import KITS as KIT_TABLE, SEED_LIMIT
+from axmis.names import PLAIN_NAME, StudyError, result_name
 from axmis.propagate import MIN_SAMPLES as STATISTIC_SAMPLES
 from axmis.regression import MIN_SAMPLES as FIT_SAMPLES
 
@@ -25,12 +25,6 @@ WIDEST_HIGH_FACTOR = 4.0
 SMALLEST_SPREAD = 0.02
 QUANTISATION_SHARE = 0.1
 TYPES = ("nfet", "pfet")
-PLAIN_NAME = re.compile(r"[A-Za-z0-9][A-Za-z0-9_]*")
-
-
-class StudyError(Exception):
-    pass
-
 
 # Expected sections: key -> type. A dict value is a nested table.
 SCHEMA = {
@@ -60,17 +54,6 @@ class Device:
     @property
     def name(self):
         return f"{self.kind}_w{self.width:g}_l{self.length:g}"
-
-
-def result_name(kit, corner):
-    """Name of a corner's results, reports and decks: kit, process, VDD and temperature (sky130_tt_1p80v_24p85c)."""
-    kit = KIT_TABLE[kit]["short"] if kit in KIT_TABLE else kit
-    volts = f"{corner['vdd']:.2f}".replace(".", "p")
-    degrees = f"{corner['temp']:.2f}".rstrip("0").rstrip(".").replace("-", "m").replace(".", "p")
-    name = f"{kit}_{corner['process']}_{volts}v_{degrees}c"
-    if not PLAIN_NAME.fullmatch(name):
-        raise StudyError(f"corner {corner.get('name')!r}: its result name {name!r} is not a plain name")
-    return name
 
 
 @dataclass(frozen=True)
