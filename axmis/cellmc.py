@@ -7,12 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
-from axmis import devices, drawmap, extract, kit, mapfeatures, spec, store, strike
+from axmis import devices, drawmap, evaluation, extract, kit, mapfeatures, spec, store, strike
+from axmis.evaluation import PARAMETERS, table_path
 from axmis.ngspice import Runner, RunError, figures
 from axmis.study import QUANTISATION_SHARE, Device
 
 CELL_SIZES = (("nfet", 0.42, 0.15), ("nfet", 0.84, 0.15), ("pfet", 0.42, 0.15), ("pfet", 0.84, 0.15))
-PARAMETERS = ("vth0", "dibl", "rc")
 OUTPUTS = [f"{name}.txt" for name in devices.SWEEPS]
 
 
@@ -30,10 +30,6 @@ def kit_sigma(kind, width, length):
     if kind == "pfet":
         return 5.856e-3 / math.sqrt(area)
     raise ValueError(f"no kit sigma of delvto for {kind!r}, only nfet and pfet")
-
-
-def table_path(build, result):
-    return Path(build) / "tables" / f"{result}.json"
 
 
 def load_table(build, result):
@@ -193,26 +189,14 @@ def tabulate(study, build, project=devices.ROOT, sizes=CELL_SIZES, points=41):
 # Lookup
 
 def lookup(table, name, delvto):
-    """Vth0, DIBL and r_c of a size at delvto (V), linear in delvto between the table's points."""
+    """Vth0, DIBL and r_c of a size at delvto (V), a number or an array, linear in delvto between the
+    table's points."""
     values = np.asarray(delvto, float)
-    if name not in table:
-        raise ValueError(f"no size {name} in the table for delvto {np.atleast_1d(values)[0]:+.6g} V, "
-                         f"the table holds {', '.join(table) or 'no size'}")
-    entry = table[name]
-    points = np.asarray(entry["delvto"], float)
-    if points.ndim != 1 or len(points) < 2 or np.any(np.diff(points) <= 0):
-        raise ValueError(f"{name}: the table's delvto values do not rise")
-
-    # Test for inside rather than outside, because NaN fails every comparison
-    outside = ~((values >= points[0]) & (values <= points[-1]))
-    if np.any(outside):
-        value = float(np.atleast_1d(values)[np.atleast_1d(outside)][0])
-        if math.isnan(value):
-            raise ValueError(f"{name}: delvto {value} is not a number")
-        raise ValueError(f"{name}: delvto {value:+.6g} V lies outside the table, "
-                         f"{points[0]:+.6g} to {points[-1]:+.6g} V")
-
-    found = {key: np.interp(values, points, np.asarray(entry[key], float)) for key in PARAMETERS}
+    listed = np.atleast_1d(values).tolist()
+    points, columns = evaluation.table_columns(table, name, listed[0] if listed else math.nan)
+    for value in listed:
+        evaluation.check_inside(name, points, value)
+    found = {key: np.interp(values, points, columns[key]) for key in PARAMETERS}
     if values.ndim == 0:
         return {key: float(value) for key, value in found.items()}
     return found
@@ -220,13 +204,7 @@ def lookup(table, name, delvto):
 
 def feature_row(table, transistors, delvto):
     """Vth0, DIBL and r_c of each (instance, size) in turn at its delvto, the surrogate's features."""
-    row = []
-    for instance, size in transistors:
-        if instance not in delvto:
-            raise ValueError(f"no delvto of {instance}")
-        values = lookup(table, size, delvto[instance])
-        row += [float(values[name]) for name in ("vth0", "dibl", "rc")]
-    return row
+    return evaluation.feature_row(table, transistors, delvto, lookup)
 
 
 # Attribution decks
@@ -392,8 +370,8 @@ def unmapped_cases(maps, every, project=devices.ROOT, kit_name="ihp-sg13g2"):
     failed = {}
     for case in every:
         try:
-            mapfeatures.check_mapped(maps, map_transistors(case, project, kit_name), case.name)
-        except mapfeatures.MissingMap as error:
+            evaluation.check_mapped(maps, map_transistors(case, project, kit_name), case.name)
+        except evaluation.MissingMap as error:
             failed[case.name] = str(error)
     return failed
 
@@ -460,7 +438,7 @@ def draw_monte_carlo(study, every, runner, project=devices.ROOT):
                  "seconds": record["seconds"]}
         for case in every:
             try:
-                entry["draws"][case.name] = mapfeatures.read_draws(printed, case.name, transistors[case.name],
+                entry["draws"][case.name] = evaluation.read_draws(printed, case.name, transistors[case.name],
                                                                    f"sample {seed}")
             except ValueError as error:
                 raise RunError(str(error)) from None

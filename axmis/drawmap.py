@@ -8,12 +8,11 @@ from pathlib import Path
 
 import numpy as np
 
-from axmis import kit, pending, store
+from axmis import evaluation, kit, pending, store
+from axmis.evaluation import DRAWS, PARAMETERS, MapError, map_path as result_path
 from axmis.ngspice import Runner, RunError, figures
 from axmis.study import Device
 
-DRAWS = ("w", "l", "delvto", "factuo")
-PARAMETERS = ("vth0", "dibl", "rc")
 UNITS = {"vth0": "V", "dibl": "V/V", "rc": ""}
 CELL_SIZES = (("nfet", 0.15, 0.13), ("nfet", 0.3, 0.13), ("pfet", 0.15, 0.13), ("pfet", 0.3, 0.13))
 
@@ -64,14 +63,6 @@ ALTER_SEED = 520001
 # A nominal instance with a sample's draws altered in must give that sample's current to six digits
 ALTER_TOLERANCE = 1e-6
 READBACK_TOLERANCE = 1e-10
-
-
-class MapError(Exception):
-    pass
-
-
-def result_path(build, result):
-    return Path(build) / "maps" / f"{result}.json"
 
 
 def report_name(result):
@@ -325,46 +316,16 @@ def find_splits(zw, values, knots=W_KNOTS, gain=SPLIT_GAIN, most=MOST_SPLITS, si
 
 def checked_map(entry, name="map"):
     """The arrays of one size's map, each checked against the others."""
-    try:
-        draws = list(entry["draws"])
-        exponents = np.asarray(entry["powers"], dtype=int)
-        hinges = np.asarray(entry["hinges"], dtype=float)
-        nominal = {key: float(entry["nominal"][key]) for key in draws}
-        sigmas = {key: float(entry["sigma"][key]) for key in draws}
-        span = float(entry["span"])
-        coefficients = {key: np.asarray(entry["coefficients"][key], float) for key in PARAMETERS}
-    except (KeyError, TypeError, ValueError) as error:
-        raise MapError(f"{name}: not a draw map ({type(error).__name__} {error})") from None
-    if draws != list(DRAWS):
-        raise MapError(f"{name}: draws {draws}, the maps take {list(DRAWS)}")
-    if exponents.ndim != 2 or exponents.shape[1] != len(DRAWS) or np.any(exponents < 0):
-        raise MapError(f"{name}: the powers are not a table of {len(DRAWS)} columns")
-    if hinges.shape != (exponents.shape[0], 2) or not np.all(np.isfinite(hinges)):
-        raise MapError(f"{name}: the hinges are not a table of a knot and a power for each of "
-                       f"{exponents.shape[0]} terms")
-    if np.any(hinges[:, 1] < 0) or np.any(hinges[:, 1] != np.round(hinges[:, 1])):
-        raise MapError(f"{name}: a hinge power is not a whole number of 0 or more")
-    for key, values in coefficients.items():
-        if values.shape != (exponents.shape[0],) or not np.all(np.isfinite(values)):
-            raise MapError(f"{name}: {key} holds {values.size} coefficients for {exponents.shape[0]} terms")
-    if not all(math.isfinite(value) and value > 0 for value in sigmas.values()):
-        raise MapError(f"{name}: a kit sigma is not a positive number")
-    if not all(math.isfinite(value) for value in nominal.values()):
-        raise MapError(f"{name}: a nominal draw is not finite")
-    if isinstance(entry["span"], bool) or not isinstance(entry["span"], (int, float)) or not 0 < span < math.inf:
-        raise MapError(f"{name}: the span {entry['span']!r} is not a positive number of kit sigmas")
-    if np.any(np.abs(hinges[hinges[:, 1] > 0, 0]) >= span):
-        raise MapError(f"{name}: a hinge knot lies at or beyond the span of {span:g} kit sigmas")
-    return exponents, hinges, nominal, sigmas, span, coefficients
+    exponents, hinges, nominal, sigmas, span, coefficients = evaluation.checked_map(entry, name)
+    return (np.array(exponents, dtype=int), np.array(hinges, dtype=float), nominal, sigmas, span,
+            {key: np.array(values) for key, values in coefficients.items()})
 
 
 def evaluate(entry, draws, instance="instance"):
     """Vth0, DIBL and r_c of one size's map at draws (by name, in ngspice's units); a draw beyond the span
     fails and is never extrapolated."""
     exponents, hinges, nominal, sigmas, span, coefficients = checked_map(entry, instance)
-    missing = [name for name in DRAWS if name not in draws]
-    if missing:
-        raise MapError(f"{instance}: no draw {missing[0]}")
+    evaluation.check_draws(draws, instance)
     z = np.atleast_2d(standardise(draws, nominal, sigmas))
 
     # Test for inside rather than outside, because NaN fails every comparison
@@ -374,8 +335,7 @@ def evaluate(entry, draws, instance="instance"):
         name = DRAWS[column]
         value = float(np.atleast_1d(np.asarray(draws[name], float))[row])
         where = f"{instance} (row {row + 1})" if np.ndim(draws[name]) else instance
-        raise MapError(f"{where}: draw {name} = {value:.9g} lies {z[row, column]:+.4f} kit sigmas from "
-                       f"nominal, beyond the map's {span:g}")
+        raise evaluation.beyond_span(where, name, value, z[row, column], span)
     terms = term_values(z, exponents, hinges)
     found = {key: terms @ values for key, values in coefficients.items()}
     if np.ndim(draws[DRAWS[0]]) == 0:

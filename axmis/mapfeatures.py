@@ -1,51 +1,8 @@
 """Transistor parameters from the draw maps"""
 
-from pathlib import Path
-
 import numpy as np
 
-from axmis import drawmap
-from axmis.regression import PARAMETERS
-
-
-class MissingMap(ValueError):
-    pass
-
-
-def model_path(build, result):
-    """The written surrogate model of a corner, where the surrogate stage writes it."""
-    return Path(build) / "surrogate" / f"model_{result}.json"
-
-
-def draw_name(case, instance, draw):
-    return f"{draw}_{case}_{instance}"
-
-
-def unmapped(maps, transistors):
-    """(instance, size) of every transistor whose size has no written map."""
-    return [(instance, size) for instance, size in transistors if size not in maps]
-
-
-def check_mapped(maps, transistors, label):
-    """Fail where a transistor's size has no written map, naming every such transistor."""
-    missing = unmapped(maps, transistors)
-    if missing:
-        listed = ", ".join(f"{instance} ({size})" for instance, size in missing)
-        held = ", ".join(sorted(maps)) or "no size"
-        raise MissingMap(f"{label}: no written draw map of {listed}; the written maps hold {held}")
-
-
-def read_draws(printed, case, transistors, label):
-    """The four draws of every transistor of a case from the printed figures, by instance."""
-    found = {}
-    for instance, _ in transistors:
-        found[instance] = {}
-        for draw in drawmap.DRAWS:
-            name = draw_name(case, instance, draw)
-            if name not in printed:
-                raise ValueError(f"{label}: the log gives no {name}")
-            found[instance][draw] = printed[name]
-    return found
+from axmis import drawmap, evaluation
 
 
 def features(maps, transistors, draws, label="case"):
@@ -53,15 +10,14 @@ def features(maps, transistors, draws, label="case"):
 
     draws maps each instance to its four draws by name, each a number or an array over the samples.
     """
-    check_mapped(maps, transistors, label)
-    columns = []
-    for instance, size in transistors:
-        if instance not in draws:
-            raise ValueError(f"{label}: no draws of {instance}")
-        values = {name: np.atleast_1d(np.asarray(draws[instance][name], float)) for name in drawmap.DRAWS}
-        found = drawmap.evaluate(maps[size], values, f"{label} {instance}")
-        columns += [np.asarray(found[name], float) for name in PARAMETERS]
-    return np.column_stack(columns)
+    evaluation.check_mapped(maps, transistors, label)
+
+    def mapped(size, values, instance):
+        arrays = {name: np.atleast_1d(np.asarray(values[name], float)) for name in drawmap.DRAWS}
+        return drawmap.evaluate(maps[size], arrays, f"{label} {instance}")
+
+    columns = evaluation.parameter_row(transistors, draws, mapped, f"{label}: no draws of {{}}")
+    return np.column_stack([np.asarray(column, float) for column in columns])
 
 
 def nominal_draws(maps, transistors):

@@ -2,15 +2,13 @@
 
 import numpy as np
 
+from axmis.evaluation import PARAMETERS, REPLAY_FLOOR, REPLAY_SHARE, checked_coefficients
 from axmis.propagate import finite_array
 
-PARAMETERS = ("vth0", "dibl", "rc")
 TRAINING = 150
 FOLDS = 5
 ALPHAS = np.logspace(-6, 6, 61)
 MIN_SAMPLES = 2 * FOLDS
-REPLAY_SHARE = 0.05
-REPLAY_FLOOR = 0.2
 ATTRIBUTION_SHARE = 0.2
 ATTRIBUTION_SIGMA_SHARE = 0.1
 
@@ -111,26 +109,13 @@ def term_values(powers, features):
 
 def evaluate(coefficients, features):
     """Qcrit (fC) of every row of features."""
-    names = coefficients["names"]
-    powers = np.asarray(coefficients["powers"], dtype=int)
-    mean = finite_array(coefficients["mean"], "mean", ndim=1)
-    scale = finite_array(coefficients["scale"], "scale", ndim=1)
-    coef = finite_array(coefficients["coef"], "coef", ndim=1)
-    intercept = float(coefficients["intercept"])
-
-    # Check the shapes against each other
-    terms = len(coef)
-    if powers.shape != (terms, len(names)) or mean.shape != (terms,) or scale.shape != (terms,):
-        raise ValueError(f"coefficients do not agree: powers {powers.shape}, mean {mean.shape}, "
-                         f"scale {scale.shape}, coef {coef.shape}, {len(names)} names")
-    if np.any(scale <= 0):
-        raise ValueError("scale holds a value that is not positive")
+    names, powers, mean, scale, coef, intercept = checked_coefficients(coefficients)
     features = finite_array(features, "features", ndim=2)
     if features.shape[1] != len(names):
         raise ValueError(f"features have {features.shape[1]} columns for {len(names)} names")
 
-    scaled = (term_values(powers, features) - mean) / scale
-    return scaled @ coef + intercept
+    scaled = (term_values(np.array(powers, dtype=int), features) - np.array(mean)) / np.array(scale)
+    return scaled @ np.array(coef) + intercept
 
 
 # Replay and attribution checks

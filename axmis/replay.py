@@ -6,14 +6,13 @@ import re
 import sys
 from pathlib import Path
 
-import numpy as np
+from axmis import evaluation, store
+from axmis.evaluation import map_path, model_path, table_path
+from axmis.names import StudyError, result_name
 
-from axmis import drawmap, mapfeatures, regression, store
-from axmis.mapfeatures import model_path
-from axmis.study import StudyError, result_name
-
-# Kits whose post script reads the four draws through the draw maps. These import numpy alone, while the
-# delvto tables of the other kits come through the cell stage's module.
+# Kits whose post script reads the four draws through the draw maps, where the other kits read delvto
+# through the delvto tables. The script loads the standard library alone, because signoff starts it once a
+# sample and importing numpy takes longer than the 0.15 s that a sample may spend here.
 MAP_KITS = ("ihp-sg13g2",)
 DELVTO_LINE = re.compile(r"^\s*(delvto_\w+|qcrit_\w+_fc)\s*=\s*(\S+)\s*$")
 DRAW_LINE = re.compile(r"^\s*((?:w|l|delvto|factuo)_\w+|qcrit_\w+_fc)\s*=\s*(\S+)\s*$")
@@ -21,10 +20,8 @@ DRAW_LINE = re.compile(r"^\s*((?:w|l|delvto|factuo)_\w+|qcrit_\w+_fc)\s*=\s*(\S+
 
 def features(post, case, delvto):
     """The surrogate's features of a case from the delvto of each of its transistors."""
-    from axmis.cellmc import feature_row
-
     try:
-        return np.array([feature_row(post["tables"], post["cases"][case]["transistors"], delvto)])
+        return evaluation.feature_row(post["tables"], post["cases"][case]["transistors"], delvto)
     except ValueError as error:
         raise ValueError(f"{case}: {error}") from None
 
@@ -65,8 +62,8 @@ def ratios(post, log):
         missing = [instance for instance, value in values.items() if value is None]
         if missing:
             raise ValueError(f"the strike log gives no delvto of {case} {missing[0]}")
-        predicted = regression.evaluate(entry["coefficients"], features(post, case, values))[0]
-        found[case] = float(regression.replay_ratio(predicted, qcrit[case]))
+        predicted = evaluation.evaluate(entry["coefficients"], features(post, case, values))
+        found[case] = evaluation.replay_ratio(predicted, qcrit[case])
     return found
 
 
@@ -85,22 +82,22 @@ def map_ratios(post, log):
         if case not in qcrit:
             raise ValueError(f"the strike log gives no Qcrit of {case}")
         transistors = [tuple(pair) for pair in entry["transistors"]]
-        draws = mapfeatures.read_draws(printed, case, transistors, "run.log")
-        features = mapfeatures.features(post["maps"], transistors, draws, case)
-        predicted = regression.evaluate(entry["coefficients"], features)[0]
-        found[case] = float(regression.replay_ratio(predicted, qcrit[case]))
+        draws = evaluation.read_draws(printed, case, transistors, "run.log")
+        row = evaluation.map_features(post["maps"], transistors, draws, case)
+        predicted = evaluation.evaluate(entry["coefficients"], row)
+        found[case] = evaluation.replay_ratio(predicted, qcrit[case])
     return found
 
 
 def map_post(result, build="build"):
     """The written model and the draw maps that it was fitted through, which must be the written maps."""
     model = store.read(model_path(build, result))
-    maps = store.read(drawmap.result_path(build, result))
+    maps = store.read(map_path(build, result))
     if not isinstance(maps, dict) or not isinstance(maps.get("maps"), dict):
-        raise ValueError(f"{drawmap.result_path(build, result)}: holds no draw maps")
+        raise ValueError(f"{map_path(build, result)}: holds no draw maps")
     if model.get("run", {}).get("maps_checksum") != store.checksum(maps["maps"]):
         raise ValueError(f"{model_path(build, result)}: was fitted through other draw maps than "
-                         f"{drawmap.result_path(build, result)}; run 'axmis surrogate' again")
+                         f"{map_path(build, result)}; run 'axmis surrogate' again")
     return {"cases": model["cases"], "maps": maps["maps"]}
 
 
@@ -128,12 +125,11 @@ def main(argv=None):
         if argv[0] in MAP_KITS:
             found = map_ratios(map_post(result), (folder / "run.log").read_text())
         else:
-            from axmis.cellmc import table_path
-
             post = {"cases": store.read(model_path("build", result))["cases"],
                     "tables": store.read(table_path("build", result))}
             found = ratios(post, (folder / "run.log").read_text())
-    except (OSError, ValueError, KeyError, TypeError, StudyError, store.StoreError, drawmap.MapError) as error:
+    except (OSError, ValueError, KeyError, TypeError, StudyError, store.StoreError,
+            evaluation.MapError) as error:
         print(f"replay: {error}", file=sys.stderr)
         return 1
     for case, ratio in found.items():

@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from axmis import cellmc, devices, drawmap, kit, mapfeatures, pending, propagate, resample, spec, store, strike
+from axmis.evaluation import model_path
 from axmis.regression import (PARAMETERS, attribution_ratio, choose_degree, coefficients, draw, evaluate, fit,
                               predicted_sigma, replay_ratio, split_by_parameter, split_by_transistor,
                               split_samples)
@@ -27,10 +28,6 @@ def miss_key(result):
 
 def result_path(build, result):
     return Path(build) / "surrogate" / f"{result}.json"
-
-
-def model_path(build, result):
-    return mapfeatures.model_path(build, result)
 
 
 def load(build, result):

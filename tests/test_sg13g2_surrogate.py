@@ -11,8 +11,8 @@ import numpy as np
 import pytest
 from conftest import CASES, ROOT
 
-from axmis import (cellmc, cells, devices, drawmap, extract, kit, mapfeatures, pending, regression, store, strike,
-                   study as studies, surrogate)
+from axmis import (cellmc, cells, devices, drawmap, evaluation, extract, kit, mapfeatures, pending, regression, store,
+                   strike, study as studies, surrogate)
 from axmis.ngspice import Runner, figures
 from axmis.reports import surrogate as surrogate_report
 from axmis.study import Device
@@ -42,7 +42,7 @@ def written_maps():
 def test_a_transistor_without_a_written_map_fails_its_case(latch):
     transistors = cellmc.map_transistors(latch[0], ROOT, KIT)
     draws = mapfeatures.nominal_draws(MAPS["maps"], transistors)
-    with pytest.raises(mapfeatures.MissingMap) as caught:
+    with pytest.raises(evaluation.MissingMap) as caught:
         mapfeatures.features(written_maps(), transistors, draws, "latch_n1")
     print(caught.value)
     assert "xtn (nfet_w0.15_l0.13)" in str(caught.value) and "xfp (pfet_w0.15_l0.13)" in str(caught.value)
@@ -159,7 +159,7 @@ def test_replay_post_script_against_the_stage_at_one_sample(study, latch, tmp_pa
     generator = np.random.default_rng(3)
     for case in latch:
         transistors = cellmc.map_transistors(case, ROOT, KIT)
-        draws = mapfeatures.read_draws(printed, case.name, transistors, "sample")
+        draws = evaluation.read_draws(printed, case.name, transistors, "sample")
         row = mapfeatures.features(MAPS["maps"], transistors, draws, case.name)
         coefficients = linear(generator.normal(0, 1, row.shape[1]))
         coefficients.update(mean=row[0].tolist(), scale=np.abs(row[0]).tolist(), intercept=qcrit[case.name] * 1.03)
@@ -172,7 +172,7 @@ def test_replay_post_script_against_the_stage_at_one_sample(study, latch, tmp_pa
     # Post script: the written model, the written maps and the sample's log in signoff's run folder
     build = tmp_path / "build"
     store.write(drawmap.result_path(build, study.result), {"maps": MAPS["maps"]})
-    store.write(mapfeatures.model_path(build, study.result),
+    store.write(evaluation.model_path(build, study.result),
                 {"run": {"maps_checksum": store.checksum(MAPS["maps"])}, "cases": model})
     run = tmp_path / "signoff-run"
     run.mkdir()
@@ -350,4 +350,4 @@ def test_cell_montecarlo_serves_both_kits():
 
 
 def test_surrogate_model_path_is_shared():
-    assert surrogate.model_path("build", "x") == mapfeatures.model_path("build", "x")
+    assert surrogate.model_path("build", "x") == evaluation.model_path("build", "x")
