@@ -272,10 +272,11 @@ def checked_coefficients(coefficients):
     rows = coefficients["powers"]
     powers = [whole_numbers(row) for row in rows] if listed(rows) else [None]
     terms = len(coef)
-    if (len(powers) != terms or any(row is None or len(row) != len(names) for row in powers)
-            or len(mean) != terms or len(scale) != terms):
+    if len(powers) != terms or len(mean) != terms or len(scale) != terms:
         raise ValueError(f"coefficients do not agree: {len(powers)} rows of powers, {len(mean)} means, "
-                         f"{len(scale)} scales and {terms} coefficients for {len(names)} names")
+                         f"{len(scale)} scales and {terms} coefficients")
+    if any(row is None or len(row) != len(names) for row in powers):
+        raise ValueError(f"powers hold a row that is not {len(names)} whole numbers of 0 or more, one a name")
     if any(value <= 0 for value in scale):
         raise ValueError("scale holds a value that is not positive")
     return names, powers, mean, scale, coef, intercept
