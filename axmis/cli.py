@@ -11,8 +11,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="axmis", description="Backscattering mismatch study of MOSFETs and Qcrit")
     parser.add_argument("--study", default="axmis.toml", help="study file (default axmis.toml)")
     parser.add_argument("--build", default="build", help="build folder (default build)")
-    parser.add_argument("--corner", help="run this corner of the study alone (default: every corner; predict and "
-                                         "deck-time take the first)")
+    parser.add_argument("--corner", help="run this corner of the study alone (default: every corner; predict, "
+                                         "deck-time and replay-time take the first)")
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("devices", help="characterise every device of the study")
     commands.add_parser("mismatch", help="run the Monte Carlo samples and write the mismatch model")
@@ -23,6 +23,11 @@ def main(argv=None):
     commands.add_parser("predict", help="signoff bench: redo the extraction and propagation from the kept sweeps")
     timing = commands.add_parser("deck-time", help="time sample decks against one .lib deck a device")
     timing.add_argument("--samples", type=int, default=3, help="seeds to time (default 3)")
+    replay_timing = commands.add_parser("replay-time", help="time the replay post script on a stored strike "
+                                                            "sample, a fresh process a run")
+    replay_timing.add_argument("--runs", type=int, default=20, help="runs to time (default 20)")
+    replay_timing.add_argument("--seed", type=int, help="cell Monte Carlo seed of the sample (default the first "
+                                                        "that the surrogate did not train on)")
     commands.add_parser("report", help="write reports/*.md and plots in build/reports")
     commands.add_parser("run", help="run every built stage and the report")
     commands.add_parser("device-check", help="signoff bench: extract twice and print the differences")
@@ -52,6 +57,13 @@ def main(argv=None):
                 raise studies.StudyError(f"--samples: must be 1 or more, not {arguments.samples}")
             result = decktime.measure(corners[0], arguments.build, arguments.samples, project)
             store.write(decktime.result_path(arguments.build, corners[0].result), result)
+            return 0
+        if arguments.command == "replay-time":
+            from axmis import replaytime
+
+            if arguments.runs < 1:
+                raise studies.StudyError(f"--runs: must be 1 or more, not {arguments.runs}")
+            replaytime.measure(corners[0], arguments.build, arguments.runs, arguments.seed)
             return 0
 
         # each stage runs every chosen corner before the next stage starts

@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from axmis import cellmc, store, study as studies
+from axmis import cellmc, replaytime, store, study as studies
 from axmis.evaluation import map_path, model_path, table_path
 from axmis.replay import DELVTO_LINE, DRAW_LINE, MAP_KITS
 
@@ -33,10 +33,7 @@ def expected_path():
 
 def sample_log(build, result, seed):
     """The strike log of one cell Monte Carlo sample as the Runner stored it."""
-    found = sorted((Path(build) / "cellmc" / "results").glob(f"{result}-sample-{seed}-*.json.gz"))
-    if len(found) != 1:
-        raise SystemExit(f"{len(found)} stored runs of {result} seed {seed} in {build}, exactly one is needed")
-    return store.read(found[0])["log"]
+    return store.read(replaytime.sample_path(build, result, seed))["log"]
 
 
 def trimmed(log, kit):
