@@ -65,11 +65,14 @@ built.
        the post script, and CI needed about 74 minutes on 2 cores.
      - serious
      - Monte Carlo searches run 11 halvings over 0.5 to 2 times the nominal
-       Qcrit (9 since R19), the post script is numpy-only, and the budget
-       counts all eight cases (about 37 minutes on 2 cores).
-     - The CI time on 2 cores in the closing note of each step. The post
-       script imports numpy and the package's numpy-only modules, and takes
-       0.25 s a sample.
+       Qcrit (9 since R19), the post script evaluates the written JSON on the
+       standard library alone, and the budget counts all eight cases (about
+       37 minutes on 2 cores).
+     - The CI time on 2 cores in the closing note of each step.
+       tests/test_replay_load.py fails where the post script loads numpy,
+       and ``axmis replay-time`` measures it (0.054 s a sample on sky130
+       and 0.055 s on SG13G2, medians of 20 runs on one core at a load
+       average of 5).
    * - R5
      - ngspice's step control undersampled the 5 ps rise of the strike, and
        Qcrit came out 8% high at a 20 ps step.
@@ -384,8 +387,8 @@ planted fault or put a clamped curve into a model without a word.
      - serious
      - Draw maps only. The latch deck prints the four draws of every
        transistor, and the post script ``python -m axmis.replay
-       ihp-sg13g2`` evaluates the written maps from their JSON with numpy
-       alone (axmis.mapfeatures).
+       ihp-sg13g2`` evaluates the written maps from their JSON on the
+       standard library alone (axmis.evaluation).
      - The rows replay_latch_n1 and replay_latch_n0 of the bench
        strike_latch in signoff/axmis_sg13g2.toml, and the post script
        against the stage at one sample in

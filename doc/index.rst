@@ -104,8 +104,8 @@ You run the commands from the top of the repository with the interpreter
 of the virtual environment, as ``.venv/bin/python -m axmis devices``. The
 table writes them as ``axmis devices``. Every stage runs every corner of
 the study in turn. ``axmis --corner NAME devices`` runs the corner of that
-name alone, and ``axmis predict`` and ``axmis deck-time`` take the first
-corner unless one is named. In the table, RESULT stands for the corner's
+name alone, and ``axmis predict``, ``axmis deck-time`` and
+``axmis replay-time`` take the first corner unless one is named. In the table, RESULT stands for the corner's
 result name (see `Corners and kits`_).
 
 .. list-table::

@@ -166,8 +166,9 @@ takes another branch below some drawn widths, so Vth0, DIBL and r_c each
 have a kink along w there (the drain current at VG = 0.5 V and VD = 10 mV
 of a 0.15/0.13 nmos rises with w up to about 0.134 um and then falls).
 The map is split at each kink, and each split adds the first three powers
-of its hinge and the hinge times each other draw. You can evaluate a map
-from its JSON with numpy alone.
+of its hinge and the hinge times each other draw. A map can be evaluated
+from its JSON with numpy (``axmis.drawmap``) or on the standard library
+alone (``axmis.evaluation``).
 
 Each size's design holds 165 copies of the nominal device in 6 decks of at
 most 28 copies, because a deck's control loops cost about the square of its
@@ -324,7 +325,7 @@ every case of the written surrogate model, and fails where the model is
 missing. The bench strike_latch runs the latch deck with the post script
 ``python -m axmis.replay ihp-sg13g2``, which reads each sample's four draws
 of every transistor, evaluates the written maps and the written surrogate
-with numpy alone, and prints replay_CASE. A case of the written model gets
+on the standard library alone, and prints replay_CASE. A case of the written model gets
 the rows mcq_CASE (300 samples, statistic sigma), replay_CASE (at most 1 in
 every sample), sigma_qcrit_CASE and attribution_CASE (at most 1) and the
 goal gap_qcrit_CASE (at most 0.2), as on sky130.

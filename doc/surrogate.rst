@@ -55,8 +55,9 @@ samples. The penalty is chosen by five-fold cross-validation on those
 samples alone. The degree is 1 unless degree 1 misses the replay or the
 attribution bound, and then 2. The coefficients are written to
 build/surrogate/model_RESULT.json, the fit's figures to
-build/surrogate/RESULT.json, and ``axmis.regression.evaluate`` evaluates a
-written surrogate with numpy alone.
+build/surrogate/RESULT.json. ``axmis.regression.evaluate`` evaluates a
+written surrogate with numpy, and ``axmis.evaluation`` evaluates it, with
+its delvto tables or draw maps, on the standard library alone.
 
 .. list-table::
    :header-rows: 1
@@ -142,11 +143,48 @@ corner, looks up the parameters at the printed delvto, evaluates the
 written surrogates and prints the replay ratio of each case. The rows
 replay_CASE hold it at most 1 in every sample. The post script refuses a
 model that holds no case, a Qcrit of 0 or below, and a number that does not
-parse, and names the line of the log. The predict bench prints each case's
+parse, and names the line of the log. It exits with 1 and a line that
+begins with ``replay:`` on every such error, and with 2 when it is not given
+one kit. The predict bench prints each case's
 predicted sigma_Qcrit and worst attribution ratio (rows attribution_CASE,
 at most 1), and the goals gap_qcrit_CASE hold abs(predicted / signoff's
 sigma_Qcrit - 1) at most 0.2. The bench fails and names the file where the
 surrogate model is missing.
+
+signoff starts the post script once a sample, about 600 times a CI run,
+and it must take at most 0.15 s a sample, as the median of 20 runs on one
+core.
+Starting Python and importing numpy alone take 0.18 to 0.30 s here, so the
+post script imports the standard library and the stdlib modules
+axmis.evaluation, axmis.names, axmis.kit and axmis.store alone, and
+tests/test_replay_load.py fails where it loads numpy, scipy, lmfit,
+scikit-learn or matplotlib. tests/test_replay_cases.py holds its ratios on
+three stored samples of each kit against the numpy modules of the stages
+to 1e-9, and its printed lines against those of commit 24fd2f6, which the
+generator tests/cases/make_replay_cases.py recorded.
+
+``axmis replay-time`` measures the post script. It runs
+``python -m axmis.replay KIT`` as signoff does, a fresh process each run,
+with signoff's variables and a run folder that holds the stored strike log
+of one cell Monte Carlo sample, by default the first sample that the
+surrogate did not train on. It prints the wall time of every run and the
+median, and fails where a run fails or prints other figures than the first.
+Pin it to one core, for example:
+
+.. code-block:: sh
+
+   taskset -c 3 .venv/bin/python -m axmis --study axmis_sg13g2.toml replay-time --runs 20
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Option
+     - Meaning
+   * - ``--runs N``
+     - runs to time (default 20)
+   * - ``--seed N``
+     - cell Monte Carlo seed of the sample (default the first unseen)
 
 signoff's Monte Carlo runs after the stage, so a case whose prediction
 misses its goal there comes back through signoff/pending. A row

@@ -14,7 +14,7 @@ These are the Python packages that the users asked for. pyproject.toml lists the
 
 | Package | What it does here |
 |---|---|
-| numpy | holds the sweeps and samples, computes the spreads, correlations and predicted sigma_ID, draws the mismatch model for the predicted sigma_Qcrit, and evaluates a written surrogate in signoff's replay post script with nothing else |
+| numpy | holds the sweeps and samples, computes the spreads, correlations and predicted sigma_ID, and draws the mismatch model for the predicted sigma_Qcrit |
 | scipy | supplies the Levenberg-Marquardt solver (MINPACK, through scipy.optimize.leastsq) that lmfit runs, and gives the tests their reference fit of the area laws |
 | lmfit | fits every area law by least squares on the relative error, with the standard error of each parameter, and the nominal r_c of each device in the device stage |
 | scikit-learn | fits the Qcrit surrogate of each strike case, a pipeline of polynomial terms, standard scaling and ridge regression with the penalty chosen by five-fold cross-validation |
