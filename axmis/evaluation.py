@@ -271,12 +271,15 @@ def checked_coefficients(coefficients):
         raise ValueError("intercept is not finite")
     rows = coefficients["powers"]
     powers = [whole_numbers(row) for row in rows] if listed(rows) else [None]
+    if any(row is None for row in powers) or len({len(row) for row in powers}) > 1:
+        raise ValueError("powers hold a row that is not whole numbers of 0 or more, or rows of unequal length")
+
+    # Check the shapes against each other
     terms = len(coef)
-    if len(powers) != terms or len(mean) != terms or len(scale) != terms:
-        raise ValueError(f"coefficients do not agree: {len(powers)} rows of powers, {len(mean)} means, "
-                         f"{len(scale)} scales and {terms} coefficients")
-    if any(row is None or len(row) != len(names) for row in powers):
-        raise ValueError(f"powers hold a row that is not {len(names)} whole numbers of 0 or more, one a name")
+    width = len(powers[0]) if powers else 0
+    if (len(powers), width) != (terms, len(names)) or len(mean) != terms or len(scale) != terms:
+        raise ValueError(f"coefficients do not agree: powers ({len(powers)}, {width}), mean ({len(mean)},), "
+                         f"scale ({len(scale)},), coef ({terms},), {len(names)} names")
     if any(value <= 0 for value in scale):
         raise ValueError("scale holds a value that is not positive")
     return names, powers, mean, scale, coef, intercept

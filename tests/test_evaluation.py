@@ -253,11 +253,12 @@ def garbled_regressions():
     row = [0.45, 0.08, 0.55, 0.7]
     changed = {
         "missing coef": ({key: value for key, value in coefficients.items() if key != "coef"}, row, "'coef'"),
-        "short coef": (dict(coefficients, coef=coefficients["coef"][:-1]), row, "3 coefficients"),
+        "short coef": (dict(coefficients, coef=coefficients["coef"][:-1]), row, "coef (3,)"),
         "NaN mean": (dict(coefficients, mean=[math.nan] * 4), row, "mean holds a value that is not finite"),
         "zero scale": (dict(coefficients, scale=[1.0, 0.0, 1.0, 1.0]), row, "scale holds a value that is not positive"),
-        "ragged powers": (dict(coefficients, powers=[[1, 0, 0, 0]] * 3 + [[1]]), row, "not 4 whole numbers"),
-        "fractional power": (dict(coefficients, powers=[[0.5, 0, 0, 0]] * 4), row, "not 4 whole numbers"),
+        "ragged powers": (dict(coefficients, powers=[[1, 0, 0, 0]] * 3 + [[1]]), row, "rows of unequal length"),
+        "fractional power": (dict(coefficients, powers=[[0.5, 0, 0, 0]] * 4), row, "not whole numbers"),
+        "narrow powers": (dict(coefficients, powers=[[1, 0, 0]] * 4), row, "powers (4, 3)"),
         "names not text": (dict(coefficients, names=[1, 2, 3, 4]), row, "names must be a list"),
         "infinite intercept": (dict(coefficients, intercept=math.inf), row, "intercept is not finite"),
         "short row": (coefficients, row[:3], "features have 3 columns for 4 names"),
