@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from axmis import devices, drawmap, evaluation, extract, kit, mapfeatures, spec, store, strike
+from axmis import devices, drawmap, evaluation, extract, kit, spec, store, strike
 from axmis.evaluation import PARAMETERS, table_path
 from axmis.ngspice import Runner, RunError, figures
 from axmis.study import QUANTISATION_SHARE, Device

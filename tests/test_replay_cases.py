@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 from conftest import CASES
 
-from axmis import cellmc, evaluation, mapfeatures, regression, replay, store
+from axmis import cellmc, evaluation, mapfeatures, regression, replay
 
 sys.path.insert(0, str(CASES))
 import make_replay_cases

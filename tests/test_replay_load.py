@@ -10,8 +10,8 @@ from conftest import CASES, ROOT
 sys.path.insert(0, str(CASES))
 import make_replay_cases
 
-# signoff starts the post script once a sample, and importing numpy alone took 0.18 to 0.30 s of the 0.15 s
-# that a sample may spend there
+# signoff starts the post script once a sample, and importing numpy alone takes longer (0.18 to 0.30 s) than
+# the 0.15 s that a sample may spend there
 HEAVY = ("numpy", "lmfit", "scipy", "sklearn", "matplotlib")
 LISTED = "print(' '.join(sorted(name for name in sys.modules if '.' not in name)))"
 
