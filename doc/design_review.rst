@@ -70,9 +70,9 @@ built.
        37 minutes on 2 cores).
      - The CI time on 2 cores in the closing note of each step.
        tests/test_replay_load.py fails where the post script loads numpy,
-       and ``axmis replay-time`` measures it (0.054 s a sample on sky130
-       and 0.055 s on SG13G2, medians of 20 runs on one core at a load
-       average of 5).
+       and ``axmis replay-time`` measures it (medians of 20 runs on one
+       core of 0.054 to 0.072 s a sample on sky130 and 0.055 to 0.090 s on
+       SG13G2 in four measurements at load averages of 2.5 to 5).
    * - R5
      - ngspice's step control undersampled the 5 ps rise of the strike, and
        Qcrit came out 8% high at a 20 ps step.
