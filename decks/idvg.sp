@@ -32,24 +32,30 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 let f = 1 - exp(-vdlin/vt)
+
 * one spare element, because vector(1) is a scalar that cannot be indexed
 let nvec = vector(ndev + 1)
+
+* device indices, current names and saved vectors
+set indices = ( )
 set names = ""
+set saves = ( )
 let k = 1
 while k <= ndev
-  set kk = "$&k"
-  set names = "$names i(vm$kk)"
+  set indices = ( $indices $&k )
+  set names = "$names i(vm$&k)"
+  set saves = ( $saves vm{$&k}#branch )
   let k = k + 1
 end
 
+* Save the sweep and the drain currents alone, because ngspice looks up every vector name of an
+* expression through the whole plot, which took more time than the sweeps did with every node saved.
+* Each device's steps run in foreach loops with few commands, because ngspice reads its memory use
+* before every command (about 40 us each).
+save v(s) $saves
+
 * coarse sweeps, linear then saturated, up to vgstop (VDD unless extended)
 dc Vs $&vgstart $&vgstop $&vgstep
-let k = 1
-while k <= ndev
-  set kk = "$&k"
-  let il$kk = i(vm$kk)
-  let k = k + 1
-end
 wrdata lin_coarse.txt $names
 
 * mismatch draws of every instance, read back where the kit draws more than delvto
@@ -58,56 +64,51 @@ wrdata lin_coarse.txt $names
 alter Vdn dc = $&vdd
 alter Vdp dc = -$&vdd
 dc Vs $&vgstart $&vgstop $&vgstep
-let k = 1
-while k <= ndev
-  set kk = "$&k"
-  let is$kk = i(vm$kk)
-  let k = k + 1
-end
 wrdata sat_coarse.txt $names
 let vg = v(s)
 let npt = length(vg)
 
-* coarse extraction: max-gm tangent, weak-inversion crossings
+* coarse extraction: max-gm tangent and I_crit of the 10 mV curve
 let vth0 = nvec*0
-let icrit = nvec*0
-let iref = nvec*0
+* the spare element holds 1, so its log currents stay finite
+let icrit = nvec*0 + 1
 let vlin = nvec*0
 let vsat = nvec*0
 let order = vector(npt)
-let k = 1
-while k <= ndev
-  set kk = "$&k"
-  let il = dc1.il$kk
-  let is = is$kk
+foreach kk $indices
+  let lil = ln(dc1.vm{$kk}#branch)
 
   * first maximum of gm by central differences at interior points
-  let gm = (il[2,npt-1] - il[0,npt-3]) / (vg[2,npt-1] - vg[0,npt-3])
+  let gm = (dc1.vm{$kk}#branch[2,npt-1] - dc1.vm{$kk}#branch[0,npt-3]) / (vg[2,npt-1] - vg[0,npt-3])
   let j = vecmin(order[0,npt-3] + npt*(gm lt vecmax(gm))) + 1
-  let vth0[k-1] = vg[j] - il[j] / vecmax(gm)
+  let vth0[{$kk}-1] = vg[j] - dc1.vm{$kk}#branch[j] / vecmax(gm)
 
-  * I_crit at Vth0 in log current, and I_ref below it without the drain factor
-  let x = vth0[k-1]
-  let j = vecmax(order[0,npt-2] * (vg[0,npt-2] le x))
-  let icrit[k-1] = exp(ln(il[j]) + (x - vg[j]) * (ln(il[j+1]) - ln(il[j])) / (vg[j+1] - vg[j]))
-  let iref[k-1] = icrit[k-1] / f / 10^decades
+  * I_crit at Vth0 in log current
+  let j = vecmax(order[0,npt-2] * (vg[0,npt-2] le vth0[{$kk}-1]))
+  let icrit[{$kk}-1] = exp(lil[j] + (vth0[{$kk}-1] - vg[j]) * (lil[j+1] - lil[j]) / (vg[j+1] - vg[j]))
+end
 
-  * highest upward crossings of the weak-inversion current, an error line where there is none
-  let y = ln(iref[k-1] * f)
-  let up = (ln(il[0,npt-2]) lt y) * (ln(il[1,npt-1]) ge y)
-  let j = vecmax(order[0,npt-2] * up)
-  if vecmax(up) eq 0
+* I_ref below I_crit without the drain factor, and its log currents on both curves
+let iref = icrit / f / 10^decades
+let ylin = ln(iref * f)
+let ysat = ln(iref)
+
+* highest upward crossings of the weak-inversion current, an error line where there is none
+foreach kk $indices
+  let lil = ln(dc1.vm{$kk}#branch)
+  let j = vecmax((order[0,npt-2] + 1) * (lil[0,npt-2] lt ylin[{$kk}-1]) * (lil[1,npt-1] ge ylin[{$kk}-1])) - 1
+  if j lt 0
     echo "Error: x$kk never reaches the weak-inversion current I_ref on the 10 mV curve coarse sweep"
+    let j = 0
   end
-  let vlin[k-1] = vg[j] + (y - ln(il[j])) * (vg[j+1] - vg[j]) / (ln(il[j+1]) - ln(il[j]))
-  let y = ln(iref[k-1])
-  let up = (ln(is[0,npt-2]) lt y) * (ln(is[1,npt-1]) ge y)
-  let j = vecmax(order[0,npt-2] * up)
-  if vecmax(up) eq 0
+  let vlin[{$kk}-1] = vg[j] + (ylin[{$kk}-1] - lil[j]) * (vg[j+1] - vg[j]) / (lil[j+1] - lil[j])
+  let lis = ln(vm{$kk}#branch)
+  let j = vecmax((order[0,npt-2] + 1) * (lis[0,npt-2] lt ysat[{$kk}-1]) * (lis[1,npt-1] ge ysat[{$kk}-1])) - 1
+  if j lt 0
     echo "Error: x$kk never reaches the weak-inversion current I_ref on the VDD curve coarse sweep"
+    let j = 0
   end
-  let vsat[k-1] = vg[j] + (y - ln(is[j])) * (vg[j+1] - vg[j]) / (ln(is[j+1]) - ln(is[j]))
-  let k = k + 1
+  let vsat[{$kk}-1] = vg[j] + (ysat[{$kk}-1] - lis[j]) * (vg[j+1] - vg[j]) / (lis[j+1] - lis[j])
 end
 
 * 1 mV sub-sweeps around each coarse value
@@ -117,32 +118,23 @@ let clin = floor(vlin/substep + 0.5) * substep
 let csat = floor(vsat/substep + 0.5) * substep
 alter Vdn dc = $&vdlin
 alter Vdp dc = -$&vdlin
-let k = 1
-while k <= ndev
-  set kk = "$&k"
-  let c = dc2.cth[k-1]
+foreach kk $indices
+  let c = dc2.cth[{$kk}-1]
   alter Vc$kk dc = $&c
-  let k = k + 1
 end
 dc Vs -$&window $&window $&substep
 wrdata lin_vth0.txt $names
-let k = 1
-while k <= ndev
-  set kk = "$&k"
-  let c = dc2.clin[k-1]
+foreach kk $indices
+  let c = dc2.clin[{$kk}-1]
   alter Vc$kk dc = $&c
-  let k = k + 1
 end
 dc Vs -$&window $&window $&substep
 wrdata lin_weak.txt $names
 alter Vdn dc = $&vdd
 alter Vdp dc = -$&vdd
-let k = 1
-while k <= ndev
-  set kk = "$&k"
-  let c = dc2.csat[k-1]
+foreach kk $indices
+  let c = dc2.csat[{$kk}-1]
   alter Vc$kk dc = $&c
-  let k = k + 1
 end
 dc Vs -$&window $&window $&substep
 wrdata sat_weak.txt $names
@@ -152,52 +144,46 @@ let ns = length(dc3.v(s))
 let order = vector(ns)
 let vth0 = dc2.vth0
 let icrit = dc2.icrit
-let iref = dc2.iref
 let vlin = dc2.vlin
 let vsat = dc2.vsat
-let k = 1
-while k <= ndev
-  set kk = "$&k"
-  let x = vth0[k-1]
-  let il = dc3.vm{$kk}#branch
-  let vgs = dc3.v(s) + dc2.cth[k-1]
-  let j = vecmax(order[0,ns-2] * (vgs[0,ns-2] le x))
-  let icrit[k-1] = exp(ln(il[j]) + (x - vgs[j]) * (ln(il[j+1]) - ln(il[j])) / (vgs[j+1] - vgs[j]))
-  let iref[k-1] = icrit[k-1] / f / 10^decades
-  let y = ln(iref[k-1] * f)
-  let il = dc4.vm{$kk}#branch
-  let vgs = dc4.v(s) + dc2.clin[k-1]
-  let up = (ln(il[0,ns-2]) lt y) * (ln(il[1,ns-1]) ge y)
-  let j = vecmax(order[0,ns-2] * up)
-  if vecmax(up) eq 0
+foreach kk $indices
+  let lil = ln(dc3.vm{$kk}#branch)
+  let vgs = dc3.v(s) + dc2.cth[{$kk}-1]
+  let j = vecmax(order[0,ns-2] * (vgs[0,ns-2] le vth0[{$kk}-1]))
+  let icrit[{$kk}-1] = exp(lil[j] + (vth0[{$kk}-1] - vgs[j]) * (lil[j+1] - lil[j]) / (vgs[j+1] - vgs[j]))
+end
+let iref = icrit / f / 10^decades
+let ylin = ln(iref * f)
+let ysat = ln(iref)
+foreach kk $indices
+  let lil = ln(dc4.vm{$kk}#branch)
+  let vgs = dc4.v(s) + dc2.clin[{$kk}-1]
+  let j = vecmax((order[0,ns-2] + 1) * (lil[0,ns-2] lt ylin[{$kk}-1]) * (lil[1,ns-1] ge ylin[{$kk}-1])) - 1
+  if j lt 0
     echo "Error: x$kk never reaches the weak-inversion current I_ref on the 10 mV curve sub-sweep"
+    let j = 0
   end
-  let vlin[k-1] = vgs[j] + (y - ln(il[j])) * (vgs[j+1] - vgs[j]) / (ln(il[j+1]) - ln(il[j]))
-  let y = ln(iref[k-1])
-  let is = dc5.vm{$kk}#branch
-  let vgs = dc5.v(s) + dc2.csat[k-1]
-  let up = (ln(is[0,ns-2]) lt y) * (ln(is[1,ns-1]) ge y)
-  let j = vecmax(order[0,ns-2] * up)
-  if vecmax(up) eq 0
+  let vlin[{$kk}-1] = vgs[j] + (ylin[{$kk}-1] - lil[j]) * (vgs[j+1] - vgs[j]) / (lil[j+1] - lil[j])
+  let lis = ln(dc5.vm{$kk}#branch)
+  let vgs = dc5.v(s) + dc2.csat[{$kk}-1]
+  let j = vecmax((order[0,ns-2] + 1) * (lis[0,ns-2] lt ysat[{$kk}-1]) * (lis[1,ns-1] ge ysat[{$kk}-1])) - 1
+  if j lt 0
     echo "Error: x$kk never reaches the weak-inversion current I_ref on the VDD curve sub-sweep"
+    let j = 0
   end
-  let vsat[k-1] = vgs[j] + (y - ln(is[j])) * (vgs[j+1] - vgs[j]) / (ln(is[j+1]) - ln(is[j]))
-  let k = k + 1
+  let vsat[{$kk}-1] = vgs[j] + (ysat[{$kk}-1] - lis[j]) * (vgs[j+1] - vgs[j]) / (lis[j+1] - lis[j])
 end
 let dibl = (vlin - vsat) / (vdd - vdlin)
 
 * figures of the ngspice extraction
-let k = 1
-while k <= ndev
-  set kk = "$&k"
-  let vth0_$kk = vth0[k-1]
-  let dibl_$kk = dibl[k-1]
-  let icrit_$kk = icrit[k-1]
-  let cth_$kk = dc2.cth[k-1]
-  let clin_$kk = dc2.clin[k-1]
-  let csat_$kk = dc2.csat[k-1]
+foreach kk $indices
+  let vth0_$kk = vth0[{$kk}-1]
+  let dibl_$kk = dibl[{$kk}-1]
+  let icrit_$kk = icrit[{$kk}-1]
+  let cth_$kk = dc2.cth[{$kk}-1]
+  let clin_$kk = dc2.clin[{$kk}-1]
+  let csat_$kk = dc2.csat[{$kk}-1]
   print vth0_$kk dibl_$kk icrit_$kk cth_$kk clin_$kk csat_$kk
-  let k = k + 1
 end
 .endc
 .end
