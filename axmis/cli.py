@@ -21,8 +21,11 @@ def main(argv=None):
                                      "direct kit draws")
     commands.add_parser("surrogate", help="fit the Qcrit surrogates and predict sigma_Qcrit")
     commands.add_parser("predict", help="signoff bench: redo the extraction and propagation from the kept sweeps")
-    timing = commands.add_parser("deck-time", help="time sample decks against one .lib deck a device")
-    timing.add_argument("--samples", type=int, default=3, help="seeds to time (default 3)")
+    timing = commands.add_parser("deck-time", help="time sample decks, and the first of them as one .lib deck a "
+                                                   "device")
+    timing.add_argument("--samples", type=int, default=20, help="sample decks to time (default 20)")
+    timing.add_argument("--library-samples", type=int, default=1,
+                        help="seeds of those also run as one .lib deck a device, about 90 s each (default 1)")
     commands.add_parser("report", help="write reports/*.md and plots in build/reports")
     commands.add_parser("run", help="run every built stage and the report")
     commands.add_parser("device-check", help="signoff bench: extract twice and print the differences")
@@ -48,10 +51,11 @@ def main(argv=None):
         if arguments.command == "deck-time":
             from axmis import decktime
 
-            if arguments.samples < 1:
-                raise studies.StudyError(f"--samples: must be 1 or more, not {arguments.samples}")
-            result = decktime.measure(corners[0], arguments.build, arguments.samples, project)
-            store.write(decktime.result_path(arguments.build, corners[0].result), result)
+            result = decktime.measure(corners[0], arguments.build, arguments.samples, arguments.library_samples,
+                                      project)
+            path = decktime.result_path(arguments.build, corners[0].result)
+            store.write(path, result)
+            print(f"decktime: wrote {path}", flush=True)
             return 0
 
         # each stage runs every chosen corner before the next stage starts

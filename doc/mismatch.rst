@@ -318,8 +318,11 @@ that the committed list and decks are the ones that the run produced.
        corner (the study's first corner without ``--corner``) and prints
        the figures of the predict bench
    * - ``axmis deck-time``
-     - times three sample decks against the same seeds loaded with
-       ``.lib sky130.lib.spice tt_mm``, one device a deck
+     - times the sample decks of the first 20 seeds (``--samples``) and
+       gives their median, and runs the first seed
+       (``--library-samples``) again with ``.lib sky130.lib.spice tt_mm``,
+       one device a deck. Pin it to one quiet core with ``taskset``,
+       because the median is the figure that the budget holds.
    * - ``axmis report``
      - writes reports/mismatch_RESULT.md beside the devices report
 

@@ -285,14 +285,16 @@ def test_run_and_deck_time_named():
         assert words in opening, words
     assert "was not run with this report" in "\n".join(section(text, "## Deck time"))
 
-    measured = {"seeds": [100001], "devices": 16, "first_device": SMALL, "sample_seconds": [0.7],
-                "library_seconds": [5.6], "sample_mean": 0.7, "library_mean": 5.6, "ratio": 8.0,
-                "idsat_difference": 1e-9, "load": [0.4, 2.1],
-                "run": {"command": "axmis deck-time --samples 1", "commit": "abc1234"}}
+    measured = {"seeds": [100001], "library_seeds": [100001], "devices": 16, "first_device": SMALL,
+                "sample_seconds": [0.7], "library_seconds": [5.6], "sample_median": 0.7, "sample_least": 0.7,
+                "sample_greatest": 0.7, "library_median": 5.6, "ratio": 8.0, "idsat_difference": 1e-9,
+                "load": [0.4, 2.1], "cores": [6, 7],
+                "run": {"command": "axmis deck-time --samples 1 --library-samples 1", "commit": "abc1234"}}
     deck_time = "\n".join(section(make(stage_result(), measured), "## Deck time"))
-    assert "| Mean | 0.70 | 5.60 | 8.0 |" in deck_time and "not run" not in deck_time
+    assert "| Median | 0.700 | 5.60 |" in deck_time and "not run" not in deck_time
+    assert "5.60 s for the 16 devices, 8 times the median sample deck" in deck_time
     assert "was 0.4 at the start and 2.1 at the end, so other work shared its cores" in deck_time
-    assert "Measured by `axmis deck-time --samples 1` at commit abc1234" in deck_time
+    assert "Measured by `axmis deck-time --samples 1 --library-samples 1` at commit abc1234 on cores 6,7" in deck_time
 
 
 # Writing the report

@@ -39,7 +39,7 @@ def write(study, build="build", reports=device_stage.ROOT / "reports"):
     if staged:
         stage, model = mismatch_results(build, corner)
         timed = decktime.result_path(build, corner)
-        timing = store.read(timed) if timed.exists() else None
+        timing = decktime.load(timed) if timed.exists() else None
         try:
             texts[f"mismatch_{corner}.md"] = mismatch_markdown(stage, model, timing)
         except DAMAGED as error:
