@@ -156,7 +156,8 @@ def test_readback_draws_give_the_sample_current(study, every, tmp_path):
 # Cells stage at a kit without the cell Monte Carlo
 
 class CannedRunner:
-    """Runner whose strike logs give every case the same Qcrit, and whose latch log writes and holds."""
+    """Runner whose strike logs give every case the same Qcrit and a transient's time points, and whose latch
+    log writes and holds."""
 
     def __init__(self, build, stage):
         self.jobs = 2
@@ -167,6 +168,7 @@ class CannedRunner:
             names = re.search(r"^set names = \( (.*) \)$", deck, re.M)
             if names:
                 log = "".join(f"qcrit_{name}_fc = 4.5\n" for name in names.group(1).split())
+                log += "transients = 20\ntimepoints = 346\n"
             else:
                 log = "written0_v = 1e-05\nheld0_v = 5e-05\nwritten1_v = 1.19998\nheld1_v = 1.19984\n"
             records.append({"log": log, "seconds": 1.0, "label": label})
