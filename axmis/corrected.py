@@ -9,6 +9,8 @@ from axmis.propagate import finite_array, finite_scalar
 
 DRAWS = 20000
 SEED = 2006
+# Eigenvalues of a correlation closer than this are one repeated value
+EIGEN_TOLERANCE = 1e-9
 
 # Reach of the extended nominal sweep beyond the furthest point that a draw reads, in V
 MARGIN = 0.05
@@ -24,6 +26,34 @@ def backscattering(rc):
 
 
 # Draws of the model
+
+def canonical_vectors(values, vectors, tolerance=EIGEN_TOLERANCE):
+    """The eigenvectors with each set of equal eigenvalues given one basis whatever LAPACK returned.
+
+    Within a repeated eigenvalue any rotation of the vectors is an eigenbasis, and LAPACK builds differ in
+    the one they return (an identity correlation came back with two columns exchanged on one host), so the
+    draws would differ from host to host. The basis is taken from the unique projector onto the set, by
+    Gram-Schmidt that takes the longest remaining column each time, the first of those within rounding.
+    """
+    vectors = np.array(vectors, float)
+    start = 0
+    while start < len(values):
+        end = start + 1
+        while end < len(values) and values[end] - values[start] <= tolerance:
+            end += 1
+        if end - start > 1:
+            residuals = vectors[:, start:end] @ vectors[:, start:end].T
+            basis = []
+            for _ in range(end - start):
+                lengths = np.linalg.norm(residuals, axis=0)
+                chosen = int(np.flatnonzero(lengths >= lengths.max() * (1 - 1e-9))[0])
+                vector = residuals[:, chosen] / lengths[chosen]
+                basis.append(vector)
+                residuals = residuals - np.outer(vector, vector @ residuals)
+            vectors[:, start:end] = np.column_stack(basis)
+        start = end
+    return vectors
+
 
 def draws(mean, sd, correlation, count=DRAWS, seed=SEED):
     """Parameter vectors (Vth0, DIBL, r_c) drawn from the means, SDs and correlation, shape (count, 3)."""
@@ -47,6 +77,7 @@ def draws(mean, sd, correlation, count=DRAWS, seed=SEED):
     values, vectors = np.linalg.eigh(correlation)
     if values.min() < -1e-9:
         raise ValueError(f"the correlation is not positive semidefinite (eigenvalue {values.min():.3g})")
+    vectors = canonical_vectors(values, vectors)
     root = sd[:, None] * (vectors * np.sqrt(np.clip(values, 0.0, None)))
     normal = np.random.default_rng(seed).standard_normal((int(count), 3))
     return mean + normal @ root.T

@@ -588,6 +588,45 @@ not built yet, and brief:temperature stands in signoff/pending for them.
        samples of every case within the wider width of a 9-halving search of
        0.5 to 2 times nominal on the same seeds.
 
+Findings of the cuts step
+-------------------------
+
+These findings come from the runs of the cuts step on both kits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CS1
+     - The step study at 2/200 ps, which the architecture names as held
+       within 0.023%, put asym_q1 0.15% and keeper_q1 0.12% below a plain
+       0.5 ps step on sky130, and keeper_q1 and asym_q1 0.13% below it on
+       SG13G2, with the grid through the whole run as well as through the
+       strike alone. The stage fails past 0.1%.
+     - moderate
+     - The fall is spaced by max(tau_r, tau_f/20) (see the changes to the
+       cells stage), which leaves the default grid as it was.
+     - The step study of the cells reports of both kits at 2/200 ps
+   * - CS2
+     - The corrected prediction draws through the eigenvectors of the
+       correlation, and an identity correlation (the planted damage that
+       zeroes the Vth0-r_c correlation of a size with no DIBL spread) came
+       back from LAPACK with two columns exchanged on this host and not on
+       another. test_model_damage_moves_every_size_past_the_bound failed
+       on this host at 24fd2f6 (narrow_long +0.4815 against +0.4861).
+     - moderate
+     - The eigenvectors of a repeated eigenvalue are replaced by one basis
+       taken from the projector onto them. Distinct eigenvalues keep their
+       vectors, so no figure of a stage changed.
+     - tests/test_corrected.py: a repeated eigenvalue with its basis turned
+       three ways gives the same draws, eigenvalues 0.9e-9 and 1.1e-9 apart,
+       and distinct eigenvalues left as they are
+
 Changes to the architecture in the device stage
 -----------------------------------------------
 

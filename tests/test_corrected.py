@@ -126,7 +126,10 @@ def test_one_point_against_a_loop_over_draws():
 # (sigma of the drawn threshold in V, degradation theta in 1/V) of each size
 SIZES = {"wide_long": (0.003, 0.3), "narrow_long": (0.008, 0.3), "wide_short": (0.02, 0.4), "narrow_short": (0.05, 0.5)}
 
-# Worst error of each case at each size, from this test's own run
+# Worst error of each case at each size, from this test's own run. The damaged correlation of the last case is
+# the identity, whose eigenbasis LAPACK builds return in different orders, so its draws hold only since the
+# basis of a repeated eigenvalue is made canonical (wide_short read +0.6667 on one host and +0.6728 on another
+# before that).
 EXPECTED = {
     "intact": {"wide_long": -0.0018, "narrow_long": -0.0018, "wide_short": -0.0020, "narrow_short": -0.0030},
     "no_vth0_spread": {"wide_long": -0.9683, "narrow_long": -0.9648, "wide_short": -0.9457, "narrow_short": -0.9033},
@@ -134,7 +137,7 @@ EXPECTED = {
                           "narrow_short": -0.7109},
     "rc_spread_dropped": {"wide_long": +0.4145, "narrow_long": +0.4145, "wide_short": +0.5612,
                           "narrow_short": +0.7093},
-    "no_vth0_rc_correlation": {"wide_long": +0.4861, "narrow_long": +0.4861, "wide_short": +0.6667,
+    "no_vth0_rc_correlation": {"wide_long": +0.4861, "narrow_long": +0.4861, "wide_short": +0.6728,
                                "narrow_short": +0.8670},
 }
 
@@ -272,3 +275,60 @@ def test_bad_input_raises(call):
     with pytest.raises(ValueError) as error:
         call()
     print(f"refused: {error.value}")
+
+
+# Eigenbasis of a repeated eigenvalue
+
+def rotated(vectors, columns, angle):
+    """The eigenvectors with two columns of one repeated eigenvalue turned by an angle within their plane."""
+    turned = np.array(vectors, float)
+    first, second = columns
+    cosine, sine = math.cos(angle), math.sin(angle)
+    turned[:, first] = cosine * vectors[:, first] + sine * vectors[:, second]
+    turned[:, second] = -sine * vectors[:, first] + cosine * vectors[:, second]
+    return turned
+
+
+@pytest.mark.parametrize("columns, angle", [((0, 1), 0.3), ((1, 2), math.pi / 2), ((0, 2), -1.1)])
+def test_draws_of_a_repeated_eigenvalue_do_not_follow_the_basis_lapack_returns(monkeypatch, columns, angle):
+    mean = np.array([VTH0, DIBL, 0.45])
+    sd = np.array([0.006, 0.0, 0.0008])
+    expected = corrected.draws(mean, sd, np.eye(3), count=50)
+    solve = np.linalg.eigh
+
+    def turned(matrix):
+        values, vectors = solve(matrix)
+        return values, rotated(vectors, columns, angle)
+
+    monkeypatch.setattr(corrected.np.linalg, "eigh", turned)
+    found = corrected.draws(mean, sd, np.eye(3), count=50)
+    print(f"identity with columns {columns} turned by {angle:+.3f}: largest difference "
+          f"{np.abs(found - expected).max():.2e}")
+    assert found == pytest.approx(expected, rel=1e-12, abs=1e-15)
+
+
+def test_canonical_basis_of_an_identity_is_the_identity():
+    values = np.ones(3)
+    for order in ([0, 1, 2], [0, 2, 1], [2, 1, 0]):
+        vectors = np.eye(3)[:, order]
+        found = corrected.canonical_vectors(values, vectors)
+        print(f"eigenvectors in order {order}: {found.tolist()}")
+        assert found == pytest.approx(np.eye(3), abs=1e-15)
+
+
+@pytest.mark.parametrize("gap, repeated", [(0.9e-9, True), (1.1e-9, False)])
+def test_eigenvalues_just_inside_and_past_the_tolerance(gap, repeated):
+    # two eigenvalues gap apart, their vectors turned by 0.4 rad: one repeated value is given the canonical
+    # basis, and two distinct values keep the vectors that they came with
+    values = np.array([0.5, 1.0, 1.0 + gap])
+    vectors = rotated(np.eye(3), (1, 2), 0.4)
+    found = corrected.canonical_vectors(values, vectors)
+    print(f"gap {gap:.1e}: {found.round(6).tolist()}")
+    assert found == pytest.approx(np.eye(3) if repeated else vectors, abs=1e-12)
+
+
+def test_distinct_eigenvalues_keep_their_vectors():
+    correlation = np.array([[1, 0.4, 0.95], [0.4, 1, 0.3], [0.95, 0.3, 1]])
+    values, vectors = np.linalg.eigh(correlation)
+    assert np.all(np.diff(values) > 1e-3)
+    assert np.array_equal(corrected.canonical_vectors(values, vectors), vectors)
