@@ -40,17 +40,20 @@ CONFIGS := signoff/axmis.toml $(filter-out signoff/axmis.toml %.limits.toml,$(wi
 
 models: install
 	rm -rf build/devices build/mismatch build/maps build/cells build/cellmc build/tables build/surrogate
-	@for study in $(STUDIES); do $(AXMIS) --study $$study run || exit 1; done
+	@for study in $(STUDIES); do start=$$(date +%s); $(AXMIS) --study $$study run || exit 1; \
+	    echo "models: $$study took $$(( $$(date +%s) - start )) s"; done
 	@git diff --quiet -- $(GENERATED) && [ -z "$$(git ls-files --others --exclude-standard -- $(GENERATED))" ] || \
 	    { git status --short -- $(GENERATED); git diff -- $(GENERATED); \
 	      echo "models: the fresh build changed $(GENERATED), commit them"; exit 1; }
 
 # Each configuration runs whole. Its verdict is the last line that it prints ("SIGNOFF PASS axmis: ..."),
-# and any other verdict fails make after every configuration has run.
+# and any other verdict fails make after every configuration has run. Each configuration's time goes to
+# build/signoff.times, because a line after the verdict would take its place as the last line.
 signoff: install
-	@mkdir -p build; failed=""; for config in $(CONFIGS); do \
-	    echo "signoff: $$config"; \
+	@mkdir -p build; rm -f build/signoff.times; failed=""; for config in $(CONFIGS); do \
+	    echo "signoff: $$config"; start=$$(date +%s); \
 	    PATH="$(CURDIR)/$(BIN):$$PATH" signoff run $$config 2>&1 | tee build/signoff.out; \
+	    echo "signoff: $$config took $$(( $$(date +%s) - start )) s" >> build/signoff.times; \
 	    verdict=$$(grep -v '^[[:space:]]*$$' build/signoff.out | tail -n 1); \
 	    case "$$verdict" in "SIGNOFF PASS"|"SIGNOFF PASS "*) ;; *) failed="$$failed $$config";; esac; \
 	done; \
