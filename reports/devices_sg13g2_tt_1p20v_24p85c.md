@@ -1,6 +1,6 @@
 # Devices at sg13g2_tt_1p20v_24p85c
 
-Nominal characterisation of sg13_lv_nmos and sg13_lv_pmos with the ihp-sg13g2 models of section mos_tt, at 1.2 V and 24.85 C. Made by `axmis devices` and `axmis report` from axmis_sg13g2.toml at commit d861a51. Pfet figures are magnitudes of a mirrored sweep.
+Nominal characterisation of sg13_lv_nmos and sg13_lv_pmos with the ihp-sg13g2 models of section mos_tt, at 1.2 V and 24.85 C. Made by `axmis devices` and `axmis report` from axmis_sg13g2.toml at commit 9ffc06e. Pfet figures are magnitudes of a mirrored sweep.
 
 ## Thresholds
 

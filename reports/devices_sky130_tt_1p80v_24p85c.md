@@ -1,6 +1,6 @@
 # Devices at sky130_tt_1p80v_24p85c
 
-Nominal characterisation of nfet_01v8 and pfet_01v8 with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis devices` and `axmis report` from axmis.toml at commit 73733f4 with uncommitted changes. Pfet figures are magnitudes of a mirrored sweep.
+Nominal characterisation of nfet_01v8 and pfet_01v8 with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis devices` and `axmis report` from axmis.toml at commit 9ffc06e. Pfet figures are magnitudes of a mirrored sweep.
 
 ## Thresholds
 

@@ -9,17 +9,17 @@ Splits are searched for one at a time on the design's w axis, each at the axis p
 | Size | Splits of w (sigma) | Drawn W at the splits (um) | Residual rise without each split | Splits tried and dropped | Terms |
 |---|---|---|---|---|---:|
 | nfet 0.15/0.13 | -3.860 | 0.1346 | 1308-fold | +3.710 (1.4-fold), +2.630 (2.2-fold) | 33 |
-| nfet 0.3/0.13 | none | none | none | -3.870 (2.4-fold), +1.970 (1.9-fold), -1.870 (1.8-fold) | 27 |
+| nfet 0.3/0.13 | none | none | none | -4.030 (2.7-fold), +1.970 (1.9-fold), -1.870 (1.8-fold) | 27 |
 | pfet 0.15/0.13 | -2.390, -5.290 | 0.1404, 0.1288 | 9414-fold, 91-fold | -1.130 (3.0-fold) | 39 |
-| pfet 0.3/0.13 | -3.000 | 0.2880 | 174-fold | +3.290 (3.3-fold), -2.370 (2.9-fold) | 33 |
+| pfet 0.3/0.13 | -3.000 | 0.2880 | 174-fold | +3.290 (3.1-fold), -2.500 (2.9-fold) | 33 |
 
-Made by `axmis maps` at commit d861a51 from axmis_sg13g2.toml, with section mos_tt of the ihp-sg13g2 models at 1.2 V and 24.85 C.
+Made by `axmis maps` at commit 9ffc06e from axmis_sg13g2.toml, with section mos_tt of the ihp-sg13g2 models at 1.2 V and 24.85 C.
 
 ## Map test
 
 Each map is held against 20 direct kit draws of its size, copies that draw their own mismatch in one deck with section mos_tt_mismatch and a seed of their own (from 500001). Every copy's four draws are read back, and its parameters are extracted from its own sweeps and evaluated from the map. The error is the map's value less the direct one, and a size whose worst error exceeds 5% of its parameter's Monte Carlo sigma there is left out of the written maps and listed in signoff/pending.
 
-The Monte Carlo sigma is the SD of the mismatch stage's 200 samples at the size, from seed 300001, made by `axmis mismatch` at commit d861a51.
+The Monte Carlo sigma is the SD of the mismatch stage's 200 samples at the size, from seed 300001, made by `axmis mismatch` at commit 9ffc06e.
 
 | Size | Parameter | Worst error | MC sigma | Share of sigma | Largest residual on the design | Result |
 |---|---|---:|---:|---:|---:|---|
@@ -44,13 +44,13 @@ No map exceeds 5% of its Monte Carlo sigma at the direct draws.
 
 ## Deck times
 
-The decks ran on 6 workers at once, one ngspice thread each. The map decks column adds up a size's design decks, and the map test deck holds the direct draws of one size.
+The decks ran on 8 workers at once, one ngspice thread each. The map decks column adds up a size's design decks, and the map test deck holds the direct draws of one size.
 
 | Size | Map decks (s) | Map test deck (s) |
 |---|---:|---:|
-| nfet 0.15/0.13 | 9.13 | 0.76 |
-| nfet 0.3/0.13 | 8.64 | 0.96 |
-| pfet 0.15/0.13 | 9.73 | 0.71 |
-| pfet 0.3/0.13 | 9.73 | 0.94 |
+| nfet 0.15/0.13 | 4.38 | 0.32 |
+| nfet 0.3/0.13 | 3.98 | 0.37 |
+| pfet 0.15/0.13 | 3.96 | 0.32 |
+| pfet 0.3/0.13 | 3.37 | 0.32 |
 
-The alter check took 0.12 s, and this run of the stage 8.5 s including extraction and fits. A deck that a run reuses from build/maps keeps the time of the run that made it.
+The alter check took 0.10 s, and this run of the stage 3.4 s including extraction and fits. A deck that a run reuses from build/maps keeps the time of the run that made it.

@@ -1,6 +1,6 @@
 # Mismatch at sg13g2_tt_1p20v_24p85c
 
-Monte Carlo mismatch of sg13_lv_nmos and sg13_lv_pmos with section mos_tt_mismatch of the ihp-sg13g2 models, at 1.2 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis_sg13g2.toml at commit d861a51, with 200 samples from seed 300001. Pfet figures are magnitudes of a mirrored sweep. The kit draws w, l, delvto and factuo of every instance independently, so the three parameters of a transistor are separable and the section Draws splits their variance by draw.
+Monte Carlo mismatch of sg13_lv_nmos and sg13_lv_pmos with section mos_tt_mismatch of the ihp-sg13g2 models, at 1.2 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis_sg13g2.toml at commit 9ffc06e, with 200 samples from seed 300001. Pfet figures are magnitudes of a mirrored sweep. The kit draws w, l, delvto and factuo of every instance independently, so the three parameters of a transistor are separable and the section Draws splits their variance by draw.
 
 ## Sizes
 

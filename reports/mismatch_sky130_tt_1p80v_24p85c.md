@@ -1,6 +1,6 @@
 # Mismatch at sky130_tt_1p80v_24p85c
 
-Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit 73733f4 with uncommitted changes, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The only mismatch parameter of sky130 is the BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter moves with it.
+Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit 9ffc06e, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The only mismatch parameter of sky130 is the BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter moves with it.
 
 ## Sizes
 
@@ -311,16 +311,33 @@ Vth0 and r_c move together on sky130, with a correlation of 0.998 or more in mag
 
 ## Deck time
 
-Measured by `axmis deck-time --samples 3` at commit 8b2f5cd with uncommitted changes. Each seed was run once as the sample deck, which holds the 16 devices of the study with the mismatch section written out as .include lines, and once as one deck a device that loads the section with .lib. Every time is the wall time of ngspice, one run at a time. The machine's load average was 0.4 at the start and 1.0 at the end.
+Measured by `axmis deck-time --samples 20 --library-samples 1` at commit 9ffc06e on core 5. The sample deck holds the 16 devices of the study with the mismatch section written out as .include lines, and its median wall time over the 20 seeds from 100001 is 0.603 s (least 0.470 s, greatest 0.779 s). The first seed was also run as one deck a device that loads the section with .lib, which took 95.38 s for the 16 devices, 158 times the median sample deck. Every time is the wall time of ngspice, one run at a time. The machine's load average was 1.0 at the start and 1.0 at the end.
 
-| Seed | Sample deck (s) | 16 one-device decks with .lib (s) | Ratio |
-|---:|---:|---:|---:|
-| 100001 | 0.76 | 117.08 | 153.1 |
-| 100002 | 1.09 | 135.97 | 124.8 |
-| 100003 | 1.12 | 133.76 | 118.9 |
-| Mean | 0.99 | 128.94 | 129.9 |
+| Seed | Sample deck (s) | 16 one-device decks with .lib (s) |
+|---:|---:|---:|
+| 100001 | 0.626 | 95.38 |
+| 100002 | 0.570 | not run |
+| 100003 | 0.482 | not run |
+| 100004 | 0.528 | not run |
+| 100005 | 0.649 | not run |
+| 100006 | 0.602 | not run |
+| 100007 | 0.474 | not run |
+| 100008 | 0.717 | not run |
+| 100009 | 0.750 | not run |
+| 100010 | 0.779 | not run |
+| 100011 | 0.682 | not run |
+| 100012 | 0.736 | not run |
+| 100013 | 0.702 | not run |
+| 100014 | 0.691 | not run |
+| 100015 | 0.561 | not run |
+| 100016 | 0.605 | not run |
+| 100017 | 0.515 | not run |
+| 100018 | 0.470 | not run |
+| 100019 | 0.578 | not run |
+| 100020 | 0.525 | not run |
+| Median | 0.603 | 95.38 |
 
-The Idsat curve at VD = VDD of nfet_w0.42_l0.15, the first device and the only one whose draw is the same in both decks, differs by at most 2.3e-09 relative between the two ways.
+The Idsat curve at VD = VDD of nfet_w0.42_l0.15, the first device and the only one whose draw is the same in both ways, differs by at most 2.3e-09 relative between them.
 
 ## Pending rows
 
