@@ -560,7 +560,9 @@ not built yet, and brief:temperature stands in signoff/pending for them.
        its replay and attribution rows stay. A case whose regression misses
        stays out whole (``miss:surrogate/RESULT/CASE``).
      - The rows replay_sram6t_q1 and attribution_sram6t_q1 of
-       signoff/axmis.limits.toml. In tests/test_surrogate.py,
+       signoff/axmis.limits.toml. sram6t_q1 itself met its goal again with
+       the narrow bracket (+19.5% against signoff's 300 samples in the CI
+       run at 244dd1e), so its predicted sigma and goal returned as well. In tests/test_surrogate.py,
        test_case_that_missed_signoffs_goal_keeps_its_regression and
        test_sigma_that_misses_own_monte_carlo_keeps_the_regression (as the
        first and as the last case), whose regression the post script
