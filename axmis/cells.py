@@ -140,22 +140,20 @@ def run(study, build="build", project=devices.ROOT):
     # step study of every case against a fine plain step, at the study's time constants and the further pairs
     studies = []
     for pair in taus:
-        label = taus_label(pair)
-        grid_label = "strike" if pair == taus[0] else f"step-grid-{label}"
-        searched = nominal if pair == taus[0] else strike.qcrit(by_label[grid_label]["log"], every)
-        reference = strike.qcrit(by_label[f"step-reference-{label}"]["log"], every)
-        errors = step_errors(searched, reference)
+        runs = {"grid": "strike" if pair == taus[0] else f"step-grid-{taus_label(pair)}",
+                "reference": f"step-reference-{taus_label(pair)}"}
+        found = {name: strike.qcrit(by_label[label]["log"], every) for name, label in runs.items()}
+        errors = step_errors(found["grid"], found["reference"])
         worst = check_steps(errors)
         pair_values = strike.params(study, pair)
-        studies.append({"tau_rise_ps": pair[0], "tau_fall_ps": pair[1], "reference_ps": reference_step(study, pair) * 1e12,
+        reference_ps = reference_step(study, pair) * 1e12
+        studies.append({"tau_rise_ps": pair[0], "tau_fall_ps": pair[1], "reference_ps": reference_ps,
                         "stop_ns": pair_values["tstop"] * 1e9, "largest_step_ps": pair_values["tmax"] * 1e12,
-                        "grid": searched, "reference": reference, "worst": worst,
-                        "time_points": {"grid": time_points(by_label[grid_label]["log"], grid_label),
-                                        "reference": time_points(by_label[f"step-reference-{label}"]["log"], label)},
-                        "seconds": {"grid": by_label[grid_label]["seconds"],
-                                    "reference": by_label[f"step-reference-{label}"]["seconds"]}})
+                        **found, "worst": worst,
+                        "time_points": {name: time_points(by_label[label]["log"], label) for name, label in runs.items()},
+                        "seconds": {name: by_label[label]["seconds"] for name, label in runs.items()}})
         print(f"cells: step study at {pair[0]:g}/{pair[1]:g} ps worst {worst} {errors[worst]:+.4%} against a plain "
-              f"step of {reference_step(study, pair) * 1e12:g} ps", flush=True)
+              f"step of {reference_ps:g} ps", flush=True)
     steps = {"plain_ps": plain * 1e12, "plain": strike.qcrit(by_label["step-plain"]["log"], every),
              "plain_seconds": by_label["step-plain"]["seconds"],
              "plain_time_points": time_points(by_label["step-plain"]["log"], "step-plain"), "studies": studies}

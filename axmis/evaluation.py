@@ -187,17 +187,9 @@ def hinge(zw, knot):
 
 
 def map_terms(z, exponents, hinges):
-    """Every term of a map at one point in kit sigmas."""
-    values = []
-    for row, (knot, power) in zip(exponents, hinges):
-        value = 1.0
-        for coordinate, exponent in zip(z, row):
-            if exponent:
-                value *= coordinate ** exponent
-        if power:
-            value *= hinge(z[0], knot) ** power
-        values.append(value)
-    return values
+    """Every term of a map at one point in kit sigmas: the product of the draws' powers, times the hinge."""
+    return [value * hinge(z[0], knot) ** power if power else value
+            for value, (knot, power) in zip(polynomial_terms(exponents, z), hinges)]
 
 
 def map_values(entry, draws, instance="instance"):

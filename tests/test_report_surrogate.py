@@ -317,15 +317,17 @@ def test_cell_result_without_samples_stops_write(build, tmp_path):
     assert snapshot(tmp_path / "reports") == {}
 
 
-def test_result_without_intervals_stops_write(build, tmp_path):
+@pytest.mark.parametrize("case, key", [(MISSED, "intervals"), (PASSED, "sigma_written")],
+                         ids=["without_intervals", "without_the_sigma_verdict"])
+def test_result_without_a_figure_stops_write(build, tmp_path, case, key):
     result = stage_result()
-    del result["cases"][MISSED]["intervals"]
+    del result["cases"][case][key]
     path = surrogate.result_path(build, RESULT)
     store.write(path, result)
     with pytest.raises(store.StoreError) as error:
         reports.write(STUDY, build, tmp_path / "reports")
-    print(f"report of a result without intervals: {error.value}")
-    assert str(error.value).startswith(f"{path}: does not hold the surrogate results (KeyError 'intervals')")
+    print(f"report of a result without {key} of {case}: {error.value}")
+    assert str(error.value).startswith(f"{path}: does not hold the surrogate results (KeyError '{key}')")
     assert snapshot(tmp_path / "reports") == {}
 
 
@@ -404,13 +406,3 @@ def test_case_whose_sigma_missed_own_monte_carlo_keeps_its_regression(order):
         "against at most 20%, so the predicted sigma_Qcrit is left out of the written model, axmis surrogate")
 
 
-def test_result_without_the_sigma_verdict_stops_write(build, tmp_path):
-    result = stage_result()
-    del result["cases"][PASSED]["sigma_written"]
-    path = surrogate.result_path(build, RESULT)
-    store.write(path, result)
-    with pytest.raises(store.StoreError) as error:
-        reports.write(STUDY, build, tmp_path / "reports")
-    print(f"report of a result without the sigma verdict: {error.value}")
-    assert str(error.value).startswith(f"{path}: does not hold the surrogate results (KeyError 'sigma_written')")
-    assert snapshot(tmp_path / "reports") == {}
