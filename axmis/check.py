@@ -40,12 +40,14 @@ def main(study_path="axmis.toml", project=devices.ROOT):
     for index, (device, curve) in enumerate(zip(study.devices, per_device), start=1):
         values = extract.thresholds(curve, corner["vdd"], sweep["vd_lin"], study.thermal_voltage,
                                     sweep["weak_decades"])
+        label = device.name.replace(".", "p")
         dvth0 = abs(values["vth0"] - printed[f"vth0_{index}"])
         ddibl = abs(values["dibl"] - printed[f"dibl_{index}"])
         print(f"* {device.name}: Vth0 {values['vth0']:.6f} V against {printed[f'vth0_{index}']:.6f} V, "
-              f"DIBL {values['dibl']:.6f} against {printed[f'dibl_{index}']:.6f} V/V", flush=True)
+              f"DIBL {values['dibl']:.6f} against the constant-current DIBL at I_crit {printed[f'dibl_{index}']:.6f} "
+              "V/V", flush=True)
         print(f"dvth0 = {dvth0:.6e}")
-        print(f"ddibl = {ddibl:.6e}")
+        print(f"ddibl_{label} = {ddibl:.6e}")
         if device.length >= 15.0:
             print(f"dibl_long = {values['dibl']:.6e}")
     return 0

@@ -11,10 +11,10 @@ ROOT = Path(__file__).resolve().parent.parent
 IDVG_DECK = Path("decks") / "idvg.sp"
 CEFF_DECK = Path("decks") / "ceff.sp"
 DEVICE_NETLIST = Path("cells") / "devices.sp"
-SWEEPS = ("lin_coarse", "sat_coarse", "lin_vth0", "lin_weak", "sat_weak")
+SWEEPS = ("lin_coarse", "sat_coarse", "lin_vth0", "lin_weak", "sat_weak", "sat_crit")
 # Decades below I_crit at which the report gives the DIBL of the longest devices
 LONG_DECADES = (1, 2, 3)
-CENTRES = {"lin_vth0": "cth", "lin_weak": "clin", "sat_weak": "csat"}
+CENTRES = {"lin_vth0": "cth", "lin_weak": "clin", "sat_weak": "csat", "sat_crit": "ccrit"}
 
 
 def device_block(devices, kit_name="sky130"):

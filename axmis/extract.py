@@ -131,7 +131,8 @@ def thresholds(curves, vdd, vd_lin, thermal_voltage, decades):
     dibl = (vlin - vsat) / (vdd - vd_lin)
 
     # the thesis's constant-current DIBL, both curves as they are at I_crit
-    dibl_thesis = (vth0 - log_crossing(vg_sat, sat, icrit)) / (vdd - vd_lin)
+    vg_crit, sat_crit = merge(*curves["sat_coarse"], *curves["sat_crit"])
+    dibl_thesis = (vth0 - log_crossing(vg_crit, sat_crit, icrit)) / (vdd - vd_lin)
     return {"vth0": vth0, "icrit": icrit, "i_ref": reference, "v_lin": vlin, "v_sat": vsat,
             "dibl": dibl, "vth_sat": vth0 - dibl * (vdd - vd_lin), "dibl_thesis": dibl_thesis}
 

@@ -68,10 +68,11 @@ wrdata sat_coarse.txt $names
 let vg = v(s)
 let npt = length(vg)
 
-* coarse extraction: max-gm tangent and I_crit of the 10 mV curve
+* coarse extraction: max-gm tangent and I_crit of the 10 mV curve, and the VDD curve's crossing of I_crit
 let vth0 = nvec*0
 * the spare element holds 1, so its log currents stay finite
 let icrit = nvec*0 + 1
+let vcrit = nvec*0
 let vlin = nvec*0
 let vsat = nvec*0
 let order = vector(npt)
@@ -86,6 +87,16 @@ foreach kk $indices
   * I_crit at Vth0 in log current
   let j = vecmax(order[0,npt-2] * (vg[0,npt-2] le vth0[{$kk}-1]))
   let icrit[{$kk}-1] = exp(lil[j] + (vth0[{$kk}-1] - vg[j]) * (lil[j+1] - lil[j]) / (vg[j+1] - vg[j]))
+
+  * highest upward crossing of I_crit on the VDD curve
+  let lis = ln(vm{$kk}#branch)
+  let yc = ln(icrit[{$kk}-1])
+  let j = vecmax((order[0,npt-2] + 1) * (lis[0,npt-2] lt yc) * (lis[1,npt-1] ge yc)) - 1
+  if j lt 0
+    echo "Error: x$kk never reaches I_crit on the VDD curve coarse sweep"
+    let j = 0
+  end
+  let vcrit[{$kk}-1] = vg[j] + (yc - lis[j]) * (vg[j+1] - vg[j]) / (lis[j+1] - lis[j])
 end
 
 * I_ref below I_crit without the drain factor, and its log currents on both curves
@@ -116,6 +127,7 @@ end
 let cth = floor(vth0/substep + 0.5) * substep
 let clin = floor(vlin/substep + 0.5) * substep
 let csat = floor(vsat/substep + 0.5) * substep
+let ccrit = floor(vcrit/substep + 0.5) * substep
 alter Vdn dc = $&vdlin
 alter Vdp dc = -$&vdlin
 foreach kk $indices
@@ -138,6 +150,12 @@ foreach kk $indices
 end
 dc Vs -$&window $&window $&substep
 wrdata sat_weak.txt $names
+foreach kk $indices
+  let c = dc2.ccrit[{$kk}-1]
+  alter Vc$kk dc = $&c
+end
+dc Vs -$&window $&window $&substep
+wrdata sat_crit.txt $names
 
 * refined extraction on the sub-sweeps
 let ns = length(dc3.v(s))
@@ -146,12 +164,29 @@ let vth0 = dc2.vth0
 let icrit = dc2.icrit
 let vlin = dc2.vlin
 let vsat = dc2.vsat
+let vcrit = dc2.vcrit
 foreach kk $indices
   let lil = ln(dc3.vm{$kk}#branch)
   let vgs = dc3.v(s) + dc2.cth[{$kk}-1]
   let j = vecmax(order[0,ns-2] * (vgs[0,ns-2] le vth0[{$kk}-1]))
   let icrit[{$kk}-1] = exp(lil[j] + (vth0[{$kk}-1] - vgs[j]) * (lil[j+1] - lil[j]) / (vgs[j+1] - vgs[j]))
 end
+
+* constant-current DIBL at I_crit, the VDD curve's crossing refined on its sub-sweep
+let ycrit = ln(icrit)
+foreach kk $indices
+  let lis = ln(dc6.vm{$kk}#branch)
+  let vgs = dc6.v(s) + dc2.ccrit[{$kk}-1]
+  let j = vecmax((order[0,ns-2] + 1) * (lis[0,ns-2] lt ycrit[{$kk}-1]) * (lis[1,ns-1] ge ycrit[{$kk}-1])) - 1
+  if j lt 0
+    echo "Error: x$kk never reaches I_crit on the VDD curve sub-sweep"
+    let j = 0
+  end
+  let vcrit[{$kk}-1] = vgs[j] + (ycrit[{$kk}-1] - lis[j]) * (vgs[j+1] - vgs[j]) / (lis[j+1] - lis[j])
+end
+let dibl = (vth0 - vcrit) / (vdd - vdlin)
+
+* weak-inversion comparison at I_ref with the drain factor removed
 let iref = icrit / f / 10^decades
 let ylin = ln(iref * f)
 let ysat = ln(iref)
@@ -173,17 +208,19 @@ foreach kk $indices
   end
   let vsat[{$kk}-1] = vgs[j] + (ysat[{$kk}-1] - lis[j]) * (vgs[j+1] - vgs[j]) / (lis[j+1] - lis[j])
 end
-let dibl = (vlin - vsat) / (vdd - vdlin)
+let dibl_weak = (vlin - vsat) / (vdd - vdlin)
 
 * figures of the ngspice extraction
 foreach kk $indices
   let vth0_$kk = vth0[{$kk}-1]
   let dibl_$kk = dibl[{$kk}-1]
+  let dibl_weak_$kk = dibl_weak[{$kk}-1]
   let icrit_$kk = icrit[{$kk}-1]
   let cth_$kk = dc2.cth[{$kk}-1]
   let clin_$kk = dc2.clin[{$kk}-1]
   let csat_$kk = dc2.csat[{$kk}-1]
-  print vth0_$kk dibl_$kk icrit_$kk cth_$kk clin_$kk csat_$kk
+  let ccrit_$kk = dc2.ccrit[{$kk}-1]
+  print vth0_$kk dibl_$kk dibl_weak_$kk icrit_$kk cth_$kk clin_$kk csat_$kk ccrit_$kk
 end
 .endc
 .end
