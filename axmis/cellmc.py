@@ -135,7 +135,7 @@ def characterise(study, entries, outputs, log, ceff):
     for (device, value), curve in zip(entries, per_device):
         label = f"{device.name} at delvto {value:+.6f} V"
         try:
-            values = extract.thresholds(curve, vdd, sweep["vd_lin"], study.thermal_voltage, sweep["weak_decades"])
+            values = extract.thresholds(curve, vdd, sweep["vd_lin"])
             vg, idsat = curve["sat_coarse"]
             rc = extract.fit_rc(vg, idsat, device.width * 1e-6, ceff[device.kind], study.v_inj(device.kind),
                                 values["vth0"], values["dibl"], vdd, fit["vg_ref"], fit["half_window"],

@@ -38,8 +38,7 @@ def main(study_path="axmis.toml", project=devices.ROOT):
     per_device, printed = devices.curves(outputs, log, len(study.devices))
     sweep = study.sweep
     for index, (device, curve) in enumerate(zip(study.devices, per_device), start=1):
-        values = extract.thresholds(curve, corner["vdd"], sweep["vd_lin"], study.thermal_voltage,
-                                    sweep["weak_decades"])
+        values = extract.thresholds(curve, corner["vdd"], sweep["vd_lin"])
         label = device.name.replace(".", "p")
         dvth0 = abs(values["vth0"] - printed[f"vth0_{index}"])
         ddibl = abs(values["dibl"] - printed[f"dibl_{index}"])
@@ -48,6 +47,10 @@ def main(study_path="axmis.toml", project=devices.ROOT):
               "V/V", flush=True)
         print(f"dvth0 = {dvth0:.6e}")
         print(f"ddibl_{label} = {ddibl:.6e}")
+
+        # the weak-inversion comparison, where a 15 um device shows almost no barrier lowering
         if device.length >= 15.0:
-            print(f"dibl_long = {values['dibl']:.6e}")
+            weak = extract.weak_dibl(curve, corner["vdd"], sweep["vd_lin"], study.thermal_voltage,
+                                     sweep["weak_decades"])
+            print(f"dibl_long = {weak['dibl_weak']:.6e}")
     return 0

@@ -176,7 +176,7 @@ def characterise(study, device, curve, ceff):
 def _characterise(study, device, curve, ceff):
     sweep, fit = study.sweep, study.fit
     vdd = study.corner["vdd"]
-    values = extract.thresholds(curve, vdd, sweep["vd_lin"], study.thermal_voltage, sweep["weak_decades"])
+    values = extract.thresholds(curve, vdd, sweep["vd_lin"])
     vg, idsat = curve["sat_coarse"]
     width = device.width * 1e-6
     v_inj = study.v_inj(device.kind)
@@ -190,18 +190,23 @@ def _characterise(study, device, curve, ceff):
         values["rc"][f"{factor:g}"] = extract.fit_rc_lmfit(vg, idsat, *scaled, fit["vg_ref"], fit["half_window"],
                                                            device=device.name)
 
-    # r_c that the thesis's DIBL would give, for comparison only
-    thesis = (width, ceff, v_inj, values["vth0"], values["dibl_thesis"], vdd)
-    values["rc_thesis"] = extract.fit_rc_lmfit(vg, idsat, *thesis, fit["vg_ref"], fit["half_window"],
+    # weak-inversion DIBL and the r_c that it would give, for the report alone
+    try:
+        weak = extract.weak_dibl(curve, vdd, sweep["vd_lin"], study.thermal_voltage, sweep["weak_decades"])
+        compared = (width, ceff, v_inj, values["vth0"], weak["dibl_weak"], vdd)
+        weak["rc_weak"] = extract.fit_rc_lmfit(vg, idsat, *compared, fit["vg_ref"], fit["half_window"],
                                                device=device.name)
+        values["weak"] = weak
+    except extract.ExtractError as error:
+        values["weak"] = str(error)
 
-    # DIBL of the longest devices at other depths below I_crit, for the report alone
+    # the same comparison of the longest devices at other depths below I_crit
     if device.length == max(other.length for other in study.devices):
         values["dibl_decades"] = {}
         for decades in LONG_DECADES:
             try:
-                deeper = extract.thresholds(curve, vdd, sweep["vd_lin"], study.thermal_voltage, decades)
-                values["dibl_decades"][str(decades)] = deeper["dibl"]
+                deeper = extract.weak_dibl(curve, vdd, sweep["vd_lin"], study.thermal_voltage, decades)
+                values["dibl_decades"][str(decades)] = deeper["dibl_weak"]
             except extract.ExtractError as error:
                 values["dibl_decades"][str(decades)] = str(error)
     return values
@@ -309,7 +314,7 @@ def run(study, build="build", project=ROOT):
     for index, (device, curve) in enumerate(zip(devices, per_device), start=1):
         values = characterise(study, device, curve, ceff[device.kind]["capacitance"])
         values.update(name=device.name, kind=device.kind, width=device.width, length=device.length,
-                      ngspice={name: printed[f"{name}_{index}"] for name in ("vth0", "dibl", "icrit")},
+                      ngspice={name: printed[f"{name}_{index}"] for name in ("vth0", "dibl", "dibl_weak", "icrit")},
                       curves={name: [curve[name][0].tolist(), curve[name][1].tolist()]
                               for name in ("lin_coarse", "sat_coarse")})
         rows.append(values)

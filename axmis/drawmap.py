@@ -428,7 +428,7 @@ def characterise(study, device, outputs, log, count, ceff, labels):
     rows = {name: [] for name in PARAMETERS}
     for curve, label in zip(per_device, labels):
         try:
-            values = extract.thresholds(curve, vdd, sweep["vd_lin"], study.thermal_voltage, sweep["weak_decades"])
+            values = extract.thresholds(curve, vdd, sweep["vd_lin"])
             vg, idsat = curve["sat_coarse"]
             rc = extract.fit_rc(vg, idsat, device.width * 1e-6, ceff, study.v_inj(device.kind), values["vth0"],
                                 values["dibl"], vdd, fit_settings["vg_ref"], fit_settings["half_window"],

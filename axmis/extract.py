@@ -9,7 +9,8 @@ BOLTZMANN = 1.380649e-23
 ELECTRON_MASS = 9.1093837015e-31
 
 
-# I_ref must stand this far above the floor of the VDD curve, its least current over the sweep
+# I_crit, and I_ref of the weak-inversion comparison, must stand this far above the floor of the VDD
+# curve, its least current over the sweep
 LEAKAGE_MARGIN = 10.0
 
 
@@ -105,36 +106,46 @@ def drain_factor(vd, thermal_voltage):
     return 1.0 - math.exp(-vd / thermal_voltage)
 
 
-def thresholds(curves, vdd, vd_lin, thermal_voltage, decades):
-    """Vth0, I_crit, I_ref, the weak-inversion crossings, DIBL and Vth_sat of one device.
+def thresholds(curves, vdd, vd_lin):
+    """Vth0, I_crit, the constant-current DIBL at I_crit and Vth_sat of one device.
 
-    curves holds (vg, current) pairs: lin_coarse and sat_coarse on the coarse grid, and the
-    sub-sweeps lin_vth0, lin_weak and sat_weak.
+    curves holds (vg, current) pairs: lin_coarse and sat_coarse on the coarse grid, and the sub-sweeps
+    lin_vth0 and sat_crit.
     """
     vg, lin = curves["lin_coarse"]
     vth0, _ = max_gm_tangent(vg, lin)
-    factor = drain_factor(vd_lin, thermal_voltage)
-
-    # I_crit is the thesis's, the 10 mV current at Vth0 as it is
     near_vth0 = merge(vg, lin, *curves["lin_vth0"])
     icrit = log_value(*near_vth0, vth0)
+    floor = float(np.min(curves["sat_coarse"][1]))
+    if icrit < LEAKAGE_MARGIN * floor:
+        raise ExtractError(f"I_crit {icrit:.3g} A lies within {LEAKAGE_MARGIN:g} times the floor {floor:.3g} A "
+                           f"of the VDD curve")
+
+    # both curves as they are at I_crit, which the 10 mV curve meets at Vth0
+    vcrit = log_crossing(*merge(*curves["sat_coarse"], *curves["sat_crit"]), icrit)
+    dibl = (vth0 - vcrit) / (vdd - vd_lin)
+    return {"vth0": vth0, "icrit": icrit, "v_crit": vcrit, "dibl": dibl, "vth_sat": vth0 - dibl * (vdd - vd_lin)}
+
+
+def weak_dibl(curves, vdd, vd_lin, thermal_voltage, decades):
+    """The weak-inversion comparison: DIBL at I_ref = I_crit / (1 - exp(-q VD/kT)) / 10^decades, with the
+    10 mV curve divided by that drain factor. The model never takes it.
+
+    curves also holds the sub-sweeps lin_weak and sat_weak.
+    """
+    vg, lin = curves["lin_coarse"]
+    vth0, _ = max_gm_tangent(vg, lin)
+    icrit = log_value(*merge(vg, lin, *curves["lin_vth0"]), vth0)
+    factor = drain_factor(vd_lin, thermal_voltage)
     reference = icrit / factor / 10.0 ** decades
     floor = float(np.min(curves["sat_coarse"][1]))
     if reference < LEAKAGE_MARGIN * floor:
         raise ExtractError(f"I_ref {reference:.3g} A lies within {LEAKAGE_MARGIN:g} times the floor {floor:.3g} A "
                            f"of the VDD curve")
-
     vg_weak, lin_weak = merge(vg, lin, *curves["lin_weak"])
     vlin = log_crossing(vg_weak, lin_weak / factor, reference)
-    vg_sat, sat = merge(*curves["sat_coarse"], *curves["sat_weak"])
-    vsat = log_crossing(vg_sat, sat, reference)
-    dibl = (vlin - vsat) / (vdd - vd_lin)
-
-    # the thesis's constant-current DIBL, both curves as they are at I_crit
-    vg_crit, sat_crit = merge(*curves["sat_coarse"], *curves["sat_crit"])
-    dibl_thesis = (vth0 - log_crossing(vg_crit, sat_crit, icrit)) / (vdd - vd_lin)
-    return {"vth0": vth0, "icrit": icrit, "i_ref": reference, "v_lin": vlin, "v_sat": vsat,
-            "dibl": dibl, "vth_sat": vth0 - dibl * (vdd - vd_lin), "dibl_thesis": dibl_thesis}
+    vsat = log_crossing(*merge(*curves["sat_coarse"], *curves["sat_weak"]), reference)
+    return {"i_ref": reference, "v_lin": vlin, "v_sat": vsat, "dibl_weak": (vlin - vsat) / (vdd - vd_lin)}
 
 
 # Backscattering coefficient

@@ -74,7 +74,7 @@ def extended_deck(study, stop, project):
 
 # Per-sample extraction
 
-def extract_sample(study, record, ceff, dibl="dibl"):
+def extract_sample(study, record, ceff):
     """Vth0, DIBL, fitted r_c, r_c(VG) and Idsat of every device of one stored run."""
     vdd = study.corner["vdd"]
     sweep, fit = study.sweep, study.fit
@@ -82,10 +82,10 @@ def extract_sample(study, record, ceff, dibl="dibl"):
     rows = []
     for device, curve in zip(study.devices, per_device):
         try:
-            values = extract.thresholds(curve, vdd, sweep["vd_lin"], study.thermal_voltage, sweep["weak_decades"])
+            values = extract.thresholds(curve, vdd, sweep["vd_lin"])
             vg, idsat = curve["sat_coarse"]
             args = (device.width * 1e-6, ceff[device.kind], study.v_inj(device.kind), values["vth0"],
-                    values[dibl], vdd)
+                    values["dibl"], vdd)
             rc = extract.fit_rc(vg, idsat, *args, fit["vg_ref"], fit["half_window"], device=device.name)
         except extract.ExtractError as error:
             raise extract.ExtractError(f"{device.name} of {record['label']}: {error}") from None
@@ -93,7 +93,7 @@ def extract_sample(study, record, ceff, dibl="dibl"):
         # r_c at every step whose overdrive reaches the floor, NaN below it
         ratio, overdrive = extract.ballistic_ratio(vg, idsat, *args)
         rc_vg = np.where(overdrive >= fit["overdrive_floor"] - 1e-12, (1 - ratio) / (1 + ratio), np.nan)
-        rows.append({"vth0": values["vth0"], "dibl": values[dibl], "rc": rc, "vg": vg, "idsat": idsat,
+        rows.append({"vth0": values["vth0"], "dibl": values["dibl"], "rc": rc, "vg": vg, "idsat": idsat,
                      "rc_vg": rc_vg})
 
     # draws that a sample deck printed, where the kit has several
@@ -105,9 +105,9 @@ def extract_sample(study, record, ceff, dibl="dibl"):
     return rows
 
 
-def gather(study, records, ceff, dibl="dibl"):
+def gather(study, records, ceff):
     """Per-device arrays over samples: parameters (samples,), idsat and rc_vg (samples, steps)."""
-    extracted = [extract_sample(study, record, ceff, dibl) for record in records]
+    extracted = [extract_sample(study, record, ceff) for record in records]
     grid = extracted[0][0]["vg"]
     for record, sample in zip(records, extracted):
         if len(sample[0]["vg"]) != len(grid) or not np.allclose(sample[0]["vg"], grid, rtol=0, atol=1e-9):
@@ -309,10 +309,10 @@ def model_draws(stats):
             for name, entry in stats.items()}
 
 
-def nominal_curves(study, record, ceff, dibl="dibl"):
+def nominal_curves(study, record, ceff):
     """The VD = VDD curve and threshold x = Vth0 - DIBL VD of every nominal device of one run."""
     vdd = study.corner["vdd"]
-    rows = extract_sample(study, record, ceff, dibl)
+    rows = extract_sample(study, record, ceff)
     return {device.name: corrected.nominal_curve(row["vg"], row["idsat"], row["vth0"] - row["dibl"] * vdd)
             for device, row in zip(study.devices, rows)}
 
@@ -363,9 +363,9 @@ def floors(study, records, ceff):
 
 # Stage
 
-def analyse(study, records, ceff, dibl="dibl"):
+def analyse(study, records, ceff):
     """Everything that the model, the report and the predict bench take from the kept sweeps."""
-    gathered = gather(study, records, ceff, dibl)
+    gathered = gather(study, records, ceff)
     stats = {}
     for device in study.devices:
         try:

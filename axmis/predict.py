@@ -46,13 +46,13 @@ def device_figures(study, build):
     ceff = mismatch.nominal_ceff(devices.load(build, corner))
     records = [kept_record(build, name) for name in result["samples"]]
     print(f"predict: extracting {len(records)} kept samples", flush=True)
-    _, stats, laws = mismatch.analyse(study, records, ceff, dibl="dibl_thesis")
+    _, stats, laws = mismatch.analyse(study, records, ceff)
 
     # corrected form from the kept extended nominal sweep
     if not isinstance(result.get("nominal"), str):
         raise store.StoreError(f"{mismatch.result_path(build, corner)}: names no kept nominal sweep for the corrected "
                                "form; run 'axmis mismatch' again")
-    nominal = mismatch.nominal_curves(study, kept_record(build, result["nominal"]), ceff, dibl="dibl_thesis")
+    nominal = mismatch.nominal_curves(study, kept_record(build, result["nominal"]), ceff)
     print(f"predict: {corrected.DRAWS} draws of each size for the corrected form", flush=True)
     mismatch.corrected_forms(study, stats, nominal, ceff)
 

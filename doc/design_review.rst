@@ -57,7 +57,7 @@ built.
      - The post script prints abs(Q_regression - Q_ngspice) /
        max(0.05 Q_ngspice, 0.2 fC), held at most 1.
      - The rows replay_CASE of the strike bench, which pass on every one of
-       signoff's 300 samples (worst 0.256, latch_n1), and
+       signoff's 300 samples (worst 0.286, latch_n1), and
        tests/test_surrogate.py, which holds the post script's ratio equal
        to the stage's own.
    * - R4
@@ -199,12 +199,13 @@ given below.
    * - C3
      - The constant-current DIBL at I_crit reports DIBL at long L where
        there is none (0.040 V/V for the 0.42/15 nfet in tests/test_review_cases.py).
-     - Held and fixed. DIBL is taken at I_crit/100, with the 10 mV curve
-       divided by its drain factor (0.00025 V/V for the same device and
-       run).
-     - The binding signoff row device_check.dibl_long, which holds DIBL of
-       every L = 15 um device at or below 0.005 V/V, and a test on a
-       synthetic weak-inversion curve with no DIBL.
+     - Held as a comparison. The model takes the constant-current DIBL at
+       I_crit, as the users' brief asks. The report gives beside it a
+       weak-inversion DIBL at I_crit/100 with the 10 mV curve divided by
+       its drain factor (0.00025 V/V for the same device).
+     - The binding signoff row device_check.dibl_long, which holds that
+       comparison of every L = 15 um device at or below 0.005 V/V, and a
+       test on a synthetic weak-inversion curve with no DIBL.
    * - C4
      - The later stages cannot fit within the 60 minutes of CI on 2 cores.
      - Partly built. One strike deck holds all eight cases and ends at
@@ -242,13 +243,14 @@ Findings of the second review
        0.3225, 3.10 times the thesis's critical current, with no word of
        it. An independent extraction read it as 67.7% off on every device.
      - moderate
-     - I_crit is the thesis's plain 10 mV current at Vth0, and the report
-       gives the reference current I_ref = I_crit / (1 - exp(-q VD/kT)) /
-       100 beside it, and the thesis's DIBL at I_crit beside the project's.
+     - I_crit is the thesis's plain 10 mV current at Vth0. The report gives
+       the reference current I_ref = I_crit / (1 - exp(-q VD/kT)) / 100 of
+       the weak-inversion comparison beside it.
      - tests/test_extract.py (both currents on a synthetic curve),
        tests/test_devices.py (I_crit against the deck's own) and
-       tests/test_review_cases.py (the thesis's DIBL by hand on the 0.42/15
-       nfet). reports/devices_sky130_tt_1p80v_24p85c.md gives the columns.
+       tests/test_review_cases.py (the constant-current DIBL by hand on the
+       0.42/15 nfet). reports/devices_sky130_tt_1p80v_24p85c.md gives the
+       columns.
    * - R13
      - A result was keyed by the deck's text, which names the netlist and
        the kit's files by path, so an edit to either was reused. A failed
@@ -276,24 +278,25 @@ Findings of the second review
      - The leakage guard at VG = 0 stops about 90% of 200-sample studies on
        the pfet 0.84/0.15, and the pfet 0.42/0.15 at 398 K.
      - serious
-     - The sweeps start at -0.3 V, and the guard holds I_ref 10 times above
-       the VDD curve's floor.
+     - The sweeps start at -0.3 V, and the guard holds I_crit, and I_ref of
+       the weak-inversion comparison, 10 times above the VDD curve's floor.
      - tests/test_review_cases.py extracts the pfet 0.84/0.15 at +3 and +6
        kit sigmas of delvto (I_ref 8.2 and 4.1 times the VG = 0 current, 547
        and 480 times the floor) and the pfet 0.42/0.15 at 398 K (124 times
-       the floor), and stops a curve whose floor lies within 10 times I_ref
-       with the device named. tests/test_extract.py holds the guard just
-       either side of the margin.
+       the floor), stops a curve whose floor lies within 10 times I_crit
+       with the device named, and leaves the comparison not read where the
+       floor lies within 10 times I_ref. tests/test_extract.py holds both
+       guards just either side of the margin.
    * - R16
      - The project's DIBL departs from the thesis's constant-current
        method, which roughly halves DIBL on short devices and moves r_c
        (0.4705 to 0.4342 on the 0.42/0.15 nfet).
-     - serious, held as C3
-     - The definition stays. The report gives the thesis's DIBL and the r_c
-       that it gives beside the project's.
-     - reports/devices_sky130_tt_1p80v_24p85c.md (0.08938 V/V and r_c 0.4706
-       against 0.04472 V/V and 0.4342 on that nfet, in the run of
-       ``axmis run`` that made it), and the row dibl_long.
+     - serious
+     - Fixed. The model takes the thesis's constant-current DIBL at I_crit
+       (DIBL1 below), and the report gives the weak-inversion DIBL and the
+       r_c that it would give beside it.
+     - The device_check rows dibl_difference_SIZE and
+       reports/devices_sky130_tt_1p80v_24p85c.md.
    * - R17
      - A law in WL alone met the unseen sizes but missed its own fitted
        sizes 0.42/1.5 and 0.42/15 by 20%.
@@ -465,9 +468,9 @@ planted fault or put a clamped curve into a model without a word.
        gap_corrected_SIZE_sN and misses of its own under
        miss:sigma_id_corrected/RESULT/SIZE.
      - The rows miss:sigma_id/sky130_tt_1p80v_24p85c of signoff/pending
-       (nfet 0.42/0.15 -22.1%, 10/0.15 -24.0%, 0.84/0.15 -25.7%), which
-       the run of the report "Mismatch at sky130_tt_1p80v_24p85c" wrote
-       beside a corrected model of all 16 sizes, and that report's section
+       (15 sizes, -34.8% to +72.2%), which the run of the report
+       "Mismatch at sky130_tt_1p80v_24p85c" wrote beside a corrected model
+       of all 16 sizes, and that report's section
        Forms, which gives the reduced, full, area-law and corrected forms
        at every size. test_corrected_misses_just_past_the_bound of
        tests/test_mismatch.py and test_misses_of_two_corners_both_stay of
@@ -492,7 +495,7 @@ planted fault or put a clamped curve into a model without a word.
        moved corrected_error of all 16 sizes to 0.68 to 0.87. On SG13G2,
        where mismatch is not a gate shift, the run of
        reports/mismatch_sg13g2_tt_1p20v_24p85c.md holds all 16 sizes with
-       the corrected form (worst -8.5%, pmos 0.15/0.13), and the rows
+       the corrected form (worst -11.8%, pmos 0.15/0.13), and the rows
        corrected_error_* of signoff/axmis_sg13g2.limits.toml hold them.
    * - R27
      - The reference current and r_shift were read with interpolation that
@@ -642,23 +645,22 @@ was checked with a run at tt on this machine, named beside it.
    * - Change
      - Reason
      - Test or run
-   * - DIBL is taken at I_crit/100 with the 10 mV curve divided by
-       1 - exp(-q VD/kT), and Vth_sat follows from it as
-       Vth0 - DIBL (VDD - 10 mV)
-     - Case C3. The thesis's comparison at I_crit reads the drain factor
-       of weak inversion and moderate inversion as DIBL.
-     - Row dibl_long of device_check, and the synthetic no-DIBL test of
-       tests/test_extract.py
-   * - The weak-inversion current must lie at least 10 times above the
-       VG = 0 current of the VDD curve, or the stage stops
+   * - DIBL1. DIBL is the constant-current DIBL at I_crit, refined on a
+       1 mV sub-sweep
+     - The users' brief asks for it. The weak-inversion substitute passed
+       12 sky130 sizes that miss the sigma_ID gate with it.
+     - rows dibl_difference_SIZE
+   * - I_crit, and I_ref of the weak-inversion comparison, must lie at
+       least 10 times above the floor of the VDD curve
      - Three decades below I_crit, the leakage at VG = 0 of the 15 um devices
        moved DIBL of the 0.42/15 nfet to 0.0069 V/V (tests/test_review_cases.py).
-     - The limit test of tests/test_extract.py
-   * - The 1 mV sub-sweeps are centred on Vth0, V_lin and V_sat, and one
-       offset source a device lets one sweep serve every device
+     - The limit tests of tests/test_extract.py
+   * - The 1 mV sub-sweeps are centred on Vth0, the VDD curve's crossing of
+       I_crit and the two weak-inversion crossings, and one offset source a
+       device lets one sweep serve every device
      - Vth0 itself is first-order insensitive to where the gm peak lies,
-       so the fine grid serves I_crit and the two weak-inversion crossings.
-     - device_check rows vth0_difference and dibl_difference
+       so the fine grid serves I_crit and the crossings.
+     - device_check rows vth0_difference and dibl_difference_SIZE
    * - 2/0.5 joins 0.84/0.15 as an unseen size of both types (16 devices)
      - Case C1 asks for a second unfitted size for the area-law gates.
      - reports/devices_sky130_tt_1p80v_24p85c.md lists it, and the area-law

@@ -73,7 +73,8 @@ study file is named with ``axmis --study FILE`` ahead of the command.
      - 16 sizes in deck order, and the unseen points
    * - [sweep]
      - VG in 10 mV steps, a 1 mV sub-sweep within 50 mV of each coarse
-       crossing, VD of 10 mV and VDD, and the two decades from I_crit to I_ref
+       crossing, VD of 10 mV and VDD, and the decades from I_crit to I_ref
+       of the weak-inversion comparison
    * - [ceff]
      - the width and the two lengths of the C_eff devices
    * - [fit]
@@ -226,7 +227,7 @@ Each device is swept on the gate grid of the study at both drain biases,
 with source and body at 0. Pfets are swept mirrored, with gate and drain
 negative, and are reported in magnitudes. The crossings are refined on the
 1 mV sub-sweeps, because at long L the 10 mV grid would set the spread of
-DIBL. The extraction follows section 2.2 of the thesis, except for DIBL.
+DIBL. The extraction follows section 2.2 of the thesis.
 
 .. list-table::
    :header-rows: 1
@@ -241,18 +242,14 @@ DIBL. The extraction follows section 2.2 of the thesis, except for DIBL.
    * - I_crit
      - The thesis's critical current, the current of the 10 mV curve at
        VG = Vth0 (log interpolation on the 1 mV sub-sweep)
-   * - I_ref
-     - The weak-inversion reference current,
-       I_crit / (1 - exp(-q VD / kT)) / 100, two decades below I_crit with
-       the drain factor of the 10 mV curve removed
-   * - V_lin, V_sat
-     - The gate voltages at which the 10 mV curve divided by
-       1 - exp(-q VD / kT), and the VD = VDD curve, carry I_ref (log
-       interpolation on 1 mV sub-sweeps)
+   * - V_crit
+     - The gate voltage at which the VD = VDD curve carries I_crit (log
+       interpolation on a 1 mV sub-sweep)
    * - DIBL
-     - (V_lin - V_sat) / (VDD - 10 mV), in V/V
+     - The constant-current DIBL at I_crit, (Vth0 - V_crit) / (VDD - 10 mV),
+       in V/V. The 10 mV curve carries I_crit at Vth0 by definition.
    * - Vth_sat
-     - Vth0 - DIBL (VDD - 10 mV)
+     - Vth0 - DIBL (VDD - 10 mV), which is V_crit
    * - C_eff
      - -(csg + cdg) of W = 2 um devices of L = 2 and 4 um at VD = 0,
        differenced over the two lengths and divided by the added area,
@@ -289,23 +286,21 @@ A gate step with no solution in 0 < r_c < 1 stops the stage with the device
 and VG in the message. A bad C_eff or v_inj shows there first, so the fit is
 not run past it.
 
-DIBL at two decades below I_crit
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Weak-inversion comparison
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The thesis compares the two curves at the constant current I_crit. At
-L = 15 um that comparison reports DIBL where there is none, because the
-10 mV curve carries only 1 - exp(-10/25.7) = 0.32 of the saturated
-weak-inversion current, and at the threshold current the device is in
-moderate inversion, where that ratio no longer holds. Axmis therefore
-divides the 10 mV curve by the drain factor and compares the curves two
-decades below I_crit. At three decades the leakage of the long devices
-starts to count. The change is case C3 of :doc:`design_review`, which
-gives the figures of the review run.
-
-The report "Devices at sky130_tt_1p80v_24p85c" names both currents, I_crit
-and I_ref, and gives the thesis's DIBL beside the project's in its section
-Thresholds. Its section Backscattering coefficient gives the r_c that the
-thesis's DIBL would give.
+At L = 15 um the constant-current DIBL reads about 0.04 V/V where the
+barrier does not move, because the 10 mV curve carries only
+1 - exp(-10/25.7) = 0.32 of the saturated weak-inversion current. The
+devices report therefore also gives a weak-inversion DIBL beside the
+model's. It compares the curves at I_ref = I_crit / (1 - exp(-q VD / kT)) /
+100, two decades below I_crit, with the 10 mV curve divided by that drain
+factor, and it reads 0.00025 V/V on the nfet 0.42/15. Its section Long
+devices gives it at one, two and three decades below I_crit, and its
+section Backscattering coefficient gives the r_c that it would give. The
+model never takes this figure. A floor of the VD = VDD curve within 10
+times I_ref leaves it not read, while a floor within 10 times I_crit stops
+the stage with the device in the message.
 
 Runner
 ------
@@ -413,9 +408,10 @@ The device_check bench of signoff runs ``python -m axmis device-check``. It runs
 decks/idvg.sp with every device of the study at signoff's corner, and the
 deck extracts Vth0 and DIBL from its own sweeps in ngspice's control
 commands. Binding rows of the specification hold the package's Vth0 within
-2 mV and its DIBL within 0.005 V/V of the deck's for every device. The row
-dibl_long holds DIBL of every L = 15 um device at or below 0.005 V/V, a
-limit that the comparison at I_crit misses.
+2 mV of the deck's for every device, and the model's DIBL within 0.005 V/V
+of the deck's constant-current DIBL at I_crit, a row for each size. The row
+dibl_long holds the weak-inversion comparison of every L = 15 um device at
+or below 0.005 V/V. It does not hold the model's DIBL.
 
 The planted fault "maximum gm taken at VD = VDD" feeds the saturated curve
 to the Vth0 extraction, and the faults check of ``make check`` must see it

@@ -94,12 +94,14 @@ in its section Misses.
 Corrected prediction
 --------------------
 
-The thesis's forms are first order in the spread of each parameter. On the
-three short nfets the full form misses by more than 20% at the lowest steps
-above threshold (the report "Mismatch at RESULT" gives each figure), and
-almost all of that miss comes from r_c(VG), not from the curvature in Vov. A sample with a higher Vth0 is read at a lower
-overdrive over the fixed fit window of VG_ref ±0.2 V, so part of the fitted
-r_c's spread belongs to the window and not to the channel.
+The thesis's forms are first order in the spread of each parameter. The
+full form misses by more than 20% at 15 of the 16 sky130 sizes and 14 of
+the 16 SG13G2 sizes, worst at the lowest steps above threshold (the report
+"Mismatch at RESULT" gives each figure). Almost all of that miss comes
+from r_c(VG), not from the curvature in Vov. A sample with a higher Vth0 is
+read at a lower overdrive over the fixed fit window of VG_ref ±0.2 V, so
+part of the fitted r_c's spread belongs to the window and not to the
+channel, while near threshold r_c(VG) moves with the overdrive itself.
 
 The corrected form follows the nominal curve instead of a first-order
 expansion. For each size the stage draws 20,000 parameter vectors (Vth0,
@@ -168,9 +170,9 @@ from r_c(VG) to the fitted r_c.
        its own overdrive along the nominal curve
 
 In the run of the report "Mismatch at sky130_tt_1p80v_24p85c" the
-curvature moved the three short nfets' errors by -0.1 to -0.9 points and
-r_c(VG) closed 21.5 to 25.7 points of their misses, and the corrected form
-held all 16 sizes within 20% (worst -16.8% at pfet 0.84/0.15, 1.80 V).
+curvature moved the errors of the sizes that miss by -1.7 to -0.1 points,
+r_c(VG) made 29.0 to 72.0 points of their misses, and the corrected form
+held all 16 sizes within 20% (worst -18.9% at pfet 0.84/0.15, 1.80 V).
 
 Sampling intervals
 ------------------

@@ -67,11 +67,12 @@ band is not applied here, and the report gives the ratio instead.
 DIBL of the long devices
 ------------------------
 
-DIBL is taken two decades below I_crit with the drain factor removed, as on
-sky130. The devices report also gives the DIBL of the longest devices at one,
-two and three decades below I_crit. The 10/10 nmos keeps about 0.013 V/V at
-every depth, which is real barrier lowering, so the sky130 row that holds
-the longest devices near zero has no counterpart on this kit.
+DIBL is the constant-current DIBL at I_crit, as on sky130. The devices
+report also gives the weak-inversion comparison of the longest devices at
+one, two and three decades below I_crit, with the drain factor removed. The
+10/10 nmos keeps about 0.013 V/V at every depth, which is real barrier
+lowering, so the sky130 row that holds that comparison near zero on the
+longest devices has no counterpart on this kit.
 
 .. list-table::
    :header-rows: 1
@@ -99,8 +100,8 @@ the longest devices near zero has no counterpart on this kit.
      - not read
 
 At three decades I_ref of the 10/10 pmos lies within 10 times the floor of
-its VDD curve, and the stage's leakage guard refuses the reading. The report
-names that depth with the guard's message rather than a figure.
+its VDD curve, and the leakage guard refuses the reading. The report names
+that depth with the guard's message rather than a figure.
 
 Draws of the kit
 ----------------
@@ -121,29 +122,31 @@ beta_j cov(z_j, y) / var(y), so the four shares sum to R^2, and the rest,
 1 - R^2, is the variance that the fit leaves. A test checks this against a
 hand calculation on eight samples with orthogonal draws.
 
-In the committed run the rest stays below 1.1% for every parameter of
-every size. delvto carries 76 to 100% of the Vth0 variance, except on the
-10/0.13 nmos, where l carries 55%. DIBL follows l on most sizes and w on
-the narrow long ones, and the near-zero DIBL of the 10/10 pmos follows
-factuo. r_c follows w on the narrow long devices (82 to 98%) and l on most
-wide short ones, and is shared between all four draws elsewhere. The
+In the committed run the rest stays below 2.2% for every parameter of
+every size, except the DIBL of the 10/10 pmos (13.8%), whose spread lies
+below the method's floor. delvto carries 76 to 100% of the Vth0 variance,
+except on the 10/0.13 nmos, where l carries 55%. DIBL follows w on the
+0.15 um sizes (81 to 100%) and l on the others, except at 10/10, where it
+is shared between the draws on the nmos and follows delvto on the pmos
+(82%). r_c follows w on the narrow long devices (81 to 98%) and l on the
+10/0.13 pmos (98%), and is shared between all four draws elsewhere. The
 read-back draws have SDs of 0.88 to 1.08 times the kit's sigmas over the
 200 samples.
 
 Because the draws are independent, Vth0 and r_c are only weakly correlated
-(-0.32 to +0.52 over the sizes) and the three parameters are separable.
+(-0.31 to +0.63 over the sizes) and the three parameters are separable.
 
 Results of the committed run
 ----------------------------
 
 The thesis's full form lies within 20% of the Monte Carlo at every step
-above threshold at 5 of the 16 sizes. These are the three short nmos sizes,
-the 1/0.5 nmos and the 0.15/0.13 pmos. The other 11 sizes miss it by +20.6 to
-+178.7%, almost all of it from the r_c sensitivity
--2 r_c/(1 - r_c^2) at low overdrive on the long and the pmos devices, where
-r_c approaches 1. These sizes stand in signoff/pending as
+above threshold at 2 of the 16 sizes, the 0.15/0.13 and 0.3/0.13 nmos. The
+other 14 sizes miss it by +21.8 to +370.1%, worst at the lowest steps above
+threshold, almost all of it from the r_c sensitivity -2 r_c/(1 - r_c^2) at
+low overdrive on the long and the pmos devices, where r_c approaches 1.
+These sizes stand in signoff/pending as
 ``miss:sigma_id/sg13g2_tt_1p20v_24p85c/SIZE``. The corrected form holds all
-16 sizes, with a worst error of -8.5% (pmos 0.15/0.13). Of the 14 area laws
+16 sizes, with a worst error of -11.8% (pmos 0.15/0.13). Of the 14 area laws
 only the pmos Vth0 law on the SD is written (worst +8.9%), and the other
 parameters stand in signoff/pending as
 ``miss:area_law/sg13g2_tt_1p20v_24p85c/TYPE/PARAMETER``.
@@ -281,16 +284,19 @@ stay out of the specification. Where no case can be mapped, the cells stage
 runs no Monte Carlo sample and no attribution search, because no surrogate
 could use them.
 
-In the committed run (reports/surrogate_sg13g2_tt_1p20v_24p85c.md) both
-latch cases are written at degree 1. The full prediction of latch_n1 is
-0.1177 fC against 0.1179 fC of the project's 150 samples (-0.1%), and that
-of latch_n0 is 0.2468 fC against 0.2232 fC (+10.6%). The worst replay ratios
-are 0.280 and 0.299, and the worst attribution ratios over the 20 shifts
-are 0.875 and 0.704. This is the kit where the question "which parameter"
-has an answer beyond the threshold: Vth0 carries 74.8% of the predicted
-variance of latch_n1 and 82.3% of latch_n0, r_c 23.8% and 15.0%, and DIBL
-1.4% and 2.8%. The forward inverter's pull-up (xfp, Vth0) leads latch_n1,
-and its pull-down (xfn, Vth0) leads latch_n0.
+In the committed run (reports/surrogate_sg13g2_tt_1p20v_24p85c.md) latch_n0
+is written at degree 1. Its full prediction is 0.2470 fC against 0.2236 fC
+of the project's 150 samples (+10.5%), its worst replay ratio is 0.300 and
+its worst attribution ratio over the 20 shifts is 0.593. latch_n1 misses
+the attribution bound at its chosen degree 2. With delvto of xfn at +2 kit
+sigmas the nominal search moves its Qcrit by -0.0664 fC and the surrogate by
+-0.0809 fC (ratio 1.095), so it stands in signoff/pending as
+``miss:surrogate/sg13g2_tt_1p20v_24p85c/latch_n1`` and its replay,
+attribution and predicted sigma_Qcrit stay out of the specification. This
+is the kit where the question "which parameter" has an answer beyond the
+threshold: Vth0 carries 83.3% of the predicted variance of latch_n0, r_c
+15.1% and DIBL 1.6%, and the forward inverter's pull-down (xfn, Vth0) leads
+it.
 
 Sign-off
 --------
@@ -306,8 +312,10 @@ default corner's.
      - Rows and goals
    * - device_check
      - ``python -m axmis --study axmis_sg13g2.toml device-check`` with
-       signoff's header, which loads the kit with .lib. Vth0 within 2 mV and
-       DIBL within 0.005 V/V of the deck's own extraction for every size.
+       signoff's header, which loads the kit with .lib. Vth0 within 2 mV of
+       the deck's own extraction for every size, and the model's DIBL within
+       0.005 V/V of the deck's constant-current DIBL at I_crit, a row for
+       each size.
    * - device_mc
      - decks/generated/device_mc_sg13g2_tt_1p20v_24p85c.sp with
        1,000 samples and the statistic sigma/mean, for every size at its
@@ -335,5 +343,5 @@ with every factuo at its nominal value. The fault drop_factuo runs the map
 test of the features, which holds Vth0, DIBL and r_c of the 0.3 um nmos
 through the maps against a direct sweep with factuo at +2 kit sigmas and
 delvto at -1, within 5% of the Monte Carlo SD. Unpatched the worst
-parameter is r_c at 0.55% of its SD. With the patch r_c is off by 142% of
-its SD and Vth0 by 10.9%, and the test fails.
+parameter is DIBL at 0.47% of its SD. With the patch r_c is off by 133% of
+its SD, DIBL by 74% and Vth0 by 10.9%, and the test fails.

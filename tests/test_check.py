@@ -29,9 +29,11 @@ def test_prints_differences(bench, capsys):
     figures = [line.split(" = ") for line in lines if " = " in line and not line.startswith("*")]
     print("\n".join(lines))
 
-    # two devices give two differences each, and the 15 um device its DIBL
+    # two devices give two differences each, and the 15 um device its weak-inversion DIBL
     names = [name for name, _ in figures]
-    assert names.count("dvth0") == 2 and names.count("ddibl") == 2 and names.count("dibl_long") == 1
+    assert names.count("dvth0") == 2 and names.count("dibl_long") == 1
+    assert names.count("ddibl_nfet_w0p42_l0p15") == 1 and names.count("ddibl_nfet_w0p42_l15") == 1
+    assert len(names) == 5
     for name, value in figures:
         assert float(value) < (0.005 if name == "dibl_long" else 1e-6)
 

@@ -83,11 +83,15 @@ def test_long_nfet_dibl(tmp_path, study_copy):
     print("running the devices stage of nfet 0.42/15 alone")
     result = devices.run(studies.load(path), build=tmp_path / "build")
     row = result["devices"][0]
-    print(f"{row['name']}: DIBL {row['dibl']:.6f} V/V (ngspice {row['ngspice']['dibl']:.6f}), "
-          f"Vth0 {row['vth0']:.4f} V")
+    print(f"{row['name']}: DIBL {row['dibl']:.6f} V/V (ngspice {row['ngspice']['dibl']:.6f}), weak-inversion DIBL "
+          f"{row['weak']['dibl_weak']:.6f} V/V (ngspice {row['ngspice']['dibl_weak']:.6f}), Vth0 {row['vth0']:.4f} V")
     assert row["name"] == "nfet_w0.42_l15"
-    assert abs(row["dibl"]) < 0.005
 
+    # the constant-current DIBL reads the drain factor of the 10 mV curve, and the comparison does not
+    assert row["dibl"] == pytest.approx(row["ngspice"]["dibl"], abs=1e-9)
+    assert 0.03 < row["dibl"] < 0.05
+    assert row["weak"]["dibl_weak"] == pytest.approx(row["ngspice"]["dibl_weak"], abs=1e-9)
+    assert abs(row["weak"]["dibl_weak"]) < 0.005
 
 
 def test_deck_fails_without_a_crossing(tmp_path, study_copy):

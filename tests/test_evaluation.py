@@ -176,7 +176,9 @@ def test_draw_not_a_number_or_missing_fails():
 @pytest.mark.parametrize("change, words", [
     (lambda entry: entry["powers"].__setitem__(4, [0, 1, 0]), "powers are not a table of 4 columns"),
     (lambda entry: entry["powers"].__setitem__(4, [0, 1.5, 0, 0]), "powers are not a table of 4 columns"),
-    (lambda entry: entry["coefficients"]["vth0"].pop(), "vth0 holds 26 coefficients for 27 terms"),
+    (lambda entry: entry["coefficients"]["vth0"].pop(),
+     f"vth0 holds {len(MAPS['nfet_w0.3_l0.13']['powers']) - 1} coefficients for "
+     f"{len(MAPS['nfet_w0.3_l0.13']['powers'])} terms"),
     (lambda entry: entry["nominal"].pop("delvto"), "not a draw map"),
     (lambda entry: entry["sigma"].__setitem__("w", -4e-9), "kit sigma is not a positive number"),
 ])

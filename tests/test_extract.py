@@ -342,7 +342,7 @@ def test_oxide_capacitance_and_thermal_velocity():
 # DIBL definition
 
 def device_curves(eta=0.0, vt=0.55, slope_factor=1.4, i0=1e-7, k=1e-3):
-    """The five sweeps of a device whose weak-inversion current has no drain dependence but
+    """The six sweeps of a device whose weak-inversion current has no drain dependence but
     1 - exp(-VD/(kT/q)), and whose VDD curve is shifted in VG by eta (VDD - VD_LIN)."""
     swing = slope_factor * KT_Q
     shift = eta * (VDD - VD_LIN)
@@ -359,10 +359,13 @@ def device_curves(eta=0.0, vt=0.55, slope_factor=1.4, i0=1e-7, k=1e-3):
         overdrive = np.maximum(vg + shift - vt, 0)
         return weak(vg + shift) * extract.drain_factor(VDD, KT_Q) + 0.5 * k * overdrive**2
 
-    # work out Vth0 and the crossings of I_crit / 100 by hand
+    # Work out Vth0, the VDD curve's crossing of I_crit and the crossings of I_crit / 100 by hand. Both
+    # curves lie on the exponential there, and the VDD curve carries the whole weak current while the
+    # 10 mV curve carries its drain factor, so the VDD curve meets I_crit swing ln(factor) below Vth0 - shift.
     factor = extract.drain_factor(VD_LIN, KT_Q)
     gm = factor * i0 / swing + k * VD_LIN
     vth0 = vt - factor * i0 / gm
+    v_crit = vth0 - shift + swing * math.log(factor / extract.drain_factor(VDD, KT_Q))
     v_lin = vth0 - swing * math.log(100)
     v_sat = v_lin - shift
 
@@ -371,32 +374,58 @@ def device_curves(eta=0.0, vt=0.55, slope_factor=1.4, i0=1e-7, k=1e-3):
 
     vg = coarse_grid()
     curves = {"lin_coarse": (vg, lin(vg)), "sat_coarse": (vg, sat(vg))}
-    for name, centre, maker in (("lin_vth0", vth0, lin), ("lin_weak", v_lin, lin), ("sat_weak", v_sat, sat)):
+    for name, centre, maker in (("lin_vth0", vth0, lin), ("lin_weak", v_lin, lin), ("sat_weak", v_sat, sat),
+                                ("sat_crit", v_crit, sat)):
         fine = sub_sweep(centre)
         curves[name] = (fine, maker(fine))
-    return curves, {"vth0": vth0, "v_lin": v_lin, "v_sat": v_sat}
+    return curves, {"vth0": vth0, "v_crit": v_crit, "v_lin": v_lin, "v_sat": v_sat,
+                    "dibl": (vth0 - v_crit) / (VDD - VD_LIN)}
 
 
-def test_dibl_is_zero_without_barrier_lowering():
+def test_constant_current_dibl_without_barrier_lowering():
     curves, hand = device_curves()
-    values = extract.thresholds(curves, VDD, VD_LIN, KT_Q, 2)
-    print(f"no barrier lowering: Vth0 {values['vth0']:.6f} V (hand {hand['vth0']:.6f}), "
-          f"V_lin {values['v_lin']:.6f}, V_sat {values['v_sat']:.6f} V, DIBL {values['dibl']:.3e} V/V")
+    values = extract.thresholds(curves, VDD, VD_LIN)
+    weak = extract.weak_dibl(curves, VDD, VD_LIN, KT_Q, 2)
+    print(f"no barrier lowering: Vth0 {values['vth0']:.6f} V (hand {hand['vth0']:.6f}), V_crit {values['v_crit']:.6f} V "
+          f"(hand {hand['v_crit']:.6f}), DIBL {values['dibl']:.6f} V/V (hand {hand['dibl']:.6f}), weak-inversion DIBL "
+          f"{weak['dibl_weak']:.3e} V/V")
+
+    # at I_crit the drain factor of the 10 mV curve reads as DIBL, about 0.023 V/V here
     assert values["vth0"] == pytest.approx(hand["vth0"], abs=1e-9)
-    assert abs(values["dibl"]) < 1e-4
+    assert values["v_crit"] == pytest.approx(hand["v_crit"], abs=1e-7)
+    assert values["dibl"] == pytest.approx(hand["dibl"], abs=1e-7)
+    assert 0.02 < values["dibl"] < 0.025
+    assert values["vth_sat"] == pytest.approx(hand["v_crit"], abs=1e-7)
+    assert abs(weak["dibl_weak"]) < 1e-4
 
 
 @pytest.mark.parametrize("eta", [0.002, 0.05])
 def test_dibl_returns_known_shift(eta):
     curves, hand = device_curves(eta)
-    values = extract.thresholds(curves, VDD, VD_LIN, KT_Q, 2)
-    print(f"eta {eta}: DIBL {values['dibl']:.6f} V/V, V_sat {values['v_sat']:.6f} V (hand {hand['v_sat']:.6f})")
-    assert values["dibl"] == pytest.approx(eta, rel=0.02)
+    values = extract.thresholds(curves, VDD, VD_LIN)
+    weak = extract.weak_dibl(curves, VDD, VD_LIN, KT_Q, 2)
+    offset = device_curves()[1]["dibl"]
+    print(f"eta {eta}: DIBL {values['dibl']:.6f} V/V (hand {hand['dibl']:.6f}, eta plus {offset:.6f}), "
+          f"weak-inversion DIBL {weak['dibl_weak']:.6f} V/V, V_sat {weak['v_sat']:.6f} V (hand {hand['v_sat']:.6f})")
+    assert values["dibl"] == pytest.approx(eta + offset, abs=1e-7)
+    assert weak["dibl_weak"] == pytest.approx(eta, rel=0.02)
+
+
+def test_dibl_read_on_its_sub_sweep():
+    """A sub-sweep whose currents are 1% high moves the crossing by swing ln(1.01), so the sub-sweep is read."""
+    curves, hand = device_curves(0.05)
+    fine_vg, fine = curves["sat_crit"]
+    moved = extract.thresholds(dict(curves, sat_crit=(fine_vg, fine * 1.01)), VDD, VD_LIN)
+    expected = hand["dibl"] + 1.4 * KT_Q * math.log(1.01) / (VDD - VD_LIN)
+    print(f"DIBL {hand['dibl']:.6f} V/V by hand, {moved['dibl']:.6f} V/V with the sub-sweep 1% high "
+          f"(hand {expected:.6f})")
+    assert moved["dibl"] == pytest.approx(expected, abs=1e-7)
 
 
 def test_critical_and_reference_currents():
     curves, hand = device_curves()
-    values = extract.thresholds(curves, VDD, VD_LIN, KT_Q, 2)
+    values = extract.thresholds(curves, VDD, VD_LIN)
+    weak = extract.weak_dibl(curves, VDD, VD_LIN, KT_Q, 2)
 
     # On the tangent line above Vt the 10 mV current at Vth0 is the weak part, i0 exp((Vth0 - Vt)/swing)
     # times the drain factor, plus no strong part, since Vth0 lies below Vt. I_ref removes the drain
@@ -405,28 +434,36 @@ def test_critical_and_reference_currents():
     swing = 1.4 * KT_Q
     hand_icrit = 1e-7 * math.exp((hand["vth0"] - 0.55) / swing) * factor
     hand_reference = hand_icrit / factor / 100
-    print(f"I_crit {values['icrit']:.6e} A (hand {hand_icrit:.6e}), I_ref {values['i_ref']:.6e} A "
+    print(f"I_crit {values['icrit']:.6e} A (hand {hand_icrit:.6e}), I_ref {weak['i_ref']:.6e} A "
           f"(hand {hand_reference:.6e}), drain factor {factor:.4f}")
     assert values["icrit"] == pytest.approx(hand_icrit, rel=1e-4)
-    assert values["i_ref"] == pytest.approx(hand_reference, rel=1e-4)
+    assert weak["i_ref"] == pytest.approx(hand_reference, rel=1e-4)
 
 
-def test_leakage_guard_on_the_floor():
+@pytest.mark.parametrize("name", ["thresholds", "weak"])
+def test_leakage_guard_on_the_floor(name):
     curves, _ = device_curves()
-    reference = extract.thresholds(curves, VDD, VD_LIN, KT_Q, 2)["i_ref"]
+    if name == "thresholds":
+        def figures(sweeps):
+            return extract.thresholds(sweeps, VDD, VD_LIN)
+        current = figures(curves)["icrit"]
+    else:
+        def figures(sweeps):
+            return extract.weak_dibl(sweeps, VDD, VD_LIN, KT_Q, 2)
+        current = figures(curves)["i_ref"]
     vg, sat = curves["sat_coarse"]
 
     # lift the floor of the VDD curve to just either side of the margin
-    inside = np.maximum(sat, reference / extract.LEAKAGE_MARGIN * (1 - 1e-3))
-    extract.thresholds(dict(curves, sat_coarse=(vg, inside)), VDD, VD_LIN, KT_Q, 2)
-    past = np.maximum(sat, reference / extract.LEAKAGE_MARGIN * (1 + 1e-3))
+    inside = np.maximum(sat, current / extract.LEAKAGE_MARGIN * (1 - 1e-3))
+    figures(dict(curves, sat_coarse=(vg, inside)))
+    past = np.maximum(sat, current / extract.LEAKAGE_MARGIN * (1 + 1e-3))
     with pytest.raises(ExtractError) as error:
-        extract.thresholds(dict(curves, sat_coarse=(vg, past)), VDD, VD_LIN, KT_Q, 2)
-    print(f"leakage guard at I_ref {reference:.4e} A: {error.value}")
+        figures(dict(curves, sat_coarse=(vg, past)))
+    print(f"leakage guard of {name} at {current:.4e} A: {error.value}")
     assert "floor" in str(error.value)
 
     # a current that rises again at the lowest VG (GIDL) does not count, its least value does
     rising = sat.copy()
-    rising[0] = reference * 1e3
-    values = extract.thresholds(dict(curves, sat_coarse=(vg, rising)), VDD, VD_LIN, KT_Q, 2)
-    print(f"VDD curve at {rising[0]:.3e} A at its first step: DIBL {values['dibl']:.3e} V/V")
+    rising[0] = current * 1e3
+    values = figures(dict(curves, sat_coarse=(vg, rising)))
+    print(f"VDD curve at {rising[0]:.3e} A at its first step: {values}")

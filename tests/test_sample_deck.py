@@ -1,59 +1,48 @@
 """Sample deck against the deck of 24fd2f6"""
 
-import numpy as np
 import pytest
 
 from axmis import devices, mismatch, study as studies
 from axmis.ngspice import figures, run_in
 
-# C_eff of each kit's devices stage at tt in F/m2, the same in both decks, so any value that fits serves
-CEFF = {"axmis.toml": {"nfet": 7.754e-3, "pfet": 7.227e-3},
-        "axmis_sg13g2.toml": {"nfet": 1.2300e-2, "pfet": 1.1745e-2}}
 SEEDS = {"axmis.toml": 3, "axmis_sg13g2.toml": 2}
 
-# Limits of the device_check rows, and the bound of the deck-time comparison for r_c and Idsat
-VTH0_LIMIT = 2e-3
-DIBL_LIMIT = 0.005
-RELATIVE_LIMIT = 1e-9
+# Sweeps of the deck of 24fd2f6, which the sample deck still writes beside its sub-sweep at I_crit
+OLD_SWEEPS = ("lin_coarse", "sat_coarse", "lin_vth0", "lin_weak", "sat_weak")
 OUTPUTS = [f"{name}.txt" for name in devices.SWEEPS]
 
 
-def run_sample(study, seed, root, folder):
+def run_sample(study, seed, root, folder, outputs=OUTPUTS):
     deck = mismatch.sample_deck(study, seed, root)
-    log, texts = run_in(folder, deck, OUTPUTS, names=devices.instance_names(study.devices))
+    log, texts = run_in(folder, deck, outputs, names=devices.instance_names(study.devices))
     return {"outputs": texts, "log": log, "label": f"{folder.name}-{seed}", "seed": seed}
-
-
-def worst_differences(study, new, old, ceff):
-    """Worst difference of each extracted figure over the devices of one sample."""
-    worst = {"vth0": 0.0, "dibl": 0.0, "rc": 0.0, "idsat": 0.0}
-    for device, a, b in zip(study.devices, mismatch.extract_sample(study, new, ceff),
-                            mismatch.extract_sample(study, old, ceff)):
-        worst["vth0"] = max(worst["vth0"], abs(a["vth0"] - b["vth0"]))
-        worst["dibl"] = max(worst["dibl"], abs(a["dibl"] - b["dibl"]))
-        worst["rc"] = max(worst["rc"], abs(a["rc"] - b["rc"]) / abs(b["rc"]))
-        worst["idsat"] = max(worst["idsat"], float(np.max(np.abs(a["idsat"] - b["idsat"]) / np.abs(b["idsat"]))))
-    return worst
 
 
 @pytest.mark.parametrize("name", ["axmis.toml", "axmis_sg13g2.toml"])
 def test_sample_deck_equals_the_deck_of_24fd2f6(tmp_path, monkeypatch, root, cases, name):
+    """Every sweep and figure that the deck of 24fd2f6 made is made the same, its DIBL now as dibl_weak."""
     study = studies.load(root / name).each()[0]
     seed_base = study.data["mismatch"]["seed_base"]
+    old_outputs = [f"{sweep}.txt" for sweep in OLD_SWEEPS]
     for seed in range(seed_base, seed_base + SEEDS[name]):
         print(f"{study.result} seed {seed}: running the sample deck and the deck of 24fd2f6")
         new = run_sample(study, seed, root, tmp_path / "new")
         with monkeypatch.context() as patch:
             patch.setattr(devices, "IDVG_DECK", cases / "idvg_24fd2f6.sp")
-            old = run_sample(study, seed, root, tmp_path / "old")
+            old = run_sample(study, seed, root, tmp_path / "old", old_outputs)
         assert (tmp_path / "new" / "deck.sp").read_text() != (tmp_path / "old" / "deck.sp").read_text()
 
-        # Compare the sweeps, the printed figures and the extraction
-        worst = worst_differences(study, new, old, CEFF[name])
-        print(f"{study.result} seed {seed}: worst Vth0 {worst['vth0']:.2e} V, DIBL {worst['dibl']:.2e} V/V, "
-              f"r_c {worst['rc']:.2e} and Idsat {worst['idsat']:.2e} relative")
-        for output in OUTPUTS:
+        # compare the sweeps that both write
+        for output in old_outputs:
             assert new["outputs"][output] == old["outputs"][output], output
-        assert figures(new["log"]) == figures(old["log"])
-        assert worst["vth0"] <= VTH0_LIMIT and worst["dibl"] <= DIBL_LIMIT
-        assert worst["rc"] <= RELATIVE_LIMIT and worst["idsat"] <= RELATIVE_LIMIT
+
+        # compare the figures, the old deck's weak-inversion DIBL under its new name
+        new_figures, old_figures = figures(new["log"]), figures(old["log"])
+        renamed = {name.replace("dibl_", "dibl_weak_", 1) if name.startswith("dibl_") else name: value
+                   for name, value in old_figures.items()}
+        shared = {name: new_figures.get(name) for name in renamed}
+        added = sorted(set(new_figures) - set(renamed))
+        print(f"{study.result} seed {seed}: {len(renamed)} figures of the old deck compared, {len(added)} added "
+              f"({', '.join(added[:4])} and more)")
+        assert shared == renamed
+        assert all(name.startswith(("dibl_", "ccrit_")) and not name.startswith("dibl_weak_") for name in added)

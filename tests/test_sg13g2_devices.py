@@ -153,7 +153,7 @@ def test_long_devices_dibl(nominal):
         values = [row["dibl_decades"][str(decade)] for decade in devices.LONG_DECADES]
         print(f"{row['name']}: DIBL at 1, 2, 3 decades: " + ", ".join(f"{value:.5f}" if isinstance(value, float)
                                                                     else value for value in values))
-        assert values[1] == pytest.approx(row["dibl"], abs=1e-12)
+        assert values[1] == pytest.approx(row["weak"]["dibl_weak"], abs=1e-12)
         assert isinstance(values[0], float)
 
         # a depth the leakage guard refuses is named with its reason, never read

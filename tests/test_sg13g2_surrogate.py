@@ -247,8 +247,7 @@ def direct_parameters(study, device, draws, build):
         assert read == pytest.approx(value, rel=1e-9)
     (curve,), _ = devices.curves(record["outputs"], record["log"], 1)
     vdd = study.corner["vdd"]
-    values = extract.thresholds(curve, vdd, study.sweep["vd_lin"], study.thermal_voltage,
-                                study.sweep["weak_decades"])
+    values = extract.thresholds(curve, vdd, study.sweep["vd_lin"])
     vg, idsat = curve["sat_coarse"]
     rc = extract.fit_rc(vg, idsat, device.width * 1e-6, MAPS["ceff"][device.kind], study.v_inj(device.kind),
                         values["vth0"], values["dibl"], vdd, study.fit["vg_ref"], study.fit["half_window"],

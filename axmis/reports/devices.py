@@ -29,18 +29,21 @@ def devices_markdown(result):
         "## Thresholds",
         "",
         f"I_crit is the thesis's critical current, the current of the {vd_lin * 1e3:g} mV curve at VG = Vth0. "
-        f"DIBL is taken at I_ref = I_crit / (1 - exp(-q VD/kT)) / {10 ** decades:g}, with the {vd_lin * 1e3:g} mV "
-        "curve divided by the same drain factor. The thesis's DIBL compares the two curves as they are at I_crit, "
-        "with the VDD curve read on the coarse grid. It is given for comparison and is used nowhere else.",
+        f"DIBL is the constant-current DIBL at I_crit, the gate-voltage shift between the {vd_lin * 1e3:g} mV and "
+        f"VDD curves at I_crit over VDD - {vd_lin * 1e3:g} mV, with each crossing read on a 1 mV sub-sweep. "
+        f"The weak-inversion DIBL compares the curves at I_ref = I_crit / (1 - exp(-q VD/kT)) / {10 ** decades:g}, "
+        f"with the {vd_lin * 1e3:g} mV curve divided by the same drain factor. It is given for comparison and is "
+        "used nowhere else.",
         "",
-        "| Device | Vth0 (V) | I_crit (A) | I_ref (A) | DIBL (V/V) | Thesis DIBL at I_crit (V/V) | "
-        "Thesis / own | Vth_sat (V) |",
-        "|---|---|---|---|---|---|---|---|",
+        "| Device | Vth0 (V) | I_crit (A) | DIBL (V/V) | Vth_sat (V) | I_ref (A) | Weak-inversion DIBL (V/V) |",
+        "|---|---|---|---|---|---|---|",
     ]
     for row in result["devices"]:
-        ratio = row["dibl_thesis"] / row["dibl"] if row["dibl"] else float("inf")
-        lines.append(f"| {row['name']} | {row['vth0']:.4f} | {row['icrit']:.3e} | {row['i_ref']:.3e} | "
-                     f"{row['dibl']:.5f} | {row['dibl_thesis']:.5f} | {ratio:.1f} | {row['vth_sat']:.4f} |")
+        weak = row["weak"]
+        compared = (f"{weak['i_ref']:.3e} | {weak['dibl_weak']:.5f}" if isinstance(weak, dict)
+                    else f"not read ({weak}) |")
+        lines.append(f"| {row['name']} | {row['vth0']:.4f} | {row['icrit']:.3e} | {row['dibl']:.5f} | "
+                     f"{row['vth_sat']:.4f} | {compared} |")
 
     lines += [
         "",
@@ -48,16 +51,17 @@ def devices_markdown(result):
         "",
         f"r_c is fitted with lmfit over VG = {result['fit']['vg_ref']:g} +- {result['fit']['half_window']:g} V "
         "at VD = VDD. "
-        "The column with the thesis's DIBL refits r_c at v_inj with that DIBL in place of the project's.",
+        "The column with the weak-inversion DIBL refits r_c at v_inj with that DIBL in place of the model's.",
         "",
         "| Device | " + " | ".join(f"r_c at {float(f):g} v_inj" for f in factors)
-        + " | r_c with the thesis's DIBL | r_c(VG) range |",
+        + " | r_c with the weak-inversion DIBL | r_c(VG) range |",
         "|---|" + "---|" * len(factors) + "---|---|",
     ]
     for row in result["devices"]:
         steps = row["rc_steps"]["rc"]
+        compared = f"{row['weak']['rc_weak']:.4f}" if isinstance(row["weak"], dict) else "not read"
         lines.append(f"| {row['name']} | " + " | ".join(f"{row['rc'][f]:.4f}" for f in factors)
-                     + f" | {row['rc_thesis']:.4f} | {min(steps):.3f} to {max(steps):.3f} |")
+                     + f" | {compared} | {min(steps):.3f} to {max(steps):.3f} |")
 
     lines += long_section(result)
 
@@ -115,9 +119,10 @@ def long_section(result):
         "",
         "## Long devices",
         "",
-        f"DIBL of the L = {rows[0]['length']:g} um devices with I_ref taken at one, two and three decades below "
-        "I_crit, each with the drain factor removed from the 10 mV curve. Where the barrier does not move, the "
-        "three agree near zero.",
+        f"The weak-inversion DIBL of the L = {rows[0]['length']:g} um devices with I_ref taken at one, two and "
+        "three decades below I_crit, each with the drain factor removed from the 10 mV curve. Where the barrier "
+        "does not move, the three agree near zero. Like the column above, it is a comparison that the model "
+        "never takes.",
         "",
         "| Device | " + " | ".join(f"{decade} decade{'s' if int(decade) > 1 else ''} (V/V)" for decade in decades)
         + " |",
