@@ -1,6 +1,6 @@
 # Cells at sg13g2_tt_1p20v_24p85c
 
-Nominal Qcrit of every strike case with the ihp-sg13g2 models of section tt, at 1.2 V and 24.85 C. Made by `axmis cells` and `axmis report` from axmis_sg13g2.toml at commit 9ffc06e.
+Nominal Qcrit of every strike case with the ihp-sg13g2 models of section tt, at 1.2 V and 24.85 C. Made by `axmis cells` and `axmis report` from axmis_sg13g2.toml at commit 9eb379b.
 
 The strike is I0 [exp(-t/tau_f) - exp(-t/tau_r)] from 100 ps, with tau_r = 5 ps and tau_f = 50 ps, so its nominal charge is I0 x 45 ps. The step is held by a grid of 68 breakpoints through the strike, finest on its rise, and may grow to 25 ps elsewhere. A trial flips where the struck node stays on the far side of VDD/2, more than 0.3 V from it, from 1 to 1.5 ns. Each nominal search runs both ends of 0 to 200 fC and then 18 halvings, and Qcrit is the charge that the smallest flipping trial delivered.
 
@@ -64,13 +64,13 @@ Each search is a nominal search of every case in one deck, run beside the stage'
 
 | tau_r/tau_f (ps) | Step | Time points of a transient | Search (s) |
 |---|---|---:|---:|
-| 5/50 | grid | 346 | 6.45 |
-| 5/50 | plain 1.25 ps | 1208 | 17.14 |
-| 5/50 | plain 2.5 ps | 608 | 9.44 |
-| 2/200 | grid | 501 | 9.39 |
-| 2/200 | plain 0.5 ps | 5208 | 61.51 |
-| 20/100 | grid | 180 | 3.17 |
-| 20/100 | plain 1.25 ps | 1288 | 18.44 |
+| 5/50 | grid | 346 | 11.77 |
+| 5/50 | plain 1.25 ps | 1208 | 41.70 |
+| 5/50 | plain 2.5 ps | 608 | 26.29 |
+| 2/200 | grid | 501 | 20.36 |
+| 2/200 | plain 0.5 ps | 5208 | 174.43 |
+| 20/100 | grid | 180 | 8.59 |
+| 20/100 | plain 1.25 ps | 1288 | 42.44 |
 
 ## Latch write
 
@@ -87,13 +87,13 @@ Wall times of the runs of this stage, which ran on 8 workers at once, so each sh
 
 | Deck | Time (s) |
 |---|---:|
-| shared deck of 8 cases | 6.45 |
-| keeper_q1 alone | 0.42 |
-| keeper_q0 alone | 0.51 |
-| asym_q1 alone | 0.40 |
-| asym_qb1 alone | 0.40 |
-| sram6t_q1 alone | 0.74 |
-| sram6t_q0 alone | 0.64 |
-| latch_n1 alone | 0.91 |
-| latch_n0 alone | 1.27 |
-| sum of the 8 decks of one case | 5.28 |
+| shared deck of 8 cases | 11.77 |
+| keeper_q1 alone | 0.86 |
+| keeper_q0 alone | 0.82 |
+| asym_q1 alone | 1.08 |
+| asym_qb1 alone | 1.10 |
+| sram6t_q1 alone | 1.49 |
+| sram6t_q0 alone | 1.28 |
+| latch_n1 alone | 2.73 |
+| latch_n0 alone | 2.32 |
+| sum of the 8 decks of one case | 11.69 |

@@ -1,6 +1,6 @@
 # Cells at sky130_tt_1p80v_24p85c
 
-Nominal Qcrit of every strike case with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis cells` and `axmis report` from axmis.toml at commit 889176a.
+Nominal Qcrit of every strike case with the sky130 models of section tt, at 1.8 V and 24.85 C. Made by `axmis cells` and `axmis report` from axmis.toml at commit 9eb379b.
 
 The strike is I0 [exp(-t/tau_f) - exp(-t/tau_r)] from 100 ps, with tau_r = 5 ps and tau_f = 50 ps, so its nominal charge is I0 x 45 ps. The step is held by a grid of 68 breakpoints through the strike, finest on its rise, and may grow to 25 ps elsewhere. A trial flips where the struck node stays on the far side of VDD/2, more than 0.3 V from it, from 1 to 1.5 ns. Each nominal search runs both ends of 0 to 200 fC and then 18 halvings, and Qcrit is the charge that the smallest flipping trial delivered.
 
@@ -64,13 +64,13 @@ Each search is a nominal search of every case in one deck, run beside the stage'
 
 | tau_r/tau_f (ps) | Step | Time points of a transient | Search (s) |
 |---|---|---:|---:|
-| 5/50 | grid | 346 | 3.58 |
-| 5/50 | plain 1.25 ps | 1208 | 6.76 |
-| 5/50 | plain 2.5 ps | 608 | 4.23 |
-| 2/200 | grid | 501 | 5.34 |
-| 2/200 | plain 0.5 ps | 5208 | 25.12 |
-| 20/100 | grid | 180 | 2.41 |
-| 20/100 | plain 1.25 ps | 1288 | 7.67 |
+| 5/50 | grid | 346 | 7.03 |
+| 5/50 | plain 1.25 ps | 1208 | 17.59 |
+| 5/50 | plain 2.5 ps | 608 | 12.29 |
+| 2/200 | grid | 501 | 8.20 |
+| 2/200 | plain 0.5 ps | 5208 | 51.82 |
+| 20/100 | grid | 180 | 7.22 |
+| 20/100 | plain 1.25 ps | 1288 | 15.51 |
 
 ## Latch write
 
@@ -87,13 +87,13 @@ Wall times of the runs of this stage, which ran on 8 workers at once, so each sh
 
 | Deck | Time (s) |
 |---|---:|
-| shared deck of 8 cases | 3.58 |
-| keeper_q1 alone | 0.38 |
-| keeper_q0 alone | 0.40 |
-| asym_q1 alone | 0.48 |
-| asym_qb1 alone | 0.41 |
-| sram6t_q1 alone | 0.46 |
-| sram6t_q0 alone | 0.47 |
-| latch_n1 alone | 0.61 |
-| latch_n0 alone | 0.69 |
-| sum of the 8 decks of one case | 3.90 |
+| shared deck of 8 cases | 7.03 |
+| keeper_q1 alone | 0.88 |
+| keeper_q0 alone | 0.95 |
+| asym_q1 alone | 0.89 |
+| asym_qb1 alone | 1.81 |
+| sram6t_q1 alone | 1.08 |
+| sram6t_q0 alone | 0.96 |
+| latch_n1 alone | 1.36 |
+| latch_n0 alone | 1.56 |
+| sum of the 8 decks of one case | 9.49 |

@@ -8,33 +8,33 @@ Splits are searched for one at a time on the design's w axis, each at the axis p
 
 | Size | Splits of w (sigma) | Drawn W at the splits (um) | Residual rise without each split | Splits tried and dropped | Terms |
 |---|---|---|---|---|---:|
-| nfet 0.15/0.13 | -3.860 | 0.1346 | 1308-fold | +3.710 (1.4-fold), +2.630 (2.2-fold) | 33 |
-| nfet 0.3/0.13 | none | none | none | -4.030 (2.7-fold), +1.970 (1.9-fold), -1.870 (1.8-fold) | 27 |
-| pfet 0.15/0.13 | -2.390, -5.290 | 0.1404, 0.1288 | 9414-fold, 91-fold | -1.130 (3.0-fold) | 39 |
-| pfet 0.3/0.13 | -3.000 | 0.2880 | 174-fold | +3.290 (3.1-fold), -2.500 (2.9-fold) | 33 |
+| nfet 0.15/0.13 | -3.860 | 0.1346 | 5429-fold | +1.630 (1.2-fold), +3.150 (1.6-fold) | 33 |
+| nfet 0.3/0.13 | -1.410, +3.820 | 0.2944, 0.3153 | 47-fold, 13-fold | -3.530 (1.6-fold) | 39 |
+| pfet 0.15/0.13 | -2.390, -5.290 | 0.1404, 0.1288 | 11220-fold, 67-fold | -0.900 (2.8-fold) | 39 |
+| pfet 0.3/0.13 | -3.000 | 0.2880 | 54-fold | -4.750 (1.8-fold), +1.990 (2.1-fold) | 33 |
 
-Made by `axmis maps` at commit 9ffc06e from axmis_sg13g2.toml, with section mos_tt of the ihp-sg13g2 models at 1.2 V and 24.85 C.
+Made by `axmis maps` at commit 9eb379b from axmis_sg13g2.toml, with section mos_tt of the ihp-sg13g2 models at 1.2 V and 24.85 C.
 
 ## Map test
 
 Each map is held against 20 direct kit draws of its size, copies that draw their own mismatch in one deck with section mos_tt_mismatch and a seed of their own (from 500001). Every copy's four draws are read back, and its parameters are extracted from its own sweeps and evaluated from the map. The error is the map's value less the direct one, and a size whose worst error exceeds 5% of its parameter's Monte Carlo sigma there is left out of the written maps and listed in signoff/pending.
 
-The Monte Carlo sigma is the SD of the mismatch stage's 200 samples at the size, from seed 300001, made by `axmis mismatch` at commit 9ffc06e.
+The Monte Carlo sigma is the SD of the mismatch stage's 200 samples at the size, from seed 300001, made by `axmis mismatch` at commit 9eb379b.
 
 | Size | Parameter | Worst error | MC sigma | Share of sigma | Largest residual on the design | Result |
 |---|---|---:|---:|---:|---:|---|
 | nfet 0.15/0.13 | Vth0 (mV) | -0.0658 | 29.1598 | 0.2% | 0.9227 | within |
-| nfet 0.15/0.13 | DIBL (mV/V) | -0.0051 | 0.7792 | 0.6% | 0.0419 | within |
-| nfet 0.15/0.13 | r_c (1e-3) | -0.0932 | 15.9237 | 0.6% | 1.4229 | within |
-| nfet 0.3/0.13 | Vth0 (mV) | -0.0332 | 19.6595 | 0.2% | 0.2104 | within |
-| nfet 0.3/0.13 | DIBL (mV/V) | -0.0018 | 0.4729 | 0.4% | 0.0112 | within |
-| nfet 0.3/0.13 | r_c (1e-3) | -0.0508 | 11.1733 | 0.5% | 0.2567 | within |
+| nfet 0.15/0.13 | DIBL (mV/V) | -0.0282 | 2.6440 | 1.1% | 0.2737 | within |
+| nfet 0.15/0.13 | r_c (1e-3) | -0.1501 | 17.3968 | 0.9% | 2.1327 | within |
+| nfet 0.3/0.13 | Vth0 (mV) | +0.0512 | 19.6595 | 0.3% | 0.1953 | within |
+| nfet 0.3/0.13 | DIBL (mV/V) | +0.0084 | 1.2535 | 0.7% | 0.0249 | within |
+| nfet 0.3/0.13 | r_c (1e-3) | -0.0650 | 11.4860 | 0.6% | 0.2591 | within |
 | pfet 0.15/0.13 | Vth0 (mV) | -0.0682 | 17.9296 | 0.4% | 1.4431 | within |
-| pfet 0.15/0.13 | DIBL (mV/V) | -0.0110 | 1.4727 | 0.7% | 0.2226 | within |
-| pfet 0.15/0.13 | r_c (1e-3) | -0.2020 | 13.3340 | 1.5% | 2.2711 | within |
+| pfet 0.15/0.13 | DIBL (mV/V) | -0.0283 | 3.9892 | 0.7% | 0.6845 | within |
+| pfet 0.15/0.13 | r_c (1e-3) | +0.1906 | 13.8160 | 1.4% | 2.3739 | within |
 | pfet 0.3/0.13 | Vth0 (mV) | +0.0160 | 11.9859 | 0.1% | 0.0251 | within |
-| pfet 0.3/0.13 | DIBL (mV/V) | +0.0061 | 1.5801 | 0.4% | 0.0175 | within |
-| pfet 0.3/0.13 | r_c (1e-3) | -0.0275 | 8.2951 | 0.3% | 0.1212 | within |
+| pfet 0.3/0.13 | DIBL (mV/V) | +0.0070 | 1.6594 | 0.4% | 0.0102 | within |
+| pfet 0.3/0.13 | r_c (1e-3) | -0.0316 | 8.0024 | 0.4% | 0.1281 | within |
 
 The draws of the map test reach 3.34 kit sigmas at most.
 
@@ -48,9 +48,9 @@ The decks ran on 8 workers at once, one ngspice thread each. The map decks colum
 
 | Size | Map decks (s) | Map test deck (s) |
 |---|---:|---:|
-| nfet 0.15/0.13 | 4.38 | 0.32 |
-| nfet 0.3/0.13 | 3.98 | 0.37 |
-| pfet 0.15/0.13 | 3.96 | 0.32 |
-| pfet 0.3/0.13 | 3.37 | 0.32 |
+| nfet 0.15/0.13 | 14.33 | 1.07 |
+| nfet 0.3/0.13 | 15.13 | 1.24 |
+| pfet 0.15/0.13 | 10.86 | 1.25 |
+| pfet 0.3/0.13 | 9.01 | 0.90 |
 
-The alter check took 0.10 s, and this run of the stage 3.4 s including extraction and fits. A deck that a run reuses from build/maps keeps the time of the run that made it.
+The alter check took 0.16 s, and this run of the stage 1.9 s including extraction and fits. A deck that a run reuses from build/maps keeps the time of the run that made it.

@@ -1,6 +1,6 @@
 # Mismatch at sg13g2_tt_1p20v_24p85c
 
-Monte Carlo mismatch of sg13_lv_nmos and sg13_lv_pmos with section mos_tt_mismatch of the ihp-sg13g2 models, at 1.2 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis_sg13g2.toml at commit 9ffc06e, with 200 samples from seed 300001. Pfet figures are magnitudes of a mirrored sweep. The kit draws w, l, delvto and factuo of every instance independently, so the three parameters of a transistor are separable and the section Draws splits their variance by draw.
+Monte Carlo mismatch of sg13_lv_nmos and sg13_lv_pmos with section mos_tt_mismatch of the ihp-sg13g2 models, at 1.2 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis_sg13g2.toml at commit 9eb379b, with 200 samples from seed 300001. Pfet figures are magnitudes of a mirrored sweep. The kit draws w, l, delvto and factuo of every instance independently, so the three parameters of a transistor are separable and the section Draws splits their variance by draw.
 
 ## Sizes
 
@@ -10,24 +10,24 @@ A spread is marked below floor where its SD is less than the floor of its size a
 
 | Size | Vth0 mean (V) | Vth0 SD (V) | Vth0 CoV | DIBL CoV | r_c CoV | Corr. Vth0-DIBL | Corr. Vth0-r_c | Corr. DIBL-r_c | Worst reduced | Worst full | Worst area law | Worst corrected | In sigma_ID model | In corrected model |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---:|---|---|
-| nfet_w0.15_l0.13 | 0.5302 | 0.02916 | 0.05500 | 0.02569 | 0.04695 | 0.2015 | 0.3784 | -0.0252 | -21.2% at 0.78 V | -10.5% at 0.76 V | +12.2% at 0.71 V | -0.7% at 0.89 V | yes | yes |
-| nfet_w0.15_l1.3 | 0.2584 | 0.008531 | 0.03301 | 0.05832 | 0.004029 | 0.0492 | 0.1594 | -0.9116 | +29.4% at 0.38 V | +41.6% at 0.38 V | -77.1% at 1.20 V | -2.3% at 1.20 V | no | yes |
-| nfet_w0.15_l10 | 0.2062 | 0.003368 | 0.01634 | 0.06755 | 0.0005215 | 0.3271 | -0.2316 | -0.9839 | +188.2% at 0.32 V | +177.8% at 0.32 V | -92.9% at 1.20 V | +4.3% at 0.51 V | no | yes |
-| nfet_w10_l0.13 | 0.5018 | 0.005126 | 0.01021 | 0.008301 | 0.007406 | 0.7323 | -0.2511 | -0.7812 | +26.1% at 0.56 V | -9.5% at 0.74 V | -26.4% at 1.20 V | +2.5% at 0.56 V | yes | yes |
-| nfet_w10_l1.3 | 0.2532 | 0.001086 | 0.004289 | 0.0004582 | 0.0003469 | 0.0448 | 0.3516 | -0.7104 | -16.7% at 1.20 V | +27.1% at 0.33 V | -46.0% at 1.20 V | -1.2% at 0.67 V | no | yes |
-| nfet_w10_l10 | 0.2052 | 0.0003675 | 0.001791 | 6.074e-05 | 1.554e-05 (below floor) | -0.1816 | 0.5094 | -0.0666 | -20.5% at 1.20 V | +29.7% at 0.30 V | +34.5% at 0.30 V | +0.4% at 0.30 V | no | yes |
-| nfet_w0.3_l0.13 | 0.5651 | 0.01966 | 0.03479 | 0.01065 | 0.02240 | 0.2529 | 0.4817 | -0.3981 | -23.2% at 0.87 V | -7.3% at 0.86 V | +37.2% at 0.67 V | +1.9% at 0.67 V | yes | yes |
-| nfet_w1_l0.5 | 0.3338 | 0.005361 | 0.01606 | 0.001425 | 0.002950 | 0.0660 | 0.5161 | -0.3695 | -21.2% at 0.78 V | +15.3% at 0.42 V | -44.9% at 1.20 V | +0.4% at 1.20 V | yes | yes |
-| pfet_w0.15_l0.13 | 0.4708 | 0.01793 | 0.03808 | 0.04398 | 0.02488 | 0.2389 | 0.4229 | -0.5982 | -23.9% at 0.81 V | -8.2% at 0.81 V | -55.4% at 0.87 V | -8.5% at 0.75 V | yes | yes |
-| pfet_w0.15_l1.3 | 0.3716 | 0.005406 | 0.01455 | 0.01967 | 0.001507 | 0.1183 | 0.3360 | 0.9325 | +60.8% at 0.49 V | +78.1% at 0.49 V | -79.4% at 1.20 V | -3.8% at 0.49 V | no | yes |
-| pfet_w0.15_l10 | 0.3589 | 0.001891 | 0.005269 | 0.05275 | 0.0001800 | -0.1845 | 0.3034 | -0.7550 | +167.0% at 0.47 V | +178.7% at 0.47 V | -91.2% at 1.20 V | -5.8% at 0.47 V | no | yes |
-| pfet_w10_l0.13 | 0.4628 | 0.002161 | 0.004670 | 0.04351 | 0.01020 | 0.3972 | -0.3242 | -0.9940 | +92.7% at 0.52 V | +115.6% at 0.52 V | -90.9% at 1.20 V | +4.0% at 0.52 V | no | yes |
-| pfet_w10_l1.3 | 0.3656 | 0.0005967 | 0.001632 | 0.002280 | 7.045e-05 (below floor) | -0.0543 | 0.4170 | -0.7802 | -20.3% at 1.20 V | +38.6% at 0.47 V | -49.9% at 1.20 V | +0.2% at 1.20 V | no | yes |
-| pfet_w10_l10 | 0.3567 | 0.0002303 | 0.0006456 | 0.0007317 | 2.552e-06 (below floor) | 0.0308 | 0.4502 | 0.6335 | -21.0% at 1.20 V | +24.5% at 0.46 V | +40.5% at 0.46 V | -1.0% at 0.57 V | no | yes |
-| pfet_w0.3_l0.13 | 0.4987 | 0.01199 | 0.02403 | 0.03885 | 0.01254 | 0.1570 | 0.4567 | -0.6419 | -23.5% at 1.20 V | +26.4% at 0.59 V | -58.2% at 1.20 V | +1.8% at 0.59 V | no | yes |
-| pfet_w1_l0.5 | 0.3836 | 0.003263 | 0.008506 | 0.007087 | 0.0008057 | -0.0288 | 0.4506 | -0.4760 | -20.8% at 1.20 V | +20.6% at 0.50 V | -56.3% at 1.20 V | +0.6% at 0.50 V | no | yes |
+| nfet_w0.15_l0.13 | 0.5302 | 0.02916 | 0.05500 | 0.02487 | 0.04258 | 0.1617 | 0.5374 | 0.4050 | -32.0% at 0.66 V | -17.7% at 0.67 V | -21.6% at 0.65 V | +2.4% at 1.20 V | yes | yes |
+| nfet_w0.15_l1.3 | 0.2584 | 0.008531 | 0.03301 | 0.006333 | 0.003739 | 0.0476 | 0.1879 | -0.8922 | +77.8% at 0.31 V | +89.4% at 0.31 V | -78.4% at 1.20 V | -2.1% at 1.20 V | no | yes |
+| nfet_w0.15_l10 | 0.2062 | 0.003368 | 0.01634 | 0.004039 | 0.0004834 | 0.3288 | -0.2215 | -0.9825 | +378.4% at 0.25 V | +370.1% at 0.25 V | -93.2% at 1.20 V | +3.9% at 0.53 V | no | yes |
+| nfet_w10_l0.13 | 0.5018 | 0.005126 | 0.01021 | 0.007301 | 0.005711 | 0.7388 | -0.0508 | -0.6004 | +25.2% at 0.47 V | +21.8% at 0.47 V | -38.5% at 0.68 V | -1.5% at 0.56 V | no | yes |
+| nfet_w10_l1.3 | 0.2532 | 0.001086 | 0.004289 | 0.0001651 | 0.0003258 | -0.0179 | 0.3905 | -0.6287 | +34.7% at 0.27 V | +54.1% at 0.27 V | -45.9% at 1.20 V | +0.5% at 1.20 V | no | yes |
+| nfet_w10_l10 | 0.2052 | 0.0003675 | 0.001791 | 1.432e-05 (below floor) | 1.478e-05 (below floor) | 0.4626 | 0.5414 | 0.2448 | +36.9% at 0.23 V | +62.6% at 0.23 V | +97.4% at 0.23 V | +0.9% at 0.23 V | no | yes |
+| nfet_w0.3_l0.13 | 0.5651 | 0.01966 | 0.03479 | 0.009698 | 0.02031 | 0.2219 | 0.6305 | 0.0070 | -27.5% at 0.83 V | +18.4% at 0.56 V | -16.7% at 0.76 V | +2.1% at 0.56 V | yes | yes |
+| nfet_w1_l0.5 | 0.3338 | 0.005361 | 0.01606 | 0.0008070 | 0.002791 | 0.0738 | 0.5647 | -0.0537 | -21.2% at 0.84 V | +31.1% at 0.35 V | -47.8% at 0.69 V | -0.6% at 0.35 V | no | yes |
+| pfet_w0.15_l0.13 | 0.4708 | 0.01793 | 0.03808 | 0.04603 | 0.02414 | 0.4437 | 0.5246 | 0.1514 | -20.5% at 0.83 V | +24.1% at 0.52 V | -60.9% at 0.75 V | -11.8% at 0.71 V | no | yes |
+| pfet_w0.15_l1.3 | 0.3716 | 0.005406 | 0.01455 | 0.004721 | 0.001382 | -0.1151 | 0.3581 | -0.9293 | +133.1% at 0.44 V | +150.4% at 0.44 V | -80.6% at 1.20 V | +1.7% at 1.20 V | no | yes |
+| pfet_w0.15_l10 | 0.3589 | 0.001891 | 0.005269 | 0.003717 | 0.0001653 | -0.2224 | 0.3114 | -0.9788 | +345.4% at 0.42 V | +359.1% at 0.42 V | -91.6% at 1.20 V | -2.7% at 0.74 V | no | yes |
+| pfet_w10_l0.13 | 0.4628 | 0.002161 | 0.004670 | 0.01629 | 0.009108 | 0.3946 | -0.3119 | -0.9905 | +280.9% at 0.45 V | +301.8% at 0.45 V | -91.6% at 1.20 V | +5.8% at 0.45 V | no | yes |
+| pfet_w10_l1.3 | 0.3656 | 0.0005967 | 0.001632 | 9.002e-05 | 6.566e-05 (below floor) | -0.1842 | 0.4480 | -0.7217 | +57.1% at 0.42 V | +78.0% at 0.42 V | -51.1% at 1.20 V | +0.5% at 0.42 V | no | yes |
+| pfet_w10_l10 | 0.3567 | 0.0002303 | 0.0006456 | 9.283e-06 (below floor) | 2.407e-06 (below floor) | -0.9080 | 0.4878 | -0.4288 | +28.4% at 0.41 V | +50.5% at 0.41 V | +77.8% at 0.41 V | +0.5% at 1.20 V | no | yes |
+| pfet_w0.3_l0.13 | 0.4987 | 0.01199 | 0.02403 | 0.01494 | 0.01144 | 0.1731 | 0.5200 | -0.5129 | +31.0% at 0.51 V | +56.8% at 0.51 V | -61.9% at 1.20 V | +1.9% at 0.51 V | no | yes |
+| pfet_w1_l0.5 | 0.3836 | 0.003263 | 0.008506 | 0.0008944 | 0.0007531 | -0.0217 | 0.4956 | -0.2317 | +24.2% at 0.43 V | +46.6% at 0.43 V | -58.9% at 1.20 V | +0.4% at 1.20 V | no | yes |
 
-5 of 16 sizes are in the sigma_ID model, which holds the sizes whose full prediction lies within 20% of Monte Carlo at every step above threshold, and 16 are in the corrected model, which holds them by the same rule on the corrected form. The plot build/reports/mismatch_sg13g2_tt_1p20v_24p85c_sigma_id.png shows the reduced, full and corrected predictions against Monte Carlo for every size.
+2 of 16 sizes are in the sigma_ID model, which holds the sizes whose full prediction lies within 20% of Monte Carlo at every step above threshold, and 16 are in the corrected model, which holds them by the same rule on the corrected form. The plot build/reports/mismatch_sg13g2_tt_1p20v_24p85c_sigma_id.png shows the reduced, full and corrected predictions against Monte Carlo for every size.
 
 ## Forms
 
@@ -35,10 +35,10 @@ The worst error of a form is the largest in magnitude over every size that the f
 
 | Form | Worst error | Size | VG (V) | Sizes within 20% |
 |---|---:|---|---:|---:|
-| reduced | +188.2% | nfet_w0.15_l10 | 0.32 | 1 of 16 |
-| full | +178.7% | pfet_w0.15_l10 | 0.47 | 5 of 16 |
-| area law | -92.9% | nfet_w0.15_l10 | 1.20 | 1 of 16 |
-| corrected | -8.5% | pfet_w0.15_l0.13 | 0.75 | 16 of 16 |
+| reduced | +378.4% | nfet_w0.15_l10 | 0.25 | 0 of 16 |
+| full | +370.1% | nfet_w0.15_l10 | 0.25 | 2 of 16 |
+| area law | +97.4% | nfet_w10_l10 | 0.23 | 1 of 16 |
+| corrected | -11.8% | pfet_w0.15_l0.13 | 0.71 | 16 of 16 |
 
 ## The full form's miss
 
@@ -46,34 +46,37 @@ Each size is read at the step of the full form's worst error. The exact-overdriv
 
 | Size | VG (V) | Full | Exact overdrive | Corrected | Curvature in Vov | r_c(VG) |
 |---|---:|---:|---:|---:|---:|---:|
-| nfet_w0.15_l0.13 | 0.76 | -10.5% | -11.0% | -0.3% | -0.5 | +10.6 |
-| nfet_w0.15_l1.3 | 0.38 | +41.6% | +40.5% | +0.4% | -1.1 | -40.2 |
-| nfet_w0.15_l10 | 0.32 | +177.8% | +179.5% | +2.6% | +1.6 | -176.9 |
-| nfet_w10_l0.13 | 0.74 | -9.5% | -9.5% | +1.7% | -0.0 | +11.2 |
-| nfet_w10_l1.3 | 0.33 | +27.1% | +26.0% | -1.2% | -1.1 | -27.2 |
-| nfet_w10_l10 | 0.30 | +29.7% | +29.9% | +0.4% | +0.2 | -29.5 |
-| nfet_w0.3_l0.13 | 0.86 | -7.3% | -7.0% | +1.1% | +0.2 | +8.1 |
-| nfet_w1_l0.5 | 0.42 | +15.3% | +15.6% | +0.1% | +0.3 | -15.5 |
-| pfet_w0.15_l0.13 | 0.81 | -8.2% | -7.8% | -8.0% | +0.4 | -0.2 |
-| pfet_w0.15_l1.3 | 0.49 | +78.1% | +77.1% | -3.8% | -1.0 | -80.8 |
-| pfet_w0.15_l10 | 0.47 | +178.7% | +177.9% | -5.8% | -0.7 | -183.8 |
-| pfet_w10_l0.13 | 0.52 | +115.6% | +116.4% | +4.0% | +0.8 | -112.4 |
-| pfet_w10_l1.3 | 0.47 | +38.6% | +39.0% | +0.2% | +0.4 | -38.8 |
-| pfet_w10_l10 | 0.46 | +24.5% | +23.6% | -1.0% | -0.9 | -24.5 |
-| pfet_w0.3_l0.13 | 0.59 | +26.4% | +26.7% | +1.8% | +0.3 | -24.8 |
-| pfet_w1_l0.5 | 0.50 | +20.6% | +21.0% | +0.6% | +0.4 | -20.4 |
+| nfet_w0.15_l0.13 | 0.67 | -17.7% | -17.5% | +0.5% | +0.2 | +18.1 |
+| nfet_w0.15_l1.3 | 0.31 | +89.4% | +88.2% | -0.3% | -1.3 | -88.5 |
+| nfet_w0.15_l10 | 0.25 | +370.1% | +372.4% | +0.9% | +2.4 | -371.5 |
+| nfet_w10_l0.13 | 0.47 | +21.8% | +21.4% | -0.4% | -0.4 | -21.9 |
+| nfet_w10_l1.3 | 0.27 | +54.1% | +54.3% | +0.1% | +0.2 | -54.1 |
+| nfet_w10_l10 | 0.23 | +62.6% | +63.2% | +0.9% | +0.6 | -62.4 |
+| nfet_w0.3_l0.13 | 0.56 | +18.4% | +17.6% | +2.1% | -0.8 | -15.5 |
+| nfet_w1_l0.5 | 0.35 | +31.1% | +30.7% | -0.6% | -0.4 | -31.3 |
+| pfet_w0.15_l0.13 | 0.52 | +24.1% | +23.5% | -6.6% | -0.5 | -30.1 |
+| pfet_w0.15_l1.3 | 0.44 | +150.4% | +149.6% | -1.0% | -0.8 | -150.6 |
+| pfet_w0.15_l10 | 0.42 | +359.1% | +357.3% | -2.6% | -1.8 | -359.9 |
+| pfet_w10_l0.13 | 0.45 | +301.8% | +302.1% | +5.8% | +0.3 | -296.3 |
+| pfet_w10_l1.3 | 0.42 | +78.0% | +77.9% | +0.5% | -0.1 | -77.4 |
+| pfet_w10_l10 | 0.41 | +50.5% | +51.1% | -0.2% | +0.6 | -51.3 |
+| pfet_w0.3_l0.13 | 0.51 | +56.8% | +55.9% | +1.9% | -0.9 | -54.0 |
+| pfet_w1_l0.5 | 0.43 | +46.6% | +46.8% | +0.1% | +0.2 | -46.7 |
 
-nfet_w0.15_l1.3 misses by +41.6%. Of that miss, 40.2 points come from r_c(VG) and 1.1 from the curvature in Vov.
-nfet_w0.15_l10 misses by +177.8%. Of that miss, 176.9 points come from r_c(VG) and -1.6 from the curvature in Vov.
-nfet_w10_l1.3 misses by +27.1%. Of that miss, 27.2 points come from r_c(VG) and 1.1 from the curvature in Vov.
-nfet_w10_l10 misses by +29.7%. Of that miss, 29.5 points come from r_c(VG) and -0.2 from the curvature in Vov.
-pfet_w0.15_l1.3 misses by +78.1%. Of that miss, 80.8 points come from r_c(VG) and 1.0 from the curvature in Vov.
-pfet_w0.15_l10 misses by +178.7%. Of that miss, 183.8 points come from r_c(VG) and 0.7 from the curvature in Vov.
-pfet_w10_l0.13 misses by +115.6%. Of that miss, 112.4 points come from r_c(VG) and -0.8 from the curvature in Vov.
-pfet_w10_l1.3 misses by +38.6%. Of that miss, 38.8 points come from r_c(VG) and -0.4 from the curvature in Vov.
-pfet_w10_l10 misses by +24.5%. Of that miss, 24.5 points come from r_c(VG) and 0.9 from the curvature in Vov.
-pfet_w0.3_l0.13 misses by +26.4%. Of that miss, 24.8 points come from r_c(VG) and -0.3 from the curvature in Vov.
-pfet_w1_l0.5 misses by +20.6%. Of that miss, 20.4 points come from r_c(VG) and -0.4 from the curvature in Vov.
+nfet_w0.15_l1.3 misses by +89.4%. Of that miss, 88.5 points come from r_c(VG) and 1.3 from the curvature in Vov.
+nfet_w0.15_l10 misses by +370.1%. Of that miss, 371.5 points come from r_c(VG) and -2.4 from the curvature in Vov.
+nfet_w10_l0.13 misses by +21.8%. Of that miss, 21.9 points come from r_c(VG) and 0.4 from the curvature in Vov.
+nfet_w10_l1.3 misses by +54.1%. Of that miss, 54.1 points come from r_c(VG) and -0.2 from the curvature in Vov.
+nfet_w10_l10 misses by +62.6%. Of that miss, 62.4 points come from r_c(VG) and -0.6 from the curvature in Vov.
+nfet_w1_l0.5 misses by +31.1%. Of that miss, 31.3 points come from r_c(VG) and 0.4 from the curvature in Vov.
+pfet_w0.15_l0.13 misses by +24.1%. Of that miss, 30.1 points come from r_c(VG) and 0.5 from the curvature in Vov.
+pfet_w0.15_l1.3 misses by +150.4%. Of that miss, 150.6 points come from r_c(VG) and 0.8 from the curvature in Vov.
+pfet_w0.15_l10 misses by +359.1%. Of that miss, 359.9 points come from r_c(VG) and 1.8 from the curvature in Vov.
+pfet_w10_l0.13 misses by +301.8%. Of that miss, 296.3 points come from r_c(VG) and -0.3 from the curvature in Vov.
+pfet_w10_l1.3 misses by +78.0%. Of that miss, 77.4 points come from r_c(VG) and 0.1 from the curvature in Vov.
+pfet_w10_l10 misses by +50.5%. Of that miss, 51.3 points come from r_c(VG) and -0.6 from the curvature in Vov.
+pfet_w0.3_l0.13 misses by +56.8%. Of that miss, 54.0 points come from r_c(VG) and 0.9 from the curvature in Vov.
+pfet_w1_l0.5 misses by +46.6%. Of that miss, 46.7 points come from r_c(VG) and -0.2 from the curvature in Vov.
 
 A negative share widens the miss instead of closing it.
 
@@ -83,160 +86,245 @@ Each line counts the steps whose error lies in a 5% bin, from its lower edge up 
 
 ### Full form
 
-1159 steps. Each # stands for 7 steps, rounded up.
+1270 steps. Each # stands for 6 steps, rounded up.
 
 ```
- -15.0% to  -10.0% | ####                                               27
- -10.0% to   -5.0% | #########################                          169
-  -5.0% to   +0.0% | ############################################       302
-  +0.0% to   +5.0% | ########################                           162
-  +5.0% to  +10.0% | #################                                  117
- +10.0% to  +15.0% | ############                                       81
- +15.0% to  +20.0% | #########                                          59
- +20.0% to  +25.0% | #######                                            43
- +25.0% to  +30.0% | #####                                              31
- +30.0% to  +35.0% | ####                                               23
- +35.0% to  +40.0% | ###                                                20
- +40.0% to  +45.0% | ##                                                 13
- +45.0% to  +50.0% | ##                                                 9
- +50.0% to  +55.0% | ##                                                 8
- +55.0% to  +60.0% | ##                                                 8
- +60.0% to  +65.0% | ##                                                 8
- +65.0% to  +70.0% | #                                                  7
- +70.0% to  +75.0% | #                                                  6
- +75.0% to  +80.0% | ##                                                 8
- +80.0% to  +85.0% | #                                                  4
- +85.0% to  +90.0% | #                                                  3
- +90.0% to  +95.0% | #                                                  5
- +95.0% to +100.0% | #                                                  3
-+100.0% to +105.0% | #                                                  3
-+105.0% to +110.0% | #                                                  5
+ -20.0% to  -15.0% | ###                                                17
+ -15.0% to  -10.0% | ######                                             35
+ -10.0% to   -5.0% | ###########################                        160
+  -5.0% to   +0.0% | ###############################################    281
+  +0.0% to   +5.0% | ##########################                         154
+  +5.0% to  +10.0% | ##################                                 106
+ +10.0% to  +15.0% | ##############                                     80
+ +15.0% to  +20.0% | ###########                                        65
+ +20.0% to  +25.0% | #########                                          50
+ +25.0% to  +30.0% | #######                                            39
+ +30.0% to  +35.0% | ######                                             31
+ +35.0% to  +40.0% | #####                                              29
+ +40.0% to  +45.0% | #####                                              25
+ +45.0% to  +50.0% | ####                                               22
+ +50.0% to  +55.0% | ###                                                17
+ +55.0% to  +60.0% | ###                                                14
+ +60.0% to  +65.0% | ##                                                 12
+ +65.0% to  +70.0% | ##                                                 9
+ +70.0% to  +75.0% | ##                                                 10
+ +75.0% to  +80.0% | ##                                                 7
+ +80.0% to  +85.0% | #                                                  6
+ +85.0% to  +90.0% | ##                                                 7
+ +90.0% to  +95.0% | #                                                  4
+ +95.0% to +100.0% | #                                                  4
++100.0% to +105.0% | #                                                  5
++105.0% to +110.0% | #                                                  3
 +110.0% to +115.0% | #                                                  3
-+115.0% to +120.0% | #                                                  3
-+120.0% to +125.0% | #                                                  2
++115.0% to +120.0% | #                                                  4
++120.0% to +125.0% | #                                                  4
 +125.0% to +130.0% | #                                                  3
 +130.0% to +135.0% | #                                                  2
-+135.0% to +140.0% | #                                                  2
-+140.0% to +145.0% | #                                                  2
-+145.0% to +150.0% | #                                                  1
-+150.0% to +155.0% | #                                                  3
-+155.0% to +160.0% | #                                                  2
-+160.0% to +165.0% | #                                                  2
-+165.0% to +170.0% | #                                                  3
-+170.0% to +175.0% | #                                                  3
-+175.0% to +180.0% | #                                                  4
-```
-
-### Corrected form
-
-1159 steps. Each # stands for 14 steps, rounded up.
-
-```
- -10.0% to   -5.0% | ###                                                42
-  -5.0% to   +0.0% | ###############################                    426
-  +0.0% to   +5.0% | ################################################## 687
-  +5.0% to  +10.0% | #                                                  4
-```
-
-### Reduced form
-
-1159 steps. Each # stands for 5 steps, rounded up.
-
-```
- -25.0% to  -20.0% | ################################                   160
- -20.0% to  -15.0% | #############################################      221
- -15.0% to  -10.0% | ######################################             187
- -10.0% to   -5.0% | ##########################                         128
-  -5.0% to   +0.0% | ################                                   79
-  +0.0% to   +5.0% | #############                                      62
-  +5.0% to  +10.0% | #############                                      63
- +10.0% to  +15.0% | ############                                       58
- +15.0% to  +20.0% | ######                                             27
- +20.0% to  +25.0% | #####                                              23
- +25.0% to  +30.0% | #####                                              21
- +30.0% to  +35.0% | ###                                                11
- +35.0% to  +40.0% | ##                                                 10
- +40.0% to  +45.0% | ##                                                 9
- +45.0% to  +50.0% | ##                                                 8
- +50.0% to  +55.0% | ##                                                 9
- +55.0% to  +60.0% | ##                                                 10
- +60.0% to  +65.0% | ##                                                 6
- +65.0% to  +70.0% | #                                                  5
- +70.0% to  +75.0% | #                                                  5
- +75.0% to  +80.0% | #                                                  4
- +80.0% to  +85.0% | #                                                  4
- +85.0% to  +90.0% | #                                                  4
- +90.0% to  +95.0% | ##                                                 6
- +95.0% to +100.0% | #                                                  2
-+100.0% to +105.0% | #                                                  2
-+105.0% to +110.0% | #                                                  2
-+110.0% to +115.0% | #                                                  3
-+115.0% to +120.0% | #                                                  2
-+120.0% to +125.0% | #                                                  1
-+125.0% to +130.0% | #                                                  2
-+130.0% to +135.0% | #                                                  2
-+135.0% to +140.0% | #                                                  2
++135.0% to +140.0% | #                                                  4
 +140.0% to +145.0% | #                                                  3
 +145.0% to +150.0% | #                                                  2
 +150.0% to +155.0% | #                                                  2
 +155.0% to +160.0% | #                                                  2
-+160.0% to +165.0% | #                                                  2
-+165.0% to +170.0% | #                                                  2
++160.0% to +165.0% | #                                                  3
++165.0% to +170.0% | #                                                  1
 +170.0% to +175.0% | #                                                  2
 +175.0% to +180.0% | #                                                  1
 +180.0% to +185.0% | #                                                  2
-+185.0% to +190.0% | #                                                  3
++185.0% to +190.0% | #                                                  1
++190.0% to +195.0% | #                                                  2
++195.0% to +200.0% | #                                                  2
++200.0% to +205.0% | #                                                  1
++205.0% to +210.0% | #                                                  2
++210.0% to +215.0% | #                                                  1
++215.0% to +220.0% | #                                                  1
++220.0% to +225.0% | #                                                  2
++225.0% to +230.0% | #                                                  1
++230.0% to +235.0% | #                                                  1
++235.0% to +240.0% | #                                                  2
++240.0% to +245.0% | #                                                  1
++245.0% to +250.0% |                                                    0
++250.0% to +255.0% | #                                                  3
++255.0% to +260.0% |                                                    0
++260.0% to +265.0% | #                                                  1
++265.0% to +270.0% | #                                                  2
++270.0% to +275.0% | #                                                  1
++275.0% to +280.0% |                                                    0
++280.0% to +285.0% | #                                                  3
++285.0% to +290.0% |                                                    0
++290.0% to +295.0% | #                                                  1
++295.0% to +300.0% |                                                    0
++300.0% to +305.0% | #                                                  3
++305.0% to +310.0% |                                                    0
++310.0% to +315.0% | #                                                  1
++315.0% to +320.0% | #                                                  1
++320.0% to +325.0% |                                                    0
++325.0% to +330.0% | #                                                  1
++330.0% to +335.0% |                                                    0
++335.0% to +340.0% | #                                                  2
++340.0% to +345.0% |                                                    0
++345.0% to +350.0% | #                                                  1
++350.0% to +355.0% |                                                    0
++355.0% to +360.0% | #                                                  2
++360.0% to +365.0% |                                                    0
++365.0% to +370.0% |                                                    0
++370.0% to +375.0% | #                                                  1
+```
+
+### Corrected form
+
+1270 steps. Each # stands for 16 steps, rounded up.
+
+```
+ -15.0% to  -10.0% | ##                                                 23
+ -10.0% to   -5.0% | ##                                                 21
+  -5.0% to   +0.0% | ############################                       445
+  +0.0% to   +5.0% | #################################################  772
+  +5.0% to  +10.0% | #                                                  9
+```
+
+### Reduced form
+
+1270 steps. Each # stands for 4 steps, rounded up.
+
+```
+ -35.0% to  -30.0% | ####                                               15
+ -30.0% to  -25.0% | ###########                                        42
+ -25.0% to  -20.0% | ######################################             150
+ -20.0% to  -15.0% | #################################################  193
+ -15.0% to  -10.0% | #######################################            156
+ -10.0% to   -5.0% | ###############################                    124
+  -5.0% to   +0.0% | ###########################                        106
+  +0.0% to   +5.0% | ######################                             86
+  +5.0% to  +10.0% | ##############                                     53
+ +10.0% to  +15.0% | ###########                                        44
+ +15.0% to  +20.0% | #########                                          36
+ +20.0% to  +25.0% | ########                                           32
+ +25.0% to  +30.0% | #######                                            26
+ +30.0% to  +35.0% | ######                                             22
+ +35.0% to  +40.0% | ####                                               14
+ +40.0% to  +45.0% | ####                                               14
+ +45.0% to  +50.0% | ###                                                9
+ +50.0% to  +55.0% | ####                                               13
+ +55.0% to  +60.0% | ###                                                9
+ +60.0% to  +65.0% | ###                                                9
+ +65.0% to  +70.0% | ##                                                 6
+ +70.0% to  +75.0% | ##                                                 8
+ +75.0% to  +80.0% | ##                                                 5
+ +80.0% to  +85.0% | #                                                  4
+ +85.0% to  +90.0% | ##                                                 6
+ +90.0% to  +95.0% | #                                                  4
+ +95.0% to +100.0% | #                                                  4
++100.0% to +105.0% | #                                                  4
++105.0% to +110.0% | #                                                  3
++110.0% to +115.0% | #                                                  3
++115.0% to +120.0% | #                                                  3
++120.0% to +125.0% | #                                                  3
++125.0% to +130.0% | #                                                  4
++130.0% to +135.0% | #                                                  3
++135.0% to +140.0% | #                                                  2
++140.0% to +145.0% | #                                                  3
++145.0% to +150.0% | #                                                  1
++150.0% to +155.0% | #                                                  3
++155.0% to +160.0% |                                                    0
++160.0% to +165.0% | #                                                  3
++165.0% to +170.0% | #                                                  1
++170.0% to +175.0% | #                                                  3
++175.0% to +180.0% |                                                    0
++180.0% to +185.0% | #                                                  3
++185.0% to +190.0% | #                                                  1
++190.0% to +195.0% | #                                                  2
++195.0% to +200.0% | #                                                  1
++200.0% to +205.0% | #                                                  1
++205.0% to +210.0% | #                                                  2
++210.0% to +215.0% | #                                                  1
++215.0% to +220.0% | #                                                  2
++220.0% to +225.0% | #                                                  1
++225.0% to +230.0% | #                                                  1
++230.0% to +235.0% | #                                                  2
++235.0% to +240.0% | #                                                  1
++240.0% to +245.0% | #                                                  1
++245.0% to +250.0% | #                                                  2
++250.0% to +255.0% |                                                    0
++255.0% to +260.0% | #                                                  2
++260.0% to +265.0% | #                                                  1
++265.0% to +270.0% | #                                                  1
++270.0% to +275.0% | #                                                  1
++275.0% to +280.0% | #                                                  1
++280.0% to +285.0% | #                                                  1
++285.0% to +290.0% | #                                                  2
++290.0% to +295.0% |                                                    0
++295.0% to +300.0% | #                                                  1
++300.0% to +305.0% |                                                    0
++305.0% to +310.0% | #                                                  1
++310.0% to +315.0% | #                                                  1
++315.0% to +320.0% |                                                    0
++320.0% to +325.0% | #                                                  1
++325.0% to +330.0% | #                                                  1
++330.0% to +335.0% | #                                                  1
++335.0% to +340.0% |                                                    0
++340.0% to +345.0% | #                                                  1
++345.0% to +350.0% | #                                                  1
++350.0% to +355.0% |                                                    0
++355.0% to +360.0% | #                                                  1
++360.0% to +365.0% |                                                    0
++365.0% to +370.0% | #                                                  1
++370.0% to +375.0% |                                                    0
++375.0% to +380.0% | #                                                  1
 ```
 
 ## Misses
 
 A size misses in a form where the form's worst error exceeds 20%. The full form decides whether a size enters the sigma_ID model and the corrected form whether it enters the corrected model. The reduced and area-law forms are listed for comparison.
 
-The reduced form misses at 15 of 16 sizes, the full form at 11 of 16, the area-law form at 15 of 16 and the corrected form at 0 of 16.
+The reduced form misses at 16 of 16 sizes, the full form at 14 of 16, the area-law form at 15 of 16 and the corrected form at 0 of 16.
 
 | Form | Size | Worst error | VG (V) |
 |---|---|---:|---:|
-| reduced | nfet_w0.15_l0.13 | -21.2% | 0.78 |
-| reduced | nfet_w0.15_l1.3 | +29.4% | 0.38 |
-| reduced | nfet_w0.15_l10 | +188.2% | 0.32 |
-| reduced | nfet_w10_l0.13 | +26.1% | 0.56 |
-| reduced | nfet_w10_l10 | -20.5% | 1.20 |
-| reduced | nfet_w0.3_l0.13 | -23.2% | 0.87 |
-| reduced | nfet_w1_l0.5 | -21.2% | 0.78 |
-| reduced | pfet_w0.15_l0.13 | -23.9% | 0.81 |
-| reduced | pfet_w0.15_l1.3 | +60.8% | 0.49 |
-| reduced | pfet_w0.15_l10 | +167.0% | 0.47 |
-| reduced | pfet_w10_l0.13 | +92.7% | 0.52 |
-| reduced | pfet_w10_l1.3 | -20.3% | 1.20 |
-| reduced | pfet_w10_l10 | -21.0% | 1.20 |
-| reduced | pfet_w0.3_l0.13 | -23.5% | 1.20 |
-| reduced | pfet_w1_l0.5 | -20.8% | 1.20 |
-| full | nfet_w0.15_l1.3 | +41.6% | 0.38 |
-| full | nfet_w0.15_l10 | +177.8% | 0.32 |
-| full | nfet_w10_l1.3 | +27.1% | 0.33 |
-| full | nfet_w10_l10 | +29.7% | 0.30 |
-| full | pfet_w0.15_l1.3 | +78.1% | 0.49 |
-| full | pfet_w0.15_l10 | +178.7% | 0.47 |
-| full | pfet_w10_l0.13 | +115.6% | 0.52 |
-| full | pfet_w10_l1.3 | +38.6% | 0.47 |
-| full | pfet_w10_l10 | +24.5% | 0.46 |
-| full | pfet_w0.3_l0.13 | +26.4% | 0.59 |
-| full | pfet_w1_l0.5 | +20.6% | 0.50 |
-| area law | nfet_w0.15_l1.3 | -77.1% | 1.20 |
-| area law | nfet_w0.15_l10 | -92.9% | 1.20 |
-| area law | nfet_w10_l0.13 | -26.4% | 1.20 |
-| area law | nfet_w10_l1.3 | -46.0% | 1.20 |
-| area law | nfet_w10_l10 | +34.5% | 0.30 |
-| area law | nfet_w0.3_l0.13 | +37.2% | 0.67 |
-| area law | nfet_w1_l0.5 | -44.9% | 1.20 |
-| area law | pfet_w0.15_l0.13 | -55.4% | 0.87 |
-| area law | pfet_w0.15_l1.3 | -79.4% | 1.20 |
-| area law | pfet_w0.15_l10 | -91.2% | 1.20 |
-| area law | pfet_w10_l0.13 | -90.9% | 1.20 |
-| area law | pfet_w10_l1.3 | -49.9% | 1.20 |
-| area law | pfet_w10_l10 | +40.5% | 0.46 |
-| area law | pfet_w0.3_l0.13 | -58.2% | 1.20 |
-| area law | pfet_w1_l0.5 | -56.3% | 1.20 |
+| reduced | nfet_w0.15_l0.13 | -32.0% | 0.66 |
+| reduced | nfet_w0.15_l1.3 | +77.8% | 0.31 |
+| reduced | nfet_w0.15_l10 | +378.4% | 0.25 |
+| reduced | nfet_w10_l0.13 | +25.2% | 0.47 |
+| reduced | nfet_w10_l1.3 | +34.7% | 0.27 |
+| reduced | nfet_w10_l10 | +36.9% | 0.23 |
+| reduced | nfet_w0.3_l0.13 | -27.5% | 0.83 |
+| reduced | nfet_w1_l0.5 | -21.2% | 0.84 |
+| reduced | pfet_w0.15_l0.13 | -20.5% | 0.83 |
+| reduced | pfet_w0.15_l1.3 | +133.1% | 0.44 |
+| reduced | pfet_w0.15_l10 | +345.4% | 0.42 |
+| reduced | pfet_w10_l0.13 | +280.9% | 0.45 |
+| reduced | pfet_w10_l1.3 | +57.1% | 0.42 |
+| reduced | pfet_w10_l10 | +28.4% | 0.41 |
+| reduced | pfet_w0.3_l0.13 | +31.0% | 0.51 |
+| reduced | pfet_w1_l0.5 | +24.2% | 0.43 |
+| full | nfet_w0.15_l1.3 | +89.4% | 0.31 |
+| full | nfet_w0.15_l10 | +370.1% | 0.25 |
+| full | nfet_w10_l0.13 | +21.8% | 0.47 |
+| full | nfet_w10_l1.3 | +54.1% | 0.27 |
+| full | nfet_w10_l10 | +62.6% | 0.23 |
+| full | nfet_w1_l0.5 | +31.1% | 0.35 |
+| full | pfet_w0.15_l0.13 | +24.1% | 0.52 |
+| full | pfet_w0.15_l1.3 | +150.4% | 0.44 |
+| full | pfet_w0.15_l10 | +359.1% | 0.42 |
+| full | pfet_w10_l0.13 | +301.8% | 0.45 |
+| full | pfet_w10_l1.3 | +78.0% | 0.42 |
+| full | pfet_w10_l10 | +50.5% | 0.41 |
+| full | pfet_w0.3_l0.13 | +56.8% | 0.51 |
+| full | pfet_w1_l0.5 | +46.6% | 0.43 |
+| area law | nfet_w0.15_l0.13 | -21.6% | 0.65 |
+| area law | nfet_w0.15_l1.3 | -78.4% | 1.20 |
+| area law | nfet_w0.15_l10 | -93.2% | 1.20 |
+| area law | nfet_w10_l0.13 | -38.5% | 0.68 |
+| area law | nfet_w10_l1.3 | -45.9% | 1.20 |
+| area law | nfet_w10_l10 | +97.4% | 0.23 |
+| area law | nfet_w1_l0.5 | -47.8% | 0.69 |
+| area law | pfet_w0.15_l0.13 | -60.9% | 0.75 |
+| area law | pfet_w0.15_l1.3 | -80.6% | 1.20 |
+| area law | pfet_w0.15_l10 | -91.6% | 1.20 |
+| area law | pfet_w10_l0.13 | -91.6% | 1.20 |
+| area law | pfet_w10_l1.3 | -51.1% | 1.20 |
+| area law | pfet_w10_l10 | +77.8% | 0.41 |
+| area law | pfet_w0.3_l0.13 | -61.9% | 1.20 |
+| area law | pfet_w1_l0.5 | -58.9% | 1.20 |
 
 ## Sampling intervals
 
@@ -246,56 +334,56 @@ The interval of the prediction resamples the project's own mismatch samples, so 
 
 | Size | Step | VG (V) | Full | Full interval | Monte Carlo | Monte Carlo interval | Overlap |
 |---|---|---:|---:|---|---:|---|---|
-| nfet_w0.15_l0.13 | lowest | 0.71 | 0.1661 | 0.1482 to 0.1839 | 0.1840 | 0.1654 to 0.2029 | yes |
-| nfet_w0.15_l0.13 | VG_ref | 1.00 | 0.07934 | 0.07118 to 0.08747 | 0.08212 | 0.07373 to 0.09027 | yes |
-| nfet_w0.15_l0.13 | VDD | 1.20 | 0.06076 | 0.05457 to 0.06676 | 0.05903 | 0.05305 to 0.06473 | yes |
-| nfet_w0.15_l1.3 | lowest | 0.38 | 0.1310 | 0.1179 to 0.1424 | 0.09254 | 0.08389 to 0.1008 | no |
-| nfet_w0.15_l1.3 | VG_ref | 1.00 | 0.03472 | 0.03131 to 0.03778 | 0.03430 | 0.03095 to 0.03733 | yes |
-| nfet_w0.15_l1.3 | VDD | 1.20 | 0.02956 | 0.02666 to 0.03224 | 0.03261 | 0.02943 to 0.03560 | yes |
-| nfet_w0.15_l10 | lowest | 0.32 | 0.1116 | 0.1006 to 0.1212 | 0.04016 | 0.03646 to 0.04354 | no |
-| nfet_w0.15_l10 | VG_ref | 1.00 | 0.02864 | 0.02587 to 0.03118 | 0.02783 | 0.02511 to 0.03027 | yes |
-| nfet_w0.15_l10 | VDD | 1.20 | 0.02451 | 0.02215 to 0.02671 | 0.02836 | 0.02559 to 0.03096 | yes |
-| nfet_w10_l0.13 | lowest | 0.56 | 0.04247 | 0.03814 to 0.04669 | 0.03913 | 0.03555 to 0.04253 | yes |
-| nfet_w10_l0.13 | VG_ref | 1.00 | 0.01121 | 0.01009 to 0.01228 | 0.01163 | 0.01049 to 0.01274 | yes |
-| nfet_w10_l0.13 | VDD | 1.20 | 0.008533 | 0.007664 to 0.009334 | 0.008874 | 0.007964 to 0.009668 | yes |
-| nfet_w10_l1.3 | lowest | 0.33 | 0.01656 | 0.01498 to 0.01817 | 0.01303 | 0.01174 to 0.01441 | no |
-| nfet_w10_l1.3 | VG_ref | 1.00 | 0.003164 | 0.002887 to 0.003446 | 0.003187 | 0.002910 to 0.003481 | yes |
-| nfet_w10_l1.3 | VDD | 1.20 | 0.002612 | 0.002384 to 0.002844 | 0.002744 | 0.002503 to 0.002989 | yes |
-| nfet_w10_l10 | lowest | 0.30 | 0.005736 | 0.005107 to 0.006333 | 0.004423 | 0.003978 to 0.004834 | no |
-| nfet_w10_l10 | VG_ref | 1.00 | 0.001063 | 0.0009476 to 0.001177 | 0.001070 | 0.0009529 to 0.001185 | yes |
-| nfet_w10_l10 | VDD | 1.20 | 0.0008790 | 0.0007838 to 0.0009729 | 0.0009217 | 0.0008194 to 0.001020 | yes |
-| nfet_w0.3_l0.13 | lowest | 0.67 | 0.1638 | 0.1481 to 0.1787 | 0.1559 | 0.1412 to 0.1700 | yes |
-| nfet_w0.3_l0.13 | VG_ref | 1.00 | 0.06215 | 0.05618 to 0.06789 | 0.06551 | 0.05917 to 0.07140 | yes |
-| nfet_w0.3_l0.13 | VDD | 1.20 | 0.04613 | 0.04168 to 0.05044 | 0.04628 | 0.04155 to 0.05062 | yes |
-| nfet_w1_l0.5 | lowest | 0.42 | 0.06654 | 0.05934 to 0.07302 | 0.05771 | 0.05170 to 0.06359 | yes |
-| nfet_w1_l0.5 | VG_ref | 1.00 | 0.01504 | 0.01339 to 0.01650 | 0.01537 | 0.01368 to 0.01685 | yes |
-| nfet_w1_l0.5 | VDD | 1.20 | 0.01220 | 0.01086 to 0.01339 | 0.01236 | 0.01101 to 0.01361 | yes |
-| pfet_w0.15_l0.13 | lowest | 0.58 | 0.1980 | 0.1788 to 0.2159 | 0.1887 | 0.1692 to 0.2067 | yes |
-| pfet_w0.15_l0.13 | VG_ref | 1.00 | 0.06110 | 0.05515 to 0.06711 | 0.06414 | 0.05785 to 0.07019 | yes |
-| pfet_w0.15_l0.13 | VDD | 1.20 | 0.04650 | 0.04195 to 0.05107 | 0.04649 | 0.04196 to 0.05096 | yes |
-| pfet_w0.15_l1.3 | lowest | 0.49 | 0.1376 | 0.1259 to 0.1488 | 0.07730 | 0.06979 to 0.08393 | no |
-| pfet_w0.15_l1.3 | VG_ref | 1.00 | 0.03581 | 0.03265 to 0.03867 | 0.03498 | 0.03189 to 0.03776 | yes |
-| pfet_w0.15_l1.3 | VDD | 1.20 | 0.02807 | 0.02558 to 0.03032 | 0.03180 | 0.02898 to 0.03429 | yes |
-| pfet_w0.15_l10 | lowest | 0.47 | 0.1190 | 0.1071 to 0.1310 | 0.04271 | 0.03831 to 0.04678 | no |
-| pfet_w0.15_l10 | VG_ref | 1.00 | 0.03014 | 0.02711 to 0.03319 | 0.02903 | 0.02615 to 0.03196 | yes |
-| pfet_w0.15_l10 | VDD | 1.20 | 0.02374 | 0.02135 to 0.02614 | 0.02750 | 0.02478 to 0.03024 | yes |
-| pfet_w10_l0.13 | lowest | 0.52 | 0.09443 | 0.08396 to 0.1041 | 0.04380 | 0.03936 to 0.04825 | no |
-| pfet_w10_l0.13 | VG_ref | 1.00 | 0.03001 | 0.02664 to 0.03296 | 0.02938 | 0.02606 to 0.03229 | yes |
-| pfet_w10_l0.13 | VDD | 1.20 | 0.02388 | 0.02120 to 0.02623 | 0.02687 | 0.02389 to 0.02955 | yes |
-| pfet_w10_l1.3 | lowest | 0.47 | 0.01110 | 0.009883 to 0.01226 | 0.008011 | 0.007122 to 0.008845 | no |
-| pfet_w10_l1.3 | VG_ref | 1.00 | 0.002617 | 0.002336 to 0.002895 | 0.002600 | 0.002317 to 0.002875 | yes |
-| pfet_w10_l1.3 | VDD | 1.20 | 0.002078 | 0.001856 to 0.002299 | 0.002286 | 0.002044 to 0.002527 | yes |
-| pfet_w10_l10 | lowest | 0.46 | 0.003778 | 0.003400 to 0.004120 | 0.003034 | 0.002732 to 0.003312 | no |
-| pfet_w10_l10 | VG_ref | 1.00 | 0.0008093 | 0.0007292 to 0.0008839 | 0.0008153 | 0.0007339 to 0.0008909 | yes |
-| pfet_w10_l10 | VDD | 1.20 | 0.0006389 | 0.0005760 to 0.0006977 | 0.0006851 | 0.0006160 to 0.0007528 | yes |
-| pfet_w0.3_l0.13 | lowest | 0.59 | 0.1465 | 0.1328 to 0.1611 | 0.1160 | 0.1050 to 0.1270 | no |
-| pfet_w0.3_l0.13 | VG_ref | 1.00 | 0.04723 | 0.04270 to 0.05179 | 0.04788 | 0.04335 to 0.05250 | yes |
-| pfet_w0.3_l0.13 | VDD | 1.20 | 0.03556 | 0.03215 to 0.03896 | 0.03800 | 0.03434 to 0.04168 | yes |
-| pfet_w1_l0.5 | lowest | 0.50 | 0.04622 | 0.04158 to 0.05002 | 0.03833 | 0.03460 to 0.04151 | no |
-| pfet_w1_l0.5 | VG_ref | 1.00 | 0.01175 | 0.01063 to 0.01270 | 0.01186 | 0.01073 to 0.01283 | yes |
-| pfet_w1_l0.5 | VDD | 1.20 | 0.009236 | 0.008352 to 0.009994 | 0.009867 | 0.008982 to 0.01070 | yes |
+| nfet_w0.15_l0.13 | lowest | 0.62 | 0.2188 | 0.1945 to 0.2419 | 0.2631 | 0.2364 to 0.2877 | yes |
+| nfet_w0.15_l0.13 | VG_ref | 1.00 | 0.07931 | 0.07109 to 0.08758 | 0.08212 | 0.07373 to 0.09027 | yes |
+| nfet_w0.15_l0.13 | VDD | 1.20 | 0.06187 | 0.05553 to 0.06830 | 0.05903 | 0.05305 to 0.06473 | yes |
+| nfet_w0.15_l1.3 | lowest | 0.31 | 0.2398 | 0.2163 to 0.2618 | 0.1266 | 0.1151 to 0.1377 | no |
+| nfet_w0.15_l1.3 | VG_ref | 1.00 | 0.03473 | 0.03133 to 0.03780 | 0.03430 | 0.03095 to 0.03733 | yes |
+| nfet_w0.15_l1.3 | VDD | 1.20 | 0.02925 | 0.02637 to 0.03187 | 0.03261 | 0.02943 to 0.03560 | yes |
+| nfet_w0.15_l10 | lowest | 0.25 | 0.2473 | 0.2233 to 0.2694 | 0.05260 | 0.04776 to 0.05717 | no |
+| nfet_w0.15_l10 | VG_ref | 1.00 | 0.02865 | 0.02588 to 0.03119 | 0.02783 | 0.02511 to 0.03027 | yes |
+| nfet_w0.15_l10 | VDD | 1.20 | 0.02416 | 0.02183 to 0.02631 | 0.02836 | 0.02559 to 0.03096 | yes |
+| nfet_w10_l0.13 | lowest | 0.47 | 0.06654 | 0.05987 to 0.07282 | 0.05463 | 0.04976 to 0.05946 | no |
+| nfet_w10_l0.13 | VG_ref | 1.00 | 0.01122 | 0.01010 to 0.01229 | 0.01163 | 0.01049 to 0.01274 | yes |
+| nfet_w10_l0.13 | VDD | 1.20 | 0.008536 | 0.007680 to 0.009353 | 0.008874 | 0.007964 to 0.009668 | yes |
+| nfet_w10_l1.3 | lowest | 0.27 | 0.02719 | 0.02483 to 0.02962 | 0.01765 | 0.01589 to 0.01957 | no |
+| nfet_w10_l1.3 | VG_ref | 1.00 | 0.003166 | 0.002889 to 0.003449 | 0.003187 | 0.002910 to 0.003481 | yes |
+| nfet_w10_l1.3 | VDD | 1.20 | 0.002599 | 0.002372 to 0.002832 | 0.002744 | 0.002503 to 0.002989 | yes |
+| nfet_w10_l10 | lowest | 0.23 | 0.01015 | 0.009047 to 0.01122 | 0.006238 | 0.005621 to 0.006805 | no |
+| nfet_w10_l10 | VG_ref | 1.00 | 0.001064 | 0.0009483 to 0.001178 | 0.001070 | 0.0009529 to 0.001185 | yes |
+| nfet_w10_l10 | VDD | 1.20 | 0.0008758 | 0.0007810 to 0.0009700 | 0.0009217 | 0.0008194 to 0.001020 | yes |
+| nfet_w0.3_l0.13 | lowest | 0.56 | 0.2670 | 0.2401 to 0.2929 | 0.2254 | 0.2039 to 0.2466 | yes |
+| nfet_w0.3_l0.13 | VG_ref | 1.00 | 0.06231 | 0.05632 to 0.06810 | 0.06551 | 0.05917 to 0.07140 | yes |
+| nfet_w0.3_l0.13 | VDD | 1.20 | 0.04668 | 0.04217 to 0.05100 | 0.04628 | 0.04155 to 0.05062 | yes |
+| nfet_w1_l0.5 | lowest | 0.35 | 0.1041 | 0.09256 to 0.1144 | 0.07944 | 0.07115 to 0.08756 | no |
+| nfet_w1_l0.5 | VG_ref | 1.00 | 0.01505 | 0.01340 to 0.01651 | 0.01537 | 0.01368 to 0.01685 | yes |
+| nfet_w1_l0.5 | VDD | 1.20 | 0.01219 | 0.01085 to 0.01337 | 0.01236 | 0.01101 to 0.01361 | yes |
+| pfet_w0.15_l0.13 | lowest | 0.52 | 0.2963 | 0.2675 to 0.3242 | 0.2388 | 0.2139 to 0.2615 | no |
+| pfet_w0.15_l0.13 | VG_ref | 1.00 | 0.06132 | 0.05536 to 0.06733 | 0.06414 | 0.05785 to 0.07019 | yes |
+| pfet_w0.15_l0.13 | VDD | 1.20 | 0.04654 | 0.04202 to 0.05108 | 0.04649 | 0.04196 to 0.05096 | yes |
+| pfet_w0.15_l1.3 | lowest | 0.44 | 0.2411 | 0.2195 to 0.2602 | 0.09628 | 0.08675 to 0.1050 | no |
+| pfet_w0.15_l1.3 | VG_ref | 1.00 | 0.03583 | 0.03266 to 0.03869 | 0.03498 | 0.03189 to 0.03776 | yes |
+| pfet_w0.15_l1.3 | VDD | 1.20 | 0.02768 | 0.02523 to 0.02989 | 0.03180 | 0.02898 to 0.03429 | yes |
+| pfet_w0.15_l10 | lowest | 0.42 | 0.2271 | 0.2042 to 0.2499 | 0.04948 | 0.04426 to 0.05411 | no |
+| pfet_w0.15_l10 | VG_ref | 1.00 | 0.03014 | 0.02711 to 0.03320 | 0.02903 | 0.02615 to 0.03196 | yes |
+| pfet_w0.15_l10 | VDD | 1.20 | 0.02335 | 0.02101 to 0.02571 | 0.02750 | 0.02478 to 0.03024 | yes |
+| pfet_w10_l0.13 | lowest | 0.45 | 0.2095 | 0.1862 to 0.2304 | 0.05213 | 0.04681 to 0.05717 | no |
+| pfet_w10_l0.13 | VG_ref | 1.00 | 0.03005 | 0.02668 to 0.03300 | 0.02938 | 0.02606 to 0.03229 | yes |
+| pfet_w10_l0.13 | VDD | 1.20 | 0.02337 | 0.02074 to 0.02566 | 0.02687 | 0.02389 to 0.02955 | yes |
+| pfet_w10_l1.3 | lowest | 0.42 | 0.01836 | 0.01640 to 0.02032 | 0.01032 | 0.009196 to 0.01139 | no |
+| pfet_w10_l1.3 | VG_ref | 1.00 | 0.002619 | 0.002338 to 0.002898 | 0.002600 | 0.002317 to 0.002875 | yes |
+| pfet_w10_l1.3 | VDD | 1.20 | 0.002060 | 0.001839 to 0.002278 | 0.002286 | 0.002044 to 0.002527 | yes |
+| pfet_w10_l10 | lowest | 0.41 | 0.005921 | 0.005327 to 0.006488 | 0.003933 | 0.003541 to 0.004293 | no |
+| pfet_w10_l10 | VG_ref | 1.00 | 0.0008103 | 0.0007301 to 0.0008849 | 0.0008153 | 0.0007339 to 0.0008909 | yes |
+| pfet_w10_l10 | VDD | 1.20 | 0.0006358 | 0.0005729 to 0.0006943 | 0.0006851 | 0.0006160 to 0.0007528 | yes |
+| pfet_w0.3_l0.13 | lowest | 0.51 | 0.2475 | 0.2235 to 0.2718 | 0.1578 | 0.1424 to 0.1722 | no |
+| pfet_w0.3_l0.13 | VG_ref | 1.00 | 0.04734 | 0.04280 to 0.05191 | 0.04788 | 0.04335 to 0.05250 | yes |
+| pfet_w0.3_l0.13 | VDD | 1.20 | 0.03533 | 0.03194 to 0.03873 | 0.03800 | 0.03434 to 0.04168 | yes |
+| pfet_w1_l0.5 | lowest | 0.43 | 0.08022 | 0.07272 to 0.08679 | 0.05473 | 0.04940 to 0.05918 | no |
+| pfet_w1_l0.5 | VG_ref | 1.00 | 0.01176 | 0.01064 to 0.01272 | 0.01186 | 0.01073 to 0.01283 | yes |
+| pfet_w1_l0.5 | VDD | 1.20 | 0.009186 | 0.008313 to 0.009937 | 0.009867 | 0.008982 to 0.01070 | yes |
 
-The intervals overlap at 37 of 48 checked steps. They lie apart at nfet_w0.15_l1.3 at 0.38 V, nfet_w0.15_l10 at 0.32 V, nfet_w10_l1.3 at 0.33 V, nfet_w10_l10 at 0.30 V, pfet_w0.15_l1.3 at 0.49 V, pfet_w0.15_l10 at 0.47 V, pfet_w10_l0.13 at 0.52 V, pfet_w10_l1.3 at 0.47 V, pfet_w10_l10 at 0.46 V, pfet_w0.3_l0.13 at 0.59 V and pfet_w1_l0.5 at 0.50 V.
+The intervals overlap at 34 of 48 checked steps. They lie apart at nfet_w0.15_l1.3 at 0.31 V, nfet_w0.15_l10 at 0.25 V, nfet_w10_l0.13 at 0.47 V, nfet_w10_l1.3 at 0.27 V, nfet_w10_l10 at 0.23 V, nfet_w1_l0.5 at 0.35 V, pfet_w0.15_l0.13 at 0.52 V, pfet_w0.15_l1.3 at 0.44 V, pfet_w0.15_l10 at 0.42 V, pfet_w10_l0.13 at 0.45 V, pfet_w10_l1.3 at 0.42 V, pfet_w10_l10 at 0.41 V, pfet_w0.3_l0.13 at 0.51 V and pfet_w1_l0.5 at 0.43 V.
 
 ## Area laws
 
@@ -309,16 +397,16 @@ Each parameter is fitted with lmfit and given with its standard error, which lmf
 | nfet | Vth0 | area | SD | A = 0.004055 ± 0.0002500 | -0.4% | +7.6% | -1.7% | -30.6% | +3.6% | +10.3% | +4.4% | +7.0% | -30.6% at 10/0.13 | no |
 | nfet | Vth0 | geometry | CoV | A = 0.01689 ± 0.001778, B = 0.004472 ± 0.02302, C = -0.04028 ± 0.01627, D = -0.007113 ± 0.003178 | -0.7% | +11.4% | -13.9% | -0.4% | +5.8% | -6.1% | +40.7% | +35.4% | +40.7% at 0.3/0.13 | no |
 | nfet | Vth0 | geometry | SD | A = 0.003676 ± 0.0001605, B = 0.008346 ± 0.009281, C = 0.07688 ± 0.01541, D = -0.006685 ± 0.001292 | -0.3% | +5.4% | -5.6% | -0.3% | -0.5% | +0.9% | +28.3% | +11.3% | +28.3% at 0.3/0.13 | no |
-| nfet | DIBL | area | CoV | A = 0.0008484 ± 0.0004847 | -76.4% | -96.7% | -99.0% | -91.0% | -48.6% | +39.7% | -59.7% | -15.8% | -99.0% at 0.15/10 | no |
-| nfet | DIBL | area | SD | A = 1.019e-05 ± 7.048e-06 | -90.6% | -95.0% | -96.8% | -97.9% | -72.4% | +29.6% | -89.1% | -66.8% | -97.9% at 10/0.13 | no |
-| nfet | DIBL | geometry | CoV | A = -1.905e-11 (standard error not estimated), B = 5.370 (standard error not estimated), C = -5.524e+07 (standard error not estimated), D = -0.01926 (standard error not estimated) | +0.1% | +4.2% | -95.4% | +29.5% | -24.8% | -73.4% | +3580.3% | +1179.5% | +3580.3% at 0.3/0.13 | no |
-| nfet | DIBL | geometry | SD | A = 3.477e-06 ± 5.398e-06, B = 0.8702 ± 0.7958, C = 12.58 ± 24.50, D = -0.01858 ± 0.0007918 | -0.1% | +12.4% | -83.4% | -26.2% | +9.3% | +8.5% | +643.2% | +434.2% | +643.2% at 0.3/0.13 | no |
-| nfet | r_c | length | CoV | A = 0.0002155 ± 0.0001264 | -96.5% | -95.9% | -95.9% | -77.6% | -52.2% | +38.7% | -92.6% | -85.4% | -96.5% at 0.15/0.13 | no |
+| nfet | DIBL | area | CoV | A = 0.0001857 ± 0.0001275 | -94.7% | -93.4% | -96.2% | -97.8% | -68.8% | +29.7% | -90.3% | -67.5% | -97.8% at 10/0.13 | no |
+| nfet | DIBL | area | SD | A = 1.171e-05 ± 8.405e-06 | -96.8% | -93.4% | -95.8% | -98.9% | -73.9% | +26.6% | -95.3% | -76.3% | -98.9% at 10/0.13 | no |
+| nfet | DIBL | geometry | CoV | A = 7.225e-05 ± 0.0001006, B = 0.6774 ± 0.6504, C = 9.914 ± 17.88, D = -0.01730 ± 0.001962 | -0.1% | +12.0% | -84.1% | -29.4% | +11.6% | +7.3% | +428.3% | +327.0% | +428.3% at 0.3/0.13 | no |
+| nfet | DIBL | geometry | SD | A = 3.403e-06 ± 8.159e-06, B = 0.4967 ± 0.5951, C = 17.60 ± 51.41, D = -0.01591 ± 0.003650 | -0.2% | +11.2% | -85.7% | -53.5% | +15.5% | +6.6% | +194.9% | +260.8% | +260.8% at 1/0.5 | no |
+| nfet | r_c | length | CoV | A = 0.0002076 ± 0.0001178 | -96.2% | -95.7% | -95.7% | -72.0% | -51.0% | +40.5% | -92.1% | -85.1% | -96.2% at 0.15/0.13 | no |
 | pfet | Vth0 | area | CoV | A = 0.005888 ± 0.0002291 | +10.7% | -8.3% | -8.8% | +10.6% | +0.1% | -8.8% | +24.1% | -2.1% | +24.1% at 0.3/0.13 | no |
 | pfet | Vth0 | area | SD | A = 0.002343 ± 5.285e-05 | -6.4% | -1.9% | +1.1% | -4.9% | +8.9% | +1.7% | -1.0% | +1.5% | +8.9% at 10/1.3 | yes |
-| pfet | DIBL | area | CoV | A = 0.007740 ± 0.002064 | +26.0% | -10.9% | -88.0% | -84.4% | -5.8% | +5.8% | +0.9% | +54.5% | -88.0% at 0.15/10 | no |
-| pfet | DIBL | area | SD | A = 1.073e-06 ± 5.175e-07 | -99.5% | -82.0% | +11.0% | -99.9% | -71.8% | +19.5% | -99.7% | -90.1% | -99.9% at 10/0.13 | no |
-| pfet | r_c | length | CoV | A = 3.155e-05 ± 2.293e-05 | -99.0% | -98.4% | -98.2% | -97.6% | -65.6% | +23.6% | -98.1% | -92.2% | -99.0% at 0.15/0.13 | no |
+| pfet | DIBL | area | CoV | A = 0.0001173 ± 8.236e-05 | -98.2% | -94.4% | -97.4% | -99.4% | -63.9% | +26.4% | -96.0% | -81.5% | -99.4% at 10/0.13 | no |
+| pfet | DIBL | area | SD | A = 5.319e-06 ± 3.797e-06 | -99.0% | -94.4% | -97.3% | -99.7% | -65.6% | +25.3% | -98.4% | -84.2% | -99.7% at 10/0.13 | no |
+| pfet | r_c | length | CoV | A = 2.980e-05 ± 2.158e-05 | -99.1% | -98.3% | -98.2% | -97.5% | -65.1% | +23.8% | -98.0% | -92.1% | -99.1% at 0.15/0.13 | no |
 
 Every law was fitted.
 
@@ -335,56 +423,56 @@ Shares of the full variance held by the terms of Vth0, DIBL and r_c and by all c
 
 | Size | Step | VG (V) | Vth0 | DIBL | r_c | Covariance |
 |---|---|---:|---:|---:|---:|---:|
-| nfet_w0.15_l0.13 | lowest | 0.71 | +65.9% | +0.1% | +12.8% | +21.2% |
-| nfet_w0.15_l0.13 | VG_ref | 1.00 | +52.7% | +0.1% | +22.0% | +25.2% |
-| nfet_w0.15_l0.13 | VDD | 1.20 | +46.2% | +0.0% | +27.4% | +26.4% |
-| nfet_w0.15_l1.3 | lowest | 0.38 | +24.7% | +0.1% | +58.7% | +16.5% |
-| nfet_w0.15_l1.3 | VG_ref | 1.00 | +10.7% | +0.0% | +76.8% | +12.5% |
-| nfet_w0.15_l1.3 | VDD | 1.20 | +9.2% | +0.0% | +79.0% | +11.7% |
-| nfet_w0.15_l10 | lowest | 0.32 | +6.5% | +0.1% | +101.1% | -7.6% |
-| nfet_w0.15_l10 | VG_ref | 1.00 | +2.2% | +0.0% | +102.1% | -4.3% |
-| nfet_w0.15_l10 | VDD | 1.20 | +1.9% | +0.0% | +102.1% | -4.0% |
-| nfet_w10_l0.13 | lowest | 0.56 | +99.9% | +1.0% | +33.9% | -34.8% |
-| nfet_w10_l0.13 | VG_ref | 1.00 | +66.5% | +0.7% | +65.4% | -32.5% |
-| nfet_w10_l0.13 | VDD | 1.20 | +62.4% | +0.6% | +68.8% | -31.8% |
-| nfet_w10_l1.3 | lowest | 0.33 | +40.1% | +0.0% | +33.5% | +26.3% |
-| nfet_w10_l1.3 | VG_ref | 1.00 | +19.7% | +0.0% | +56.4% | +23.9% |
-| nfet_w10_l1.3 | VDD | 1.20 | +18.2% | +0.0% | +58.3% | +23.4% |
-| nfet_w10_l10 | lowest | 0.30 | +33.7% | +0.0% | +32.5% | +33.8% |
-| nfet_w10_l10 | VG_ref | 1.00 | +18.2% | +0.0% | +50.8% | +31.0% |
-| nfet_w10_l10 | VDD | 1.20 | +17.1% | +0.0% | +52.3% | +30.5% |
-| nfet_w0.3_l0.13 | lowest | 0.67 | +57.6% | +0.0% | +14.6% | +27.8% |
-| nfet_w0.3_l0.13 | VG_ref | 1.00 | +42.0% | +0.0% | +26.0% | +32.0% |
-| nfet_w0.3_l0.13 | VDD | 1.20 | +38.4% | +0.0% | +29.2% | +32.4% |
-| nfet_w1_l0.5 | lowest | 0.42 | +43.1% | +0.0% | +23.7% | +33.2% |
-| nfet_w1_l0.5 | VG_ref | 1.00 | +25.7% | +0.0% | +40.7% | +33.6% |
-| nfet_w1_l0.5 | VDD | 1.20 | +23.7% | +0.0% | +43.1% | +33.2% |
-| pfet_w0.15_l0.13 | lowest | 0.58 | +36.8% | +0.4% | +31.7% | +31.2% |
-| pfet_w0.15_l0.13 | VG_ref | 1.00 | +26.6% | +0.3% | +42.2% | +31.0% |
-| pfet_w0.15_l0.13 | VDD | 1.20 | +25.1% | +0.2% | +43.8% | +30.8% |
-| pfet_w0.15_l1.3 | lowest | 0.49 | +10.9% | +0.0% | +70.7% | +18.5% |
-| pfet_w0.15_l1.3 | VG_ref | 1.00 | +5.8% | +0.0% | +80.0% | +14.3% |
-| pfet_w0.15_l1.3 | VDD | 1.20 | +5.4% | +0.0% | +80.7% | +13.9% |
-| pfet_w0.15_l10 | lowest | 0.47 | +2.0% | +0.0% | +89.7% | +8.2% |
-| pfet_w0.15_l10 | VG_ref | 1.00 | +1.0% | +0.0% | +93.3% | +5.7% |
-| pfet_w0.15_l10 | VDD | 1.20 | +0.9% | +0.0% | +93.5% | +5.6% |
-| pfet_w10_l0.13 | lowest | 0.52 | +4.6% | +4.5% | +70.7% | +20.1% |
-| pfet_w10_l0.13 | VG_ref | 1.00 | +1.5% | +1.5% | +83.5% | +13.5% |
-| pfet_w10_l0.13 | VDD | 1.20 | +1.3% | +1.3% | +84.5% | +12.8% |
-| pfet_w10_l1.3 | lowest | 0.47 | +26.2% | +0.0% | +45.0% | +28.8% |
-| pfet_w10_l1.3 | VG_ref | 1.00 | +12.9% | +0.0% | +63.2% | +23.9% |
-| pfet_w10_l1.3 | VDD | 1.20 | +11.8% | +0.0% | +65.0% | +23.2% |
-| pfet_w10_l10 | lowest | 0.46 | +34.8% | +0.0% | +34.2% | +31.0% |
-| pfet_w10_l10 | VG_ref | 1.00 | +19.6% | +0.0% | +51.8% | +28.6% |
-| pfet_w10_l10 | VDD | 1.20 | +18.3% | +0.0% | +53.6% | +28.2% |
-| pfet_w0.3_l0.13 | lowest | 0.59 | +34.1% | +0.9% | +30.7% | +34.4% |
-| pfet_w0.3_l0.13 | VG_ref | 1.00 | +21.3% | +0.5% | +44.8% | +33.4% |
-| pfet_w0.3_l0.13 | VDD | 1.20 | +20.2% | +0.5% | +46.2% | +33.1% |
-| pfet_w1_l0.5 | lowest | 0.50 | +35.2% | +0.0% | +33.6% | +31.2% |
-| pfet_w1_l0.5 | VG_ref | 1.00 | +20.1% | +0.0% | +50.8% | +29.0% |
-| pfet_w1_l0.5 | VDD | 1.20 | +18.6% | +0.0% | +52.9% | +28.5% |
+| nfet_w0.15_l0.13 | lowest | 0.62 | +37.6% | +0.4% | +30.1% | +31.9% |
+| nfet_w0.15_l0.13 | VG_ref | 1.00 | +37.9% | +0.4% | +29.8% | +31.8% |
+| nfet_w0.15_l0.13 | VDD | 1.20 | +34.9% | +0.4% | +32.6% | +32.1% |
+| nfet_w0.15_l1.3 | lowest | 0.31 | +7.8% | +0.0% | +80.3% | +11.9% |
+| nfet_w0.15_l1.3 | VG_ref | 1.00 | +9.0% | +0.0% | +78.3% | +12.6% |
+| nfet_w0.15_l1.3 | VDD | 1.20 | +8.2% | +0.0% | +79.6% | +12.1% |
+| nfet_w0.15_l10 | lowest | 0.25 | +1.5% | +0.0% | +102.1% | -3.6% |
+| nfet_w0.15_l10 | VG_ref | 1.00 | +1.9% | +0.0% | +102.1% | -4.0% |
+| nfet_w0.15_l10 | VDD | 1.20 | +1.7% | +0.0% | +102.1% | -3.8% |
+| nfet_w10_l0.13 | lowest | 0.47 | +43.0% | +1.9% | +60.7% | -5.7% |
+| nfet_w10_l0.13 | VG_ref | 1.00 | +49.8% | +2.3% | +55.5% | -7.6% |
+| nfet_w10_l0.13 | VDD | 1.20 | +50.2% | +2.3% | +55.2% | -7.7% |
+| nfet_w10_l1.3 | lowest | 0.27 | +13.8% | +0.0% | +62.6% | +23.5% |
+| nfet_w10_l1.3 | VG_ref | 1.00 | +16.8% | +0.0% | +58.2% | +25.0% |
+| nfet_w10_l1.3 | VDD | 1.20 | +16.2% | +0.0% | +59.0% | +24.7% |
+| nfet_w10_l10 | lowest | 0.23 | +12.5% | +0.0% | +58.3% | +29.2% |
+| nfet_w10_l10 | VG_ref | 1.00 | +15.7% | +0.0% | +53.1% | +31.2% |
+| nfet_w10_l10 | VDD | 1.20 | +15.3% | +0.0% | +53.7% | +31.0% |
+| nfet_w0.3_l0.13 | lowest | 0.56 | +24.1% | +0.1% | +38.3% | +37.5% |
+| nfet_w0.3_l0.13 | VG_ref | 1.00 | +28.6% | +0.2% | +33.3% | +37.9% |
+| nfet_w0.3_l0.13 | VDD | 1.20 | +28.4% | +0.2% | +33.5% | +37.9% |
+| nfet_w1_l0.5 | lowest | 0.35 | +18.3% | +0.0% | +48.1% | +33.5% |
+| nfet_w1_l0.5 | VG_ref | 1.00 | +21.4% | +0.0% | +44.0% | +34.6% |
+| nfet_w1_l0.5 | VDD | 1.20 | +20.5% | +0.0% | +45.1% | +34.4% |
+| pfet_w0.15_l0.13 | lowest | 0.52 | +15.6% | +1.1% | +57.9% | +25.4% |
+| pfet_w0.15_l0.13 | VG_ref | 1.00 | +21.3% | +1.5% | +50.4% | +26.7% |
+| pfet_w0.15_l0.13 | VDD | 1.20 | +21.4% | +1.5% | +50.4% | +26.7% |
+| pfet_w0.15_l1.3 | lowest | 0.44 | +3.3% | +0.0% | +83.3% | +13.4% |
+| pfet_w0.15_l1.3 | VG_ref | 1.00 | +4.9% | +0.0% | +79.2% | +15.9% |
+| pfet_w0.15_l1.3 | VDD | 1.20 | +4.9% | +0.0% | +79.2% | +15.9% |
+| pfet_w0.15_l10 | lowest | 0.42 | +0.5% | +0.0% | +93.6% | +5.9% |
+| pfet_w0.15_l10 | VG_ref | 1.00 | +0.8% | +0.0% | +92.0% | +7.2% |
+| pfet_w0.15_l10 | VDD | 1.20 | +0.8% | +0.0% | +92.0% | +7.2% |
+| pfet_w10_l0.13 | lowest | 0.45 | +0.8% | +0.8% | +88.3% | +10.1% |
+| pfet_w10_l0.13 | VG_ref | 1.00 | +1.2% | +1.1% | +86.1% | +11.7% |
+| pfet_w10_l0.13 | VDD | 1.20 | +1.1% | +1.0% | +86.2% | +11.6% |
+| pfet_w10_l1.3 | lowest | 0.42 | +8.5% | +0.0% | +69.4% | +22.1% |
+| pfet_w10_l1.3 | VG_ref | 1.00 | +10.9% | +0.0% | +65.0% | +24.2% |
+| pfet_w10_l1.3 | VDD | 1.20 | +10.6% | +0.0% | +65.5% | +23.9% |
+| pfet_w10_l10 | lowest | 0.41 | +12.9% | +0.0% | +59.8% | +27.2% |
+| pfet_w10_l10 | VG_ref | 1.00 | +16.6% | +0.0% | +54.1% | +29.3% |
+| pfet_w10_l10 | VDD | 1.20 | +16.3% | +0.0% | +54.6% | +29.2% |
+| pfet_w0.3_l0.13 | lowest | 0.51 | +11.2% | +0.3% | +58.2% | +30.3% |
+| pfet_w0.3_l0.13 | VG_ref | 1.00 | +15.9% | +0.4% | +50.3% | +33.3% |
+| pfet_w0.3_l0.13 | VDD | 1.20 | +16.5% | +0.5% | +49.4% | +33.6% |
+| pfet_w1_l0.5 | lowest | 0.43 | +13.6% | +0.0% | +58.2% | +28.2% |
+| pfet_w1_l0.5 | VG_ref | 1.00 | +16.6% | +0.0% | +53.5% | +29.8% |
+| pfet_w1_l0.5 | VDD | 1.20 | +16.3% | +0.0% | +54.0% | +29.7% |
 
-The correlation of Vth0 with r_c lies between -0.32 and +0.52 over the sizes, because ihp-sg13g2 moves each transistor by several independent draws. The covariance terms are therefore small beside the variance terms, and the reduced and full forms differ where the sensitivities are large, not through collinear parameters.
+The correlation of Vth0 with r_c lies between -0.31 and +0.63 over the sizes, because ihp-sg13g2 moves each transistor by several independent draws. The covariance terms are therefore small beside the variance terms, and the reduced and full forms differ where the sensitivities are large, not through collinear parameters.
 
 ## Draws
 
@@ -393,53 +481,53 @@ Each sample deck prints the 4 draws of every instance (w, l, delvto, factuo) as 
 | Size | Parameter | w | l | delvto | factuo | Rest |
 |---|---|---:|---:|---:|---:|---:|
 | nfet_w0.15_l0.13 | Vth0 | +1.8% | +2.4% | +95.3% | +0.4% | +0.0% |
-| nfet_w0.15_l0.13 | DIBL | +72.7% | +26.9% | +0.0% | +0.3% | +0.1% |
-| nfet_w0.15_l0.13 | r_c | +1.4% | +16.9% | +14.4% | +67.1% | +0.3% |
+| nfet_w0.15_l0.13 | DIBL | +81.1% | +4.8% | +0.0% | +13.4% | +0.8% |
+| nfet_w0.15_l0.13 | r_c | +4.6% | +10.0% | +27.0% | +58.0% | +0.4% |
 | nfet_w0.15_l1.3 | Vth0 | +0.6% | +0.0% | +99.4% | -0.0% | +0.0% |
-| nfet_w0.15_l1.3 | DIBL | +99.9% | -0.0% | +0.0% | +0.0% | +0.1% |
-| nfet_w0.15_l1.3 | r_c | +82.3% | +0.0% | +6.1% | +11.5% | +0.0% |
+| nfet_w0.15_l1.3 | DIBL | +99.7% | -0.0% | +0.0% | +0.2% | +0.1% |
+| nfet_w0.15_l1.3 | r_c | +81.1% | +0.0% | +7.6% | +11.3% | +0.0% |
 | nfet_w0.15_l10 | Vth0 | +10.2% | +0.0% | +89.8% | +0.0% | +0.0% |
 | nfet_w0.15_l10 | DIBL | +99.9% | -0.0% | +0.0% | +0.0% | +0.1% |
-| nfet_w0.15_l10 | r_c | +97.3% | -0.0% | +0.7% | +1.9% | +0.0% |
+| nfet_w0.15_l10 | r_c | +97.1% | -0.0% | +0.9% | +1.9% | +0.0% |
 | nfet_w10_l0.13 | Vth0 | -0.0% | +54.9% | +44.5% | +0.7% | +0.0% |
-| nfet_w10_l0.13 | DIBL | -0.0% | +99.9% | -0.0% | +0.1% | +0.0% |
-| nfet_w10_l0.13 | r_c | +1.0% | +63.2% | +18.4% | +17.2% | +0.2% |
+| nfet_w10_l0.13 | DIBL | -0.0% | +98.6% | -0.0% | +1.4% | +0.1% |
+| nfet_w10_l0.13 | r_c | +1.0% | +43.1% | +32.0% | +23.7% | +0.2% |
 | nfet_w10_l1.3 | Vth0 | +0.0% | +0.2% | +99.8% | -0.1% | +0.0% |
-| nfet_w10_l1.3 | DIBL | +0.2% | +99.8% | +0.0% | -0.1% | +0.0% |
-| nfet_w10_l1.3 | r_c | +2.9% | +46.1% | +16.7% | +34.3% | +0.0% |
+| nfet_w10_l1.3 | DIBL | +0.0% | +99.0% | +0.3% | +0.5% | +0.2% |
+| nfet_w10_l1.3 | r_c | +2.8% | +44.1% | +20.0% | +33.0% | +0.0% |
 | nfet_w10_l10 | Vth0 | -0.0% | -0.1% | +100.1% | +0.0% | +0.0% |
-| nfet_w10_l10 | DIBL | +24.4% | +74.0% | +1.7% | -0.1% | +0.0% |
-| nfet_w10_l10 | r_c | +27.5% | +9.1% | +23.0% | +40.4% | +0.0% |
+| nfet_w10_l10 | DIBL | +11.6% | +61.8% | +24.7% | +0.6% | +1.4% |
+| nfet_w10_l10 | r_c | +26.3% | +8.8% | +26.2% | +38.7% | +0.0% |
 | nfet_w0.3_l0.13 | Vth0 | -0.0% | +5.2% | +94.8% | -0.1% | +0.0% |
-| nfet_w0.3_l0.13 | DIBL | +16.6% | +83.4% | +0.0% | -0.0% | +0.0% |
-| nfet_w0.3_l0.13 | r_c | +9.4% | +9.7% | +32.8% | +48.1% | +0.0% |
+| nfet_w0.3_l0.13 | DIBL | +1.5% | +86.4% | -0.0% | +12.0% | +0.0% |
+| nfet_w0.3_l0.13 | r_c | +6.8% | +3.6% | +48.5% | +41.0% | +0.1% |
 | nfet_w1_l0.5 | Vth0 | -0.0% | +0.3% | +99.6% | +0.1% | +0.0% |
-| nfet_w1_l0.5 | DIBL | +5.3% | +94.5% | -0.0% | +0.1% | +0.0% |
-| nfet_w1_l0.5 | r_c | +18.5% | +9.6% | +27.6% | +44.3% | +0.0% |
+| nfet_w1_l0.5 | DIBL | +0.7% | +84.7% | +0.0% | +14.5% | +0.1% |
+| nfet_w1_l0.5 | r_c | +17.0% | +8.5% | +32.9% | +41.7% | +0.0% |
 | pfet_w0.15_l0.13 | Vth0 | +22.8% | +0.4% | +75.7% | -0.0% | +1.1% |
-| pfet_w0.15_l0.13 | DIBL | +16.9% | +82.9% | -0.0% | +0.0% | +0.3% |
-| pfet_w0.15_l0.13 | r_c | +2.9% | +53.0% | +19.1% | +24.8% | +0.2% |
+| pfet_w0.15_l0.13 | DIBL | +91.3% | +7.0% | -0.1% | +0.3% | +1.4% |
+| pfet_w0.15_l0.13 | r_c | +11.4% | +46.0% | +20.7% | +21.6% | +0.3% |
 | pfet_w0.15_l1.3 | Vth0 | +0.3% | -0.0% | +99.7% | +0.0% | +0.0% |
-| pfet_w0.15_l1.3 | DIBL | +99.3% | +0.4% | +0.0% | +0.2% | +0.1% |
-| pfet_w0.15_l1.3 | r_c | +84.3% | +0.7% | +6.8% | +8.2% | +0.0% |
+| pfet_w0.15_l1.3 | DIBL | +98.8% | +0.2% | -0.0% | -0.1% | +1.2% |
+| pfet_w0.15_l1.3 | r_c | +83.0% | +0.7% | +8.1% | +8.2% | +0.0% |
 | pfet_w0.15_l10 | Vth0 | +3.2% | -0.0% | +96.6% | +0.0% | +0.3% |
-| pfet_w0.15_l10 | DIBL | +65.2% | -0.0% | -0.3% | +34.2% | +0.8% |
-| pfet_w0.15_l10 | r_c | +98.1% | -0.0% | +1.4% | +0.5% | +0.0% |
+| pfet_w0.15_l10 | DIBL | +97.9% | -0.0% | +0.0% | +0.1% | +2.1% |
+| pfet_w0.15_l10 | r_c | +97.8% | -0.0% | +1.7% | +0.5% | +0.0% |
 | pfet_w10_l0.13 | Vth0 | +0.0% | +18.2% | +81.9% | -0.1% | +0.0% |
-| pfet_w10_l0.13 | DIBL | +0.0% | +99.8% | -0.0% | +0.0% | +0.2% |
-| pfet_w10_l0.13 | r_c | -0.0% | +98.3% | +1.1% | +0.4% | +0.2% |
+| pfet_w10_l0.13 | DIBL | +0.0% | +99.7% | -0.0% | +0.1% | +0.1% |
+| pfet_w10_l0.13 | r_c | -0.0% | +97.9% | +1.4% | +0.5% | +0.2% |
 | pfet_w10_l1.3 | Vth0 | -0.0% | -0.2% | +100.2% | +0.0% | +0.0% |
-| pfet_w10_l1.3 | DIBL | +0.0% | +99.8% | -0.0% | +0.2% | +0.0% |
-| pfet_w10_l1.3 | r_c | +4.7% | +62.0% | +15.1% | +18.2% | +0.0% |
+| pfet_w10_l1.3 | DIBL | +0.0% | +91.9% | +2.9% | +4.8% | +0.3% |
+| pfet_w10_l1.3 | r_c | +4.6% | +59.9% | +17.6% | +17.8% | +0.0% |
 | pfet_w10_l10 | Vth0 | -0.0% | -0.0% | +100.0% | -0.0% | +0.0% |
-| pfet_w10_l10 | DIBL | +0.1% | +8.1% | +0.3% | +90.7% | +0.8% |
-| pfet_w10_l10 | r_c | +37.3% | +8.4% | +21.7% | +32.6% | +0.0% |
+| pfet_w10_l10 | DIBL | +0.0% | +2.5% | +81.8% | +1.8% | +13.8% |
+| pfet_w10_l10 | r_c | +35.7% | +8.0% | +25.3% | +31.0% | +0.0% |
 | pfet_w0.3_l0.13 | Vth0 | +0.4% | +2.1% | +96.9% | +0.6% | +0.0% |
-| pfet_w0.3_l0.13 | DIBL | -0.6% | +100.3% | +0.0% | +0.0% | +0.2% |
-| pfet_w0.3_l0.13 | r_c | +12.6% | +44.8% | +25.1% | +17.5% | +0.1% |
+| pfet_w0.3_l0.13 | DIBL | -0.1% | +97.9% | +0.0% | +2.1% | +0.1% |
+| pfet_w0.3_l0.13 | r_c | +11.8% | +39.4% | +31.4% | +17.3% | +0.1% |
 | pfet_w1_l0.5 | Vth0 | -0.0% | -0.1% | +100.2% | -0.0% | +0.0% |
-| pfet_w1_l0.5 | DIBL | +0.0% | +100.0% | -0.0% | +0.1% | +0.0% |
-| pfet_w1_l0.5 | r_c | +23.0% | +23.6% | +21.6% | +31.8% | +0.0% |
+| pfet_w1_l0.5 | DIBL | +0.0% | +86.1% | -0.1% | +13.8% | +0.3% |
+| pfet_w1_l0.5 | r_c | +21.7% | +21.8% | +26.0% | +30.5% | +0.0% |
 
 SD of each read-back draw over its kit sigma, over the sizes:
 
@@ -456,23 +544,26 @@ The deck-time comparison was not run with this report, and `axmis deck-time` mea
 
 ## Pending rows
 
-These 16 rows of this run go into signoff/pending.
+These 19 rows of this run go into signoff/pending.
 
 ```
-miss:sigma_id/sg13g2_tt_1p20v_24p85c/nfet_w0.15_l1.3 full prediction off by +41.6% at VG = 0.38 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
-miss:sigma_id/sg13g2_tt_1p20v_24p85c/nfet_w0.15_l10 full prediction off by +177.8% at VG = 0.32 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
-miss:sigma_id/sg13g2_tt_1p20v_24p85c/nfet_w10_l1.3 full prediction off by +27.1% at VG = 0.33 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
-miss:sigma_id/sg13g2_tt_1p20v_24p85c/nfet_w10_l10 full prediction off by +29.7% at VG = 0.30 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
-miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w0.15_l1.3 full prediction off by +78.1% at VG = 0.49 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
-miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w0.15_l10 full prediction off by +178.7% at VG = 0.47 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
-miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w10_l0.13 full prediction off by +115.6% at VG = 0.52 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
-miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w10_l1.3 full prediction off by +38.6% at VG = 0.47 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
-miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w10_l10 full prediction off by +24.5% at VG = 0.46 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
-miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w0.3_l0.13 full prediction off by +26.4% at VG = 0.59 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
-miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w1_l0.5 full prediction off by +20.6% at VG = 0.50 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
+miss:sigma_id/sg13g2_tt_1p20v_24p85c/nfet_w0.15_l1.3 full prediction off by +89.4% at VG = 0.31 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
+miss:sigma_id/sg13g2_tt_1p20v_24p85c/nfet_w0.15_l10 full prediction off by +370.1% at VG = 0.25 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
+miss:sigma_id/sg13g2_tt_1p20v_24p85c/nfet_w10_l0.13 full prediction off by +21.8% at VG = 0.47 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
+miss:sigma_id/sg13g2_tt_1p20v_24p85c/nfet_w10_l1.3 full prediction off by +54.1% at VG = 0.27 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
+miss:sigma_id/sg13g2_tt_1p20v_24p85c/nfet_w10_l10 full prediction off by +62.6% at VG = 0.23 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
+miss:sigma_id/sg13g2_tt_1p20v_24p85c/nfet_w1_l0.5 full prediction off by +31.1% at VG = 0.35 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
+miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w0.15_l0.13 full prediction off by +24.1% at VG = 0.52 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
+miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w0.15_l1.3 full prediction off by +150.4% at VG = 0.44 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
+miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w0.15_l10 full prediction off by +359.1% at VG = 0.42 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
+miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w10_l0.13 full prediction off by +301.8% at VG = 0.45 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
+miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w10_l1.3 full prediction off by +78.0% at VG = 0.42 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
+miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w10_l10 full prediction off by +50.5% at VG = 0.41 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
+miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w0.3_l0.13 full prediction off by +56.8% at VG = 0.51 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
+miss:sigma_id/sg13g2_tt_1p20v_24p85c/pfet_w1_l0.5 full prediction off by +46.6% at VG = 0.43 V against the project's Monte Carlo, axmis mismatch, 200 samples from seed 300001
 miss:area_law/sg13g2_tt_1p20v_24p85c/nfet/vth0 no law within 20% at every size: area_cov worst +70.6% at nfet_w0.3_l0.13; area_sd worst -30.6% at nfet_w10_l0.13; geometry_cov worst +40.7% at nfet_w0.3_l0.13; geometry_sd worst +28.3% at nfet_w0.3_l0.13, axmis mismatch, 200 samples from seed 300001
-miss:area_law/sg13g2_tt_1p20v_24p85c/nfet/dibl no law within 20% at every size: area_cov worst -99.0% at nfet_w0.15_l10; area_sd worst -97.9% at nfet_w10_l0.13; geometry_cov worst +3580.3% at nfet_w0.3_l0.13; geometry_sd worst +643.2% at nfet_w0.3_l0.13, axmis mismatch, 200 samples from seed 300001
-miss:area_law/sg13g2_tt_1p20v_24p85c/nfet/rc no law within 20% at every size: length_cov worst -96.5% at nfet_w0.15_l0.13, axmis mismatch, 200 samples from seed 300001
-miss:area_law/sg13g2_tt_1p20v_24p85c/pfet/dibl no law within 20% at every size: area_cov worst -88.0% at pfet_w0.15_l10; area_sd worst -99.9% at pfet_w10_l0.13, axmis mismatch, 200 samples from seed 300001
-miss:area_law/sg13g2_tt_1p20v_24p85c/pfet/rc no law within 20% at every size: length_cov worst -99.0% at pfet_w0.15_l0.13, axmis mismatch, 200 samples from seed 300001
+miss:area_law/sg13g2_tt_1p20v_24p85c/nfet/dibl no law within 20% at every size: area_cov worst -97.8% at nfet_w10_l0.13; area_sd worst -98.9% at nfet_w10_l0.13; geometry_cov worst +428.3% at nfet_w0.3_l0.13; geometry_sd worst +260.8% at nfet_w1_l0.5, axmis mismatch, 200 samples from seed 300001
+miss:area_law/sg13g2_tt_1p20v_24p85c/nfet/rc no law within 20% at every size: length_cov worst -96.2% at nfet_w0.15_l0.13, axmis mismatch, 200 samples from seed 300001
+miss:area_law/sg13g2_tt_1p20v_24p85c/pfet/dibl no law within 20% at every size: area_cov worst -99.4% at pfet_w10_l0.13; area_sd worst -99.7% at pfet_w10_l0.13, axmis mismatch, 200 samples from seed 300001
+miss:area_law/sg13g2_tt_1p20v_24p85c/pfet/rc no law within 20% at every size: length_cov worst -99.1% at pfet_w0.15_l0.13, axmis mismatch, 200 samples from seed 300001
 ```
