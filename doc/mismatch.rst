@@ -4,11 +4,15 @@ Mismatch study
 The mismatch stage measures how Vth0, DIBL and r_c of each device size
 spread from sample to sample, propagates that spread to the saturation
 current with the first-order model of section 3.3 of the thesis, and holds
-the prediction against a direct Monte Carlo of the current. On sky130 the
-kit draws mismatch into one BSIM4 instance parameter, delvto, in the
-subcircuits sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. Vth0, DIBL
-and r_c of a transistor therefore all move with its own delvto, and the
-stage measures how each of them follows it.
+the prediction against a direct Monte Carlo of the current. On sky130
+Axmis reads the kit's combined model library (libs.tech/combined, section
+tt_mm), which draws mismatch into one BSIM4 instance parameter, delvto, in
+the subcircuits sky130_fd_pr__nfet_01v8 and sky130_fd_pr__pfet_01v8. Vth0,
+DIBL and r_c of a transistor therefore all move with its own delvto, and the
+stage measures how each of them follows it. The kit's libs.tech/ngspice
+library draws vth0, toxe and voff of each binned model instead. Axmis does
+not read it, and its split of the variance by transistor is not shown for
+it.
 
 Samples
 -------

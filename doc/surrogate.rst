@@ -20,8 +20,9 @@ in :doc:`cells`. The deck prints the delvto of every transistor of every
 case before the search. The samples and the attribution searches below are
 written to build/cellmc/RESULT.json.
 
-delvto is sky130's only mismatch parameter, so a transistor's Vth0, DIBL and
-r_c follow from its delvto. One deck of the corner holds each transistor
+In the kit's combined model library (libs.tech/combined, section tt_mm),
+delvto is the only mismatch parameter of nfet_01v8 and pfet_01v8, so a
+transistor's Vth0, DIBL and r_c follow from its delvto. One deck of the corner holds each transistor
 size of the cells (nfet and pfet at 0.42 and 0.84 um, L = 0.15 um) at 41
 delvto values from -6 to +6 kit sigmas, altered before the sweeps and read
 back, and extracts them as the device stage does. The tables of a corner
@@ -123,7 +124,8 @@ independently. On sky130 the three parameters of a transistor move together,
 as the section Variance split of the report "Mismatch at
 sky130_tt_1p80v_24p85c" shows, so the reduced form breaks that tie and is
 reported only for comparison. The split of the variance is by transistor,
-because the parameters of one transistor are not separable. The section
+because in that library the parameters of one transistor are not separable.
+The section
 Largest share of the report "Surrogate at sky130_tt_1p80v_24p85c" gives a
 table of the fewest transistors of each case that carry more than half of
 the predicted variance, with their shares. It names each transistor by its

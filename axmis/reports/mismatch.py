@@ -441,9 +441,8 @@ def mismatch_markdown(result, model, decktime=None):
         f"{result['kit']} models, at {corner['vdd']:g} V and {corner['temp']:g} C. Made by `{run['command']}` "
         f"and `axmis report` from {Path(result['study']).name} at commit {run['commit']}, with "
         f"{run['samples']} samples from seed {run['seed_base']}. Pfet figures are magnitudes of a mirrored sweep. "
-        + ("The only mismatch parameter of sky130 is the "
-           "BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter "
-           "moves with it." if result["kit"] == "sky130" else
+        + ("The kit's combined model library (libs.tech/combined, section tt_mm) draws mismatch into the BSIM4 "
+           "instance parameter delvto alone, so every per-transistor parameter moves with it." if result["kit"] == "sky130" else
            "The kit draws w, l, delvto and factuo of every instance independently, so the three parameters of a "
            "transistor are separable and the section Draws splits their variance by draw."),
         "",

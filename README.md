@@ -6,7 +6,7 @@ Axmis tells a soft-error team which transistor parameter makes the critical char
 
 In this view the mismatch of a transistor is carried by its threshold voltage Vth0, its drain-induced barrier lowering DIBL and its backscattering coefficient r_c. C_eff is measured on the kit's models, and the injection velocity v_inj is an input of the study that is never fitted.
 
-Every curve comes from ngspice 45 in batch mode, one deck a run. The kit draws mismatch into the BSIM4 instance parameter delvto of each transistor, and the three parameters of a transistor all move with it. Their spreads are measured over Monte Carlo samples of every device size, fitted with area laws and propagated to the drain current. A regression of each strike case on four storage cells carries them on to the spread of Qcrit and names the transistor behind it. Every prediction is held against a direct Monte Carlo run, the project's own and that of signoff. The user guide is kept in doc/ as reStructuredText, and the open items are in signoff/pending.
+Every curve comes from ngspice 45 in batch mode, one deck a run. On sky130 Axmis reads the kit's combined model library (libs.tech/combined, section tt_mm), which draws mismatch into the BSIM4 instance parameter delvto of each transistor, and the three parameters of a transistor all move with it. The kit's libs.tech/ngspice library draws vth0, toxe and voff of each binned model instead. Axmis does not read it, and its split of the variance by transistor is not shown for it. The spreads of the three parameters are measured over Monte Carlo samples of every device size, fitted with area laws and propagated to the drain current. A regression of each strike case on four storage cells carries them on to the spread of Qcrit and names the transistor behind it. Every prediction is held against a direct Monte Carlo run, the project's own and that of signoff. The user guide is kept in doc/ as reStructuredText, and the open items are in signoff/pending.
 
 ## Dependencies
 

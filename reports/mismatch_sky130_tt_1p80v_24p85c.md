@@ -1,6 +1,6 @@
 # Mismatch at sky130_tt_1p80v_24p85c
 
-Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit 9eb379b, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The only mismatch parameter of sky130 is the BSIM4 instance parameter delvto, which is what the kit varies, so every per-transistor parameter moves with it.
+Monte Carlo mismatch of nfet_01v8 and pfet_01v8 with section tt_mm of the sky130 models, at 1.8 V and 24.85 C. Made by `axmis mismatch` and `axmis report` from axmis.toml at commit 9eb379b, with 200 samples from seed 100001. Pfet figures are magnitudes of a mirrored sweep. The kit's combined model library (libs.tech/combined, section tt_mm) draws mismatch into the BSIM4 instance parameter delvto alone, so every per-transistor parameter moves with it.
 
 ## Sizes
 
@@ -358,7 +358,33 @@ Vth0 and r_c move together on sky130, with a correlation of 0.998 or more in mag
 
 ## Deck time
 
-The deck-time comparison was not run with this report, and `axmis deck-time` measures it.
+Measured by `axmis deck-time --samples 20 --library-samples 1` at commit 5c580d8 on core 7. The sample deck holds the 16 devices of the study with the mismatch section written out as .include lines, and its median wall time over the 20 seeds from 100001 is 0.925 s (least 0.704 s, greatest 1.148 s). The first seed was also run as one deck a device that loads the section with .lib, which took 127.81 s for the 16 devices, 138 times the median sample deck. Every time is the wall time of ngspice, one run at a time. The machine's load average was 1.0 at the start and 1.0 at the end.
+
+| Seed | Sample deck (s) | 16 one-device decks with .lib (s) |
+|---:|---:|---:|
+| 100001 | 1.117 | 127.81 |
+| 100002 | 0.945 | not run |
+| 100003 | 0.812 | not run |
+| 100004 | 0.843 | not run |
+| 100005 | 0.704 | not run |
+| 100006 | 0.811 | not run |
+| 100007 | 0.874 | not run |
+| 100008 | 1.007 | not run |
+| 100009 | 0.854 | not run |
+| 100010 | 0.899 | not run |
+| 100011 | 0.955 | not run |
+| 100012 | 0.905 | not run |
+| 100013 | 0.901 | not run |
+| 100014 | 0.852 | not run |
+| 100015 | 1.148 | not run |
+| 100016 | 0.992 | not run |
+| 100017 | 0.988 | not run |
+| 100018 | 1.001 | not run |
+| 100019 | 1.011 | not run |
+| 100020 | 0.967 | not run |
+| Median | 0.925 | 127.81 |
+
+The Idsat curve at VD = VDD of nfet_w0.42_l0.15, the first device and the only one whose draw is the same in both ways, differs by at most 2.3e-09 relative between them.
 
 ## Pending rows
 
