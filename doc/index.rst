@@ -289,16 +289,17 @@ not run past it.
 Weak-inversion comparison
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At L = 15 um the constant-current DIBL reads about 0.04 V/V where the
-barrier does not move, because the 10 mV curve carries only
-1 - exp(-10/25.7) = 0.32 of the saturated weak-inversion current. The
-devices report therefore also gives a weak-inversion DIBL beside the
-model's. It compares the curves at I_ref = I_crit / (1 - exp(-q VD / kT)) /
-100, two decades below I_crit, with the 10 mV curve divided by that drain
-factor, and it reads 0.00025 V/V on the nfet 0.42/15. Its section Long
-devices gives it at one, two and three decades below I_crit, and its
-section Backscattering coefficient gives the r_c that it would give. The
-model never takes this figure. A floor of the VD = VDD curve within 10
+At L = 15 um the constant-current DIBL also reads the drain factor of the
+10 mV curve, which carries only 1 - exp(-10/25.7) = 0.32 of the saturated
+weak-inversion current. The devices report therefore gives a weak-inversion
+DIBL beside the model's. It compares the curves at
+I_ref = I_crit / (1 - exp(-q VD / kT)) / 100, two decades below I_crit,
+with the 10 mV curve divided by that drain factor. On the nfet 0.42/15 the
+report "Devices at sky130_tt_1p80v_24p85c" gives 0.03976 V/V for the model
+and 0.00025 V/V for the comparison, where the barrier does not move. Its
+section Long devices gives the comparison at one, two and three decades
+below I_crit, and its section Backscattering coefficient gives the r_c
+that it would give. The model never takes this figure. A floor of the VD = VDD curve within 10
 times I_ref leaves it not read, while a floor within 10 times I_crit stops
 the stage with the device in the message.
 
