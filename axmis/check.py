@@ -3,7 +3,7 @@
 import os
 from pathlib import Path
 
-from axmis import devices, extract, study as studies
+from axmis import devices, extract, mismatch, study as studies
 from axmis.ngspice import RunError, check_version, run_in
 
 
@@ -39,7 +39,7 @@ def main(study_path="axmis.toml", project=devices.ROOT):
     sweep = study.sweep
     for index, (device, curve) in enumerate(zip(study.devices, per_device), start=1):
         values = extract.thresholds(curve, corner["vdd"], sweep["vd_lin"])
-        label = device.name.replace(".", "p")
+        label = mismatch.figure_name(device.name)
         dvth0 = abs(values["vth0"] - printed[f"vth0_{index}"])
         ddibl = abs(values["dibl"] - printed[f"dibl_{index}"])
         print(f"* {device.name}: Vth0 {values['vth0']:.6f} V against {printed[f'vth0_{index}']:.6f} V, "

@@ -12,7 +12,7 @@ IDVG_DECK = Path("decks") / "idvg.sp"
 CEFF_DECK = Path("decks") / "ceff.sp"
 DEVICE_NETLIST = Path("cells") / "devices.sp"
 SWEEPS = ("lin_coarse", "sat_coarse", "lin_vth0", "lin_weak", "sat_weak", "sat_crit")
-# Decades below I_crit at which the report gives the DIBL of the longest devices
+# Decades below I_crit at which the report gives the weak-inversion DIBL of the longest devices
 LONG_DECADES = (1, 2, 3)
 CENTRES = {"lin_vth0": "cth", "lin_weak": "clin", "sat_weak": "csat", "sat_crit": "ccrit"}
 
