@@ -106,20 +106,29 @@ def drain_factor(vd, thermal_voltage):
     return 1.0 - math.exp(-vd / thermal_voltage)
 
 
+def critical_current(curves):
+    """Vth0 of the maximum-gm tangent and I_crit, the 10 mV current there, read on the sub-sweep near Vth0."""
+    vg, lin = curves["lin_coarse"]
+    vth0, _ = max_gm_tangent(vg, lin)
+    return vth0, log_value(*merge(vg, lin, *curves["lin_vth0"]), vth0)
+
+
+def check_floor(current, name, curves):
+    """Stop where a current lies within LEAKAGE_MARGIN times the least current of the VDD curve."""
+    floor = float(np.min(curves["sat_coarse"][1]))
+    if current < LEAKAGE_MARGIN * floor:
+        raise ExtractError(f"{name} {current:.3g} A lies within {LEAKAGE_MARGIN:g} times the floor {floor:.3g} A "
+                           f"of the VDD curve")
+
+
 def thresholds(curves, vdd, vd_lin):
     """Vth0, I_crit, the constant-current DIBL at I_crit and Vth_sat of one device.
 
     curves holds (vg, current) pairs: lin_coarse and sat_coarse on the coarse grid, and the sub-sweeps
     lin_vth0 and sat_crit.
     """
-    vg, lin = curves["lin_coarse"]
-    vth0, _ = max_gm_tangent(vg, lin)
-    near_vth0 = merge(vg, lin, *curves["lin_vth0"])
-    icrit = log_value(*near_vth0, vth0)
-    floor = float(np.min(curves["sat_coarse"][1]))
-    if icrit < LEAKAGE_MARGIN * floor:
-        raise ExtractError(f"I_crit {icrit:.3g} A lies within {LEAKAGE_MARGIN:g} times the floor {floor:.3g} A "
-                           f"of the VDD curve")
+    vth0, icrit = critical_current(curves)
+    check_floor(icrit, "I_crit", curves)
 
     # both curves as they are at I_crit, which the 10 mV curve meets at Vth0
     vcrit = log_crossing(*merge(*curves["sat_coarse"], *curves["sat_crit"]), icrit)
@@ -133,16 +142,11 @@ def weak_dibl(curves, vdd, vd_lin, thermal_voltage, decades):
 
     curves also holds the sub-sweeps lin_weak and sat_weak.
     """
-    vg, lin = curves["lin_coarse"]
-    vth0, _ = max_gm_tangent(vg, lin)
-    icrit = log_value(*merge(vg, lin, *curves["lin_vth0"]), vth0)
+    _, icrit = critical_current(curves)
     factor = drain_factor(vd_lin, thermal_voltage)
     reference = icrit / factor / 10.0 ** decades
-    floor = float(np.min(curves["sat_coarse"][1]))
-    if reference < LEAKAGE_MARGIN * floor:
-        raise ExtractError(f"I_ref {reference:.3g} A lies within {LEAKAGE_MARGIN:g} times the floor {floor:.3g} A "
-                           f"of the VDD curve")
-    vg_weak, lin_weak = merge(vg, lin, *curves["lin_weak"])
+    check_floor(reference, "I_ref", curves)
+    vg_weak, lin_weak = merge(*curves["lin_coarse"], *curves["lin_weak"])
     vlin = log_crossing(vg_weak, lin_weak / factor, reference)
     vsat = log_crossing(*merge(*curves["sat_coarse"], *curves["sat_weak"]), reference)
     return {"i_ref": reference, "v_lin": vlin, "v_sat": vsat, "dibl_weak": (vlin - vsat) / (vdd - vd_lin)}
